@@ -1,0 +1,30 @@
+# Corner lists, defined once for every bench and check: {name process vdd temp}.
+namespace eval corners {
+    # CI set: typical and the two extreme corners (brief: typical + at least two extremes)
+    variable ci {
+        {tt_1v80_27     tt 1.80  27}
+        {ss_1v62_125    ss 1.62 125}
+        {ff_1v98_m40    ff 1.98 -40}
+    }
+    # Full PVT set: 5 process corners x 3 supplies x 3 temperatures = 45 points (make corners)
+    variable pvt45 {}
+    foreach p {tt ss ff sf fs} {
+        foreach v {1.62 1.80 1.98} {
+            foreach t {-40 27 125} {
+                set vn [string map {. v} [format %.2f $v]]
+                set tn [expr {$t < 0 ? "m[expr {-$t}]" : $t}]
+                lappend pvt45 [list ${p}_${vn}_${tn} $p $v $t]
+            }
+        }
+    }
+    unset p v t vn tn
+    # Monte Carlo: fixed seeds 1..N; the mismatch library section is <process>_mm
+    variable mc_ci 30
+    variable mc_full 300
+    proc get {set} { variable $set; return [set $set] }
+    proc names {set} { lmap c [get $set] {lindex $c 0} }
+    proc lookup {name} {
+        foreach c [concat [get ci] [get pvt45]] { if {[lindex $c 0] eq $name} { return $c } }
+        error "unknown corner $name"
+    }
+}
