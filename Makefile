@@ -1,0 +1,37 @@
+# uxstackrx: `make` simulates what exists of the chain and prints the datasheet table; `make test` is the CI check.
+SHELL := /bin/bash
+TCLSH ?= tclsh
+export NGSPICE_JOBS ?= $(shell nproc 2>/dev/null || echo 2)
+BLOCK_TESTS :=
+-include mk/*.mk
+
+.PHONY: all doctor char analysis table test unit faults clean
+all: doctor analysis $(BLOCK_TESTS)
+	@$(TCLSH) check/check_spec.tcl -md build/spec_table.md || true
+	@echo "(table also in build/spec_table.md)"
+
+doctor:
+	@$(TCLSH) check/doctor.tcl
+
+build/char/passives.tbl: analysis/char/run_char.tcl check/ngspice.tcl
+	$(TCLSH) analysis/char/run_char.tcl
+char: build/char/passives.tbl
+
+analysis: char
+	$(TCLSH) analysis/run.tcl | tee build/analysis.txt
+
+table:
+	$(TCLSH) check/check_spec.tcl -md build/spec_table.md
+
+unit: char
+	$(TCLSH) tests/run.tcl
+
+faults:
+	$(TCLSH) check/plant_faults.tcl
+
+# CI: tool check, regression and harness tests, every block's short form, planted faults, spec check
+test: doctor unit analysis $(BLOCK_TESTS) faults
+	$(TCLSH) check/check_spec.tcl -md build/spec_table.md
+
+clean:
+	rm -rf build
