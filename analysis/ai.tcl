@@ -41,7 +41,7 @@ namespace eval ai {
         puts [format "  gm_AI,eff = %.3f mS   R_AI = %.0f ohm   C_AI = %.3g F   C_RF = %.3g F   L_eq = R_AI*C_AI/gm = %.3g H" \
                   [expr {$g*1e3}] $r $c $crf [expr {$r*$c/$g}]]
         puts [format "  zero 1/(2pi R C) = %.3g Hz, pole gm/(2pi C) = %.3g Hz" [expr {1/(2*$ai::pi*$r*$c)}] [expr {$g/(2*$ai::pi*$c)}]]
-        puts "  f [Hz]        |Z| eq.(1) plain [ohm]   |Z| eq.(7) cross-coupled [ohm]"
+        puts "  f (Hz)        |Z| eq.(1) plain (ohm)   |Z| eq.(7) cross-coupled (ohm)"
         foreach f {1e6 3e6 10e6 30e6 50e6 100e6 200e6 300e6 600e6 1e9 2.4e9 3e9} {
             puts [format "  %-12.3g  %12.1f             %12.1f" $f [cx::abs [z1 $f $g $r $c $crf]] [cx::abs [z7 $f $g $r $c $crf]]]
         }

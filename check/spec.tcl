@@ -90,5 +90,5 @@ namespace eval spec {
                     margin $margin per $per why [join $bad "; "]]
     }
 
-    proc fmt {v} { expr {[string is double -strict $v] ? [format %.4g $v] : $v} }
+    proc fmt {v} { if {[catch {format %.4g $v} s]} { return $v }; return $s }
 }

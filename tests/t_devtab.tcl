@@ -54,11 +54,11 @@ foreach {n dev W L vgs} $pts {
 }
 set f [open [file join $dir op.sp] w]; puts $f "$d.control\nset numdgt=10\n$c.endc\n.end"; close $f
 set rc [dict get [ngs::run [list [list op $dir op.sp]]] op]
-set op {}
+set ::op {}
 set f [open [file join $dir op.log]]
-foreach l [split [read $f] \n] { if {[lindex $l 0] eq "OP"} { dict set op [lindex $l 1] [lindex $l 2] [lindex $l 3] } }
+foreach l [split [read $f] \n] { if {[lindex $l 0] eq "OP"} { dict set ::op [lindex $l 1] [lindex $l 2] [lindex $l 3] } }
 close $f
-check op_ran {$rc == 0 && [dict size $op] == 3} {rc=$rc}
+check op_ran {$rc == 0 && [dict size $::op] == 3} {rc=$rc}
 proc opv {n p} { dict get $::op $n $p }
 foreach {n W ref} [list n5 5 $a p5 5 [devtab::at_gmid pfet tt_27 1 12]] {
     set idw [expr {[opv $n id]/$W}]; set gmid [expr {[opv $n gm]/[opv $n id]}]

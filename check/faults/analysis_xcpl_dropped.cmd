@@ -1,0 +1,1 @@
+tclsh tests/run.tcl tests/t_analysis_paper28.tcl

@@ -1,0 +1,79 @@
+# Runs a baseband bench (tb_tia_*) over a corner set and writes build/meas/<bench>__<corner>.meas.
+# usage: tclsh check/tia_run.tcl <bench> ?ci|pvt45|corner-name ...? ?-meas DIR?
+set here [file dirname [file normalize [info script]]]
+source [file join $here corners.tcl]
+source [file join $here ngspice.tcl]
+set root [file dirname $here]
+
+set bench [lindex $argv 0]
+set sets [lrange $argv 1 end]
+set measdir [file join $root build meas]
+if {[set i [lsearch $sets -meas]] >= 0} {
+    set measdir [file normalize [lindex $sets [expr {$i+1}]]]; set sets [lreplace $sets $i [expr {$i+1}]]
+}
+if {$sets eq ""} { set sets ci }
+set corners {}
+foreach s $sets {
+    if {$s in {ci pvt45}} { lappend corners {*}[corners::get $s] } else { lappend corners [corners::lookup $s] }
+}
+
+# netlist the bench once
+set net [file join $root build tia net]
+file mkdir $net $measdir
+cd [file join $root xschem]
+set rc [catch {exec xschem -n -s -q -x -r --rcfile $::env(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc \
+    --tcl {set bespice_listen_port {}} -o $net -N $bench.spice [file join $root xschem $bench.sch] 2>@1} out]
+if {$rc || ![file exists [file join $net $bench.spice]]} { puts "tia_run: xschem failed for $bench:\n$out"; exit 1 }
+set f [open [file join $net $bench.spice]]; set deck [read $f]; close $f
+
+# one directory per corner, holding the deck and its corner.inc
+set jobs {}
+foreach c $corners {
+    lassign $c name proc vdd temp
+    set d [file join $root build tia $bench $name]
+    file mkdir $d
+    file delete -force [file join $d result.txt]
+    set f [open [file join $d $bench.spice] w]; puts $f $deck; close $f
+    set f [open [file join $d corner.inc] w]
+    puts $f "* corner $name\n.lib $ngs::lib $proc\n.param vdd=$vdd\n.temp $temp\n.option savecurrents"
+    close $f
+    lappend jobs [list $name $d $bench.spice]
+}
+puts "tia_run: $bench, [llength $jobs] corner(s)"
+set t0 [clock milliseconds]
+ngs::run $jobs
+
+# result.txt -> .meas; the spec keys hold the worse of the I and Q paths
+set bad 0
+foreach c $corners {
+    set name [lindex $c 0]
+    set d [file join $root build tia $bench $name]
+    set vals [dict create]
+    if {[file exists [file join $d result.txt]]} {
+        set f [open [file join $d result.txt]]
+        foreach line [split [read $f] \n] {
+            if {[llength $line] == 2} { dict set vals {*}$line }
+        }
+        close $f
+    }
+    foreach {spec cmp} {tia_lg_2m min tia_pm min} {
+        set vs {}
+        foreach p {i q} {
+            if {[dict exists $vals ${spec}_$p]} { lappend vs [dict get $vals ${spec}_$p] }
+        }
+        if {$bench eq "tb_tia_loop"} {
+            if {[llength $vs] && [string is double -strict [lindex $vs 0]] && ([llength $vs] < 2 || [string is double -strict [lindex $vs 1]])} {
+                dict set vals $spec [tcl::mathfunc::$cmp {*}$vs]
+            } else {
+                dict set vals $spec missing; incr bad
+            }
+        }
+    }
+    set f [open [file join $measdir ${bench}__$name.meas] w]
+    puts $f "bench $bench\ncorner $name"
+    dict for {k v} $vals { puts $f "$k $v" }
+    close $f
+    puts "  $name: [join [lmap {k v} $vals {if {[string match *_i $k] || [string match *_q $k] || $k in {tia_lg_2m tia_pm}} {format "%s=%s" $k $v} else continue}] { }]"
+}
+puts "tia_run: $bench done in [expr {([clock milliseconds]-$t0)/1000.0}] s"
+exit [expr {$bad ? 1 : 0}]

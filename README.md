@@ -1,0 +1,37 @@
+# uxstackrx
+
+A current-reuse 2.4 GHz receive chain ported to SKY130A at 1.8 V, with its own bias reference.
+The chain is a push-pull common-gate LNTA whose DC current is reused by the I and Q baseband opamps,
+stacked above and below it through active inductors (after the 28 nm original in
+`../shared/reference/000_*.txt`; the customer's brief is `../shared/reference/brief.txt`).
+
+## Set-up on a fresh machine
+
+Prerequisites (preinstalled on the project's machines): xschem 3.4, ngspice 45, Magic 8.3, netgen 1.5,
+KLayout 0.30, OpenVAF (the machines serve OpenVAF-reloaded, the maintained fork of OpenVAF), tclsh 8.6,
+GNU make, and the sky130A kit under `$PDK_ROOT`. Nothing else is installed. `make doctor` checks them and
+names what is missing.
+
+```sh
+make          # main job: simulate the chain (what exists of it) and print its datasheet table
+make test     # the CI check (.ci/run calls this): tests, block benches, planted faults, spec table
+```
+
+Everything generated goes to `build/` (ignored). `NGSPICE_JOBS=N` sets how many ngspice processes run
+at once (default: all cores).
+
+## Layout of the repository
+
+| folder | what |
+|---|---|
+| `spec/uxstackrx.spec` | the specification table: brief figure, our limit, unit, direction, bench, reason; read by every check |
+| `analysis/` | device characterisation (`char/`) and hand analysis in Tcl (`run.tcl` prints every derivation); report in `doc/hand-analysis.md` |
+| `check/` | corner list (`corners.tcl`), ngspice runner, spec checker (`check_spec.tcl`), fault planting (`plant_faults.tcl`, `faults/`), tool check |
+| `xschem/`, `layout/`, `mk/` | cells, benches, Magic layout scripts and per-block make fragments (as blocks land) |
+| `tests/` | `run.tcl` runs `t_*.tcl`; inputs the project writes in `tests/cases/`, files from elsewhere in `tests/fixtures/` |
+| `doc/` | datasheet and reports |
+
+## Other targets
+
+`make char` (gm/ID and passive tables from the kit models), `make analysis` (hand analysis),
+`make table` (spec table from whatever benches ran), `make faults` (planted faults only), `make clean`.
