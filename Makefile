@@ -5,7 +5,7 @@ export NGSPICE_JOBS ?= $(shell nproc 2>/dev/null || echo 2)
 BLOCK_TESTS :=
 -include mk/*.mk
 
-.PHONY: all doctor char analysis table test unit faults clean
+.PHONY: all doctor char analysis table test unit faults clean fresh-meas
 all: doctor analysis $(BLOCK_TESTS)
 	@$(TCLSH) check/check_spec.tcl -md build/spec_table.md || true
 	@echo "(table also in build/spec_table.md)"
@@ -30,8 +30,12 @@ faults:
 	$(TCLSH) check/plant_faults.tcl
 
 # CI: tool check, regression and harness tests, every block's short form, planted faults, spec check
-test: doctor unit analysis $(BLOCK_TESTS) faults
+test: doctor fresh-meas unit analysis $(BLOCK_TESTS) faults
 	$(TCLSH) check/check_spec.tcl -md build/spec_table.md
+
+# every figure the final table holds comes from this run: no measurement file survives from an earlier one
+fresh-meas:
+	rm -rf build/meas build/meas_post
 
 clean:
 	rm -rf build
