@@ -4,6 +4,8 @@ namespace eval budget {
     variable kT [expr {1.380649e-23*300.15}]
     # chi = (I_LNTA + I_BBI + I_BBQ)/(I_BBI + I_BBQ - I_LNTA)  (brief; paper sec. III)
     proc chi {i_lnta i_bbi i_bbq} { expr {($i_lnta + $i_bbi + $i_bbq)/($i_bbi + $i_bbq - $i_lnta)} }
+    # chi as the ratio it stands for, I_conv/I_stacked, with the stacked (drawn) current measured: any topology
+    proc chi_port {i_lnta i_bbi i_bbq i_drawn} { expr {($i_lnta + $i_bbi + $i_bbq)/$i_drawn} }
     # largest non-stacked current x per opamp (2nd + 3rd stage + CMFB) for chi >= chi_min, with I_BB = I_LNTA + x
     proc x_max {i_lnta chi_min} { expr {$i_lnta*(3.0 - $chi_min)/(2.0*($chi_min - 1.0))} }
     # conversion gain [dB] from the available voltage at the matched 50 ohm port to the differential IF output:
@@ -17,12 +19,14 @@ namespace eval budget {
     # noise factor estimate (our own model; the paper's eq. (2) is cut in the text):
     #   F_FE = 1 + gamma/(1+A) [CG with cross-coupling gain A]
     #        + 4(gamma g_ai + 1/R_AI)/gm_eff per AI, two AIs (NMOS and PMOS) per side [AI white noise at RF]
+    #        + gamma g_src/gm_eff for the split port's DC current sources at the input nodes (a noise current at the
+    #          matched input node reaches the output at half amplitude; the source's own output power is kT gm_eff)
     #   times the 25 % mixer harmonic folding pi^2/8, plus the balun loss (a lossy passive at the input: F = L)
     #   plus the baseband: OTA input noise v_ota^2 = 2*4kT*gamma/gm1 (pseudo-differential pair) times the noise
     #   gain (1 + R2/|Z_x|) at the IF, referred to the input by the signal gain, against 4kT*Rs of the source.
-    proc nf {gamma a gm_eff g_ai r_ai loss_db gm1 r2 zx gain_db rs} {
+    proc nf {gamma a gm_eff g_ai r_ai loss_db gm1 r2 zx gain_db rs {g_src 0.0}} {
         variable pi; variable kT
-        set f_fe [expr {1.0 + $gamma/(1.0+$a) + 2*4*($gamma*$g_ai + 1.0/$r_ai)/$gm_eff}]
+        set f_fe [expr {1.0 + $gamma/(1.0+$a) + 2*4*($gamma*$g_ai + 1.0/$r_ai)/$gm_eff + $gamma*$g_src/$gm_eff}]
         set f_mix [expr {$f_fe*$pi*$pi/8.0}]
         set l [expr {pow(10, $loss_db/10.0)}]
         set vota2 [expr {2*4*$kT*$gamma/$gm1}]

@@ -6,23 +6,22 @@ namespace eval lnta {
     proc size {P} {
         variable pi
         dict with P {}
-        set i [expr {$i_lnta/2.0}]
-        puts "LNTA (push-pull CG, per side current I = I_LNTA/2 = [format %.3f [expr {$i*1e3}]] mA through NMOS and PMOS in series)"
+        puts "LNTA (push-pull CG; split port: the NMOS and PMOS CG carry their own currents, set by their gm/ID)"
         puts [format "  cross-coupling gain A = Cc/(Cc+Cgate) = %.2f  ->  gm_eff = (1+A)(gm_n+gm_p) = %.1f mS" $xcpl_a [expr {$gm_eff*1e3}]]
         set gsum [expr {$gm_eff/(1.0+$xcpl_a)}]
         set gm [expr {$gsum/2.0}]
-        set gmid [expr {$gm/$i}]
-        puts [format "  equal NMOS/PMOS gm for push-pull symmetry: gm_n = gm_p = %.2f mS, gm/ID = %.2f S/A" [expr {$gm*1e3}] $gmid]
-        set r [dict create i $i gm $gm gmid $gmid]
-        foreach dev {nfet pfet} L [list $l_cg_n $l_cg_p] {
+        puts [format "  equal NMOS/PMOS gm for push-pull symmetry: gm_n = gm_p = %.2f mS; gm/ID %.1f (NMOS) and %.1f (PMOS)" [expr {$gm*1e3}] $gmid_cg_n $gmid_cg_p]
+        set r [dict create gm $gm]
+        foreach dev {nfet pfet} L [list $l_cg_n $l_cg_p] gmid [list $gmid_cg_n $gmid_cg_p] {
+            set i [expr {$gm/$gmid}]
             set d [devtab::at_gmid $dev tt_27 $L $gmid]
             set w [expr {$i/[dict get $d idw]}]
             set cgg [expr {[dict get $d cggw]*$w}]
             set cc [expr {$xcpl_a/(1.0-$xcpl_a)*$cgg}]
-            puts [format "  %s L=%.2f: ID/W %.2f uA/um -> W = %.1f um; |VGS| %.3f V, Vdsat %.3f V, fT %.1f GHz, Cgg %.1f fF, Cc = A/(1-A) Cgg = %.2f pF" \
-                      $dev $L [expr {[dict get $d idw]*1e6}] $w [dict get $d vgs] [dict get $d vdsat] \
+            puts [format "  %s L=%.2f, ID = %.3f mA: ID/W %.2f uA/um -> W = %.1f um; |VGS| %.3f V, Vdsat %.3f V, fT %.1f GHz, Cgg %.1f fF, Cc = A/(1-A) Cgg = %.2f pF" \
+                      $dev $L [expr {$i*1e3}] [expr {[dict get $d idw]*1e6}] $w [dict get $d vgs] [dict get $d vdsat] \
                       [expr {[dict get $d ft]/1e9}] [expr {$cgg*1e15}] [expr {$cc*1e12}]]
-            dict set r $dev [dict merge $d [dict create L $L w $w cgg $cgg cc $cc]]
+            dict set r $dev [dict merge $d [dict create L $L w $w cgg $cgg cc $cc i $i]]
         }
         set fp [dict get $r pfet ft]
         puts [format "  PMOS fT cost at %.1f GHz: f/fT = %.3f -> |gm_p| down %.2f dB, phase lag %.1f deg (NMOS: %.1f deg)" \

@@ -13,10 +13,10 @@ set L [lnta::size $P]
 dict set R lnta $L
 
 rule "2. Active inductors, eq. (1) and (7) (analysis/ai.tcl)"
-set i [expr {$i_lnta/2.0}]
 set c_ai [expr {1.0/(2*$pi*$r_ai*$f_z_ai)}]
 set ai {}
-foreach side {n p} dev {nfet pfet} l [list $l_ai_n $l_ai_p] g [list $gmid_ai $gmid_ai_p] {
+foreach side {n p} dev {nfet pfet} l [list $l_ai_n $l_ai_p] g [list $gmid_ai $gmid_ai_p] rdeg [list $rdeg $rdeg_p] {
+    set i [dict get $L $dev i]
     set d [devtab::at_gmid $dev tt_27 $l $g]
     set w [expr {$i/[dict get $d idw]}]
     set gm [expr {$g*$i}]
@@ -42,7 +42,7 @@ dict set R headroom [dict remove $H rows]
 rule "4. Rauch TIA (analysis/tia.tcl)"
 proc tia_ss {P L H corner path} {
     dict with P {}
-    set i [expr {$i_lnta/2.0}]
+    set i [dict get $L [expr {$path eq "I" ? "nfet" : "pfet"}] i]
     set W [dict get $H widths]
     set pair [expr {$path eq "I" ? "pair_top" : "pair_bot"}]
     set d1dev [expr {$path eq "I" ? "pfet" : "nfet"}]
@@ -90,7 +90,8 @@ set mims [list \
     [list "C_M, 2 per OTA"                                      4 $cm] \
     [list "LNTA Cc, NMOS and PMOS, 2 sides"                     2 [dict get $L nfet cc]] \
     [list ""                                                     2 [dict get $L pfet cc]] \
-    [list "C_AI, NMOS and PMOS AI, 2 sides"                     4 $c_ai]]
+    [list "C_AI, NMOS and PMOS AI, 2 sides"                     4 $c_ai] \
+    [list "split port: NMOS-PMOS source coupling, 2 sides"      2 $c_src]]
 set amim 0.0
 foreach m $mims { lassign $m t n c
     set a [expr {$n*$c*1e15/$dens}]; set amim [expr {$amim + $a}]
@@ -103,18 +104,28 @@ dict set R area [dict create mim_mm2 [expr {$amim/1e6}] total_mm2 $atot c1_mm2_e
 
 rule "6. Budgets (analysis/budget.tcl)"
 set x [expr {2*$i2 + 2*$i3 + $n_cmfb*$i_cmfb}]
-set ibb [expr {$i_lnta + $x}]
+# split port: the NMOS CGs (2 sides) feed the I opamp's first stage, the PMOS CGs the Q opamp's
+set in [dict get $L nfet i]; set ip [dict get $L pfet i]
+set i_lnta [expr {2*($in + $ip)}]
+set ibbi [expr {2*$in + $x}]; set ibbq [expr {2*$ip + $x}]
 set itot [expr {$i_lnta + 2*$x}]
-set chi [budget::chi $i_lnta $ibb $ibb]
+set chi [budget::chi_port $i_lnta $ibbi $ibbq $itot]
+set chi_formula [budget::chi $i_lnta $ibbi $ibbq]
 puts [format "  per opamp, not stacked: 2nd stage %.0f uA + 3rd stage %.0f uA + CMFB %.0f uA = %.0f uA (chi >= 2.5 allows %.0f uA)" \
-          [expr {2*$i2*1e6}] [expr {2*$i3*1e6}] [expr {$n_cmfb*$i_cmfb*1e6}] [expr {$x*1e6}] [expr {[budget::x_max $i_lnta 2.5]*1e6}]]
-puts [format "  chain current I_LNTA + 2x = %.3f mA (limit 3.5);  I_BB = %.3f mA;  chi = %.3f (limit 2.5)" [expr {$itot*1e3}] [expr {$ibb*1e3}] $chi]
+          [expr {2*$i2*1e6}] [expr {2*$i3*1e6}] [expr {$n_cmfb*$i_cmfb*1e6}] [expr {$x*1e6}] [expr {[budget::x_max [expr {2*$in}] 2.5]*1e6}]]
+puts [format "  original double stacking (I_LNTA %.2f mA reused twice): chi would be %.3f" [expr {2*$in*1e3}] [budget::chi [expr {2*$in}] [expr {2*$in+$x}] [expr {2*$in+$x}]]]
+puts [format "  split port: I_LNTA = 2 x (%.3f + %.3f) = %.2f mA, each half reused once; chain current I_LNTA + 2x = %.3f mA (limit 3.5); I_BBI %.3f mA, I_BBQ %.3f mA" \
+          [expr {$in*1e3}] [expr {$ip*1e3}] [expr {$i_lnta*1e3}] [expr {$itot*1e3}] [expr {$ibbi*1e3}] [expr {$ibbq*1e3}]]
+puts [format "  chi = I_conv/I_stacked = (I_LNTA + I_BBI + I_BBQ)/I_drawn = %.3f  (the brief's formula, which assumes double reuse, would print %.3f: not used)" $chi $chi_formula]
 set g [budget::gain_db $gm_eff $balun_n2 $eta $r2 $balun_loss_db]
 puts [format "  conversion gain = 20log(gm_eff n/2 * eta * sqrt2/pi * 2 R2) - balun loss = %.1f dB (limit 38)" $g]
-set gm1 [expr {$gmid_in1*$i}]
+set gm1 [expr {$gmid_in1*min($in, $ip)}]
 set zx [cx::abs [cx::par [cx::c $rmix] [cx::zc [expr {2*$pi*$f_if}] $c1]]]
-set nfr [budget::nf $gamma $xcpl_a $gm_eff [expr {[dict get $ai n geff]/2+[dict get $ai p geff]/2}] $r_ai $balun_loss_db $gm1 $r2 $zx $g $rs]
-puts [format "  NF: front end %.2f dB (1 + gamma/(1+A) + AI terms), with 25 %% mixer folding pi^2/8 %.2f dB, + balun %.1f dB, + baseband (|Z_x| %.0f ohm at 1 MHz, F_BB %.3f) = %.2f dB (limit 10)" \
+# split port: a current source per CG source node, strong inversion at Vdsat = v_src_rail: g = 2 I / v_src_rail
+set g_src [expr {2.0*($in + $ip)/$v_src_rail}]
+set nfr [budget::nf $gamma $xcpl_a $gm_eff [expr {[dict get $ai n geff]/2+[dict get $ai p geff]/2}] $r_ai $balun_loss_db $gm1 $r2 $zx $g $rs $g_src]
+puts [format "  split-port input current sources: g = 2I/V = %.1f mS per side in all" [expr {$g_src*1e3}]]
+puts [format "  NF: front end %.2f dB (1 + gamma/(1+A) + AI terms + current sources), with 25 %% mixer folding pi^2/8 %.2f dB, + balun %.1f dB, + baseband (|Z_x| %.0f ohm at 1 MHz, F_BB %.3f) = %.2f dB (limit 10)" \
           [dict get $nfr nf_fe] [dict get $nfr nf_mix] $balun_loss_db $zx [dict get $nfr f_bb] [dict get $nfr nf]]
 lassign [op::g13 nfet tt_27 $l_cg_n [dict get $L nfet w] [dict get $L nfet vgs]] g1n g3n
 lassign [op::g13 pfet tt_27 $l_cg_p [dict get $L pfet w] [dict get $L pfet vgs]] g1p g3p

@@ -17,3 +17,4 @@ check "area estimate within limit"              {[dict get $R area total_mm2] <=
 check "stack fits at every corner (slack >= 0)" {[dict get $R headroom worst_slack] >= 0} {[dict get $R headroom worst_slack]}
 source [file join $t::root analysis params.tcl]
 check "LNTA input conductance = gm_eff"         {[near [expr {(1+[dict get $P xcpl_a])*2*[dict get $R lnta gm]}] [dict get $P gm_eff] 1e-6]} {}
+check "original double stacking reported as not fitting" {[dict get $R headroom worst_slack_paper] < 0} {[dict get $R headroom worst_slack_paper]}
