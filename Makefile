@@ -7,8 +7,8 @@ BLOCK_TESTS :=
 
 .PHONY: all doctor char analysis table test unit faults clean fresh-meas
 all: doctor analysis $(BLOCK_TESTS)
-	@$(TCLSH) check/check_spec.tcl -md build/spec_table.md || true
-	@echo "(table also in build/spec_table.md)"
+	@$(TCLSH) check/datasheet.tcl -out build/datasheet_table.md
+	@echo "(datasheet table in build/datasheet_table.md; make table holds it against spec/)"
 
 doctor:
 	@$(TCLSH) check/doctor.tcl
