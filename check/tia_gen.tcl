@@ -5,22 +5,22 @@ set xs [file normalize [file join [file dirname [info script]] .. xschem]]
 
 # ---- sizes (W, L in um); I path shown, the Q path is its mirror image (device types swapped) ----
 array set S {
-    w1 600 l1 0.15 nf1 60
-    w2 30  l2 0.3  nf2 6
-    wt2 4  lt2 1   mt2 16
-    wd 8   wx 6    ll 0.5
-    w3 20  l3 0.5  nf3 4
-    wsk 10 lsk 1   nfsk 2
+    w1 800 l1 0.2 nf1 80
+    w2 40  l2 0.5  nf2 4
+    wt2 4  lt2 1   mt2 12
+    wd 20  wx 19.8 ll 0.5
+    w3 88  l3 0.5  nf3 8
+    wsk 16 lsk 1   nfsk 2
     wb 4   lb 1
     wc 4   lc 1
     winj 8 linj 0.5
-    cm_w 22.2 rm_l 1.0
-    rs1_l 27 rs2_l 13.6
+    cm_w 18.5 rm_l 1.35
+    rs1_l 27 rs1c_l 40.5 rs2_l 13.6
 }
 set Ppins {{VDD inout} {VSS inout} {inp in} {inn in} {outp out} {outn out} {d1p inout} {d1n inout}
            {injp out} {injn out} {vref1 in} {vref2 in} {ibias in}}
 
-# CMFB1: senses the first-stage output CM (divider to the rail, ratio 1/2), compares with vref1,
+# CMFB1: senses the first-stage output CM (divider to the rail: d1 CM = 1.2 V for vref1 = 0.9 V), compares with vref1,
 # drives current injectors into the Rauch R2 nodes (path x: I or Q)
 proc cmfb1 {x} {
     global S xs
@@ -31,9 +31,9 @@ proc cmfb1 {x} {
     # sense divider: d1p,d1n -> s (R each), s -> rail of the pair (R)
     sch::res RA 0p35 $S(rs1_l) 1 d1p s VSS
     sch::res RB 0p35 $S(rs1_l) 1 d1n s VSS
-    sch::res RC 0p35 $S(rs1_l) 1 s [expr {$x eq "i" ? "VSS" : "VDD"}] VSS
+    sch::res RC 0p35 $S(rs1c_l) 1 s [expr {$x eq "i" ? "VSS" : "VDD"}] VSS
     # error amp: NMOS pair, PMOS mirror; output g1
-    sch::fet n MT $S(wb) $S(lb) 1 2 t nbias VSS VSS
+    sch::fet n MT $S(wb) $S(lb) 1 1 t nbias VSS VSS
     if {$x eq "i"} {
         sch::fet n MA $S(wc) $S(lc) 1 1 g1 s t VSS
         sch::fet n MB $S(wc) $S(lc) 1 1 m vref1 t VSS
@@ -63,7 +63,7 @@ proc cmfb2 {x} {
     foreach pn {{VDD inout} {VSS inout} {outp in} {outn in} {vref2 in} {nbias in} {cm2 out}} { sch::port {*}$pn }
     sch::res RA 0p35 $S(rs2_l) 1 outp s VSS
     sch::res RB 0p35 $S(rs2_l) 1 outn s VSS
-    sch::fet n MT $S(wb) $S(lb) 1 2 t nbias VSS VSS
+    sch::fet n MT $S(wb) $S(lb) 1 1 t nbias VSS VSS
     if {$x eq "i"} {
         sch::fet n MA $S(wc) $S(lc) 1 1 m s t VSS
         sch::fet n MB $S(wc) $S(lc) 1 1 cm2 vref2 t VSS
@@ -117,8 +117,11 @@ proc rauch {} {
     global xs
     sch::new
     foreach pn {{xp inout} {xn inout} {gp inout} {gn inout} {op inout} {on inout} {VSS inout}} { sch::port {*}$pn }
-    sch::res R1P 5p73 1.08 4 xp gp VSS
-    sch::res R1N 5p73 1.08 4 xn gn VSS
+    # R1 = four 400 ohm units in parallel (the kit resistor subckt ignores mult/m)
+    foreach k {a b c d} {
+        sch::res R1P$k 5p73 1.08 1 xp gp VSS
+        sch::res R1N$k 5p73 1.08 1 xn gn VSS
+    }
     sch::res R2P 1p41 6.75 1 xp op VSS
     sch::res R2N 1p41 6.75 1 xn on VSS
     sch::mim C1 29 29 65 xp xn
@@ -151,66 +154,75 @@ proc bench_common {} {
     sch::vsrc VR1 0.9 vref1 0
     sch::vsrc VR2 'vdd/2' vref2 0
 }
-# I path bench pieces: 5 uA bias into the cell, AI + LNTA stand-in (0.8 mA sink, 20k AC to ground)
+# I path bench pieces: 5 uA bias into the cell, AI + LNTA stand-in (0.8 mA sink, 20k output resistance)
 proc bench_i {sfx} {
     sch::isrc IBI$sfx 5u VDD ibias_i$sfx
     foreach s {p n} {
-        sch::isrc IAI$s$sfx 0.8m d1${s}_i$sfx 0
-        sch::rid RAI$s$sfx 20k d1${s}_i$sfx ai${s}_i$sfx
-        sch::cid CAI$s$sfx 1u ai${s}_i$sfx 0
+        # 0.8 mA sink that fades out below ~0.2 V (keeps the operating point physical)
+        sch::bsrc BAI$s$sfx I "0.8m*tanh(max(v(d1${s}_i$sfx),0)/0.1)" d1${s}_i$sfx 0
+        sch::rid RAI$s$sfx 20k d1${s}_i$sfx vai_i$sfx
     }
+    # the AI output resistance returns to the stack node's nominal level (1.2 V)
+    sch::vsrc VAI$sfx 1.2 vai_i$sfx 0
 }
-proc tb_loop {} {
-    global xs
-    sch::new
-    bench_common
-    bench_i ""
-    # mixer source resistance, 1k per side (AC only)
+# one copy of path x (i|q) for the loop bench; copy a carries the series-voltage injection, copy b the
+# shunt-current injection (Tian), so that a single op/ac solves both with the same operating point
+proc loop_copy {x c} {
+    set t ${x}$c
+    bench_$x $c
     foreach s {p n} {
-        sch::rid RS$s 1k x${s}_i sx${s}_i
-        sch::cid CS$s 1u sx${s}_i 0
+        # mixer source resistance, 1k per side (AC only)
+        sch::rid RS$s$t 1k x${s}_$t sx${s}_$t
+        sch::cid CS$s$t 1u sx${s}_$t 0
     }
-    # Tian probe, differential: series V (run 1) and shunt I (run 2) on each output
-    sch::vsrc VTP "dc 0 ac 1" fbp_i outp_i
-    sch::vsrc VTN "dc 0 ac 1 180" fbn_i outn_i
-    sch::isrc ITP "dc 0 ac 0" 0 outp_i
-    sch::isrc ITN "dc 0 ac 0 180" 0 outn_i
-    sch::sub ota_i.sym XAI {VDD VDD VSS 0 inp gp_i inn gn_i outp outp_i outn outn_i d1p d1p_i d1n d1n_i
-                             injp xp_i injn xn_i vref1 vref1 vref2 vref2 ibias ibias_i}
-    sch::sub tia_rauch.sym XRI {xp xp_i xn xn_i gp gp_i gn gn_i op fbp_i on fbn_i VSS 0}
-    sch::code CTL [string trim {
-.include corner.inc
-.control
-op
-
-let vd1 = (v(d1p_i)+v(d1n_i))/2
-let vg1 = (v(gp_i)+v(gn_i))/2
-let vo = (v(outp_i)+v(outn_i))/2
-let i2 = @m.xai.xmt2.msky130_fd_pr__nfet_01v8[id]
-let i3 = -@m.xai.xm3p.msky130_fd_pr__pfet_01v8[id] - @m.xai.xm3n.msky130_fd_pr__pfet_01v8[id]
-let ic1 = @m.xai.xc1.xmt.msky130_fd_pr__nfet_01v8[id] - @m.xai.xc1.xmip.msky130_fd_pr__pfet_01v8[id] - @m.xai.xc1.xmin.msky130_fd_pr__pfet_01v8[id]
-let ic2 = @m.xai.xc2.xmt.msky130_fd_pr__nfet_01v8[id]
-let i1 = -@m.xai.xm1p.msky130_fd_pr__pfet_01v8[id] - @m.xai.xm1n.msky130_fd_pr__pfet_01v8[id]
+    # differential probe between the OTA output (out) and the feedback network (fb)
+    set v [expr {$c eq "a" ? 1 : 0}]; set i [expr {1 - $v}]
+    sch::vsrc VTP$t "dc 0 ac $v" fbp_$t outp_$t
+    sch::vsrc VTN$t "dc 0 ac $v 180" fbn_$t outn_$t
+    sch::isrc ITP$t "dc 0 ac $i" 0 outp_$t
+    sch::isrc ITN$t "dc 0 ac $i 180" 0 outn_$t
+    sch::sub ota_$x.sym XA$t [list VDD VDD VSS 0 inp gp_$t inn gn_$t outp outp_$t outn outn_$t d1p d1p_$t d1n d1n_$t \
+                              injp xp_$t injn xn_$t vref1 vref1 vref2 vref2 ibias ibias_$t]
+    sch::sub tia_rauch.sym XR$t [list xp xp_$t xn xn_$t gp gp_$t gn gn_$t op fbp_$t on fbn_$t VSS 0]
+}
+# control text: op (CM levels, currents per stage), one ac, Tian loop gain, lg at 2 MHz, crossover, PM
+proc loop_ctl {paths} {
+    set ns {}; set ctl {}; set cl {}
+    foreach x $paths {
+        foreach c {a b} {
+            set t $x$c
+            append ns "+ v(d1p_$t)=1.2 v(d1n_$t)=1.2 v(gp_$t)=0.9 v(gn_$t)=0.9 v(xp_$t)=0.9 v(xn_$t)=0.9\n"
+            append ns "+ v(outp_$t)=0.9 v(outn_$t)=0.9 v(xa$t.o2p)=1.1 v(xa$t.o2n)=1.1 v(xa$t.t2)=0.6 v(xa$t.cm2)=0.75\n"
+            foreach nd {d1p d1n gp gn xp xn outp outn} {
+                append cl "DH$nd$t ${nd}_$t VDD dclamp\nDL$nd$t 0 ${nd}_$t dclamp\n"
+            }
+        }
+        set m "@m.xa${x}a"
+        append ctl "let vd1 = (v(d1p_${x}a)+v(d1n_${x}a))/2
+let vg1 = (v(gp_${x}a)+v(gn_${x}a))/2
+let vo = (v(outp_${x}a)+v(outn_${x}a))/2
+let i1 = abs($m.xm1p.msky130_fd_pr__pfet_01v8\[id\]) + abs($m.xm1n.msky130_fd_pr__pfet_01v8\[id\])
+let i2 = abs($m.xmt2.msky130_fd_pr__nfet_01v8\[id\])
+let i3 = abs($m.xm3p.msky130_fd_pr__pfet_01v8\[id\]) + abs($m.xm3n.msky130_fd_pr__pfet_01v8\[id\])
+let ic1 = abs($m.xc1.xmt.msky130_fd_pr__nfet_01v8\[id\]) + abs($m.xc1.xmip.msky130_fd_pr__pfet_01v8\[id\]) + abs($m.xc1.xmin.msky130_fd_pr__pfet_01v8\[id\])
+let ic2 = abs($m.xc2.xmt.msky130_fd_pr__nfet_01v8\[id\])
 let ibb = i2 + i3 + ic1 + ic2
-echo "vd1_cm_i $&vd1" > result.txt
-echo "vg1_cm_i $&vg1" >> result.txt
-echo "vout_cm_i $&vo" >> result.txt
-echo "i_stage1_i_uA $&i1" >> result.txt
-echo "i_stage2_i $&i2" >> result.txt
-echo "i_stage3_i $&i3" >> result.txt
-echo "i_cmfb1_i $&ic1" >> result.txt
-echo "i_cmfb2_i $&ic2" >> result.txt
-echo "i_bb_i $&ibb" >> result.txt
-ac dec 40 10k 10G
-alter vtp acmag=0
-alter vtn acmag=0
-alter itp acmag=1
-alter itn acmag=1
-ac dec 40 10k 10G
-let tv = -(ac1.v(outp_i)-ac1.v(outn_i))/(ac1.v(fbp_i)-ac1.v(fbn_i))
-let isent = -(ac2.i(vtp)-ac2.i(vtn))/2
-let iret = isent - 1
-let ti = -iret/isent
+echo \"vd1_cm_$x \$&vd1\" >> result.txt
+echo \"vg1_cm_$x \$&vg1\" >> result.txt
+echo \"vout_cm_$x \$&vo\" >> result.txt
+echo \"i_stage1_$x \$&i1\" >> result.txt
+echo \"i_stage2_$x \$&i2\" >> result.txt
+echo \"i_stage3_$x \$&i3\" >> result.txt
+echo \"i_cmfb1_$x \$&ic1\" >> result.txt
+echo \"i_cmfb2_$x \$&ic2\" >> result.txt
+echo \"i_bb_$x \$&ibb\" >> result.txt
+"
+    }
+    append ctl "ac dec 40 10k 10G\n"
+    foreach x $paths {
+        append ctl "let tv = -(v(outp_${x}a)-v(outn_${x}a))/(v(fbp_${x}a)-v(fbn_${x}a))
+let isent = -(i(vtp${x}b)-i(vtn${x}b))/2
+let ti = -(isent-1)/isent
 let t = (tv*ti-1)/(tv+ti+2)
 let tdb = db(t)
 let tph = 180/pi*cph(t)
@@ -218,13 +230,21 @@ meas ac lg2m find tdb at=2e6
 meas ac fc when tdb=0 fall=last
 meas ac phc find tph when tdb=0 fall=last
 let pm = 180 + phc
-echo "tia_lg_2m_i $&lg2m" >> result.txt
-echo "tia_fc_i $&fc" >> result.txt
-echo "tia_pm_i $&pm" >> result.txt
-wrdata loop_i.txt tdb tph
-.endc
-}]
+echo \"tia_lg_2m_$x \$&lg2m\" >> result.txt
+echo \"tia_fc_$x \$&fc\" >> result.txt
+echo \"tia_pm_$x \$&pm\" >> result.txt
+wrdata loop_$x.txt tdb tph
+"
+    }
+    return ".include corner.inc\n* bench-only clamp diodes (off in normal operation) keep Newton away from the\n* non-physical states that the behavioural xhigh_po model allows far outside the rails\n.model dclamp d is=1e-15 n=1\n$cl.nodeset v(vref1)=0.9\n$ns.control\necho \"# loop\" > result.txt\nop\n$ctl.endc"
+}
+proc tb_loop {paths} {
+    global xs
+    sch::new
+    bench_common
+    foreach x $paths { loop_copy $x a; loop_copy $x b }
+    sch::code CTL [loop_ctl $paths]
     sch::save $xs/tb_tia_loop.sch
 }
-tb_loop
+tb_loop {i}
 puts "tia_gen: wrote benches"

@@ -61,6 +61,17 @@ foreach c $corners {
         foreach p {i q} {
             if {[dict exists $vals ${spec}_$p]} { lappend vs [dict get $vals ${spec}_$p] }
         }
+        # operating-point sanity: a bench that solved to a wrong state must not report figures
+        foreach p {i q} {
+            if {[dict exists $vals vd1_cm_$p]} {
+                set vt [expr {$p eq "i" ? 1.2 : 0.6}]
+                set vo [expr {[lindex $c 2] / 2.0}]
+                if {[catch {expr {abs([dict get $vals vd1_cm_$p]-$vt) > 0.1 || abs([dict get $vals vout_cm_$p]-$vo) > 0.1}} off] || $off} {
+                    puts "  $name: path $p operating point off target"
+                    dict set vals ${spec}_$p opfail; set vs [lreplace $vs 0 end opfail]
+                }
+            }
+        }
         if {$bench eq "tb_tia_loop"} {
             if {[llength $vs] && [string is double -strict [lindex $vs 0]] && ([llength $vs] < 2 || [string is double -strict [lindex $vs 1]])} {
                 dict set vals $spec [tcl::mathfunc::$cmp {*}$vs]

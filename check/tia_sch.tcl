@@ -49,6 +49,7 @@ namespace eval sch {
     # ideal elements (benches only)
     proc vsrc {name value p m} { inst vsource.sym two "name=$name value=\"$value\" savecurrent=false" [list p $p m $m] }
     proc isrc {name value p m} { inst isource.sym two "name=$name value=\"$value\"" [list p $p m $m] }
+    proc bsrc {name var func p m} { inst bsource.sym two "name=$name VAR=$var FUNC=\"$func\" m=1" [list p $p m $m] }
     proc rid  {name value p m} { inst res.sym two "name=$name value=$value footprint=1206 device=resistor m=1" [list p $p m $m] }
     proc cid  {name value p m} { inst capa.sym two "name=$name value=$value footprint=1206 device=capacitor m=1" [list p $p m $m] }
     # port of the cell (dir in|out|inout), in symbol pin order

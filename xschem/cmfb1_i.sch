@@ -20,11 +20,11 @@ C {sky130_fd_pr/res_xhigh_po_0p35.sym} 300 0 0 0 {name=RB L=27 model=res_xhigh_p
 C {lab_pin.sym} 300 -30 0 0 {name=l4 sig_type=std_logic lab=d1n}
 C {lab_pin.sym} 300 30 0 0 {name=l5 sig_type=std_logic lab=s}
 C {lab_pin.sym} 280 0 0 0 {name=l6 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 600 0 0 0 {name=RC L=27 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 600 0 0 0 {name=RC L=40.5 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 600 -30 0 0 {name=l7 sig_type=std_logic lab=s}
 C {lab_pin.sym} 600 30 0 0 {name=l8 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 580 0 0 0 {name=l9 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=MT W=4 L=1 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=MT W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 0 {name=l10 sig_type=std_logic lab=t}
 C {lab_pin.sym} 880 0 0 0 {name=l11 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 920 30 0 0 {name=l12 sig_type=std_logic lab=VSS}

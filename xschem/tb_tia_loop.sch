@@ -13,105 +13,200 @@ C {lab_pin.sym} 300 30 0 0 {name=l4 sig_type=std_logic lab=0}
 C {vsource.sym} 600 0 0 0 {name=VR2 value="'vdd/2'" savecurrent=false}
 C {lab_pin.sym} 600 -30 0 0 {name=l5 sig_type=std_logic lab=vref2}
 C {lab_pin.sym} 600 30 0 0 {name=l6 sig_type=std_logic lab=0}
-C {isource.sym} 900 0 0 0 {name=IBI value="5u"}
+C {isource.sym} 900 0 0 0 {name=IBIa value="5u"}
 C {lab_pin.sym} 900 -30 0 0 {name=l7 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 900 30 0 0 {name=l8 sig_type=std_logic lab=ibias_i}
-C {isource.sym} 1200 0 0 0 {name=IAIp value="0.8m"}
-C {lab_pin.sym} 1200 -30 0 0 {name=l9 sig_type=std_logic lab=d1p_i}
+C {lab_pin.sym} 900 30 0 0 {name=l8 sig_type=std_logic lab=ibias_ia}
+C {bsource.sym} 1200 0 0 0 {name=BAIpa VAR=I FUNC="0.8m*tanh(max(v(d1p_ia),0)/0.1)" m=1}
+C {lab_pin.sym} 1200 -30 0 0 {name=l9 sig_type=std_logic lab=d1p_ia}
 C {lab_pin.sym} 1200 30 0 0 {name=l10 sig_type=std_logic lab=0}
-C {res.sym} 1500 0 0 0 {name=RAIp value=20k footprint=1206 device=resistor m=1}
-C {lab_pin.sym} 1500 -30 0 0 {name=l11 sig_type=std_logic lab=d1p_i}
-C {lab_pin.sym} 1500 30 0 0 {name=l12 sig_type=std_logic lab=aip_i}
-C {capa.sym} 1800 0 0 0 {name=CAIp value=1u footprint=1206 device=capacitor m=1}
-C {lab_pin.sym} 1800 -30 0 0 {name=l13 sig_type=std_logic lab=aip_i}
+C {res.sym} 1500 0 0 0 {name=RAIpa value=20k footprint=1206 device=resistor m=1}
+C {lab_pin.sym} 1500 -30 0 0 {name=l11 sig_type=std_logic lab=d1p_ia}
+C {lab_pin.sym} 1500 30 0 0 {name=l12 sig_type=std_logic lab=vai_ia}
+C {bsource.sym} 1800 0 0 0 {name=BAIna VAR=I FUNC="0.8m*tanh(max(v(d1n_ia),0)/0.1)" m=1}
+C {lab_pin.sym} 1800 -30 0 0 {name=l13 sig_type=std_logic lab=d1n_ia}
 C {lab_pin.sym} 1800 30 0 0 {name=l14 sig_type=std_logic lab=0}
-C {isource.sym} 2100 0 0 0 {name=IAIn value="0.8m"}
-C {lab_pin.sym} 2100 -30 0 0 {name=l15 sig_type=std_logic lab=d1n_i}
-C {lab_pin.sym} 2100 30 0 0 {name=l16 sig_type=std_logic lab=0}
-C {res.sym} 0 300 0 0 {name=RAIn value=20k footprint=1206 device=resistor m=1}
-C {lab_pin.sym} 0 270 0 0 {name=l17 sig_type=std_logic lab=d1n_i}
-C {lab_pin.sym} 0 330 0 0 {name=l18 sig_type=std_logic lab=ain_i}
-C {capa.sym} 300 300 0 0 {name=CAIn value=1u footprint=1206 device=capacitor m=1}
-C {lab_pin.sym} 300 270 0 0 {name=l19 sig_type=std_logic lab=ain_i}
-C {lab_pin.sym} 300 330 0 0 {name=l20 sig_type=std_logic lab=0}
-C {res.sym} 600 300 0 0 {name=RSp value=1k footprint=1206 device=resistor m=1}
-C {lab_pin.sym} 600 270 0 0 {name=l21 sig_type=std_logic lab=xp_i}
-C {lab_pin.sym} 600 330 0 0 {name=l22 sig_type=std_logic lab=sxp_i}
-C {capa.sym} 900 300 0 0 {name=CSp value=1u footprint=1206 device=capacitor m=1}
-C {lab_pin.sym} 900 270 0 0 {name=l23 sig_type=std_logic lab=sxp_i}
-C {lab_pin.sym} 900 330 0 0 {name=l24 sig_type=std_logic lab=0}
-C {res.sym} 1200 300 0 0 {name=RSn value=1k footprint=1206 device=resistor m=1}
-C {lab_pin.sym} 1200 270 0 0 {name=l25 sig_type=std_logic lab=xn_i}
-C {lab_pin.sym} 1200 330 0 0 {name=l26 sig_type=std_logic lab=sxn_i}
-C {capa.sym} 1500 300 0 0 {name=CSn value=1u footprint=1206 device=capacitor m=1}
-C {lab_pin.sym} 1500 270 0 0 {name=l27 sig_type=std_logic lab=sxn_i}
-C {lab_pin.sym} 1500 330 0 0 {name=l28 sig_type=std_logic lab=0}
-C {vsource.sym} 1800 300 0 0 {name=VTP value="dc 0 ac 1" savecurrent=false}
-C {lab_pin.sym} 1800 270 0 0 {name=l29 sig_type=std_logic lab=fbp_i}
-C {lab_pin.sym} 1800 330 0 0 {name=l30 sig_type=std_logic lab=outp_i}
-C {vsource.sym} 2100 300 0 0 {name=VTN value="dc 0 ac 1 180" savecurrent=false}
-C {lab_pin.sym} 2100 270 0 0 {name=l31 sig_type=std_logic lab=fbn_i}
-C {lab_pin.sym} 2100 330 0 0 {name=l32 sig_type=std_logic lab=outn_i}
-C {isource.sym} 0 600 0 0 {name=ITP value="dc 0 ac 0"}
+C {res.sym} 2100 0 0 0 {name=RAIna value=20k footprint=1206 device=resistor m=1}
+C {lab_pin.sym} 2100 -30 0 0 {name=l15 sig_type=std_logic lab=d1n_ia}
+C {lab_pin.sym} 2100 30 0 0 {name=l16 sig_type=std_logic lab=vai_ia}
+C {vsource.sym} 0 300 0 0 {name=VAIa value="1.2" savecurrent=false}
+C {lab_pin.sym} 0 270 0 0 {name=l17 sig_type=std_logic lab=vai_ia}
+C {lab_pin.sym} 0 330 0 0 {name=l18 sig_type=std_logic lab=0}
+C {res.sym} 300 300 0 0 {name=RSpia value=1k footprint=1206 device=resistor m=1}
+C {lab_pin.sym} 300 270 0 0 {name=l19 sig_type=std_logic lab=xp_ia}
+C {lab_pin.sym} 300 330 0 0 {name=l20 sig_type=std_logic lab=sxp_ia}
+C {capa.sym} 600 300 0 0 {name=CSpia value=1u footprint=1206 device=capacitor m=1}
+C {lab_pin.sym} 600 270 0 0 {name=l21 sig_type=std_logic lab=sxp_ia}
+C {lab_pin.sym} 600 330 0 0 {name=l22 sig_type=std_logic lab=0}
+C {res.sym} 900 300 0 0 {name=RSnia value=1k footprint=1206 device=resistor m=1}
+C {lab_pin.sym} 900 270 0 0 {name=l23 sig_type=std_logic lab=xn_ia}
+C {lab_pin.sym} 900 330 0 0 {name=l24 sig_type=std_logic lab=sxn_ia}
+C {capa.sym} 1200 300 0 0 {name=CSnia value=1u footprint=1206 device=capacitor m=1}
+C {lab_pin.sym} 1200 270 0 0 {name=l25 sig_type=std_logic lab=sxn_ia}
+C {lab_pin.sym} 1200 330 0 0 {name=l26 sig_type=std_logic lab=0}
+C {vsource.sym} 1500 300 0 0 {name=VTPia value="dc 0 ac 1" savecurrent=false}
+C {lab_pin.sym} 1500 270 0 0 {name=l27 sig_type=std_logic lab=fbp_ia}
+C {lab_pin.sym} 1500 330 0 0 {name=l28 sig_type=std_logic lab=outp_ia}
+C {vsource.sym} 1800 300 0 0 {name=VTNia value="dc 0 ac 1 180" savecurrent=false}
+C {lab_pin.sym} 1800 270 0 0 {name=l29 sig_type=std_logic lab=fbn_ia}
+C {lab_pin.sym} 1800 330 0 0 {name=l30 sig_type=std_logic lab=outn_ia}
+C {isource.sym} 2100 300 0 0 {name=ITPia value="dc 0 ac 0"}
+C {lab_pin.sym} 2100 270 0 0 {name=l31 sig_type=std_logic lab=0}
+C {lab_pin.sym} 2100 330 0 0 {name=l32 sig_type=std_logic lab=outp_ia}
+C {isource.sym} 0 600 0 0 {name=ITNia value="dc 0 ac 0 180"}
 C {lab_pin.sym} 0 570 0 0 {name=l33 sig_type=std_logic lab=0}
-C {lab_pin.sym} 0 630 0 0 {name=l34 sig_type=std_logic lab=outp_i}
-C {isource.sym} 300 600 0 0 {name=ITN value="dc 0 ac 0 180"}
-C {lab_pin.sym} 300 570 0 0 {name=l35 sig_type=std_logic lab=0}
-C {lab_pin.sym} 300 630 0 0 {name=l36 sig_type=std_logic lab=outn_i}
-C {ota_i.sym} 600 600 0 0 {name=XAI}
-C {lab_pin.sym} 500 600 0 0 {name=l37 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 500 620 0 0 {name=l38 sig_type=std_logic lab=0}
-C {lab_pin.sym} 500 640 0 0 {name=l39 sig_type=std_logic lab=gp_i}
-C {lab_pin.sym} 500 660 0 0 {name=l40 sig_type=std_logic lab=gn_i}
-C {lab_pin.sym} 500 680 0 0 {name=l41 sig_type=std_logic lab=outp_i}
-C {lab_pin.sym} 500 700 0 0 {name=l42 sig_type=std_logic lab=outn_i}
-C {lab_pin.sym} 500 720 0 0 {name=l43 sig_type=std_logic lab=d1p_i}
-C {lab_pin.sym} 500 740 0 0 {name=l44 sig_type=std_logic lab=d1n_i}
-C {lab_pin.sym} 500 760 0 0 {name=l45 sig_type=std_logic lab=xp_i}
-C {lab_pin.sym} 500 780 0 0 {name=l46 sig_type=std_logic lab=xn_i}
-C {lab_pin.sym} 500 800 0 0 {name=l47 sig_type=std_logic lab=vref1}
-C {lab_pin.sym} 500 820 0 0 {name=l48 sig_type=std_logic lab=vref2}
-C {lab_pin.sym} 500 840 0 0 {name=l49 sig_type=std_logic lab=ibias_i}
-C {tia_rauch.sym} 900 600 0 0 {name=XRI}
-C {lab_pin.sym} 800 600 0 0 {name=l50 sig_type=std_logic lab=xp_i}
-C {lab_pin.sym} 800 620 0 0 {name=l51 sig_type=std_logic lab=xn_i}
-C {lab_pin.sym} 800 640 0 0 {name=l52 sig_type=std_logic lab=gp_i}
-C {lab_pin.sym} 800 660 0 0 {name=l53 sig_type=std_logic lab=gn_i}
-C {lab_pin.sym} 800 680 0 0 {name=l54 sig_type=std_logic lab=fbp_i}
-C {lab_pin.sym} 800 700 0 0 {name=l55 sig_type=std_logic lab=fbn_i}
-C {lab_pin.sym} 800 720 0 0 {name=l56 sig_type=std_logic lab=0}
+C {lab_pin.sym} 0 630 0 0 {name=l34 sig_type=std_logic lab=outn_ia}
+C {ota_i.sym} 300 600 0 0 {name=XAia}
+C {lab_pin.sym} 200 600 0 0 {name=l35 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 200 620 0 0 {name=l36 sig_type=std_logic lab=0}
+C {lab_pin.sym} 200 640 0 0 {name=l37 sig_type=std_logic lab=gp_ia}
+C {lab_pin.sym} 200 660 0 0 {name=l38 sig_type=std_logic lab=gn_ia}
+C {lab_pin.sym} 200 680 0 0 {name=l39 sig_type=std_logic lab=outp_ia}
+C {lab_pin.sym} 200 700 0 0 {name=l40 sig_type=std_logic lab=outn_ia}
+C {lab_pin.sym} 200 720 0 0 {name=l41 sig_type=std_logic lab=d1p_ia}
+C {lab_pin.sym} 200 740 0 0 {name=l42 sig_type=std_logic lab=d1n_ia}
+C {lab_pin.sym} 200 760 0 0 {name=l43 sig_type=std_logic lab=xp_ia}
+C {lab_pin.sym} 200 780 0 0 {name=l44 sig_type=std_logic lab=xn_ia}
+C {lab_pin.sym} 200 800 0 0 {name=l45 sig_type=std_logic lab=vref1}
+C {lab_pin.sym} 200 820 0 0 {name=l46 sig_type=std_logic lab=vref2}
+C {lab_pin.sym} 200 840 0 0 {name=l47 sig_type=std_logic lab=ibias_ia}
+C {tia_rauch.sym} 600 600 0 0 {name=XRia}
+C {lab_pin.sym} 500 600 0 0 {name=l48 sig_type=std_logic lab=xp_ia}
+C {lab_pin.sym} 500 620 0 0 {name=l49 sig_type=std_logic lab=xn_ia}
+C {lab_pin.sym} 500 640 0 0 {name=l50 sig_type=std_logic lab=gp_ia}
+C {lab_pin.sym} 500 660 0 0 {name=l51 sig_type=std_logic lab=gn_ia}
+C {lab_pin.sym} 500 680 0 0 {name=l52 sig_type=std_logic lab=fbp_ia}
+C {lab_pin.sym} 500 700 0 0 {name=l53 sig_type=std_logic lab=fbn_ia}
+C {lab_pin.sym} 500 720 0 0 {name=l54 sig_type=std_logic lab=0}
+C {isource.sym} 900 600 0 0 {name=IBIb value="5u"}
+C {lab_pin.sym} 900 570 0 0 {name=l55 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 900 630 0 0 {name=l56 sig_type=std_logic lab=ibias_ib}
+C {bsource.sym} 1200 600 0 0 {name=BAIpb VAR=I FUNC="0.8m*tanh(max(v(d1p_ib),0)/0.1)" m=1}
+C {lab_pin.sym} 1200 570 0 0 {name=l57 sig_type=std_logic lab=d1p_ib}
+C {lab_pin.sym} 1200 630 0 0 {name=l58 sig_type=std_logic lab=0}
+C {res.sym} 1500 600 0 0 {name=RAIpb value=20k footprint=1206 device=resistor m=1}
+C {lab_pin.sym} 1500 570 0 0 {name=l59 sig_type=std_logic lab=d1p_ib}
+C {lab_pin.sym} 1500 630 0 0 {name=l60 sig_type=std_logic lab=vai_ib}
+C {bsource.sym} 1800 600 0 0 {name=BAInb VAR=I FUNC="0.8m*tanh(max(v(d1n_ib),0)/0.1)" m=1}
+C {lab_pin.sym} 1800 570 0 0 {name=l61 sig_type=std_logic lab=d1n_ib}
+C {lab_pin.sym} 1800 630 0 0 {name=l62 sig_type=std_logic lab=0}
+C {res.sym} 2100 600 0 0 {name=RAInb value=20k footprint=1206 device=resistor m=1}
+C {lab_pin.sym} 2100 570 0 0 {name=l63 sig_type=std_logic lab=d1n_ib}
+C {lab_pin.sym} 2100 630 0 0 {name=l64 sig_type=std_logic lab=vai_ib}
+C {vsource.sym} 0 900 0 0 {name=VAIb value="1.2" savecurrent=false}
+C {lab_pin.sym} 0 870 0 0 {name=l65 sig_type=std_logic lab=vai_ib}
+C {lab_pin.sym} 0 930 0 0 {name=l66 sig_type=std_logic lab=0}
+C {res.sym} 300 900 0 0 {name=RSpib value=1k footprint=1206 device=resistor m=1}
+C {lab_pin.sym} 300 870 0 0 {name=l67 sig_type=std_logic lab=xp_ib}
+C {lab_pin.sym} 300 930 0 0 {name=l68 sig_type=std_logic lab=sxp_ib}
+C {capa.sym} 600 900 0 0 {name=CSpib value=1u footprint=1206 device=capacitor m=1}
+C {lab_pin.sym} 600 870 0 0 {name=l69 sig_type=std_logic lab=sxp_ib}
+C {lab_pin.sym} 600 930 0 0 {name=l70 sig_type=std_logic lab=0}
+C {res.sym} 900 900 0 0 {name=RSnib value=1k footprint=1206 device=resistor m=1}
+C {lab_pin.sym} 900 870 0 0 {name=l71 sig_type=std_logic lab=xn_ib}
+C {lab_pin.sym} 900 930 0 0 {name=l72 sig_type=std_logic lab=sxn_ib}
+C {capa.sym} 1200 900 0 0 {name=CSnib value=1u footprint=1206 device=capacitor m=1}
+C {lab_pin.sym} 1200 870 0 0 {name=l73 sig_type=std_logic lab=sxn_ib}
+C {lab_pin.sym} 1200 930 0 0 {name=l74 sig_type=std_logic lab=0}
+C {vsource.sym} 1500 900 0 0 {name=VTPib value="dc 0 ac 0" savecurrent=false}
+C {lab_pin.sym} 1500 870 0 0 {name=l75 sig_type=std_logic lab=fbp_ib}
+C {lab_pin.sym} 1500 930 0 0 {name=l76 sig_type=std_logic lab=outp_ib}
+C {vsource.sym} 1800 900 0 0 {name=VTNib value="dc 0 ac 0 180" savecurrent=false}
+C {lab_pin.sym} 1800 870 0 0 {name=l77 sig_type=std_logic lab=fbn_ib}
+C {lab_pin.sym} 1800 930 0 0 {name=l78 sig_type=std_logic lab=outn_ib}
+C {isource.sym} 2100 900 0 0 {name=ITPib value="dc 0 ac 1"}
+C {lab_pin.sym} 2100 870 0 0 {name=l79 sig_type=std_logic lab=0}
+C {lab_pin.sym} 2100 930 0 0 {name=l80 sig_type=std_logic lab=outp_ib}
+C {isource.sym} 0 1200 0 0 {name=ITNib value="dc 0 ac 1 180"}
+C {lab_pin.sym} 0 1170 0 0 {name=l81 sig_type=std_logic lab=0}
+C {lab_pin.sym} 0 1230 0 0 {name=l82 sig_type=std_logic lab=outn_ib}
+C {ota_i.sym} 300 1200 0 0 {name=XAib}
+C {lab_pin.sym} 200 1200 0 0 {name=l83 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 200 1220 0 0 {name=l84 sig_type=std_logic lab=0}
+C {lab_pin.sym} 200 1240 0 0 {name=l85 sig_type=std_logic lab=gp_ib}
+C {lab_pin.sym} 200 1260 0 0 {name=l86 sig_type=std_logic lab=gn_ib}
+C {lab_pin.sym} 200 1280 0 0 {name=l87 sig_type=std_logic lab=outp_ib}
+C {lab_pin.sym} 200 1300 0 0 {name=l88 sig_type=std_logic lab=outn_ib}
+C {lab_pin.sym} 200 1320 0 0 {name=l89 sig_type=std_logic lab=d1p_ib}
+C {lab_pin.sym} 200 1340 0 0 {name=l90 sig_type=std_logic lab=d1n_ib}
+C {lab_pin.sym} 200 1360 0 0 {name=l91 sig_type=std_logic lab=xp_ib}
+C {lab_pin.sym} 200 1380 0 0 {name=l92 sig_type=std_logic lab=xn_ib}
+C {lab_pin.sym} 200 1400 0 0 {name=l93 sig_type=std_logic lab=vref1}
+C {lab_pin.sym} 200 1420 0 0 {name=l94 sig_type=std_logic lab=vref2}
+C {lab_pin.sym} 200 1440 0 0 {name=l95 sig_type=std_logic lab=ibias_ib}
+C {tia_rauch.sym} 600 1200 0 0 {name=XRib}
+C {lab_pin.sym} 500 1200 0 0 {name=l96 sig_type=std_logic lab=xp_ib}
+C {lab_pin.sym} 500 1220 0 0 {name=l97 sig_type=std_logic lab=xn_ib}
+C {lab_pin.sym} 500 1240 0 0 {name=l98 sig_type=std_logic lab=gp_ib}
+C {lab_pin.sym} 500 1260 0 0 {name=l99 sig_type=std_logic lab=gn_ib}
+C {lab_pin.sym} 500 1280 0 0 {name=l100 sig_type=std_logic lab=fbp_ib}
+C {lab_pin.sym} 500 1300 0 0 {name=l101 sig_type=std_logic lab=fbn_ib}
+C {lab_pin.sym} 500 1320 0 0 {name=l102 sig_type=std_logic lab=0}
 C {code_shown.sym} -900 -200 0 0 {name=CTL only_toplevel=false value=".include corner.inc
+* bench-only clamp diodes (off in normal operation) keep Newton away from the
+* non-physical states that the behavioural xhigh_po model allows far outside the rails
+.model dclamp d is=1e-15 n=1
+DHd1pia d1p_ia VDD dclamp
+DLd1pia 0 d1p_ia dclamp
+DHd1nia d1n_ia VDD dclamp
+DLd1nia 0 d1n_ia dclamp
+DHgpia gp_ia VDD dclamp
+DLgpia 0 gp_ia dclamp
+DHgnia gn_ia VDD dclamp
+DLgnia 0 gn_ia dclamp
+DHxpia xp_ia VDD dclamp
+DLxpia 0 xp_ia dclamp
+DHxnia xn_ia VDD dclamp
+DLxnia 0 xn_ia dclamp
+DHoutpia outp_ia VDD dclamp
+DLoutpia 0 outp_ia dclamp
+DHoutnia outn_ia VDD dclamp
+DLoutnia 0 outn_ia dclamp
+DHd1pib d1p_ib VDD dclamp
+DLd1pib 0 d1p_ib dclamp
+DHd1nib d1n_ib VDD dclamp
+DLd1nib 0 d1n_ib dclamp
+DHgpib gp_ib VDD dclamp
+DLgpib 0 gp_ib dclamp
+DHgnib gn_ib VDD dclamp
+DLgnib 0 gn_ib dclamp
+DHxpib xp_ib VDD dclamp
+DLxpib 0 xp_ib dclamp
+DHxnib xn_ib VDD dclamp
+DLxnib 0 xn_ib dclamp
+DHoutpib outp_ib VDD dclamp
+DLoutpib 0 outp_ib dclamp
+DHoutnib outn_ib VDD dclamp
+DLoutnib 0 outn_ib dclamp
+.nodeset v(vref1)=0.9
++ v(d1p_ia)=1.2 v(d1n_ia)=1.2 v(gp_ia)=0.9 v(gn_ia)=0.9 v(xp_ia)=0.9 v(xn_ia)=0.9
++ v(outp_ia)=0.9 v(outn_ia)=0.9 v(xaia.o2p)=1.1 v(xaia.o2n)=1.1 v(xaia.t2)=0.6 v(xaia.cm2)=0.75
++ v(d1p_ib)=1.2 v(d1n_ib)=1.2 v(gp_ib)=0.9 v(gn_ib)=0.9 v(xp_ib)=0.9 v(xn_ib)=0.9
++ v(outp_ib)=0.9 v(outn_ib)=0.9 v(xaib.o2p)=1.1 v(xaib.o2n)=1.1 v(xaib.t2)=0.6 v(xaib.cm2)=0.75
 .control
+echo \\"# loop\\" > result.txt
 op
-
-let vd1 = (v(d1p_i)+v(d1n_i))/2
-let vg1 = (v(gp_i)+v(gn_i))/2
-let vo = (v(outp_i)+v(outn_i))/2
-let i2 = @m.xai.xmt2.msky130_fd_pr__nfet_01v8[id]
-let i3 = -@m.xai.xm3p.msky130_fd_pr__pfet_01v8[id] - @m.xai.xm3n.msky130_fd_pr__pfet_01v8[id]
-let ic1 = @m.xai.xc1.xmt.msky130_fd_pr__nfet_01v8[id] - @m.xai.xc1.xmip.msky130_fd_pr__pfet_01v8[id] - @m.xai.xc1.xmin.msky130_fd_pr__pfet_01v8[id]
-let ic2 = @m.xai.xc2.xmt.msky130_fd_pr__nfet_01v8[id]
-let i1 = -@m.xai.xm1p.msky130_fd_pr__pfet_01v8[id] - @m.xai.xm1n.msky130_fd_pr__pfet_01v8[id]
+let vd1 = (v(d1p_ia)+v(d1n_ia))/2
+let vg1 = (v(gp_ia)+v(gn_ia))/2
+let vo = (v(outp_ia)+v(outn_ia))/2
+let i1 = abs(@m.xaia.xm1p.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xaia.xm1n.msky130_fd_pr__pfet_01v8[id])
+let i2 = abs(@m.xaia.xmt2.msky130_fd_pr__nfet_01v8[id])
+let i3 = abs(@m.xaia.xm3p.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xaia.xm3n.msky130_fd_pr__pfet_01v8[id])
+let ic1 = abs(@m.xaia.xc1.xmt.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xaia.xc1.xmip.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xaia.xc1.xmin.msky130_fd_pr__pfet_01v8[id])
+let ic2 = abs(@m.xaia.xc2.xmt.msky130_fd_pr__nfet_01v8[id])
 let ibb = i2 + i3 + ic1 + ic2
-echo \\"vd1_cm_i $&vd1\\" > result.txt
+echo \\"vd1_cm_i $&vd1\\" >> result.txt
 echo \\"vg1_cm_i $&vg1\\" >> result.txt
 echo \\"vout_cm_i $&vo\\" >> result.txt
-echo \\"i_stage1_i_uA $&i1\\" >> result.txt
+echo \\"i_stage1_i $&i1\\" >> result.txt
 echo \\"i_stage2_i $&i2\\" >> result.txt
 echo \\"i_stage3_i $&i3\\" >> result.txt
 echo \\"i_cmfb1_i $&ic1\\" >> result.txt
 echo \\"i_cmfb2_i $&ic2\\" >> result.txt
 echo \\"i_bb_i $&ibb\\" >> result.txt
 ac dec 40 10k 10G
-alter vtp acmag=0
-alter vtn acmag=0
-alter itp acmag=1
-alter itn acmag=1
-ac dec 40 10k 10G
-let tv = -(ac1.v(outp_i)-ac1.v(outn_i))/(ac1.v(fbp_i)-ac1.v(fbn_i))
-let isent = -(ac2.i(vtp)-ac2.i(vtn))/2
-let iret = isent - 1
-let ti = -iret/isent
+let tv = -(v(outp_ia)-v(outn_ia))/(v(fbp_ia)-v(fbn_ia))
+let isent = -(i(vtpib)-i(vtnib))/2
+let ti = -(isent-1)/isent
 let t = (tv*ti-1)/(tv+ti+2)
 let tdb = db(t)
 let tph = 180/pi*cph(t)

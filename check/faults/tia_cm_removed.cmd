@@ -1,0 +1,1 @@
+tclsh check/tia_run.tcl tb_tia_loop ci -meas build/meas_fault_tia && tclsh check/check_spec.tcl -meas build/meas_fault_tia
