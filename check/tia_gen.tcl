@@ -151,76 +151,110 @@ puts "tia_gen: wrote schematics in $xs"
 # corner.inc (written per corner by check/tia_run.tcl) holds .lib, .temp and .param vdd
 proc bench_common {} {
     sch::vsrc VDD 'vdd' VDD 0
-    sch::vsrc VR1 0.9 vref1 0
     sch::vsrc VR2 'vdd/2' vref2 0
 }
-# I path bench pieces: 5 uA bias into the cell, AI + LNTA stand-in (0.8 mA sink, 20k output resistance)
+# I path bench pieces: 5 uA bias into the cell, AI + LNTA stand-in (0.70 mA sink, split port, 20k output resistance)
 proc bench_i {sfx} {
     sch::isrc IBI$sfx 5u VDD ibias_i$sfx
     foreach s {p n} {
-        # 0.8 mA sink that fades out below ~0.2 V (keeps the operating point physical)
-        sch::bsrc BAI$s$sfx I "0.8m*tanh(max(v(d1${s}_i$sfx),0)/0.1)" d1${s}_i$sfx 0
+        # 0.70 mA sink that fades out below ~0.2 V (keeps the operating point physical)
+        sch::bsrc BAI$s$sfx I "0.7m*tanh(max(v(d1${s}_i$sfx),0)/0.1)" d1${s}_i$sfx 0
         sch::rid RAI$s$sfx 20k d1${s}_i$sfx vai_i$sfx
     }
     # the AI output resistance returns to the stack node's nominal level (1.2 V)
     sch::vsrc VAI$sfx 1.2 vai_i$sfx 0
+    # CMFB1 target: 0.75 x the d1 CM level (1.2 V)
+    sch::vsrc VR1I$sfx 0.9 vref1_i$sfx 0
 }
-# one copy of path x (i|q) for the loop bench; copy a carries the series-voltage injection, copy b the
-# shunt-current injection (Tian), so that a single op/ac solves both with the same operating point
+# one copy of path x (i|q) for the loop bench: mixer source resistance, differential Tian probe between the OTA
+# output (out) and the feedback network (fb), the OTA and the Rauch network. Copy a carries the series voltage
+# injection, copy b the shunt current injection, so that a single ac gives both Tian transfer functions.
 proc loop_copy {x c} {
-    set t ${x}$c
+    set t $x$c
     bench_$x $c
     foreach s {p n} {
         # mixer source resistance, 1k per side (AC only)
         sch::rid RS$s$t 1k x${s}_$t sx${s}_$t
         sch::cid CS$s$t 1u sx${s}_$t 0
     }
-    # differential probe between the OTA output (out) and the feedback network (fb)
     set v [expr {$c eq "a" ? 1 : 0}]; set i [expr {1 - $v}]
     sch::vsrc VTP$t "dc 0 ac $v" fbp_$t outp_$t
     sch::vsrc VTN$t "dc 0 ac $v 180" fbn_$t outn_$t
     sch::isrc ITP$t "dc 0 ac $i" 0 outp_$t
     sch::isrc ITN$t "dc 0 ac $i 180" 0 outn_$t
     sch::sub ota_$x.sym XA$t [list VDD VDD VSS 0 inp gp_$t inn gn_$t outp outp_$t outn outn_$t d1p d1p_$t d1n d1n_$t \
-                              injp xp_$t injn xn_$t vref1 vref1 vref2 vref2 ibias ibias_$t]
+                              injp xp_$t injn xn_$t vref1 vref1_$t vref2 vref2 ibias ibias_$t]
     sch::sub tia_rauch.sym XR$t [list xp xp_$t xn xn_$t gp gp_$t gn gn_$t op fbp_$t on fbn_$t VSS 0]
 }
-# control text: op (CM levels, currents per stage), one ac, Tian loop gain, lg at 2 MHz, crossover, PM
-proc loop_ctl {paths} {
-    set ns {}; set ctl {}; set cl {}
-    foreach x $paths {
-        foreach c {a b} {
-            set t $x$c
-            append ns "+ v(d1p_$t)=1.2 v(d1n_$t)=1.2 v(gp_$t)=0.9 v(gn_$t)=0.9 v(xp_$t)=0.9 v(xn_$t)=0.9\n"
-            append ns "+ v(outp_$t)=0.9 v(outn_$t)=0.9 v(xa$t.o2p)=1.1 v(xa$t.o2n)=1.1 v(xa$t.t2)=0.6 v(xa$t.cm2)=0.75\n"
-            foreach nd {d1p d1n gp gn xp xn outp outn} {
-                append cl "DH$nd$t ${nd}_$t VDD dclamp\nDL$nd$t 0 ${nd}_$t dclamp\n"
-            }
-        }
-        set m "@m.xa${x}a"
-        append ctl "let vd1 = (v(d1p_${x}a)+v(d1n_${x}a))/2
-let vg1 = (v(gp_${x}a)+v(gn_${x}a))/2
-let vo = (v(outp_${x}a)+v(outn_${x}a))/2
-let i1 = abs($m.xm1p.msky130_fd_pr__pfet_01v8\[id\]) + abs($m.xm1n.msky130_fd_pr__pfet_01v8\[id\])
-let i2 = abs($m.xmt2.msky130_fd_pr__nfet_01v8\[id\])
-let i3 = abs($m.xm3p.msky130_fd_pr__pfet_01v8\[id\]) + abs($m.xm3n.msky130_fd_pr__pfet_01v8\[id\])
-let ic1 = abs($m.xc1.xmt.msky130_fd_pr__nfet_01v8\[id\]) + abs($m.xc1.xmip.msky130_fd_pr__pfet_01v8\[id\]) + abs($m.xc1.xmin.msky130_fd_pr__pfet_01v8\[id\])
-let ic2 = abs($m.xc2.xmt.msky130_fd_pr__nfet_01v8\[id\])
-let ibb = i2 + i3 + ic1 + ic2
-echo \"vd1_cm_$x \$&vd1\" >> result.txt
-echo \"vg1_cm_$x \$&vg1\" >> result.txt
-echo \"vout_cm_$x \$&vo\" >> result.txt
-echo \"i_stage1_$x \$&i1\" >> result.txt
-echo \"i_stage2_$x \$&i2\" >> result.txt
-echo \"i_stage3_$x \$&i3\" >> result.txt
-echo \"i_cmfb1_$x \$&ic1\" >> result.txt
-echo \"i_cmfb2_$x \$&ic2\" >> result.txt
-echo \"i_bb_$x \$&ibb\" >> result.txt
+# nominal levels per path (nodesets and the op sanity check): d1 CM, CMFB1 sense tap, internal nodes
+proc lev {x what} { dict get {i {d1 1.2 s1 0.9 g 0.9 o2 1.1 cm2 0.75 ga 1.5 gb 0.3} q {d1 0.6 s1 0.9 g 0.9 o2 0.7 cm2 1.05 ga 1.5 gb 0.3}} $x $what }
+# device parameter access in the control text: stage-1 and stage-3 supply-side devices are pfet in I, nfet in Q
+proc dp {x c dev par {kind main}} {
+    set pm [expr {$x eq "i" ? "pfet" : "nfet"}]; set nm [expr {$x eq "i" ? "nfet" : "pfet"}]
+    # the parameter is first copied to a vector (ngspice does not index an @ reference directly)
+    variable ::dpn; incr ::dpn
+    append ::dpl "let dp$::dpn = @m.xa$x$c.$dev.msky130_fd_pr__[expr {$kind eq "main" ? $pm : $nm}]_01v8\[$par\]\n"
+    return "dp$::dpn"
+}
+# op figures of path x, read from device parameters after the ac (so they belong to the operating point the
+# ac linearised): CM levels, injection, supply current of each stage of one opamp; ok_x = both copies sane
+proc op_ctl {x} {
+    set ::dpl {}; set ::dpn 0
+    # rail the stage-1 and stage-3 sources sit on
+    # (ngspice reports a pfet's vds/vgs as source-drain/source-gate magnitudes)
+    set r [expr {$x eq "i" ? "vddv -" : "0 +"}]
+    set t {}
+    foreach c {a b} {
+        append t "let vd1$c = $r [dp $x $c xm1p vds]
+let vo$c = $r [dp $x $c xm3p vds]
 "
     }
-    append ctl "ac dec 40 10k 10G\n"
+    append t "let vg1 = $r [dp $x a xm1p vgs]
+let vd1 = vd1a
+let vo = voa
+let i1 = abs([dp $x a xm1p id]) + abs([dp $x a xm1n id])
+let i2 = abs([dp $x a xmt2 id aux])
+let i3 = abs([dp $x a xm3p id]) + abs([dp $x a xm3n id])
+let ic1 = abs([dp $x a xc1.xmt id aux]) + abs([dp $x a xc1.xmip id]) + abs([dp $x a xc1.xmin id])
+let ic2 = abs([dp $x a xc2.xmt id aux])
+let iinj = abs([dp $x a xc1.xmip id]) - abs([dp $x a xc1.xmkp id aux])
+let ibb = i2 + i3 + ic1 + ic2
+let ok_$x = (abs(vd1a - [lev $x d1]) lt 0.1) and (abs(voa - vddv/2) lt 0.1) and (abs(vd1b - vd1a) lt 1e-3) and (abs(vob - voa) lt 1e-3)
+"
+    return "$::dpl$t"
+}
+proc op_echo {x} {
+    set t {}
+    foreach {k v} {vd1_cm vd1 vg1_cm vg1 vout_cm vo i_inj iinj i_stage1 i1 i_stage2 i2 i_stage3 i3 i_cmfb1 ic1 i_cmfb2 ic2 i_bb ibb} {
+        append t "let e_$v = mean($v)\necho \"${k}_$x \$&e_$v\" >> result.txt\n"
+    }
+    return $t
+}
+# nodesets and bench clamp diodes for copy c of path x
+proc ns_ctl {x c} {
+    set t $x$c
+    set d1 [lev $x d1]; set o2 [lev $x o2]; set cm2 [lev $x cm2]
+    set ns "+ v(d1p_$t)=$d1 v(d1n_$t)=$d1 v(gp_$t)=0.9 v(gn_$t)=0.9 v(xp_$t)=0.9 v(xn_$t)=0.9\n"
+    append ns "+ v(outp_$t)=0.9 v(outn_$t)=0.9 v(xa$t.o2p)=$o2 v(xa$t.o2n)=$o2 v(xa$t.cm2)=$cm2\n"
+    append ns "+ v(xa$t.xc1.g1)=[lev $x ga] v(xa$t.xc2.s)=0.9 v(xa$t.xc1.s)=[lev $x s1]\n"
+    set cl {}
+    foreach nd {d1p d1n gp gn xp xn outp outn} {
+        append cl "DH$nd$t ${nd}_$t VDD dclamp\nDL$nd$t 0 ${nd}_$t dclamp\n"
+    }
+    return [list $ns $cl]
+}
+# control text. The kit xhigh_po body resistance has a voltage coefficient that turns negative far outside the
+# rails, so the circuit equations also hold non-physical solutions that plain Newton sometimes lands in: the ac
+# (which solves its own op) is tried with Newton from the nodesets, then source stepping, then gmin stepping,
+# and the first one whose op is sane in both copies is kept (op_method_<x> records which; 0 = none).
+proc loop_ctl {paths} {
+    set ns {}; set cl {}; set chk {}; set lg {}; set oe {}
     foreach x $paths {
-        append ctl "let tv = -(v(outp_${x}a)-v(outn_${x}a))/(v(fbp_${x}a)-v(fbn_${x}a))
+        foreach c {a b} { lassign [ns_ctl $x $c] n d; append ns $n; append cl $d }
+        append chk [op_ctl $x]
+        lappend okv ok_$x
+        append oe [op_echo $x]
+        append lg "let tv = -(v(outp_${x}a)-v(outn_${x}a))/(v(fbp_${x}a)-v(fbn_${x}a))
 let isent = -(i(vtp${x}b)-i(vtn${x}b))/2
 let ti = -(isent-1)/isent
 let t = (tv*ti-1)/(tv+ti+2)
@@ -236,7 +270,14 @@ echo \"tia_pm_$x \$&pm\" >> result.txt
 wrdata loop_$x.txt tdb tph
 "
     }
-    return ".include corner.inc\n* bench-only clamp diodes (off in normal operation) keep Newton away from the\n* non-physical states that the behavioural xhigh_po model allows far outside the rails\n.model dclamp d is=1e-15 n=1\n$cl.nodeset v(vref1)=0.9\n$ns.control\necho \"# loop\" > result.txt\nop\n$ctl.endc"
+    set okall [join $okv " and "]
+    set try "ac dec 40 10k 10G\n$chk\nlet okall = $okall\n"
+    set ctl "let vddv = @vdd\[dc\]\nlet meth = 1\n$try"
+    append ctl "if okall eq 0\n  option noopiter gminsteps=0\n  let meth = 2\n  $try\nend\n"
+    append ctl "if okall eq 0\n  option noopiter gminsteps=20 srcsteps=0\n  let meth = 3\n  $try\nend\n"
+    append ctl "if okall eq 0\n  let meth = 0\nend\n"
+    append ctl "echo \"op_method \$&meth\" >> result.txt\n$oe$lg"
+    return ".include corner.inc\n* bench-only clamp diodes (off in normal operation)\n.model dclamp d is=1e-15 n=1\n$cl.nodeset v(vref1_ia)=0.9 v(vref1_ib)=0.9\n$ns.control\necho \"# loop\" > result.txt\n$ctl.endc"
 }
 proc tb_loop {paths} {
     global xs

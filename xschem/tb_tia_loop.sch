@@ -7,29 +7,29 @@ E {}
 C {vsource.sym} 0 0 0 0 {name=VDD value="'vdd'" savecurrent=false}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=0}
-C {vsource.sym} 300 0 0 0 {name=VR1 value="0.9" savecurrent=false}
-C {lab_pin.sym} 300 -30 0 0 {name=l3 sig_type=std_logic lab=vref1}
+C {vsource.sym} 300 0 0 0 {name=VR2 value="'vdd/2'" savecurrent=false}
+C {lab_pin.sym} 300 -30 0 0 {name=l3 sig_type=std_logic lab=vref2}
 C {lab_pin.sym} 300 30 0 0 {name=l4 sig_type=std_logic lab=0}
-C {vsource.sym} 600 0 0 0 {name=VR2 value="'vdd/2'" savecurrent=false}
-C {lab_pin.sym} 600 -30 0 0 {name=l5 sig_type=std_logic lab=vref2}
-C {lab_pin.sym} 600 30 0 0 {name=l6 sig_type=std_logic lab=0}
-C {isource.sym} 900 0 0 0 {name=IBIa value="5u"}
-C {lab_pin.sym} 900 -30 0 0 {name=l7 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 900 30 0 0 {name=l8 sig_type=std_logic lab=ibias_ia}
-C {bsource.sym} 1200 0 0 0 {name=BAIpa VAR=I FUNC="0.8m*tanh(max(v(d1p_ia),0)/0.1)" m=1}
+C {isource.sym} 600 0 0 0 {name=IBIa value="5u"}
+C {lab_pin.sym} 600 -30 0 0 {name=l5 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 600 30 0 0 {name=l6 sig_type=std_logic lab=ibias_ia}
+C {bsource.sym} 900 0 0 0 {name=BAIpa VAR=I FUNC="0.7m*tanh(max(v(d1p_ia),0)/0.1)" m=1}
+C {lab_pin.sym} 900 -30 0 0 {name=l7 sig_type=std_logic lab=d1p_ia}
+C {lab_pin.sym} 900 30 0 0 {name=l8 sig_type=std_logic lab=0}
+C {res.sym} 1200 0 0 0 {name=RAIpa value=20k footprint=1206 device=resistor m=1}
 C {lab_pin.sym} 1200 -30 0 0 {name=l9 sig_type=std_logic lab=d1p_ia}
-C {lab_pin.sym} 1200 30 0 0 {name=l10 sig_type=std_logic lab=0}
-C {res.sym} 1500 0 0 0 {name=RAIpa value=20k footprint=1206 device=resistor m=1}
-C {lab_pin.sym} 1500 -30 0 0 {name=l11 sig_type=std_logic lab=d1p_ia}
-C {lab_pin.sym} 1500 30 0 0 {name=l12 sig_type=std_logic lab=vai_ia}
-C {bsource.sym} 1800 0 0 0 {name=BAIna VAR=I FUNC="0.8m*tanh(max(v(d1n_ia),0)/0.1)" m=1}
+C {lab_pin.sym} 1200 30 0 0 {name=l10 sig_type=std_logic lab=vai_ia}
+C {bsource.sym} 1500 0 0 0 {name=BAIna VAR=I FUNC="0.7m*tanh(max(v(d1n_ia),0)/0.1)" m=1}
+C {lab_pin.sym} 1500 -30 0 0 {name=l11 sig_type=std_logic lab=d1n_ia}
+C {lab_pin.sym} 1500 30 0 0 {name=l12 sig_type=std_logic lab=0}
+C {res.sym} 1800 0 0 0 {name=RAIna value=20k footprint=1206 device=resistor m=1}
 C {lab_pin.sym} 1800 -30 0 0 {name=l13 sig_type=std_logic lab=d1n_ia}
-C {lab_pin.sym} 1800 30 0 0 {name=l14 sig_type=std_logic lab=0}
-C {res.sym} 2100 0 0 0 {name=RAIna value=20k footprint=1206 device=resistor m=1}
-C {lab_pin.sym} 2100 -30 0 0 {name=l15 sig_type=std_logic lab=d1n_ia}
-C {lab_pin.sym} 2100 30 0 0 {name=l16 sig_type=std_logic lab=vai_ia}
-C {vsource.sym} 0 300 0 0 {name=VAIa value="1.2" savecurrent=false}
-C {lab_pin.sym} 0 270 0 0 {name=l17 sig_type=std_logic lab=vai_ia}
+C {lab_pin.sym} 1800 30 0 0 {name=l14 sig_type=std_logic lab=vai_ia}
+C {vsource.sym} 2100 0 0 0 {name=VAIa value="1.2" savecurrent=false}
+C {lab_pin.sym} 2100 -30 0 0 {name=l15 sig_type=std_logic lab=vai_ia}
+C {lab_pin.sym} 2100 30 0 0 {name=l16 sig_type=std_logic lab=0}
+C {vsource.sym} 0 300 0 0 {name=VR1Ia value="0.9" savecurrent=false}
+C {lab_pin.sym} 0 270 0 0 {name=l17 sig_type=std_logic lab=vref1_ia}
 C {lab_pin.sym} 0 330 0 0 {name=l18 sig_type=std_logic lab=0}
 C {res.sym} 300 300 0 0 {name=RSpia value=1k footprint=1206 device=resistor m=1}
 C {lab_pin.sym} 300 270 0 0 {name=l19 sig_type=std_logic lab=xp_ia}
@@ -66,7 +66,7 @@ C {lab_pin.sym} 200 720 0 0 {name=l41 sig_type=std_logic lab=d1p_ia}
 C {lab_pin.sym} 200 740 0 0 {name=l42 sig_type=std_logic lab=d1n_ia}
 C {lab_pin.sym} 200 760 0 0 {name=l43 sig_type=std_logic lab=xp_ia}
 C {lab_pin.sym} 200 780 0 0 {name=l44 sig_type=std_logic lab=xn_ia}
-C {lab_pin.sym} 200 800 0 0 {name=l45 sig_type=std_logic lab=vref1}
+C {lab_pin.sym} 200 800 0 0 {name=l45 sig_type=std_logic lab=vref1_ia}
 C {lab_pin.sym} 200 820 0 0 {name=l46 sig_type=std_logic lab=vref2}
 C {lab_pin.sym} 200 840 0 0 {name=l47 sig_type=std_logic lab=ibias_ia}
 C {tia_rauch.sym} 600 600 0 0 {name=XRia}
@@ -80,13 +80,13 @@ C {lab_pin.sym} 500 720 0 0 {name=l54 sig_type=std_logic lab=0}
 C {isource.sym} 900 600 0 0 {name=IBIb value="5u"}
 C {lab_pin.sym} 900 570 0 0 {name=l55 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 900 630 0 0 {name=l56 sig_type=std_logic lab=ibias_ib}
-C {bsource.sym} 1200 600 0 0 {name=BAIpb VAR=I FUNC="0.8m*tanh(max(v(d1p_ib),0)/0.1)" m=1}
+C {bsource.sym} 1200 600 0 0 {name=BAIpb VAR=I FUNC="0.7m*tanh(max(v(d1p_ib),0)/0.1)" m=1}
 C {lab_pin.sym} 1200 570 0 0 {name=l57 sig_type=std_logic lab=d1p_ib}
 C {lab_pin.sym} 1200 630 0 0 {name=l58 sig_type=std_logic lab=0}
 C {res.sym} 1500 600 0 0 {name=RAIpb value=20k footprint=1206 device=resistor m=1}
 C {lab_pin.sym} 1500 570 0 0 {name=l59 sig_type=std_logic lab=d1p_ib}
 C {lab_pin.sym} 1500 630 0 0 {name=l60 sig_type=std_logic lab=vai_ib}
-C {bsource.sym} 1800 600 0 0 {name=BAInb VAR=I FUNC="0.8m*tanh(max(v(d1n_ib),0)/0.1)" m=1}
+C {bsource.sym} 1800 600 0 0 {name=BAInb VAR=I FUNC="0.7m*tanh(max(v(d1n_ib),0)/0.1)" m=1}
 C {lab_pin.sym} 1800 570 0 0 {name=l61 sig_type=std_logic lab=d1n_ib}
 C {lab_pin.sym} 1800 630 0 0 {name=l62 sig_type=std_logic lab=0}
 C {res.sym} 2100 600 0 0 {name=RAInb value=20k footprint=1206 device=resistor m=1}
@@ -95,55 +95,57 @@ C {lab_pin.sym} 2100 630 0 0 {name=l64 sig_type=std_logic lab=vai_ib}
 C {vsource.sym} 0 900 0 0 {name=VAIb value="1.2" savecurrent=false}
 C {lab_pin.sym} 0 870 0 0 {name=l65 sig_type=std_logic lab=vai_ib}
 C {lab_pin.sym} 0 930 0 0 {name=l66 sig_type=std_logic lab=0}
-C {res.sym} 300 900 0 0 {name=RSpib value=1k footprint=1206 device=resistor m=1}
-C {lab_pin.sym} 300 870 0 0 {name=l67 sig_type=std_logic lab=xp_ib}
-C {lab_pin.sym} 300 930 0 0 {name=l68 sig_type=std_logic lab=sxp_ib}
-C {capa.sym} 600 900 0 0 {name=CSpib value=1u footprint=1206 device=capacitor m=1}
-C {lab_pin.sym} 600 870 0 0 {name=l69 sig_type=std_logic lab=sxp_ib}
-C {lab_pin.sym} 600 930 0 0 {name=l70 sig_type=std_logic lab=0}
-C {res.sym} 900 900 0 0 {name=RSnib value=1k footprint=1206 device=resistor m=1}
-C {lab_pin.sym} 900 870 0 0 {name=l71 sig_type=std_logic lab=xn_ib}
-C {lab_pin.sym} 900 930 0 0 {name=l72 sig_type=std_logic lab=sxn_ib}
-C {capa.sym} 1200 900 0 0 {name=CSnib value=1u footprint=1206 device=capacitor m=1}
-C {lab_pin.sym} 1200 870 0 0 {name=l73 sig_type=std_logic lab=sxn_ib}
-C {lab_pin.sym} 1200 930 0 0 {name=l74 sig_type=std_logic lab=0}
-C {vsource.sym} 1500 900 0 0 {name=VTPib value="dc 0 ac 0" savecurrent=false}
-C {lab_pin.sym} 1500 870 0 0 {name=l75 sig_type=std_logic lab=fbp_ib}
-C {lab_pin.sym} 1500 930 0 0 {name=l76 sig_type=std_logic lab=outp_ib}
-C {vsource.sym} 1800 900 0 0 {name=VTNib value="dc 0 ac 0 180" savecurrent=false}
-C {lab_pin.sym} 1800 870 0 0 {name=l77 sig_type=std_logic lab=fbn_ib}
-C {lab_pin.sym} 1800 930 0 0 {name=l78 sig_type=std_logic lab=outn_ib}
-C {isource.sym} 2100 900 0 0 {name=ITPib value="dc 0 ac 1"}
-C {lab_pin.sym} 2100 870 0 0 {name=l79 sig_type=std_logic lab=0}
-C {lab_pin.sym} 2100 930 0 0 {name=l80 sig_type=std_logic lab=outp_ib}
-C {isource.sym} 0 1200 0 0 {name=ITNib value="dc 0 ac 1 180"}
+C {vsource.sym} 300 900 0 0 {name=VR1Ib value="0.9" savecurrent=false}
+C {lab_pin.sym} 300 870 0 0 {name=l67 sig_type=std_logic lab=vref1_ib}
+C {lab_pin.sym} 300 930 0 0 {name=l68 sig_type=std_logic lab=0}
+C {res.sym} 600 900 0 0 {name=RSpib value=1k footprint=1206 device=resistor m=1}
+C {lab_pin.sym} 600 870 0 0 {name=l69 sig_type=std_logic lab=xp_ib}
+C {lab_pin.sym} 600 930 0 0 {name=l70 sig_type=std_logic lab=sxp_ib}
+C {capa.sym} 900 900 0 0 {name=CSpib value=1u footprint=1206 device=capacitor m=1}
+C {lab_pin.sym} 900 870 0 0 {name=l71 sig_type=std_logic lab=sxp_ib}
+C {lab_pin.sym} 900 930 0 0 {name=l72 sig_type=std_logic lab=0}
+C {res.sym} 1200 900 0 0 {name=RSnib value=1k footprint=1206 device=resistor m=1}
+C {lab_pin.sym} 1200 870 0 0 {name=l73 sig_type=std_logic lab=xn_ib}
+C {lab_pin.sym} 1200 930 0 0 {name=l74 sig_type=std_logic lab=sxn_ib}
+C {capa.sym} 1500 900 0 0 {name=CSnib value=1u footprint=1206 device=capacitor m=1}
+C {lab_pin.sym} 1500 870 0 0 {name=l75 sig_type=std_logic lab=sxn_ib}
+C {lab_pin.sym} 1500 930 0 0 {name=l76 sig_type=std_logic lab=0}
+C {vsource.sym} 1800 900 0 0 {name=VTPib value="dc 0 ac 0" savecurrent=false}
+C {lab_pin.sym} 1800 870 0 0 {name=l77 sig_type=std_logic lab=fbp_ib}
+C {lab_pin.sym} 1800 930 0 0 {name=l78 sig_type=std_logic lab=outp_ib}
+C {vsource.sym} 2100 900 0 0 {name=VTNib value="dc 0 ac 0 180" savecurrent=false}
+C {lab_pin.sym} 2100 870 0 0 {name=l79 sig_type=std_logic lab=fbn_ib}
+C {lab_pin.sym} 2100 930 0 0 {name=l80 sig_type=std_logic lab=outn_ib}
+C {isource.sym} 0 1200 0 0 {name=ITPib value="dc 0 ac 1"}
 C {lab_pin.sym} 0 1170 0 0 {name=l81 sig_type=std_logic lab=0}
-C {lab_pin.sym} 0 1230 0 0 {name=l82 sig_type=std_logic lab=outn_ib}
-C {ota_i.sym} 300 1200 0 0 {name=XAib}
-C {lab_pin.sym} 200 1200 0 0 {name=l83 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 200 1220 0 0 {name=l84 sig_type=std_logic lab=0}
-C {lab_pin.sym} 200 1240 0 0 {name=l85 sig_type=std_logic lab=gp_ib}
-C {lab_pin.sym} 200 1260 0 0 {name=l86 sig_type=std_logic lab=gn_ib}
-C {lab_pin.sym} 200 1280 0 0 {name=l87 sig_type=std_logic lab=outp_ib}
-C {lab_pin.sym} 200 1300 0 0 {name=l88 sig_type=std_logic lab=outn_ib}
-C {lab_pin.sym} 200 1320 0 0 {name=l89 sig_type=std_logic lab=d1p_ib}
-C {lab_pin.sym} 200 1340 0 0 {name=l90 sig_type=std_logic lab=d1n_ib}
-C {lab_pin.sym} 200 1360 0 0 {name=l91 sig_type=std_logic lab=xp_ib}
-C {lab_pin.sym} 200 1380 0 0 {name=l92 sig_type=std_logic lab=xn_ib}
-C {lab_pin.sym} 200 1400 0 0 {name=l93 sig_type=std_logic lab=vref1}
-C {lab_pin.sym} 200 1420 0 0 {name=l94 sig_type=std_logic lab=vref2}
-C {lab_pin.sym} 200 1440 0 0 {name=l95 sig_type=std_logic lab=ibias_ib}
-C {tia_rauch.sym} 600 1200 0 0 {name=XRib}
-C {lab_pin.sym} 500 1200 0 0 {name=l96 sig_type=std_logic lab=xp_ib}
-C {lab_pin.sym} 500 1220 0 0 {name=l97 sig_type=std_logic lab=xn_ib}
-C {lab_pin.sym} 500 1240 0 0 {name=l98 sig_type=std_logic lab=gp_ib}
-C {lab_pin.sym} 500 1260 0 0 {name=l99 sig_type=std_logic lab=gn_ib}
-C {lab_pin.sym} 500 1280 0 0 {name=l100 sig_type=std_logic lab=fbp_ib}
-C {lab_pin.sym} 500 1300 0 0 {name=l101 sig_type=std_logic lab=fbn_ib}
-C {lab_pin.sym} 500 1320 0 0 {name=l102 sig_type=std_logic lab=0}
+C {lab_pin.sym} 0 1230 0 0 {name=l82 sig_type=std_logic lab=outp_ib}
+C {isource.sym} 300 1200 0 0 {name=ITNib value="dc 0 ac 1 180"}
+C {lab_pin.sym} 300 1170 0 0 {name=l83 sig_type=std_logic lab=0}
+C {lab_pin.sym} 300 1230 0 0 {name=l84 sig_type=std_logic lab=outn_ib}
+C {ota_i.sym} 600 1200 0 0 {name=XAib}
+C {lab_pin.sym} 500 1200 0 0 {name=l85 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 500 1220 0 0 {name=l86 sig_type=std_logic lab=0}
+C {lab_pin.sym} 500 1240 0 0 {name=l87 sig_type=std_logic lab=gp_ib}
+C {lab_pin.sym} 500 1260 0 0 {name=l88 sig_type=std_logic lab=gn_ib}
+C {lab_pin.sym} 500 1280 0 0 {name=l89 sig_type=std_logic lab=outp_ib}
+C {lab_pin.sym} 500 1300 0 0 {name=l90 sig_type=std_logic lab=outn_ib}
+C {lab_pin.sym} 500 1320 0 0 {name=l91 sig_type=std_logic lab=d1p_ib}
+C {lab_pin.sym} 500 1340 0 0 {name=l92 sig_type=std_logic lab=d1n_ib}
+C {lab_pin.sym} 500 1360 0 0 {name=l93 sig_type=std_logic lab=xp_ib}
+C {lab_pin.sym} 500 1380 0 0 {name=l94 sig_type=std_logic lab=xn_ib}
+C {lab_pin.sym} 500 1400 0 0 {name=l95 sig_type=std_logic lab=vref1_ib}
+C {lab_pin.sym} 500 1420 0 0 {name=l96 sig_type=std_logic lab=vref2}
+C {lab_pin.sym} 500 1440 0 0 {name=l97 sig_type=std_logic lab=ibias_ib}
+C {tia_rauch.sym} 900 1200 0 0 {name=XRib}
+C {lab_pin.sym} 800 1200 0 0 {name=l98 sig_type=std_logic lab=xp_ib}
+C {lab_pin.sym} 800 1220 0 0 {name=l99 sig_type=std_logic lab=xn_ib}
+C {lab_pin.sym} 800 1240 0 0 {name=l100 sig_type=std_logic lab=gp_ib}
+C {lab_pin.sym} 800 1260 0 0 {name=l101 sig_type=std_logic lab=gn_ib}
+C {lab_pin.sym} 800 1280 0 0 {name=l102 sig_type=std_logic lab=fbp_ib}
+C {lab_pin.sym} 800 1300 0 0 {name=l103 sig_type=std_logic lab=fbn_ib}
+C {lab_pin.sym} 800 1320 0 0 {name=l104 sig_type=std_logic lab=0}
 C {code_shown.sym} -900 -200 0 0 {name=CTL only_toplevel=false value=".include corner.inc
-* bench-only clamp diodes (off in normal operation) keep Newton away from the
-* non-physical states that the behavioural xhigh_po model allows far outside the rails
+* bench-only clamp diodes (off in normal operation)
 .model dclamp d is=1e-15 n=1
 DHd1pia d1p_ia VDD dclamp
 DLd1pia 0 d1p_ia dclamp
@@ -177,33 +179,153 @@ DHoutpib outp_ib VDD dclamp
 DLoutpib 0 outp_ib dclamp
 DHoutnib outn_ib VDD dclamp
 DLoutnib 0 outn_ib dclamp
-.nodeset v(vref1)=0.9
+.nodeset v(vref1_ia)=0.9 v(vref1_ib)=0.9
 + v(d1p_ia)=1.2 v(d1n_ia)=1.2 v(gp_ia)=0.9 v(gn_ia)=0.9 v(xp_ia)=0.9 v(xn_ia)=0.9
-+ v(outp_ia)=0.9 v(outn_ia)=0.9 v(xaia.o2p)=1.1 v(xaia.o2n)=1.1 v(xaia.t2)=0.6 v(xaia.cm2)=0.75
++ v(outp_ia)=0.9 v(outn_ia)=0.9 v(xaia.o2p)=1.1 v(xaia.o2n)=1.1 v(xaia.cm2)=0.75
++ v(xaia.xc1.g1)=1.5 v(xaia.xc2.s)=0.9 v(xaia.xc1.s)=0.9
 + v(d1p_ib)=1.2 v(d1n_ib)=1.2 v(gp_ib)=0.9 v(gn_ib)=0.9 v(xp_ib)=0.9 v(xn_ib)=0.9
-+ v(outp_ib)=0.9 v(outn_ib)=0.9 v(xaib.o2p)=1.1 v(xaib.o2n)=1.1 v(xaib.t2)=0.6 v(xaib.cm2)=0.75
++ v(outp_ib)=0.9 v(outn_ib)=0.9 v(xaib.o2p)=1.1 v(xaib.o2n)=1.1 v(xaib.cm2)=0.75
++ v(xaib.xc1.g1)=1.5 v(xaib.xc2.s)=0.9 v(xaib.xc1.s)=0.9
 .control
 echo \\"# loop\\" > result.txt
-op
-let vd1 = (v(d1p_ia)+v(d1n_ia))/2
-let vg1 = (v(gp_ia)+v(gn_ia))/2
-let vo = (v(outp_ia)+v(outn_ia))/2
-let i1 = abs(@m.xaia.xm1p.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xaia.xm1n.msky130_fd_pr__pfet_01v8[id])
-let i2 = abs(@m.xaia.xmt2.msky130_fd_pr__nfet_01v8[id])
-let i3 = abs(@m.xaia.xm3p.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xaia.xm3n.msky130_fd_pr__pfet_01v8[id])
-let ic1 = abs(@m.xaia.xc1.xmt.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xaia.xc1.xmip.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xaia.xc1.xmin.msky130_fd_pr__pfet_01v8[id])
-let ic2 = abs(@m.xaia.xc2.xmt.msky130_fd_pr__nfet_01v8[id])
-let ibb = i2 + i3 + ic1 + ic2
-echo \\"vd1_cm_i $&vd1\\" >> result.txt
-echo \\"vg1_cm_i $&vg1\\" >> result.txt
-echo \\"vout_cm_i $&vo\\" >> result.txt
-echo \\"i_stage1_i $&i1\\" >> result.txt
-echo \\"i_stage2_i $&i2\\" >> result.txt
-echo \\"i_stage3_i $&i3\\" >> result.txt
-echo \\"i_cmfb1_i $&ic1\\" >> result.txt
-echo \\"i_cmfb2_i $&ic2\\" >> result.txt
-echo \\"i_bb_i $&ibb\\" >> result.txt
+let vddv = @vdd[dc]
+let meth = 1
 ac dec 40 10k 10G
+let dp1 = @m.xaia.xm1p.msky130_fd_pr__pfet_01v8[vds]
+let dp2 = @m.xaia.xm3p.msky130_fd_pr__pfet_01v8[vds]
+let dp3 = @m.xaib.xm1p.msky130_fd_pr__pfet_01v8[vds]
+let dp4 = @m.xaib.xm3p.msky130_fd_pr__pfet_01v8[vds]
+let dp5 = @m.xaia.xm1p.msky130_fd_pr__pfet_01v8[vgs]
+let dp6 = @m.xaia.xm1p.msky130_fd_pr__pfet_01v8[id]
+let dp7 = @m.xaia.xm1n.msky130_fd_pr__pfet_01v8[id]
+let dp8 = @m.xaia.xmt2.msky130_fd_pr__nfet_01v8[id]
+let dp9 = @m.xaia.xm3p.msky130_fd_pr__pfet_01v8[id]
+let dp10 = @m.xaia.xm3n.msky130_fd_pr__pfet_01v8[id]
+let dp11 = @m.xaia.xc1.xmt.msky130_fd_pr__nfet_01v8[id]
+let dp12 = @m.xaia.xc1.xmip.msky130_fd_pr__pfet_01v8[id]
+let dp13 = @m.xaia.xc1.xmin.msky130_fd_pr__pfet_01v8[id]
+let dp14 = @m.xaia.xc2.xmt.msky130_fd_pr__nfet_01v8[id]
+let dp15 = @m.xaia.xc1.xmip.msky130_fd_pr__pfet_01v8[id]
+let dp16 = @m.xaia.xc1.xmkp.msky130_fd_pr__nfet_01v8[id]
+let vd1a = vddv - dp1
+let voa = vddv - dp2
+let vd1b = vddv - dp3
+let vob = vddv - dp4
+let vg1 = vddv - dp5
+let vd1 = vd1a
+let vo = voa
+let i1 = abs(dp6) + abs(dp7)
+let i2 = abs(dp8)
+let i3 = abs(dp9) + abs(dp10)
+let ic1 = abs(dp11) + abs(dp12) + abs(dp13)
+let ic2 = abs(dp14)
+let iinj = abs(dp15) - abs(dp16)
+let ibb = i2 + i3 + ic1 + ic2
+let ok_i = (abs(vd1a - 1.2) lt 0.1) and (abs(voa - vddv/2) lt 0.1) and (abs(vd1b - vd1a) lt 1e-3) and (abs(vob - voa) lt 1e-3)
+
+let okall = ok_i
+if okall eq 0
+  option noopiter gminsteps=0
+  let meth = 2
+  ac dec 40 10k 10G
+let dp1 = @m.xaia.xm1p.msky130_fd_pr__pfet_01v8[vds]
+let dp2 = @m.xaia.xm3p.msky130_fd_pr__pfet_01v8[vds]
+let dp3 = @m.xaib.xm1p.msky130_fd_pr__pfet_01v8[vds]
+let dp4 = @m.xaib.xm3p.msky130_fd_pr__pfet_01v8[vds]
+let dp5 = @m.xaia.xm1p.msky130_fd_pr__pfet_01v8[vgs]
+let dp6 = @m.xaia.xm1p.msky130_fd_pr__pfet_01v8[id]
+let dp7 = @m.xaia.xm1n.msky130_fd_pr__pfet_01v8[id]
+let dp8 = @m.xaia.xmt2.msky130_fd_pr__nfet_01v8[id]
+let dp9 = @m.xaia.xm3p.msky130_fd_pr__pfet_01v8[id]
+let dp10 = @m.xaia.xm3n.msky130_fd_pr__pfet_01v8[id]
+let dp11 = @m.xaia.xc1.xmt.msky130_fd_pr__nfet_01v8[id]
+let dp12 = @m.xaia.xc1.xmip.msky130_fd_pr__pfet_01v8[id]
+let dp13 = @m.xaia.xc1.xmin.msky130_fd_pr__pfet_01v8[id]
+let dp14 = @m.xaia.xc2.xmt.msky130_fd_pr__nfet_01v8[id]
+let dp15 = @m.xaia.xc1.xmip.msky130_fd_pr__pfet_01v8[id]
+let dp16 = @m.xaia.xc1.xmkp.msky130_fd_pr__nfet_01v8[id]
+let vd1a = vddv - dp1
+let voa = vddv - dp2
+let vd1b = vddv - dp3
+let vob = vddv - dp4
+let vg1 = vddv - dp5
+let vd1 = vd1a
+let vo = voa
+let i1 = abs(dp6) + abs(dp7)
+let i2 = abs(dp8)
+let i3 = abs(dp9) + abs(dp10)
+let ic1 = abs(dp11) + abs(dp12) + abs(dp13)
+let ic2 = abs(dp14)
+let iinj = abs(dp15) - abs(dp16)
+let ibb = i2 + i3 + ic1 + ic2
+let ok_i = (abs(vd1a - 1.2) lt 0.1) and (abs(voa - vddv/2) lt 0.1) and (abs(vd1b - vd1a) lt 1e-3) and (abs(vob - voa) lt 1e-3)
+
+let okall = ok_i
+
+end
+if okall eq 0
+  option noopiter gminsteps=20 srcsteps=0
+  let meth = 3
+  ac dec 40 10k 10G
+let dp1 = @m.xaia.xm1p.msky130_fd_pr__pfet_01v8[vds]
+let dp2 = @m.xaia.xm3p.msky130_fd_pr__pfet_01v8[vds]
+let dp3 = @m.xaib.xm1p.msky130_fd_pr__pfet_01v8[vds]
+let dp4 = @m.xaib.xm3p.msky130_fd_pr__pfet_01v8[vds]
+let dp5 = @m.xaia.xm1p.msky130_fd_pr__pfet_01v8[vgs]
+let dp6 = @m.xaia.xm1p.msky130_fd_pr__pfet_01v8[id]
+let dp7 = @m.xaia.xm1n.msky130_fd_pr__pfet_01v8[id]
+let dp8 = @m.xaia.xmt2.msky130_fd_pr__nfet_01v8[id]
+let dp9 = @m.xaia.xm3p.msky130_fd_pr__pfet_01v8[id]
+let dp10 = @m.xaia.xm3n.msky130_fd_pr__pfet_01v8[id]
+let dp11 = @m.xaia.xc1.xmt.msky130_fd_pr__nfet_01v8[id]
+let dp12 = @m.xaia.xc1.xmip.msky130_fd_pr__pfet_01v8[id]
+let dp13 = @m.xaia.xc1.xmin.msky130_fd_pr__pfet_01v8[id]
+let dp14 = @m.xaia.xc2.xmt.msky130_fd_pr__nfet_01v8[id]
+let dp15 = @m.xaia.xc1.xmip.msky130_fd_pr__pfet_01v8[id]
+let dp16 = @m.xaia.xc1.xmkp.msky130_fd_pr__nfet_01v8[id]
+let vd1a = vddv - dp1
+let voa = vddv - dp2
+let vd1b = vddv - dp3
+let vob = vddv - dp4
+let vg1 = vddv - dp5
+let vd1 = vd1a
+let vo = voa
+let i1 = abs(dp6) + abs(dp7)
+let i2 = abs(dp8)
+let i3 = abs(dp9) + abs(dp10)
+let ic1 = abs(dp11) + abs(dp12) + abs(dp13)
+let ic2 = abs(dp14)
+let iinj = abs(dp15) - abs(dp16)
+let ibb = i2 + i3 + ic1 + ic2
+let ok_i = (abs(vd1a - 1.2) lt 0.1) and (abs(voa - vddv/2) lt 0.1) and (abs(vd1b - vd1a) lt 1e-3) and (abs(vob - voa) lt 1e-3)
+
+let okall = ok_i
+
+end
+if okall eq 0
+  let meth = 0
+end
+echo \\"op_method $&meth\\" >> result.txt
+let e_vd1 = mean(vd1)
+echo \\"vd1_cm_i $&e_vd1\\" >> result.txt
+let e_vg1 = mean(vg1)
+echo \\"vg1_cm_i $&e_vg1\\" >> result.txt
+let e_vo = mean(vo)
+echo \\"vout_cm_i $&e_vo\\" >> result.txt
+let e_iinj = mean(iinj)
+echo \\"i_inj_i $&e_iinj\\" >> result.txt
+let e_i1 = mean(i1)
+echo \\"i_stage1_i $&e_i1\\" >> result.txt
+let e_i2 = mean(i2)
+echo \\"i_stage2_i $&e_i2\\" >> result.txt
+let e_i3 = mean(i3)
+echo \\"i_stage3_i $&e_i3\\" >> result.txt
+let e_ic1 = mean(ic1)
+echo \\"i_cmfb1_i $&e_ic1\\" >> result.txt
+let e_ic2 = mean(ic2)
+echo \\"i_cmfb2_i $&e_ic2\\" >> result.txt
+let e_ibb = mean(ibb)
+echo \\"i_bb_i $&e_ibb\\" >> result.txt
 let tv = -(v(outp_ia)-v(outn_ia))/(v(fbp_ia)-v(fbn_ia))
 let isent = -(i(vtpib)-i(vtnib))/2
 let ti = -(isent-1)/isent
