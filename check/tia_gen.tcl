@@ -8,72 +8,62 @@ array set S {
     w1 800 l1 0.2 nf1 80
     w2 40  l2 0.5  nf2 4
     wt2 4  lt2 1   mt2 12
-    wd 20  wx 19.8 ll 0.5
-    w3 88  l3 0.5  nf3 8
+    wd 40  wx 39.6 ll 0.25
+    w3 176 l3 0.25 nf3 16
     wsk 16 lsk 1   nfsk 2
     wb 4   lb 1
     wc 4   lc 1
-    winj 8 linj 0.5
+    cc1_w 20
     cm_w 18.5 rm_l 1.35
-    rs1_l 27 rs1c_l 40.5 rs2_l 13.6
+    rs1_l 27 rs1c_l 40.5 rs2_l 13.6 rs2c_l 15.9 wc2 8 lc2 0.25
 }
 set Ppins {{VDD inout} {VSS inout} {inp in} {inn in} {outp out} {outn out} {d1p inout} {d1n inout}
-           {injp out} {injn out} {vref1 in} {vref2 in} {ibias in}}
+           {vref1 in} {ibias in}}
 
-# CMFB1: senses the first-stage output CM (divider to the rail: d1 CM = 1.2 V for vref1 = 0.9 V), compares with vref1,
-# drives current injectors into the Rauch R2 nodes (path x: I or Q)
+# CMFB1: senses the first-stage output CM (divider to the rail: d1 CM = 1.2 V for vref1 = 0.9 V), compares it with
+# vref1 and sets the reference of CMFB2 (cmref), i.e. the output CM. With no DC current in R2, VG = output CM, so the
+# loop moves the output CM to wherever the stage-1 devices absorb the AI current (VG = VDD - VSG(I1)): no injection
+# current (the paper injects ~40 uA into R2, which SKY130's 0.4 V PVT spread of VSG would turn into +-40 uA).
+# d1 high -> cmref high -> output CM and VG high -> stage-1 current down (I path).
 proc cmfb1 {x} {
     global S xs
-    set n [expr {$x eq "i" ? "n" : "p"}]; set p [expr {$x eq "i" ? "p" : "n"}]
-    set hi [expr {$x eq "i" ? "VDD" : "VSS"}]; set lo [expr {$x eq "i" ? "VSS" : "VDD"}]
     sch::new
-    foreach pn {{VDD inout} {VSS inout} {d1p in} {d1n in} {vref1 in} {nbias in} {injp out} {injn out}} { sch::port {*}$pn }
+    foreach pn {{VDD inout} {VSS inout} {d1p in} {d1n in} {vref1 in} {nbias in} {cmref out}} { sch::port {*}$pn }
     # sense divider: d1p,d1n -> s (R each), s -> rail of the pair (R)
     sch::res RA 0p35 $S(rs1_l) 1 d1p s VSS
     sch::res RB 0p35 $S(rs1_l) 1 d1n s VSS
     sch::res RC 0p35 $S(rs1c_l) 1 s [expr {$x eq "i" ? "VSS" : "VDD"}] VSS
-    # error amp: NMOS pair, PMOS mirror; output g1
+    # error amp: NMOS pair, PMOS mirror; output cmref rises with s
     sch::fet n MT $S(wb) $S(lb) 1 1 t nbias VSS VSS
-    if {$x eq "i"} {
-        sch::fet n MA $S(wc) $S(lc) 1 1 g1 s t VSS
-        sch::fet n MB $S(wc) $S(lc) 1 1 m vref1 t VSS
-    } else {
-        sch::fet n MA $S(wc) $S(lc) 1 1 g1 vref1 t VSS
-        sch::fet n MB $S(wc) $S(lc) 1 1 m s t VSS
-    }
+    sch::fet n MA $S(wc) $S(lc) 1 1 cmref vref1 t VSS
+    sch::fet n MB $S(wc) $S(lc) 1 1 m s t VSS
     sch::fet p MPB $S(wc) $S(lc) 1 1 m m VDD VDD
-    sch::fet p MPA $S(wc) $S(lc) 1 1 g1 m VDD VDD
-    sch::mim CC1 10 10 1 g1 VDD
-    if {$x eq "i"} {
-        # PMOS injectors into the R2 nodes, fixed NMOS sinks (one bias unit each) let the net current go negative
-        sch::fet p MIP $S(winj) $S(linj) 1 1 injp g1 VDD VDD
-        sch::fet p MIN $S(winj) $S(linj) 1 1 injn g1 VDD VDD
-        sch::fet n MKP $S(wb) $S(lb) 1 1 injp nbias VSS VSS
-        sch::fet n MKN $S(wb) $S(lb) 1 1 injn nbias VSS VSS
-    }
+    sch::fet p MPA $S(wc) $S(lc) 1 1 cmref m VDD VDD
+    sch::mim CC1 $S(cc1_w) $S(cc1_w) 1 cmref VSS
     sch::save $xs/cmfb1_$x.sch
     sch::symbol $xs/cmfb1_$x.sym cmfb1_$x $sch::pins
 }
 
-# CMFB2: senses the output CM with a resistor adder, compares with vref2 (VDD/2), drives the
-# third-stage current sources (cm2)
+# CMFB2: senses the output CM with a resistor adder tapped toward VSS (s = 0.7 x out CM: 0.38 V at an output CM of
+# 0.55 V cold at 1.62 V, 0.94 V at 1.34 V hot at 1.98 V, inside a PMOS pair's input range at both ends), compares
+# s with cmref from CMFB1 (PMOS pair, NMOS mirror) and drives the third-stage current sources (cm2). I path only.
 proc cmfb2 {x} {
     global S xs
     sch::new
-    foreach pn {{VDD inout} {VSS inout} {outp in} {outn in} {vref2 in} {nbias in} {cm2 out}} { sch::port {*}$pn }
+    foreach pn {{VDD inout} {VSS inout} {outp in} {outn in} {cmref in} {nbias in} {cm2 out}} { sch::port {*}$pn }
     sch::res RA 0p35 $S(rs2_l) 1 outp s VSS
     sch::res RB 0p35 $S(rs2_l) 1 outn s VSS
-    sch::fet n MT $S(wb) $S(lb) 1 1 t nbias VSS VSS
-    if {$x eq "i"} {
-        sch::fet n MA $S(wc) $S(lc) 1 1 m s t VSS
-        sch::fet n MB $S(wc) $S(lc) 1 1 cm2 vref2 t VSS
-    } else {
-        sch::fet n MA $S(wc) $S(lc) 1 1 cm2 s t VSS
-        sch::fet n MB $S(wc) $S(lc) 1 1 m vref2 t VSS
-    }
-    sch::fet p MPA $S(wc) $S(lc) 1 1 m m VDD VDD
-    sch::fet p MPB $S(wc) $S(lc) 1 1 cm2 m VDD VDD
-    sch::mim CC2 10 10 1 cm2 [expr {$x eq "i" ? "VSS" : "VDD"}]
+    sch::res RC 0p35 $S(rs2c_l) 1 s VSS VSS
+    # PMOS tail from the NMOS bias: one unit into a PMOS diode, mirrored
+    sch::fet n MBN $S(wb) $S(lb) 1 1 pb nbias VSS VSS
+    sch::fet p MBP $S(wb) $S(lb) 1 1 pb pb VDD VDD
+    sch::fet p MT $S(wb) $S(lb) 1 1 t pb VDD VDD
+    # out CM up -> s up -> MA less -> MB more -> cm2 up -> stage-3 sinks pull the output down
+    sch::fet p MA $S(wc2) $S(lc2) 1 1 m s t VDD
+    sch::fet p MB $S(wc2) $S(lc2) 1 1 cm2 cmref t VDD
+    sch::fet n MNA $S(wc) $S(lc) 1 1 m m VSS VSS
+    sch::fet n MNB $S(wc) $S(lc) 1 1 cm2 m VSS VSS
+    sch::mim CC2 10 10 1 cm2 VSS
     sch::save $xs/cmfb2_$x.sch
     sch::symbol $xs/cmfb2_$x.sym cmfb2_$x $sch::pins
 }
@@ -106,8 +96,8 @@ proc ota_i {} {
     sch::res RMN 1p41 $S(rm_l) 1 o2n mn VSS
     sch::mim CMP $S(cm_w) $S(cm_w) 1 mp outp
     sch::mim CMN $S(cm_w) $S(cm_w) 1 mn outn
-    sch::sub cmfb1_i.sym XC1 {VDD VDD VSS VSS d1p d1p d1n d1n vref1 vref1 nbias ibias injp injp injn injn}
-    sch::sub cmfb2_i.sym XC2 {VDD VDD VSS VSS outp outp outn outn vref2 vref2 nbias ibias cm2 cm2}
+    sch::sub cmfb1_i.sym XC1 {VDD VDD VSS VSS d1p d1p d1n d1n vref1 vref1 nbias ibias cmref cmref}
+    sch::sub cmfb2_i.sym XC2 {VDD VDD VSS VSS outp outp outn outn cmref cmref nbias ibias cm2 cm2}
     sch::save $xs/ota_i.sch
     sch::symbol $xs/ota_i.sym ota_i $sch::pins
 }
@@ -136,9 +126,9 @@ proc tia {x} {
     global xs
     sch::new
     foreach pn {{VDD inout} {VSS inout} {xp inout} {xn inout} {outp out} {outn out} {d1p inout} {d1n inout}
-                {vref1 in} {vref2 in} {ibias in}} { sch::port {*}$pn }
-    sch::sub ota_$x.sym XA {VDD VDD VSS VSS inp gp inn gn outp outp outn outn d1p d1p d1n d1n injp xp injn xn
-                            vref1 vref1 vref2 vref2 ibias ibias}
+                {vref1 in} {ibias in}} { sch::port {*}$pn }
+    sch::sub ota_$x.sym XA {VDD VDD VSS VSS inp gp inn gn outp outp outn outn d1p d1p d1n d1n
+                            vref1 vref1 ibias ibias}
     sch::sub tia_rauch.sym XR {xp xp xn xn gp gp gn gn op outp on outn VSS VSS}
     sch::save $xs/tia_$x.sch
     sch::symbol $xs/tia_$x.sym tia_$x $sch::pins
@@ -151,7 +141,6 @@ puts "tia_gen: wrote schematics in $xs"
 # corner.inc (written per corner by check/tia_run.tcl) holds .lib, .temp and .param vdd
 proc bench_common {} {
     sch::vsrc VDD 'vdd' VDD 0
-    sch::vsrc VR2 'vdd/2' vref2 0
 }
 # I path bench pieces: 5 uA bias into the cell, AI + LNTA stand-in (0.70 mA sink, split port, 20k output resistance)
 proc bench_i {sfx} {
@@ -183,11 +172,11 @@ proc loop_copy {x c} {
     sch::isrc ITP$t "dc 0 ac $i" 0 outp_$t
     sch::isrc ITN$t "dc 0 ac $i 180" 0 outn_$t
     sch::sub ota_$x.sym XA$t [list VDD VDD VSS 0 inp gp_$t inn gn_$t outp outp_$t outn outn_$t d1p d1p_$t d1n d1n_$t \
-                              injp xp_$t injn xn_$t vref1 vref1_$t vref2 vref2 ibias ibias_$t]
+                              vref1 vref1_$t ibias ibias_$t]
     sch::sub tia_rauch.sym XR$t [list xp xp_$t xn xn_$t gp gp_$t gn gn_$t op fbp_$t on fbn_$t VSS 0]
 }
 # nominal levels per path (nodesets and the op sanity check): d1 CM, CMFB1 sense tap, internal nodes
-proc lev {x what} { dict get {i {d1 1.2 s1 0.9 g 0.9 o2 1.1 cm2 0.75 ga 1.5 gb 0.3} q {d1 0.6 s1 0.9 g 0.9 o2 0.7 cm2 1.05 ga 1.5 gb 0.3}} $x $what }
+proc lev {x what} { dict get {i {d1 1.2 s1 0.9 g 0.9 o2 0.95 cm2 0.75 ga 0.63 s2 0.63} q {d1 0.6 s1 0.9 g 0.9 o2 0.7 cm2 1.05 ga 0.55 s2 0.63}} $x $what }
 # device parameter access in the control text: stage-1 and stage-3 supply-side devices are pfet in I, nfet in Q
 proc dp {x c dev par {kind main}} {
     set pm [expr {$x eq "i" ? "pfet" : "nfet"}]; set nm [expr {$x eq "i" ? "nfet" : "pfet"}]
@@ -197,7 +186,7 @@ proc dp {x c dev par {kind main}} {
     return "dp$::dpn"
 }
 # op figures of path x, read from device parameters after the ac (so they belong to the operating point the
-# ac linearised): CM levels, injection, supply current of each stage of one opamp; ok_x = both copies sane
+# ac linearised): CM levels, CMFB2 regulation error, supply current of each stage of one opamp; ok_x = both copies sane
 proc op_ctl {x} {
     set ::dpl {}; set ::dpn 0
     # rail the stage-1 and stage-3 sources sit on
@@ -215,17 +204,17 @@ let vo = voa
 let i1 = abs([dp $x a xm1p id]) + abs([dp $x a xm1n id])
 let i2 = abs([dp $x a xmt2 id aux])
 let i3 = abs([dp $x a xm3p id]) + abs([dp $x a xm3n id])
-let ic1 = abs([dp $x a xc1.xmt id aux]) + abs([dp $x a xc1.xmip id]) + abs([dp $x a xc1.xmin id])
-let ic2 = abs([dp $x a xc2.xmt id aux])
-let iinj = abs([dp $x a xc1.xmip id]) - abs([dp $x a xc1.xmkp id aux])
+let ic1 = abs([dp $x a xc1.xmt id aux])
+let ic2 = abs([dp $x a xc2.xmt id]) + abs([dp $x a xc2.xmbn id aux])
+let dcm2 = [dp $x a xc2.xmb vgs] - [dp $x a xc2.xma vgs]
 let ibb = i2 + i3 + ic1 + ic2
-let ok_$x = (abs(vd1a - [lev $x d1]) lt 0.1) and (abs(voa - vddv/2) lt 0.1) and (abs(vd1b - vd1a) lt 1e-3) and (abs(vob - voa) lt 1e-3)
+let ok_$x = (abs(vd1a - [lev $x d1]) lt 0.1) and (voa gt 0.3) and (voa lt vddv - 0.3) and (abs(dcm2) lt 0.1) and (abs(vd1b - vd1a) lt 1e-3) and (abs(vob - voa) lt 1e-3)
 "
     return "$::dpl$t"
 }
 proc op_echo {x} {
     set t {}
-    foreach {k v} {vd1_cm vd1 vg1_cm vg1 vout_cm vo i_inj iinj i_stage1 i1 i_stage2 i2 i_stage3 i3 i_cmfb1 ic1 i_cmfb2 ic2 i_bb ibb} {
+    foreach {k v} {vd1_cm vd1 vg1_cm vg1 vout_cm vo dcm2 dcm2 i_stage1 i1 i_stage2 i2 i_stage3 i3 i_cmfb1 ic1 i_cmfb2 ic2 i_bb ibb} {
         append t "let e_$v = mean($v)\necho \"${k}_$x \$&e_$v\" >> result.txt\n"
     }
     return $t
@@ -236,10 +225,15 @@ proc ns_ctl {x c} {
     set d1 [lev $x d1]; set o2 [lev $x o2]; set cm2 [lev $x cm2]
     set ns "+ v(d1p_$t)=$d1 v(d1n_$t)=$d1 v(gp_$t)=0.9 v(gn_$t)=0.9 v(xp_$t)=0.9 v(xn_$t)=0.9\n"
     append ns "+ v(outp_$t)=0.9 v(outn_$t)=0.9 v(xa$t.o2p)=$o2 v(xa$t.o2n)=$o2 v(xa$t.cm2)=$cm2\n"
-    append ns "+ v(xa$t.xc1.g1)=[lev $x ga] v(xa$t.xc2.s)=0.9 v(xa$t.xc1.s)=[lev $x s1]\n"
+    append ns "+ v(xa$t.cmref)=[lev $x ga] v(xa$t.xc2.s)=[lev $x s2] v(xa$t.xc1.s)=[lev $x s1]\n"
     set cl {}
     foreach nd {d1p d1n gp gn xp xn outp outn} {
         append cl "DH$nd$t ${nd}_$t VDD dclamp\nDL$nd$t 0 ${nd}_$t dclamp\n"
+    }
+    # the same on the cells' internal resistor taps and high-impedance nodes (hierarchical node names)
+    foreach nd {xc1.s xc2.s cmref o2p o2n cm2 mp mn t2} {
+        set k [string map {. _} $nd]
+        append cl "DH$k$t xa$t.$nd VDD dclamp\nDL$k$t 0 xa$t.$nd dclamp\n"
     }
     return [list $ns $cl]
 }

@@ -65,8 +65,10 @@ foreach c $corners {
         foreach p {i q} {
             if {[dict exists $vals vd1_cm_$p]} {
                 set vt [expr {$p eq "i" ? 1.2 : 0.6}]
-                set vo [expr {[lindex $c 2] / 2.0}]
-                if {[catch {expr {abs([dict get $vals vd1_cm_$p]-$vt) > 0.1 || abs([dict get $vals vout_cm_$p]-$vo) > 0.1}} off] || $off} {
+                set vdd [lindex $c 2]
+                # d1 CM on target (CMFB1 regulates), output CM inside the rails, CMFB2 regulates (|s - cmref| < 0.1 V; nonphysical states are volts off)
+                if {[catch {expr {abs([dict get $vals vd1_cm_$p]-$vt) > 0.1 || [dict get $vals vout_cm_$p] < 0.3
+                        || [dict get $vals vout_cm_$p] > $vdd - 0.3 || abs([dict get $vals dcm2_$p]) > 0.1}} off] || $off} {
                     puts "  $name: path $p operating point off target"
                     dict set vals ${spec}_$p opfail; set vs [lreplace $vs 0 end opfail]
                 }

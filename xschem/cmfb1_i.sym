@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 -80 160 80 160 {}
-L 4 -80 -20 -80 160 {}
-L 4 80 -20 80 160 {}
+L 4 -80 140 80 140 {}
+L 4 -80 -20 -80 140 {}
+L 4 80 -20 80 140 {}
 L 4 -100 0 -80 0 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=VDD dir=inout}
 T {VDD} -75 -6 0 0 0.2 0.2 {}
@@ -30,10 +30,7 @@ L 4 -100 100 -80 100 {}
 B 5 -102.5 97.5 -97.5 102.5 {name=nbias dir=in}
 T {nbias} -75 94 0 0 0.2 0.2 {}
 L 4 -100 120 -80 120 {}
-B 5 -102.5 117.5 -97.5 122.5 {name=injp dir=out}
-T {injp} -75 114 0 0 0.2 0.2 {}
-L 4 -100 140 -80 140 {}
-B 5 -102.5 137.5 -97.5 142.5 {name=injn dir=out}
-T {injn} -75 134 0 0 0.2 0.2 {}
-T {@symname} -60 165 0 0 0.3 0.3 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=cmref dir=out}
+T {cmref} -75 114 0 0 0.2 0.2 {}
+T {@symname} -60 145 0 0 0.3 0.3 {}
 T {@name} -60 -45 0 0 0.2 0.2 {}

@@ -24,8 +24,8 @@ L 4 -100 60 -80 60 {}
 B 5 -102.5 57.5 -97.5 62.5 {name=outn dir=in}
 T {outn} -75 54 0 0 0.2 0.2 {}
 L 4 -100 80 -80 80 {}
-B 5 -102.5 77.5 -97.5 82.5 {name=vref2 dir=in}
-T {vref2} -75 74 0 0 0.2 0.2 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=cmref dir=in}
+T {cmref} -75 74 0 0 0.2 0.2 {}
 L 4 -100 100 -80 100 {}
 B 5 -102.5 97.5 -97.5 102.5 {name=nbias dir=in}
 T {nbias} -75 94 0 0 0.2 0.2 {}

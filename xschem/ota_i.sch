@@ -12,11 +12,8 @@ C {opin.sym} -400 -360 0 0 {name=p4 lab=outp}
 C {opin.sym} -400 -400 0 0 {name=p5 lab=outn}
 C {iopin.sym} -400 -440 0 0 {name=p6 lab=d1p}
 C {iopin.sym} -400 -480 0 0 {name=p7 lab=d1n}
-C {opin.sym} -400 -520 0 0 {name=p8 lab=injp}
-C {opin.sym} -400 -560 0 0 {name=p9 lab=injn}
-C {ipin.sym} -400 -600 0 0 {name=p10 lab=vref1}
-C {ipin.sym} -400 -640 0 0 {name=p11 lab=vref2}
-C {ipin.sym} -400 -680 0 0 {name=p12 lab=ibias}
+C {ipin.sym} -400 -520 0 0 {name=p8 lab=vref1}
+C {ipin.sym} -400 -560 0 0 {name=p9 lab=ibias}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MB0 W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=ibias}
@@ -47,32 +44,32 @@ C {lab_pin.sym} 1520 -30 0 0 {name=l21 sig_type=std_logic lab=o2n}
 C {lab_pin.sym} 1480 0 0 0 {name=l22 sig_type=std_logic lab=d1n}
 C {lab_pin.sym} 1520 30 0 0 {name=l23 sig_type=std_logic lab=t2}
 C {lab_pin.sym} 1520 0 0 0 {name=l24 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=MDP W=20 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=MDP W=40 L=0.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 30 0 0 {name=l25 sig_type=std_logic lab=o2p}
 C {lab_pin.sym} 1780 0 0 0 {name=l26 sig_type=std_logic lab=o2p}
 C {lab_pin.sym} 1820 -30 0 0 {name=l27 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1820 0 0 0 {name=l28 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 0 0 0 {name=MDN W=20 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 0 0 0 {name=MDN W=40 L=0.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 30 0 0 {name=l29 sig_type=std_logic lab=o2n}
 C {lab_pin.sym} 2080 0 0 0 {name=l30 sig_type=std_logic lab=o2n}
 C {lab_pin.sym} 2120 -30 0 0 {name=l31 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2120 0 0 0 {name=l32 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MXP W=19.8 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MXP W=39.6 L=0.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 330 0 0 {name=l33 sig_type=std_logic lab=o2p}
 C {lab_pin.sym} -20 300 0 0 {name=l34 sig_type=std_logic lab=o2n}
 C {lab_pin.sym} 20 270 0 0 {name=l35 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 300 0 0 {name=l36 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 300 300 0 0 {name=MXN W=19.8 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 300 0 0 {name=MXN W=39.6 L=0.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 330 0 0 {name=l37 sig_type=std_logic lab=o2n}
 C {lab_pin.sym} 280 300 0 0 {name=l38 sig_type=std_logic lab=o2p}
 C {lab_pin.sym} 320 270 0 0 {name=l39 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 320 300 0 0 {name=l40 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 600 300 0 0 {name=M3P W=88 L=0.5 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 300 0 0 {name=M3P W=176 L=0.25 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 330 0 0 {name=l41 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 580 300 0 0 {name=l42 sig_type=std_logic lab=o2p}
 C {lab_pin.sym} 620 270 0 0 {name=l43 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 620 300 0 0 {name=l44 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 900 300 0 0 {name=M3N W=88 L=0.5 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 300 0 0 {name=M3N W=176 L=0.25 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 330 0 0 {name=l45 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 880 300 0 0 {name=l46 sig_type=std_logic lab=o2n}
 C {lab_pin.sym} 920 270 0 0 {name=l47 sig_type=std_logic lab=VDD}
@@ -108,13 +105,12 @@ C {lab_pin.sym} 500 640 0 0 {name=l69 sig_type=std_logic lab=d1p}
 C {lab_pin.sym} 500 660 0 0 {name=l70 sig_type=std_logic lab=d1n}
 C {lab_pin.sym} 500 680 0 0 {name=l71 sig_type=std_logic lab=vref1}
 C {lab_pin.sym} 500 700 0 0 {name=l72 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 500 720 0 0 {name=l73 sig_type=std_logic lab=injp}
-C {lab_pin.sym} 500 740 0 0 {name=l74 sig_type=std_logic lab=injn}
+C {lab_pin.sym} 500 720 0 0 {name=l73 sig_type=std_logic lab=cmref}
 C {cmfb2_i.sym} 900 600 0 0 {name=XC2}
-C {lab_pin.sym} 800 600 0 0 {name=l75 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 800 620 0 0 {name=l76 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 800 640 0 0 {name=l77 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 800 660 0 0 {name=l78 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 800 680 0 0 {name=l79 sig_type=std_logic lab=vref2}
-C {lab_pin.sym} 800 700 0 0 {name=l80 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 800 720 0 0 {name=l81 sig_type=std_logic lab=cm2}
+C {lab_pin.sym} 800 600 0 0 {name=l74 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 800 620 0 0 {name=l75 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 800 640 0 0 {name=l76 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 800 660 0 0 {name=l77 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 800 680 0 0 {name=l78 sig_type=std_logic lab=cmref}
+C {lab_pin.sym} 800 700 0 0 {name=l79 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 800 720 0 0 {name=l80 sig_type=std_logic lab=cm2}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 -80 260 80 260 {}
-L 4 -80 -20 -80 260 {}
-L 4 80 -20 80 260 {}
+L 4 -80 200 80 200 {}
+L 4 -80 -20 -80 200 {}
+L 4 80 -20 80 200 {}
 L 4 -100 0 -80 0 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=VDD dir=inout}
 T {VDD} -75 -6 0 0 0.2 0.2 {}
@@ -36,19 +36,10 @@ L 4 -100 140 -80 140 {}
 B 5 -102.5 137.5 -97.5 142.5 {name=d1n dir=inout}
 T {d1n} -75 134 0 0 0.2 0.2 {}
 L 4 -100 160 -80 160 {}
-B 5 -102.5 157.5 -97.5 162.5 {name=injp dir=out}
-T {injp} -75 154 0 0 0.2 0.2 {}
+B 5 -102.5 157.5 -97.5 162.5 {name=vref1 dir=in}
+T {vref1} -75 154 0 0 0.2 0.2 {}
 L 4 -100 180 -80 180 {}
-B 5 -102.5 177.5 -97.5 182.5 {name=injn dir=out}
-T {injn} -75 174 0 0 0.2 0.2 {}
-L 4 -100 200 -80 200 {}
-B 5 -102.5 197.5 -97.5 202.5 {name=vref1 dir=in}
-T {vref1} -75 194 0 0 0.2 0.2 {}
-L 4 -100 220 -80 220 {}
-B 5 -102.5 217.5 -97.5 222.5 {name=vref2 dir=in}
-T {vref2} -75 214 0 0 0.2 0.2 {}
-L 4 -100 240 -80 240 {}
-B 5 -102.5 237.5 -97.5 242.5 {name=ibias dir=in}
-T {ibias} -75 234 0 0 0.2 0.2 {}
-T {@symname} -60 265 0 0 0.3 0.3 {}
+B 5 -102.5 177.5 -97.5 182.5 {name=ibias dir=in}
+T {ibias} -75 174 0 0 0.2 0.2 {}
+T {@symname} -60 205 0 0 0.3 0.3 {}
 T {@name} -60 -45 0 0 0.2 0.2 {}

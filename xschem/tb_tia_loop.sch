@@ -7,143 +7,134 @@ E {}
 C {vsource.sym} 0 0 0 0 {name=VDD value="'vdd'" savecurrent=false}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=0}
-C {vsource.sym} 300 0 0 0 {name=VR2 value="'vdd/2'" savecurrent=false}
-C {lab_pin.sym} 300 -30 0 0 {name=l3 sig_type=std_logic lab=vref2}
-C {lab_pin.sym} 300 30 0 0 {name=l4 sig_type=std_logic lab=0}
-C {isource.sym} 600 0 0 0 {name=IBIa value="5u"}
-C {lab_pin.sym} 600 -30 0 0 {name=l5 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 600 30 0 0 {name=l6 sig_type=std_logic lab=ibias_ia}
-C {bsource.sym} 900 0 0 0 {name=BAIpa VAR=I FUNC="0.7m*tanh(max(v(d1p_ia),0)/0.1)" m=1}
+C {isource.sym} 300 0 0 0 {name=IBIa value="5u"}
+C {lab_pin.sym} 300 -30 0 0 {name=l3 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 300 30 0 0 {name=l4 sig_type=std_logic lab=ibias_ia}
+C {bsource.sym} 600 0 0 0 {name=BAIpa VAR=I FUNC="0.7m*tanh(max(v(d1p_ia),0)/0.1)" m=1}
+C {lab_pin.sym} 600 -30 0 0 {name=l5 sig_type=std_logic lab=d1p_ia}
+C {lab_pin.sym} 600 30 0 0 {name=l6 sig_type=std_logic lab=0}
+C {res.sym} 900 0 0 0 {name=RAIpa value=20k footprint=1206 device=resistor m=1}
 C {lab_pin.sym} 900 -30 0 0 {name=l7 sig_type=std_logic lab=d1p_ia}
-C {lab_pin.sym} 900 30 0 0 {name=l8 sig_type=std_logic lab=0}
-C {res.sym} 1200 0 0 0 {name=RAIpa value=20k footprint=1206 device=resistor m=1}
-C {lab_pin.sym} 1200 -30 0 0 {name=l9 sig_type=std_logic lab=d1p_ia}
-C {lab_pin.sym} 1200 30 0 0 {name=l10 sig_type=std_logic lab=vai_ia}
-C {bsource.sym} 1500 0 0 0 {name=BAIna VAR=I FUNC="0.7m*tanh(max(v(d1n_ia),0)/0.1)" m=1}
+C {lab_pin.sym} 900 30 0 0 {name=l8 sig_type=std_logic lab=vai_ia}
+C {bsource.sym} 1200 0 0 0 {name=BAIna VAR=I FUNC="0.7m*tanh(max(v(d1n_ia),0)/0.1)" m=1}
+C {lab_pin.sym} 1200 -30 0 0 {name=l9 sig_type=std_logic lab=d1n_ia}
+C {lab_pin.sym} 1200 30 0 0 {name=l10 sig_type=std_logic lab=0}
+C {res.sym} 1500 0 0 0 {name=RAIna value=20k footprint=1206 device=resistor m=1}
 C {lab_pin.sym} 1500 -30 0 0 {name=l11 sig_type=std_logic lab=d1n_ia}
-C {lab_pin.sym} 1500 30 0 0 {name=l12 sig_type=std_logic lab=0}
-C {res.sym} 1800 0 0 0 {name=RAIna value=20k footprint=1206 device=resistor m=1}
-C {lab_pin.sym} 1800 -30 0 0 {name=l13 sig_type=std_logic lab=d1n_ia}
-C {lab_pin.sym} 1800 30 0 0 {name=l14 sig_type=std_logic lab=vai_ia}
-C {vsource.sym} 2100 0 0 0 {name=VAIa value="1.2" savecurrent=false}
-C {lab_pin.sym} 2100 -30 0 0 {name=l15 sig_type=std_logic lab=vai_ia}
+C {lab_pin.sym} 1500 30 0 0 {name=l12 sig_type=std_logic lab=vai_ia}
+C {vsource.sym} 1800 0 0 0 {name=VAIa value="1.2" savecurrent=false}
+C {lab_pin.sym} 1800 -30 0 0 {name=l13 sig_type=std_logic lab=vai_ia}
+C {lab_pin.sym} 1800 30 0 0 {name=l14 sig_type=std_logic lab=0}
+C {vsource.sym} 2100 0 0 0 {name=VR1Ia value="0.9" savecurrent=false}
+C {lab_pin.sym} 2100 -30 0 0 {name=l15 sig_type=std_logic lab=vref1_ia}
 C {lab_pin.sym} 2100 30 0 0 {name=l16 sig_type=std_logic lab=0}
-C {vsource.sym} 0 300 0 0 {name=VR1Ia value="0.9" savecurrent=false}
-C {lab_pin.sym} 0 270 0 0 {name=l17 sig_type=std_logic lab=vref1_ia}
-C {lab_pin.sym} 0 330 0 0 {name=l18 sig_type=std_logic lab=0}
-C {res.sym} 300 300 0 0 {name=RSpia value=1k footprint=1206 device=resistor m=1}
-C {lab_pin.sym} 300 270 0 0 {name=l19 sig_type=std_logic lab=xp_ia}
-C {lab_pin.sym} 300 330 0 0 {name=l20 sig_type=std_logic lab=sxp_ia}
-C {capa.sym} 600 300 0 0 {name=CSpia value=1u footprint=1206 device=capacitor m=1}
-C {lab_pin.sym} 600 270 0 0 {name=l21 sig_type=std_logic lab=sxp_ia}
-C {lab_pin.sym} 600 330 0 0 {name=l22 sig_type=std_logic lab=0}
-C {res.sym} 900 300 0 0 {name=RSnia value=1k footprint=1206 device=resistor m=1}
-C {lab_pin.sym} 900 270 0 0 {name=l23 sig_type=std_logic lab=xn_ia}
-C {lab_pin.sym} 900 330 0 0 {name=l24 sig_type=std_logic lab=sxn_ia}
-C {capa.sym} 1200 300 0 0 {name=CSnia value=1u footprint=1206 device=capacitor m=1}
-C {lab_pin.sym} 1200 270 0 0 {name=l25 sig_type=std_logic lab=sxn_ia}
-C {lab_pin.sym} 1200 330 0 0 {name=l26 sig_type=std_logic lab=0}
-C {vsource.sym} 1500 300 0 0 {name=VTPia value="dc 0 ac 1" savecurrent=false}
-C {lab_pin.sym} 1500 270 0 0 {name=l27 sig_type=std_logic lab=fbp_ia}
-C {lab_pin.sym} 1500 330 0 0 {name=l28 sig_type=std_logic lab=outp_ia}
-C {vsource.sym} 1800 300 0 0 {name=VTNia value="dc 0 ac 1 180" savecurrent=false}
-C {lab_pin.sym} 1800 270 0 0 {name=l29 sig_type=std_logic lab=fbn_ia}
-C {lab_pin.sym} 1800 330 0 0 {name=l30 sig_type=std_logic lab=outn_ia}
-C {isource.sym} 2100 300 0 0 {name=ITPia value="dc 0 ac 0"}
+C {res.sym} 0 300 0 0 {name=RSpia value=1k footprint=1206 device=resistor m=1}
+C {lab_pin.sym} 0 270 0 0 {name=l17 sig_type=std_logic lab=xp_ia}
+C {lab_pin.sym} 0 330 0 0 {name=l18 sig_type=std_logic lab=sxp_ia}
+C {capa.sym} 300 300 0 0 {name=CSpia value=1u footprint=1206 device=capacitor m=1}
+C {lab_pin.sym} 300 270 0 0 {name=l19 sig_type=std_logic lab=sxp_ia}
+C {lab_pin.sym} 300 330 0 0 {name=l20 sig_type=std_logic lab=0}
+C {res.sym} 600 300 0 0 {name=RSnia value=1k footprint=1206 device=resistor m=1}
+C {lab_pin.sym} 600 270 0 0 {name=l21 sig_type=std_logic lab=xn_ia}
+C {lab_pin.sym} 600 330 0 0 {name=l22 sig_type=std_logic lab=sxn_ia}
+C {capa.sym} 900 300 0 0 {name=CSnia value=1u footprint=1206 device=capacitor m=1}
+C {lab_pin.sym} 900 270 0 0 {name=l23 sig_type=std_logic lab=sxn_ia}
+C {lab_pin.sym} 900 330 0 0 {name=l24 sig_type=std_logic lab=0}
+C {vsource.sym} 1200 300 0 0 {name=VTPia value="dc 0 ac 1" savecurrent=false}
+C {lab_pin.sym} 1200 270 0 0 {name=l25 sig_type=std_logic lab=fbp_ia}
+C {lab_pin.sym} 1200 330 0 0 {name=l26 sig_type=std_logic lab=outp_ia}
+C {vsource.sym} 1500 300 0 0 {name=VTNia value="dc 0 ac 1 180" savecurrent=false}
+C {lab_pin.sym} 1500 270 0 0 {name=l27 sig_type=std_logic lab=fbn_ia}
+C {lab_pin.sym} 1500 330 0 0 {name=l28 sig_type=std_logic lab=outn_ia}
+C {isource.sym} 1800 300 0 0 {name=ITPia value="dc 0 ac 0"}
+C {lab_pin.sym} 1800 270 0 0 {name=l29 sig_type=std_logic lab=0}
+C {lab_pin.sym} 1800 330 0 0 {name=l30 sig_type=std_logic lab=outp_ia}
+C {isource.sym} 2100 300 0 0 {name=ITNia value="dc 0 ac 0 180"}
 C {lab_pin.sym} 2100 270 0 0 {name=l31 sig_type=std_logic lab=0}
-C {lab_pin.sym} 2100 330 0 0 {name=l32 sig_type=std_logic lab=outp_ia}
-C {isource.sym} 0 600 0 0 {name=ITNia value="dc 0 ac 0 180"}
-C {lab_pin.sym} 0 570 0 0 {name=l33 sig_type=std_logic lab=0}
-C {lab_pin.sym} 0 630 0 0 {name=l34 sig_type=std_logic lab=outn_ia}
-C {ota_i.sym} 300 600 0 0 {name=XAia}
-C {lab_pin.sym} 200 600 0 0 {name=l35 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 200 620 0 0 {name=l36 sig_type=std_logic lab=0}
-C {lab_pin.sym} 200 640 0 0 {name=l37 sig_type=std_logic lab=gp_ia}
-C {lab_pin.sym} 200 660 0 0 {name=l38 sig_type=std_logic lab=gn_ia}
-C {lab_pin.sym} 200 680 0 0 {name=l39 sig_type=std_logic lab=outp_ia}
-C {lab_pin.sym} 200 700 0 0 {name=l40 sig_type=std_logic lab=outn_ia}
-C {lab_pin.sym} 200 720 0 0 {name=l41 sig_type=std_logic lab=d1p_ia}
-C {lab_pin.sym} 200 740 0 0 {name=l42 sig_type=std_logic lab=d1n_ia}
-C {lab_pin.sym} 200 760 0 0 {name=l43 sig_type=std_logic lab=xp_ia}
-C {lab_pin.sym} 200 780 0 0 {name=l44 sig_type=std_logic lab=xn_ia}
-C {lab_pin.sym} 200 800 0 0 {name=l45 sig_type=std_logic lab=vref1_ia}
-C {lab_pin.sym} 200 820 0 0 {name=l46 sig_type=std_logic lab=vref2}
-C {lab_pin.sym} 200 840 0 0 {name=l47 sig_type=std_logic lab=ibias_ia}
-C {tia_rauch.sym} 600 600 0 0 {name=XRia}
-C {lab_pin.sym} 500 600 0 0 {name=l48 sig_type=std_logic lab=xp_ia}
-C {lab_pin.sym} 500 620 0 0 {name=l49 sig_type=std_logic lab=xn_ia}
-C {lab_pin.sym} 500 640 0 0 {name=l50 sig_type=std_logic lab=gp_ia}
-C {lab_pin.sym} 500 660 0 0 {name=l51 sig_type=std_logic lab=gn_ia}
-C {lab_pin.sym} 500 680 0 0 {name=l52 sig_type=std_logic lab=fbp_ia}
-C {lab_pin.sym} 500 700 0 0 {name=l53 sig_type=std_logic lab=fbn_ia}
-C {lab_pin.sym} 500 720 0 0 {name=l54 sig_type=std_logic lab=0}
-C {isource.sym} 900 600 0 0 {name=IBIb value="5u"}
-C {lab_pin.sym} 900 570 0 0 {name=l55 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 900 630 0 0 {name=l56 sig_type=std_logic lab=ibias_ib}
-C {bsource.sym} 1200 600 0 0 {name=BAIpb VAR=I FUNC="0.7m*tanh(max(v(d1p_ib),0)/0.1)" m=1}
-C {lab_pin.sym} 1200 570 0 0 {name=l57 sig_type=std_logic lab=d1p_ib}
-C {lab_pin.sym} 1200 630 0 0 {name=l58 sig_type=std_logic lab=0}
-C {res.sym} 1500 600 0 0 {name=RAIpb value=20k footprint=1206 device=resistor m=1}
-C {lab_pin.sym} 1500 570 0 0 {name=l59 sig_type=std_logic lab=d1p_ib}
-C {lab_pin.sym} 1500 630 0 0 {name=l60 sig_type=std_logic lab=vai_ib}
-C {bsource.sym} 1800 600 0 0 {name=BAInb VAR=I FUNC="0.7m*tanh(max(v(d1n_ib),0)/0.1)" m=1}
-C {lab_pin.sym} 1800 570 0 0 {name=l61 sig_type=std_logic lab=d1n_ib}
-C {lab_pin.sym} 1800 630 0 0 {name=l62 sig_type=std_logic lab=0}
-C {res.sym} 2100 600 0 0 {name=RAInb value=20k footprint=1206 device=resistor m=1}
-C {lab_pin.sym} 2100 570 0 0 {name=l63 sig_type=std_logic lab=d1n_ib}
-C {lab_pin.sym} 2100 630 0 0 {name=l64 sig_type=std_logic lab=vai_ib}
-C {vsource.sym} 0 900 0 0 {name=VAIb value="1.2" savecurrent=false}
-C {lab_pin.sym} 0 870 0 0 {name=l65 sig_type=std_logic lab=vai_ib}
-C {lab_pin.sym} 0 930 0 0 {name=l66 sig_type=std_logic lab=0}
-C {vsource.sym} 300 900 0 0 {name=VR1Ib value="0.9" savecurrent=false}
-C {lab_pin.sym} 300 870 0 0 {name=l67 sig_type=std_logic lab=vref1_ib}
-C {lab_pin.sym} 300 930 0 0 {name=l68 sig_type=std_logic lab=0}
-C {res.sym} 600 900 0 0 {name=RSpib value=1k footprint=1206 device=resistor m=1}
-C {lab_pin.sym} 600 870 0 0 {name=l69 sig_type=std_logic lab=xp_ib}
-C {lab_pin.sym} 600 930 0 0 {name=l70 sig_type=std_logic lab=sxp_ib}
-C {capa.sym} 900 900 0 0 {name=CSpib value=1u footprint=1206 device=capacitor m=1}
-C {lab_pin.sym} 900 870 0 0 {name=l71 sig_type=std_logic lab=sxp_ib}
-C {lab_pin.sym} 900 930 0 0 {name=l72 sig_type=std_logic lab=0}
-C {res.sym} 1200 900 0 0 {name=RSnib value=1k footprint=1206 device=resistor m=1}
-C {lab_pin.sym} 1200 870 0 0 {name=l73 sig_type=std_logic lab=xn_ib}
-C {lab_pin.sym} 1200 930 0 0 {name=l74 sig_type=std_logic lab=sxn_ib}
-C {capa.sym} 1500 900 0 0 {name=CSnib value=1u footprint=1206 device=capacitor m=1}
-C {lab_pin.sym} 1500 870 0 0 {name=l75 sig_type=std_logic lab=sxn_ib}
-C {lab_pin.sym} 1500 930 0 0 {name=l76 sig_type=std_logic lab=0}
-C {vsource.sym} 1800 900 0 0 {name=VTPib value="dc 0 ac 0" savecurrent=false}
-C {lab_pin.sym} 1800 870 0 0 {name=l77 sig_type=std_logic lab=fbp_ib}
-C {lab_pin.sym} 1800 930 0 0 {name=l78 sig_type=std_logic lab=outp_ib}
-C {vsource.sym} 2100 900 0 0 {name=VTNib value="dc 0 ac 0 180" savecurrent=false}
-C {lab_pin.sym} 2100 870 0 0 {name=l79 sig_type=std_logic lab=fbn_ib}
-C {lab_pin.sym} 2100 930 0 0 {name=l80 sig_type=std_logic lab=outn_ib}
-C {isource.sym} 0 1200 0 0 {name=ITPib value="dc 0 ac 1"}
-C {lab_pin.sym} 0 1170 0 0 {name=l81 sig_type=std_logic lab=0}
-C {lab_pin.sym} 0 1230 0 0 {name=l82 sig_type=std_logic lab=outp_ib}
-C {isource.sym} 300 1200 0 0 {name=ITNib value="dc 0 ac 1 180"}
-C {lab_pin.sym} 300 1170 0 0 {name=l83 sig_type=std_logic lab=0}
-C {lab_pin.sym} 300 1230 0 0 {name=l84 sig_type=std_logic lab=outn_ib}
-C {ota_i.sym} 600 1200 0 0 {name=XAib}
-C {lab_pin.sym} 500 1200 0 0 {name=l85 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 500 1220 0 0 {name=l86 sig_type=std_logic lab=0}
-C {lab_pin.sym} 500 1240 0 0 {name=l87 sig_type=std_logic lab=gp_ib}
-C {lab_pin.sym} 500 1260 0 0 {name=l88 sig_type=std_logic lab=gn_ib}
-C {lab_pin.sym} 500 1280 0 0 {name=l89 sig_type=std_logic lab=outp_ib}
-C {lab_pin.sym} 500 1300 0 0 {name=l90 sig_type=std_logic lab=outn_ib}
-C {lab_pin.sym} 500 1320 0 0 {name=l91 sig_type=std_logic lab=d1p_ib}
-C {lab_pin.sym} 500 1340 0 0 {name=l92 sig_type=std_logic lab=d1n_ib}
-C {lab_pin.sym} 500 1360 0 0 {name=l93 sig_type=std_logic lab=xp_ib}
-C {lab_pin.sym} 500 1380 0 0 {name=l94 sig_type=std_logic lab=xn_ib}
-C {lab_pin.sym} 500 1400 0 0 {name=l95 sig_type=std_logic lab=vref1_ib}
-C {lab_pin.sym} 500 1420 0 0 {name=l96 sig_type=std_logic lab=vref2}
-C {lab_pin.sym} 500 1440 0 0 {name=l97 sig_type=std_logic lab=ibias_ib}
-C {tia_rauch.sym} 900 1200 0 0 {name=XRib}
-C {lab_pin.sym} 800 1200 0 0 {name=l98 sig_type=std_logic lab=xp_ib}
-C {lab_pin.sym} 800 1220 0 0 {name=l99 sig_type=std_logic lab=xn_ib}
-C {lab_pin.sym} 800 1240 0 0 {name=l100 sig_type=std_logic lab=gp_ib}
-C {lab_pin.sym} 800 1260 0 0 {name=l101 sig_type=std_logic lab=gn_ib}
-C {lab_pin.sym} 800 1280 0 0 {name=l102 sig_type=std_logic lab=fbp_ib}
-C {lab_pin.sym} 800 1300 0 0 {name=l103 sig_type=std_logic lab=fbn_ib}
-C {lab_pin.sym} 800 1320 0 0 {name=l104 sig_type=std_logic lab=0}
+C {lab_pin.sym} 2100 330 0 0 {name=l32 sig_type=std_logic lab=outn_ia}
+C {ota_i.sym} 0 600 0 0 {name=XAia}
+C {lab_pin.sym} -100 600 0 0 {name=l33 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -100 620 0 0 {name=l34 sig_type=std_logic lab=0}
+C {lab_pin.sym} -100 640 0 0 {name=l35 sig_type=std_logic lab=gp_ia}
+C {lab_pin.sym} -100 660 0 0 {name=l36 sig_type=std_logic lab=gn_ia}
+C {lab_pin.sym} -100 680 0 0 {name=l37 sig_type=std_logic lab=outp_ia}
+C {lab_pin.sym} -100 700 0 0 {name=l38 sig_type=std_logic lab=outn_ia}
+C {lab_pin.sym} -100 720 0 0 {name=l39 sig_type=std_logic lab=d1p_ia}
+C {lab_pin.sym} -100 740 0 0 {name=l40 sig_type=std_logic lab=d1n_ia}
+C {lab_pin.sym} -100 760 0 0 {name=l41 sig_type=std_logic lab=vref1_ia}
+C {lab_pin.sym} -100 780 0 0 {name=l42 sig_type=std_logic lab=ibias_ia}
+C {tia_rauch.sym} 300 600 0 0 {name=XRia}
+C {lab_pin.sym} 200 600 0 0 {name=l43 sig_type=std_logic lab=xp_ia}
+C {lab_pin.sym} 200 620 0 0 {name=l44 sig_type=std_logic lab=xn_ia}
+C {lab_pin.sym} 200 640 0 0 {name=l45 sig_type=std_logic lab=gp_ia}
+C {lab_pin.sym} 200 660 0 0 {name=l46 sig_type=std_logic lab=gn_ia}
+C {lab_pin.sym} 200 680 0 0 {name=l47 sig_type=std_logic lab=fbp_ia}
+C {lab_pin.sym} 200 700 0 0 {name=l48 sig_type=std_logic lab=fbn_ia}
+C {lab_pin.sym} 200 720 0 0 {name=l49 sig_type=std_logic lab=0}
+C {isource.sym} 600 600 0 0 {name=IBIb value="5u"}
+C {lab_pin.sym} 600 570 0 0 {name=l50 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 600 630 0 0 {name=l51 sig_type=std_logic lab=ibias_ib}
+C {bsource.sym} 900 600 0 0 {name=BAIpb VAR=I FUNC="0.7m*tanh(max(v(d1p_ib),0)/0.1)" m=1}
+C {lab_pin.sym} 900 570 0 0 {name=l52 sig_type=std_logic lab=d1p_ib}
+C {lab_pin.sym} 900 630 0 0 {name=l53 sig_type=std_logic lab=0}
+C {res.sym} 1200 600 0 0 {name=RAIpb value=20k footprint=1206 device=resistor m=1}
+C {lab_pin.sym} 1200 570 0 0 {name=l54 sig_type=std_logic lab=d1p_ib}
+C {lab_pin.sym} 1200 630 0 0 {name=l55 sig_type=std_logic lab=vai_ib}
+C {bsource.sym} 1500 600 0 0 {name=BAInb VAR=I FUNC="0.7m*tanh(max(v(d1n_ib),0)/0.1)" m=1}
+C {lab_pin.sym} 1500 570 0 0 {name=l56 sig_type=std_logic lab=d1n_ib}
+C {lab_pin.sym} 1500 630 0 0 {name=l57 sig_type=std_logic lab=0}
+C {res.sym} 1800 600 0 0 {name=RAInb value=20k footprint=1206 device=resistor m=1}
+C {lab_pin.sym} 1800 570 0 0 {name=l58 sig_type=std_logic lab=d1n_ib}
+C {lab_pin.sym} 1800 630 0 0 {name=l59 sig_type=std_logic lab=vai_ib}
+C {vsource.sym} 2100 600 0 0 {name=VAIb value="1.2" savecurrent=false}
+C {lab_pin.sym} 2100 570 0 0 {name=l60 sig_type=std_logic lab=vai_ib}
+C {lab_pin.sym} 2100 630 0 0 {name=l61 sig_type=std_logic lab=0}
+C {vsource.sym} 0 900 0 0 {name=VR1Ib value="0.9" savecurrent=false}
+C {lab_pin.sym} 0 870 0 0 {name=l62 sig_type=std_logic lab=vref1_ib}
+C {lab_pin.sym} 0 930 0 0 {name=l63 sig_type=std_logic lab=0}
+C {res.sym} 300 900 0 0 {name=RSpib value=1k footprint=1206 device=resistor m=1}
+C {lab_pin.sym} 300 870 0 0 {name=l64 sig_type=std_logic lab=xp_ib}
+C {lab_pin.sym} 300 930 0 0 {name=l65 sig_type=std_logic lab=sxp_ib}
+C {capa.sym} 600 900 0 0 {name=CSpib value=1u footprint=1206 device=capacitor m=1}
+C {lab_pin.sym} 600 870 0 0 {name=l66 sig_type=std_logic lab=sxp_ib}
+C {lab_pin.sym} 600 930 0 0 {name=l67 sig_type=std_logic lab=0}
+C {res.sym} 900 900 0 0 {name=RSnib value=1k footprint=1206 device=resistor m=1}
+C {lab_pin.sym} 900 870 0 0 {name=l68 sig_type=std_logic lab=xn_ib}
+C {lab_pin.sym} 900 930 0 0 {name=l69 sig_type=std_logic lab=sxn_ib}
+C {capa.sym} 1200 900 0 0 {name=CSnib value=1u footprint=1206 device=capacitor m=1}
+C {lab_pin.sym} 1200 870 0 0 {name=l70 sig_type=std_logic lab=sxn_ib}
+C {lab_pin.sym} 1200 930 0 0 {name=l71 sig_type=std_logic lab=0}
+C {vsource.sym} 1500 900 0 0 {name=VTPib value="dc 0 ac 0" savecurrent=false}
+C {lab_pin.sym} 1500 870 0 0 {name=l72 sig_type=std_logic lab=fbp_ib}
+C {lab_pin.sym} 1500 930 0 0 {name=l73 sig_type=std_logic lab=outp_ib}
+C {vsource.sym} 1800 900 0 0 {name=VTNib value="dc 0 ac 0 180" savecurrent=false}
+C {lab_pin.sym} 1800 870 0 0 {name=l74 sig_type=std_logic lab=fbn_ib}
+C {lab_pin.sym} 1800 930 0 0 {name=l75 sig_type=std_logic lab=outn_ib}
+C {isource.sym} 2100 900 0 0 {name=ITPib value="dc 0 ac 1"}
+C {lab_pin.sym} 2100 870 0 0 {name=l76 sig_type=std_logic lab=0}
+C {lab_pin.sym} 2100 930 0 0 {name=l77 sig_type=std_logic lab=outp_ib}
+C {isource.sym} 0 1200 0 0 {name=ITNib value="dc 0 ac 1 180"}
+C {lab_pin.sym} 0 1170 0 0 {name=l78 sig_type=std_logic lab=0}
+C {lab_pin.sym} 0 1230 0 0 {name=l79 sig_type=std_logic lab=outn_ib}
+C {ota_i.sym} 300 1200 0 0 {name=XAib}
+C {lab_pin.sym} 200 1200 0 0 {name=l80 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 200 1220 0 0 {name=l81 sig_type=std_logic lab=0}
+C {lab_pin.sym} 200 1240 0 0 {name=l82 sig_type=std_logic lab=gp_ib}
+C {lab_pin.sym} 200 1260 0 0 {name=l83 sig_type=std_logic lab=gn_ib}
+C {lab_pin.sym} 200 1280 0 0 {name=l84 sig_type=std_logic lab=outp_ib}
+C {lab_pin.sym} 200 1300 0 0 {name=l85 sig_type=std_logic lab=outn_ib}
+C {lab_pin.sym} 200 1320 0 0 {name=l86 sig_type=std_logic lab=d1p_ib}
+C {lab_pin.sym} 200 1340 0 0 {name=l87 sig_type=std_logic lab=d1n_ib}
+C {lab_pin.sym} 200 1360 0 0 {name=l88 sig_type=std_logic lab=vref1_ib}
+C {lab_pin.sym} 200 1380 0 0 {name=l89 sig_type=std_logic lab=ibias_ib}
+C {tia_rauch.sym} 600 1200 0 0 {name=XRib}
+C {lab_pin.sym} 500 1200 0 0 {name=l90 sig_type=std_logic lab=xp_ib}
+C {lab_pin.sym} 500 1220 0 0 {name=l91 sig_type=std_logic lab=xn_ib}
+C {lab_pin.sym} 500 1240 0 0 {name=l92 sig_type=std_logic lab=gp_ib}
+C {lab_pin.sym} 500 1260 0 0 {name=l93 sig_type=std_logic lab=gn_ib}
+C {lab_pin.sym} 500 1280 0 0 {name=l94 sig_type=std_logic lab=fbp_ib}
+C {lab_pin.sym} 500 1300 0 0 {name=l95 sig_type=std_logic lab=fbn_ib}
+C {lab_pin.sym} 500 1320 0 0 {name=l96 sig_type=std_logic lab=0}
 C {code_shown.sym} -900 -200 0 0 {name=CTL only_toplevel=false value=".include corner.inc
 * bench-only clamp diodes (off in normal operation)
 .model dclamp d is=1e-15 n=1
@@ -163,6 +154,24 @@ DHoutpia outp_ia VDD dclamp
 DLoutpia 0 outp_ia dclamp
 DHoutnia outn_ia VDD dclamp
 DLoutnia 0 outn_ia dclamp
+DHxc1_sia xaia.xc1.s VDD dclamp
+DLxc1_sia 0 xaia.xc1.s dclamp
+DHxc2_sia xaia.xc2.s VDD dclamp
+DLxc2_sia 0 xaia.xc2.s dclamp
+DHcmrefia xaia.cmref VDD dclamp
+DLcmrefia 0 xaia.cmref dclamp
+DHo2pia xaia.o2p VDD dclamp
+DLo2pia 0 xaia.o2p dclamp
+DHo2nia xaia.o2n VDD dclamp
+DLo2nia 0 xaia.o2n dclamp
+DHcm2ia xaia.cm2 VDD dclamp
+DLcm2ia 0 xaia.cm2 dclamp
+DHmpia xaia.mp VDD dclamp
+DLmpia 0 xaia.mp dclamp
+DHmnia xaia.mn VDD dclamp
+DLmnia 0 xaia.mn dclamp
+DHt2ia xaia.t2 VDD dclamp
+DLt2ia 0 xaia.t2 dclamp
 DHd1pib d1p_ib VDD dclamp
 DLd1pib 0 d1p_ib dclamp
 DHd1nib d1n_ib VDD dclamp
@@ -179,13 +188,31 @@ DHoutpib outp_ib VDD dclamp
 DLoutpib 0 outp_ib dclamp
 DHoutnib outn_ib VDD dclamp
 DLoutnib 0 outn_ib dclamp
+DHxc1_sib xaib.xc1.s VDD dclamp
+DLxc1_sib 0 xaib.xc1.s dclamp
+DHxc2_sib xaib.xc2.s VDD dclamp
+DLxc2_sib 0 xaib.xc2.s dclamp
+DHcmrefib xaib.cmref VDD dclamp
+DLcmrefib 0 xaib.cmref dclamp
+DHo2pib xaib.o2p VDD dclamp
+DLo2pib 0 xaib.o2p dclamp
+DHo2nib xaib.o2n VDD dclamp
+DLo2nib 0 xaib.o2n dclamp
+DHcm2ib xaib.cm2 VDD dclamp
+DLcm2ib 0 xaib.cm2 dclamp
+DHmpib xaib.mp VDD dclamp
+DLmpib 0 xaib.mp dclamp
+DHmnib xaib.mn VDD dclamp
+DLmnib 0 xaib.mn dclamp
+DHt2ib xaib.t2 VDD dclamp
+DLt2ib 0 xaib.t2 dclamp
 .nodeset v(vref1_ia)=0.9 v(vref1_ib)=0.9
 + v(d1p_ia)=1.2 v(d1n_ia)=1.2 v(gp_ia)=0.9 v(gn_ia)=0.9 v(xp_ia)=0.9 v(xn_ia)=0.9
-+ v(outp_ia)=0.9 v(outn_ia)=0.9 v(xaia.o2p)=1.1 v(xaia.o2n)=1.1 v(xaia.cm2)=0.75
-+ v(xaia.xc1.g1)=1.5 v(xaia.xc2.s)=0.9 v(xaia.xc1.s)=0.9
++ v(outp_ia)=0.9 v(outn_ia)=0.9 v(xaia.o2p)=0.95 v(xaia.o2n)=0.95 v(xaia.cm2)=0.75
++ v(xaia.cmref)=0.63 v(xaia.xc2.s)=0.63 v(xaia.xc1.s)=0.9
 + v(d1p_ib)=1.2 v(d1n_ib)=1.2 v(gp_ib)=0.9 v(gn_ib)=0.9 v(xp_ib)=0.9 v(xn_ib)=0.9
-+ v(outp_ib)=0.9 v(outn_ib)=0.9 v(xaib.o2p)=1.1 v(xaib.o2n)=1.1 v(xaib.cm2)=0.75
-+ v(xaib.xc1.g1)=1.5 v(xaib.xc2.s)=0.9 v(xaib.xc1.s)=0.9
++ v(outp_ib)=0.9 v(outn_ib)=0.9 v(xaib.o2p)=0.95 v(xaib.o2n)=0.95 v(xaib.cm2)=0.75
++ v(xaib.cmref)=0.63 v(xaib.xc2.s)=0.63 v(xaib.xc1.s)=0.9
 .control
 echo \\"# loop\\" > result.txt
 let vddv = @vdd[dc]
@@ -202,11 +229,10 @@ let dp8 = @m.xaia.xmt2.msky130_fd_pr__nfet_01v8[id]
 let dp9 = @m.xaia.xm3p.msky130_fd_pr__pfet_01v8[id]
 let dp10 = @m.xaia.xm3n.msky130_fd_pr__pfet_01v8[id]
 let dp11 = @m.xaia.xc1.xmt.msky130_fd_pr__nfet_01v8[id]
-let dp12 = @m.xaia.xc1.xmip.msky130_fd_pr__pfet_01v8[id]
-let dp13 = @m.xaia.xc1.xmin.msky130_fd_pr__pfet_01v8[id]
-let dp14 = @m.xaia.xc2.xmt.msky130_fd_pr__nfet_01v8[id]
-let dp15 = @m.xaia.xc1.xmip.msky130_fd_pr__pfet_01v8[id]
-let dp16 = @m.xaia.xc1.xmkp.msky130_fd_pr__nfet_01v8[id]
+let dp12 = @m.xaia.xc2.xmt.msky130_fd_pr__pfet_01v8[id]
+let dp13 = @m.xaia.xc2.xmbn.msky130_fd_pr__nfet_01v8[id]
+let dp14 = @m.xaia.xc2.xmb.msky130_fd_pr__pfet_01v8[vgs]
+let dp15 = @m.xaia.xc2.xma.msky130_fd_pr__pfet_01v8[vgs]
 let vd1a = vddv - dp1
 let voa = vddv - dp2
 let vd1b = vddv - dp3
@@ -217,11 +243,11 @@ let vo = voa
 let i1 = abs(dp6) + abs(dp7)
 let i2 = abs(dp8)
 let i3 = abs(dp9) + abs(dp10)
-let ic1 = abs(dp11) + abs(dp12) + abs(dp13)
-let ic2 = abs(dp14)
-let iinj = abs(dp15) - abs(dp16)
+let ic1 = abs(dp11)
+let ic2 = abs(dp12) + abs(dp13)
+let dcm2 = dp14 - dp15
 let ibb = i2 + i3 + ic1 + ic2
-let ok_i = (abs(vd1a - 1.2) lt 0.1) and (abs(voa - vddv/2) lt 0.1) and (abs(vd1b - vd1a) lt 1e-3) and (abs(vob - voa) lt 1e-3)
+let ok_i = (abs(vd1a - 1.2) lt 0.1) and (voa gt 0.3) and (voa lt vddv - 0.3) and (abs(dcm2) lt 0.1) and (abs(vd1b - vd1a) lt 1e-3) and (abs(vob - voa) lt 1e-3)
 
 let okall = ok_i
 if okall eq 0
@@ -239,11 +265,10 @@ let dp8 = @m.xaia.xmt2.msky130_fd_pr__nfet_01v8[id]
 let dp9 = @m.xaia.xm3p.msky130_fd_pr__pfet_01v8[id]
 let dp10 = @m.xaia.xm3n.msky130_fd_pr__pfet_01v8[id]
 let dp11 = @m.xaia.xc1.xmt.msky130_fd_pr__nfet_01v8[id]
-let dp12 = @m.xaia.xc1.xmip.msky130_fd_pr__pfet_01v8[id]
-let dp13 = @m.xaia.xc1.xmin.msky130_fd_pr__pfet_01v8[id]
-let dp14 = @m.xaia.xc2.xmt.msky130_fd_pr__nfet_01v8[id]
-let dp15 = @m.xaia.xc1.xmip.msky130_fd_pr__pfet_01v8[id]
-let dp16 = @m.xaia.xc1.xmkp.msky130_fd_pr__nfet_01v8[id]
+let dp12 = @m.xaia.xc2.xmt.msky130_fd_pr__pfet_01v8[id]
+let dp13 = @m.xaia.xc2.xmbn.msky130_fd_pr__nfet_01v8[id]
+let dp14 = @m.xaia.xc2.xmb.msky130_fd_pr__pfet_01v8[vgs]
+let dp15 = @m.xaia.xc2.xma.msky130_fd_pr__pfet_01v8[vgs]
 let vd1a = vddv - dp1
 let voa = vddv - dp2
 let vd1b = vddv - dp3
@@ -254,11 +279,11 @@ let vo = voa
 let i1 = abs(dp6) + abs(dp7)
 let i2 = abs(dp8)
 let i3 = abs(dp9) + abs(dp10)
-let ic1 = abs(dp11) + abs(dp12) + abs(dp13)
-let ic2 = abs(dp14)
-let iinj = abs(dp15) - abs(dp16)
+let ic1 = abs(dp11)
+let ic2 = abs(dp12) + abs(dp13)
+let dcm2 = dp14 - dp15
 let ibb = i2 + i3 + ic1 + ic2
-let ok_i = (abs(vd1a - 1.2) lt 0.1) and (abs(voa - vddv/2) lt 0.1) and (abs(vd1b - vd1a) lt 1e-3) and (abs(vob - voa) lt 1e-3)
+let ok_i = (abs(vd1a - 1.2) lt 0.1) and (voa gt 0.3) and (voa lt vddv - 0.3) and (abs(dcm2) lt 0.1) and (abs(vd1b - vd1a) lt 1e-3) and (abs(vob - voa) lt 1e-3)
 
 let okall = ok_i
 
@@ -278,11 +303,10 @@ let dp8 = @m.xaia.xmt2.msky130_fd_pr__nfet_01v8[id]
 let dp9 = @m.xaia.xm3p.msky130_fd_pr__pfet_01v8[id]
 let dp10 = @m.xaia.xm3n.msky130_fd_pr__pfet_01v8[id]
 let dp11 = @m.xaia.xc1.xmt.msky130_fd_pr__nfet_01v8[id]
-let dp12 = @m.xaia.xc1.xmip.msky130_fd_pr__pfet_01v8[id]
-let dp13 = @m.xaia.xc1.xmin.msky130_fd_pr__pfet_01v8[id]
-let dp14 = @m.xaia.xc2.xmt.msky130_fd_pr__nfet_01v8[id]
-let dp15 = @m.xaia.xc1.xmip.msky130_fd_pr__pfet_01v8[id]
-let dp16 = @m.xaia.xc1.xmkp.msky130_fd_pr__nfet_01v8[id]
+let dp12 = @m.xaia.xc2.xmt.msky130_fd_pr__pfet_01v8[id]
+let dp13 = @m.xaia.xc2.xmbn.msky130_fd_pr__nfet_01v8[id]
+let dp14 = @m.xaia.xc2.xmb.msky130_fd_pr__pfet_01v8[vgs]
+let dp15 = @m.xaia.xc2.xma.msky130_fd_pr__pfet_01v8[vgs]
 let vd1a = vddv - dp1
 let voa = vddv - dp2
 let vd1b = vddv - dp3
@@ -293,11 +317,11 @@ let vo = voa
 let i1 = abs(dp6) + abs(dp7)
 let i2 = abs(dp8)
 let i3 = abs(dp9) + abs(dp10)
-let ic1 = abs(dp11) + abs(dp12) + abs(dp13)
-let ic2 = abs(dp14)
-let iinj = abs(dp15) - abs(dp16)
+let ic1 = abs(dp11)
+let ic2 = abs(dp12) + abs(dp13)
+let dcm2 = dp14 - dp15
 let ibb = i2 + i3 + ic1 + ic2
-let ok_i = (abs(vd1a - 1.2) lt 0.1) and (abs(voa - vddv/2) lt 0.1) and (abs(vd1b - vd1a) lt 1e-3) and (abs(vob - voa) lt 1e-3)
+let ok_i = (abs(vd1a - 1.2) lt 0.1) and (voa gt 0.3) and (voa lt vddv - 0.3) and (abs(dcm2) lt 0.1) and (abs(vd1b - vd1a) lt 1e-3) and (abs(vob - voa) lt 1e-3)
 
 let okall = ok_i
 
@@ -312,8 +336,8 @@ let e_vg1 = mean(vg1)
 echo \\"vg1_cm_i $&e_vg1\\" >> result.txt
 let e_vo = mean(vo)
 echo \\"vout_cm_i $&e_vo\\" >> result.txt
-let e_iinj = mean(iinj)
-echo \\"i_inj_i $&e_iinj\\" >> result.txt
+let e_dcm2 = mean(dcm2)
+echo \\"dcm2_i $&e_dcm2\\" >> result.txt
 let e_i1 = mean(i1)
 echo \\"i_stage1_i $&e_i1\\" >> result.txt
 let e_i2 = mean(i2)
