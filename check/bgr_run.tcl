@@ -1,0 +1,243 @@
+# Runs the bandgap benches (tb_bgr_*) at a corner set, pre- or post-layout, and writes build/meas[_post]/<bench>__<corner>.meas.
+# usage: tclsh check/bgr_run.tcl ?-set ci|bgr45? ?-benches {temp line startup psrr}? ?-post 0|1?
+source [file join [file dirname [info script]] ngspice.tcl]
+source [file join [file dirname [info script]] corners.tcl]
+set root [file normalize [file join [file dirname [info script]] ..]]
+array set opt {-nmc 30 -set ci -benches {temp line startup psrr loop} -post 0 -meas ""}
+array set opt $argv
+# bgr45: the full form, 5 process corners x 1.62/1.8/1.98 V (temperature is swept in each bench run; 27 C used by line/psrr/startup)
+proc cornerlist {set} {
+    if {$set eq "mc"} { return {{mc_tt_1v80_27 tt_mm 1.80 27}} }
+    if {$set ne "bgr45"} { return [corners::get $set] }
+    set l {}
+    foreach p {tt ss ff sf fs} { foreach v {1.62 1.80 1.98} {
+        lappend l [list ${p}_[string map {. v} $v]_27 $p $v 27] } }
+    return $l
+}
+# res_xhigh_po TC (the combined lib drops it, flow-notes 9.1): kit device in series with a B source scaling the current by
+# 1/(1+tc1*(T-25)+tc2*(T-25)^2). tc1=-1.47e-3 tc2=2.7e-6 tnom=25: rbody of
+# $PDK_ROOT/sky130A/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__res_xhigh_po__base.model.spice (tc1/tc2) and the tnom of
+# .model resbody in libs.tech/combined/continuous/models_resistors.spice. That combined line writes tc1 = -1.47e-3-5e-7*rs
+# (= -2.47e-3 at rs=2000); env BGR_TC1 selects another tc1 for a sensitivity run.
+set tc1 [expr {[info exists ::env(BGR_TC1)] ? $::env(BGR_TC1) : -1.47e-3}]
+set wrap ".subckt bgr_xhpo_tc r0 r1 b mult=1 l=1
+X0 r0 x1 b sky130_fd_pr__res_xhigh_po l=l w=0.35 mult=mult
+B0 x1 r1 v = v(r0,r1)*(1-1/(1+($tc1)*(temper-25)+2.7e-6*(temper-25)*(temper-25)))
+.ends
+"
+# loop bench: two bench-only copies of the DUT subckt with the Tian probe between the opamp output o1 and the gate of
+# Mn2 (renamed o1x): bgr_lpa carries the voltage injection, bgr_lpb the current injection
+proc loop_probe {net post} {
+    if {$post} {
+        set sub [string trim [file_text $::pexfile]]
+    } elseif {![regexp {\n(\.subckt bgr .*?\n\.ends)} $net -> sub]} { error "loop_probe: no .subckt bgr" }
+    set gate [expr {$post ? {(\nX\S*Mn2\S* \S+ )o1 } : {(\nXMn2 \S+ )o1 }}]
+    set extra ""
+    foreach c {a b} v {1 0} i {0 1} {
+        regsub {^\.subckt bgr } $sub ".subckt bgr_lp$c " s2
+        if {[regsub -all -nocase $gate $s2 {\1o1x } s2] < 1} { error "loop_probe: Mn2 gate not found" }
+        regsub {\n\.ends} $s2 "\nVlp o1x o1 dc 0 ac $v\nIlp 0 o1 dc 0 ac $i\n.ends" s2
+        append extra "$s2\n"
+        regsub -line "^(x$c .*) bgr\$" $net "\\1 bgr_lp$c" net
+    }
+    # the first line of a deck is its title
+    set nl [string first \n $net]
+    return "[string range $net 0 $nl]$extra[string range $net [expr {$nl+1}] end]"
+}
+# bench-only clamp diodes (is 1e-15, reverse-biased, below 1 fA, in normal operation) from every device node of the
+# DUT subckt to VDD and VSS: the kit xhigh_po body resistance has a voltage coefficient that turns negative far
+# outside the rails, so Newton can land in solutions with nodes at hundreds of volts; the clamps remove them.
+# The result checks (physical ranges) still apply; the clamps are in the deck, never in the cell.
+proc add_clamps {net} {
+    set out ""; set in 0; set nodes {}
+    foreach line [split $net \n] {
+        if {[regexp -nocase {^\.subckt (bgr\S*) (.*)$} $line -> nm ports]} {
+            set in 1; set nodes {}; set vdd [lindex $ports 0]; set vss [lindex $ports 1]
+        }
+        if {$in && [regexp -nocase {^x} $line]} {
+            foreach t [lrange $line 1 end] {
+                if {[string match *=* $t] || [regexp -nocase {^(sky130_|bgr_)} $t]} break
+                if {$t ni [list $vdd $vss] && $t ni $nodes} { lappend nodes $t }
+            }
+        }
+        if {$in && [regexp -nocase {^\.ends} $line]} {
+            set k 0
+            foreach n $nodes { append out "Dclh[incr k] $n $vdd dclamp\nDcll$k $vss $n dclamp\n" }
+            set in 0
+        }
+        append out $line\n
+    }
+    return $out
+}
+proc file_text {f} { set h [open $f]; set t [read $h]; close $h; return $t }
+set pexfile [file join $root build bgr layout bgr.pex_rc.spice]
+set R $::env(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+set post $opt(-post)
+set tag [expr {$post ? "post" : "pre"}]
+set meas [expr {$opt(-meas) ne "" ? [file normalize $opt(-meas)] : [file join $root build [expr {$post ? "meas_post" : "meas"}]]}]
+file mkdir $meas
+set jobs {}
+foreach b $opt(-benches) {
+    set tb tb_bgr_$b
+    set nd [file join $root build bgr $tag $tb]
+    file mkdir $nd
+    cd [file join $root xschem]
+    if {[catch {exec xschem -n -s -q -x -r --rcfile $R --tcl {set bespice_listen_port {}} -o $nd -N $tb.spice $tb.sch} err]} { if {![file exists $nd/$tb.spice]} { error $err } }
+    set f [open $nd/$tb.spice]; set net [read $f]; close $f
+    if {$post} {
+        # replace the schematic subckt by the extracted one (same port order)
+        regsub {\n\.subckt bgr .*?\n\.ends} $net "\n.include [file join $root build bgr layout bgr.pex_rc.spice]" net
+        set pf [open [file join $root build bgr layout bgr.pex_rc.spice]]; set ptxt [read $pf]; close $pf
+        set pf [open $nd/bgr_pex_tc.spice w]; puts $pf [add_clamps [string map {sky130_fd_pr__res_xhigh_po_0p35 bgr_xhpo_tc} $ptxt]]; close $pf
+        set net [string map [list [file join $root build bgr layout bgr.pex_rc.spice] bgr_pex_tc.spice] $net]
+    }
+    set net [string map {sky130_fd_pr__res_xhigh_po_0p35 bgr_xhpo_tc} $net]
+    if {$tb eq "tb_bgr_loop"} { set net [loop_probe $net $post] }
+    set net [add_clamps $net]
+    foreach c [cornerlist $opt(-set)] {
+        lassign $c cn p v t
+        set d [file join $nd $cn]
+        file mkdir $d
+        set f [open $d/corner.spice w]
+        puts $f "* corner $cn\n$wrap.model dclamp d is=1e-15 n=1\n.lib $ngs::lib $p\n.param vdd_c=$v temp_c=$t tr_c=1e-6\n.csparam vdd_cs=$v nmc_cs=$opt(-nmc)\n.temp $t"
+        close $f
+        set f [open $d/$tb.spice w]; puts -nonewline $f $net; close $f
+        lappend jobs [list $tb/$cn $d $tb.spice]
+    }
+}
+puts "bgr ($tag): [llength $jobs] ngspice runs, set $opt(-set)"
+ngs::run $jobs
+# ---- evaluation
+proc logvals {file} {
+    set f [open $file]; set txt [read $f]; close $f
+    set m {}; set rows {}
+    foreach line [split $txt \n] {
+        if {[regexp {^MEAS (\S+) (\S+)} $line -> k v]} { dict set m $k $v }
+        if {[regexp {^MEAST (.*)$} $line -> r]} { lappend rows $r }
+        if {[regexp {^MCS (.*)$} $line -> r]} { lappend rows $r }
+    }
+    return [list $m $rows]
+}
+proc wmeas {dir bench corner lines {scope ""}} {
+    set f [open [file join $dir ${bench}__$corner.meas] w]
+    puts $f "bench $bench\ncorner $corner"
+    if {$scope ne ""} { puts $f "scope $scope" }
+    foreach {k v} $lines { puts $f "$k $v" }
+    close $f
+}
+proc num {x} { expr {[string is double -strict $x] ? $x : "nan"} }
+set bad 0
+foreach j $jobs {
+    lassign $j name d deck
+    lassign [split $name /] tb cn
+    set c [lsearch -inline -index 0 [cornerlist $opt(-set)] $cn]; set vdd [lindex $c 2]
+    lassign [logvals $d/[file rootname $deck].log] m rows
+    set out {}
+    switch $tb {
+        tb_bgr_temp {
+            # columns: t vbg ivdd in1 in2 in3 in4 ip1 ip2 vcm1 vcm2 vb ; a point is valid if VB and VBG are physical
+            set ok [expr {[llength $rows] == 34}]
+            set vb {}; set iv {}; set io {}
+            foreach r $rows {
+                lassign $r t v i n1 n2 n3 n4 p1 p2 c1 c2 sb
+                # physical range: VBG near a bandgap (0.4..0.9 V), VB a diode plus R1 drop (0.3..1.2 V), supply current below 100 uA
+                if {!($v > 0.4 && $v < 0.9 && $sb > 0.3 && $sb < 1.2 && $i < 100e-6)} { set ok 0 }
+                lappend vb $v; lappend iv $i; lappend io $n1 $n2 $n3 $n4 $p1 $p2
+                if {$t == 25 || $t == 30} { dict set at $t [list $v $c1 $c2 $n1 $p1] }
+            }
+            if {$ok} {
+                set vmax [tcl::mathfunc::max {*}$vb]; set vmin [tcl::mathfunc::min {*}$vb]
+                set vmid [expr {([lindex $vb 13] + [lindex $vb 14]) / 2}]
+                lassign [dict get $at 25] v25 c125 c225 n25 p25
+                set tc [expr {($vmax - $vmin) / $vmid / 165.0 * 1e6}]
+                set imax [tcl::mathfunc::max {*}$iv]
+                lappend out ref_tempco [format %.2f $tc] ref_current [format %.3f [expr {$imax*1e6}]] \
+                    vbg_25c [format %.5f $v25] vbg_min [format %.5f $vmin] vbg_max [format %.5f $vmax] \
+                    vref_cm1_25c [format %.4f $c125] vref_cm2_25c [format %.4f $c225] \
+                    ibias_n_25c_uA [format %.3f [expr {$n25*1e6}]] ibias_p_25c_uA [format %.3f [expr {$p25*1e6}]] \
+                    ibias_out_min_uA [format %.3f [expr {[tcl::mathfunc::min {*}$io]*1e6}]] \
+                    ibias_out_max_uA [format %.3f [expr {[tcl::mathfunc::max {*}$io]*1e6}]] \
+                    ivdd_min_uA [format %.3f [expr {[tcl::mathfunc::min {*}$iv]*1e6}]]
+                set f [open $d/vbg_t.txt w]; foreach r $rows { puts $f [lrange $r 0 2] }; close $f
+            } else {
+                lappend out ref_tempco not_converged ref_current not_converged; set bad 1
+            }
+        }
+        tb_bgr_line {
+            set lr [num [dict get $m linereg_mvv]]
+            lappend out ref_linereg [format %.4f [expr {abs($lr)*1e3}]] linereg_local_max_mvv [format %.4f [expr {[num [dict get $m linereg_local_max]]*1e3}]] \
+                vbg_1v62 [dict get $m vbg_lo] vbg_1v98 [dict get $m vbg_hi]
+        }
+        tb_bgr_mc {
+            # columns: seed ok vbg ivdd in1 in2 in3 in4 ip1 ip2 vcm1 vcm2 vb; every sample must be physical
+            set nok 0; foreach k {vbg ivdd in ip vcm1} { set col($k) {} }
+            foreach r $rows {
+                lassign $r sd ok v i n1 n2 n3 n4 p1 p2 c1
+                if {$ok != 1} continue
+                incr nok; lappend col(vbg) $v; lappend col(ivdd) $i; lappend col(vcm1) $c1
+                lappend col(in) $n1 $n2 $n3 $n4; lappend col(ip) $p1 $p2
+            }
+            lappend out mc_samples [llength $rows] mc_samples_ok $nok
+            if {$nok != $opt(-nmc) || $nok < 2} {
+                lappend out bgr_mc_vbg_sigma_mv not_converged
+            } else {
+                foreach k {vbg ivdd in ip vcm1} {
+                    set l $col($k); set n [llength $l]
+                    set mu [expr {[tcl::mathop::+ {*}$l] / $n}]
+                    set sg [expr {sqrt([tcl::mathop::+ {*}[lmap x $l {expr {($x-$mu)**2}}]] / ($n - 1))}]
+                    set st($k) [list $mu $sg [tcl::mathfunc::min {*}$l] [tcl::mathfunc::max {*}$l]]
+                }
+                lassign $st(vbg) mu sg lo hi
+                lappend out bgr_mc_vbg_mean [format %.5f $mu] bgr_mc_vbg_sigma_mv [format %.3f [expr {$sg*1e3}]] \
+                    bgr_mc_vbg_min [format %.5f $lo] bgr_mc_vbg_max [format %.5f $hi]
+                lassign $st(vcm1) mu sg
+                lappend out bgr_mc_vcm1_sigma_mv [format %.3f [expr {$sg*1e3}]]
+                foreach k {in ip ivdd} {
+                    lassign $st($k) mu sg lo hi
+                    lappend out bgr_mc_${k}_mean_uA [format %.3f [expr {$mu*1e6}]] bgr_mc_${k}_sigma_pct [format %.3f [expr {100*$sg/$mu}]] \
+                        bgr_mc_${k}_min_uA [format %.3f [expr {$lo*1e6}]] bgr_mc_${k}_max_uA [format %.3f [expr {$hi*1e6}]]
+                }
+                set f [open $d/mc_rows.txt w]; puts $f [join $rows \n]; close $f
+            }
+        }
+        tb_bgr_loop {
+            set okop [expr {[dict exists $m op_ok] ? [dict get $m op_ok] : 0}]
+            set pm [num [expr {[dict exists $m bgr_pm] ? [dict get $m bgr_pm] : "nan"}]]
+            if {!$okop} { set pm nan }
+            lappend out bgr_pm [format %.2f $pm] bgr_ugf_khz [format %.2f [expr {[num [dict get $m ugf_hz]]/1e3}]] \
+                bgr_lg_dc_db [format %.2f [num [dict get $m lg_dc_db]]] bgr_ph_dc_deg [format %.1f [num [dict get $m ph_dc_deg]]]
+        }
+        tb_bgr_psrr {
+            lappend out psrr_dc_db [format %.2f [num [dict get $m psrr_dc_db]]] psrr_1meg_db [format %.2f [num [dict get $m psrr_1meg_db]]]
+        }
+        tb_bgr_startup {
+            # t0 = VDD crossing 1.62 V (the spec minimum; for a 1.62 V corner the end of the ramp), settle = last time
+            # |VBG - VBG_op| > 1 % VBG_op; a run that ends outside the 1 % band is 'stuck' (unparsable -> FAIL)
+            set vop [num [expr {[dict exists $m vbg_op] ? [dict get $m vbg_op] : "nan"}]]
+            set worst 0; set stuck 0
+            foreach tr {1e-6 1e-5 1e-4 1e-3} {
+                set fn $d/startup_$tr
+                if {![file exists $fn]} { set stuck 1; lappend out startup_$tr missing; continue }
+                set f [open $fn]; set t0 ""; set tl ""; set last ""
+                while {[gets $f line] >= 0} {
+                    lassign $line t vd - v
+                    if {![string is double -strict $t]} continue
+                    if {$t0 eq "" && $vd >= min(1.62, $vdd) - 1e-4} { set t0 $t }
+                    if {abs($v - $vop) > 0.01 * $vop} { set tl $t }
+                    set last $v
+                }
+                close $f
+                if {$t0 eq "" || $last eq "" || abs($last - $vop) > 0.01 * $vop} {
+                    set stuck 1; lappend out startup_$tr stuck; continue
+                }
+                set ts [expr {max(0.0, $tl - $t0) * 1e6}]
+                lappend out startup_${tr}_us [format %.3f $ts]
+                set worst [expr {max($worst, $ts)}]
+            }
+            lappend out vbg_op $vop
+            set out [linsert $out 0 ref_startup [expr {$stuck ? "stuck" : [format %.3f $worst]}]]
+        }
+    }
+    wmeas $meas $tb $cn $out [expr {$tb eq "tb_bgr_mc" ? "single" : ""}]
+    puts "  $tb $cn: $out"
+}

@@ -1,0 +1,70 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {VBG, output currents and VDD current against temperature, -40..125 C (one corner per run)} 0 -260 0 0 0.3 0.3 {}
+C {bgr.sym} 400 0 0 0 {name=x1}
+C {lab_pin.sym} 260 -120 0 0 {name=lp0 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 260 -100 0 0 {name=lp1 sig_type=std_logic lab=0}
+C {lab_pin.sym} 260 -80 0 0 {name=lp2 sig_type=std_logic lab=vbg}
+C {lab_pin.sym} 260 -60 0 0 {name=lp3 sig_type=std_logic lab=vcm1}
+C {lab_pin.sym} 260 -40 0 0 {name=lp4 sig_type=std_logic lab=vcm2}
+C {lab_pin.sym} 540 -120 0 1 {name=lp5 sig_type=std_logic lab=in1}
+C {lab_pin.sym} 540 -100 0 1 {name=lp6 sig_type=std_logic lab=in2}
+C {lab_pin.sym} 540 -80 0 1 {name=lp7 sig_type=std_logic lab=in3}
+C {lab_pin.sym} 540 -60 0 1 {name=lp8 sig_type=std_logic lab=in4}
+C {lab_pin.sym} 540 -40 0 1 {name=lp9 sig_type=std_logic lab=ip1}
+C {lab_pin.sym} 540 -20 0 1 {name=lp10 sig_type=std_logic lab=ip2}
+C {vsource.sym} 0 0 0 0 {name=VDD value="vdd_c"}
+C {lab_pin.sym} 0 -30 0 0 {name=lv1 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 0 30 0 0 {name=lv2 sig_type=std_logic lab=0}
+C {vsource.sym} 700 0 0 0 {name=VIN1 value=0.7}
+C {lab_pin.sym} 700 -30 0 0 {name=lin1 sig_type=std_logic lab=in1}
+C {lab_pin.sym} 700 30 0 0 {name=gin1 sig_type=std_logic lab=0}
+C {vsource.sym} 780 0 0 0 {name=VIN2 value=0.7}
+C {lab_pin.sym} 780 -30 0 0 {name=lin2 sig_type=std_logic lab=in2}
+C {lab_pin.sym} 780 30 0 0 {name=gin2 sig_type=std_logic lab=0}
+C {vsource.sym} 860 0 0 0 {name=VIN3 value=0.7}
+C {lab_pin.sym} 860 -30 0 0 {name=lin3 sig_type=std_logic lab=in3}
+C {lab_pin.sym} 860 30 0 0 {name=gin3 sig_type=std_logic lab=0}
+C {vsource.sym} 940 0 0 0 {name=VIN4 value=0.7}
+C {lab_pin.sym} 940 -30 0 0 {name=lin4 sig_type=std_logic lab=in4}
+C {lab_pin.sym} 940 30 0 0 {name=gin4 sig_type=std_logic lab=0}
+C {vsource.sym} 1020 0 0 0 {name=VIP1 value=0.7}
+C {lab_pin.sym} 1020 -30 0 0 {name=lip1 sig_type=std_logic lab=ip1}
+C {lab_pin.sym} 1020 30 0 0 {name=gip1 sig_type=std_logic lab=0}
+C {vsource.sym} 1100 0 0 0 {name=VIP2 value=0.7}
+C {lab_pin.sym} 1100 -30 0 0 {name=lip2 sig_type=std_logic lab=ip2}
+C {lab_pin.sym} 1100 30 0 0 {name=gip2 sig_type=std_logic lab=0}
+C {code_shown.sym} 0 200 0 0 {name=ctl only_toplevel=false value=".include corner.spice
+.option reltol=1e-6 abstol=1e-15 vntol=1e-9
+.nodeset v(x1.va)=0.7 v(x1.vb)=0.7 v(x1.pg)=0.7 v(x1.o1)=0.63 v(x1.d1)=0.63 v(x1.ts)=1.3 v(vbg)=0.6 v(vcm1)=0.9 v(x1.ta)=0.26 v(x1.tb)=0.26 v(x1.ve2)=0.65 v(x1.su)=0
+.control
+echo MEASCOLS t vbg ivdd in1 in2 in3 in4 ip1 ip2 vcm1 vcm2 vb
+let k = 0
+dowhile k < 34
+  let t = -40 + 5*k
+  option temp=$&t
+  op
+  if v(x1.vb) > 1.6 or v(x1.vb) < 0.2
+    option gmin=1e-15
+    op
+    option gmin=1e-12
+  end
+  let vv = v(vbg)
+  let ii = -i(vdd)
+  let n1 = -i(vin1)
+  let n2 = -i(vin2)
+  let n3 = -i(vin3)
+  let n4 = -i(vin4)
+  let p1 = i(vip1)
+  let p2 = i(vip2)
+  let c1 = v(vcm1)
+  let c2 = v(vcm2)
+  let sb = v(x1.vb)
+  echo MEAST $&t $&vv $&ii $&n1 $&n2 $&n3 $&n4 $&p1 $&p2 $&c1 $&c2 $&sb
+  let k = k + 1
+end
+.endc"}
