@@ -1,6 +1,6 @@
 # Writes the baseband schematics and symbols (xschem/ota_*, cmfb*_*, tia_*) from the sizes below.
 # usage: tclsh check/tia_gen.tcl   (run from anywhere; rewrites the files in xschem/)
-source [file join [file dirname [info script]] tia_sch.tcl]
+source [file join [file dirname [info script]] sch.tcl]
 set xs [file normalize [file join [file dirname [info script]] .. xschem]]
 
 # ---- sizes (W, L in um); I path shown, the Q path is its mirror image (device types swapped) ----

@@ -1,4 +1,4 @@
-# Tiny xschem writer for the baseband cells: devices placed on a grid, every pin tied by a lab_pin (no wires).
+# Tiny xschem writer shared by the schematic generators: devices placed on a grid, every pin tied by a lab_pin (no wires).
 namespace eval sch {
     variable body {} n 0 lab 0 pins {}
     # pin offsets (rot 0, flip 0) of the symbols used

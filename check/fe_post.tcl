@@ -1,0 +1,122 @@
+# Front-end post-processing (sourced by fe_run.tcl): IIP3 from the two-tone sweep, Z_AI against the hand curves (CSV + SVG).
+namespace eval fepost {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    # sweep.txt lines "iip3 d_MHz pin_dBm |I(f1)| |I(f2)| |I(IM3)|" -> keys; full form also writes iip3_sweep.csv
+    proc iip3 {dir} {
+        set f [file join $dir sweep.txt]
+        if {![file exists $f]} { return {} }
+        set fh [open $f]; set rows {}
+        foreach l [split [read $fh] \n] {
+            if {[lindex $l 0] ne "iip3" || [llength $l] != 6} continue
+            lassign $l - d pin a b c
+            if {![string is double -strict $c] || $c <= 0} continue
+            set fund [expr {20*log10(($a+$b)/2.0)}]; set im3 [expr {20*log10($c)}]
+            dict lappend rows [format %.3f $d] [list $pin [expr {$pin + ($fund-$im3)/2.0}] $im3]
+        }
+        close $fh
+        set out {}; set csv "spacing_mhz,pin_low_dbm,iip3_low_dbm,pin_high_dbm,iip3_high_dbm,im3_slope_db_per_db\n"
+        dict for {d lv} $rows {
+            set lv [lsort -real -index 0 $lv]
+            set worst [tcl::mathfunc::min {*}[lmap r $lv {lindex $r 1}]]
+            set slope NaN
+            if {[llength $lv] >= 2} {
+                lassign [lindex $lv 0] p0 i0 m0; lassign [lindex $lv end] p1 i1 m1
+                set slope [expr {($m1-$m0)/($p1-$p0)}]
+            }
+            set tag [expr {abs($d-200.0) < 0.5 ? "200m" : (abs($d-171.429) < 0.5 ? "peak" : "[string map {. p} [format %g $d]]m")}]
+            # the key is the lower of the two levels' IIP3 (the worse-case extrapolation)
+            dict set out fe_iip3_${tag}_dbm $worst
+            dict set out fe_iip3_${tag}_slope $slope
+            append csv [format "%s,%s\n" $d [join [concat {*}[lmap r $lv {lrange $r 0 1}] [list $slope]] ,]]
+        }
+        set fh [open [file join $dir iip3_sweep.csv] w]; puts -nonewline $fh $csv; close $fh
+        return $out
+    }
+    # Z_AI: zai.dat (f |Z| plain-CM, f |Z| xcpl-CM, f |Z| xcpl-diff, f |Z| plain PMOS) vs ai::z1 / ai::z7 of the hand
+    # analysis (build/analysis/results.tcl); writes zai.csv and zai.svg in dir, returns keys
+    proc zai {dir} {
+        variable root
+        set f [file join $dir zai.dat]; set res [file join $root build analysis results.tcl]
+        if {![file exists $f] || ![file exists $res]} { return {} }
+        uplevel #0 [list source [file join $root analysis ai.tcl]]
+        set A [dict get [namespace eval ::fepost::res [list source $res]; set ::fepost::res::R] ai]; set g [dict get $A n geff]; set c [dict get $A c_ai]; set crf [dict get $A n crf]
+        set r 3000.0
+        set fh [open $f]; set pts {}
+        foreach l [split [read $fh] \n] { if {[llength $l] >= 8} { lappend pts [list [lindex $l 0] [lindex $l 1] [lindex $l 3] [lindex $l 5]] } }
+        close $fh
+        set csv "f_hz,z_plain_sim,z_xcpl_cm_sim,z_xcpl_diff_sim,z1_hand,z7_hand\n"; set rows {}
+        foreach p $pts {
+            lassign $p fr a b d
+            set h1 [cx::abs [ai::z1 $fr $g $r $c $crf]]; set h7 [cx::abs [ai::z7 $fr $g $r $c $crf]]
+            append csv [format "%.6g,%.4g,%.4g,%.4g,%.4g,%.4g\n" $fr $a $b $d $h1 $h7]
+            lappend rows [list $fr $a $b $h1 $h7]
+        }
+        set fh [open [file join $dir zai.csv] w]; puts -nonewline $fh $csv; close $fh
+        svg [file join $dir zai.svg] $rows
+        set s [ai::summary $g $r $c $crf]
+        return [dict create fe_zai_hand_peak_ohm [dict get $s z1_peak] fe_zai_hand_fpeak_hz [dict get $s f_peak] \
+                    fe_zai_hand_xcpl_max50m_ohm [dict get $s z7_max_above_50m]]
+    }
+    # small log-log SVG: columns 1.. of rows against column 0
+    proc svg {file rows} {
+        set W 640; set H 400; set x0 60; set y0 20; set pw 560; set ph 340
+        set fmin 1e6; set fmax 3e9; set zmin 50.0; set zmax 5000.0
+        set X {apply {{f fmin fmax x0 pw} {expr {$x0 + $pw*log10($f/$fmin)/log10($fmax/$fmin)}}}}
+        set Y {apply {{z zmin zmax y0 ph} {expr {$y0 + $ph*(1-log10(max($z,$zmin)/$zmin)/log10($zmax/$zmin))}}}}
+        set o "<svg xmlns='http://www.w3.org/2000/svg' width='$W' height='$H' font-family='sans-serif' font-size='11'>\n"
+        append o "<rect x='$x0' y='$y0' width='$pw' height='$ph' fill='none' stroke='black'/>\n"
+        foreach f {1e6 1e7 1e8 1e9} { set x [{*}$X $f $fmin $fmax $x0 $pw]
+            append o "<line x1='$x' y1='$y0' x2='$x' y2='[expr {$y0+$ph}]' stroke='#ddd'/><text x='$x' y='[expr {$y0+$ph+14}]'>[format %g $f] Hz</text>\n" }
+        foreach z {100 1000} { set y [{*}$Y $z $zmin $zmax $y0 $ph]
+            append o "<line x1='$x0' y1='$y' x2='[expr {$x0+$pw}]' y2='$y' stroke='#ddd'/><text x='5' y='$y'>$z ohm</text>\n" }
+        foreach col {1 2 3 4} color {red blue orange green} dash {{} {} {4,3} {4,3}} name {{plain (sim)} {cross-coupled CM (sim)} {eq. (1) hand} {eq. (7) hand}} {
+            set d "M"
+            foreach r $rows { append d " [format %.1f [{*}$X [lindex $r 0] $fmin $fmax $x0 $pw]],[format %.1f [{*}$Y [lindex $r $col] $zmin $zmax $y0 $ph]]" }
+            append o "<path d='$d' fill='none' stroke='$color' stroke-dasharray='$dash'/>\n"
+            append o "<text x='[expr {$x0+10}]' y='[expr {$y0+14*$col}]' fill='$color'>$name</text>\n"
+        }
+        append o "</svg>\n"
+        set fh [open $file w]; puts -nonewline $fh $o; close $fh
+    }
+}
+namespace eval fepost {
+    # least-squares fit of a + b cos(wt) + c sin(wt) to columns (t, y) over the data: returns the amplitude sqrt(b^2+c^2)
+    # (a 3-parameter fit, so the window need not hold whole periods: tb_fe_gain uses half an IF period)
+    proc sinefit {ts ys f} {
+        set w [expr {2*acos(-1)*$f}]
+        foreach k {11 12 13 22 23 33 1 2 3} { set S$k 0.0 }
+        foreach t $ts y $ys {
+            set c [expr {cos($w*$t)}]; set s [expr {sin($w*$t)}]
+            set S11 [expr {$S11+1}]; set S12 [expr {$S12+$c}]; set S13 [expr {$S13+$s}]
+            set S22 [expr {$S22+$c*$c}]; set S23 [expr {$S23+$c*$s}]; set S33 [expr {$S33+$s*$s}]
+            set S1 [expr {$S1+$y}]; set S2 [expr {$S2+$y*$c}]; set S3 [expr {$S3+$y*$s}]
+        }
+        # Cramer's rule on the 3x3 normal equations
+        set M [list [list $S11 $S12 $S13] [list $S12 $S22 $S23] [list $S13 $S23 $S33]]
+        set r [list $S1 $S2 $S3]
+        set D [det3 $M]
+        set out {}
+        foreach col {1 2} {
+            set Mc $M
+            foreach i {0 1 2} { lset Mc $i $col [lindex $r $i] }
+            lappend out [expr {[det3 $Mc]/$D}]
+        }
+        lassign $out b c
+        return [expr {sqrt($b*$b+$c*$c)}]
+    }
+    proc det3 {m} {
+        lassign $m r0 r1 r2; lassign $r0 a b c; lassign $r1 d e f; lassign $r2 g h i
+        expr {$a*($e*$i-$f*$h) - $b*($d*$i-$f*$g) + $c*($d*$h-$e*$g)}
+    }
+    # tb_fe_gain: gain.dat (t outi t outq), available input va = 1 mV, IF 2 MHz -> keys
+    proc gain {dir} {
+        set f [file join $dir gain.dat]
+        if {![file exists $f]} { return {} }
+        set fh [open $f]; set ts {}; set yi {}; set yq {}
+        foreach l [split [read $fh] \n] { if {[llength $l] >= 4} { lappend ts [lindex $l 0]; lappend yi [lindex $l 1]; lappend yq [lindex $l 3] } }
+        close $fh
+        if {[llength $ts] < 100} { return {} }
+        set gi [expr {20*log10([sinefit $ts $yi 2e6]/1e-3)}]; set gq [expr {20*log10([sinefit $ts $yq 2e6]/1e-3)}]
+        dict create fe_gain_db [expr {min($gi,$gq)}] fe_gain_i_db $gi fe_gain_q_db $gq
+    }
+}

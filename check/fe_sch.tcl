@@ -1,0 +1,107 @@
+# Writes the RF front-end schematics and symbols (xschem/lnta, ai_n, ai_p, mixer, frontend, frontend_plain): split port of doc/hand-analysis.md.
+source [file join [file dirname [info script]] sch.tcl]
+set xs [file normalize [file join [file dirname [info script]] .. xschem]]
+
+# ---- sizes (doc/hand-analysis.md, split port; doc/frontend.md states every departure) ----
+# MIM C = 2.00 fF/um2 x (W+0.15)(L+0.15): 6.92^2 -> 0.100 pF, 20.2^2 -> 0.828 pF, 28.7^2 x 6 -> 9.99 pF, 25.6^2 x 4 -> 5.30 pF
+# res_xhigh_po_5p73 L=0.76 -> 300 ohm (353 ohm/um + heads), _0p69 L=0.95 -> 2.99 kohm, _0p35 L=20 -> 147 kohm
+array set S {
+    wn 14.5 nfn 4   wp 101.5 nfp 20  lcg 0.15
+    ccn 6.92  ccp 20.2   rg_l 20
+    csrc_w 28.7 csrc_mf 6
+    wsn 120 nfsn 24 lsn 0.25   wsp 200 nfsp 40 lsp 0.15
+    wain 226 nfain 40 lain 0.25   waip 186 nfaip 36 laip 0.15
+    rdeg_l 0.76  ndeg_n 2  ndeg_p 3   rai_l 0.95
+    cai_w 25.6  cai_mf 4
+    cmb_w 20    cmb_mf 2
+    wsw 40  nfsw 8  lsw 0.15
+}
+
+# LNTA, split port (per side s): NMOS CG source = in_s (balun), PMOS CG source sp_s joined to it by a 10 pF MIM;
+# nfet sink under in_s (gate vbsn), pfet source over sp_s (gate vbsp); cross-coupled feed-forward MIMs to the
+# opposite side's sources; CG gates through res_xhigh_po from vbn / vbp. Bodies to source (nfet: isolated p-well
+# over deep n-well in layout).
+proc lnta {} {
+    global xs S
+    sch::new
+    foreach pn {{inp inout} {inn inout} {dnp inout} {dnn inout} {dpp inout} {dpn inout} {vbn inout} {vbp inout}
+                {vbsn inout} {vbsp inout} {vdd inout} {gnd inout}} { sch::port {*}$pn }
+    foreach s {p n} o {n p} {
+        sch::fet n MN$s $S(wn) $S(lcg) $S(nfn) 1 dn$s gn$s in$s in$s
+        sch::fet p MP$s $S(wp) $S(lcg) $S(nfp) 1 dp$s gp$s sp$s sp$s
+        sch::mim CSRC$s $S(csrc_w) $S(csrc_w) $S(csrc_mf) sp$s in$s
+        sch::fet n MSN$s $S(wsn) $S(lsn) $S(nfsn) 1 in$s vbsn gnd gnd
+        sch::fet p MSP$s $S(wsp) $S(lsp) $S(nfsp) 1 sp$s vbsp vdd vdd
+        sch::mim CCN$s $S(ccn) $S(ccn) 1 gn$s in$o
+        sch::mim CCP$s $S(ccp) $S(ccp) 1 gp$s sp$o
+        sch::res RGN$s 0p35 $S(rg_l) 1 vbn gn$s gnd
+        sch::res RGP$s 0p35 $S(rg_l) 1 vbp gp$s gnd
+    }
+    sch::save $xs/lnta.sch
+    sch::symbol $xs/lnta.sym lnta $sch::pins
+}
+
+# Active inductor (t = n: NMOS path, between the NMOS CG drain and the I opamp's first stage; t = p: PMOS path, to the Q opamp's).
+# in: LNTA side; out: drain to the opamp's first stage; vb: gate reference through R_AI; x: far end of C_AI
+# (the other path's AI input when cross-coupled, Fig. 7 right; own input for the plain AI, Fig. 5). Body to source.
+proc ai {t} {
+    global xs S
+    sch::new
+    foreach pn {{in inout} {out inout} {vb inout} {x inout} {gnd inout}} { sch::port {*}$pn }
+    set w [expr {$t eq "n" ? $S(wain) : $S(waip)}]; set nf [expr {$t eq "n" ? $S(nfain) : $S(nfaip)}]
+    set l [expr {$t eq "n" ? $S(lain) : $S(laip)}]; set nd [expr {$t eq "n" ? $S(ndeg_n) : $S(ndeg_p)}]
+    sch::fet $t MAI $w $l $nf 1 out g s s
+    # Rdeg (150 ohm NMOS, 100 ohm PMOS) as parallel 300 ohm res_xhigh_po_5p73 (the kit subckt ignores mult)
+    for {set k 1} {$k <= $nd} {incr k} { sch::res RD$k 5p73 $S(rdeg_l) 1 in s gnd }
+    sch::res RAI 0p69 $S(rai_l) 1 vb g gnd
+    sch::mim CAI $S(cai_w) $S(cai_w) $S(cai_mf) g x
+    sch::save $xs/ai_$t.sch
+    sch::symbol $xs/ai_$t.sym ai_$t $sch::pins
+}
+
+# Capacitive combiner (8 MIMs) and split-level 25 % quadrature passive mixer (I half, Q half)
+proc mixer {} {
+    global xs S
+    sch::new
+    foreach pn {{dnp inout} {dnn inout} {dpp inout} {dpn inout} {lo0 inout} {lo90 inout} {lo180 inout} {lo270 inout}
+                {bip inout} {bin inout} {bqp inout} {bqn inout} {bwi inout} {bwq inout} {gnd inout}} { sch::port {*}$pn }
+    foreach s {p n} {
+        foreach h {i q} {
+            sch::mim CB${h}n$s $S(cmb_w) $S(cmb_w) $S(cmb_mf) dn$s m$h$s
+            sch::mim CB${h}p$s $S(cmb_w) $S(cmb_w) $S(cmb_mf) dp$s m$h$s
+        }
+    }
+    # switch bodies: one isolated p-well (over deep n-well) per half, tied to that half's baseband CM (bwi, bwq):
+    # with the body at ground the I switches (source ~0.85 V) had Vth ~1 V against a 0.8-0.94 V gate drive
+    foreach {h a b} {i lo0 lo180 q lo90 lo270} {
+        sch::fet n S${h}1 $S(wsw) $S(lsw) $S(nfsw) 1 m${h}p $a b${h}p bw$h
+        sch::fet n S${h}2 $S(wsw) $S(lsw) $S(nfsw) 1 m${h}p $b b${h}n bw$h
+        sch::fet n S${h}3 $S(wsw) $S(lsw) $S(nfsw) 1 m${h}n $a b${h}n bw$h
+        sch::fet n S${h}4 $S(wsw) $S(lsw) $S(nfsw) 1 m${h}n $b b${h}p bw$h
+    }
+    sch::save $xs/mixer.sch
+    sch::symbol $xs/mixer.sym mixer $sch::pins
+}
+
+# Front end: LNTA + four AIs + combiner/mixer. xcpl 1: C_AI to the other path's AI input (frontend), 0: to its own (frontend_plain)
+proc frontend {name xcpl} {
+    global xs
+    sch::new
+    foreach pn {{inp inout} {inn inout} {vbn inout} {vbp inout} {vbsn inout} {vbsp inout} {vbias_ai_n inout} {vbias_ai_p inout}
+                {topp inout} {topn inout} {botp inout} {botn inout} {lo0 inout} {lo90 inout} {lo180 inout} {lo270 inout}
+                {bip inout} {bin inout} {bqp inout} {bqn inout} {bwi inout} {bwq inout} {vdd inout} {gnd inout}} { sch::port {*}$pn }
+    sch::sub lnta.sym XL {inp inp inn inn dnp dnp dnn dnn dpp dpp dpn dpn vbn vbn vbp vbp vbsn vbsn vbsp vbsp vdd vdd gnd gnd}
+    foreach s {p n} {
+        set xn [expr {$xcpl ? "dp$s" : "dn$s"}]; set xp [expr {$xcpl ? "dn$s" : "dp$s"}]
+        sch::sub ai_n.sym XAN$s [list in dn$s out top$s vb vbias_ai_n x $xn gnd gnd]
+        sch::sub ai_p.sym XAP$s [list in dp$s out bot$s vb vbias_ai_p x $xp gnd gnd]
+    }
+    sch::sub mixer.sym XM {dnp dnp dnn dnn dpp dpp dpn dpn lo0 lo0 lo90 lo90 lo180 lo180 lo270 lo270 bip bip bin bin bqp bqp bqn bqn bwi bwi bwq bwq gnd gnd}
+    sch::save $xs/$name.sch
+    sch::symbol $xs/$name.sym $name $sch::pins
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "fe_sch.tcl"} {
+    lnta; ai n; ai p; mixer; frontend frontend 1; frontend frontend_plain 0
+    puts "fe_sch: wrote lnta, ai_n, ai_p, mixer, frontend, frontend_plain in $xs"
+}
