@@ -18,6 +18,12 @@ foreach name $names {
     set f [open $cmdf]; set cmd [string trim [read $f]]; close $f
     set dest [file join $root build faults $name]
     puts "fault \[$k/[llength $names]\] $name: $cmd"; flush stdout
+    # the same check must pass on a clean copy, or a crash would count as a catch
+    set clean [file join $root build faults ${name}__clean]
+    copy_sources $root $clean
+    if {[catch {exec sh -c "cd '$clean' && $cmd" > [file join $clean fault.log] 2>@1}]} {
+        puts "  INVALID: the check fails on the clean copy too (log $clean/fault.log)"; lappend missed "$name (fails clean)"; continue
+    }
     copy_sources $root $dest
     if {[catch {exec patch -p1 -d $dest -i $patch 2>@1} out]} {
         puts "  patch does not apply: $out"; lappend missed "$name (patch does not apply)"; continue
