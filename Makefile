@@ -3,6 +3,7 @@ SHELL := /bin/bash
 TCLSH ?= tclsh
 export NGSPICE_JOBS ?= $(shell nproc 2>/dev/null || echo 2)
 BLOCK_TESTS :=
+.DEFAULT_GOAL := all
 -include mk/*.mk
 
 .PHONY: all doctor char analysis table test unit faults clean fresh-meas
