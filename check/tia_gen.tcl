@@ -14,7 +14,8 @@ array set S {
     wb 4   lb 1
     wc 4   lc 1
     cc1_w 20
-    cm_w 18.5 rm_l 1.35
+    cm_w 18.5 rm_l 2.0
+    rb_l 5 wbm 8 wpb 4 lpb 2 wpd 4 wtl 20 ltl 4 lref 4 wpt 7.5 wpf2 4.5 lsrc 1 wsrc 24 lnt 4 lnx 2 wyd 2 lyd 1
     rs1_l 27 rs1c_l 40.5 rs2_l 13.6 rs2c_l 15.9 wc2 8 lc2 0.25
 }
 set Ppins {{VDD inout} {VSS inout} {inp in} {inn in} {outp out} {outn out} {d1p inout} {d1n inout}
@@ -68,6 +69,44 @@ proc cmfb2 {x} {
     sch::symbol $xs/cmfb2_$x.sym cmfb2_$x $sch::pins
 }
 
+# Stage-2 bias, I path (temperature compensation). LG at 2 MHz ~ A1 gm2 / C_M with gm1 at the fixed LNTA current, so
+# both gm fall ~1/T (moderate inversion): a stage-2 tail ~ T^2 makes gm2 ~ T and cancels it. A beta multiplier
+# (NMOS 2/2 and 8/2 with xhigh_po R_B) gives Ix ~ T; a weak-inversion translinear loop (Ma+Mb = Mc+Md) squares it
+# against Iref from ibias: Id = Ix^2/Iref ~ T^2, mirrored to the NMOS diode nt (the tail gate). The excess over a
+# fixed current (ibias mirrored) is returned as PMOS sources (gate ps) beside the stage-2 loads, so the load current,
+# hence stage 3 (which mirrors it), stays near its room-temperature value when the tail grows hot.
+proc ota_bias_i {} {
+    global S xs
+    sch::new
+    foreach pn {{VDD inout} {VSS inout} {ibias in} {nt out} {ps out}} { sch::port {*}$pn }
+    # beta multiplier, start-up by a weak ibias-driven sink on the PMOS diode
+    sch::fet n MN1 $S(wbm) 2 1 1 a a VSS VSS
+    sch::fet n MN2 [expr {4*$S(wbm)}] 2 4 1 pb a r VSS
+    sch::res RB 0p35 $S(rb_l) 1 r VSS VSS
+    sch::fet p MP1 $S(wpb) $S(lpb) 1 1 a pb VDD VDD
+    sch::fet p MP2 $S(wpb) $S(lpb) 1 1 pb pb VDD VDD
+    sch::fet n MSU 1 10 1 1 pb ibias VSS VSS
+    # Ix into the stacked diodes Ma, Mb; Mc follower sunk by Iref (ibias copy); Md gives Id = Ix^2/Iref
+    sch::fet p MP3 $S(wpb) $S(lpb) 1 1 n2 pb VDD VDD
+    sch::fet n MA $S(wtl) $S(ltl) 1 1 n1 n1 VSS VSS
+    sch::fet n MB $S(wtl) $S(ltl) 1 1 n2 n2 n1 VSS
+    sch::fet n MC $S(wtl) $S(ltl) 1 1 VDD n2 n3 VSS
+    sch::fet n MR 4 $S(lref) 1 1 n3 ibias VSS VSS
+    sch::fet n MD $S(wtl) $S(ltl) 1 1 nd n3 VSS VSS
+    # Id -> PMOS diode -> NMOS diode nt (tail gate)
+    sch::fet p MPD $S(wpd) $S(lpb) 1 1 nd nd VDD VDD
+    sch::fet p MPT $S(wpt) $S(lpb) 1 1 nt nd VDD VDD
+    sch::fet n MNT $S(wt2) $S(lnt) 1 1 nt nt VSS VSS
+    # excess: y sinks a copy of the tail unit, a fixed PMOS source supplies Ifix, the PMOS diode ps the rest
+    sch::fet n MNX $S(wt2) $S(lnx) 1 1 ps nt VSS VSS
+    sch::fet n MF1 4 4 1 1 pf ibias VSS VSS
+    sch::fet p MPF $S(wpd) $S(lpb) 1 1 pf pf VDD VDD
+    sch::fet p MPF2 $S(wpf2) $S(lpb) 1 1 ps pf VDD VDD
+    sch::fet p MYD $S(wyd) $S(lyd) 1 1 ps ps VDD VDD
+    sch::save $xs/ota_bias_i.sch
+    sch::symbol $xs/ota_bias_i.sym ota_bias_i $sch::pins
+}
+
 # three-stage OTA, I path
 proc ota_i {} {
     global S xs Ppins
@@ -79,7 +118,11 @@ proc ota_i {} {
     sch::fet p M1P $S(w1) $S(l1) $S(nf1) 1 d1p inp VDD VDD
     sch::fet p M1N $S(w1) $S(l1) $S(nf1) 1 d1n inn VDD VDD
     # stage 2: NMOS pair, diode + cross-coupled PMOS load (2r0 differential, 1/gm common mode)
-    sch::fet n MT2 $S(wt2) $S(lt2) 1 $S(mt2) t2 ibias VSS VSS
+    # stage-2 tail ~ T^2 from the bias cell (nt), excess returned beside the loads (ps)
+    sch::sub ota_bias_i.sym XB {VDD VDD VSS VSS ibias ibias nt nt ps ps}
+    sch::fet n MT2 $S(wt2) $S(lt2) 1 $S(mt2) t2 nt VSS VSS
+    sch::fet p MSP $S(wsrc) $S(lsrc) 2 1 o2p ps VDD VDD
+    sch::fet p MSN $S(wsrc) $S(lsrc) 2 1 o2n ps VDD VDD
     sch::fet n M2P $S(w2) $S(l2) $S(nf2) 1 o2p d1p t2 VSS
     sch::fet n M2N $S(w2) $S(l2) $S(nf2) 1 o2n d1n t2 VSS
     sch::fet p MDP $S(wd) $S(ll) 1 1 o2p o2p VDD VDD
@@ -134,7 +177,7 @@ proc tia {x} {
     sch::symbol $xs/tia_$x.sym tia_$x $sch::pins
 }
 
-cmfb1 i; cmfb2 i; ota_i; rauch; tia i
+cmfb1 i; cmfb2 i; ota_bias_i; ota_i; rauch; tia i
 puts "tia_gen: wrote schematics in $xs"
 
 # ---- benches ----
@@ -207,14 +250,15 @@ let i3 = abs([dp $x a xm3p id]) + abs([dp $x a xm3n id])
 let ic1 = abs([dp $x a xc1.xmt id aux])
 let ic2 = abs([dp $x a xc2.xmt id]) + abs([dp $x a xc2.xmbn id aux])
 let dcm2 = [dp $x a xc2.xmb vgs] - [dp $x a xc2.xma vgs]
-let ibb = i2 + i3 + ic1 + ic2
+let ib = [join [lmap bd {xmp1 xmp2 xmp3 xmpd xmpt xmpf xmpf2 xmyd} {format "abs(%s)" [dp $x a xb.$bd id]}] +] + abs([dp $x a xb.xmc id aux])
+let ibb = i2 + i3 + ic1 + ic2 + ib
 let ok_$x = (abs(vd1a - [lev $x d1]) lt 0.1) and (voa gt 0.3) and (voa lt vddv - 0.3) and (abs(dcm2) lt 0.1) and (abs(vd1b - vd1a) lt 1e-3) and (abs(vob - voa) lt 1e-3)
 "
     return "$::dpl$t"
 }
 proc op_echo {x} {
     set t {}
-    foreach {k v} {vd1_cm vd1 vg1_cm vg1 vout_cm vo dcm2 dcm2 i_stage1 i1 i_stage2 i2 i_stage3 i3 i_cmfb1 ic1 i_cmfb2 ic2 i_bb ibb} {
+    foreach {k v} {vd1_cm vd1 vg1_cm vg1 vout_cm vo dcm2 dcm2 i_stage1 i1 i_stage2 i2 i_stage3 i3 i_cmfb1 ic1 i_cmfb2 ic2 i_bias ib i_bb ibb} {
         append t "let e_$v = mean($v)\necho \"${k}_$x \$&e_$v\" >> result.txt\n"
     }
     return $t

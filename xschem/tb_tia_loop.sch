@@ -233,6 +233,15 @@ let dp12 = @m.xaia.xc2.xmt.msky130_fd_pr__pfet_01v8[id]
 let dp13 = @m.xaia.xc2.xmbn.msky130_fd_pr__nfet_01v8[id]
 let dp14 = @m.xaia.xc2.xmb.msky130_fd_pr__pfet_01v8[vgs]
 let dp15 = @m.xaia.xc2.xma.msky130_fd_pr__pfet_01v8[vgs]
+let dp16 = @m.xaia.xb.xmp1.msky130_fd_pr__pfet_01v8[id]
+let dp17 = @m.xaia.xb.xmp2.msky130_fd_pr__pfet_01v8[id]
+let dp18 = @m.xaia.xb.xmp3.msky130_fd_pr__pfet_01v8[id]
+let dp19 = @m.xaia.xb.xmpd.msky130_fd_pr__pfet_01v8[id]
+let dp20 = @m.xaia.xb.xmpt.msky130_fd_pr__pfet_01v8[id]
+let dp21 = @m.xaia.xb.xmpf.msky130_fd_pr__pfet_01v8[id]
+let dp22 = @m.xaia.xb.xmpf2.msky130_fd_pr__pfet_01v8[id]
+let dp23 = @m.xaia.xb.xmyd.msky130_fd_pr__pfet_01v8[id]
+let dp24 = @m.xaia.xb.xmc.msky130_fd_pr__nfet_01v8[id]
 let vd1a = vddv - dp1
 let voa = vddv - dp2
 let vd1b = vddv - dp3
@@ -246,7 +255,8 @@ let i3 = abs(dp9) + abs(dp10)
 let ic1 = abs(dp11)
 let ic2 = abs(dp12) + abs(dp13)
 let dcm2 = dp14 - dp15
-let ibb = i2 + i3 + ic1 + ic2
+let ib = abs(dp16)+abs(dp17)+abs(dp18)+abs(dp19)+abs(dp20)+abs(dp21)+abs(dp22)+abs(dp23) + abs(dp24)
+let ibb = i2 + i3 + ic1 + ic2 + ib
 let ok_i = (abs(vd1a - 1.2) lt 0.1) and (voa gt 0.3) and (voa lt vddv - 0.3) and (abs(dcm2) lt 0.1) and (abs(vd1b - vd1a) lt 1e-3) and (abs(vob - voa) lt 1e-3)
 
 let okall = ok_i
@@ -269,6 +279,15 @@ let dp12 = @m.xaia.xc2.xmt.msky130_fd_pr__pfet_01v8[id]
 let dp13 = @m.xaia.xc2.xmbn.msky130_fd_pr__nfet_01v8[id]
 let dp14 = @m.xaia.xc2.xmb.msky130_fd_pr__pfet_01v8[vgs]
 let dp15 = @m.xaia.xc2.xma.msky130_fd_pr__pfet_01v8[vgs]
+let dp16 = @m.xaia.xb.xmp1.msky130_fd_pr__pfet_01v8[id]
+let dp17 = @m.xaia.xb.xmp2.msky130_fd_pr__pfet_01v8[id]
+let dp18 = @m.xaia.xb.xmp3.msky130_fd_pr__pfet_01v8[id]
+let dp19 = @m.xaia.xb.xmpd.msky130_fd_pr__pfet_01v8[id]
+let dp20 = @m.xaia.xb.xmpt.msky130_fd_pr__pfet_01v8[id]
+let dp21 = @m.xaia.xb.xmpf.msky130_fd_pr__pfet_01v8[id]
+let dp22 = @m.xaia.xb.xmpf2.msky130_fd_pr__pfet_01v8[id]
+let dp23 = @m.xaia.xb.xmyd.msky130_fd_pr__pfet_01v8[id]
+let dp24 = @m.xaia.xb.xmc.msky130_fd_pr__nfet_01v8[id]
 let vd1a = vddv - dp1
 let voa = vddv - dp2
 let vd1b = vddv - dp3
@@ -282,7 +301,8 @@ let i3 = abs(dp9) + abs(dp10)
 let ic1 = abs(dp11)
 let ic2 = abs(dp12) + abs(dp13)
 let dcm2 = dp14 - dp15
-let ibb = i2 + i3 + ic1 + ic2
+let ib = abs(dp16)+abs(dp17)+abs(dp18)+abs(dp19)+abs(dp20)+abs(dp21)+abs(dp22)+abs(dp23) + abs(dp24)
+let ibb = i2 + i3 + ic1 + ic2 + ib
 let ok_i = (abs(vd1a - 1.2) lt 0.1) and (voa gt 0.3) and (voa lt vddv - 0.3) and (abs(dcm2) lt 0.1) and (abs(vd1b - vd1a) lt 1e-3) and (abs(vob - voa) lt 1e-3)
 
 let okall = ok_i
@@ -307,6 +327,15 @@ let dp12 = @m.xaia.xc2.xmt.msky130_fd_pr__pfet_01v8[id]
 let dp13 = @m.xaia.xc2.xmbn.msky130_fd_pr__nfet_01v8[id]
 let dp14 = @m.xaia.xc2.xmb.msky130_fd_pr__pfet_01v8[vgs]
 let dp15 = @m.xaia.xc2.xma.msky130_fd_pr__pfet_01v8[vgs]
+let dp16 = @m.xaia.xb.xmp1.msky130_fd_pr__pfet_01v8[id]
+let dp17 = @m.xaia.xb.xmp2.msky130_fd_pr__pfet_01v8[id]
+let dp18 = @m.xaia.xb.xmp3.msky130_fd_pr__pfet_01v8[id]
+let dp19 = @m.xaia.xb.xmpd.msky130_fd_pr__pfet_01v8[id]
+let dp20 = @m.xaia.xb.xmpt.msky130_fd_pr__pfet_01v8[id]
+let dp21 = @m.xaia.xb.xmpf.msky130_fd_pr__pfet_01v8[id]
+let dp22 = @m.xaia.xb.xmpf2.msky130_fd_pr__pfet_01v8[id]
+let dp23 = @m.xaia.xb.xmyd.msky130_fd_pr__pfet_01v8[id]
+let dp24 = @m.xaia.xb.xmc.msky130_fd_pr__nfet_01v8[id]
 let vd1a = vddv - dp1
 let voa = vddv - dp2
 let vd1b = vddv - dp3
@@ -320,7 +349,8 @@ let i3 = abs(dp9) + abs(dp10)
 let ic1 = abs(dp11)
 let ic2 = abs(dp12) + abs(dp13)
 let dcm2 = dp14 - dp15
-let ibb = i2 + i3 + ic1 + ic2
+let ib = abs(dp16)+abs(dp17)+abs(dp18)+abs(dp19)+abs(dp20)+abs(dp21)+abs(dp22)+abs(dp23) + abs(dp24)
+let ibb = i2 + i3 + ic1 + ic2 + ib
 let ok_i = (abs(vd1a - 1.2) lt 0.1) and (voa gt 0.3) and (voa lt vddv - 0.3) and (abs(dcm2) lt 0.1) and (abs(vd1b - vd1a) lt 1e-3) and (abs(vob - voa) lt 1e-3)
 
 let okall = ok_i
@@ -348,6 +378,8 @@ let e_ic1 = mean(ic1)
 echo \\"i_cmfb1_i $&e_ic1\\" >> result.txt
 let e_ic2 = mean(ic2)
 echo \\"i_cmfb2_i $&e_ic2\\" >> result.txt
+let e_ib = mean(ib)
+echo \\"i_bias_i $&e_ib\\" >> result.txt
 let e_ibb = mean(ibb)
 echo \\"i_bb_i $&e_ibb\\" >> result.txt
 let tv = -(v(outp_ia)-v(outn_ia))/(v(fbp_ia)-v(fbn_ia))

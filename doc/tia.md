@@ -1,8 +1,8 @@
-# Baseband TIA (I path): status. CI corners pass, all 45 PVT points solve, 18 of 45 fail LG or PM (temperature spread)
+# Baseband TIA (I path): status. CI corners pass; temperature-compensating stage-2 bias in the OTA; 35 of 45 PVT points pass (VDD spread left)
 
 Cells (xschem/, written by `check/tia_gen.tcl`): `ota_i` (3-stage OTA: PMOS pseudo-diff. pair W=800/L=0.2 per side,
 NMOS pair 40/0.5 with diode 40/0.25 + cross-coupled 39.6/0.25 PMOS load, class-A PMOS 176/0.25 + NMOS 16/1 sources,
-C_M = 18.5x18.5 um MIM (0.69 pF) with R_M = xhigh_po_1p41 L=1.35 (~2 kohm) per side), `cmfb1_i`, `cmfb2_i`,
+C_M = 18.5x18.5 um MIM (0.69 pF) with R_M = xhigh_po_1p41 L=2.0 per side; stage-2 tail from `ota_bias_i`), `cmfb1_i`, `cmfb2_i`,
 `tia_rauch` (R1 = 4 x 400 ohm in parallel, R2 = 10 kohm, C1 = 110 pF MIM across X+/X-, C2 = 2.2 pF), `tia_i`.
 
 ## CM scheme (changed from the paper, and why)
@@ -25,30 +25,34 @@ states (a CMFB2 tap at -142 V was seen). The op must pass: d1 CM within 0.1 V of
 [0.3, VDD-0.3], CMFB2 regulating (|s - cmref| < 0.1 V), both copies within 1 mV; else source then gmin stepping
 (`op_method` 1/2/3), else `opfail` and the point fails.
 
-## CI corners (`make tia-test`, 7.5 s wall at NGSPICE_JOBS=2)
+## Stage-2 bias (cell `ota_bias_i`, inside `ota_i`)
+LG at 2 MHz ~ A1 gm2 / C_M, with gm1 at the fixed LNTA current: both gm fall ~1/T, so the tail of stage 2 is made
+~T^2 (gm2 ~ T). Beta multiplier (NMOS 8/2 and 32/2, xhigh_po_0p35 L=5, PMOS 4/2 mirrors, weak ibias-driven start-up
+sink) gives Ix ~ T^0.75; a weak-inversion translinear loop (4 x NMOS 20/4: Ma+Mb stacked diodes = Mc follower + Md)
+gives Id = Ix^2 / Iref (Iref from ibias, MR 4/4), mirrored (PMOS 4/2 -> 7.5/2) into the NMOS diode nt (4/4) that
+gates the stage-2 tail (4/1 x 12). Measured tail 48 / 29..105 uA (tt 27 / -40..125 C). Stage 3 is decoupled: a copy
+of the tail unit (4/2) minus a fixed ibias-derived current (PMOS 4.5/2) flows in a PMOS diode (2/1) whose 24/1 copies
+sit beside the stage-2 loads, so the load current (which stage 3 mirrors) is capped near its 27 C value.
+R_M retuned: xhigh_po_1p41 L=2.0 (was 1.35); C_M unchanged (18.5 um MIM).
+
+## CI corners (`make tia-test`, 5.5 s wall at NGSPICE_JOBS=2)
 
 | figure | limit | tt_1v80_27 | ss_1v62_125 | ff_1v98_m40 | worst margin |
 |---|---|---|---|---|---|
-| loop gain at 2 MHz (tia_lg_2m) | >= 30 dB | 33.18 | 30.42 | 33.62 | +0.42 dB |
-| phase margin (tia_pm) | >= 45 deg | 51.83 | 65.25 | 46.82 | +1.82 deg |
-| crossover | info | 167 MHz | 103 MHz | 243 MHz | |
-| output CM | info | 0.918 V | 0.897 V | 1.008 V | |
+| loop gain at 2 MHz (tia_lg_2m) | >= 30 dB | 33.15 | 33.51 | 31.00 | +1.00 dB |
+| phase margin (tia_pm) | >= 45 deg | 53.44 | 52.37 | 61.88 | +7.37 deg |
+| crossover | info | 151 MHz | 113 MHz | 170 MHz | |
 
-Current of one opamp (stage 1 = bench stand-in 1403 uA): stage 2 58.7, stage 3 137.6, CMFB1 4.7, CMFB2 9.7 =
-**210.6 uA at tt** (limit 230).
+Current of one opamp at tt (stage 1 = bench stand-in): stage 2 62.7, stage 3 97.6, CMFB1 4.7, CMFB2 9.7, stage-2
+bias 16.8 = **191.5 uA** (limit 230); ss_1v62_125 226.5, ff_1v98_m40 168.5.
 
-## 45 PVT points (`make tia-corners`, 215 s at NGSPICE_JOBS=6)
-All 45 solve (op_method 1 at every point). Current 2+3+CMFBs: 206-214 uA (worst sf_1v62_125, limit 250).
-27 of 45 pass both limits. Worst: **LG 27.74 dB at ff_1v62_125 (-2.26 dB)**, **PM 32.25 deg at ss_1v98_m40
-(-12.75 deg)**. Failing (18): hot LG at ff_1v62/1v80/1v98_125, fs_1v62_125, sf_1v62_125, tt_1v62_125; cold PM at
-tt, ss and fs at 1v62/1v80/1v98_m40, sf_1v80/1v98_m40, and ss_1v98_27 (42.6 deg).
-Process and VDD now matter little: the spread
-is temperature. LG at 2 MHz ~ A1 gm2 / C_M with gm1 (fixed 0.70 mA) and gm2 (fixed 5 uA bias) both ~1/T in moderate
-inversion: LG is ~8 dB higher and the crossover 2.5x higher (250 vs 100 MHz) cold, where the PM falls.
+## 45 PVT points (`make tia-corners`, 37 s at NGSPICE_JOBS=6)
+All 45 solve (op_method 1 everywhere). **35 of 45 pass.** The temperature spread is gone; a VDD spread is left
+(the bias moves +16 % from 1.62 to 1.98 V and LG moves ~2.6 dB): low LG at 1.62 V cold, low PM at 1.98 V hot.
+Worst LG **27.97 dB at ff_1v62_m40 (-2.03 dB)**; worst PM **40.23 deg at ss_1v98_125 (-4.77 deg)**; worst current
+**255.9 uA at ff_1v98_125 (limit 250, -5.9 uA)**. Failing (10): LG at ff_1v62_m40, fs_1v62_m40, sf_1v62_m40,
+tt_1v62_m40, ff_1v80_m40, ff_1v62_27; PM at ss_1v98_125, sf_1v98_125, tt_1v98_125, ss_1v98_27.
+Tried: bias PMOS mirrors at L=4 (W doubled) made it worse (29/45), not kept. Next lever: a supply-independent Ix
+(cascoded beta-multiplier mirror) and the squarer output mirror cascoded, then C_M/R_M retune.
 
-Measured lever (bench bias scaled by hand, not in the tree): ibias = 5 uA x (T/300 K)^n.
-n = 1: ff_1v62_125 LG 30.01 dB, ss_1v98_m40 PM 42.6 deg, hot current 279 uA. n = 2: LG 32.1 dB, PM 51.0 deg, but hot
-current 366 uA (stage 3 mirrors stage 2). A T^2 stage-2 bias fixes both figures; the current limit then needs stage 3
-decoupled from the stage-2 current (e.g. PMOS current sources carrying the PTAT excess beside the stage-2 load).
-
-Not done: temperature-compensated bias, Q path, tb_tia_ac, tb_tia_noise, Bode plots, CM-loop stability bench.
+Not done: VDD-insensitive bias (10 PVT points short), Q path, tb_tia_ac, tb_tia_noise, Bode plots, CM-loop stability bench.
