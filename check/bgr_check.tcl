@@ -19,5 +19,22 @@ foreach r $rows {
     foreach p [dict get $j per] { puts [format "    %-14s %10s %s" [lindex $p 0] [spec::fmt [lindex $p 1]] [lindex $p 2]] }
     if {[dict get $j verdict] ne "PASS"} { puts "    [dict get $j why]"; set fail 1 }
 }
+# Monte Carlo (mismatch, tt_mm, 1.8 V, 27 C; doc/bgr.md): VBG sigma <= 3 % of the mean (the 1.8 V/-40..125 C budget of the
+# users: a 3-sigma VBG error of 9 % keeps the 5 uA bias currents within +-10 %), worst supply current <= the ref_current limit
+set mcf [file join [dict get $opt -meas] tb_bgr_mc__mc_tt_1v80_27.meas]
+set mc {}
+if {[file exists $mcf]} { set h [open $mcf]; foreach l [split [read $h] \n] { if {[llength $l] == 2} { dict set mc {*}$l } }; close $h }
+set ilim [dict get [lindex [lsearch -all -inline -index 1 [lmap r [spec::rows] {list $r [dict get $r id]}] ref_current] 0 0] limit]
+set g [lmap k {mc_samples mc_samples_ok bgr_mc_vbg_mean bgr_mc_vbg_sigma_mv bgr_mc_ivdd_max_uA} { expr {[dict exists $mc $k] ? [dict get $mc $k] : "nan"} }]
+lassign $g ns nok mu sg imax
+if {![string is double -strict $sg] || ![string is double -strict $imax] || $ns < 30 || $nok != $ns} {
+    puts "bgr_mc       MC result missing or incomplete ($mcf: samples $ns ok $nok)  FAIL"; set fail 1
+} else {
+    set rel [expr {$sg / 1e3 / $mu * 100}]
+    puts [format "%-12s %8s %-6s %10.3f %10.3f  %s" bgr_mc_sigma 3 % $rel [expr {3 - $rel}] [expr {$rel <= 3 ? "PASS" : "FAIL"}]]
+    puts [format "    %-14s mean %.4f V sigma %.3f mV over %d seeds" mc_tt_1v80_27 $mu $sg $ns]
+    puts [format "%-12s %8s %-6s %10.3f %10.3f  %s" bgr_mc_ivdd $ilim uA $imax [expr {$ilim - $imax}] [expr {$imax <= $ilim ? "PASS" : "FAIL"}]]
+    if {$rel > 3 || $imax > $ilim} { set fail 1 }
+}
 puts "bgr_check: [expr {$fail ? "FAIL" : "PASS"}]"
 exit $fail

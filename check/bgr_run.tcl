@@ -14,17 +14,21 @@ proc cornerlist {set} {
         lappend l [list ${p}_[string map {. v} $v]_27 $p $v 27] } }
     return $l
 }
-# res_xhigh_po TC (the combined lib drops it, flow-notes 9.1): kit device in series with a B source scaling the current by
+# res_xhigh_po TC, W=0.35 and W=1.41 (the combined lib drops it, flow-notes 9.1): kit device in series with a B source scaling the current by
 # 1/(1+tc1*(T-25)+tc2*(T-25)^2). tc1=-1.47e-3 tc2=2.7e-6 tnom=25: rbody of
 # $PDK_ROOT/sky130A/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__res_xhigh_po__base.model.spice (tc1/tc2) and the tnom of
 # .model resbody in libs.tech/combined/continuous/models_resistors.spice. That combined line writes tc1 = -1.47e-3-5e-7*rs
 # (= -2.47e-3 at rs=2000); env BGR_TC1 selects another tc1 for a sensitivity run.
 set tc1 [expr {[info exists ::env(BGR_TC1)] ? $::env(BGR_TC1) : -1.47e-3}]
-set wrap ".subckt bgr_xhpo_tc r0 r1 b mult=1 l=1
-X0 r0 x1 b sky130_fd_pr__res_xhigh_po l=l w=0.35 mult=mult
+set wrap ""
+foreach {sfx w} {"" 0.35 141 1.41} {
+    append wrap ".subckt bgr_xhpo_tc$sfx r0 r1 b mult=1 l=1
+X0 r0 x1 b sky130_fd_pr__res_xhigh_po l=l w=$w mult=mult
 B0 x1 r1 v = v(r0,r1)*(1-1/(1+($tc1)*(temper-25)+2.7e-6*(temper-25)*(temper-25)))
 .ends
 "
+}
+set tcmap {sky130_fd_pr__res_xhigh_po_0p35 bgr_xhpo_tc sky130_fd_pr__res_xhigh_po_1p41 bgr_xhpo_tc141}
 # loop bench: two bench-only copies of the DUT subckt with the Tian probe between the opamp output o1 and the gate of
 # Mn2 (renamed o1x): bgr_lpa carries the voltage injection, bgr_lpb the current injection
 proc loop_probe {net post} {
@@ -88,10 +92,10 @@ foreach b $opt(-benches) {
         # replace the schematic subckt by the extracted one (same port order)
         regsub {\n\.subckt bgr .*?\n\.ends} $net "\n.include [file join $root build bgr layout bgr.pex_rc.spice]" net
         set pf [open [file join $root build bgr layout bgr.pex_rc.spice]]; set ptxt [read $pf]; close $pf
-        set pf [open $nd/bgr_pex_tc.spice w]; puts $pf [add_clamps [string map {sky130_fd_pr__res_xhigh_po_0p35 bgr_xhpo_tc} $ptxt]]; close $pf
+        set pf [open $nd/bgr_pex_tc.spice w]; puts $pf [add_clamps [string map $tcmap $ptxt]]; close $pf
         set net [string map [list [file join $root build bgr layout bgr.pex_rc.spice] bgr_pex_tc.spice] $net]
     }
-    set net [string map {sky130_fd_pr__res_xhigh_po_0p35 bgr_xhpo_tc} $net]
+    set net [string map $tcmap $net]
     if {$tb eq "tb_bgr_loop"} { set net [loop_probe $net $post] }
     set net [add_clamps $net]
     foreach c [cornerlist $opt(-set)] {

@@ -1,4 +1,4 @@
-# Bias reference (issue 3): schematic/bench generators, CI short form (5 benches x 3 CI corners + ref_* check), full corners, MC.
+# Bias reference (issue 3): schematic/bench generators, CI short form (5 benches x 3 CI corners, 30-seed MC, ref_* + MC check, layout ring/DRC), full corners, MC.
 BGR_RUN = tclsh check/bgr_run.tcl
 .PHONY: bgr-sch bgr-test bgr-corners bgr-mc
 BLOCK_TESTS += bgr-test
@@ -11,9 +11,21 @@ bgr-test:
 	$(BGR_RUN) -set ci -benches "temp line startup psrr loop"
 	$(BGR_RUN) -set mc -nmc 30 -benches mc
 	tclsh check/bgr_check.tcl
+	$(MAKE) -s bgr-layout
 # full form: 5 process corners x 1.62/1.8/1.98 V, temperature swept -40..125 in each (written to build/meas_bgr45)
 bgr-corners:
 	$(BGR_RUN) -set bgr45 -benches "temp line" -meas build/meas_bgr45
 # Monte Carlo (mismatch, tt_mm, 1.8 V, 27 C): 300 fixed seeds in one ngspice process (the CI form runs 30 in bgr-test)
 bgr-mc:
 	$(BGR_RUN) -set mc -nmc 300 -benches mc -meas build/meas_mc
+# layout (issue 3, partial: placement + guard ring, not routed, no LVS yet): build by Magic Tcl, Magic drc(full), KLayout DRC, ring check
+MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+.PHONY: bgr-layout bgr-ring
+bgr-ring:
+	mkdir -p build/bgr/layout && cd build/bgr/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) $(CURDIR)/layout/bgr.tcl > build.log 2>&1
+	tclsh check/bgr_guardring.tcl
+bgr-layout: bgr-ring
+	cd build/bgr/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) $(CURDIR)/check/bgr_drc.tcl > drc.log 2>&1; grep DRC_ drc.log; grep -q '^DRC_BOXES: 0$$' drc.log
+	klayout -b -r $(PDK_ROOT)/sky130A/libs.tech/klayout/drc/sky130A_mr.drc -rd input=$(CURDIR)/build/bgr/layout/bgr.gds -rd top_cell=bgr \
+	  -rd report=$(CURDIR)/build/bgr/layout/klayout_drc.lyrdb -rd feol=1 -rd beol=1 > build/bgr/layout/klayout_drc.log 2>&1
+	@n=$$(grep -c '<item>' build/bgr/layout/klayout_drc.lyrdb); echo "KLayout DRC items: $$n"; test $$n -eq 0
