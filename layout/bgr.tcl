@@ -12,7 +12,7 @@ proc place {inst dev x y args} {
     magic::gencell sky130::$dev $inst {*}$args
     select cell $inst
     set b [lmap v [box values] {expr {$v * [cif scale out]}}]
-    lappend ::bb $b; puts "BB $inst $b"
+    lappend ::bb $b; set ::pos($inst) $b; puts "BB $inst $b"
     return $b
 }
 # --- pnp array 7x7 at pitch 6.44 um: Q1 in the centre, the 24 units of Q2 around it, 24 dummies on the outer ring
@@ -55,6 +55,8 @@ foreach {r l} {Rz 20 Re1 20 Re2 20 Re3 20 Re4 20 Re5 20 Re6 20 Re7 20 Re8 20 Re9
     set b [place $r sky130_fd_pr__res_xhigh_po_0p35 $rx $ry l $l guard 0]
     set rx [expr {round(([lindex $b 2] + 1.5)*100)/100.0}]
 }
+# --- routing (layout/bgr_route.tcl)
+source [file join [file dirname [info script]] bgr_route.tcl]
 # --- guard ring: p-tap (psubdiff + licon) with li, mcon and met1, 2 um outside the union of all device boxes
 set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
 foreach b $::bb { lassign $b a c d e; set x1 [expr {min($x1,$a)}]; set y1 [expr {min($y1,$c)}]; set x2 [expr {max($x2,$d)}]; set y2 [expr {max($y2,$e)}] }
@@ -73,6 +75,7 @@ ring $gx1 $gy1 $gx2 $gy2 $w metal1
 ring $gx1 $gy1 $gx2 $gy2 $w mcon 0.21
 box ${gx1}um ${gy1}um [expr {$gx1+$w}]um [expr {$gy1+$w}]um
 label VSS FreeSans 0.3um 0 0 0 c metal1
+route_vss_ring $gx1 $gy1 $gx2 $gy2 $w
 puts "bgr layout: [llength $::bb] device cells, ring [format "%.2f %.2f %.2f %.2f" $gx1 $gy1 $gx2 $gy2] um"
 # save only the cells generated here (never kit cells)
 set mine {}

@@ -22,10 +22,14 @@ bgr-mc:
 MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 .PHONY: bgr-layout bgr-ring
 bgr-ring:
-	mkdir -p build/bgr/layout && cd build/bgr/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) $(CURDIR)/layout/bgr.tcl > build.log 2>&1
+	mkdir -p build/bgr/layout && rm -f build/bgr/layout/bgr.gds && cd build/bgr/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) $(CURDIR)/layout/bgr.tcl > build.log 2>&1; ! grep -n 'Error' build.log && test -s bgr.gds
 	tclsh check/bgr_guardring.tcl
 bgr-layout: bgr-ring
 	cd build/bgr/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) $(CURDIR)/check/bgr_drc.tcl > drc.log 2>&1; grep DRC_ drc.log; grep -q '^DRC_BOXES: 0$$' drc.log
 	klayout -b -r $(PDK_ROOT)/sky130A/libs.tech/klayout/drc/sky130A_mr.drc -rd input=$(CURDIR)/build/bgr/layout/bgr.gds -rd top_cell=bgr \
 	  -rd report=$(CURDIR)/build/bgr/layout/klayout_drc.lyrdb -rd feol=1 -rd beol=1 > build/bgr/layout/klayout_drc.log 2>&1
 	@n=$$(grep -c '<item>' build/bgr/layout/klayout_drc.lyrdb); echo "KLayout DRC items: $$n"; test $$n -eq 0
+# LVS (not in bgr-test until it passes): Magic extraction + netgen against the xschem LVS netlist; prints what does not match
+.PHONY: bgr-lvs
+bgr-lvs: bgr-ring
+	tclsh check/bgr_lvs.tcl

@@ -64,9 +64,25 @@ as dummy-A-B-B-A-dummy, mirror and bias rows, 2x2 MIM, 0.35 um resistor row, and
 Magic drc(full) (box grown 2 um): 0 boxes; KLayout sky130A_mr.drc feol+beol: 0 items (161 categories).
 `check/bgr_guardring.tcl` (KLayout on the GDS, top-cell shapes): tap, li and met1 each one polygon with one hole that
 contains every device instance; licon cuts present. Fault `check/faults/bgr_guardring_deleted` is caught.
-`make bgr-layout` (build + 2 DRC + ring) takes ~7 s and is in bgr-test.
+`make bgr-layout` (build + routing + 2 DRC + ring) takes ~11 s and is in bgr-test; `make bgr-test` on a clean copy 1 m 46 s (NGSPICE_JOBS=2).
+
+## Routing (partial, `layout/bgr_route.tcl`, sourced by `layout/bgr.tcl`)
+Routed, DRC clean on both decks (Magic drc(full) 0, KLayout 0 items):
+- pnp array: every base tied to the collector (VSS) by two li bridges per cell; the 24 dummies' emitters to VSS (met1 stub +
+  mcon to the collector ring); Q2's 24 emitters on met2 row stripes (row 3 split around Q1) joined by met3 spines at
+  columns 2 and 4 (net ve2); Q1's emitter (va) by via stack to a met3 column leaving the array at the top (open end).
+- W=1.41 resistor row: the three strings Ra (va..ta..VSS), Rb (vb..tb..VSS), Rc (vbg..VSS) and R1 (ve2 end, vb end joined
+  to Rb1): met2 risers over each resistor's own body, met3 tracks (greedy per side); dummies RD1/RD2 both ends to VSS; the
+  VSS tracks joined right of RD2 and taken down to the guard ring by met2 + via1.
+Extraction confirms these nets (e.g. XRb1/XR1 share the vb node, Rc4/Ra8/Rb8 on VSS, Q2 units on one emitter net).
+`make bgr-lvs` (not in bgr-test): xschem LVS netlist + Magic extraction + netgen, parses lvs.out (netgen exits 0),
+PASS only on "Circuits match uniquely" without "Property errors". Current result: FAIL, "Top level cell failed pin
+matching", devices 15 vs 35 / nets 31 vs 23 after netgen's parallel/series merging (unrouted FETs, MIM, 0.35 row, pnp
+ve2-to-R1 and va-to-Ra1 links, no pins yet). `check/bgr_guardring.tcl` now takes the ring as the polygon around all devices
+(routing on li/met1 makes other polygons). The build step fails on any Tcl error in build.log or a missing GDS.
 
 ## Not done
-Routing (no nets drawn yet), so no LVS, no PEX, no post-layout re-runs (`bgr_run.tcl -post 1` is still untested),
+Routing of the FETs (opamp, mirrors, start-up, outputs), MIM, 0.35 resistors, the links pnp -> resistor row, pins
+(`port make` in schematic order); so no passing LVS, no PEX, no post-layout re-runs (`bgr_run.tcl -post 1` is still untested),
 no plots. Rv1/Rv2 (L=400) and the vref_cm1 string's placement are in the 0.35 row only as far as Rz/Re go; Rv1/Rv2 not
 placed. Area of the placed block: 187 x 219 um (0.041 mm2) incl. ring.
