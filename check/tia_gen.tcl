@@ -15,7 +15,7 @@ array set S {
     wc 4   lc 1
     cc1_w 20
     cm_w 18.5 rm_l 2.0
-    rb_l 5 wbm 8 wpb 4 lpb 2 wpd 4 wtl 20 ltl 4 lref 4 wpt 7.5 wpf2 4.5 lsrc 1 wsrc 24 lnt 4 lnx 2 wyd 2 lyd 1
+    rb_l 5 wbm 8 wpb 4 lpb 2 wpd 4 wtl 40 ltl 8 lref 4 wpt 7.5 wpf2 4.5 lsrc 1 wsrc 24 lnt 4 lnx 2 wyd 2 lyd 1
     rs1_l 27 rs1c_l 40.5 rs2_l 13.6 rs2c_l 15.9 wc2 8 lc2 0.25
 }
 set Ppins {{VDD inout} {VSS inout} {inp in} {inn in} {outp out} {outn out} {d1p inout} {d1n inout}
@@ -79,9 +79,10 @@ proc ota_bias_i {} {
     global S xs
     sch::new
     foreach pn {{VDD inout} {VSS inout} {ibias in} {nt out} {ps out}} { sch::port {*}$pn }
-    # beta multiplier, start-up by a weak ibias-driven sink on the PMOS diode
-    sch::fet n MN1 $S(wbm) 2 1 1 a a VSS VSS
-    sch::fet n MN2 [expr {4*$S(wbm)}] 2 4 1 pb a r VSS
+    # beta multiplier (NMOS at L=4 and the squarer at L=8: less DIBL, stage-2 tail +15 % from 1.62 to 1.98 V instead of +19 %),
+    # start-up by a weak ibias-driven sink on the PMOS diode
+    sch::fet n MN1 [expr {2*$S(wbm)}] 4 1 1 a a VSS VSS
+    sch::fet n MN2 [expr {8*$S(wbm)}] 4 4 1 pb a r VSS
     sch::res RB 0p35 $S(rb_l) 1 r VSS VSS
     sch::fet p MP1 $S(wpb) $S(lpb) 1 1 a pb VDD VDD
     sch::fet p MP2 $S(wpb) $S(lpb) 1 1 pb pb VDD VDD

@@ -9,12 +9,12 @@ C {iopin.sym} -400 -240 0 0 {name=p1 lab=VSS}
 C {ipin.sym} -400 -280 0 0 {name=p2 lab=ibias}
 C {opin.sym} -400 -320 0 0 {name=p3 lab=nt}
 C {opin.sym} -400 -360 0 0 {name=p4 lab=ps}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN1 W=8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN1 W=16 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=a}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=a}
 C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MN2 W=32 L=2 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MN2 W=64 L=4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 0 {name=l5 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 280 0 0 0 {name=l6 sig_type=std_logic lab=a}
 C {lab_pin.sym} 320 30 0 0 {name=l7 sig_type=std_logic lab=r}
@@ -43,17 +43,17 @@ C {lab_pin.sym} 1820 30 0 0 {name=l24 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 1780 0 0 0 {name=l25 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 1820 -30 0 0 {name=l26 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1820 0 0 0 {name=l27 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=MA W=20 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=MA W=40 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 -30 0 0 {name=l28 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 2080 0 0 0 {name=l29 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 2120 30 0 0 {name=l30 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2120 0 0 0 {name=l31 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MB W=20 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MB W=40 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=l32 sig_type=std_logic lab=n2}
 C {lab_pin.sym} -20 300 0 0 {name=l33 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 20 330 0 0 {name=l34 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 20 300 0 0 {name=l35 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=MC W=20 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=MC W=40 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 270 0 0 {name=l36 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 280 300 0 0 {name=l37 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 320 330 0 0 {name=l38 sig_type=std_logic lab=n3}
@@ -63,7 +63,7 @@ C {lab_pin.sym} 620 270 0 0 {name=l40 sig_type=std_logic lab=n3}
 C {lab_pin.sym} 580 300 0 0 {name=l41 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 620 330 0 0 {name=l42 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 300 0 0 {name=l43 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 900 300 0 0 {name=MD W=20 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 300 0 0 {name=MD W=40 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 270 0 0 {name=l44 sig_type=std_logic lab=nd}
 C {lab_pin.sym} 880 300 0 0 {name=l45 sig_type=std_logic lab=n3}
 C {lab_pin.sym} 920 330 0 0 {name=l46 sig_type=std_logic lab=VSS}

@@ -1,4 +1,4 @@
-# Baseband TIA (I path): status. CI corners pass; temperature-compensating stage-2 bias in the OTA; 35 of 45 PVT points pass (VDD spread left)
+# Baseband TIA (I path): status. CI corners pass; temperature-compensating stage-2 bias in the OTA; 36 of 45 PVT points pass (VDD spread left)
 
 Cells (xschem/, written by `check/tia_gen.tcl`): `ota_i` (3-stage OTA: PMOS pseudo-diff. pair W=800/L=0.2 per side,
 NMOS pair 40/0.5 with diode 40/0.25 + cross-coupled 39.6/0.25 PMOS load, class-A PMOS 176/0.25 + NMOS 16/1 sources,
@@ -27,32 +27,40 @@ states (a CMFB2 tap at -142 V was seen). The op must pass: d1 CM within 0.1 V of
 
 ## Stage-2 bias (cell `ota_bias_i`, inside `ota_i`)
 LG at 2 MHz ~ A1 gm2 / C_M, with gm1 at the fixed LNTA current: both gm fall ~1/T, so the tail of stage 2 is made
-~T^2 (gm2 ~ T). Beta multiplier (NMOS 8/2 and 32/2, xhigh_po_0p35 L=5, PMOS 4/2 mirrors, weak ibias-driven start-up
-sink) gives Ix ~ T^0.75; a weak-inversion translinear loop (4 x NMOS 20/4: Ma+Mb stacked diodes = Mc follower + Md)
+~T^2 (gm2 ~ T). Beta multiplier (NMOS 16/4 and 64/4, xhigh_po_0p35 L=5, PMOS 4/2 mirrors, weak ibias-driven start-up
+sink) gives Ix ~ T^0.75; a weak-inversion translinear loop (4 x NMOS 40/8: Ma+Mb stacked diodes = Mc follower + Md)
 gives Id = Ix^2 / Iref (Iref from ibias, MR 4/4), mirrored (PMOS 4/2 -> 7.5/2) into the NMOS diode nt (4/4) that
-gates the stage-2 tail (4/1 x 12). Measured tail 48 / 29..105 uA (tt 27 / -40..125 C). Stage 3 is decoupled: a copy
+gates the stage-2 tail (4/1 x 12). Measured tail 61.5 uA at tt 27 (1.8 V), 30..130 uA over PVT (tt 27 / -40..125 C). Stage 3 is decoupled: a copy
 of the tail unit (4/2) minus a fixed ibias-derived current (PMOS 4.5/2) flows in a PMOS diode (2/1) whose 24/1 copies
 sit beside the stage-2 loads, so the load current (which stage 3 mirrors) is capped near its 27 C value.
 R_M retuned: xhigh_po_1p41 L=2.0 (was 1.35); C_M unchanged (18.5 um MIM).
 
-## CI corners (`make tia-test`, 5.5 s wall at NGSPICE_JOBS=2)
+## CI corners (`make tia-test`, 7.8 s wall at NGSPICE_JOBS=2)
 
 | figure | limit | tt_1v80_27 | ss_1v62_125 | ff_1v98_m40 | worst margin |
 |---|---|---|---|---|---|
-| loop gain at 2 MHz (tia_lg_2m) | >= 30 dB | 33.15 | 33.51 | 31.00 | +1.00 dB |
-| phase margin (tia_pm) | >= 45 deg | 53.44 | 52.37 | 61.88 | +7.37 deg |
-| crossover | info | 151 MHz | 113 MHz | 170 MHz | |
+| loop gain at 2 MHz (tia_lg_2m) | >= 30 dB | 33.02 | 33.38 | 30.88 | +0.88 dB |
+| phase margin (tia_pm) | >= 45 deg | 54.13 | 53.05 | 62.79 | +8.05 deg |
+| crossover | info | 149 MHz | 112 MHz | 166 MHz | |
 
-Current of one opamp at tt (stage 1 = bench stand-in): stage 2 62.7, stage 3 97.6, CMFB1 4.7, CMFB2 9.7, stage-2
-bias 16.8 = **191.5 uA** (limit 230); ss_1v62_125 226.5, ff_1v98_m40 168.5.
+Current of one opamp at tt (stage 1 = bench stand-in, 1.40 mA both sides, not counted): stage 2 61.5, stage 3 97.5,
+CMFB1 4.7, CMFB2 9.7, stage-2 bias 16.6 = **190.1 uA** (limit 230); ss_1v62_125 224.2, ff_1v98_m40 167.2.
 
-## 45 PVT points (`make tia-corners`, 37 s at NGSPICE_JOBS=6)
-All 45 solve (op_method 1 everywhere). **35 of 45 pass.** The temperature spread is gone; a VDD spread is left
-(the bias moves +16 % from 1.62 to 1.98 V and LG moves ~2.6 dB): low LG at 1.62 V cold, low PM at 1.98 V hot.
-Worst LG **27.97 dB at ff_1v62_m40 (-2.03 dB)**; worst PM **40.23 deg at ss_1v98_125 (-4.77 deg)**; worst current
-**255.9 uA at ff_1v98_125 (limit 250, -5.9 uA)**. Failing (10): LG at ff_1v62_m40, fs_1v62_m40, sf_1v62_m40,
-tt_1v62_m40, ff_1v80_m40, ff_1v62_27; PM at ss_1v98_125, sf_1v98_125, tt_1v98_125, ss_1v98_27.
-Tried: bias PMOS mirrors at L=4 (W doubled) made it worse (29/45), not kept. Next lever: a supply-independent Ix
-(cascoded beta-multiplier mirror) and the squarer output mirror cascoded, then C_M/R_M retune.
+## 45 PVT points (`make tia-corners`, 64 s at NGSPICE_JOBS=6)
+All 45 solve. **36 of 45 pass.** Where the VDD spread comes from (tt 27 C, 1.62 -> 1.98 V, measured device by device):
+LG +2.7 dB = stage-1 gds (L = 0.2, VSD = VDD - 1.2 V: 0.42 -> 0.78 V) +1.3 dB, plus gm2 +1.3 dB (stage-2 tail +19 %
+and the stage-2 pair leaving triode: its VDS is 0.30 V at 1.62 V, 0.66 V at 1.98 V). The tail's +19 % was Ix +4.5 %
+(beta multiplier DIBL), doubled by the squarer, plus DIBL of the squarer's Mc/Md. The beta-multiplier NMOS moved
+to L = 4 and the squarer to L = 8 (same W/L): tail +15 %, 35 -> 36 of 45, every worst figure better but not enough.
+Worst LG **28.18 dB at ff_1v62_m40 (-1.82 dB)**; worst PM **41.66 deg at ss_1v98_125 (-3.34 deg)**; worst current
+**250.17 uA at ff_1v98_125 (limit 250, -0.17 uA)**. Failing (9): LG at ff_1v62_m40 28.18, fs_1v62_m40 29.01,
+sf_1v62_m40 29.30, tt_1v62_m40 29.65, ff_1v80_m40 29.81, ff_1v62_27 29.998; PM at ss_1v98_125 41.66, sf_1v98_125 44.47;
+current at ff_1v98_125.
+Tried and not kept (45-point fails): stage-2 loads and stage 3 1.5x wider 15; stage 1 1000/0.25 19; both 21;
+bias PMOS mirrors at L = 3 (W x1.5) 13 (LG 29.33 but PM 39.9); R_M L = 1.6 / 2.4 / 2.8 with the new bias 13 / 12 / 18
+(2.0 stays). C_M alone cannot close it: LG is short cold at 1.62 V and PM hot at 1.98 V at the same time.
+Next lever: half the spread is stage 1's VSD (bench d1 CM fixed at 1.2 V), which a bias cannot remove; a stage-2
+tail that falls with VDD (a VDD-proportional current subtracted at nt) or a cascoded stage-2 pair would be needed.
 
-Not done: VDD-insensitive bias (10 PVT points short), Q path, tb_tia_ac, tb_tia_noise, Bode plots, CM-loop stability bench.
+Not done: VDD-insensitive design (9 PVT points short), Q path (bench and tia_run already take the worse of I and Q
+once `ota_q` exists), tb_tia_ac, tb_tia_noise, Bode plots, CM-loop stability bench.
