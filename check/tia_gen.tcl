@@ -18,6 +18,22 @@ array set S {
     rb_l 5 wbm 8 wpb 4 lpb 2 wpd 4 wtl 40 ltl 8 lref 4 wpt 7.5 wpf2 4.5 lsrc 1 wsrc 24 lnt 4 lnx 2 wyd 2 lyd 1
     rs1_l 27 rs1c_l 40.5 rs2_l 13.6 rs2c_l 15.9 wc2 8 lc2 0.25
 }
+
+# Q path = mirror image of the I path: inside a cell written with ::mir 1, every fet changes type (n <-> p) and the
+# rails swap on device terminals (VDD <-> VSS; resistor bodies stay on VSS); sizes come from SQ where it differs.
+set mir 0
+array set SQ {
+    w1 300 nf1 30 cm_w 15.5
+    w2 120 l2 0.25 nf2 12
+}
+proc z {k} { if {$::mir && [info exists ::SQ($k)]} { return $::SQ($k) }; return $::S($k) }
+proc rl {n} { if {$::mir} { return [string map {VDD VSS VSS VDD} $n] }; return $n }
+proc F {t name W L nf mult D G S B} {
+    if {$::mir} { set t [expr {$t eq "n" ? "p" : "n"}] }
+    sch::fet $t $name $W $L $nf $mult [rl $D] [rl $G] [rl $S] [rl $B]
+}
+proc R {name w L mult P M B} { sch::res $name $w $L $mult [rl $P] [rl $M] $B }
+proc C {name W L MF c0 c1} { sch::mim $name $W $L $MF [rl $c0] [rl $c1] }
 set Ppins {{VDD inout} {VSS inout} {inp in} {inn in} {outp out} {outn out} {d1p inout} {d1n inout}
            {vref1 in} {ibias in}}
 
@@ -30,17 +46,25 @@ proc cmfb1 {x} {
     global S xs
     sch::new
     foreach pn {{VDD inout} {VSS inout} {d1p in} {d1n in} {vref1 in} {nbias in} {cmref out}} { sch::port {*}$pn }
+    # Q path: not mirrored (a PMOS pair at 0.9 V has no tail headroom); the divider is tapped toward VDD instead
+    # (s = d1 + 0.25 (VDD - d1): 0.9 V for d1 = 0.6 V at 1.8 V), and the bias is an NMOS copy of ibias (nb)
+    set rc [expr {$x eq "q" ? "VDD" : "VSS"}]
+    if {$x eq "q"} {
+        F p MIB [z wb] [z lb] 1 1 nb nbias VDD VDD
+        F n MNB [z wb] [z lb] 1 1 nb nb VSS VSS
+        set nbias nb
+    } else { set nbias nbias }
     # sense divider: d1p,d1n -> s (R each), s -> rail of the pair (R)
-    sch::res RA 0p35 $S(rs1_l) 1 d1p s VSS
-    sch::res RB 0p35 $S(rs1_l) 1 d1n s VSS
-    sch::res RC 0p35 $S(rs1c_l) 1 s [expr {$x eq "i" ? "VSS" : "VDD"}] VSS
+    R RA 0p35 [z rs1_l] 1 d1p s VSS
+    R RB 0p35 [z rs1_l] 1 d1n s VSS
+    R RC 0p35 [z rs1c_l] 1 s $rc VSS
     # error amp: NMOS pair, PMOS mirror; output cmref rises with s
-    sch::fet n MT $S(wb) $S(lb) 1 1 t nbias VSS VSS
-    sch::fet n MA $S(wc) $S(lc) 1 1 cmref vref1 t VSS
-    sch::fet n MB $S(wc) $S(lc) 1 1 m s t VSS
-    sch::fet p MPB $S(wc) $S(lc) 1 1 m m VDD VDD
-    sch::fet p MPA $S(wc) $S(lc) 1 1 cmref m VDD VDD
-    sch::mim CC1 $S(cc1_w) $S(cc1_w) 1 cmref VSS
+    F n MT [z wb] [z lb] 1 1 t $nbias VSS VSS
+    F n MA [z wc] [z lc] 1 1 cmref vref1 t VSS
+    F n MB [z wc] [z lc] 1 1 m s t VSS
+    F p MPB [z wc] [z lc] 1 1 m m VDD VDD
+    F p MPA [z wc] [z lc] 1 1 cmref m VDD VDD
+    C CC1 [z cc1_w] [z cc1_w] 1 cmref VSS
     sch::save $xs/cmfb1_$x.sch
     sch::symbol $xs/cmfb1_$x.sym cmfb1_$x $sch::pins
 }
@@ -52,19 +76,19 @@ proc cmfb2 {x} {
     global S xs
     sch::new
     foreach pn {{VDD inout} {VSS inout} {outp in} {outn in} {cmref in} {nbias in} {cm2 out}} { sch::port {*}$pn }
-    sch::res RA 0p35 $S(rs2_l) 1 outp s VSS
-    sch::res RB 0p35 $S(rs2_l) 1 outn s VSS
-    sch::res RC 0p35 $S(rs2c_l) 1 s VSS VSS
+    R RA 0p35 [z rs2_l] 1 outp s VSS
+    R RB 0p35 [z rs2_l] 1 outn s VSS
+    R RC 0p35 [z rs2c_l] 1 s VSS VSS
     # PMOS tail from the NMOS bias: one unit into a PMOS diode, mirrored
-    sch::fet n MBN $S(wb) $S(lb) 1 1 pb nbias VSS VSS
-    sch::fet p MBP $S(wb) $S(lb) 1 1 pb pb VDD VDD
-    sch::fet p MT $S(wb) $S(lb) 1 1 t pb VDD VDD
+    F n MBN [z wb] [z lb] 1 1 pb nbias VSS VSS
+    F p MBP [z wb] [z lb] 1 1 pb pb VDD VDD
+    F p MT [z wb] [z lb] 1 1 t pb VDD VDD
     # out CM up -> s up -> MA less -> MB more -> cm2 up -> stage-3 sinks pull the output down
-    sch::fet p MA $S(wc2) $S(lc2) 1 1 m s t VDD
-    sch::fet p MB $S(wc2) $S(lc2) 1 1 cm2 cmref t VDD
-    sch::fet n MNA $S(wc) $S(lc) 1 1 m m VSS VSS
-    sch::fet n MNB $S(wc) $S(lc) 1 1 cm2 m VSS VSS
-    sch::mim CC2 10 10 1 cm2 VSS
+    F p MA [z wc2] [z lc2] 1 1 m s t VDD
+    F p MB [z wc2] [z lc2] 1 1 cm2 cmref t VDD
+    F n MNA [z wc] [z lc] 1 1 m m VSS VSS
+    F n MNB [z wc] [z lc] 1 1 cm2 m VSS VSS
+    C CC2 10 10 1 cm2 VSS
     sch::save $xs/cmfb2_$x.sch
     sch::symbol $xs/cmfb2_$x.sym cmfb2_$x $sch::pins
 }
@@ -75,75 +99,112 @@ proc cmfb2 {x} {
 # against Iref from ibias: Id = Ix^2/Iref ~ T^2, mirrored to the NMOS diode nt (the tail gate). The excess over a
 # fixed current (ibias mirrored) is returned as PMOS sources (gate ps) beside the stage-2 loads, so the load current,
 # hence stage 3 (which mirrors it), stays near its room-temperature value when the tail grows hot.
-proc ota_bias_i {} {
+proc ota_bias {x} {
     global S xs
     sch::new
     foreach pn {{VDD inout} {VSS inout} {ibias in} {nt out} {ps out}} { sch::port {*}$pn }
     # beta multiplier (NMOS at L=4 and the squarer at L=8: less DIBL, stage-2 tail +15 % from 1.62 to 1.98 V instead of +19 %),
     # start-up by a weak ibias-driven sink on the PMOS diode
+    F n MN1 [expr {2*[z wbm]}] 4 1 1 a a VSS VSS
+    F n MN2 [expr {8*[z wbm]}] 4 4 1 pb a r VSS
+    R RB 0p35 [z rb_l] 1 r VSS VSS
+    F p MP1 [z wpb] [z lpb] 1 1 a pb VDD VDD
+    F p MP2 [z wpb] [z lpb] 1 1 pb pb VDD VDD
+    F n MSU 1 10 1 1 pb ibias VSS VSS
+    # Ix into the stacked diodes Ma, Mb; Mc follower sunk by Iref (ibias copy); Md gives Id = Ix^2/Iref
+    F p MP3 [z wpb] [z lpb] 1 1 n2 pb VDD VDD
+    F n MA [z wtl] [z ltl] 1 1 n1 n1 VSS VSS
+    F n MB [z wtl] [z ltl] 1 1 n2 n2 n1 VSS
+    F n MC [z wtl] [z ltl] 1 1 VDD n2 n3 VSS
+    F n MR 4 [z lref] 1 1 n3 ibias VSS VSS
+    F n MD [z wtl] [z ltl] 1 1 nd n3 VSS VSS
+    # Id -> PMOS diode -> NMOS diode nt (tail gate)
+    F p MPD [z wpd] [z lpb] 1 1 nd nd VDD VDD
+    F p MPT [z wpt] [z lpb] 1 1 nt nd VDD VDD
+    F n MNT [z wt2] [z lnt] 1 1 nt nt VSS VSS
+    # excess: y sinks a copy of the tail unit, a fixed PMOS source supplies Ifix, the PMOS diode ps the rest
+    F n MNX [z wt2] [z lnx] 1 1 ps nt VSS VSS
+    F n MF1 4 4 1 1 pf ibias VSS VSS
+    F p MPF [z wpd] [z lpb] 1 1 pf pf VDD VDD
+    F p MPF2 [z wpf2] [z lpb] 1 1 ps pf VDD VDD
+    F p MYD [z wyd] [z lyd] 1 1 ps ps VDD VDD
+    sch::save $xs/ota_bias_$x.sch
+    sch::symbol $xs/ota_bias_$x.sym ota_bias_$x $sch::pins
+}
+
+# Stage-2 bias, Q path. A mirrored squarer does not fit: two stacked PMOS diodes (|VGS| ~ 1 V each at long L) exceed
+# 1.8 V. So the I path's NMOS core is kept (same devices, same T^2 law), fed by an NMOS diode nb that copies ibias
+# (which the Q OTA draws out through a PMOS diode), and its output turned around: Id -> NMOS diode -> PMOS diode nt
+# (W = 1/4 of a tail unit: tail = 4 x 12 x that current, as in I). The excess (half a tail unit minus a fixed
+# ibias-derived current) goes into the NMOS diode ps whose copies sit beside the stage-2 NMOS loads.
+proc ota_bias_q {} {
+    global S xs
+    sch::new
+    foreach pn {{VDD inout} {VSS inout} {ibias in} {nt out} {ps out}} { sch::port {*}$pn }
+    sch::fet p MIB $S(wb) $S(lb) 1 1 nb ibias VDD VDD
+    sch::fet n MNB $S(wb) $S(lb) 1 1 nb nb VSS VSS
     sch::fet n MN1 [expr {2*$S(wbm)}] 4 1 1 a a VSS VSS
     sch::fet n MN2 [expr {8*$S(wbm)}] 4 4 1 pb a r VSS
     sch::res RB 0p35 $S(rb_l) 1 r VSS VSS
     sch::fet p MP1 $S(wpb) $S(lpb) 1 1 a pb VDD VDD
     sch::fet p MP2 $S(wpb) $S(lpb) 1 1 pb pb VDD VDD
-    sch::fet n MSU 1 10 1 1 pb ibias VSS VSS
-    # Ix into the stacked diodes Ma, Mb; Mc follower sunk by Iref (ibias copy); Md gives Id = Ix^2/Iref
+    sch::fet n MSU 1 10 1 1 pb nb VSS VSS
     sch::fet p MP3 $S(wpb) $S(lpb) 1 1 n2 pb VDD VDD
     sch::fet n MA $S(wtl) $S(ltl) 1 1 n1 n1 VSS VSS
     sch::fet n MB $S(wtl) $S(ltl) 1 1 n2 n2 n1 VSS
     sch::fet n MC $S(wtl) $S(ltl) 1 1 VDD n2 n3 VSS
-    sch::fet n MR 4 $S(lref) 1 1 n3 ibias VSS VSS
+    sch::fet n MR 4 $S(lref) 1 1 n3 nb VSS VSS
     sch::fet n MD $S(wtl) $S(ltl) 1 1 nd n3 VSS VSS
-    # Id -> PMOS diode -> NMOS diode nt (tail gate)
     sch::fet p MPD $S(wpd) $S(lpb) 1 1 nd nd VDD VDD
-    sch::fet p MPT $S(wpt) $S(lpb) 1 1 nt nd VDD VDD
-    sch::fet n MNT $S(wt2) $S(lnt) 1 1 nt nt VSS VSS
-    # excess: y sinks a copy of the tail unit, a fixed PMOS source supplies Ifix, the PMOS diode ps the rest
-    sch::fet n MNX $S(wt2) $S(lnx) 1 1 ps nt VSS VSS
-    sch::fet n MF1 4 4 1 1 pf ibias VSS VSS
-    sch::fet p MPF $S(wpd) $S(lpb) 1 1 pf pf VDD VDD
-    sch::fet p MPF2 $S(wpf2) $S(lpb) 1 1 ps pf VDD VDD
-    sch::fet p MYD $S(wyd) $S(lyd) 1 1 ps ps VDD VDD
-    sch::save $xs/ota_bias_i.sch
-    sch::symbol $xs/ota_bias_i.sym ota_bias_i $sch::pins
+    sch::fet p MPT $S(wpt) $S(lpb) 1 1 nn nd VDD VDD
+    sch::fet n MNT $S(wt2) $S(lnt) 1 1 nn nn VSS VSS
+    # turn-around into the PMOS tail diode (1/4 of the tail unit 4/1)
+    sch::fet n MNQ $S(wt2) $S(lnt) 1 1 nt nn VSS VSS
+    sch::fet p MPQ [expr {$S(wt2)/4.0}] $S(lt2) 1 1 nt nt VDD VDD
+    # excess: half a tail unit minus Ifix (nb copy) into the NMOS diode ps
+    sch::fet p MPX [expr {$S(wt2)/2.0}] $S(lt2) 1 1 ps nt VDD VDD
+    sch::fet n MF1 $S(wpf2) 4 1 1 ps nb VSS VSS
+    sch::fet n MYD $S(wyd) $S(lyd) 1 1 ps ps VSS VSS
+    sch::save $xs/ota_bias_q.sch
+    sch::symbol $xs/ota_bias_q.sym ota_bias_q $sch::pins
 }
 
 # three-stage OTA, I path
-proc ota_i {} {
+proc ota {x} {
     global S xs Ppins
     sch::new
     foreach pn $Ppins { sch::port {*}$pn }
     # bias: 5 uA into an NMOS diode
-    sch::fet n MB0 $S(wb) $S(lb) 1 1 ibias ibias VSS VSS
+    F n MB0 [z wb] [z lb] 1 1 ibias ibias VSS VSS
     # stage 1: P-type pseudo-differential pair, loaded (outside the cell) by the active inductors
-    sch::fet p M1P $S(w1) $S(l1) $S(nf1) 1 d1p inp VDD VDD
-    sch::fet p M1N $S(w1) $S(l1) $S(nf1) 1 d1n inn VDD VDD
+    F p M1P [z w1] [z l1] [z nf1] 1 d1p inp VDD VDD
+    F p M1N [z w1] [z l1] [z nf1] 1 d1n inn VDD VDD
     # stage 2: NMOS pair, diode + cross-coupled PMOS load (2r0 differential, 1/gm common mode)
     # stage-2 tail ~ T^2 from the bias cell (nt), excess returned beside the loads (ps)
-    sch::sub ota_bias_i.sym XB {VDD VDD VSS VSS ibias ibias nt nt ps ps}
-    sch::fet n MT2 $S(wt2) $S(lt2) 1 $S(mt2) t2 nt VSS VSS
-    sch::fet p MSP $S(wsrc) $S(lsrc) 2 1 o2p ps VDD VDD
-    sch::fet p MSN $S(wsrc) $S(lsrc) 2 1 o2n ps VDD VDD
-    sch::fet n M2P $S(w2) $S(l2) $S(nf2) 1 o2p d1p t2 VSS
-    sch::fet n M2N $S(w2) $S(l2) $S(nf2) 1 o2n d1n t2 VSS
-    sch::fet p MDP $S(wd) $S(ll) 1 1 o2p o2p VDD VDD
-    sch::fet p MDN $S(wd) $S(ll) 1 1 o2n o2n VDD VDD
-    sch::fet p MXP $S(wx) $S(ll) 1 1 o2p o2n VDD VDD
-    sch::fet p MXN $S(wx) $S(ll) 1 1 o2n o2p VDD VDD
+    sch::sub ota_bias_$x.sym XB [list VDD VDD VSS VSS ibias ibias nt nt ps ps]
+    F n MT2 [z wt2] [z lt2] 1 [z mt2] t2 nt VSS VSS
+    F p MSP [z wsrc] [z lsrc] 2 1 o2p ps VDD VDD
+    F p MSN [z wsrc] [z lsrc] 2 1 o2n ps VDD VDD
+    F n M2P [z w2] [z l2] [z nf2] 1 o2p d1p t2 VSS
+    F n M2N [z w2] [z l2] [z nf2] 1 o2n d1n t2 VSS
+    F p MDP [z wd] [z ll] 1 1 o2p o2p VDD VDD
+    F p MDN [z wd] [z ll] 1 1 o2n o2n VDD VDD
+    F p MXP [z wx] [z ll] 1 1 o2p o2n VDD VDD
+    F p MXN [z wx] [z ll] 1 1 o2n o2p VDD VDD
     # stage 3: class-A PMOS (mirrors the stage-2 load), NMOS sources set by CMFB2
-    sch::fet p M3P $S(w3) $S(l3) $S(nf3) 1 outp o2p VDD VDD
-    sch::fet p M3N $S(w3) $S(l3) $S(nf3) 1 outn o2n VDD VDD
-    sch::fet n MKP $S(wsk) $S(lsk) $S(nfsk) 1 outp cm2 VSS VSS
-    sch::fet n MKN $S(wsk) $S(lsk) $S(nfsk) 1 outn cm2 VSS VSS
+    F p M3P [z w3] [z l3] [z nf3] 1 outp o2p VDD VDD
+    F p M3N [z w3] [z l3] [z nf3] 1 outn o2n VDD VDD
+    F n MKP [z wsk] [z lsk] [z nfsk] 1 outp cm2 VSS VSS
+    F n MKN [z wsk] [z lsk] [z nfsk] 1 outn cm2 VSS VSS
     # Miller compensation C_M with series R_M across stage 3
-    sch::res RMP 1p41 $S(rm_l) 1 o2p mp VSS
-    sch::res RMN 1p41 $S(rm_l) 1 o2n mn VSS
-    sch::mim CMP $S(cm_w) $S(cm_w) 1 mp outp
-    sch::mim CMN $S(cm_w) $S(cm_w) 1 mn outn
-    sch::sub cmfb1_i.sym XC1 {VDD VDD VSS VSS d1p d1p d1n d1n vref1 vref1 nbias ibias cmref cmref}
-    sch::sub cmfb2_i.sym XC2 {VDD VDD VSS VSS outp outp outn outn cmref cmref nbias ibias cm2 cm2}
-    sch::save $xs/ota_i.sch
-    sch::symbol $xs/ota_i.sym ota_i $sch::pins
+    R RMP 1p41 [z rm_l] 1 o2p mp VSS
+    R RMN 1p41 [z rm_l] 1 o2n mn VSS
+    C CMP [z cm_w] [z cm_w] 1 mp outp
+    C CMN [z cm_w] [z cm_w] 1 mn outn
+    sch::sub cmfb1_$x.sym XC1 [list VDD VDD VSS VSS d1p d1p d1n d1n vref1 vref1 nbias ibias cmref cmref]
+    sch::sub cmfb2_$x.sym XC2 [list VDD VDD VSS VSS outp outp outn outn cmref cmref nbias ibias cm2 cm2]
+    sch::save $xs/ota_$x.sch
+    sch::symbol $xs/ota_$x.sym ota_$x $sch::pins
 }
 
 # Rauch passive network (half circuit: R1 100 ohm, R2 10k, C1 220 pF as 110 pF across X+/X-, C2 2.2 pF)
@@ -153,14 +214,14 @@ proc rauch {} {
     foreach pn {{xp inout} {xn inout} {gp inout} {gn inout} {op inout} {on inout} {VSS inout}} { sch::port {*}$pn }
     # R1 = four 400 ohm units in parallel (the kit resistor subckt ignores mult/m)
     foreach k {a b c d} {
-        sch::res R1P$k 5p73 1.08 1 xp gp VSS
-        sch::res R1N$k 5p73 1.08 1 xn gn VSS
+        R R1P$k 5p73 1.08 1 xp gp VSS
+        R R1N$k 5p73 1.08 1 xn gn VSS
     }
-    sch::res R2P 1p41 6.75 1 xp op VSS
-    sch::res R2N 1p41 6.75 1 xn on VSS
-    sch::mim C1 29 29 65 xp xn
-    sch::mim C2P 23.3 23.3 2 gp op
-    sch::mim C2N 23.3 23.3 2 gn on
+    R R2P 1p41 6.75 1 xp op VSS
+    R R2N 1p41 6.75 1 xn on VSS
+    C C1 29 29 65 xp xn
+    C C2P 23.3 23.3 2 gp op
+    C C2N 23.3 23.3 2 gn on
     sch::save $xs/tia_rauch.sch
     sch::symbol $xs/tia_rauch.sym tia_rauch $sch::pins
 }
@@ -178,7 +239,10 @@ proc tia {x} {
     sch::symbol $xs/tia_$x.sym tia_$x $sch::pins
 }
 
-cmfb1 i; cmfb2 i; ota_bias_i; ota_i; rauch; tia i
+cmfb1 i; cmfb2 i; ota_bias i; ota i; rauch; tia i
+ota_bias_q
+cmfb1 q
+set mir 1; cmfb2 q; ota q; set mir 0; tia q
 puts "tia_gen: wrote schematics in $xs"
 
 # ---- benches ----
@@ -198,6 +262,17 @@ proc bench_i {sfx} {
     sch::vsrc VAI$sfx 1.2 vai_i$sfx 0
     # CMFB1 target: 0.75 x the d1 CM level (1.2 V)
     sch::vsrc VR1I$sfx 0.9 vref1_i$sfx 0
+}
+# Q path bench pieces (mirror image): 5 uA bias drawn out of the cell, PMOS AI stand-in sourcing 0.53 mA per side
+# from VDD with 20k to the stack node's nominal level (0.6 V above VSS); CMFB1 target 0.9 V (as I: d1 = 0.6 V at 1.8 V)
+proc bench_q {sfx} {
+    sch::isrc IBQ$sfx 5u ibias_q$sfx 0
+    foreach s {p n} {
+        sch::bsrc BAQ$s$sfx I "0.53m*tanh(max(v(VDD)-v(d1${s}_q$sfx),0)/0.1)" VDD d1${s}_q$sfx
+        sch::rid RAQ$s$sfx 20k d1${s}_q$sfx vai_q$sfx
+    }
+    sch::vsrc VAQ$sfx 0.6 vai_q$sfx 0
+    sch::vsrc VR1Q$sfx 0.9 vref1_q$sfx 0
 }
 # one copy of path x (i|q) for the loop bench: mixer source resistance, differential Tian probe between the OTA
 # output (out) and the feedback network (fb), the OTA and the Rauch network. Copy a carries the series voltage
@@ -220,7 +295,7 @@ proc loop_copy {x c} {
     sch::sub tia_rauch.sym XR$t [list xp xp_$t xn xn_$t gp gp_$t gn gn_$t op fbp_$t on fbn_$t VSS 0]
 }
 # nominal levels per path (nodesets and the op sanity check): d1 CM, CMFB1 sense tap, internal nodes
-proc lev {x what} { dict get {i {d1 1.2 s1 0.9 g 0.9 o2 0.95 cm2 0.75 ga 0.63 s2 0.63} q {d1 0.6 s1 0.9 g 0.9 o2 0.7 cm2 1.05 ga 0.55 s2 0.63}} $x $what }
+proc lev {x what} { dict get {i {d1 1.2 s1 0.9 g 0.9 o2 0.95 cm2 0.75 ga 0.63 s2 0.63} q {d1 0.6 s1 0.9 g 0.7 o2 0.55 cm2 1.05 ga 1.0 s2 1.0}} $x $what }
 # device parameter access in the control text: stage-1 and stage-3 supply-side devices are pfet in I, nfet in Q
 proc dp {x c dev par {kind main}} {
     set pm [expr {$x eq "i" ? "pfet" : "nfet"}]; set nm [expr {$x eq "i" ? "nfet" : "pfet"}]
@@ -248,19 +323,30 @@ let vo = voa
 let i1 = abs([dp $x a xm1p id]) + abs([dp $x a xm1n id])
 let i2 = abs([dp $x a xmt2 id aux])
 let i3 = abs([dp $x a xm3p id]) + abs([dp $x a xm3n id])
-let ic1 = abs([dp $x a xc1.xmt id aux])
+let ic1 = abs([dp $x a xc1.xmt id [expr {$x eq "i" ? "aux" : "main"}]])[expr {$x eq "i" ? "" : " + abs([dp $x a xc1.xmib id aux])"}]
 let ic2 = abs([dp $x a xc2.xmt id]) + abs([dp $x a xc2.xmbn id aux])
 let dcm2 = [dp $x a xc2.xmb vgs] - [dp $x a xc2.xma vgs]
-let ib = [join [lmap bd {xmp1 xmp2 xmp3 xmpd xmpt xmpf xmpf2 xmyd} {format "abs(%s)" [dp $x a xb.$bd id]}] +] + abs([dp $x a xb.xmc id aux])
+let ib = [ibias_sum $x]
 let ibb = i2 + i3 + ic1 + ic2 + ib
 let ok_$x = (abs(vd1a - [lev $x d1]) lt 0.1) and (voa gt 0.3) and (voa lt vddv - 0.3) and (abs(dcm2) lt 0.1) and (abs(vd1b - vd1a) lt 1e-3) and (abs(vob - voa) lt 1e-3)
+[join [lmap v {vd1 vg1 vo dcm2 i1 i2 i3 ic1 ic2 ib ibb} {format "let %s_%s = %s" $v $x $v}] \n]
 "
     return "$::dpl$t"
+}
+# supply current of the stage-2 bias cell: its VDD-side devices (pfet; ota_bias_q keeps an NMOS core, so there the
+# pfet are the "aux" kind) plus the follower Mc (nfet, drain at VDD)
+proc ibias_sum {x} {
+    if {$x eq "i"} {
+        set ds {xmp1 xmp2 xmp3 xmpd xmpt xmpf xmpf2 xmyd}; set k main; set kc aux
+    } else {
+        set ds {xmib xmp1 xmp2 xmp3 xmpd xmpt xmpq xmpx}; set k aux; set kc main
+    }
+    return "[join [lmap bd $ds {format "abs(%s)" [dp $x a xb.$bd id $k]}] +] + abs([dp $x a xb.xmc id $kc])"
 }
 proc op_echo {x} {
     set t {}
     foreach {k v} {vd1_cm vd1 vg1_cm vg1 vout_cm vo dcm2 dcm2 i_stage1 i1 i_stage2 i2 i_stage3 i3 i_cmfb1 ic1 i_cmfb2 ic2 i_bias ib i_bb ibb} {
-        append t "let e_$v = mean($v)\necho \"${k}_$x \$&e_$v\" >> result.txt\n"
+        append t "let e_$v = mean(${v}_$x)\necho \"${k}_$x \$&e_$v\" >> result.txt\n"
     }
     return $t
 }
@@ -268,8 +354,9 @@ proc op_echo {x} {
 proc ns_ctl {x c} {
     set t $x$c
     set d1 [lev $x d1]; set o2 [lev $x o2]; set cm2 [lev $x cm2]
-    set ns "+ v(d1p_$t)=$d1 v(d1n_$t)=$d1 v(gp_$t)=0.9 v(gn_$t)=0.9 v(xp_$t)=0.9 v(xn_$t)=0.9\n"
-    append ns "+ v(outp_$t)=0.9 v(outn_$t)=0.9 v(xa$t.o2p)=$o2 v(xa$t.o2n)=$o2 v(xa$t.cm2)=$cm2\n"
+    set g [lev $x g]
+    set ns "+ v(d1p_$t)=$d1 v(d1n_$t)=$d1 v(gp_$t)=$g v(gn_$t)=$g v(xp_$t)=$g v(xn_$t)=$g\n"
+    append ns "+ v(outp_$t)=$g v(outn_$t)=$g v(xa$t.o2p)=$o2 v(xa$t.o2n)=$o2 v(xa$t.cm2)=$cm2\n"
     append ns "+ v(xa$t.cmref)=[lev $x ga] v(xa$t.xc2.s)=[lev $x s2] v(xa$t.xc1.s)=[lev $x s1]\n"
     set cl {}
     foreach nd {d1p d1n gp gn xp xn outp outn} {
@@ -316,15 +403,17 @@ wrdata loop_$x.txt tdb tph
     append ctl "if okall eq 0\n  option noopiter gminsteps=20 srcsteps=0\n  let meth = 3\n  $try\nend\n"
     append ctl "if okall eq 0\n  let meth = 0\nend\n"
     append ctl "echo \"op_method \$&meth\" >> result.txt\n$oe$lg"
-    return ".include corner.inc\n* bench-only clamp diodes (off in normal operation)\n.model dclamp d is=1e-15 n=1\n$cl.nodeset v(vref1_ia)=0.9 v(vref1_ib)=0.9\n$ns.control\necho \"# loop\" > result.txt\n$ctl.endc"
+    return ".include corner.inc\n* bench-only clamp diodes (off in normal operation)\n.model dclamp d is=1e-15 n=1\n$cl.nodeset v(vref1_[lindex $paths 0]a)=0.9 v(vref1_[lindex $paths 0]b)=0.9\n$ns.control\necho \"# loop\" > result.txt\n$ctl.endc"
 }
-proc tb_loop {paths} {
+proc tb_loop {name paths} {
     global xs
     sch::new
     bench_common
     foreach x $paths { loop_copy $x a; loop_copy $x b }
     sch::code CTL [loop_ctl $paths]
-    sch::save $xs/tb_tia_loop.sch
+    sch::save $xs/$name.sch
 }
-tb_loop {i}
+tb_loop tb_tia_loop {i q}
+# Q path alone (tia-q, tia-corners-q): per-path view of the same figures
+tb_loop tb_tia_loop_q {q}
 puts "tia_gen: wrote benches"

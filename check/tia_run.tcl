@@ -74,7 +74,7 @@ foreach c $corners {
                 }
             }
         }
-        if {$bench eq "tb_tia_loop"} {
+        if {[string match tb_tia_loop* $bench]} {
             if {[llength $vs] && [string is double -strict [lindex $vs 0]] && ([llength $vs] < 2 || [string is double -strict [lindex $vs 1]])} {
                 dict set vals $spec [tcl::mathfunc::$cmp {*}$vs]
             } else {
@@ -83,7 +83,8 @@ foreach c $corners {
         }
     }
     set f [open [file join $measdir ${bench}__$name.meas] w]
-    puts $f "bench $bench\ncorner $name"
+    # a path-only loop bench (tb_tia_loop_q) reports under the spec bench, in its own -meas directory
+    puts $f "bench [expr {[string match tb_tia_loop* $bench] ? "tb_tia_loop" : $bench}]\ncorner $name"
     dict for {k v} $vals { puts $f "$k $v" }
     close $f
     puts "  $name: [join [lmap {k v} $vals {if {[string match *_i $k] || [string match *_q $k] || $k in {tia_lg_2m tia_pm}} {format "%s=%s" $k $v} else continue}] { }]"

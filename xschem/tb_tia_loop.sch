@@ -135,6 +135,134 @@ C {lab_pin.sym} 500 1260 0 0 {name=l93 sig_type=std_logic lab=gn_ib}
 C {lab_pin.sym} 500 1280 0 0 {name=l94 sig_type=std_logic lab=fbp_ib}
 C {lab_pin.sym} 500 1300 0 0 {name=l95 sig_type=std_logic lab=fbn_ib}
 C {lab_pin.sym} 500 1320 0 0 {name=l96 sig_type=std_logic lab=0}
+C {isource.sym} 900 1200 0 0 {name=IBQa value="5u"}
+C {lab_pin.sym} 900 1170 0 0 {name=l97 sig_type=std_logic lab=ibias_qa}
+C {lab_pin.sym} 900 1230 0 0 {name=l98 sig_type=std_logic lab=0}
+C {bsource.sym} 1200 1200 0 0 {name=BAQpa VAR=I FUNC="0.53m*tanh(max(v(VDD)-v(d1p_qa),0)/0.1)" m=1}
+C {lab_pin.sym} 1200 1170 0 0 {name=l99 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1200 1230 0 0 {name=l100 sig_type=std_logic lab=d1p_qa}
+C {res.sym} 1500 1200 0 0 {name=RAQpa value=20k footprint=1206 device=resistor m=1}
+C {lab_pin.sym} 1500 1170 0 0 {name=l101 sig_type=std_logic lab=d1p_qa}
+C {lab_pin.sym} 1500 1230 0 0 {name=l102 sig_type=std_logic lab=vai_qa}
+C {bsource.sym} 1800 1200 0 0 {name=BAQna VAR=I FUNC="0.53m*tanh(max(v(VDD)-v(d1n_qa),0)/0.1)" m=1}
+C {lab_pin.sym} 1800 1170 0 0 {name=l103 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1800 1230 0 0 {name=l104 sig_type=std_logic lab=d1n_qa}
+C {res.sym} 2100 1200 0 0 {name=RAQna value=20k footprint=1206 device=resistor m=1}
+C {lab_pin.sym} 2100 1170 0 0 {name=l105 sig_type=std_logic lab=d1n_qa}
+C {lab_pin.sym} 2100 1230 0 0 {name=l106 sig_type=std_logic lab=vai_qa}
+C {vsource.sym} 0 1500 0 0 {name=VAQa value="0.6" savecurrent=false}
+C {lab_pin.sym} 0 1470 0 0 {name=l107 sig_type=std_logic lab=vai_qa}
+C {lab_pin.sym} 0 1530 0 0 {name=l108 sig_type=std_logic lab=0}
+C {vsource.sym} 300 1500 0 0 {name=VR1Qa value="0.9" savecurrent=false}
+C {lab_pin.sym} 300 1470 0 0 {name=l109 sig_type=std_logic lab=vref1_qa}
+C {lab_pin.sym} 300 1530 0 0 {name=l110 sig_type=std_logic lab=0}
+C {res.sym} 600 1500 0 0 {name=RSpqa value=1k footprint=1206 device=resistor m=1}
+C {lab_pin.sym} 600 1470 0 0 {name=l111 sig_type=std_logic lab=xp_qa}
+C {lab_pin.sym} 600 1530 0 0 {name=l112 sig_type=std_logic lab=sxp_qa}
+C {capa.sym} 900 1500 0 0 {name=CSpqa value=1u footprint=1206 device=capacitor m=1}
+C {lab_pin.sym} 900 1470 0 0 {name=l113 sig_type=std_logic lab=sxp_qa}
+C {lab_pin.sym} 900 1530 0 0 {name=l114 sig_type=std_logic lab=0}
+C {res.sym} 1200 1500 0 0 {name=RSnqa value=1k footprint=1206 device=resistor m=1}
+C {lab_pin.sym} 1200 1470 0 0 {name=l115 sig_type=std_logic lab=xn_qa}
+C {lab_pin.sym} 1200 1530 0 0 {name=l116 sig_type=std_logic lab=sxn_qa}
+C {capa.sym} 1500 1500 0 0 {name=CSnqa value=1u footprint=1206 device=capacitor m=1}
+C {lab_pin.sym} 1500 1470 0 0 {name=l117 sig_type=std_logic lab=sxn_qa}
+C {lab_pin.sym} 1500 1530 0 0 {name=l118 sig_type=std_logic lab=0}
+C {vsource.sym} 1800 1500 0 0 {name=VTPqa value="dc 0 ac 1" savecurrent=false}
+C {lab_pin.sym} 1800 1470 0 0 {name=l119 sig_type=std_logic lab=fbp_qa}
+C {lab_pin.sym} 1800 1530 0 0 {name=l120 sig_type=std_logic lab=outp_qa}
+C {vsource.sym} 2100 1500 0 0 {name=VTNqa value="dc 0 ac 1 180" savecurrent=false}
+C {lab_pin.sym} 2100 1470 0 0 {name=l121 sig_type=std_logic lab=fbn_qa}
+C {lab_pin.sym} 2100 1530 0 0 {name=l122 sig_type=std_logic lab=outn_qa}
+C {isource.sym} 0 1800 0 0 {name=ITPqa value="dc 0 ac 0"}
+C {lab_pin.sym} 0 1770 0 0 {name=l123 sig_type=std_logic lab=0}
+C {lab_pin.sym} 0 1830 0 0 {name=l124 sig_type=std_logic lab=outp_qa}
+C {isource.sym} 300 1800 0 0 {name=ITNqa value="dc 0 ac 0 180"}
+C {lab_pin.sym} 300 1770 0 0 {name=l125 sig_type=std_logic lab=0}
+C {lab_pin.sym} 300 1830 0 0 {name=l126 sig_type=std_logic lab=outn_qa}
+C {ota_q.sym} 600 1800 0 0 {name=XAqa}
+C {lab_pin.sym} 500 1800 0 0 {name=l127 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 500 1820 0 0 {name=l128 sig_type=std_logic lab=0}
+C {lab_pin.sym} 500 1840 0 0 {name=l129 sig_type=std_logic lab=gp_qa}
+C {lab_pin.sym} 500 1860 0 0 {name=l130 sig_type=std_logic lab=gn_qa}
+C {lab_pin.sym} 500 1880 0 0 {name=l131 sig_type=std_logic lab=outp_qa}
+C {lab_pin.sym} 500 1900 0 0 {name=l132 sig_type=std_logic lab=outn_qa}
+C {lab_pin.sym} 500 1920 0 0 {name=l133 sig_type=std_logic lab=d1p_qa}
+C {lab_pin.sym} 500 1940 0 0 {name=l134 sig_type=std_logic lab=d1n_qa}
+C {lab_pin.sym} 500 1960 0 0 {name=l135 sig_type=std_logic lab=vref1_qa}
+C {lab_pin.sym} 500 1980 0 0 {name=l136 sig_type=std_logic lab=ibias_qa}
+C {tia_rauch.sym} 900 1800 0 0 {name=XRqa}
+C {lab_pin.sym} 800 1800 0 0 {name=l137 sig_type=std_logic lab=xp_qa}
+C {lab_pin.sym} 800 1820 0 0 {name=l138 sig_type=std_logic lab=xn_qa}
+C {lab_pin.sym} 800 1840 0 0 {name=l139 sig_type=std_logic lab=gp_qa}
+C {lab_pin.sym} 800 1860 0 0 {name=l140 sig_type=std_logic lab=gn_qa}
+C {lab_pin.sym} 800 1880 0 0 {name=l141 sig_type=std_logic lab=fbp_qa}
+C {lab_pin.sym} 800 1900 0 0 {name=l142 sig_type=std_logic lab=fbn_qa}
+C {lab_pin.sym} 800 1920 0 0 {name=l143 sig_type=std_logic lab=0}
+C {isource.sym} 1200 1800 0 0 {name=IBQb value="5u"}
+C {lab_pin.sym} 1200 1770 0 0 {name=l144 sig_type=std_logic lab=ibias_qb}
+C {lab_pin.sym} 1200 1830 0 0 {name=l145 sig_type=std_logic lab=0}
+C {bsource.sym} 1500 1800 0 0 {name=BAQpb VAR=I FUNC="0.53m*tanh(max(v(VDD)-v(d1p_qb),0)/0.1)" m=1}
+C {lab_pin.sym} 1500 1770 0 0 {name=l146 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1500 1830 0 0 {name=l147 sig_type=std_logic lab=d1p_qb}
+C {res.sym} 1800 1800 0 0 {name=RAQpb value=20k footprint=1206 device=resistor m=1}
+C {lab_pin.sym} 1800 1770 0 0 {name=l148 sig_type=std_logic lab=d1p_qb}
+C {lab_pin.sym} 1800 1830 0 0 {name=l149 sig_type=std_logic lab=vai_qb}
+C {bsource.sym} 2100 1800 0 0 {name=BAQnb VAR=I FUNC="0.53m*tanh(max(v(VDD)-v(d1n_qb),0)/0.1)" m=1}
+C {lab_pin.sym} 2100 1770 0 0 {name=l150 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2100 1830 0 0 {name=l151 sig_type=std_logic lab=d1n_qb}
+C {res.sym} 0 2100 0 0 {name=RAQnb value=20k footprint=1206 device=resistor m=1}
+C {lab_pin.sym} 0 2070 0 0 {name=l152 sig_type=std_logic lab=d1n_qb}
+C {lab_pin.sym} 0 2130 0 0 {name=l153 sig_type=std_logic lab=vai_qb}
+C {vsource.sym} 300 2100 0 0 {name=VAQb value="0.6" savecurrent=false}
+C {lab_pin.sym} 300 2070 0 0 {name=l154 sig_type=std_logic lab=vai_qb}
+C {lab_pin.sym} 300 2130 0 0 {name=l155 sig_type=std_logic lab=0}
+C {vsource.sym} 600 2100 0 0 {name=VR1Qb value="0.9" savecurrent=false}
+C {lab_pin.sym} 600 2070 0 0 {name=l156 sig_type=std_logic lab=vref1_qb}
+C {lab_pin.sym} 600 2130 0 0 {name=l157 sig_type=std_logic lab=0}
+C {res.sym} 900 2100 0 0 {name=RSpqb value=1k footprint=1206 device=resistor m=1}
+C {lab_pin.sym} 900 2070 0 0 {name=l158 sig_type=std_logic lab=xp_qb}
+C {lab_pin.sym} 900 2130 0 0 {name=l159 sig_type=std_logic lab=sxp_qb}
+C {capa.sym} 1200 2100 0 0 {name=CSpqb value=1u footprint=1206 device=capacitor m=1}
+C {lab_pin.sym} 1200 2070 0 0 {name=l160 sig_type=std_logic lab=sxp_qb}
+C {lab_pin.sym} 1200 2130 0 0 {name=l161 sig_type=std_logic lab=0}
+C {res.sym} 1500 2100 0 0 {name=RSnqb value=1k footprint=1206 device=resistor m=1}
+C {lab_pin.sym} 1500 2070 0 0 {name=l162 sig_type=std_logic lab=xn_qb}
+C {lab_pin.sym} 1500 2130 0 0 {name=l163 sig_type=std_logic lab=sxn_qb}
+C {capa.sym} 1800 2100 0 0 {name=CSnqb value=1u footprint=1206 device=capacitor m=1}
+C {lab_pin.sym} 1800 2070 0 0 {name=l164 sig_type=std_logic lab=sxn_qb}
+C {lab_pin.sym} 1800 2130 0 0 {name=l165 sig_type=std_logic lab=0}
+C {vsource.sym} 2100 2100 0 0 {name=VTPqb value="dc 0 ac 0" savecurrent=false}
+C {lab_pin.sym} 2100 2070 0 0 {name=l166 sig_type=std_logic lab=fbp_qb}
+C {lab_pin.sym} 2100 2130 0 0 {name=l167 sig_type=std_logic lab=outp_qb}
+C {vsource.sym} 0 2400 0 0 {name=VTNqb value="dc 0 ac 0 180" savecurrent=false}
+C {lab_pin.sym} 0 2370 0 0 {name=l168 sig_type=std_logic lab=fbn_qb}
+C {lab_pin.sym} 0 2430 0 0 {name=l169 sig_type=std_logic lab=outn_qb}
+C {isource.sym} 300 2400 0 0 {name=ITPqb value="dc 0 ac 1"}
+C {lab_pin.sym} 300 2370 0 0 {name=l170 sig_type=std_logic lab=0}
+C {lab_pin.sym} 300 2430 0 0 {name=l171 sig_type=std_logic lab=outp_qb}
+C {isource.sym} 600 2400 0 0 {name=ITNqb value="dc 0 ac 1 180"}
+C {lab_pin.sym} 600 2370 0 0 {name=l172 sig_type=std_logic lab=0}
+C {lab_pin.sym} 600 2430 0 0 {name=l173 sig_type=std_logic lab=outn_qb}
+C {ota_q.sym} 900 2400 0 0 {name=XAqb}
+C {lab_pin.sym} 800 2400 0 0 {name=l174 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 800 2420 0 0 {name=l175 sig_type=std_logic lab=0}
+C {lab_pin.sym} 800 2440 0 0 {name=l176 sig_type=std_logic lab=gp_qb}
+C {lab_pin.sym} 800 2460 0 0 {name=l177 sig_type=std_logic lab=gn_qb}
+C {lab_pin.sym} 800 2480 0 0 {name=l178 sig_type=std_logic lab=outp_qb}
+C {lab_pin.sym} 800 2500 0 0 {name=l179 sig_type=std_logic lab=outn_qb}
+C {lab_pin.sym} 800 2520 0 0 {name=l180 sig_type=std_logic lab=d1p_qb}
+C {lab_pin.sym} 800 2540 0 0 {name=l181 sig_type=std_logic lab=d1n_qb}
+C {lab_pin.sym} 800 2560 0 0 {name=l182 sig_type=std_logic lab=vref1_qb}
+C {lab_pin.sym} 800 2580 0 0 {name=l183 sig_type=std_logic lab=ibias_qb}
+C {tia_rauch.sym} 1200 2400 0 0 {name=XRqb}
+C {lab_pin.sym} 1100 2400 0 0 {name=l184 sig_type=std_logic lab=xp_qb}
+C {lab_pin.sym} 1100 2420 0 0 {name=l185 sig_type=std_logic lab=xn_qb}
+C {lab_pin.sym} 1100 2440 0 0 {name=l186 sig_type=std_logic lab=gp_qb}
+C {lab_pin.sym} 1100 2460 0 0 {name=l187 sig_type=std_logic lab=gn_qb}
+C {lab_pin.sym} 1100 2480 0 0 {name=l188 sig_type=std_logic lab=fbp_qb}
+C {lab_pin.sym} 1100 2500 0 0 {name=l189 sig_type=std_logic lab=fbn_qb}
+C {lab_pin.sym} 1100 2520 0 0 {name=l190 sig_type=std_logic lab=0}
 C {code_shown.sym} -900 -200 0 0 {name=CTL only_toplevel=false value=".include corner.inc
 * bench-only clamp diodes (off in normal operation)
 .model dclamp d is=1e-15 n=1
@@ -206,6 +334,74 @@ DHmnib xaib.mn VDD dclamp
 DLmnib 0 xaib.mn dclamp
 DHt2ib xaib.t2 VDD dclamp
 DLt2ib 0 xaib.t2 dclamp
+DHd1pqa d1p_qa VDD dclamp
+DLd1pqa 0 d1p_qa dclamp
+DHd1nqa d1n_qa VDD dclamp
+DLd1nqa 0 d1n_qa dclamp
+DHgpqa gp_qa VDD dclamp
+DLgpqa 0 gp_qa dclamp
+DHgnqa gn_qa VDD dclamp
+DLgnqa 0 gn_qa dclamp
+DHxpqa xp_qa VDD dclamp
+DLxpqa 0 xp_qa dclamp
+DHxnqa xn_qa VDD dclamp
+DLxnqa 0 xn_qa dclamp
+DHoutpqa outp_qa VDD dclamp
+DLoutpqa 0 outp_qa dclamp
+DHoutnqa outn_qa VDD dclamp
+DLoutnqa 0 outn_qa dclamp
+DHxc1_sqa xaqa.xc1.s VDD dclamp
+DLxc1_sqa 0 xaqa.xc1.s dclamp
+DHxc2_sqa xaqa.xc2.s VDD dclamp
+DLxc2_sqa 0 xaqa.xc2.s dclamp
+DHcmrefqa xaqa.cmref VDD dclamp
+DLcmrefqa 0 xaqa.cmref dclamp
+DHo2pqa xaqa.o2p VDD dclamp
+DLo2pqa 0 xaqa.o2p dclamp
+DHo2nqa xaqa.o2n VDD dclamp
+DLo2nqa 0 xaqa.o2n dclamp
+DHcm2qa xaqa.cm2 VDD dclamp
+DLcm2qa 0 xaqa.cm2 dclamp
+DHmpqa xaqa.mp VDD dclamp
+DLmpqa 0 xaqa.mp dclamp
+DHmnqa xaqa.mn VDD dclamp
+DLmnqa 0 xaqa.mn dclamp
+DHt2qa xaqa.t2 VDD dclamp
+DLt2qa 0 xaqa.t2 dclamp
+DHd1pqb d1p_qb VDD dclamp
+DLd1pqb 0 d1p_qb dclamp
+DHd1nqb d1n_qb VDD dclamp
+DLd1nqb 0 d1n_qb dclamp
+DHgpqb gp_qb VDD dclamp
+DLgpqb 0 gp_qb dclamp
+DHgnqb gn_qb VDD dclamp
+DLgnqb 0 gn_qb dclamp
+DHxpqb xp_qb VDD dclamp
+DLxpqb 0 xp_qb dclamp
+DHxnqb xn_qb VDD dclamp
+DLxnqb 0 xn_qb dclamp
+DHoutpqb outp_qb VDD dclamp
+DLoutpqb 0 outp_qb dclamp
+DHoutnqb outn_qb VDD dclamp
+DLoutnqb 0 outn_qb dclamp
+DHxc1_sqb xaqb.xc1.s VDD dclamp
+DLxc1_sqb 0 xaqb.xc1.s dclamp
+DHxc2_sqb xaqb.xc2.s VDD dclamp
+DLxc2_sqb 0 xaqb.xc2.s dclamp
+DHcmrefqb xaqb.cmref VDD dclamp
+DLcmrefqb 0 xaqb.cmref dclamp
+DHo2pqb xaqb.o2p VDD dclamp
+DLo2pqb 0 xaqb.o2p dclamp
+DHo2nqb xaqb.o2n VDD dclamp
+DLo2nqb 0 xaqb.o2n dclamp
+DHcm2qb xaqb.cm2 VDD dclamp
+DLcm2qb 0 xaqb.cm2 dclamp
+DHmpqb xaqb.mp VDD dclamp
+DLmpqb 0 xaqb.mp dclamp
+DHmnqb xaqb.mn VDD dclamp
+DLmnqb 0 xaqb.mn dclamp
+DHt2qb xaqb.t2 VDD dclamp
+DLt2qb 0 xaqb.t2 dclamp
 .nodeset v(vref1_ia)=0.9 v(vref1_ib)=0.9
 + v(d1p_ia)=1.2 v(d1n_ia)=1.2 v(gp_ia)=0.9 v(gn_ia)=0.9 v(xp_ia)=0.9 v(xn_ia)=0.9
 + v(outp_ia)=0.9 v(outn_ia)=0.9 v(xaia.o2p)=0.95 v(xaia.o2n)=0.95 v(xaia.cm2)=0.75
@@ -213,6 +409,12 @@ DLt2ib 0 xaib.t2 dclamp
 + v(d1p_ib)=1.2 v(d1n_ib)=1.2 v(gp_ib)=0.9 v(gn_ib)=0.9 v(xp_ib)=0.9 v(xn_ib)=0.9
 + v(outp_ib)=0.9 v(outn_ib)=0.9 v(xaib.o2p)=0.95 v(xaib.o2n)=0.95 v(xaib.cm2)=0.75
 + v(xaib.cmref)=0.63 v(xaib.xc2.s)=0.63 v(xaib.xc1.s)=0.9
++ v(d1p_qa)=0.6 v(d1n_qa)=0.6 v(gp_qa)=0.7 v(gn_qa)=0.7 v(xp_qa)=0.7 v(xn_qa)=0.7
++ v(outp_qa)=0.7 v(outn_qa)=0.7 v(xaqa.o2p)=0.55 v(xaqa.o2n)=0.55 v(xaqa.cm2)=1.05
++ v(xaqa.cmref)=1.0 v(xaqa.xc2.s)=1.0 v(xaqa.xc1.s)=0.9
++ v(d1p_qb)=0.6 v(d1n_qb)=0.6 v(gp_qb)=0.7 v(gn_qb)=0.7 v(xp_qb)=0.7 v(xn_qb)=0.7
++ v(outp_qb)=0.7 v(outn_qb)=0.7 v(xaqb.o2p)=0.55 v(xaqb.o2n)=0.55 v(xaqb.cm2)=1.05
++ v(xaqb.cmref)=1.0 v(xaqb.xc2.s)=1.0 v(xaqb.xc1.s)=0.9
 .control
 echo \\"# loop\\" > result.txt
 let vddv = @vdd[dc]
@@ -258,8 +460,71 @@ let dcm2 = dp14 - dp15
 let ib = abs(dp16)+abs(dp17)+abs(dp18)+abs(dp19)+abs(dp20)+abs(dp21)+abs(dp22)+abs(dp23) + abs(dp24)
 let ibb = i2 + i3 + ic1 + ic2 + ib
 let ok_i = (abs(vd1a - 1.2) lt 0.1) and (voa gt 0.3) and (voa lt vddv - 0.3) and (abs(dcm2) lt 0.1) and (abs(vd1b - vd1a) lt 1e-3) and (abs(vob - voa) lt 1e-3)
+let vd1_i = vd1
+let vg1_i = vg1
+let vo_i = vo
+let dcm2_i = dcm2
+let i1_i = i1
+let i2_i = i2
+let i3_i = i3
+let ic1_i = ic1
+let ic2_i = ic2
+let ib_i = ib
+let ibb_i = ibb
+let dp1 = @m.xaqa.xm1p.msky130_fd_pr__nfet_01v8[vds]
+let dp2 = @m.xaqa.xm3p.msky130_fd_pr__nfet_01v8[vds]
+let dp3 = @m.xaqb.xm1p.msky130_fd_pr__nfet_01v8[vds]
+let dp4 = @m.xaqb.xm3p.msky130_fd_pr__nfet_01v8[vds]
+let dp5 = @m.xaqa.xm1p.msky130_fd_pr__nfet_01v8[vgs]
+let dp6 = @m.xaqa.xm1p.msky130_fd_pr__nfet_01v8[id]
+let dp7 = @m.xaqa.xm1n.msky130_fd_pr__nfet_01v8[id]
+let dp8 = @m.xaqa.xmt2.msky130_fd_pr__pfet_01v8[id]
+let dp9 = @m.xaqa.xm3p.msky130_fd_pr__nfet_01v8[id]
+let dp10 = @m.xaqa.xm3n.msky130_fd_pr__nfet_01v8[id]
+let dp11 = @m.xaqa.xc1.xmt.msky130_fd_pr__nfet_01v8[id]
+let dp12 = @m.xaqa.xc1.xmib.msky130_fd_pr__pfet_01v8[id]
+let dp13 = @m.xaqa.xc2.xmt.msky130_fd_pr__nfet_01v8[id]
+let dp14 = @m.xaqa.xc2.xmbn.msky130_fd_pr__pfet_01v8[id]
+let dp15 = @m.xaqa.xc2.xmb.msky130_fd_pr__nfet_01v8[vgs]
+let dp16 = @m.xaqa.xc2.xma.msky130_fd_pr__nfet_01v8[vgs]
+let dp17 = @m.xaqa.xb.xmib.msky130_fd_pr__pfet_01v8[id]
+let dp18 = @m.xaqa.xb.xmp1.msky130_fd_pr__pfet_01v8[id]
+let dp19 = @m.xaqa.xb.xmp2.msky130_fd_pr__pfet_01v8[id]
+let dp20 = @m.xaqa.xb.xmp3.msky130_fd_pr__pfet_01v8[id]
+let dp21 = @m.xaqa.xb.xmpd.msky130_fd_pr__pfet_01v8[id]
+let dp22 = @m.xaqa.xb.xmpt.msky130_fd_pr__pfet_01v8[id]
+let dp23 = @m.xaqa.xb.xmpq.msky130_fd_pr__pfet_01v8[id]
+let dp24 = @m.xaqa.xb.xmpx.msky130_fd_pr__pfet_01v8[id]
+let dp25 = @m.xaqa.xb.xmc.msky130_fd_pr__nfet_01v8[id]
+let vd1a = 0 + dp1
+let voa = 0 + dp2
+let vd1b = 0 + dp3
+let vob = 0 + dp4
+let vg1 = 0 + dp5
+let vd1 = vd1a
+let vo = voa
+let i1 = abs(dp6) + abs(dp7)
+let i2 = abs(dp8)
+let i3 = abs(dp9) + abs(dp10)
+let ic1 = abs(dp11) + abs(dp12)
+let ic2 = abs(dp13) + abs(dp14)
+let dcm2 = dp15 - dp16
+let ib = abs(dp17)+abs(dp18)+abs(dp19)+abs(dp20)+abs(dp21)+abs(dp22)+abs(dp23)+abs(dp24) + abs(dp25)
+let ibb = i2 + i3 + ic1 + ic2 + ib
+let ok_q = (abs(vd1a - 0.6) lt 0.1) and (voa gt 0.3) and (voa lt vddv - 0.3) and (abs(dcm2) lt 0.1) and (abs(vd1b - vd1a) lt 1e-3) and (abs(vob - voa) lt 1e-3)
+let vd1_q = vd1
+let vg1_q = vg1
+let vo_q = vo
+let dcm2_q = dcm2
+let i1_q = i1
+let i2_q = i2
+let i3_q = i3
+let ic1_q = ic1
+let ic2_q = ic2
+let ib_q = ib
+let ibb_q = ibb
 
-let okall = ok_i
+let okall = ok_i and ok_q
 if okall eq 0
   option noopiter gminsteps=0
   let meth = 2
@@ -304,8 +569,71 @@ let dcm2 = dp14 - dp15
 let ib = abs(dp16)+abs(dp17)+abs(dp18)+abs(dp19)+abs(dp20)+abs(dp21)+abs(dp22)+abs(dp23) + abs(dp24)
 let ibb = i2 + i3 + ic1 + ic2 + ib
 let ok_i = (abs(vd1a - 1.2) lt 0.1) and (voa gt 0.3) and (voa lt vddv - 0.3) and (abs(dcm2) lt 0.1) and (abs(vd1b - vd1a) lt 1e-3) and (abs(vob - voa) lt 1e-3)
+let vd1_i = vd1
+let vg1_i = vg1
+let vo_i = vo
+let dcm2_i = dcm2
+let i1_i = i1
+let i2_i = i2
+let i3_i = i3
+let ic1_i = ic1
+let ic2_i = ic2
+let ib_i = ib
+let ibb_i = ibb
+let dp1 = @m.xaqa.xm1p.msky130_fd_pr__nfet_01v8[vds]
+let dp2 = @m.xaqa.xm3p.msky130_fd_pr__nfet_01v8[vds]
+let dp3 = @m.xaqb.xm1p.msky130_fd_pr__nfet_01v8[vds]
+let dp4 = @m.xaqb.xm3p.msky130_fd_pr__nfet_01v8[vds]
+let dp5 = @m.xaqa.xm1p.msky130_fd_pr__nfet_01v8[vgs]
+let dp6 = @m.xaqa.xm1p.msky130_fd_pr__nfet_01v8[id]
+let dp7 = @m.xaqa.xm1n.msky130_fd_pr__nfet_01v8[id]
+let dp8 = @m.xaqa.xmt2.msky130_fd_pr__pfet_01v8[id]
+let dp9 = @m.xaqa.xm3p.msky130_fd_pr__nfet_01v8[id]
+let dp10 = @m.xaqa.xm3n.msky130_fd_pr__nfet_01v8[id]
+let dp11 = @m.xaqa.xc1.xmt.msky130_fd_pr__nfet_01v8[id]
+let dp12 = @m.xaqa.xc1.xmib.msky130_fd_pr__pfet_01v8[id]
+let dp13 = @m.xaqa.xc2.xmt.msky130_fd_pr__nfet_01v8[id]
+let dp14 = @m.xaqa.xc2.xmbn.msky130_fd_pr__pfet_01v8[id]
+let dp15 = @m.xaqa.xc2.xmb.msky130_fd_pr__nfet_01v8[vgs]
+let dp16 = @m.xaqa.xc2.xma.msky130_fd_pr__nfet_01v8[vgs]
+let dp17 = @m.xaqa.xb.xmib.msky130_fd_pr__pfet_01v8[id]
+let dp18 = @m.xaqa.xb.xmp1.msky130_fd_pr__pfet_01v8[id]
+let dp19 = @m.xaqa.xb.xmp2.msky130_fd_pr__pfet_01v8[id]
+let dp20 = @m.xaqa.xb.xmp3.msky130_fd_pr__pfet_01v8[id]
+let dp21 = @m.xaqa.xb.xmpd.msky130_fd_pr__pfet_01v8[id]
+let dp22 = @m.xaqa.xb.xmpt.msky130_fd_pr__pfet_01v8[id]
+let dp23 = @m.xaqa.xb.xmpq.msky130_fd_pr__pfet_01v8[id]
+let dp24 = @m.xaqa.xb.xmpx.msky130_fd_pr__pfet_01v8[id]
+let dp25 = @m.xaqa.xb.xmc.msky130_fd_pr__nfet_01v8[id]
+let vd1a = 0 + dp1
+let voa = 0 + dp2
+let vd1b = 0 + dp3
+let vob = 0 + dp4
+let vg1 = 0 + dp5
+let vd1 = vd1a
+let vo = voa
+let i1 = abs(dp6) + abs(dp7)
+let i2 = abs(dp8)
+let i3 = abs(dp9) + abs(dp10)
+let ic1 = abs(dp11) + abs(dp12)
+let ic2 = abs(dp13) + abs(dp14)
+let dcm2 = dp15 - dp16
+let ib = abs(dp17)+abs(dp18)+abs(dp19)+abs(dp20)+abs(dp21)+abs(dp22)+abs(dp23)+abs(dp24) + abs(dp25)
+let ibb = i2 + i3 + ic1 + ic2 + ib
+let ok_q = (abs(vd1a - 0.6) lt 0.1) and (voa gt 0.3) and (voa lt vddv - 0.3) and (abs(dcm2) lt 0.1) and (abs(vd1b - vd1a) lt 1e-3) and (abs(vob - voa) lt 1e-3)
+let vd1_q = vd1
+let vg1_q = vg1
+let vo_q = vo
+let dcm2_q = dcm2
+let i1_q = i1
+let i2_q = i2
+let i3_q = i3
+let ic1_q = ic1
+let ic2_q = ic2
+let ib_q = ib
+let ibb_q = ibb
 
-let okall = ok_i
+let okall = ok_i and ok_q
 
 end
 if okall eq 0
@@ -352,36 +680,121 @@ let dcm2 = dp14 - dp15
 let ib = abs(dp16)+abs(dp17)+abs(dp18)+abs(dp19)+abs(dp20)+abs(dp21)+abs(dp22)+abs(dp23) + abs(dp24)
 let ibb = i2 + i3 + ic1 + ic2 + ib
 let ok_i = (abs(vd1a - 1.2) lt 0.1) and (voa gt 0.3) and (voa lt vddv - 0.3) and (abs(dcm2) lt 0.1) and (abs(vd1b - vd1a) lt 1e-3) and (abs(vob - voa) lt 1e-3)
+let vd1_i = vd1
+let vg1_i = vg1
+let vo_i = vo
+let dcm2_i = dcm2
+let i1_i = i1
+let i2_i = i2
+let i3_i = i3
+let ic1_i = ic1
+let ic2_i = ic2
+let ib_i = ib
+let ibb_i = ibb
+let dp1 = @m.xaqa.xm1p.msky130_fd_pr__nfet_01v8[vds]
+let dp2 = @m.xaqa.xm3p.msky130_fd_pr__nfet_01v8[vds]
+let dp3 = @m.xaqb.xm1p.msky130_fd_pr__nfet_01v8[vds]
+let dp4 = @m.xaqb.xm3p.msky130_fd_pr__nfet_01v8[vds]
+let dp5 = @m.xaqa.xm1p.msky130_fd_pr__nfet_01v8[vgs]
+let dp6 = @m.xaqa.xm1p.msky130_fd_pr__nfet_01v8[id]
+let dp7 = @m.xaqa.xm1n.msky130_fd_pr__nfet_01v8[id]
+let dp8 = @m.xaqa.xmt2.msky130_fd_pr__pfet_01v8[id]
+let dp9 = @m.xaqa.xm3p.msky130_fd_pr__nfet_01v8[id]
+let dp10 = @m.xaqa.xm3n.msky130_fd_pr__nfet_01v8[id]
+let dp11 = @m.xaqa.xc1.xmt.msky130_fd_pr__nfet_01v8[id]
+let dp12 = @m.xaqa.xc1.xmib.msky130_fd_pr__pfet_01v8[id]
+let dp13 = @m.xaqa.xc2.xmt.msky130_fd_pr__nfet_01v8[id]
+let dp14 = @m.xaqa.xc2.xmbn.msky130_fd_pr__pfet_01v8[id]
+let dp15 = @m.xaqa.xc2.xmb.msky130_fd_pr__nfet_01v8[vgs]
+let dp16 = @m.xaqa.xc2.xma.msky130_fd_pr__nfet_01v8[vgs]
+let dp17 = @m.xaqa.xb.xmib.msky130_fd_pr__pfet_01v8[id]
+let dp18 = @m.xaqa.xb.xmp1.msky130_fd_pr__pfet_01v8[id]
+let dp19 = @m.xaqa.xb.xmp2.msky130_fd_pr__pfet_01v8[id]
+let dp20 = @m.xaqa.xb.xmp3.msky130_fd_pr__pfet_01v8[id]
+let dp21 = @m.xaqa.xb.xmpd.msky130_fd_pr__pfet_01v8[id]
+let dp22 = @m.xaqa.xb.xmpt.msky130_fd_pr__pfet_01v8[id]
+let dp23 = @m.xaqa.xb.xmpq.msky130_fd_pr__pfet_01v8[id]
+let dp24 = @m.xaqa.xb.xmpx.msky130_fd_pr__pfet_01v8[id]
+let dp25 = @m.xaqa.xb.xmc.msky130_fd_pr__nfet_01v8[id]
+let vd1a = 0 + dp1
+let voa = 0 + dp2
+let vd1b = 0 + dp3
+let vob = 0 + dp4
+let vg1 = 0 + dp5
+let vd1 = vd1a
+let vo = voa
+let i1 = abs(dp6) + abs(dp7)
+let i2 = abs(dp8)
+let i3 = abs(dp9) + abs(dp10)
+let ic1 = abs(dp11) + abs(dp12)
+let ic2 = abs(dp13) + abs(dp14)
+let dcm2 = dp15 - dp16
+let ib = abs(dp17)+abs(dp18)+abs(dp19)+abs(dp20)+abs(dp21)+abs(dp22)+abs(dp23)+abs(dp24) + abs(dp25)
+let ibb = i2 + i3 + ic1 + ic2 + ib
+let ok_q = (abs(vd1a - 0.6) lt 0.1) and (voa gt 0.3) and (voa lt vddv - 0.3) and (abs(dcm2) lt 0.1) and (abs(vd1b - vd1a) lt 1e-3) and (abs(vob - voa) lt 1e-3)
+let vd1_q = vd1
+let vg1_q = vg1
+let vo_q = vo
+let dcm2_q = dcm2
+let i1_q = i1
+let i2_q = i2
+let i3_q = i3
+let ic1_q = ic1
+let ic2_q = ic2
+let ib_q = ib
+let ibb_q = ibb
 
-let okall = ok_i
+let okall = ok_i and ok_q
 
 end
 if okall eq 0
   let meth = 0
 end
 echo \\"op_method $&meth\\" >> result.txt
-let e_vd1 = mean(vd1)
+let e_vd1 = mean(vd1_i)
 echo \\"vd1_cm_i $&e_vd1\\" >> result.txt
-let e_vg1 = mean(vg1)
+let e_vg1 = mean(vg1_i)
 echo \\"vg1_cm_i $&e_vg1\\" >> result.txt
-let e_vo = mean(vo)
+let e_vo = mean(vo_i)
 echo \\"vout_cm_i $&e_vo\\" >> result.txt
-let e_dcm2 = mean(dcm2)
+let e_dcm2 = mean(dcm2_i)
 echo \\"dcm2_i $&e_dcm2\\" >> result.txt
-let e_i1 = mean(i1)
+let e_i1 = mean(i1_i)
 echo \\"i_stage1_i $&e_i1\\" >> result.txt
-let e_i2 = mean(i2)
+let e_i2 = mean(i2_i)
 echo \\"i_stage2_i $&e_i2\\" >> result.txt
-let e_i3 = mean(i3)
+let e_i3 = mean(i3_i)
 echo \\"i_stage3_i $&e_i3\\" >> result.txt
-let e_ic1 = mean(ic1)
+let e_ic1 = mean(ic1_i)
 echo \\"i_cmfb1_i $&e_ic1\\" >> result.txt
-let e_ic2 = mean(ic2)
+let e_ic2 = mean(ic2_i)
 echo \\"i_cmfb2_i $&e_ic2\\" >> result.txt
-let e_ib = mean(ib)
+let e_ib = mean(ib_i)
 echo \\"i_bias_i $&e_ib\\" >> result.txt
-let e_ibb = mean(ibb)
+let e_ibb = mean(ibb_i)
 echo \\"i_bb_i $&e_ibb\\" >> result.txt
+let e_vd1 = mean(vd1_q)
+echo \\"vd1_cm_q $&e_vd1\\" >> result.txt
+let e_vg1 = mean(vg1_q)
+echo \\"vg1_cm_q $&e_vg1\\" >> result.txt
+let e_vo = mean(vo_q)
+echo \\"vout_cm_q $&e_vo\\" >> result.txt
+let e_dcm2 = mean(dcm2_q)
+echo \\"dcm2_q $&e_dcm2\\" >> result.txt
+let e_i1 = mean(i1_q)
+echo \\"i_stage1_q $&e_i1\\" >> result.txt
+let e_i2 = mean(i2_q)
+echo \\"i_stage2_q $&e_i2\\" >> result.txt
+let e_i3 = mean(i3_q)
+echo \\"i_stage3_q $&e_i3\\" >> result.txt
+let e_ic1 = mean(ic1_q)
+echo \\"i_cmfb1_q $&e_ic1\\" >> result.txt
+let e_ic2 = mean(ic2_q)
+echo \\"i_cmfb2_q $&e_ic2\\" >> result.txt
+let e_ib = mean(ib_q)
+echo \\"i_bias_q $&e_ib\\" >> result.txt
+let e_ibb = mean(ibb_q)
+echo \\"i_bb_q $&e_ibb\\" >> result.txt
 let tv = -(v(outp_ia)-v(outn_ia))/(v(fbp_ia)-v(fbn_ia))
 let isent = -(i(vtpib)-i(vtnib))/2
 let ti = -(isent-1)/isent
@@ -396,4 +809,18 @@ echo \\"tia_lg_2m_i $&lg2m\\" >> result.txt
 echo \\"tia_fc_i $&fc\\" >> result.txt
 echo \\"tia_pm_i $&pm\\" >> result.txt
 wrdata loop_i.txt tdb tph
+let tv = -(v(outp_qa)-v(outn_qa))/(v(fbp_qa)-v(fbn_qa))
+let isent = -(i(vtpqb)-i(vtnqb))/2
+let ti = -(isent-1)/isent
+let t = (tv*ti-1)/(tv+ti+2)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+meas ac lg2m find tdb at=2e6
+meas ac fc when tdb=0 fall=last
+meas ac phc find tph when tdb=0 fall=last
+let pm = 180 + phc
+echo \\"tia_lg_2m_q $&lg2m\\" >> result.txt
+echo \\"tia_fc_q $&fc\\" >> result.txt
+echo \\"tia_pm_q $&pm\\" >> result.txt
+wrdata loop_q.txt tdb tph
 .endc"}

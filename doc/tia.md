@@ -62,5 +62,43 @@ bias PMOS mirrors at L = 3 (W x1.5) 13 (LG 29.33 but PM 39.9); R_M L = 1.6 / 2.4
 Next lever: half the spread is stage 1's VSD (bench d1 CM fixed at 1.2 V), which a bias cannot remove; a stage-2
 tail that falls with VDD (a VDD-proportional current subtracted at nt) or a cascoded stage-2 pair would be needed.
 
-Not done: VDD-insensitive design (9 PVT points short), Q path (bench and tia_run already take the worse of I and Q
-once `ota_q` exists), tb_tia_ac, tb_tia_noise, Bode plots, CM-loop stability bench.
+## Q path (cells `ota_q`, `ota_bias_q`, `cmfb1_q`, `cmfb2_q`, `tia_q`)
+Mirror image of the I path, written by the same procs in `check/tia_gen.tcl` with `mir 1` (every fet n <-> p, rails
+swapped on device terminals, resistor bodies on VSS): NMOS pseudo-differential first stage 300/0.2 (nf 30) per side,
+sources at VSS, loaded from above by the PMOS AI; PMOS stage-2 pair 120/0.25 (nf 12) with PMOS tail 4/1 x 12; NMOS
+diode + cross-coupled load 40/39.6 at L = 0.25; class-A NMOS 176/0.25 with PMOS 16/1 sources from CMFB2; sinks 24/1
+beside the loads; C_M = 15.5 x 15.5 um MIM (0.48 pF, was 18.5 in I) with R_M = xhigh_po_1p41 L = 2.0.
+Not mirrored, and why: **`ota_bias_q`** keeps the I path's NMOS beta multiplier and squarer (two stacked PMOS diodes at
+long L need ~2 V), fed by an NMOS copy (nb) of ibias, and turns Id around into a PMOS tail diode (1/4 tail unit);
+the excess (half a tail unit minus a fixed nb copy) goes into the NMOS diode of the sinks beside the loads.
+**`cmfb1_q`** keeps the NMOS pair (a PMOS pair at 0.9 V has no tail headroom: its tail ran at 0.15 uA) with the
+divider tapped toward VDD (s = d1 + 0.25 (VDD - d1) = 0.9 V at d1 = 0.6 V, 1.8 V) and its own ibias copy.
+`cmfb2_q` is the mirror (NMOS pair, tap toward VDD, drives the stage-3 PMOS sources). ibias (5 uA) is drawn out of
+the Q cell (PMOS diode); vref1 = 0.9 V as for I, so the d1 CM target moves with VDD: 0.66 V at 1.62 V, 0.54 V at 1.98 V.
+Bench (`tb_tia_loop` holds both paths; `tb_tia_loop_q` is the Q path alone): 0.53 mA per side sourced from VDD with
+20 kohm to 0.6 V; op check d1 CM within 0.1 V of 0.6 V. Output CM = VGS of the stage-1 nfet: 0.64..0.71 V at CI corners.
+
+| figure (Q path) | limit | tt_1v80_27 | ss_1v62_125 | ff_1v98_m40 | worst margin |
+|---|---|---|---|---|---|
+| loop gain at 2 MHz (tia_lg_2m_q) | >= 30 dB | 33.26 | 30.52 | 32.04 | +0.52 dB |
+| phase margin (tia_pm_q) | >= 45 deg | 50.30 | 46.87 | 52.01 | +1.87 deg |
+| crossover | info | 178 MHz | 61 MHz | 206 MHz | |
+
+Q current of one opamp at tt (stage 1 = bench stand-in, 1.06 mA both sides, not counted): stage 2 65.7, stage 3 96.1,
+CMFB1 9.7 (incl. its 5 uA ibias copy), CMFB2 9.8, stage-2 bias 21.4 = **202.6 uA** (limit 230); ss_1v62_125 174.6,
+ff_1v98_m40 183.9. C_M tried: 18.5 um: LG 28.60 dB at ss_1v62_125 (fail), PM >= 55; 16.5: 29.98 / 49.5; 16: 30.25 / 48.1;
+15.5 kept. Stage-1 L = 0.25 (W 375) gave +4 dB LG but PM 19..31 deg, not recoverable by C_M 22 or R_M L 2.6 in one try.
+The ss_1v62_125 crossover at 61 MHz (vs 178 at tt) suggests a low-frequency doublet or a second crossing: not yet looked at.
+
+Spec keys tia_lg_2m / tia_pm in `tb_tia_loop` are the worse of I and Q (`make tia-test`, 12.2 s wall at NGSPICE_JOBS=2):
+LG worst 30.52 dB (Q, ss_1v62_125, +0.52), PM worst 46.87 deg (Q, ss_1v62_125, +1.87).
+
+Q path over 45 PVT points (`make tia-corners-q`, 92 s wall at NGSPICE_JOBS=4): all 45 solve, **26 of 45 pass**.
+Worst LG **12.93 dB at sf_1v62_m40** (ss_1v62_m40 17.79, tt_1v62_m40 20.81, ff_1v62_m40 23.83, fs_1v62_m40 24.96,
+sf_1v62_27 26.00, sf_1v62_125 28.09, ss_1v62_27 29.16, tt_1v62_27 29.61, fs_1v80_m40 29.91): cold at 1.62 V the
+stage-2 PMOS pair (gate at d1 = 0.66 V) plus its tail do not fit under VDD (|VGS| ~ 1 V), the headroom problem
+predicted for the mirror. Worst PM **39.44 deg at ss_1v98_125** (8 points 39.4..44.7, all at 1.98 V or 125 C).
+Worst current 265.9 uA at sf_1v98_125 (3 points over 250). Next levers: raise the Q d1 level (or the stage-1
+stand-in's level) for stage-2 headroom, a lower-|VGS| stage-2 pair (shorter L, wider), then C_M/R_M for hot PM.
+
+Not done: VDD-insensitive design (I: 9 PVT points short), tb_tia_ac, tb_tia_noise, Bode plots, CM-loop stability bench.
