@@ -1,7 +1,7 @@
 # Front-end post-processing (sourced by fe_run.tcl): IIP3 from the two-tone sweep, Z_AI against the hand curves (CSV + SVG).
 namespace eval fepost {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    # sweep.txt lines "iip3 d_MHz pin_dBm |I(f1)| |I(f2)| |I(IM3)|" -> keys; full form also writes iip3_sweep.csv
+    # sweep.txt lines "iip3 d_MHz pin_dBm |I(f1)| |I(f2)| |I(IM3)|" -> keys (IIP3 of the pair with slope nearest 3); writes iip3_sweep.csv
     proc iip3 {dir} {
         set f [file join $dir sweep.txt]
         if {![file exists $f]} { return {} }
@@ -14,20 +14,26 @@ namespace eval fepost {
             dict lappend rows [format %.3f $d] [list $pin [expr {$pin + ($fund-$im3)/2.0}] $im3]
         }
         close $fh
-        set out {}; set csv "spacing_mhz,pin_low_dbm,iip3_low_dbm,pin_high_dbm,iip3_high_dbm,im3_slope_db_per_db\n"
+        set out {}; set csv "spacing_mhz,then per level: pin_dbm,iip3_dbm,im3_dbA\n"
         dict for {d lv} $rows {
             set lv [lsort -real -index 0 $lv]
-            set worst [tcl::mathfunc::min {*}[lmap r $lv {lindex $r 1}]]
-            set slope NaN
-            if {[llength $lv] >= 2} {
-                lassign [lindex $lv 0] p0 i0 m0; lassign [lindex $lv end] p1 i1 m1
-                set slope [expr {($m1-$m0)/($p1-$p0)}]
-            }
             set tag [expr {abs($d-200.0) < 0.5 ? "200m" : (abs($d-171.429) < 0.5 ? "peak" : "[string map {. p} [format %g $d]]m")}]
-            # the key is the lower of the two levels' IIP3 (the worse-case extrapolation)
-            dict set out fe_iip3_${tag}_dbm $worst
-            dict set out fe_iip3_${tag}_slope $slope
-            append csv [format "%s,%s\n" $d [join [concat {*}[lmap r $lv {lrange $r 0 1}] [list $slope]] ,]]
+            # adjacent level pairs: IM3 slope (dB/dB); keep the pair nearest 3 (the small-signal region: below it the
+            # transient's floor flattens the slope, above it 5th-order terms steepen it); an extrapolation from a
+            # slope outside 2.7-3.3 is not an IIP3, so the key is then left out (fe_run reports it MISSING: fail)
+            set best {}; set bdev 1e9
+            for {set i 0} {$i < [llength $lv]-1} {incr i} {
+                lassign [lindex $lv $i] p0 i0 m0; lassign [lindex $lv [expr {$i+1}]] p1 i1 m1
+                set sl [expr {($m1-$m0)/($p1-$p0)}]
+                if {abs($sl-3.0) < $bdev} { set bdev [expr {abs($sl-3.0)}]; set best [list $sl $p0 $p1 [expr {min($i0,$i1)}]] }
+            }
+            if {[llength $best]} {
+                lassign $best sl p0 p1 v
+                dict set out fe_iip3_${tag}_slope $sl
+                dict set out fe_iip3_${tag}_pin_lo_dbm $p0
+                if {$sl >= 2.7 && $sl <= 3.3} { dict set out fe_iip3_${tag}_dbm $v } else { dict set out fe_iip3_${tag}_dbm "slope_out_of_2.7-3.3" }
+            }
+            append csv [format "%s,%s\n" $d [join [concat {*}[lmap r $lv {lrange $r 0 2}]] ,]]
         }
         set fh [open [file join $dir iip3_sweep.csv] w]; puts -nonewline $fh $csv; close $fh
         return $out

@@ -63,6 +63,8 @@ foreach j $jobs {
     foreach k [dict get $need $bench] {
         if {![dict exists $vals $k] || ![string is double -strict [dict get $vals $k]]} { lappend missing $k; dict set vals $k missing }
     }
+    # operating-point sanity: a latched bias solution must not pass as a measurement
+    if {[dict exists $vals fe_in_cg_ma] && !([dict get $vals fe_in_cg_ma] > 0.2 && [dict get $vals fe_in_cg_ma] < 1.2)} { lappend missing {fe_in_cg_ma (op latched?)} }
     if {[llength $missing]} { incr bad; puts "  $key: MISSING $missing (log [file join $d $bench.log])" }
     set f [open [file join $measdir ${bench}__$name.meas] w]
     puts $f "bench $bench\ncorner $name\n# form $form"

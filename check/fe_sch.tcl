@@ -3,18 +3,22 @@ source [file join [file dirname [info script]] sch.tcl]
 set xs [file normalize [file join [file dirname [info script]] .. xschem]]
 
 # ---- sizes (doc/hand-analysis.md, split port; doc/frontend.md states every departure) ----
-# MIM C = 2.00 fF/um2 x (W+0.15)(L+0.15): 6.92^2 -> 0.100 pF, 20.2^2 -> 0.828 pF, 28.7^2 x 6 -> 9.99 pF, 25.6^2 x 4 -> 5.30 pF
+# MIM C = 2.00 fF/um2 x (W+0.15)(L+0.15): 17.2^2 -> 0.60 pF, 44.6^2 -> 4.00 pF, 28.7^2 x 6 -> 9.99 pF, 25.6^2 x 4 -> 5.30 pF,
+# 20^2 x 2 -> 1.62 pF. DEPARTURES from the hand sizes (measured, doc/frontend.md "Gain"): the CG devices are twice the
+# hand width at the hand current (gm/ID up: 7.1 / 6.1 mS at tt instead of 4.8 / 4.6 at the hand width), and Cc is
+# 6x / 4.8x the hand value (A = 0.6 measured with the hand Cc: the CG's Cgd is Miller-doubled because the drain
+# swings with the source); the switches are I 60 um / Q 40 um (wider switches lose more to the off half's node)
 # res_xhigh_po_5p73 L=0.76 -> 300 ohm (353 ohm/um + heads), _0p69 L=0.95 -> 2.99 kohm, _0p35 L=20 -> 147 kohm
 array set S {
-    wn 14.5 nfn 4   wp 101.5 nfp 20  lcg 0.15
-    ccn 6.92  ccp 20.2   rg_l 20
+    wn 29 nfn 8   wp 203 nfp 40  lcg 0.15
+    ccn 17.2  ccp 44.6   rg_l 20
     csrc_w 28.7 csrc_mf 6
     wsn 120 nfsn 24 lsn 0.25   wsp 200 nfsp 40 lsp 0.15
     wain 226 nfain 40 lain 0.25   waip 186 nfaip 36 laip 0.15
     rdeg_l 0.76  ndeg_n 2  ndeg_p 3   rai_l 0.95
     cai_w 25.6  cai_mf 4
     cmb_w 20    cmb_mf 2
-    wsw 40  nfsw 8  lsw 0.15
+    wswi 60 nfswi 12  wswq 40 nfswq 8  lsw 0.15
 }
 
 # LNTA, split port (per side s): NMOS CG source = in_s (balun), PMOS CG source sp_s joined to it by a 10 pF MIM;
@@ -73,11 +77,14 @@ proc mixer {} {
     }
     # switch bodies: one isolated p-well (over deep n-well) per half, tied to that half's baseband CM (bwi, bwq):
     # with the body at ground the I switches (source ~0.85 V) had Vth ~1 V against a 0.8-0.94 V gate drive
+    # I half 240 um: its CM sits VSG below VDD (0.86 V tt, ~0.83 V ss), so the LO-high drive is 0.79 V at ss/1.62 V
+    # (Ron 213 ohm at 40 um); the Q half (CM 0.77 V) 120 um. The ideal LO drives the gates (LO buffers: phase 2).
     foreach {h a b} {i lo0 lo180 q lo90 lo270} {
-        sch::fet n S${h}1 $S(wsw) $S(lsw) $S(nfsw) 1 m${h}p $a b${h}p bw$h
-        sch::fet n S${h}2 $S(wsw) $S(lsw) $S(nfsw) 1 m${h}p $b b${h}n bw$h
-        sch::fet n S${h}3 $S(wsw) $S(lsw) $S(nfsw) 1 m${h}n $a b${h}n bw$h
-        sch::fet n S${h}4 $S(wsw) $S(lsw) $S(nfsw) 1 m${h}n $b b${h}p bw$h
+        set w $S(wsw$h); set nf $S(nfsw$h)
+        sch::fet n S${h}1 $w $S(lsw) $nf 1 m${h}p $a b${h}p bw$h
+        sch::fet n S${h}2 $w $S(lsw) $nf 1 m${h}p $b b${h}n bw$h
+        sch::fet n S${h}3 $w $S(lsw) $nf 1 m${h}n $a b${h}n bw$h
+        sch::fet n S${h}4 $w $S(lsw) $nf 1 m${h}n $b b${h}p bw$h
     }
     sch::save $xs/mixer.sch
     sch::symbol $xs/mixer.sym mixer $sch::pins

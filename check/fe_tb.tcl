@@ -25,14 +25,29 @@ BRSP vbspx 0 V={max(0,min(1.8,vdd-0.7 + 100*((v(xfe.xl.spp)+v(xfe.xl.spn))/2 - (
 RRSP vbspx vbsp 1e6
 CRSP vbsp 0 1u
 .nodeset v(vbsn)=0.6 v(vbsnx)=0.6 v(vbsp)={vdd-0.7} v(vbspx)={vdd-0.7}
-* NMOS CG gate vbn: one finger (3.625/0.15) of the CG, source at 0.2 V, at in_cg/4
+* the bias loops have a latched solution (NMOS CG off, PMOS source in triode) that the IIP3 bench's tighter
+* tolerances found at ff: the source nodes are nodeset to their targets
+.nodeset v(inp)=0.2 v(inn)=0.2 v(xfe.xl.spp)={vdd-0.2} v(xfe.xl.spn)={vdd-0.2}
+* CG gate bias: one finger of each CG device (nfet 3.625/0.15, pfet 5.075/0.15), source at the cell's source level,
+* drain at 0.7 V from the source (the cell's VDS at tt: 0.73 / 0.69 V), gate set by a slow ideal loop so the finger
+* carries in_cg/8 (ip_cg/40: the cells have 8 / 40 fingers): the cell's current density at the cell's VDS, as a cascoded reference would set it
+* (the former diode replica at VDS = VGS ~ 0.9 V left the cells 10-18 % short of current through DIBL and CLM).
+* A drain copied from the cell's own drain node was tried: positive feedback through the AI, latched at ff.
 VRCN rcn 0 0.2
-IRCN vdd vbn {in_cg/4}
-XRCN vbn vbn rcn rcn sky130_fd_pr__nfet_01v8 W=3.625 L=0.15 nf=1
-* PMOS CG gate vbp: one finger (5.075/0.15) of the CG, source at VDD - 0.2 V, at ip_cg/20
+VRCMN rcdn1 rcdn 0
+VRCDN rcdn1 0 0.9
+XRCN rcdn vbn rcn rcn sky130_fd_pr__nfet_01v8 W=3.625 L=0.15 nf=1
+BRCN vbnx 0 V={max(0.3,min(vdd,0.9 + 2e5*(in_cg/8 - i(VRCMN))))}
+RRCN vbnx vbn 1e6
+CRCN vbn 0 1u
 VRCP rcp 0 {vdd-0.2}
-IRCP vbp 0 {ip_cg/20}
-XRCP vbp vbp rcp rcp sky130_fd_pr__pfet_01v8 W=5.075 L=0.15 nf=1
+VRCMP rcdp rcdp1 0
+VRCDP rcdp1 0 {vdd-0.9}
+XRCP rcdp vbp rcp rcp sky130_fd_pr__pfet_01v8 W=5.075 L=0.15 nf=1
+BRCP vbpx 0 V={max(0,min(vdd-0.3,vdd-0.9 - 2e5*(ip_cg/40 - i(VRCMP))))}
+RRCP vbpx vbp 1e6
+CRCP vbp 0 1u
+.nodeset v(vbn)=1.1 v(vbnx)=1.1 v(vbp)={vdd-1.05} v(vbpx)={vdd-1.05}
 * AI gate references: inside the rails by 50 mV
 VGAN vbias_ai_n 0 {vdd-0.05}
 VGAP vbias_ai_p 0 0.05
@@ -115,6 +130,8 @@ let gmn = @m.xfe.xl.xmnp.msky130_fd_pr__nfet_01v8[gm]*1e3
 let gmp = @m.xfe.xl.xmpp.msky130_fd_pr__pfet_01v8[gm]*1e3
 echo "fe_in_cg_ma $&in_ma" > result.txt
 echo "fe_ip_cg_ma $&ip_ma" >> result.txt
+echo "fe_in_cg_ma_max $&in_ma" >> result.txt
+echo "fe_ip_cg_ma_max $&ip_ma" >> result.txt
 echo "fe_gm_cgn_ms $&gmn" >> result.txt
 echo "fe_gm_cgp_ms $&gmp" >> result.txt
 echo "fe_vsn $&vsn" >> result.txt
@@ -143,8 +160,8 @@ proc bench {name sym text} {
     sch::save $xs/$name.sch
 }
 # DFT of vector v at frequency f over the linearized window: sets amp_<tag>
-proc dft {v f tag} {
-    return "let wd = 2*pi*$f\nlet re_$tag = 2*mean($v*cos(wd*time))\nlet im_$tag = 2*mean($v*sin(wd*time))\nlet amp_$tag = sqrt(re_$tag*re_$tag+im_$tag*im_$tag)\n"
+proc dft {v f tag {w 1}} {
+    return "let wd = 2*pi*$f\nlet re_$tag = 2*mean($v*$w*cos(wd*time))/mean($w)\nlet im_$tag = 2*mean($v*$w*sin(wd*time))/mean($w)\nlet amp_$tag = sqrt(re_$tag*re_$tag+im_$tag*im_$tag)\n"
 }
 
 # ---- tb_fe_s11: static .ac form (CI) ----
@@ -194,7 +211,9 @@ wrdata gain.dat outi outq
 
 # ---- tb_fe_iip3 / tb_fe_iip3_plain: two-tone IIP3, static LO (the mixer as its on-switch), RF current into the I
 # baseband node. Tones at f0 + d and f0 + 2d with f0 = 2.4 GHz, d = f0/N (common grid d: window = whole periods),
-# IM3 at 2 f1 - f2 = f0. Short form: d = 200 MHz (N 12) and the Z_AI-peak spacing d = 171.4 MHz (N 14), two levels.
+# IM3 at 2 f1 - f2 = f0. Short form: d = 200 MHz (N 12) and the Z_AI-peak spacing d = 171.4 MHz (N 14), four levels
+# (-36..-18 dBm, 6 dB apart; fe_post keeps the adjacent pair whose IM3 slope is nearest 3 and fails outside 2.7-3.3).
+# Hann-windowed DFT (tones on bins >= 2 from f0: the window's zeros), reltol 1e-5, abstol 1e-13, vntol 1e-8.
 # Full form (form=1): N over 4..480 (600 MHz .. 5 MHz). Window: 2 periods of d (1 for d < 171 MHz, after 150 ns more settling).
 proc iip3_bench {name sym} {
     global common lo_static opctl
@@ -202,14 +221,17 @@ proc iip3_bench {name sym} {
 .param va=10m nn=12 f0=2.4e9
 VS1 rfs mid dc 0 sin(0 {2*va} {f0*(nn+1)/nn})
 VS2 mid 0 dc 0 sin(0 {2*va} {f0*(nn+2)/nn})
-.options reltol=1e-4 method=gear
+.options reltol=1e-5 abstol=1e-13 vntol=1e-8 method=gear
 .csparam formv={form}
 .control
 @OPCTL@
 setplot const
-let levels = vector(2)
-let levels[0] = -30
-let levels[1] = -20
+let levels = vector(4)
+let levels[0] = -36
+let levels[1] = -30
+let levels[2] = -24
+let levels[3] = -18
+let nlev = length(levels)
 if formv gt 0
   let nlist = vector(9)
   let nlist[0] = 4
@@ -232,7 +254,7 @@ while k lt nn_n
   let nval = nlist[k]
   let dval = 2.4e9/nval
   let j = 0
-  while j lt 2
+  while j lt nlev
     let pin = levels[j]
     let vaval = sqrt(10^(pin/10)*1e-3*100)
     alterparam va = $&vaval
@@ -244,6 +266,7 @@ while k lt nn_n
     tran 3p $&tstop $&tstart
     let idiff = i(VMIP) - i(VMIN)
     linearize idiff
+    let hw = 1 - cos(2*pi*(time - tstart)/tw)
     let f1 = 2.4e9 + dval
     let f2 = 2.4e9 + 2*dval
 @DFT@
@@ -256,7 +279,7 @@ while k lt nn_n
 end
 .endc
 }
-    set ctl [string map [list @OPCTL@ $opctl @DFT@ "[dft idiff f1 a][dft idiff f2 b][dft idiff 2.4e9 c]"] $ctl]
+    set ctl [string map [list @OPCTL@ $opctl @DFT@ "[dft idiff f1 a hw][dft idiff f2 b hw][dft idiff 2.4e9 c hw]"] $ctl]
     bench $name $sym "$common$lo_static\n$ctl"
 }
 iip3_bench tb_fe_iip3 frontend

@@ -1,10 +1,10 @@
 # RF front end (issue 5): fe-test = CI short form (S11 static .ac, gain transient, Z_AI .ac, two-tone IIP3 at 200 MHz and the Z_AI peak, CI corners), fe-full, fe-sch.
 .PHONY: fe-sch fe-test fe-s11 fe-full fe-zai fe-faults
-# in CI: the S11 short form only; gain and IIP3 do not meet their limits yet (doc/frontend.md), so fe-test is not in CI
+# in CI: S11 and the CG bias-current rows only; gain and IIP3 do not meet their limits yet (doc/frontend.md), so fe-test is not in CI
 BLOCK_TESTS += fe-s11
 fe-s11:
 	$(TCLSH) check/fe_run.tcl -set ci tb_fe_s11
-	$(TCLSH) check/fe_check.tcl fe_s11
+	$(TCLSH) check/fe_check.tcl fe_s11 fe_in_cg_ma fe_in_cg_ma_max fe_ip_cg_ma fe_ip_cg_ma_max
 fe-sch:
 	$(TCLSH) check/fe_sch.tcl && $(TCLSH) check/fe_tb.tcl
 fe-test:

@@ -16,12 +16,12 @@ C {iopin.sym} -400 -520 0 0 {name=p8 lab=vbsn}
 C {iopin.sym} -400 -560 0 0 {name=p9 lab=vbsp}
 C {iopin.sym} -400 -600 0 0 {name=p10 lab=vdd}
 C {iopin.sym} -400 -640 0 0 {name=p11 lab=gnd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MNp W=14.5 L=0.15 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MNp W=29 L=0.15 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=dnp}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=gnp}
 C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=inp}
-C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=MPp W=101.5 L=0.15 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=MPp W=203 L=0.15 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 30 0 0 {name=l5 sig_type=std_logic lab=dpp}
 C {lab_pin.sym} 280 0 0 0 {name=l6 sig_type=std_logic lab=gpp}
 C {lab_pin.sym} 320 -30 0 0 {name=l7 sig_type=std_logic lab=spp}
@@ -39,10 +39,10 @@ C {lab_pin.sym} 1220 30 0 0 {name=l15 sig_type=std_logic lab=spp}
 C {lab_pin.sym} 1180 0 0 0 {name=l16 sig_type=std_logic lab=vbsp}
 C {lab_pin.sym} 1220 -30 0 0 {name=l17 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 0 0 0 {name=l18 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 0 0 0 {name=CCNp model=cap_mim_m3_1 W=6.92 L=6.92 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 0 0 0 {name=CCNp model=cap_mim_m3_1 W=17.2 L=17.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1500 -30 0 0 {name=l19 sig_type=std_logic lab=gnp}
 C {lab_pin.sym} 1500 30 0 0 {name=l20 sig_type=std_logic lab=inn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 0 0 0 {name=CCPp model=cap_mim_m3_1 W=20.2 L=20.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 0 0 0 {name=CCPp model=cap_mim_m3_1 W=44.6 L=44.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1800 -30 0 0 {name=l21 sig_type=std_logic lab=gpp}
 C {lab_pin.sym} 1800 30 0 0 {name=l22 sig_type=std_logic lab=spn}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2100 0 0 0 {name=RGNp L=20 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
@@ -53,12 +53,12 @@ C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 300 0 0 {name=RGPp L=20 model=res_xhigh
 C {lab_pin.sym} 0 270 0 0 {name=l26 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 0 330 0 0 {name=l27 sig_type=std_logic lab=gpp}
 C {lab_pin.sym} -20 300 0 0 {name=l28 sig_type=std_logic lab=gnd}
-C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=MNn W=14.5 L=0.15 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=MNn W=29 L=0.15 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 270 0 0 {name=l29 sig_type=std_logic lab=dnn}
 C {lab_pin.sym} 280 300 0 0 {name=l30 sig_type=std_logic lab=gnn}
 C {lab_pin.sym} 320 330 0 0 {name=l31 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 320 300 0 0 {name=l32 sig_type=std_logic lab=inn}
-C {sky130_fd_pr/pfet_01v8.sym} 600 300 0 0 {name=MPn W=101.5 L=0.15 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 300 0 0 {name=MPn W=203 L=0.15 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 330 0 0 {name=l33 sig_type=std_logic lab=dpn}
 C {lab_pin.sym} 580 300 0 0 {name=l34 sig_type=std_logic lab=gpn}
 C {lab_pin.sym} 620 270 0 0 {name=l35 sig_type=std_logic lab=spn}
@@ -76,10 +76,10 @@ C {lab_pin.sym} 1520 330 0 0 {name=l43 sig_type=std_logic lab=spn}
 C {lab_pin.sym} 1480 300 0 0 {name=l44 sig_type=std_logic lab=vbsp}
 C {lab_pin.sym} 1520 270 0 0 {name=l45 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1520 300 0 0 {name=l46 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 300 0 0 {name=CCNn model=cap_mim_m3_1 W=6.92 L=6.92 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 300 0 0 {name=CCNn model=cap_mim_m3_1 W=17.2 L=17.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1800 270 0 0 {name=l47 sig_type=std_logic lab=gnn}
 C {lab_pin.sym} 1800 330 0 0 {name=l48 sig_type=std_logic lab=inp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 300 0 0 {name=CCPn model=cap_mim_m3_1 W=20.2 L=20.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 300 0 0 {name=CCPn model=cap_mim_m3_1 W=44.6 L=44.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2100 270 0 0 {name=l49 sig_type=std_logic lab=gpn}
 C {lab_pin.sym} 2100 330 0 0 {name=l50 sig_type=std_logic lab=spp}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 600 0 0 {name=RGNn L=20 model=res_xhigh_po_0p35 spiceprefix=X mult=1}

@@ -43,22 +43,22 @@ C {lab_pin.sym} 1800 30 0 0 {name=l14 sig_type=std_logic lab=mqn}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 0 0 0 {name=CBqpn model=cap_mim_m3_1 W=20 L=20 MF=2 spiceprefix=X}
 C {lab_pin.sym} 2100 -30 0 0 {name=l15 sig_type=std_logic lab=dpn}
 C {lab_pin.sym} 2100 30 0 0 {name=l16 sig_type=std_logic lab=mqn}
-C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=Si1 W=40 L=0.15 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=Si1 W=60 L=0.15 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=l17 sig_type=std_logic lab=mip}
 C {lab_pin.sym} -20 300 0 0 {name=l18 sig_type=std_logic lab=lo0}
 C {lab_pin.sym} 20 330 0 0 {name=l19 sig_type=std_logic lab=bip}
 C {lab_pin.sym} 20 300 0 0 {name=l20 sig_type=std_logic lab=bwi}
-C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=Si2 W=40 L=0.15 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=Si2 W=60 L=0.15 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 270 0 0 {name=l21 sig_type=std_logic lab=mip}
 C {lab_pin.sym} 280 300 0 0 {name=l22 sig_type=std_logic lab=lo180}
 C {lab_pin.sym} 320 330 0 0 {name=l23 sig_type=std_logic lab=bin}
 C {lab_pin.sym} 320 300 0 0 {name=l24 sig_type=std_logic lab=bwi}
-C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=Si3 W=40 L=0.15 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=Si3 W=60 L=0.15 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 270 0 0 {name=l25 sig_type=std_logic lab=min}
 C {lab_pin.sym} 580 300 0 0 {name=l26 sig_type=std_logic lab=lo0}
 C {lab_pin.sym} 620 330 0 0 {name=l27 sig_type=std_logic lab=bin}
 C {lab_pin.sym} 620 300 0 0 {name=l28 sig_type=std_logic lab=bwi}
-C {sky130_fd_pr/nfet_01v8.sym} 900 300 0 0 {name=Si4 W=40 L=0.15 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 300 0 0 {name=Si4 W=60 L=0.15 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 270 0 0 {name=l29 sig_type=std_logic lab=min}
 C {lab_pin.sym} 880 300 0 0 {name=l30 sig_type=std_logic lab=lo180}
 C {lab_pin.sym} 920 330 0 0 {name=l31 sig_type=std_logic lab=bip}

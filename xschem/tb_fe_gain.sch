@@ -50,14 +50,29 @@ BRSP vbspx 0 V=\{max(0,min(1.8,vdd-0.7 + 100*((v(xfe.xl.spp)+v(xfe.xl.spn))/2 - 
 RRSP vbspx vbsp 1e6
 CRSP vbsp 0 1u
 .nodeset v(vbsn)=0.6 v(vbsnx)=0.6 v(vbsp)=\{vdd-0.7\} v(vbspx)=\{vdd-0.7\}
-* NMOS CG gate vbn: one finger (3.625/0.15) of the CG, source at 0.2 V, at in_cg/4
+* the bias loops have a latched solution (NMOS CG off, PMOS source in triode) that the IIP3 bench's tighter
+* tolerances found at ff: the source nodes are nodeset to their targets
+.nodeset v(inp)=0.2 v(inn)=0.2 v(xfe.xl.spp)=\{vdd-0.2\} v(xfe.xl.spn)=\{vdd-0.2\}
+* CG gate bias: one finger of each CG device (nfet 3.625/0.15, pfet 5.075/0.15), source at the cell's source level,
+* drain at 0.7 V from the source (the cell's VDS at tt: 0.73 / 0.69 V), gate set by a slow ideal loop so the finger
+* carries in_cg/8 (ip_cg/40: the cells have 8 / 40 fingers): the cell's current density at the cell's VDS, as a cascoded reference would set it
+* (the former diode replica at VDS = VGS ~ 0.9 V left the cells 10-18 % short of current through DIBL and CLM).
+* A drain copied from the cell's own drain node was tried: positive feedback through the AI, latched at ff.
 VRCN rcn 0 0.2
-IRCN vdd vbn \{in_cg/4\}
-XRCN vbn vbn rcn rcn sky130_fd_pr__nfet_01v8 W=3.625 L=0.15 nf=1
-* PMOS CG gate vbp: one finger (5.075/0.15) of the CG, source at VDD - 0.2 V, at ip_cg/20
+VRCMN rcdn1 rcdn 0
+VRCDN rcdn1 0 0.9
+XRCN rcdn vbn rcn rcn sky130_fd_pr__nfet_01v8 W=3.625 L=0.15 nf=1
+BRCN vbnx 0 V=\{max(0.3,min(vdd,0.9 + 2e5*(in_cg/8 - i(VRCMN))))\}
+RRCN vbnx vbn 1e6
+CRCN vbn 0 1u
 VRCP rcp 0 \{vdd-0.2\}
-IRCP vbp 0 \{ip_cg/20\}
-XRCP vbp vbp rcp rcp sky130_fd_pr__pfet_01v8 W=5.075 L=0.15 nf=1
+VRCMP rcdp rcdp1 0
+VRCDP rcdp1 0 \{vdd-0.9\}
+XRCP rcdp vbp rcp rcp sky130_fd_pr__pfet_01v8 W=5.075 L=0.15 nf=1
+BRCP vbpx 0 V=\{max(0,min(vdd-0.3,vdd-0.9 - 2e5*(ip_cg/40 - i(VRCMP))))\}
+RRCP vbpx vbp 1e6
+CRCP vbp 0 1u
+.nodeset v(vbn)=1.1 v(vbnx)=1.1 v(vbp)=\{vdd-1.05\} v(vbpx)=\{vdd-1.05\}
 * AI gate references: inside the rails by 50 mV
 VGAN vbias_ai_n 0 \{vdd-0.05\}
 VGAP vbias_ai_p 0 0.05
@@ -132,6 +147,8 @@ let gmn = @m.xfe.xl.xmnp.msky130_fd_pr__nfet_01v8[gm]*1e3
 let gmp = @m.xfe.xl.xmpp.msky130_fd_pr__pfet_01v8[gm]*1e3
 echo \\"fe_in_cg_ma $&in_ma\\" > result.txt
 echo \\"fe_ip_cg_ma $&ip_ma\\" >> result.txt
+echo \\"fe_in_cg_ma_max $&in_ma\\" >> result.txt
+echo \\"fe_ip_cg_ma_max $&ip_ma\\" >> result.txt
 echo \\"fe_gm_cgn_ms $&gmn\\" >> result.txt
 echo \\"fe_gm_cgp_ms $&gmp\\" >> result.txt
 echo \\"fe_vsn $&vsn\\" >> result.txt
