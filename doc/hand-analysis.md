@@ -114,3 +114,11 @@ Fed the 28 nm values (stated ones, and R_AI, C_AI, C_RF, ro2, ro3, Rmix fitted t
 as such), the same code gives Z_AI 800 ohm near DC, 3.04 kohm peak at 50 MHz, <= 400 ohm above 50 MHz
 cross-coupled; loop gain 31.3 dB at 2 MHz ('more than 32 dB' in the paper), crossover 148 MHz, PM 91 deg
 ('more than 80'); without C_M the loop is unstable; chi 2.35.
+
+## Where the benches disagree with this analysis (found in issue 5, not yet folded back)
+- The cross-coupling gain A measured 0.6 in the front-end schematic, not the 0.9 assumed here: the CG gate-drain
+  capacitance counts about twice because the drain swings in phase with the source. The front end now uses 2x the
+  CG widths and larger Cc (doc/frontend.md).
+- 15-25 % of the input current is lost before the CG drains (the split port's input current sources and
+  parasitics), and the I-half mixer switches see only ~0.8 V of gate drive at ss/1.62 V: the 40.3 dB gain estimate
+  is ~2-5 dB optimistic at ss.
