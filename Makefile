@@ -22,7 +22,7 @@ analysis: char
 	$(TCLSH) analysis/run.tcl | tee build/analysis.txt
 
 table:
-	$(TCLSH) check/check_spec.tcl -md build/spec_table.md
+	$(TCLSH) check/check_spec.tcl
 
 unit: char
 	$(TCLSH) tests/run.tcl
@@ -32,7 +32,7 @@ faults:
 
 # CI: tool check, regression and harness tests, every block's short form, planted faults, spec check
 test: doctor fresh-meas unit analysis $(BLOCK_TESTS) faults
-	$(TCLSH) check/check_spec.tcl -md build/spec_table.md
+	$(TCLSH) check/check_spec.tcl
 
 # every figure the final table holds comes from this run: no measurement file survives from an earlier one
 fresh-meas:

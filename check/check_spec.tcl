@@ -1,8 +1,8 @@
 # Holds every measured figure in build/meas (or -meas DIR) against spec/; exits 1 on any FAIL.
-# usage: tclsh check/check_spec.tcl ?-meas DIR? ?-spec FILE? ?-require ci|none? ?-md FILE?
+# usage: tclsh check/check_spec.tcl ?-meas DIR? ?-spec FILE? ?-require ci|none?   (the markdown table: check/datasheet.tcl)
 source [file join [file dirname [info script]] spec.tcl]
 
-set opt [dict create -meas [file join $spec::root build meas] -spec "" -require ci -md ""]
+set opt [dict create -meas [file join $spec::root build meas] -spec "" -require ci]
 foreach {k v} $argv {
     if {![dict exists $opt $k]} { puts stderr "unknown option $k"; exit 2 }
     dict set opt $k $v
@@ -12,7 +12,6 @@ if {[catch {spec::rows [dict get $opt -spec]} rows]} { puts "SPEC ERROR: $rows";
 set by [spec::load_dir [dict get $opt -meas]]
 
 set n(PASS) 0; set n(FAIL) 0; set n(NOT\ MEASURED) 0
-set md {}
 puts [format "%-14s %8s %8s %-6s %-4s %10s %10s  %s" spec brief limit unit dir worst margin verdict]
 puts [string repeat - 84]
 foreach r $rows {
@@ -26,15 +25,7 @@ foreach r $rows {
         puts [format "%16s %-16s %10s  %s" "" $c [spec::fmt $v] $note]
     }
     if {$vd ne "PASS"} { puts [format "%16s %s" "" [dict get $j why]] }
-    set cs [join [lmap p [dict get $j per] {format "%s: %s" [lindex $p 0] [spec::fmt [lindex $p 1]]}] ", "]
-    lappend md "| [dict get $r text] | [dict get $r brief] | [dict get $r limit] | [dict get $r unit] | [spec::fmt [dict get $j worst]] | [spec::fmt [dict get $j margin]] | $vd | $cs |"
 }
 puts [string repeat - 84]
 puts "spec check: $n(PASS) pass, $n(FAIL) fail, $n(NOT\ MEASURED) not measured (of [llength $rows] rows)"
-if {[dict get $opt -md] ne ""} {
-    set f [open [dict get $opt -md] w]
-    puts $f "| figure | brief | our limit | unit | worst | margin | verdict | per corner |"
-    puts $f "|---|---|---|---|---|---|---|---|"
-    puts $f [join $md \n]; close $f
-}
 exit [expr {$n(FAIL) ? 1 : 0}]
