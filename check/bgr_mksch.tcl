@@ -36,7 +36,14 @@ set devs [list \
   {Mp2 p {ibias_p_5u_2 pg VDD VDD} {W=1 L=7.4 nf=1 mult=9}} \
   {Rv1 r {VDD vref_cm2} {L=400}} \
   {Rv2 r {vref_cm2 VSS} {L=400}} \
+  {QD  q {VSS VSS VSS} {m=24}} \
+  {MD1 p {VDD VDD VDD VDD} {W=20 L=4 nf=1 mult=1}} \
+  {MD2 p {VDD VDD VDD VDD} {W=20 L=4 nf=1 mult=1}} \
+  [list RD1 w {VSS VSS} "L=$RW"] \
+  [list RD2 w {VSS VSS} "L=$RW"] \
 ]
+# QD, MD1/MD2, RD1/RD2: the layout dummies (pnp outer ring, input-pair row ends, W=1.41 row ends), every terminal on a supply,
+# so that LVS sees the same devices; they carry no current in simulation
 # matched resistor strings (unit L=RU): R2a va->VSS tap ta after 5 units, R2b vb->VSS tap tb, R4 vbg->VSS (4 units, VBG ~0.6 V with M3 drain near VA: matched VDS), R5 vref_cm1->VSS (12 units at half current: 0.9 V)
 foreach {s top tap tapat n} {a va ta 4 8 b vb tb 4 8 c vbg - 0 4 e vref_cm1 - 0 12} {
     for {set i 1} {$i <= $n} {incr i} {
