@@ -13,7 +13,7 @@ array set S {
     wsk 16 lsk 1   nfsk 2
     wb 4   lb 1
     wc 4   lc 1
-    cc1_w 20
+    cc1_w 100
     cm_w 18.5 rm_l 2.0
     rb_l 5 wbm 8 wpb 4 lpb 2 wpd 4 wtl 40 ltl 8 lref 4 wpt 7.5 wpf2 4.5 lsrc 1 wsrc 24 lnt 4 lnx 2 wyd 2 lyd 1
     rs1_l 27 rs1c_l 40.5 rs2_l 13.6 rs2c_l 15.9 wc2 8 lc2 0.25
@@ -246,6 +246,10 @@ set mir 1; cmfb2 q; ota q; set mir 0; tia q
 puts "tia_gen: wrote schematics in $xs"
 
 # ---- benches ----
+# bench resistor value; noise bench: the stand-ins for the AI output resistance and the mixer source resistance are
+# made noiseless (their noise belongs to the front end, which the NF method adds separately)
+set rnz 0
+proc rv {v} { expr {$::rnz ? "\"$v noisy=0\"" : $v} }
 # corner.inc (written per corner by check/tia_run.tcl) holds .lib, .temp and .param vdd
 proc bench_common {} {
     sch::vsrc VDD 'vdd' VDD 0
@@ -256,7 +260,7 @@ proc bench_i {sfx} {
     foreach s {p n} {
         # 0.70 mA sink that fades out below ~0.2 V (keeps the operating point physical)
         sch::bsrc BAI$s$sfx I "0.7m*tanh(max(v(d1${s}_i$sfx),0)/0.1)" d1${s}_i$sfx 0
-        sch::rid RAI$s$sfx 20k d1${s}_i$sfx vai_i$sfx
+        sch::rid RAI$s$sfx [rv 20k] d1${s}_i$sfx vai_i$sfx
     }
     # the AI output resistance returns to the stack node's nominal level (1.2 V)
     sch::vsrc VAI$sfx 1.2 vai_i$sfx 0
@@ -269,7 +273,7 @@ proc bench_q {sfx} {
     sch::isrc IBQ$sfx 5u ibias_q$sfx 0
     foreach s {p n} {
         sch::bsrc BAQ$s$sfx I "0.53m*tanh(max(v(VDD)-v(d1${s}_q$sfx),0)/0.1)" VDD d1${s}_q$sfx
-        sch::rid RAQ$s$sfx 20k d1${s}_q$sfx vai_q$sfx
+        sch::rid RAQ$s$sfx [rv 20k] d1${s}_q$sfx vai_q$sfx
     }
     sch::vsrc VAQ$sfx 0.6 vai_q$sfx 0
     sch::vsrc VR1Q$sfx 0.9 vref1_q$sfx 0
@@ -296,12 +300,20 @@ proc loop_copy {x c} {
 }
 # nominal levels per path (nodesets and the op sanity check): d1 CM, CMFB1 sense tap, internal nodes
 proc lev {x what} { dict get {i {d1 1.2 s1 0.9 g 0.9 o2 0.95 cm2 0.75 ga 0.63 s2 0.63} q {d1 0.6 s1 0.9 g 0.7 o2 0.55 cm2 1.05 ga 1.0 s2 1.0}} $x $what }
+# hierarchy of the bench: ::cellmode 0 = OTA + Rauch placed separately (XA<t>, XR<t>: loop bench, probe between them),
+# 1 = the complete cell tia_<x> placed as XT<t> (ac and noise benches: the cell the chain instantiates)
+set cellmode 0
+# circuit copies per path in the bench (loop: a = voltage, b = current injection)
+set copies {a b}
+proc hp {t} { expr {$::cellmode ? "xt$t.xa" : "xa$t"} }
+# bench-level name of node nd of copy t (the OTA inputs gp/gn are internal to the tia cell)
+proc gn {nd t} { expr {$::cellmode && $nd in {gp gn} ? "xt$t.$nd" : "${nd}_$t"} }
 # device parameter access in the control text: stage-1 and stage-3 supply-side devices are pfet in I, nfet in Q
 proc dp {x c dev par {kind main}} {
     set pm [expr {$x eq "i" ? "pfet" : "nfet"}]; set nm [expr {$x eq "i" ? "nfet" : "pfet"}]
     # the parameter is first copied to a vector (ngspice does not index an @ reference directly)
     variable ::dpn; incr ::dpn
-    append ::dpl "let dp$::dpn = @m.xa$x$c.$dev.msky130_fd_pr__[expr {$kind eq "main" ? $pm : $nm}]_01v8\[$par\]\n"
+    append ::dpl "let dp$::dpn = @m.[hp $x$c].$dev.msky130_fd_pr__[expr {$kind eq "main" ? $pm : $nm}]_01v8\[$par\]\n"
     return "dp$::dpn"
 }
 # op figures of path x, read from device parameters after the ac (so they belong to the operating point the
@@ -312,11 +324,12 @@ proc op_ctl {x} {
     # (ngspice reports a pfet's vds/vgs as source-drain/source-gate magnitudes)
     set r [expr {$x eq "i" ? "vddv -" : "0 +"}]
     set t {}
-    foreach c {a b} {
+    foreach c $::copies {
         append t "let vd1$c = $r [dp $x $c xm1p vds]
 let vo$c = $r [dp $x $c xm3p vds]
 "
     }
+    if {[llength $::copies] == 1} { append t "let vd1b = vd1a\nlet vob = voa\n" }
     append t "let vg1 = $r [dp $x a xm1p vgs]
 let vd1 = vd1a
 let vo = voa
@@ -355,17 +368,18 @@ proc ns_ctl {x c} {
     set t $x$c
     set d1 [lev $x d1]; set o2 [lev $x o2]; set cm2 [lev $x cm2]
     set g [lev $x g]
-    set ns "+ v(d1p_$t)=$d1 v(d1n_$t)=$d1 v(gp_$t)=$g v(gn_$t)=$g v(xp_$t)=$g v(xn_$t)=$g\n"
-    append ns "+ v(outp_$t)=$g v(outn_$t)=$g v(xa$t.o2p)=$o2 v(xa$t.o2n)=$o2 v(xa$t.cm2)=$cm2\n"
-    append ns "+ v(xa$t.cmref)=[lev $x ga] v(xa$t.xc2.s)=[lev $x s2] v(xa$t.xc1.s)=[lev $x s1]\n"
+    set a [hp $t]
+    set ns "+ v(d1p_$t)=$d1 v(d1n_$t)=$d1 v([gn gp $t])=$g v([gn gn $t])=$g v(xp_$t)=$g v(xn_$t)=$g\n"
+    append ns "+ v(outp_$t)=$g v(outn_$t)=$g v($a.o2p)=$o2 v($a.o2n)=$o2 v($a.cm2)=$cm2\n"
+    append ns "+ v($a.cmref)=[lev $x ga] v($a.xc2.s)=[lev $x s2] v($a.xc1.s)=[lev $x s1]\n"
     set cl {}
     foreach nd {d1p d1n gp gn xp xn outp outn} {
-        append cl "DH$nd$t ${nd}_$t VDD dclamp\nDL$nd$t 0 ${nd}_$t dclamp\n"
+        append cl "DH$nd$t [gn $nd $t] VDD dclamp\nDL$nd$t 0 [gn $nd $t] dclamp\n"
     }
     # the same on the cells' internal resistor taps and high-impedance nodes (hierarchical node names)
     foreach nd {xc1.s xc2.s cmref o2p o2n cm2 mp mn t2} {
         set k [string map {. _} $nd]
-        append cl "DH$k$t xa$t.$nd VDD dclamp\nDL$k$t 0 xa$t.$nd dclamp\n"
+        append cl "DH$k$t $a.$nd VDD dclamp\nDL$k$t 0 $a.$nd dclamp\n"
     }
     return [list $ns $cl]
 }
@@ -373,14 +387,8 @@ proc ns_ctl {x c} {
 # rails, so the circuit equations also hold non-physical solutions that plain Newton sometimes lands in: the ac
 # (which solves its own op) is tried with Newton from the nodesets, then source stepping, then gmin stepping,
 # and the first one whose op is sane in both copies is kept (op_method_<x> records which; 0 = none).
-proc loop_ctl {paths} {
-    set ns {}; set cl {}; set chk {}; set lg {}; set oe {}
-    foreach x $paths {
-        foreach c {a b} { lassign [ns_ctl $x $c] n d; append ns $n; append cl $d }
-        append chk [op_ctl $x]
-        lappend okv ok_$x
-        append oe [op_echo $x]
-        append lg "let tv = -(v(outp_${x}a)-v(outn_${x}a))/(v(fbp_${x}a)-v(fbn_${x}a))
+proc loop_meas {x} {
+    return "let tv = -(v(outp_${x}a)-v(outn_${x}a))/(v(fbp_${x}a)-v(fbn_${x}a))
 let isent = -(i(vtp${x}b)-i(vtn${x}b))/2
 let ti = -(isent-1)/isent
 let t = (tv*ti-1)/(tv+ti+2)
@@ -395,16 +403,29 @@ echo \"tia_fc_$x \$&fc\" >> result.txt
 echo \"tia_pm_$x \$&pm\" >> result.txt
 wrdata loop_$x.txt tdb tph
 "
+}
+# control text of a bench: acspec = the ac sweep whose op is checked, meas = proc giving the per-path measurement
+# text after it, tail = text run after all paths (further analyses)
+proc bench_ctl {paths acspec meas {tail ""}} {
+    set ns {}; set cl {}; set chk {}; set lg {}; set oe {}
+    foreach x $paths {
+        foreach c $::copies { lassign [ns_ctl $x $c] n d; append ns $n; append cl $d }
+        append chk [op_ctl $x]
+        lappend okv ok_$x
+        append oe [op_echo $x]
+        append lg [$meas $x]
     }
     set okall [join $okv " and "]
-    set try "ac dec 40 10k 10G\n$chk\nlet okall = $okall\n"
+    set try "ac $acspec\n$chk\nlet okall = $okall\n"
     set ctl "let vddv = @vdd\[dc\]\nlet meth = 1\n$try"
     append ctl "if okall eq 0\n  option noopiter gminsteps=0\n  let meth = 2\n  $try\nend\n"
     append ctl "if okall eq 0\n  option noopiter gminsteps=20 srcsteps=0\n  let meth = 3\n  $try\nend\n"
     append ctl "if okall eq 0\n  let meth = 0\nend\n"
-    append ctl "echo \"op_method \$&meth\" >> result.txt\n$oe$lg"
-    return ".include corner.inc\n* bench-only clamp diodes (off in normal operation)\n.model dclamp d is=1e-15 n=1\n$cl.nodeset v(vref1_[lindex $paths 0]a)=0.9 v(vref1_[lindex $paths 0]b)=0.9\n$ns.control\necho \"# loop\" > result.txt\n$ctl.endc"
+    append ctl "echo \"op_method \$&meth\" >> result.txt\n$oe$lg$tail"
+    set nsv [join [lmap c $::copies {format "v(vref1_%s%s)=0.9" [lindex $paths 0] $c}]]
+    return ".include corner.inc\n* bench-only clamp diodes (off in normal operation)\n.model dclamp d is=1e-15 n=1\n$cl.nodeset $nsv\n$ns.control\necho \"# $meas\" > result.txt\n$ctl.endc"
 }
+proc loop_ctl {paths} { bench_ctl $paths "dec 40 10k 10G" loop_meas }
 proc tb_loop {name paths} {
     global xs
     sch::new
@@ -413,6 +434,144 @@ proc tb_loop {name paths} {
     sch::code CTL [loop_ctl $paths]
     sch::save $xs/$name.sch
 }
+# ---- transimpedance / swing and noise benches: the complete cell tia_<x> (XT<x>a) ----
+# copy a of path x: bias and AI stand-ins as in the loop bench, mixer source resistance 1k per side (AC-coupled),
+# a differential ac current IIN<x>a into xp (out of xn); the ac bench adds a DC current BSW<x>a = 100 uA/V x v(sw)
+# (swept by dc vsw; zero in the ac) for the output swing
+proc tia_copy {x swing} {
+    set t ${x}a
+    bench_$x a
+    foreach s {p n} {
+        sch::rid RS$s$t [rv 1k] x${s}_$t sx${s}_$t
+        sch::cid CS$s$t 1u sx${s}_$t 0
+    }
+    sch::isrc IIN$t "dc 0 ac 1" xn_$t xp_$t
+    if {$swing} { sch::bsrc BSW$t I "v(sw)*1e-4" xn_$t xp_$t }
+    sch::sub tia_$x.sym XT$t [list VDD VDD VSS 0 xp xp_$t xn xn_$t outp outp_$t outn outn_$t d1p d1p_$t d1n d1n_$t \
+                              vref1 vref1_$t ibias ibias_$t]
+}
+# transimpedance Zt = (v(outp) - v(outn)) / i_in (ohm, differential): at 10 kHz (DC value, 2 R2 by design), at 1 MHz,
+# -3 dB bandwidth, peaking over the 10 kHz value
+proc ac_meas {x} {
+    return "let zt = v(outp_${x}a)-v(outn_${x}a)
+let ztdb = db(zt)
+meas ac zdb10k find ztdb at=1e4
+meas ac zdb1m find ztdb at=1e6
+meas ac zdbpk max ztdb
+let zn = ztdb - zdb10k
+meas ac bw when zn=-3 fall=1
+let z10k = 10^(zdb10k/20)
+let z1m = 10^(zdb1m/20)
+let zpk = zdbpk - zdb10k
+echo \"tia_zt_10k_$x \$&z10k\" >> result.txt
+echo \"tia_zt_1m_$x \$&z1m\" >> result.txt
+echo \"tia_zt_peak_$x \$&zpk\" >> result.txt
+echo \"tia_bw_$x \$&bw\" >> result.txt
+let e_vocm = mean(vo_$x)
+set vocm_$x = \"\$&e_vocm\"
+set z10k_$x = \"\$&z10k\"
+wrdata zt_$x.txt ztdb
+"
+}
+# output swing: DC differential input current swept (vsw 0.1 -> 0.7 V in 0.1 V steps = 10 -> 70 uA, 0.2 -> 1.4 V differential at
+# 2 R2); swing_pk = the largest differential output whose large-signal transimpedance |vod| / i is within 1 % of the
+# 10 kHz value (points past it masked), hi / lo = the single-ended output extremes inside it. The first point must
+# sit on the ac op's output CM, else the path reports opfail.
+proc swing_meas {x} {
+    return "let vod = v(outp_${x}a)-v(outn_${x}a)
+let vop = v(outp_${x}a)
+let von = v(outn_${x}a)
+let rat = abs(vod)/(\$z10k_$x*v(sw)*1e-4)
+let okm = rat ge 0.99
+let swa = vecmax(abs(vod)*okm)
+let shi = vecmax(vop*okm)
+let shn = vecmax(von*okm)
+let shi = (shi+shn)/2 + abs(shi-shn)/2
+let slo = vecmin(vop*okm + 9*(1-okm))
+let sln = vecmin(von*okm + 9*(1-okm))
+let slo = (slo+sln)/2 - abs(slo-sln)/2
+let sok = (abs((vop\[0\]+von\[0\])/2 - \$vocm_$x) lt 0.02) and (rat\[0\] gt 0.98) and (okm\[0\] gt 0)
+if sok eq 0
+  echo \"tia_swing_pk_$x opfail\" >> result.txt
+else
+  echo \"tia_swing_pk_$x \$&swa\" >> result.txt
+  echo \"tia_swing_hi_$x \$&shi\" >> result.txt
+  echo \"tia_swing_lo_$x \$&slo\" >> result.txt
+end
+"
+}
+proc tb_ac {name paths} {
+    global xs
+    set ::cellmode 1; set ::copies a
+    sch::new
+    bench_common
+    sch::vsrc VSW 0 sw 0
+    foreach x $paths { tia_copy $x 1 }
+    set tail "dc vsw 0.1 0.7 0.1\n"
+    foreach x $paths { append tail [swing_meas $x] }
+    sch::code CTL [bench_ctl $paths "dec 20 1k 1G" ac_meas $tail]
+    sch::save $xs/$name.sch
+    set ::cellmode 0; set ::copies {a b}
+}
+# noise: differential output noise v(outp, outn) and input-referred noise current (A/sqrt(Hz), referred to IIN,
+# i.e. to the differential current into xp/xn with the 1k-per-side source resistance present but noiseless) at 1 MHz;
+# integrated output noise 10 kHz .. 2 MHz (IF band); the spectrum 1 kHz .. 100 MHz for the plot
+proc noise_meas {x} {
+    return "noise v(outp_${x}a,outn_${x}a) iin${x}a lin 1 1e6 1e6
+let on1 = mean(onoise_spectrum)
+let in1 = mean(inoise_spectrum)
+echo \"tia_out_noise_1m_$x \$&on1\" >> result.txt
+echo \"tia_in_noise_1m_$x \$&in1\" >> result.txt
+noise v(outp_${x}a,outn_${x}a) iin${x}a dec 10 1e4 2e6
+let ont = onoise_total
+echo \"tia_out_noise_int_$x \$&ont\" >> result.txt
+noise v(outp_${x}a,outn_${x}a) iin${x}a dec 10 1e3 1e8
+setplot previous
+wrdata noise_$x.txt onoise_spectrum inoise_spectrum
+"
+}
+proc tb_noise {name paths} {
+    global xs
+    set ::cellmode 1; set ::copies a; set ::rnz 1
+    sch::new
+    bench_common
+    foreach x $paths { tia_copy $x 0 }
+    sch::code CTL [bench_ctl $paths "lin 1 1e6 1e6" noise_meas]
+    sch::save $xs/$name.sch
+    set ::cellmode 0; set ::copies {a b}; set ::rnz 0
+}
+# common-mode stability (the loop benches probe the differential loop only): a 5 uA common-mode current pulse into
+# xp and xn (0.3 us), then the output CM ringing: peak-to-peak over 6..10 us (tia_cm_ring, V) and the largest CM
+# excursion during the whole run (tia_cm_dev, V, info)
+proc cm_meas {x} { return "" }
+proc tb_cm {name paths} {
+    global xs
+    set ::cellmode 1; set ::copies a
+    sch::new
+    bench_common
+    foreach x $paths {
+        tia_copy $x 0
+        foreach s {p n} { sch::isrc ICM$s$x "dc 0 pulse(0 5u 0.2u 10n 10n 0.3u 1)" 0 x${s}_${x}a }
+    }
+    set tail "tran 5n 10u 0 10n\n"
+    foreach x $paths {
+        append tail "let vcm = (v(outp_${x}a)+v(outn_${x}a))/2
+meas tran cmpp pp vcm from=6u to=10u
+meas tran cmmax max vcm from=0.1u to=10u
+meas tran cmmin min vcm from=0.1u to=10u
+meas tran cm0 avg vcm from=0 to=0.1u
+let cmdev = (cmmax-cm0)/2 + abs(cmmax-cm0)/2 + (cm0-cmmin)/2 + abs(cm0-cmmin)/2
+echo \"tia_cm_ring_$x \$&cmpp\" >> result.txt
+echo \"tia_cm_dev_$x \$&cmdev\" >> result.txt
+"
+    }
+    sch::code CTL [bench_ctl $paths "lin 1 1e6 1e6" cm_meas $tail]
+    sch::save $xs/$name.sch
+    set ::cellmode 0; set ::copies {a b}
+}
+tb_ac tb_tia_ac {i q}
+tb_cm tb_tia_cm {i q}
+tb_noise tb_tia_noise {i q}
 tb_loop tb_tia_loop {i q}
 # Q path alone (tia-q, tia-corners-q): per-path view of the same figures
 tb_loop tb_tia_loop_q {q}

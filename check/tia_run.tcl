@@ -70,7 +70,13 @@ foreach c $corners {
                 if {[catch {expr {abs([dict get $vals vd1_cm_$p]-$vt) > 0.1 || [dict get $vals vout_cm_$p] < 0.3
                         || [dict get $vals vout_cm_$p] > $vdd - 0.3 || abs([dict get $vals dcm2_$p]) > 0.1}} off] || $off} {
                     puts "  $name: path $p operating point off target"
-                    dict set vals ${spec}_$p opfail; set vs [lreplace $vs 0 end opfail]
+                    set vs [lreplace $vs 0 end opfail]
+                    if {[string match tb_tia_loop* $bench]} {
+                        dict set vals ${spec}_$p opfail
+                    } else {
+                        # block benches: every figure of the path is void
+                        foreach k [dict keys $vals tia_*_$p] { dict set vals $k opfail }
+                    }
                 }
             }
         }

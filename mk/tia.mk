@@ -1,10 +1,19 @@
-# Baseband (OTA, CMFB1/2, Rauch TIA): regenerate schematics, loop-gain bench (I and Q paths) at the CI corners or all 45 PVT points; Q path alone.
-.PHONY: tia-gen tia-test tia-corners tia-q tia-corners-q
+# Baseband (OTA, CMFB1/2, Rauch TIA): regenerate schematics; loop-gain bench (I and Q paths) at the CI corners or all
+# 45 PVT points; Q path alone; block benches (transimpedance / swing / currents, noise, CM stability) with their checks.
+.PHONY: tia-gen tia-test tia-block tia-corners tia-q tia-corners-q tia-cm-corners
 BLOCK_TESTS += tia-test
+TIA_BLOCK_BENCHES = tb_tia_ac tb_tia_noise tb_tia_cm
 tia-gen:
 	tclsh check/tia_gen.tcl
+# CI: loop gain / PM (spec rows) + block benches at the CI corners; block rows marked known-short are reported, not held
 tia-test:
 	tclsh check/tia_run.tcl tb_tia_loop ci
+	for b in $(TIA_BLOCK_BENCHES); do tclsh check/tia_run.tcl $$b ci || exit 1; done
+	tclsh check/tia_check.tcl -ci
+# the same block benches, every row held
+tia-block:
+	for b in $(TIA_BLOCK_BENCHES); do tclsh check/tia_run.tcl $$b ci -meas build/meas_tia_blk || exit 1; done
+	tclsh check/tia_check.tcl -meas build/meas_tia_blk
 tia-corners:
 	tclsh check/tia_run.tcl tb_tia_loop pvt45 -meas build/meas_pvt45
 	tclsh check/check_spec.tcl -meas build/meas_pvt45
@@ -14,3 +23,6 @@ tia-q:
 tia-corners-q:
 	tclsh check/tia_run.tcl tb_tia_loop_q pvt45 -meas build/meas_pvt45_q
 	tclsh check/check_spec.tcl -meas build/meas_pvt45_q
+# CM stability over the 45 PVT points
+tia-cm-corners:
+	tclsh check/tia_run.tcl tb_tia_cm pvt45 -meas build/meas_pvt45_cm

@@ -48,6 +48,6 @@ C {lab_pin.sym} 2120 30 0 0 {name=l26 sig_type=std_logic lab=cmref}
 C {lab_pin.sym} 2080 0 0 0 {name=l27 sig_type=std_logic lab=m}
 C {lab_pin.sym} 2120 -30 0 0 {name=l28 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2120 0 0 0 {name=l29 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=CC1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=CC1 model=cap_mim_m3_1 W=100 L=100 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 270 0 0 {name=l30 sig_type=std_logic lab=cmref}
 C {lab_pin.sym} 0 330 0 0 {name=l31 sig_type=std_logic lab=VSS}

@@ -58,6 +58,6 @@ C {lab_pin.sym} 320 330 0 0 {name=l34 sig_type=std_logic lab=cmref}
 C {lab_pin.sym} 280 300 0 0 {name=l35 sig_type=std_logic lab=m}
 C {lab_pin.sym} 320 270 0 0 {name=l36 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 320 300 0 0 {name=l37 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 300 0 0 {name=CC1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 300 0 0 {name=CC1 model=cap_mim_m3_1 W=100 L=100 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 270 0 0 {name=l38 sig_type=std_logic lab=cmref}
 C {lab_pin.sym} 600 330 0 0 {name=l39 sig_type=std_logic lab=VSS}

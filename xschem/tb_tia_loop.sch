@@ -416,7 +416,7 @@ DLt2qb 0 xaqb.t2 dclamp
 + v(outp_qb)=0.7 v(outn_qb)=0.7 v(xaqb.o2p)=0.55 v(xaqb.o2n)=0.55 v(xaqb.cm2)=1.05
 + v(xaqb.cmref)=1.0 v(xaqb.xc2.s)=1.0 v(xaqb.xc1.s)=0.9
 .control
-echo \\"# loop\\" > result.txt
+echo \\"# loop_meas\\" > result.txt
 let vddv = @vdd[dc]
 let meth = 1
 ac dec 40 10k 10G
