@@ -1,0 +1,103 @@
+# Runs chain benches (tb_chain_*) over corners and writes build/meas/<bench>__<corner>.meas (keys from each deck's result.txt).
+# usage: tclsh check/chain_run.tcl ?-set ci|pvt45|tt|<corner>? ?-form short|full? ?-meas DIR? bench ...
+set here [file dirname [file normalize [info script]]]
+source [file join $here corners.tcl]
+source [file join $here ngspice.tcl]
+set root [file dirname $here]
+if {[file exists [file join $here chain_post.tcl]]} { source [file join $here chain_post.tcl] }
+
+set cset ci; set form short; set measdir [file join $root build meas]; set benches {}
+for {set i 0} {$i < [llength $argv]} {incr i} {
+    set a [lindex $argv $i]
+    switch -- $a {
+        -set { set cset [lindex $argv [incr i]] }
+        -form { set form [lindex $argv [incr i]] }
+        -meas { set measdir [file normalize [lindex $argv [incr i]]] }
+        default { lappend benches $a }
+    }
+}
+set corners [expr {$cset in {ci pvt45} ? [corners::get $cset] : [list [corners::lookup [expr {$cset eq "tt" ? "tt_1v80_27" : $cset}]]]}]
+
+# keys each bench must produce (a missing or non-numeric one fails the run)
+set need {tb_chain_op {chain_current chi hr_pair_i hr_ai_n hr_cg_n hr_sink_n hr_src_p hr_cg_p hr_ai_p hr_pair_q}}
+
+set net [file join $root build chain net]
+file mkdir $net $measdir
+# Seed: the chain's op at tt_1v80_27 (tb_chain_op), whose node voltages become nodesets (ns.inc) for every other
+# corner and bench (continuation from a known sane state: plain .op from the nominal nodesets fails at ff_1v98_m40).
+proc seed {} {
+    global root net
+    set d [file join $root build chain seed]
+    file mkdir $d
+    cd [file join $root xschem]
+    exec xschem -n -s -q -x -r --rcfile $::env(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc --tcl {set bespice_listen_port {}} \
+        -o $net -N tb_chain_op.spice [file join $root xschem tb_chain_op.sch] 2>@1
+    file copy -force [file join $net tb_chain_op.spice] $d
+    set f [open [file join $d corner.inc] w]; puts $f ".lib $ngs::lib tt\n.param vdd=1.8 form=0\n.temp 27"; close $f
+    foreach old [glob -nocomplain -directory $d *.txt] { file delete $old }
+    puts "chain_run: seed op at tt_1v80_27"
+    ngs::run [list [list seed $d tb_chain_op.spice]]
+    set ok 0; set ns {}
+    if {[file exists [file join $d result.txt]]} {
+        set f [open [file join $d result.txt]]; set ok [regexp {op_ok 1} [read $f]]; close $f
+    }
+    if {$ok && [file exists [file join $d ic.txt]]} {
+        set f [open [file join $d ic.txt]]
+        foreach line [split [read $f] \n] {
+            if {[regexp {^\.ic v\(([^)]+)\) = (\S+)} $line -> n v] && $n ni {vdd vddref lo0 lo90 lo180 lo270 rfs}} { append ns ".nodeset v($n)=$v\n" }
+        }
+        close $f
+    }
+    puts "chain_run: seed [expr {$ok ? "ok" : "FAILED (no nodesets)"}]"
+    return $ns
+}
+set nsets [seed]
+set jobs {}
+foreach bench $benches {
+    cd [file join $root xschem]
+    set rc [catch {exec xschem -n -s -q -x -r --rcfile $::env(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc \
+        --tcl {set bespice_listen_port {}} -o $net -N $bench.spice [file join $root xschem $bench.sch] 2>@1} out]
+    if {$rc || ![file exists [file join $net $bench.spice]]} { puts "chain_run: xschem failed for $bench:\n$out"; exit 1 }
+    set f [open [file join $net $bench.spice]]; set deck [read $f]; close $f
+    foreach c $corners {
+        lassign $c name proc vdd temp
+        set d [file join $root build chain $bench $name]
+        file mkdir $d
+        foreach old [glob -nocomplain -directory $d *.txt *.dat] { file delete $old }
+        set f [open [file join $d $bench.spice] w]; puts $f $deck; close $f
+        set f [open [file join $d corner.inc] w]
+        puts $f "* corner $name, form $form\n.lib $ngs::lib $proc\n.param vdd=$vdd form=[expr {$form eq "full"}]\n.temp $temp"
+        if {$name ne "tt_1v80_27" || $bench ne "tb_chain_op"} { puts $f "* nodesets from the tt seed op\n$nsets" }
+        close $f
+        lappend jobs [list $bench/$name $d $bench.spice]
+    }
+}
+puts "chain_run: [llength $jobs] run(s), form $form, NGSPICE_JOBS=[ngs::jobs]"
+set t0 [clock milliseconds]
+ngs::run $jobs
+set bad 0
+foreach j $jobs {
+    lassign $j key d
+    lassign [split $key /] bench name
+    set vals [dict create]
+    if {[file exists [file join $d result.txt]]} {
+        set f [open [file join $d result.txt]]
+        foreach line [split [read $f] \n] { if {[llength $line] == 2} { dict set vals {*}$line } }
+        close $f
+    }
+    if {[info commands chainpost::$bench] ne ""} { set vals [dict merge $vals [chainpost::$bench $d]] }
+    set missing {}
+    # a failed operating point (no sane solution found) must not pass as a measurement
+    if {![dict exists $vals op_ok] || [dict get $vals op_ok] != 1} { foreach k [dict get $need $bench] { dict set vals $k opfail } }
+    foreach k [expr {[dict exists $need $bench] ? [dict get $need $bench] : {}}] {
+        if {![dict exists $vals $k] || ![string is double -strict [dict get $vals $k]]} { lappend missing $k; dict set vals $k missing }
+    }
+    if {[llength $missing]} { incr bad; puts "  $key: MISSING $missing (log [file join $d $bench.log])" }
+    set f [open [file join $measdir ${bench}__$name.meas] w]
+    puts $f "bench $bench\ncorner $name\n# form $form"
+    dict for {k v} $vals { puts $f "$k $v" }
+    close $f
+    puts "  $key: [join [lmap {k v} $vals {format %s=%s $k $v}] { }]"
+}
+puts "chain_run: done in [expr {([clock milliseconds]-$t0)/1000.0}] s"
+exit [expr {$bad ? 1 : 0}]

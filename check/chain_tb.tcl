@@ -1,0 +1,122 @@
+# Writes the chain benches xschem/tb_chain_*.sch: the tile (chain.sym) with the balun, 50 ohm source, ideal LO and supplies.
+source [file join [file dirname [info script]] sch.tcl]
+set xs [file normalize [file join [file dirname [info script]] .. xschem]]
+
+# Bench elements shared by every chain bench (ideal sources and the balun live here only).
+set common {
+.include corner.inc
+.param flo=2.4e9
+VDD vdd 0 {vdd}
+VDDR vddref 0 {vdd}
+* balun (as the front-end benches, doc/frontend.md): 1:sqrt2, k = 0.9, 20 nH secondary, 1 dB loss as 6.5 + 13 ohm,
+* 2.4 pF series board capacitor on the primary
+.param lsec=20n kb=0.9 rpri=6.5 rsec=13 cser=2.4p
+RS rfs rfin 50
+CSER rfin p0 {cser}
+RLP p0 p1 {rpri}
+LP p1 0 {lsec/2}
+LS s1 inn {lsec}
+RLS inp s1 {rsec}
+KB LP LS {kb}
+.nodeset v(inp)=0.2 v(inn)=0.2 v(xc.xfe.xl.spp)={vdd-0.2} v(xc.xfe.xl.spn)={vdd-0.2}
+}
+# The kit xhigh_po body resistance turns negative far outside the rails, so Newton can land in non-physical states
+# (a TIA input at -1.4 V was seen): nodesets at the nominal levels and an op sanity check with source- and
+# gmin-stepping retries (opctl); a point with no sane solution writes opfail and fails.
+proc tia_guard {} {
+    set cl {}; set ns {}
+    # nominal levels: d1 (stack), OTA input CM g, o2, cm2, cmref, CMFB2 tap s2 (as check/tia_gen.tcl's lev)
+    foreach {x lv} {i {d1 {vdd-0.25} g 0.9 o2 0.95 cm2 0.75 ga 0.63 s2 0.63} q {d1 0.25 g 0.7 o2 0.55 cm2 1.05 ga 1.0 s2 1.0}} {
+        set a xc.xt$x.xa
+        foreach nd [list xc.d1${x}p xc.d1${x}n xc.x${x}p xc.x${x}n out${x}p out${x}n xc.xt$x.gp xc.xt$x.gn \
+                        $a.xc1.s $a.xc2.s $a.cmref $a.o2p $a.o2n $a.cm2 $a.t2] {
+            # clamp diodes here made the op fail at every corner (gmin and transient op stuck on them): nodesets only
+        }
+        append ns ".nodeset v(xc.d1${x}p)=\{[dict get $lv d1]\} v(xc.d1${x}n)=\{[dict get $lv d1]\}"
+        foreach nd [list xc.x${x}p xc.x${x}n out${x}p out${x}n xc.xt$x.gp xc.xt$x.gn] { append ns " v($nd)=[dict get $lv g]" }
+        append ns " v($a.o2p)=[dict get $lv o2] v($a.o2n)=[dict get $lv o2] v($a.cm2)=[dict get $lv cm2] v($a.cmref)=[dict get $lv ga] v($a.xc2.s)=[dict get $lv s2]\n"
+    }
+    return "$cl$ns"
+}
+append common [tia_guard]
+set lo_static {
+VL0 lo0 0 {vdd}
+VL90 lo90 0 {vdd}
+VL180 lo180 0 0
+VL270 lo270 0 0
+}
+set lo {
+VL0 lo0 0 pulse(0 {vdd} {0.00/flo} 15p 15p {0.25/flo-15p} {1/flo})
+VL90 lo90 0 pulse(0 {vdd} {0.25/flo} 15p 15p {0.25/flo-15p} {1/flo})
+VL180 lo180 0 pulse(0 {vdd} {0.50/flo} 15p 15p {0.25/flo-15p} {1/flo})
+VL270 lo270 0 pulse(0 {vdd} {0.75/flo} 15p 15p {0.25/flo-15p} {1/flo})
+}
+
+# stack devices for the headroom report: name, ngspice device path, type
+set stack {
+    pair_i  xc.xti.xa.xm1p  p
+    ai_n    xc.xfe.xanp.xmai n
+    cg_n    xc.xfe.xl.xmnp  n
+    sink_n  xc.xfe.xl.xmsnp n
+    src_p   xc.xfe.xl.xmspp p
+    cg_p    xc.xfe.xl.xmpp  p
+    ai_p    xc.xfe.xapp.xmai p
+    pair_q  xc.xtq.xa.xm1p  n
+}
+proc dev {path t} { return "@m.$path.msky130_fd_pr__[expr {$t eq "n" ? "nfet" : "pfet"}]_01v8" }
+
+# Operating point: .op from nodesets at the nominal levels, then source stepping, then gmin stepping, until the baseband
+# nodes are sane; op_ok (1/0) is always written and chain_run fails every key of a point whose op_ok is not 1.
+# The final node voltages are written (ic.txt) for the chain's other benches.
+proc opctl {} {
+    global stack
+    set chk "op\nlet ok = 0\nlet ok = (v(xc.xip) gt 0.3) and (v(xc.xip) lt v(vdd)-0.3) and (v(xc.xqp) gt 0.3) and (v(xc.xqp) lt v(vdd)-0.3)"
+    append chk " and (abs(v(xc.xip)-v(xc.xin)) lt 0.05) and (abs(v(xc.xqp)-v(xc.xqn)) lt 0.05) and (v(xc.d1ip) lt v(vdd)-0.1) and (v(xc.d1qp) gt 0.1)"
+    append chk " and (v(xc.d1ip) gt v(vdd)-0.5) and (v(xc.d1qp) lt 0.5) and (v(inp) gt 0.1) and (v(inp) lt 0.4)\n"
+    set s "let meth = 1\n$chk"
+    append s "if ok eq 0\n  option noopiter gminsteps=0\n  let meth = 2\n  $chk\nend\n"
+    append s "if ok eq 0\n  option noopiter gminsteps=20 srcsteps=0\n  let meth = 3\n  $chk\nend\n"
+    append s "if ok eq 0\n  let meth = 0\nend\nwrnodev ic.txt\n"
+    append s "echo \"op_ok \$&ok\" > result.txt\necho \"op_method \$&meth\" >> result.txt\n"
+    append s "let idrawn = -i(VDD)\nlet iref = -i(VDDR)\n"
+    append s "let icgn = [dev xc.xfe.xl.xmnp n]\[id\] + [dev xc.xfe.xl.xmnn n]\[id\]\n"
+    append s "let icgp = abs([dev xc.xfe.xl.xmpp p]\[id\]) + abs([dev xc.xfe.xl.xmpn p]\[id\])\n"
+    append s "let ipi = abs([dev xc.xti.xa.xm1p p]\[id\]) + abs([dev xc.xti.xa.xm1n p]\[id\])\n"
+    append s "let ipq = abs([dev xc.xtq.xa.xm1p n]\[id\]) + abs([dev xc.xtq.xa.xm1n n]\[id\])\n"
+    # conventional chain: the LNTA and both opamps each from the supply (pairs included) = drawn + reused currents
+    append s "let iconv = idrawn + ipi + ipq\nlet chi = iconv / idrawn\nlet ma = idrawn*1e3\n"
+    append s "echo \"chain_current \$&ma\" >> result.txt\necho \"chi \$&chi\" >> result.txt\n"
+    foreach k {iref icgn icgp ipi ipq} { append s "let t = $k*1e3\necho \"${k}_ma \$&t\" >> result.txt\n" }
+    foreach {n p t} $stack {
+        append s "let h = abs([dev $p $t]\[vds\]) - abs([dev $p $t]\[vdsat\])\necho \"hr_$n \$&h\" >> result.txt\n"
+    }
+    foreach v {vbg xc.vbn xc.vbp xc.vbsn xc.vbsp xc.d1ip xc.d1qp inp xc.xfe.xl.spp xc.xip xc.xqp outip outqp} {
+        append s "let t = v($v)\necho \"v_[string map {xc. {} . _} $v] \$&t\" >> result.txt\n"
+    }
+    return $s
+}
+
+proc bench {name text} {
+    global xs
+    sch::new
+    sch::inst chain.sym [chain_offs] "name=XC" {VDD vdd VDDREF vddref VSS 0 inp inp inn inn lo0 lo0 lo90 lo90 lo180 lo180
+        lo270 lo270 outip outip outin outin outqp outqp outqn outqn vbg vbg}
+    sch::code CTL [string map {\{ \\\{ \} \\\}} [string trim $text]]
+    sch::save $xs/$name.sch
+}
+proc chain_offs {} {
+    set f [open $::xs/chain.sym]; set t [read $f]; close $f
+    set offs {}
+    foreach {- x1 y1 x2 y2 pn} [regexp -all -inline {B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\S+) } $t] {
+        dict set offs $pn [list [expr {($x1+$x2)/2}] [expr {($y1+$y2)/2}]]
+    }
+    return $offs
+}
+
+# operating point: chain current, chi from device currents, stack headroom (VDS - Vdsat), bias levels
+bench tb_chain_op "$common$lo_static
+VRF rfs 0 0
+.control
+[opctl]
+.endc"
+puts "chain_tb: wrote tb_chain_op"
