@@ -16,6 +16,7 @@ array set S {
     cc1_w 100
     cm_w 18.5 rm_l 2.0
     rb_l 5 wbm 8 wpb 4 lpb 2 wpd 4 wtl 40 ltl 8 lref 4 wpt 7.5 wpf2 4.5 lsrc 1 wsrc 24 lnt 4 lnx 2 wyd 2 lyd 1
+    rq_a 28 rq_b 24.5 wcq 20 lcq 0.5
     rs1_l 27 rs1c_l 40.5 rs2_l 13.6 rs2c_l 15.9 wc2 8 lc2 0.25
 }
 
@@ -25,6 +26,7 @@ set mir 0
 array set SQ {
     w1 300 nf1 30 cm_w 15.5
     w2 120 l2 0.25 nf2 12
+    wsk 40 nfsk 4
 }
 proc z {k} { if {$::mir && [info exists ::SQ($k)]} { return $::SQ($k) }; return $::S($k) }
 proc rl {n} { if {$::mir} { return [string map {VDD VSS VSS VDD} $n] }; return $n }
@@ -67,6 +69,29 @@ proc cmfb1 {x} {
     C CC1 [z cc1_w] [z cc1_w] 1 cmref VSS
     sch::save $xs/cmfb1_$x.sch
     sch::symbol $xs/cmfb1_$x.sym cmfb1_$x $sch::pins
+}
+
+# CMFB1, Q path: the d1 CM is held at a fixed 0.42 V (vref1 x 7/15), not at a VDD-dependent level: the stage-2
+# PMOS pair (gate at d1) and its tail hang from VDD and need ~1.2 V cold in sf (|VGS| ~ 1.05 V + tail), i.e. d1 <=
+# VDD - 1.2 V at 1.62 V; the stage-1 NMOS keeps VDS = 0.42 V at every VDD (as the I path's stage 1 at 1.62 V).
+# Sense: plain average of d1p/d1n (s); reference vr = vref1 x Rb/(Ra+Rb) (3 uA from vref1); PMOS pair (inputs at
+# 0.42 V), PMOS tail from the cell's ibias diode (gate nbias), NMOS mirror load; cmref rises with s.
+proc cmfb1_q {} {
+    global S xs
+    sch::new
+    foreach pn {{VDD inout} {VSS inout} {d1p in} {d1n in} {vref1 in} {nbias in} {cmref out}} { sch::port {*}$pn }
+    sch::res RA 0p35 $S(rs1_l) 1 d1p s VSS
+    sch::res RB 0p35 $S(rs1_l) 1 d1n s VSS
+    sch::res RRA 0p35 $S(rq_a) 1 vref1 vr VSS
+    sch::res RRB 0p35 $S(rq_b) 1 vr VSS VSS
+    sch::fet p MT $S(wb) $S(lb) 1 1 t nbias VDD VDD
+    sch::fet p MA $S(wcq) $S(lcq) 1 1 m s t VDD
+    sch::fet p MB $S(wcq) $S(lcq) 1 1 cmref vr t VDD
+    sch::fet n MNA $S(wc) $S(lc) 1 1 m m VSS VSS
+    sch::fet n MNB $S(wc) $S(lc) 1 1 cmref m VSS VSS
+    sch::mim CC1 $S(cc1_w) $S(cc1_w) 1 cmref VSS
+    sch::save $xs/cmfb1_q.sch
+    sch::symbol $xs/cmfb1_q.sym cmfb1_q $sch::pins
 }
 
 # CMFB2: senses the output CM with a resistor adder tapped toward VSS (s = 0.7 x out CM: 0.38 V at an output CM of
@@ -241,7 +266,7 @@ proc tia {x} {
 
 cmfb1 i; cmfb2 i; ota_bias i; ota i; rauch; tia i
 ota_bias_q
-cmfb1 q
+cmfb1_q
 set mir 1; cmfb2 q; ota q; set mir 0; tia q
 puts "tia_gen: wrote schematics in $xs"
 
@@ -275,7 +300,7 @@ proc bench_q {sfx} {
         sch::bsrc BAQ$s$sfx I "0.53m*tanh(max(v(VDD)-v(d1${s}_q$sfx),0)/0.1)" VDD d1${s}_q$sfx
         sch::rid RAQ$s$sfx [rv 20k] d1${s}_q$sfx vai_q$sfx
     }
-    sch::vsrc VAQ$sfx 0.6 vai_q$sfx 0
+    sch::vsrc VAQ$sfx [lev q d1] vai_q$sfx 0
     sch::vsrc VR1Q$sfx 0.9 vref1_q$sfx 0
 }
 # one copy of path x (i|q) for the loop bench: mixer source resistance, differential Tian probe between the OTA
@@ -299,7 +324,7 @@ proc loop_copy {x c} {
     sch::sub tia_rauch.sym XR$t [list xp xp_$t xn xn_$t gp gp_$t gn gn_$t op fbp_$t on fbn_$t VSS 0]
 }
 # nominal levels per path (nodesets and the op sanity check): d1 CM, CMFB1 sense tap, internal nodes
-proc lev {x what} { dict get {i {d1 1.2 s1 0.9 g 0.9 o2 0.95 cm2 0.75 ga 0.63 s2 0.63} q {d1 0.6 s1 0.9 g 0.7 o2 0.55 cm2 1.05 ga 1.0 s2 1.0}} $x $what }
+proc lev {x what} { dict get {i {d1 1.2 s1 0.9 g 0.9 o2 0.95 cm2 0.75 ga 0.63 s2 0.63} q {d1 0.42 s1 0.42 g 0.7 o2 0.62 cm2 0.3 ga 1.05 s2 1.0}} $x $what }
 # hierarchy of the bench: ::cellmode 0 = OTA + Rauch placed separately (XA<t>, XR<t>: loop bench, probe between them),
 # 1 = the complete cell tia_<x> placed as XT<t> (ac and noise benches: the cell the chain instantiates)
 set cellmode 0
@@ -336,7 +361,7 @@ let vo = voa
 let i1 = abs([dp $x a xm1p id]) + abs([dp $x a xm1n id])
 let i2 = abs([dp $x a xmt2 id aux])
 let i3 = abs([dp $x a xm3p id]) + abs([dp $x a xm3n id])
-let ic1 = abs([dp $x a xc1.xmt id [expr {$x eq "i" ? "aux" : "main"}]])[expr {$x eq "i" ? "" : " + abs([dp $x a xc1.xmib id aux])"}]
+let ic1 = abs([dp $x a xc1.xmt id aux])
 let ic2 = abs([dp $x a xc2.xmt id]) + abs([dp $x a xc2.xmbn id aux])
 let dcm2 = [dp $x a xc2.xmb vgs] - [dp $x a xc2.xma vgs]
 let ib = [ibias_sum $x]
@@ -418,6 +443,9 @@ proc bench_ctl {paths acspec meas {tail ""}} {
     set okall [join $okv " and "]
     set try "ac $acspec\n$chk\nlet okall = $okall\n"
     set ctl "let vddv = @vdd\[dc\]\nlet meth = 1\n$try"
+    # 4 (tried second): temperature continuation: a dc sweep from 27 C to the corner temperature (@TCOR@, @TSTEP@
+    # put in by check/tia_run.tcl), whose end point is the starting guess of the ac's op (cold sf/ss points need it)
+    append ctl "if okall eq 0\n  dc temp 27 @TCOR@ @TSTEP@\n  option temp=@TCOR@\n  let meth = 4\n  $try\nend\n"
     append ctl "if okall eq 0\n  option noopiter gminsteps=0\n  let meth = 2\n  $try\nend\n"
     append ctl "if okall eq 0\n  option noopiter gminsteps=20 srcsteps=0\n  let meth = 3\n  $try\nend\n"
     append ctl "if okall eq 0\n  let meth = 0\nend\n"

@@ -33,7 +33,9 @@ foreach c $corners {
     set d [file join $root build tia $bench $name]
     file mkdir $d
     file delete -force [file join $d result.txt]
-    set f [open [file join $d $bench.spice] w]; puts $f $deck; close $f
+    # the op search's temperature continuation (tia_gen.tcl, method 4) sweeps from 27 C to the corner temperature
+    set tstep [expr {$temp == 27 ? 1 : $temp - 27}]
+    set f [open [file join $d $bench.spice] w]; puts $f [string map [list @TCOR@ $temp @TSTEP@ $tstep] $deck]; close $f
     set f [open [file join $d corner.inc] w]
     puts $f "* corner $name\n.lib $ngs::lib $proc\n.param vdd=$vdd\n.temp $temp\n.option savecurrents"
     close $f
@@ -64,7 +66,7 @@ foreach c $corners {
         # operating-point sanity: a bench that solved to a wrong state must not report figures
         foreach p {i q} {
             if {[dict exists $vals vd1_cm_$p]} {
-                set vt [expr {$p eq "i" ? 1.2 : 0.6}]
+                set vt [expr {$p eq "i" ? 1.2 : 0.42}]
                 set vdd [lindex $c 2]
                 # d1 CM on target (CMFB1 regulates), output CM inside the rails, CMFB2 regulates (|s - cmref| < 0.1 V; nonphysical states are volts off)
                 if {[catch {expr {abs([dict get $vals vd1_cm_$p]-$vt) > 0.1 || [dict get $vals vout_cm_$p] < 0.3

@@ -90,12 +90,12 @@ C {lab_pin.sym} 1820 270 0 0 {name=l58 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1780 300 0 0 {name=l59 sig_type=std_logic lab=o2n}
 C {lab_pin.sym} 1820 330 0 0 {name=l60 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1820 300 0 0 {name=l61 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 300 0 0 {name=MKP W=16 L=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 300 0 0 {name=MKP W=40 L=1 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 330 0 0 {name=l62 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 2080 300 0 0 {name=l63 sig_type=std_logic lab=cm2}
 C {lab_pin.sym} 2120 270 0 0 {name=l64 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2120 300 0 0 {name=l65 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MKN W=16 L=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MKN W=40 L=1 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 630 0 0 {name=l66 sig_type=std_logic lab=outn}
 C {lab_pin.sym} -20 600 0 0 {name=l67 sig_type=std_logic lab=cm2}
 C {lab_pin.sym} 20 570 0 0 {name=l68 sig_type=std_logic lab=VDD}

@@ -75,7 +75,7 @@ C {lab_pin.sym} 900 630 0 0 {name=l48 sig_type=std_logic lab=d1n_qa}
 C {res.sym} 1200 600 0 0 {name=RAQna value=20k footprint=1206 device=resistor m=1}
 C {lab_pin.sym} 1200 570 0 0 {name=l49 sig_type=std_logic lab=d1n_qa}
 C {lab_pin.sym} 1200 630 0 0 {name=l50 sig_type=std_logic lab=vai_qa}
-C {vsource.sym} 1500 600 0 0 {name=VAQa value="0.6" savecurrent=false}
+C {vsource.sym} 1500 600 0 0 {name=VAQa value="0.42" savecurrent=false}
 C {lab_pin.sym} 1500 570 0 0 {name=l51 sig_type=std_logic lab=vai_qa}
 C {lab_pin.sym} 1500 630 0 0 {name=l52 sig_type=std_logic lab=0}
 C {vsource.sym} 1800 600 0 0 {name=VR1Qa value="0.9" savecurrent=false}
@@ -188,9 +188,9 @@ DLt2qa 0 xtqa.xa.t2 dclamp
 + v(d1p_ia)=1.2 v(d1n_ia)=1.2 v(xtia.gp)=0.9 v(xtia.gn)=0.9 v(xp_ia)=0.9 v(xn_ia)=0.9
 + v(outp_ia)=0.9 v(outn_ia)=0.9 v(xtia.xa.o2p)=0.95 v(xtia.xa.o2n)=0.95 v(xtia.xa.cm2)=0.75
 + v(xtia.xa.cmref)=0.63 v(xtia.xa.xc2.s)=0.63 v(xtia.xa.xc1.s)=0.9
-+ v(d1p_qa)=0.6 v(d1n_qa)=0.6 v(xtqa.gp)=0.7 v(xtqa.gn)=0.7 v(xp_qa)=0.7 v(xn_qa)=0.7
-+ v(outp_qa)=0.7 v(outn_qa)=0.7 v(xtqa.xa.o2p)=0.55 v(xtqa.xa.o2n)=0.55 v(xtqa.xa.cm2)=1.05
-+ v(xtqa.xa.cmref)=1.0 v(xtqa.xa.xc2.s)=1.0 v(xtqa.xa.xc1.s)=0.9
++ v(d1p_qa)=0.42 v(d1n_qa)=0.42 v(xtqa.gp)=0.7 v(xtqa.gn)=0.7 v(xp_qa)=0.7 v(xn_qa)=0.7
++ v(outp_qa)=0.7 v(outn_qa)=0.7 v(xtqa.xa.o2p)=0.62 v(xtqa.xa.o2n)=0.62 v(xtqa.xa.cm2)=0.3
++ v(xtqa.xa.cmref)=1.05 v(xtqa.xa.xc2.s)=1.0 v(xtqa.xa.xc1.s)=0.42
 .control
 echo \\"# cm_meas\\" > result.txt
 let vddv = @vdd[dc]
@@ -253,21 +253,20 @@ let dp5 = @m.xtqa.xa.xm1n.msky130_fd_pr__nfet_01v8[id]
 let dp6 = @m.xtqa.xa.xmt2.msky130_fd_pr__pfet_01v8[id]
 let dp7 = @m.xtqa.xa.xm3p.msky130_fd_pr__nfet_01v8[id]
 let dp8 = @m.xtqa.xa.xm3n.msky130_fd_pr__nfet_01v8[id]
-let dp9 = @m.xtqa.xa.xc1.xmt.msky130_fd_pr__nfet_01v8[id]
-let dp10 = @m.xtqa.xa.xc1.xmib.msky130_fd_pr__pfet_01v8[id]
-let dp11 = @m.xtqa.xa.xc2.xmt.msky130_fd_pr__nfet_01v8[id]
-let dp12 = @m.xtqa.xa.xc2.xmbn.msky130_fd_pr__pfet_01v8[id]
-let dp13 = @m.xtqa.xa.xc2.xmb.msky130_fd_pr__nfet_01v8[vgs]
-let dp14 = @m.xtqa.xa.xc2.xma.msky130_fd_pr__nfet_01v8[vgs]
-let dp15 = @m.xtqa.xa.xb.xmib.msky130_fd_pr__pfet_01v8[id]
-let dp16 = @m.xtqa.xa.xb.xmp1.msky130_fd_pr__pfet_01v8[id]
-let dp17 = @m.xtqa.xa.xb.xmp2.msky130_fd_pr__pfet_01v8[id]
-let dp18 = @m.xtqa.xa.xb.xmp3.msky130_fd_pr__pfet_01v8[id]
-let dp19 = @m.xtqa.xa.xb.xmpd.msky130_fd_pr__pfet_01v8[id]
-let dp20 = @m.xtqa.xa.xb.xmpt.msky130_fd_pr__pfet_01v8[id]
-let dp21 = @m.xtqa.xa.xb.xmpq.msky130_fd_pr__pfet_01v8[id]
-let dp22 = @m.xtqa.xa.xb.xmpx.msky130_fd_pr__pfet_01v8[id]
-let dp23 = @m.xtqa.xa.xb.xmc.msky130_fd_pr__nfet_01v8[id]
+let dp9 = @m.xtqa.xa.xc1.xmt.msky130_fd_pr__pfet_01v8[id]
+let dp10 = @m.xtqa.xa.xc2.xmt.msky130_fd_pr__nfet_01v8[id]
+let dp11 = @m.xtqa.xa.xc2.xmbn.msky130_fd_pr__pfet_01v8[id]
+let dp12 = @m.xtqa.xa.xc2.xmb.msky130_fd_pr__nfet_01v8[vgs]
+let dp13 = @m.xtqa.xa.xc2.xma.msky130_fd_pr__nfet_01v8[vgs]
+let dp14 = @m.xtqa.xa.xb.xmib.msky130_fd_pr__pfet_01v8[id]
+let dp15 = @m.xtqa.xa.xb.xmp1.msky130_fd_pr__pfet_01v8[id]
+let dp16 = @m.xtqa.xa.xb.xmp2.msky130_fd_pr__pfet_01v8[id]
+let dp17 = @m.xtqa.xa.xb.xmp3.msky130_fd_pr__pfet_01v8[id]
+let dp18 = @m.xtqa.xa.xb.xmpd.msky130_fd_pr__pfet_01v8[id]
+let dp19 = @m.xtqa.xa.xb.xmpt.msky130_fd_pr__pfet_01v8[id]
+let dp20 = @m.xtqa.xa.xb.xmpq.msky130_fd_pr__pfet_01v8[id]
+let dp21 = @m.xtqa.xa.xb.xmpx.msky130_fd_pr__pfet_01v8[id]
+let dp22 = @m.xtqa.xa.xb.xmc.msky130_fd_pr__nfet_01v8[id]
 let vd1a = 0 + dp1
 let voa = 0 + dp2
 let vd1b = vd1a
@@ -278,12 +277,12 @@ let vo = voa
 let i1 = abs(dp4) + abs(dp5)
 let i2 = abs(dp6)
 let i3 = abs(dp7) + abs(dp8)
-let ic1 = abs(dp9) + abs(dp10)
-let ic2 = abs(dp11) + abs(dp12)
-let dcm2 = dp13 - dp14
-let ib = abs(dp15)+abs(dp16)+abs(dp17)+abs(dp18)+abs(dp19)+abs(dp20)+abs(dp21)+abs(dp22) + abs(dp23)
+let ic1 = abs(dp9)
+let ic2 = abs(dp10) + abs(dp11)
+let dcm2 = dp12 - dp13
+let ib = abs(dp14)+abs(dp15)+abs(dp16)+abs(dp17)+abs(dp18)+abs(dp19)+abs(dp20)+abs(dp21) + abs(dp22)
 let ibb = i2 + i3 + ic1 + ic2 + ib
-let ok_q = (abs(vd1a - 0.6) lt 0.1) and (voa gt 0.3) and (voa lt vddv - 0.3) and (abs(dcm2) lt 0.1) and (abs(vd1b - vd1a) lt 1e-3) and (abs(vob - voa) lt 1e-3)
+let ok_q = (abs(vd1a - 0.42) lt 0.1) and (voa gt 0.3) and (voa lt vddv - 0.3) and (abs(dcm2) lt 0.1) and (abs(vd1b - vd1a) lt 1e-3) and (abs(vob - voa) lt 1e-3)
 let vd1_q = vd1
 let vg1_q = vg1
 let vo_q = vo
@@ -297,6 +296,113 @@ let ib_q = ib
 let ibb_q = ibb
 
 let okall = ok_i and ok_q
+if okall eq 0
+  dc temp 27 @TCOR@ @TSTEP@
+  option temp=@TCOR@
+  let meth = 4
+  ac lin 1 1e6 1e6
+let dp1 = @m.xtia.xa.xm1p.msky130_fd_pr__pfet_01v8[vds]
+let dp2 = @m.xtia.xa.xm3p.msky130_fd_pr__pfet_01v8[vds]
+let dp3 = @m.xtia.xa.xm1p.msky130_fd_pr__pfet_01v8[vgs]
+let dp4 = @m.xtia.xa.xm1p.msky130_fd_pr__pfet_01v8[id]
+let dp5 = @m.xtia.xa.xm1n.msky130_fd_pr__pfet_01v8[id]
+let dp6 = @m.xtia.xa.xmt2.msky130_fd_pr__nfet_01v8[id]
+let dp7 = @m.xtia.xa.xm3p.msky130_fd_pr__pfet_01v8[id]
+let dp8 = @m.xtia.xa.xm3n.msky130_fd_pr__pfet_01v8[id]
+let dp9 = @m.xtia.xa.xc1.xmt.msky130_fd_pr__nfet_01v8[id]
+let dp10 = @m.xtia.xa.xc2.xmt.msky130_fd_pr__pfet_01v8[id]
+let dp11 = @m.xtia.xa.xc2.xmbn.msky130_fd_pr__nfet_01v8[id]
+let dp12 = @m.xtia.xa.xc2.xmb.msky130_fd_pr__pfet_01v8[vgs]
+let dp13 = @m.xtia.xa.xc2.xma.msky130_fd_pr__pfet_01v8[vgs]
+let dp14 = @m.xtia.xa.xb.xmp1.msky130_fd_pr__pfet_01v8[id]
+let dp15 = @m.xtia.xa.xb.xmp2.msky130_fd_pr__pfet_01v8[id]
+let dp16 = @m.xtia.xa.xb.xmp3.msky130_fd_pr__pfet_01v8[id]
+let dp17 = @m.xtia.xa.xb.xmpd.msky130_fd_pr__pfet_01v8[id]
+let dp18 = @m.xtia.xa.xb.xmpt.msky130_fd_pr__pfet_01v8[id]
+let dp19 = @m.xtia.xa.xb.xmpf.msky130_fd_pr__pfet_01v8[id]
+let dp20 = @m.xtia.xa.xb.xmpf2.msky130_fd_pr__pfet_01v8[id]
+let dp21 = @m.xtia.xa.xb.xmyd.msky130_fd_pr__pfet_01v8[id]
+let dp22 = @m.xtia.xa.xb.xmc.msky130_fd_pr__nfet_01v8[id]
+let vd1a = vddv - dp1
+let voa = vddv - dp2
+let vd1b = vd1a
+let vob = voa
+let vg1 = vddv - dp3
+let vd1 = vd1a
+let vo = voa
+let i1 = abs(dp4) + abs(dp5)
+let i2 = abs(dp6)
+let i3 = abs(dp7) + abs(dp8)
+let ic1 = abs(dp9)
+let ic2 = abs(dp10) + abs(dp11)
+let dcm2 = dp12 - dp13
+let ib = abs(dp14)+abs(dp15)+abs(dp16)+abs(dp17)+abs(dp18)+abs(dp19)+abs(dp20)+abs(dp21) + abs(dp22)
+let ibb = i2 + i3 + ic1 + ic2 + ib
+let ok_i = (abs(vd1a - 1.2) lt 0.1) and (voa gt 0.3) and (voa lt vddv - 0.3) and (abs(dcm2) lt 0.1) and (abs(vd1b - vd1a) lt 1e-3) and (abs(vob - voa) lt 1e-3)
+let vd1_i = vd1
+let vg1_i = vg1
+let vo_i = vo
+let dcm2_i = dcm2
+let i1_i = i1
+let i2_i = i2
+let i3_i = i3
+let ic1_i = ic1
+let ic2_i = ic2
+let ib_i = ib
+let ibb_i = ibb
+let dp1 = @m.xtqa.xa.xm1p.msky130_fd_pr__nfet_01v8[vds]
+let dp2 = @m.xtqa.xa.xm3p.msky130_fd_pr__nfet_01v8[vds]
+let dp3 = @m.xtqa.xa.xm1p.msky130_fd_pr__nfet_01v8[vgs]
+let dp4 = @m.xtqa.xa.xm1p.msky130_fd_pr__nfet_01v8[id]
+let dp5 = @m.xtqa.xa.xm1n.msky130_fd_pr__nfet_01v8[id]
+let dp6 = @m.xtqa.xa.xmt2.msky130_fd_pr__pfet_01v8[id]
+let dp7 = @m.xtqa.xa.xm3p.msky130_fd_pr__nfet_01v8[id]
+let dp8 = @m.xtqa.xa.xm3n.msky130_fd_pr__nfet_01v8[id]
+let dp9 = @m.xtqa.xa.xc1.xmt.msky130_fd_pr__pfet_01v8[id]
+let dp10 = @m.xtqa.xa.xc2.xmt.msky130_fd_pr__nfet_01v8[id]
+let dp11 = @m.xtqa.xa.xc2.xmbn.msky130_fd_pr__pfet_01v8[id]
+let dp12 = @m.xtqa.xa.xc2.xmb.msky130_fd_pr__nfet_01v8[vgs]
+let dp13 = @m.xtqa.xa.xc2.xma.msky130_fd_pr__nfet_01v8[vgs]
+let dp14 = @m.xtqa.xa.xb.xmib.msky130_fd_pr__pfet_01v8[id]
+let dp15 = @m.xtqa.xa.xb.xmp1.msky130_fd_pr__pfet_01v8[id]
+let dp16 = @m.xtqa.xa.xb.xmp2.msky130_fd_pr__pfet_01v8[id]
+let dp17 = @m.xtqa.xa.xb.xmp3.msky130_fd_pr__pfet_01v8[id]
+let dp18 = @m.xtqa.xa.xb.xmpd.msky130_fd_pr__pfet_01v8[id]
+let dp19 = @m.xtqa.xa.xb.xmpt.msky130_fd_pr__pfet_01v8[id]
+let dp20 = @m.xtqa.xa.xb.xmpq.msky130_fd_pr__pfet_01v8[id]
+let dp21 = @m.xtqa.xa.xb.xmpx.msky130_fd_pr__pfet_01v8[id]
+let dp22 = @m.xtqa.xa.xb.xmc.msky130_fd_pr__nfet_01v8[id]
+let vd1a = 0 + dp1
+let voa = 0 + dp2
+let vd1b = vd1a
+let vob = voa
+let vg1 = 0 + dp3
+let vd1 = vd1a
+let vo = voa
+let i1 = abs(dp4) + abs(dp5)
+let i2 = abs(dp6)
+let i3 = abs(dp7) + abs(dp8)
+let ic1 = abs(dp9)
+let ic2 = abs(dp10) + abs(dp11)
+let dcm2 = dp12 - dp13
+let ib = abs(dp14)+abs(dp15)+abs(dp16)+abs(dp17)+abs(dp18)+abs(dp19)+abs(dp20)+abs(dp21) + abs(dp22)
+let ibb = i2 + i3 + ic1 + ic2 + ib
+let ok_q = (abs(vd1a - 0.42) lt 0.1) and (voa gt 0.3) and (voa lt vddv - 0.3) and (abs(dcm2) lt 0.1) and (abs(vd1b - vd1a) lt 1e-3) and (abs(vob - voa) lt 1e-3)
+let vd1_q = vd1
+let vg1_q = vg1
+let vo_q = vo
+let dcm2_q = dcm2
+let i1_q = i1
+let i2_q = i2
+let i3_q = i3
+let ic1_q = ic1
+let ic2_q = ic2
+let ib_q = ib
+let ibb_q = ibb
+
+let okall = ok_i and ok_q
+
+end
 if okall eq 0
   option noopiter gminsteps=0
   let meth = 2
@@ -358,21 +464,20 @@ let dp5 = @m.xtqa.xa.xm1n.msky130_fd_pr__nfet_01v8[id]
 let dp6 = @m.xtqa.xa.xmt2.msky130_fd_pr__pfet_01v8[id]
 let dp7 = @m.xtqa.xa.xm3p.msky130_fd_pr__nfet_01v8[id]
 let dp8 = @m.xtqa.xa.xm3n.msky130_fd_pr__nfet_01v8[id]
-let dp9 = @m.xtqa.xa.xc1.xmt.msky130_fd_pr__nfet_01v8[id]
-let dp10 = @m.xtqa.xa.xc1.xmib.msky130_fd_pr__pfet_01v8[id]
-let dp11 = @m.xtqa.xa.xc2.xmt.msky130_fd_pr__nfet_01v8[id]
-let dp12 = @m.xtqa.xa.xc2.xmbn.msky130_fd_pr__pfet_01v8[id]
-let dp13 = @m.xtqa.xa.xc2.xmb.msky130_fd_pr__nfet_01v8[vgs]
-let dp14 = @m.xtqa.xa.xc2.xma.msky130_fd_pr__nfet_01v8[vgs]
-let dp15 = @m.xtqa.xa.xb.xmib.msky130_fd_pr__pfet_01v8[id]
-let dp16 = @m.xtqa.xa.xb.xmp1.msky130_fd_pr__pfet_01v8[id]
-let dp17 = @m.xtqa.xa.xb.xmp2.msky130_fd_pr__pfet_01v8[id]
-let dp18 = @m.xtqa.xa.xb.xmp3.msky130_fd_pr__pfet_01v8[id]
-let dp19 = @m.xtqa.xa.xb.xmpd.msky130_fd_pr__pfet_01v8[id]
-let dp20 = @m.xtqa.xa.xb.xmpt.msky130_fd_pr__pfet_01v8[id]
-let dp21 = @m.xtqa.xa.xb.xmpq.msky130_fd_pr__pfet_01v8[id]
-let dp22 = @m.xtqa.xa.xb.xmpx.msky130_fd_pr__pfet_01v8[id]
-let dp23 = @m.xtqa.xa.xb.xmc.msky130_fd_pr__nfet_01v8[id]
+let dp9 = @m.xtqa.xa.xc1.xmt.msky130_fd_pr__pfet_01v8[id]
+let dp10 = @m.xtqa.xa.xc2.xmt.msky130_fd_pr__nfet_01v8[id]
+let dp11 = @m.xtqa.xa.xc2.xmbn.msky130_fd_pr__pfet_01v8[id]
+let dp12 = @m.xtqa.xa.xc2.xmb.msky130_fd_pr__nfet_01v8[vgs]
+let dp13 = @m.xtqa.xa.xc2.xma.msky130_fd_pr__nfet_01v8[vgs]
+let dp14 = @m.xtqa.xa.xb.xmib.msky130_fd_pr__pfet_01v8[id]
+let dp15 = @m.xtqa.xa.xb.xmp1.msky130_fd_pr__pfet_01v8[id]
+let dp16 = @m.xtqa.xa.xb.xmp2.msky130_fd_pr__pfet_01v8[id]
+let dp17 = @m.xtqa.xa.xb.xmp3.msky130_fd_pr__pfet_01v8[id]
+let dp18 = @m.xtqa.xa.xb.xmpd.msky130_fd_pr__pfet_01v8[id]
+let dp19 = @m.xtqa.xa.xb.xmpt.msky130_fd_pr__pfet_01v8[id]
+let dp20 = @m.xtqa.xa.xb.xmpq.msky130_fd_pr__pfet_01v8[id]
+let dp21 = @m.xtqa.xa.xb.xmpx.msky130_fd_pr__pfet_01v8[id]
+let dp22 = @m.xtqa.xa.xb.xmc.msky130_fd_pr__nfet_01v8[id]
 let vd1a = 0 + dp1
 let voa = 0 + dp2
 let vd1b = vd1a
@@ -383,12 +488,12 @@ let vo = voa
 let i1 = abs(dp4) + abs(dp5)
 let i2 = abs(dp6)
 let i3 = abs(dp7) + abs(dp8)
-let ic1 = abs(dp9) + abs(dp10)
-let ic2 = abs(dp11) + abs(dp12)
-let dcm2 = dp13 - dp14
-let ib = abs(dp15)+abs(dp16)+abs(dp17)+abs(dp18)+abs(dp19)+abs(dp20)+abs(dp21)+abs(dp22) + abs(dp23)
+let ic1 = abs(dp9)
+let ic2 = abs(dp10) + abs(dp11)
+let dcm2 = dp12 - dp13
+let ib = abs(dp14)+abs(dp15)+abs(dp16)+abs(dp17)+abs(dp18)+abs(dp19)+abs(dp20)+abs(dp21) + abs(dp22)
 let ibb = i2 + i3 + ic1 + ic2 + ib
-let ok_q = (abs(vd1a - 0.6) lt 0.1) and (voa gt 0.3) and (voa lt vddv - 0.3) and (abs(dcm2) lt 0.1) and (abs(vd1b - vd1a) lt 1e-3) and (abs(vob - voa) lt 1e-3)
+let ok_q = (abs(vd1a - 0.42) lt 0.1) and (voa gt 0.3) and (voa lt vddv - 0.3) and (abs(dcm2) lt 0.1) and (abs(vd1b - vd1a) lt 1e-3) and (abs(vob - voa) lt 1e-3)
 let vd1_q = vd1
 let vg1_q = vg1
 let vo_q = vo
@@ -465,21 +570,20 @@ let dp5 = @m.xtqa.xa.xm1n.msky130_fd_pr__nfet_01v8[id]
 let dp6 = @m.xtqa.xa.xmt2.msky130_fd_pr__pfet_01v8[id]
 let dp7 = @m.xtqa.xa.xm3p.msky130_fd_pr__nfet_01v8[id]
 let dp8 = @m.xtqa.xa.xm3n.msky130_fd_pr__nfet_01v8[id]
-let dp9 = @m.xtqa.xa.xc1.xmt.msky130_fd_pr__nfet_01v8[id]
-let dp10 = @m.xtqa.xa.xc1.xmib.msky130_fd_pr__pfet_01v8[id]
-let dp11 = @m.xtqa.xa.xc2.xmt.msky130_fd_pr__nfet_01v8[id]
-let dp12 = @m.xtqa.xa.xc2.xmbn.msky130_fd_pr__pfet_01v8[id]
-let dp13 = @m.xtqa.xa.xc2.xmb.msky130_fd_pr__nfet_01v8[vgs]
-let dp14 = @m.xtqa.xa.xc2.xma.msky130_fd_pr__nfet_01v8[vgs]
-let dp15 = @m.xtqa.xa.xb.xmib.msky130_fd_pr__pfet_01v8[id]
-let dp16 = @m.xtqa.xa.xb.xmp1.msky130_fd_pr__pfet_01v8[id]
-let dp17 = @m.xtqa.xa.xb.xmp2.msky130_fd_pr__pfet_01v8[id]
-let dp18 = @m.xtqa.xa.xb.xmp3.msky130_fd_pr__pfet_01v8[id]
-let dp19 = @m.xtqa.xa.xb.xmpd.msky130_fd_pr__pfet_01v8[id]
-let dp20 = @m.xtqa.xa.xb.xmpt.msky130_fd_pr__pfet_01v8[id]
-let dp21 = @m.xtqa.xa.xb.xmpq.msky130_fd_pr__pfet_01v8[id]
-let dp22 = @m.xtqa.xa.xb.xmpx.msky130_fd_pr__pfet_01v8[id]
-let dp23 = @m.xtqa.xa.xb.xmc.msky130_fd_pr__nfet_01v8[id]
+let dp9 = @m.xtqa.xa.xc1.xmt.msky130_fd_pr__pfet_01v8[id]
+let dp10 = @m.xtqa.xa.xc2.xmt.msky130_fd_pr__nfet_01v8[id]
+let dp11 = @m.xtqa.xa.xc2.xmbn.msky130_fd_pr__pfet_01v8[id]
+let dp12 = @m.xtqa.xa.xc2.xmb.msky130_fd_pr__nfet_01v8[vgs]
+let dp13 = @m.xtqa.xa.xc2.xma.msky130_fd_pr__nfet_01v8[vgs]
+let dp14 = @m.xtqa.xa.xb.xmib.msky130_fd_pr__pfet_01v8[id]
+let dp15 = @m.xtqa.xa.xb.xmp1.msky130_fd_pr__pfet_01v8[id]
+let dp16 = @m.xtqa.xa.xb.xmp2.msky130_fd_pr__pfet_01v8[id]
+let dp17 = @m.xtqa.xa.xb.xmp3.msky130_fd_pr__pfet_01v8[id]
+let dp18 = @m.xtqa.xa.xb.xmpd.msky130_fd_pr__pfet_01v8[id]
+let dp19 = @m.xtqa.xa.xb.xmpt.msky130_fd_pr__pfet_01v8[id]
+let dp20 = @m.xtqa.xa.xb.xmpq.msky130_fd_pr__pfet_01v8[id]
+let dp21 = @m.xtqa.xa.xb.xmpx.msky130_fd_pr__pfet_01v8[id]
+let dp22 = @m.xtqa.xa.xb.xmc.msky130_fd_pr__nfet_01v8[id]
 let vd1a = 0 + dp1
 let voa = 0 + dp2
 let vd1b = vd1a
@@ -490,12 +594,12 @@ let vo = voa
 let i1 = abs(dp4) + abs(dp5)
 let i2 = abs(dp6)
 let i3 = abs(dp7) + abs(dp8)
-let ic1 = abs(dp9) + abs(dp10)
-let ic2 = abs(dp11) + abs(dp12)
-let dcm2 = dp13 - dp14
-let ib = abs(dp15)+abs(dp16)+abs(dp17)+abs(dp18)+abs(dp19)+abs(dp20)+abs(dp21)+abs(dp22) + abs(dp23)
+let ic1 = abs(dp9)
+let ic2 = abs(dp10) + abs(dp11)
+let dcm2 = dp12 - dp13
+let ib = abs(dp14)+abs(dp15)+abs(dp16)+abs(dp17)+abs(dp18)+abs(dp19)+abs(dp20)+abs(dp21) + abs(dp22)
 let ibb = i2 + i3 + ic1 + ic2 + ib
-let ok_q = (abs(vd1a - 0.6) lt 0.1) and (voa gt 0.3) and (voa lt vddv - 0.3) and (abs(dcm2) lt 0.1) and (abs(vd1b - vd1a) lt 1e-3) and (abs(vob - voa) lt 1e-3)
+let ok_q = (abs(vd1a - 0.42) lt 0.1) and (voa gt 0.3) and (voa lt vddv - 0.3) and (abs(dcm2) lt 0.1) and (abs(vd1b - vd1a) lt 1e-3) and (abs(vob - voa) lt 1e-3)
 let vd1_q = vd1
 let vg1_q = vg1
 let vo_q = vo

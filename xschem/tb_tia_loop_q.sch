@@ -22,7 +22,7 @@ C {lab_pin.sym} 1200 30 0 0 {name=l10 sig_type=std_logic lab=d1n_qa}
 C {res.sym} 1500 0 0 0 {name=RAQna value=20k footprint=1206 device=resistor m=1}
 C {lab_pin.sym} 1500 -30 0 0 {name=l11 sig_type=std_logic lab=d1n_qa}
 C {lab_pin.sym} 1500 30 0 0 {name=l12 sig_type=std_logic lab=vai_qa}
-C {vsource.sym} 1800 0 0 0 {name=VAQa value="0.6" savecurrent=false}
+C {vsource.sym} 1800 0 0 0 {name=VAQa value="0.42" savecurrent=false}
 C {lab_pin.sym} 1800 -30 0 0 {name=l13 sig_type=std_logic lab=vai_qa}
 C {lab_pin.sym} 1800 30 0 0 {name=l14 sig_type=std_logic lab=0}
 C {vsource.sym} 2100 0 0 0 {name=VR1Qa value="0.9" savecurrent=false}
@@ -86,7 +86,7 @@ C {lab_pin.sym} 1500 630 0 0 {name=l57 sig_type=std_logic lab=d1n_qb}
 C {res.sym} 1800 600 0 0 {name=RAQnb value=20k footprint=1206 device=resistor m=1}
 C {lab_pin.sym} 1800 570 0 0 {name=l58 sig_type=std_logic lab=d1n_qb}
 C {lab_pin.sym} 1800 630 0 0 {name=l59 sig_type=std_logic lab=vai_qb}
-C {vsource.sym} 2100 600 0 0 {name=VAQb value="0.6" savecurrent=false}
+C {vsource.sym} 2100 600 0 0 {name=VAQb value="0.42" savecurrent=false}
 C {lab_pin.sym} 2100 570 0 0 {name=l60 sig_type=std_logic lab=vai_qb}
 C {lab_pin.sym} 2100 630 0 0 {name=l61 sig_type=std_logic lab=0}
 C {vsource.sym} 0 900 0 0 {name=VR1Qb value="0.9" savecurrent=false}
@@ -207,12 +207,12 @@ DLmnqb 0 xaqb.mn dclamp
 DHt2qb xaqb.t2 VDD dclamp
 DLt2qb 0 xaqb.t2 dclamp
 .nodeset v(vref1_qa)=0.9 v(vref1_qb)=0.9
-+ v(d1p_qa)=0.6 v(d1n_qa)=0.6 v(gp_qa)=0.7 v(gn_qa)=0.7 v(xp_qa)=0.7 v(xn_qa)=0.7
-+ v(outp_qa)=0.7 v(outn_qa)=0.7 v(xaqa.o2p)=0.55 v(xaqa.o2n)=0.55 v(xaqa.cm2)=1.05
-+ v(xaqa.cmref)=1.0 v(xaqa.xc2.s)=1.0 v(xaqa.xc1.s)=0.9
-+ v(d1p_qb)=0.6 v(d1n_qb)=0.6 v(gp_qb)=0.7 v(gn_qb)=0.7 v(xp_qb)=0.7 v(xn_qb)=0.7
-+ v(outp_qb)=0.7 v(outn_qb)=0.7 v(xaqb.o2p)=0.55 v(xaqb.o2n)=0.55 v(xaqb.cm2)=1.05
-+ v(xaqb.cmref)=1.0 v(xaqb.xc2.s)=1.0 v(xaqb.xc1.s)=0.9
++ v(d1p_qa)=0.42 v(d1n_qa)=0.42 v(gp_qa)=0.7 v(gn_qa)=0.7 v(xp_qa)=0.7 v(xn_qa)=0.7
++ v(outp_qa)=0.7 v(outn_qa)=0.7 v(xaqa.o2p)=0.62 v(xaqa.o2n)=0.62 v(xaqa.cm2)=0.3
++ v(xaqa.cmref)=1.05 v(xaqa.xc2.s)=1.0 v(xaqa.xc1.s)=0.42
++ v(d1p_qb)=0.42 v(d1n_qb)=0.42 v(gp_qb)=0.7 v(gn_qb)=0.7 v(xp_qb)=0.7 v(xn_qb)=0.7
++ v(outp_qb)=0.7 v(outn_qb)=0.7 v(xaqb.o2p)=0.62 v(xaqb.o2n)=0.62 v(xaqb.cm2)=0.3
++ v(xaqb.cmref)=1.05 v(xaqb.xc2.s)=1.0 v(xaqb.xc1.s)=0.42
 .control
 echo \\"# loop_meas\\" > result.txt
 let vddv = @vdd[dc]
@@ -228,21 +228,20 @@ let dp7 = @m.xaqa.xm1n.msky130_fd_pr__nfet_01v8[id]
 let dp8 = @m.xaqa.xmt2.msky130_fd_pr__pfet_01v8[id]
 let dp9 = @m.xaqa.xm3p.msky130_fd_pr__nfet_01v8[id]
 let dp10 = @m.xaqa.xm3n.msky130_fd_pr__nfet_01v8[id]
-let dp11 = @m.xaqa.xc1.xmt.msky130_fd_pr__nfet_01v8[id]
-let dp12 = @m.xaqa.xc1.xmib.msky130_fd_pr__pfet_01v8[id]
-let dp13 = @m.xaqa.xc2.xmt.msky130_fd_pr__nfet_01v8[id]
-let dp14 = @m.xaqa.xc2.xmbn.msky130_fd_pr__pfet_01v8[id]
-let dp15 = @m.xaqa.xc2.xmb.msky130_fd_pr__nfet_01v8[vgs]
-let dp16 = @m.xaqa.xc2.xma.msky130_fd_pr__nfet_01v8[vgs]
-let dp17 = @m.xaqa.xb.xmib.msky130_fd_pr__pfet_01v8[id]
-let dp18 = @m.xaqa.xb.xmp1.msky130_fd_pr__pfet_01v8[id]
-let dp19 = @m.xaqa.xb.xmp2.msky130_fd_pr__pfet_01v8[id]
-let dp20 = @m.xaqa.xb.xmp3.msky130_fd_pr__pfet_01v8[id]
-let dp21 = @m.xaqa.xb.xmpd.msky130_fd_pr__pfet_01v8[id]
-let dp22 = @m.xaqa.xb.xmpt.msky130_fd_pr__pfet_01v8[id]
-let dp23 = @m.xaqa.xb.xmpq.msky130_fd_pr__pfet_01v8[id]
-let dp24 = @m.xaqa.xb.xmpx.msky130_fd_pr__pfet_01v8[id]
-let dp25 = @m.xaqa.xb.xmc.msky130_fd_pr__nfet_01v8[id]
+let dp11 = @m.xaqa.xc1.xmt.msky130_fd_pr__pfet_01v8[id]
+let dp12 = @m.xaqa.xc2.xmt.msky130_fd_pr__nfet_01v8[id]
+let dp13 = @m.xaqa.xc2.xmbn.msky130_fd_pr__pfet_01v8[id]
+let dp14 = @m.xaqa.xc2.xmb.msky130_fd_pr__nfet_01v8[vgs]
+let dp15 = @m.xaqa.xc2.xma.msky130_fd_pr__nfet_01v8[vgs]
+let dp16 = @m.xaqa.xb.xmib.msky130_fd_pr__pfet_01v8[id]
+let dp17 = @m.xaqa.xb.xmp1.msky130_fd_pr__pfet_01v8[id]
+let dp18 = @m.xaqa.xb.xmp2.msky130_fd_pr__pfet_01v8[id]
+let dp19 = @m.xaqa.xb.xmp3.msky130_fd_pr__pfet_01v8[id]
+let dp20 = @m.xaqa.xb.xmpd.msky130_fd_pr__pfet_01v8[id]
+let dp21 = @m.xaqa.xb.xmpt.msky130_fd_pr__pfet_01v8[id]
+let dp22 = @m.xaqa.xb.xmpq.msky130_fd_pr__pfet_01v8[id]
+let dp23 = @m.xaqa.xb.xmpx.msky130_fd_pr__pfet_01v8[id]
+let dp24 = @m.xaqa.xb.xmc.msky130_fd_pr__nfet_01v8[id]
 let vd1a = 0 + dp1
 let voa = 0 + dp2
 let vd1b = 0 + dp3
@@ -253,12 +252,12 @@ let vo = voa
 let i1 = abs(dp6) + abs(dp7)
 let i2 = abs(dp8)
 let i3 = abs(dp9) + abs(dp10)
-let ic1 = abs(dp11) + abs(dp12)
-let ic2 = abs(dp13) + abs(dp14)
-let dcm2 = dp15 - dp16
-let ib = abs(dp17)+abs(dp18)+abs(dp19)+abs(dp20)+abs(dp21)+abs(dp22)+abs(dp23)+abs(dp24) + abs(dp25)
+let ic1 = abs(dp11)
+let ic2 = abs(dp12) + abs(dp13)
+let dcm2 = dp14 - dp15
+let ib = abs(dp16)+abs(dp17)+abs(dp18)+abs(dp19)+abs(dp20)+abs(dp21)+abs(dp22)+abs(dp23) + abs(dp24)
 let ibb = i2 + i3 + ic1 + ic2 + ib
-let ok_q = (abs(vd1a - 0.6) lt 0.1) and (voa gt 0.3) and (voa lt vddv - 0.3) and (abs(dcm2) lt 0.1) and (abs(vd1b - vd1a) lt 1e-3) and (abs(vob - voa) lt 1e-3)
+let ok_q = (abs(vd1a - 0.42) lt 0.1) and (voa gt 0.3) and (voa lt vddv - 0.3) and (abs(dcm2) lt 0.1) and (abs(vd1b - vd1a) lt 1e-3) and (abs(vob - voa) lt 1e-3)
 let vd1_q = vd1
 let vg1_q = vg1
 let vo_q = vo
@@ -273,6 +272,66 @@ let ibb_q = ibb
 
 let okall = ok_q
 if okall eq 0
+  dc temp 27 @TCOR@ @TSTEP@
+  option temp=@TCOR@
+  let meth = 4
+  ac dec 40 10k 10G
+let dp1 = @m.xaqa.xm1p.msky130_fd_pr__nfet_01v8[vds]
+let dp2 = @m.xaqa.xm3p.msky130_fd_pr__nfet_01v8[vds]
+let dp3 = @m.xaqb.xm1p.msky130_fd_pr__nfet_01v8[vds]
+let dp4 = @m.xaqb.xm3p.msky130_fd_pr__nfet_01v8[vds]
+let dp5 = @m.xaqa.xm1p.msky130_fd_pr__nfet_01v8[vgs]
+let dp6 = @m.xaqa.xm1p.msky130_fd_pr__nfet_01v8[id]
+let dp7 = @m.xaqa.xm1n.msky130_fd_pr__nfet_01v8[id]
+let dp8 = @m.xaqa.xmt2.msky130_fd_pr__pfet_01v8[id]
+let dp9 = @m.xaqa.xm3p.msky130_fd_pr__nfet_01v8[id]
+let dp10 = @m.xaqa.xm3n.msky130_fd_pr__nfet_01v8[id]
+let dp11 = @m.xaqa.xc1.xmt.msky130_fd_pr__pfet_01v8[id]
+let dp12 = @m.xaqa.xc2.xmt.msky130_fd_pr__nfet_01v8[id]
+let dp13 = @m.xaqa.xc2.xmbn.msky130_fd_pr__pfet_01v8[id]
+let dp14 = @m.xaqa.xc2.xmb.msky130_fd_pr__nfet_01v8[vgs]
+let dp15 = @m.xaqa.xc2.xma.msky130_fd_pr__nfet_01v8[vgs]
+let dp16 = @m.xaqa.xb.xmib.msky130_fd_pr__pfet_01v8[id]
+let dp17 = @m.xaqa.xb.xmp1.msky130_fd_pr__pfet_01v8[id]
+let dp18 = @m.xaqa.xb.xmp2.msky130_fd_pr__pfet_01v8[id]
+let dp19 = @m.xaqa.xb.xmp3.msky130_fd_pr__pfet_01v8[id]
+let dp20 = @m.xaqa.xb.xmpd.msky130_fd_pr__pfet_01v8[id]
+let dp21 = @m.xaqa.xb.xmpt.msky130_fd_pr__pfet_01v8[id]
+let dp22 = @m.xaqa.xb.xmpq.msky130_fd_pr__pfet_01v8[id]
+let dp23 = @m.xaqa.xb.xmpx.msky130_fd_pr__pfet_01v8[id]
+let dp24 = @m.xaqa.xb.xmc.msky130_fd_pr__nfet_01v8[id]
+let vd1a = 0 + dp1
+let voa = 0 + dp2
+let vd1b = 0 + dp3
+let vob = 0 + dp4
+let vg1 = 0 + dp5
+let vd1 = vd1a
+let vo = voa
+let i1 = abs(dp6) + abs(dp7)
+let i2 = abs(dp8)
+let i3 = abs(dp9) + abs(dp10)
+let ic1 = abs(dp11)
+let ic2 = abs(dp12) + abs(dp13)
+let dcm2 = dp14 - dp15
+let ib = abs(dp16)+abs(dp17)+abs(dp18)+abs(dp19)+abs(dp20)+abs(dp21)+abs(dp22)+abs(dp23) + abs(dp24)
+let ibb = i2 + i3 + ic1 + ic2 + ib
+let ok_q = (abs(vd1a - 0.42) lt 0.1) and (voa gt 0.3) and (voa lt vddv - 0.3) and (abs(dcm2) lt 0.1) and (abs(vd1b - vd1a) lt 1e-3) and (abs(vob - voa) lt 1e-3)
+let vd1_q = vd1
+let vg1_q = vg1
+let vo_q = vo
+let dcm2_q = dcm2
+let i1_q = i1
+let i2_q = i2
+let i3_q = i3
+let ic1_q = ic1
+let ic2_q = ic2
+let ib_q = ib
+let ibb_q = ibb
+
+let okall = ok_q
+
+end
+if okall eq 0
   option noopiter gminsteps=0
   let meth = 2
   ac dec 40 10k 10G
@@ -286,21 +345,20 @@ let dp7 = @m.xaqa.xm1n.msky130_fd_pr__nfet_01v8[id]
 let dp8 = @m.xaqa.xmt2.msky130_fd_pr__pfet_01v8[id]
 let dp9 = @m.xaqa.xm3p.msky130_fd_pr__nfet_01v8[id]
 let dp10 = @m.xaqa.xm3n.msky130_fd_pr__nfet_01v8[id]
-let dp11 = @m.xaqa.xc1.xmt.msky130_fd_pr__nfet_01v8[id]
-let dp12 = @m.xaqa.xc1.xmib.msky130_fd_pr__pfet_01v8[id]
-let dp13 = @m.xaqa.xc2.xmt.msky130_fd_pr__nfet_01v8[id]
-let dp14 = @m.xaqa.xc2.xmbn.msky130_fd_pr__pfet_01v8[id]
-let dp15 = @m.xaqa.xc2.xmb.msky130_fd_pr__nfet_01v8[vgs]
-let dp16 = @m.xaqa.xc2.xma.msky130_fd_pr__nfet_01v8[vgs]
-let dp17 = @m.xaqa.xb.xmib.msky130_fd_pr__pfet_01v8[id]
-let dp18 = @m.xaqa.xb.xmp1.msky130_fd_pr__pfet_01v8[id]
-let dp19 = @m.xaqa.xb.xmp2.msky130_fd_pr__pfet_01v8[id]
-let dp20 = @m.xaqa.xb.xmp3.msky130_fd_pr__pfet_01v8[id]
-let dp21 = @m.xaqa.xb.xmpd.msky130_fd_pr__pfet_01v8[id]
-let dp22 = @m.xaqa.xb.xmpt.msky130_fd_pr__pfet_01v8[id]
-let dp23 = @m.xaqa.xb.xmpq.msky130_fd_pr__pfet_01v8[id]
-let dp24 = @m.xaqa.xb.xmpx.msky130_fd_pr__pfet_01v8[id]
-let dp25 = @m.xaqa.xb.xmc.msky130_fd_pr__nfet_01v8[id]
+let dp11 = @m.xaqa.xc1.xmt.msky130_fd_pr__pfet_01v8[id]
+let dp12 = @m.xaqa.xc2.xmt.msky130_fd_pr__nfet_01v8[id]
+let dp13 = @m.xaqa.xc2.xmbn.msky130_fd_pr__pfet_01v8[id]
+let dp14 = @m.xaqa.xc2.xmb.msky130_fd_pr__nfet_01v8[vgs]
+let dp15 = @m.xaqa.xc2.xma.msky130_fd_pr__nfet_01v8[vgs]
+let dp16 = @m.xaqa.xb.xmib.msky130_fd_pr__pfet_01v8[id]
+let dp17 = @m.xaqa.xb.xmp1.msky130_fd_pr__pfet_01v8[id]
+let dp18 = @m.xaqa.xb.xmp2.msky130_fd_pr__pfet_01v8[id]
+let dp19 = @m.xaqa.xb.xmp3.msky130_fd_pr__pfet_01v8[id]
+let dp20 = @m.xaqa.xb.xmpd.msky130_fd_pr__pfet_01v8[id]
+let dp21 = @m.xaqa.xb.xmpt.msky130_fd_pr__pfet_01v8[id]
+let dp22 = @m.xaqa.xb.xmpq.msky130_fd_pr__pfet_01v8[id]
+let dp23 = @m.xaqa.xb.xmpx.msky130_fd_pr__pfet_01v8[id]
+let dp24 = @m.xaqa.xb.xmc.msky130_fd_pr__nfet_01v8[id]
 let vd1a = 0 + dp1
 let voa = 0 + dp2
 let vd1b = 0 + dp3
@@ -311,12 +369,12 @@ let vo = voa
 let i1 = abs(dp6) + abs(dp7)
 let i2 = abs(dp8)
 let i3 = abs(dp9) + abs(dp10)
-let ic1 = abs(dp11) + abs(dp12)
-let ic2 = abs(dp13) + abs(dp14)
-let dcm2 = dp15 - dp16
-let ib = abs(dp17)+abs(dp18)+abs(dp19)+abs(dp20)+abs(dp21)+abs(dp22)+abs(dp23)+abs(dp24) + abs(dp25)
+let ic1 = abs(dp11)
+let ic2 = abs(dp12) + abs(dp13)
+let dcm2 = dp14 - dp15
+let ib = abs(dp16)+abs(dp17)+abs(dp18)+abs(dp19)+abs(dp20)+abs(dp21)+abs(dp22)+abs(dp23) + abs(dp24)
 let ibb = i2 + i3 + ic1 + ic2 + ib
-let ok_q = (abs(vd1a - 0.6) lt 0.1) and (voa gt 0.3) and (voa lt vddv - 0.3) and (abs(dcm2) lt 0.1) and (abs(vd1b - vd1a) lt 1e-3) and (abs(vob - voa) lt 1e-3)
+let ok_q = (abs(vd1a - 0.42) lt 0.1) and (voa gt 0.3) and (voa lt vddv - 0.3) and (abs(dcm2) lt 0.1) and (abs(vd1b - vd1a) lt 1e-3) and (abs(vob - voa) lt 1e-3)
 let vd1_q = vd1
 let vg1_q = vg1
 let vo_q = vo
@@ -346,21 +404,20 @@ let dp7 = @m.xaqa.xm1n.msky130_fd_pr__nfet_01v8[id]
 let dp8 = @m.xaqa.xmt2.msky130_fd_pr__pfet_01v8[id]
 let dp9 = @m.xaqa.xm3p.msky130_fd_pr__nfet_01v8[id]
 let dp10 = @m.xaqa.xm3n.msky130_fd_pr__nfet_01v8[id]
-let dp11 = @m.xaqa.xc1.xmt.msky130_fd_pr__nfet_01v8[id]
-let dp12 = @m.xaqa.xc1.xmib.msky130_fd_pr__pfet_01v8[id]
-let dp13 = @m.xaqa.xc2.xmt.msky130_fd_pr__nfet_01v8[id]
-let dp14 = @m.xaqa.xc2.xmbn.msky130_fd_pr__pfet_01v8[id]
-let dp15 = @m.xaqa.xc2.xmb.msky130_fd_pr__nfet_01v8[vgs]
-let dp16 = @m.xaqa.xc2.xma.msky130_fd_pr__nfet_01v8[vgs]
-let dp17 = @m.xaqa.xb.xmib.msky130_fd_pr__pfet_01v8[id]
-let dp18 = @m.xaqa.xb.xmp1.msky130_fd_pr__pfet_01v8[id]
-let dp19 = @m.xaqa.xb.xmp2.msky130_fd_pr__pfet_01v8[id]
-let dp20 = @m.xaqa.xb.xmp3.msky130_fd_pr__pfet_01v8[id]
-let dp21 = @m.xaqa.xb.xmpd.msky130_fd_pr__pfet_01v8[id]
-let dp22 = @m.xaqa.xb.xmpt.msky130_fd_pr__pfet_01v8[id]
-let dp23 = @m.xaqa.xb.xmpq.msky130_fd_pr__pfet_01v8[id]
-let dp24 = @m.xaqa.xb.xmpx.msky130_fd_pr__pfet_01v8[id]
-let dp25 = @m.xaqa.xb.xmc.msky130_fd_pr__nfet_01v8[id]
+let dp11 = @m.xaqa.xc1.xmt.msky130_fd_pr__pfet_01v8[id]
+let dp12 = @m.xaqa.xc2.xmt.msky130_fd_pr__nfet_01v8[id]
+let dp13 = @m.xaqa.xc2.xmbn.msky130_fd_pr__pfet_01v8[id]
+let dp14 = @m.xaqa.xc2.xmb.msky130_fd_pr__nfet_01v8[vgs]
+let dp15 = @m.xaqa.xc2.xma.msky130_fd_pr__nfet_01v8[vgs]
+let dp16 = @m.xaqa.xb.xmib.msky130_fd_pr__pfet_01v8[id]
+let dp17 = @m.xaqa.xb.xmp1.msky130_fd_pr__pfet_01v8[id]
+let dp18 = @m.xaqa.xb.xmp2.msky130_fd_pr__pfet_01v8[id]
+let dp19 = @m.xaqa.xb.xmp3.msky130_fd_pr__pfet_01v8[id]
+let dp20 = @m.xaqa.xb.xmpd.msky130_fd_pr__pfet_01v8[id]
+let dp21 = @m.xaqa.xb.xmpt.msky130_fd_pr__pfet_01v8[id]
+let dp22 = @m.xaqa.xb.xmpq.msky130_fd_pr__pfet_01v8[id]
+let dp23 = @m.xaqa.xb.xmpx.msky130_fd_pr__pfet_01v8[id]
+let dp24 = @m.xaqa.xb.xmc.msky130_fd_pr__nfet_01v8[id]
 let vd1a = 0 + dp1
 let voa = 0 + dp2
 let vd1b = 0 + dp3
@@ -371,12 +428,12 @@ let vo = voa
 let i1 = abs(dp6) + abs(dp7)
 let i2 = abs(dp8)
 let i3 = abs(dp9) + abs(dp10)
-let ic1 = abs(dp11) + abs(dp12)
-let ic2 = abs(dp13) + abs(dp14)
-let dcm2 = dp15 - dp16
-let ib = abs(dp17)+abs(dp18)+abs(dp19)+abs(dp20)+abs(dp21)+abs(dp22)+abs(dp23)+abs(dp24) + abs(dp25)
+let ic1 = abs(dp11)
+let ic2 = abs(dp12) + abs(dp13)
+let dcm2 = dp14 - dp15
+let ib = abs(dp16)+abs(dp17)+abs(dp18)+abs(dp19)+abs(dp20)+abs(dp21)+abs(dp22)+abs(dp23) + abs(dp24)
 let ibb = i2 + i3 + ic1 + ic2 + ib
-let ok_q = (abs(vd1a - 0.6) lt 0.1) and (voa gt 0.3) and (voa lt vddv - 0.3) and (abs(dcm2) lt 0.1) and (abs(vd1b - vd1a) lt 1e-3) and (abs(vob - voa) lt 1e-3)
+let ok_q = (abs(vd1a - 0.42) lt 0.1) and (voa gt 0.3) and (voa lt vddv - 0.3) and (abs(dcm2) lt 0.1) and (abs(vd1b - vd1a) lt 1e-3) and (abs(vob - voa) lt 1e-3)
 let vd1_q = vd1
 let vg1_q = vg1
 let vo_q = vo
