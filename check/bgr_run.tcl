@@ -31,16 +31,39 @@ B0 x1 r1 v = v(r0,r1)*(1-1/(1+($tc1)*(temper-25)+2.7e-6*(temper-25)*(temper-25))
 set tcmap {sky130_fd_pr__res_xhigh_po_0p35 bgr_xhpo_tc sky130_fd_pr__res_xhigh_po_1p41 bgr_xhpo_tc141}
 # loop bench: two bench-only copies of the DUT subckt with the Tian probe between the opamp output o1 and the gate of
 # Mn2 (renamed o1x): bgr_lpa carries the voltage injection, bgr_lpb the current injection
+# text of ".subckt NAME ... .ends" in a netlist (string search: a regexp on the 1 MB extracted netlist is very slow)
+proc subckt_text {txt name} {
+    set a [string first "\n.subckt $name " $txt]
+    if {$a < 0} { error "no .subckt $name" }
+    set b [string first "\n.ends" $txt $a]
+    return [string range $txt [expr {$a+1}] [expr {$b+5}]]
+}
 proc loop_probe {net post} {
     if {$post} {
-        set sub [string trim [file_text $::pexfile]]
-    } elseif {![regexp {\n(\.subckt bgr .*?\n\.ends)} $net -> sub]} { error "loop_probe: no .subckt bgr" }
-    set gate [expr {$post ? {(\nX\S*Mn2\S* \S+ )o1 } : {(\nXMn2 \S+ )o1 }}]
+        # extracted netlist: the top subckt instantiates the device cells (XMn2 ... <cell>); Mn2's gate ports are the
+        # cell ports wired to the gate (2nd terminal) of the cell's FETs; those positions of the XMn2 line go to o1x
+        set ptxt [string map {"\n+" " "} [file_text $::pexfile]]
+        set sub [subckt_text $ptxt bgr]
+        if {![regexp -line {^XMn2 (.*)$} $sub -> mline]} { error "loop_probe: no XMn2 in the extracted netlist" }
+        set cell [lindex $mline end]; set conn [lrange $mline 0 end-1]
+        set cs [subckt_text $ptxt $cell]; set nl [string first \n $cs]
+        set cports [lrange [string range $cs 0 $nl] 2 end]; set cbody [string range $cs $nl end]
+        set gates {}
+        foreach l [split $cbody \n] { if {[regexp {^X\S* \S+ (\S+) \S+ \S+ sky130_fd_pr__nfet_01v8} $l -> gn]} { lappend gates $gn } }
+        set new {}; set orig ""
+        foreach p $cports c $conn { if {$p in $gates} { lappend new o1x; set orig $c } else { lappend new $c } }
+        if {$orig eq "" || [llength $cports] != [llength $conn]} { error "loop_probe: Mn2 gate ports not found" }
+        set sub [string map [list "\nXMn2 $mline\n" "\nXMn2 [join $new] $cell\n"] $sub]
+        set o1 $orig
+    } else {
+        if {![regexp {\n(\.subckt bgr .*?\n\.ends)} $net -> sub]} { error "loop_probe: no .subckt bgr" }
+        if {[regsub -all -nocase {(\nXMn2 \S+ )o1 } $sub {\1o1x } sub] < 1} { error "loop_probe: Mn2 gate not found" }
+        set o1 o1
+    }
     set extra ""
     foreach c {a b} v {1 0} i {0 1} {
         regsub {^\.subckt bgr } $sub ".subckt bgr_lp$c " s2
-        if {[regsub -all -nocase $gate $s2 {\1o1x } s2] < 1} { error "loop_probe: Mn2 gate not found" }
-        regsub {\n\.ends} $s2 "\nVlp o1x o1 dc 0 ac $v\nIlp 0 o1 dc 0 ac $i\n.ends" s2
+        regsub {\n\.ends} $s2 "\nVlp o1x $o1 dc 0 ac $v\nIlp 0 $o1 dc 0 ac $i\n.ends" s2
         append extra "$s2\n"
         regsub -line "^(x$c .*) bgr\$" $net "\\1 bgr_lp$c" net
     }
@@ -93,7 +116,7 @@ foreach b $opt(-benches) {
         regsub {\n\.subckt bgr .*?\n\.ends} $net "\n.include [file join $root build bgr layout bgr.pex_rc.spice]" net
         set pf [open [file join $root build bgr layout bgr.pex_rc.spice]]; set ptxt [read $pf]; close $pf
         set pf [open $nd/bgr_pex_tc.spice w]; puts $pf [add_clamps [string map $tcmap $ptxt]]; close $pf
-        set net [string map [list [file join $root build bgr layout bgr.pex_rc.spice] bgr_pex_tc.spice] $net]
+        set net [string map [list [file join $root build bgr layout bgr.pex_rc.spice] [file join $nd bgr_pex_tc.spice]] $net]
     }
     set net [string map $tcmap $net]
     if {$tb eq "tb_bgr_loop"} { set net [loop_probe $net $post] }

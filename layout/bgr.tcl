@@ -4,14 +4,13 @@
 # above them, rows of devices, each with a routing channel above it (met2 risers from every terminal, one met3 track per net),
 # joined by met4 trunks right of the guard ring (ports at the trunk tops):
 #   row 1: core mirror and every pg-gated pfet   row 2: input pair (dummy A B B A dummy)   row 3: nfets + Msp
-#   row 4: 0.35 um resistors (Rz, R5 string, VDD/2 divider)   row 5: compensation MIM, 4 x 30x30 (spacing ::capgap)
+#   row 4: 0.35 um resistors (Rz, R5 string, VDD/2 divider)   row 5: compensation MIM, 4 x 30x30
 crashbackups stop
 file delete -force bgr.mag
 load bgr -silent
 snap internal
 box 0 0 0 0
 set ::bb {}
-set ::capgap 2.0
 # place a kit device with its bbox lower-left at (x,y) um; returns {x1 y1 x2 y2} in um
 proc place {inst dev x y args} {
     box ${x}um ${y}um ${x}um ${y}um
@@ -69,8 +68,9 @@ foreach {pre n l top bot} {Rz 2 10 o1 o1z  Re 12 20 vref_cm1 VSS  Rva 20 20 VDD 
     lappend ::rchains $units
 }
 set r5 {}
-foreach c {Cc1 Cc2 Cc3 Cc4} { lappend r5 [list $c sky130_fd_pr__cap_mim_m3_1 {w 30 l 30} {o1z VSS}] }
-set ::rowdefs [list $r1 2.0 $r2 2.0 $r3 2.0 $r4 1.5 $r5 $::capgap]
+# space after each MIM (um): the plates' met3 reaches 1.46 um past the cell box, capm spacing (0.84 um) = space + 0.4
+foreach c {Cc1 Cc2 Cc3 Cc4} sp {2.0 2.0 2.0 2.0} { lappend r5 [list $c sky130_fd_pr__cap_mim_m3_1 {w 30 l 30} {o1z VSS} $sp] }
+set ::rowdefs [list $r1 2.0 $r2 2.0 $r3 2.0 $r4 1.5 $r5 2.0]
 # rows are placed bottom-up; the channel above a row holds one met3 track per net of that row
 set ::ch0lo 123.0
 proc rownets {row} { set s {}; foreach d $row { foreach n [lindex $d 3] { if {$n ne "-" && $n ni $s} { lappend s $n } } }; return $s }
@@ -85,7 +85,7 @@ foreach {row gap} $::rowdefs {
     foreach d $row {
         lassign $d nm dev par nets
         set b [place $nm $dev $fx $y {*}$par]
-        set fx [expr {round(([lindex $b 2] + $gap)*100)/100.0}]
+        set fx [expr {round(([lindex $b 2] + ([llength $d] > 4 ? [lindex $d 4] : $gap))*100)/100.0}]
         set ytop [expr {max($ytop, [lindex $b 3])}]
         dict set ::rowof $nm $k
     }

@@ -208,6 +208,8 @@ dict for {ch ns} $chnets {
         set xl [lsort -real [dict get $pxs "$ch $n"]]
         set a [expr {[lindex $xl 0]-0.3}]; set b [expr {[dict exists $trunk $n] ? [dict get $trunk $n]+0.3 : [lindex $xl end]+0.3}]
         rect metal3 $a [expr {$y-0.3}] $b [expr {$y+0.3}]
+        # net name on the track (internal nets keep their schematic names in the extracted netlists)
+        if {$n ni $::ports} { box ${a}um [expr {$y-0.3}]um [expr {$a+0.6}]um [expr {$y+0.3}]um; label $n FreeSans 0.3um 0 0 0 c metal3 }
         if {[dict exists $trunk $n]} { v3p [dict get $trunk $n] $y }
         if {$n eq "VSS"} { set xr [expr {$gx2-$w/2}]; v2p $xr $y; v1p $xr $y }
     }

@@ -1,0 +1,1 @@
+make -s bgr-layout
