@@ -25,12 +25,16 @@ namespace eval fepost {
             for {set i 0} {$i < [llength $lv]-1} {incr i} {
                 lassign [lindex $lv $i] p0 i0 m0; lassign [lindex $lv [expr {$i+1}]] p1 i1 m1
                 set sl [expr {($m1-$m0)/($p1-$p0)}]
-                if {abs($sl-3.0) < $bdev} { set bdev [expr {abs($sl-3.0)}]; set best [list $sl $p0 $p1 [expr {min($i0,$i1)}]] }
+                if {abs($sl-3.0) < $bdev} { set bdev [expr {abs($sl-3.0)}]; set best [list $sl $p0 $p1 [expr {min($i0,$i1)}] $i0 $i1] }
             }
             if {[llength $best]} {
-                lassign $best sl p0 p1 v
+                lassign $best sl p0 p1 v i0 i1
                 dict set out fe_iip3_${tag}_slope $sl
                 dict set out fe_iip3_${tag}_pin_lo_dbm $p0
+                dict set out fe_iip3_${tag}_pin_hi_dbm $p1
+                # both extrapolations of the kept pair (from its lower and its upper level); the row takes the lower
+                dict set out fe_iip3_${tag}_at_lo_dbm $i0
+                dict set out fe_iip3_${tag}_at_hi_dbm $i1
                 if {$sl >= 2.7 && $sl <= 3.3} { dict set out fe_iip3_${tag}_dbm $v } else { dict set out fe_iip3_${tag}_dbm "slope_out_of_2.7-3.3" }
             }
             append csv [format "%s,%s\n" $d [join [concat {*}[lmap r $lv {lrange $r 0 2}]] ,]]

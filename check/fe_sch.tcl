@@ -10,15 +10,16 @@ set xs [file normalize [file join [file dirname [info script]] .. xschem]]
 # swings with the source); the switches are I 60 um / Q 40 um (wider switches lose more to the off half's node)
 # res_xhigh_po_5p73 L=0.76 -> 300 ohm (353 ohm/um + heads), _0p69 L=0.95 -> 2.99 kohm, _0p35 L=20 -> 147 kohm
 array set S {
-    wn 29 nfn 8   wp 203 nfp 40  lcg 0.15
+    wn 58 nfn 16  wp 142.1 nfp 28  lcg 0.15
     ccn 17.2  ccp 44.6   rg_l 20
     csrc_w 28.7 csrc_mf 6
     wsn 120 nfsn 24 lsn 0.25   wsp 200 nfsp 40 lsp 0.15
     wain 226 nfain 40 lain 0.25   waip 186 nfaip 36 laip 0.15
     rdeg_l 0.76  ndeg_n 2  ndeg_p 3   rai_l 0.95
     cai_w 25.6  cai_mf 4
-    cmb_w 20    cmb_mf 2
-    wswi 60 nfswi 12  wswq 40 nfswq 8  lsw 0.15
+    cmb_w 20    cmb_mf 4
+    wswi 50 nfswi 10  wswq 50 nfswq 10  lsw 0.15
+    clo_w 31.5  rlo_l 1.65
 }
 
 # LNTA, split port (per side s): NMOS CG source = in_s (balun), PMOS CG source sp_s joined to it by a 10 pF MIM;
@@ -68,7 +69,8 @@ proc mixer {} {
     global xs S
     sch::new
     foreach pn {{dnp inout} {dnn inout} {dpp inout} {dpn inout} {lo0 inout} {lo90 inout} {lo180 inout} {lo270 inout}
-                {bip inout} {bin inout} {bqp inout} {bqn inout} {bwi inout} {bwq inout} {gnd inout}} { sch::port {*}$pn }
+                {bip inout} {bin inout} {bqp inout} {bqn inout} {bwi inout} {bwq inout}
+                {vg0 inout} {vg90 inout} {vg180 inout} {vg270 inout} {gnd inout}} { sch::port {*}$pn }
     foreach s {p n} {
         foreach h {i q} {
             sch::mim CB${h}n$s $S(cmb_w) $S(cmb_w) $S(cmb_mf) dn$s m$h$s
@@ -79,7 +81,17 @@ proc mixer {} {
     # with the body at ground the I switches (source ~0.85 V) had Vth ~1 V against a 0.8-0.94 V gate drive
     # I half 240 um: its CM sits VSG below VDD (0.86 V tt, ~0.83 V ss), so the LO-high drive is 0.79 V at ss/1.62 V
     # (Ron 213 ohm at 40 um); the Q half (CM 0.77 V) 120 um. The ideal LO drives the gates (LO buffers: phase 2).
-    foreach {h a b} {i lo0 lo180 q lo90 lo270} {
+    # AC-coupled LO (issue 5, round 3): each LO phase drives its two switch gates (net g<phase>) through a 2.0 pF MIM
+    # (31.5 x 31.5); the gate DC comes from pin vg<phase> through 5.0 kohm (res_xhigh_po_0p69 L=1.65; tau ~11 ns, 26 LO
+    # periods). In the chain vg0 = vg180 = the I half's CM (the bwi net) and vg90 = vg270 = the Q half's (bwq): the gate then
+    # swings from V_CM - VDD/4 (off, VGS -0.4 V) to V_CM + 3 VDD/4 (on, VGS 1.22 V at 1.62 V) instead of 0..VDD, whose
+    # on-drive VDD - V_CM was 0.79 V for the I half at ss/1.62 V (Ron 142 ohm). Max |VGS| 0.75 VDD = 1.49 V at 1.98 V.
+    # Static-LO benches drive vg<phase> to the on / off levels directly.
+    foreach a {0 90 180 270} {
+        sch::mim CLO$a $S(clo_w) $S(clo_w) 1 lo$a g$a
+        sch::res RLO$a 0p69 $S(rlo_l) 1 g$a vg$a gnd
+    }
+    foreach {h a b} {i g0 g180 q g90 g270} {
         set w $S(wsw$h); set nf $S(nfsw$h)
         sch::fet n S${h}1 $w $S(lsw) $nf 1 m${h}p $a b${h}p bw$h
         sch::fet n S${h}2 $w $S(lsw) $nf 1 m${h}p $b b${h}n bw$h
@@ -96,14 +108,15 @@ proc frontend {name xcpl} {
     sch::new
     foreach pn {{inp inout} {inn inout} {vbn inout} {vbp inout} {vbsn inout} {vbsp inout} {vbias_ai_n inout} {vbias_ai_p inout}
                 {topp inout} {topn inout} {botp inout} {botn inout} {lo0 inout} {lo90 inout} {lo180 inout} {lo270 inout}
-                {bip inout} {bin inout} {bqp inout} {bqn inout} {bwi inout} {bwq inout} {vdd inout} {gnd inout}} { sch::port {*}$pn }
+                {bip inout} {bin inout} {bqp inout} {bqn inout} {bwi inout} {bwq inout} {vdd inout} {gnd inout}
+                {vg0 inout} {vg90 inout} {vg180 inout} {vg270 inout}} { sch::port {*}$pn }
     sch::sub lnta.sym XL {inp inp inn inn dnp dnp dnn dnn dpp dpp dpn dpn vbn vbn vbp vbp vbsn vbsn vbsp vbsp vdd vdd gnd gnd}
     foreach s {p n} {
         set xn [expr {$xcpl ? "dp$s" : "dn$s"}]; set xp [expr {$xcpl ? "dn$s" : "dp$s"}]
         sch::sub ai_n.sym XAN$s [list in dn$s out top$s vb vbias_ai_n x $xn gnd gnd]
         sch::sub ai_p.sym XAP$s [list in dp$s out bot$s vb vbias_ai_p x $xp gnd gnd]
     }
-    sch::sub mixer.sym XM {dnp dnp dnn dnn dpp dpp dpn dpn lo0 lo0 lo90 lo90 lo180 lo180 lo270 lo270 bip bip bin bin bqp bqp bqn bqn bwi bwi bwq bwq gnd gnd}
+    sch::sub mixer.sym XM {dnp dnp dnn dnn dpp dpp dpn dpn lo0 lo0 lo90 lo90 lo180 lo180 lo270 lo270 bip bip bin bin bqp bqp bqn bqn bwi bwi bwq bwq vg0 vg0 vg90 vg90 vg180 vg180 vg270 vg270 gnd gnd}
     sch::save $xs/$name.sch
     sch::symbol $xs/$name.sym $name $sch::pins
 }

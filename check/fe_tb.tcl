@@ -30,21 +30,21 @@ CRSP vbsp 0 1u
 .nodeset v(inp)=0.2 v(inn)=0.2 v(xfe.xl.spp)={vdd-0.2} v(xfe.xl.spn)={vdd-0.2}
 * CG gate bias: one finger of each CG device (nfet 3.625/0.15, pfet 5.075/0.15), source at the cell's source level,
 * drain at 0.7 V from the source (the cell's VDS at tt: 0.73 / 0.69 V), gate set by a slow ideal loop so the finger
-* carries in_cg/8 (ip_cg/40: the cells have 8 / 40 fingers): the cell's current density at the cell's VDS, as a cascoded reference would set it
+* carries in_cg/16 (ip_cg/28: the cells have 16 / 28 fingers): the cell's current density at the cell's VDS, as a cascoded reference would set it
 * (the former diode replica at VDS = VGS ~ 0.9 V left the cells 10-18 % short of current through DIBL and CLM).
 * A drain copied from the cell's own drain node was tried: positive feedback through the AI, latched at ff.
 VRCN rcn 0 0.2
 VRCMN rcdn1 rcdn 0
 VRCDN rcdn1 0 0.9
 XRCN rcdn vbn rcn rcn sky130_fd_pr__nfet_01v8 W=3.625 L=0.15 nf=1
-BRCN vbnx 0 V={max(0.3,min(vdd,0.9 + 2e5*(in_cg/8 - i(VRCMN))))}
+BRCN vbnx 0 V={max(0.3,min(vdd,0.9 + 2e5*(in_cg/16 - i(VRCMN))))}
 RRCN vbnx vbn 1e6
 CRCN vbn 0 1u
 VRCP rcp 0 {vdd-0.2}
 VRCMP rcdp rcdp1 0
 VRCDP rcdp1 0 {vdd-0.9}
 XRCP rcdp vbp rcp rcp sky130_fd_pr__pfet_01v8 W=5.075 L=0.15 nf=1
-BRCP vbpx 0 V={max(0,min(vdd-0.3,vdd-0.9 - 2e5*(ip_cg/40 - i(VRCMP))))}
+BRCP vbpx 0 V={max(0,min(vdd-0.3,vdd-0.9 - 2e5*(ip_cg/28 - i(VRCMP))))}
 RRCP vbpx vbp 1e6
 CRCP vbp 0 1u
 .nodeset v(vbn)=1.1 v(vbnx)=1.1 v(vbp)={vdd-1.05} v(vbpx)={vdd-1.05}
@@ -100,13 +100,24 @@ VL0 lo0 0 pulse(0 {vdd} {0.00/flo} 15p 15p {0.25/flo-15p} {1/flo})
 VL90 lo90 0 pulse(0 {vdd} {0.25/flo} 15p 15p {0.25/flo-15p} {1/flo})
 VL180 lo180 0 pulse(0 {vdd} {0.50/flo} 15p 15p {0.25/flo-15p} {1/flo})
 VL270 lo270 0 pulse(0 {vdd} {0.75/flo} 15p 15p {0.25/flo-15p} {1/flo})
+* switch gate bias (AC-coupled LO): the half's baseband CM, as in the chain (vg0 = vg180 = bwi net, vg90 = vg270 = bwq net)
+EG0 vg0 0 vcmi 0 1
+EG180 vg180 0 vcmi 0 1
+EG90 vg90 0 vcmq 0 1
+EG270 vg270 0 vcmq 0 1
 }
-# static LO: I0 switch on, the others off (one switch per side conducts, as at any instant of the 25 % LO)
+# static LO: I0 switch on, the others off (one switch per side conducts, as at any instant of the 25 % LO). The LO is
+# AC-coupled to the gates, so the static gate levels are set through the bias pins: on = V_CM + 3 VDD/4, off = V_CM - VDD/4
+# (the levels the AC-coupled 0..VDD 25 % LO settles to around the V_CM bias)
 set lo_static {
-VL0 lo0 0 {vdd}
+VL0 lo0 0 0
 VL90 lo90 0 0
 VL180 lo180 0 0
 VL270 lo270 0 0
+BG0 vg0 0 V={v(vcmi)+0.75*vdd}
+BG180 vg180 0 V={v(vcmi)-0.25*vdd}
+BG90 vg90 0 V={v(vcmq)-0.25*vdd}
+BG270 vg270 0 V={v(vcmq)-0.25*vdd}
 }
 
 # operating-point report shared by the benches (writes result.txt)
@@ -150,7 +161,7 @@ echo "fe_vgs_sw_i $&vgs_swi" >> result.txt
 
 proc dut {sym} {
     sch::sub $sym.sym XFE {inp inp inn inn vbn vbn vbp vbp vbsn vbsn vbsp vbsp vbias_ai_n vbias_ai_n vbias_ai_p vbias_ai_p
-        topp topp topn topn botp botp botn botn lo0 lo0 lo90 lo90 lo180 lo180 lo270 lo270 bip bip bin bin bqp bqp bqn bqn bwi vcmi bwq vcmq vdd vdd gnd 0}
+        topp topp topn topn botp botp botn botn lo0 lo0 lo90 lo90 lo180 lo180 lo270 lo270 bip bip bin bin bqp bqp bqn bqn bwi vcmi bwq vcmq vdd vdd gnd 0 vg0 vg0 vg90 vg90 vg180 vg180 vg270 vg270}
 }
 proc bench {name sym text} {
     global xs
@@ -226,12 +237,7 @@ VS2 mid 0 dc 0 sin(0 {2*va} {f0*(nn+2)/nn})
 .control
 @OPCTL@
 setplot const
-let levels = vector(4)
-let levels[0] = -36
-let levels[1] = -30
-let levels[2] = -24
-let levels[3] = -18
-let nlev = length(levels)
+@LEVELS@let nlev = length(levels)
 if formv gt 0
   let nlist = vector(9)
   let nlist[0] = 4
@@ -260,8 +266,8 @@ while k lt nn_n
     alterparam va = $&vaval
     alterparam nn = $&nval
     reset
-    let tw = (1 + (nval le 14))/dval
-    let tstart = 30e-9 + (nval gt 14)*150e-9
+    let tw = @NPER@/dval
+    let tstart = @TSTART@ + (nval gt 14)*150e-9
     let tstop = tstart + tw
     tran 3p $&tstop $&tstart
     let idiff = i(VMIP) - i(VMIN)
@@ -279,9 +285,14 @@ while k lt nn_n
 end
 .endc
 }
+    global iip3_levels iip3_nper iip3_tstart
+    set lv "let levels = vector([llength $iip3_levels])\n"
+    set k 0; foreach l $iip3_levels { append lv "let levels\[$k\] = $l\n"; incr k }
+    set ctl [string map [list @LEVELS@ $lv @NPER@ $iip3_nper @TSTART@ $iip3_tstart] $ctl]
     set ctl [string map [list @OPCTL@ $opctl @DFT@ "[dft idiff f1 a hw][dft idiff f2 b hw][dft idiff 2.4e9 c hw]"] $ctl]
     bench $name $sym "$common$lo_static\n$ctl"
 }
+set iip3_levels {-36 -30 -24 -18}; set iip3_nper {(1 + (nval le 14))}; set iip3_tstart 30e-9
 iip3_bench tb_fe_iip3 frontend
 iip3_bench tb_fe_iip3_plain frontend_plain
 

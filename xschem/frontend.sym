@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 -80 480 80 480 {}
-L 4 -80 -20 -80 480 {}
-L 4 80 -20 80 480 {}
+L 4 -80 560 80 560 {}
+L 4 -80 -20 -80 560 {}
+L 4 80 -20 80 560 {}
 L 4 -100 0 -80 0 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=inp dir=inout}
 T {inp} -75 -6 0 0 0.2 0.2 {}
@@ -83,5 +83,17 @@ T {vdd} -75 434 0 0 0.2 0.2 {}
 L 4 -100 460 -80 460 {}
 B 5 -102.5 457.5 -97.5 462.5 {name=gnd dir=inout}
 T {gnd} -75 454 0 0 0.2 0.2 {}
-T {@symname} -60 485 0 0 0.3 0.3 {}
+L 4 -100 480 -80 480 {}
+B 5 -102.5 477.5 -97.5 482.5 {name=vg0 dir=inout}
+T {vg0} -75 474 0 0 0.2 0.2 {}
+L 4 -100 500 -80 500 {}
+B 5 -102.5 497.5 -97.5 502.5 {name=vg90 dir=inout}
+T {vg90} -75 494 0 0 0.2 0.2 {}
+L 4 -100 520 -80 520 {}
+B 5 -102.5 517.5 -97.5 522.5 {name=vg180 dir=inout}
+T {vg180} -75 514 0 0 0.2 0.2 {}
+L 4 -100 540 -80 540 {}
+B 5 -102.5 537.5 -97.5 542.5 {name=vg270 dir=inout}
+T {vg270} -75 534 0 0 0.2 0.2 {}
+T {@symname} -60 565 0 0 0.3 0.3 {}
 T {@name} -60 -45 0 0 0.2 0.2 {}

@@ -28,6 +28,10 @@ C {iopin.sym} -400 -1000 0 0 {name=p20 lab=bwi}
 C {iopin.sym} -400 -1040 0 0 {name=p21 lab=bwq}
 C {iopin.sym} -400 -1080 0 0 {name=p22 lab=vdd}
 C {iopin.sym} -400 -1120 0 0 {name=p23 lab=gnd}
+C {iopin.sym} -400 -1160 0 0 {name=p24 lab=vg0}
+C {iopin.sym} -400 -1200 0 0 {name=p25 lab=vg90}
+C {iopin.sym} -400 -1240 0 0 {name=p26 lab=vg180}
+C {iopin.sym} -400 -1280 0 0 {name=p27 lab=vg270}
 C {lnta.sym} 0 0 0 0 {name=XL}
 C {lab_pin.sym} -100 0 0 0 {name=l1 sig_type=std_logic lab=inp}
 C {lab_pin.sym} -100 20 0 0 {name=l2 sig_type=std_logic lab=inn}
@@ -80,4 +84,8 @@ C {lab_pin.sym} 1400 200 0 0 {name=l43 sig_type=std_logic lab=bqp}
 C {lab_pin.sym} 1400 220 0 0 {name=l44 sig_type=std_logic lab=bqn}
 C {lab_pin.sym} 1400 240 0 0 {name=l45 sig_type=std_logic lab=bwi}
 C {lab_pin.sym} 1400 260 0 0 {name=l46 sig_type=std_logic lab=bwq}
-C {lab_pin.sym} 1400 280 0 0 {name=l47 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1400 280 0 0 {name=l47 sig_type=std_logic lab=vg0}
+C {lab_pin.sym} 1400 300 0 0 {name=l48 sig_type=std_logic lab=vg90}
+C {lab_pin.sym} 1400 320 0 0 {name=l49 sig_type=std_logic lab=vg180}
+C {lab_pin.sym} 1400 340 0 0 {name=l50 sig_type=std_logic lab=vg270}
+C {lab_pin.sym} 1400 360 0 0 {name=l51 sig_type=std_logic lab=gnd}

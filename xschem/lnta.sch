@@ -16,12 +16,12 @@ C {iopin.sym} -400 -520 0 0 {name=p8 lab=vbsn}
 C {iopin.sym} -400 -560 0 0 {name=p9 lab=vbsp}
 C {iopin.sym} -400 -600 0 0 {name=p10 lab=vdd}
 C {iopin.sym} -400 -640 0 0 {name=p11 lab=gnd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MNp W=29 L=0.15 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MNp W=58 L=0.15 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=dnp}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=gnp}
 C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=inp}
-C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=MPp W=203 L=0.15 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=MPp W=142.1 L=0.15 nf=28 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 30 0 0 {name=l5 sig_type=std_logic lab=dpp}
 C {lab_pin.sym} 280 0 0 0 {name=l6 sig_type=std_logic lab=gpp}
 C {lab_pin.sym} 320 -30 0 0 {name=l7 sig_type=std_logic lab=spp}
@@ -53,12 +53,12 @@ C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 300 0 0 {name=RGPp L=20 model=res_xhigh
 C {lab_pin.sym} 0 270 0 0 {name=l26 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 0 330 0 0 {name=l27 sig_type=std_logic lab=gpp}
 C {lab_pin.sym} -20 300 0 0 {name=l28 sig_type=std_logic lab=gnd}
-C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=MNn W=29 L=0.15 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=MNn W=58 L=0.15 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 270 0 0 {name=l29 sig_type=std_logic lab=dnn}
 C {lab_pin.sym} 280 300 0 0 {name=l30 sig_type=std_logic lab=gnn}
 C {lab_pin.sym} 320 330 0 0 {name=l31 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 320 300 0 0 {name=l32 sig_type=std_logic lab=inn}
-C {sky130_fd_pr/pfet_01v8.sym} 600 300 0 0 {name=MPn W=203 L=0.15 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 300 0 0 {name=MPn W=142.1 L=0.15 nf=28 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 330 0 0 {name=l33 sig_type=std_logic lab=dpn}
 C {lab_pin.sym} 580 300 0 0 {name=l34 sig_type=std_logic lab=gpn}
 C {lab_pin.sym} 620 270 0 0 {name=l35 sig_type=std_logic lab=spn}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 -80 300 80 300 {}
-L 4 -80 -20 -80 300 {}
-L 4 80 -20 80 300 {}
+L 4 -80 380 80 380 {}
+L 4 -80 -20 -80 380 {}
+L 4 80 -20 80 380 {}
 L 4 -100 0 -80 0 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=dnp dir=inout}
 T {dnp} -75 -6 0 0 0.2 0.2 {}
@@ -54,7 +54,19 @@ L 4 -100 260 -80 260 {}
 B 5 -102.5 257.5 -97.5 262.5 {name=bwq dir=inout}
 T {bwq} -75 254 0 0 0.2 0.2 {}
 L 4 -100 280 -80 280 {}
-B 5 -102.5 277.5 -97.5 282.5 {name=gnd dir=inout}
-T {gnd} -75 274 0 0 0.2 0.2 {}
-T {@symname} -60 305 0 0 0.3 0.3 {}
+B 5 -102.5 277.5 -97.5 282.5 {name=vg0 dir=inout}
+T {vg0} -75 274 0 0 0.2 0.2 {}
+L 4 -100 300 -80 300 {}
+B 5 -102.5 297.5 -97.5 302.5 {name=vg90 dir=inout}
+T {vg90} -75 294 0 0 0.2 0.2 {}
+L 4 -100 320 -80 320 {}
+B 5 -102.5 317.5 -97.5 322.5 {name=vg180 dir=inout}
+T {vg180} -75 314 0 0 0.2 0.2 {}
+L 4 -100 340 -80 340 {}
+B 5 -102.5 337.5 -97.5 342.5 {name=vg270 dir=inout}
+T {vg270} -75 334 0 0 0.2 0.2 {}
+L 4 -100 360 -80 360 {}
+B 5 -102.5 357.5 -97.5 362.5 {name=gnd dir=inout}
+T {gnd} -75 354 0 0 0.2 0.2 {}
+T {@symname} -60 385 0 0 0.3 0.3 {}
 T {@name} -60 -45 0 0 0.2 0.2 {}

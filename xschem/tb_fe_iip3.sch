@@ -29,6 +29,10 @@ C {lab_pin.sym} -100 400 0 0 {name=l21 sig_type=std_logic lab=vcmi}
 C {lab_pin.sym} -100 420 0 0 {name=l22 sig_type=std_logic lab=vcmq}
 C {lab_pin.sym} -100 440 0 0 {name=l23 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -100 460 0 0 {name=l24 sig_type=std_logic lab=0}
+C {lab_pin.sym} -100 480 0 0 {name=l25 sig_type=std_logic lab=vg0}
+C {lab_pin.sym} -100 500 0 0 {name=l26 sig_type=std_logic lab=vg90}
+C {lab_pin.sym} -100 520 0 0 {name=l27 sig_type=std_logic lab=vg180}
+C {lab_pin.sym} -100 540 0 0 {name=l28 sig_type=std_logic lab=vg270}
 C {code_shown.sym} -900 -200 0 0 {name=CTL only_toplevel=false value=".include corner.inc
 .param in_cg=0.7m ip_cg=0.53m flo=2.4e9
 * balun: 50 ohm single-ended to 100 ohm differential, 1:sqrt2 (L ratio 1:2), k = 0.9, 20 nH secondary,
@@ -55,21 +59,21 @@ CRSP vbsp 0 1u
 .nodeset v(inp)=0.2 v(inn)=0.2 v(xfe.xl.spp)=\{vdd-0.2\} v(xfe.xl.spn)=\{vdd-0.2\}
 * CG gate bias: one finger of each CG device (nfet 3.625/0.15, pfet 5.075/0.15), source at the cell's source level,
 * drain at 0.7 V from the source (the cell's VDS at tt: 0.73 / 0.69 V), gate set by a slow ideal loop so the finger
-* carries in_cg/8 (ip_cg/40: the cells have 8 / 40 fingers): the cell's current density at the cell's VDS, as a cascoded reference would set it
+* carries in_cg/16 (ip_cg/28: the cells have 16 / 28 fingers): the cell's current density at the cell's VDS, as a cascoded reference would set it
 * (the former diode replica at VDS = VGS ~ 0.9 V left the cells 10-18 % short of current through DIBL and CLM).
 * A drain copied from the cell's own drain node was tried: positive feedback through the AI, latched at ff.
 VRCN rcn 0 0.2
 VRCMN rcdn1 rcdn 0
 VRCDN rcdn1 0 0.9
 XRCN rcdn vbn rcn rcn sky130_fd_pr__nfet_01v8 W=3.625 L=0.15 nf=1
-BRCN vbnx 0 V=\{max(0.3,min(vdd,0.9 + 2e5*(in_cg/8 - i(VRCMN))))\}
+BRCN vbnx 0 V=\{max(0.3,min(vdd,0.9 + 2e5*(in_cg/16 - i(VRCMN))))\}
 RRCN vbnx vbn 1e6
 CRCN vbn 0 1u
 VRCP rcp 0 \{vdd-0.2\}
 VRCMP rcdp rcdp1 0
 VRCDP rcdp1 0 \{vdd-0.9\}
 XRCP rcdp vbp rcp rcp sky130_fd_pr__pfet_01v8 W=5.075 L=0.15 nf=1
-BRCP vbpx 0 V=\{max(0,min(vdd-0.3,vdd-0.9 - 2e5*(ip_cg/40 - i(VRCMP))))\}
+BRCP vbpx 0 V=\{max(0,min(vdd-0.3,vdd-0.9 - 2e5*(ip_cg/28 - i(VRCMP))))\}
 RRCP vbpx vbp 1e6
 CRCP vbp 0 1u
 .nodeset v(vbn)=1.1 v(vbnx)=1.1 v(vbp)=\{vdd-1.05\} v(vbpx)=\{vdd-1.05\}
@@ -118,10 +122,14 @@ LS s1 inn \{lsec\}
 RLS inp s1 \{rsec\}
 KB LP LS \{kb\}
 
-VL0 lo0 0 \{vdd\}
+VL0 lo0 0 0
 VL90 lo90 0 0
 VL180 lo180 0 0
 VL270 lo270 0 0
+BG0 vg0 0 V=\{v(vcmi)+0.75*vdd\}
+BG180 vg180 0 V=\{v(vcmi)-0.25*vdd\}
+BG90 vg90 0 V=\{v(vcmq)-0.25*vdd\}
+BG270 vg270 0 V=\{v(vcmq)-0.25*vdd\}
 
 
 .param va=10m nn=12 f0=2.4e9
