@@ -1,7 +1,8 @@
 # Holds the reference's figures (spec rows ref_*, and bgr_pm >= 45 deg from the brief's PM invariant) against spec/ at the CI corners.
-# usage: tclsh check/bgr_check.tcl ?-meas DIR?   exits 1 on any FAIL, missing or unparsable value, or missing corner
+# usage: tclsh check/bgr_check.tcl ?-meas DIR? ?-mc 0|1?   exits 1 on any FAIL, missing or unparsable value, or missing corner
+#        (-mc 0: no Monte Carlo rows, for the post-layout figures in build/meas_post; every other row is still required)
 source [file join [file dirname [info script]] spec.tcl]
-set opt [dict create -meas [file join $spec::root build meas]]
+set opt [dict create -meas [file join $spec::root build meas] -mc 1]
 foreach {k v} $argv { dict set opt $k $v }
 set by [spec::load_dir [dict get $opt -meas]]
 set required [corners::names ci]
@@ -22,6 +23,7 @@ foreach r $rows {
 # Monte Carlo (mismatch, tt_mm, 1.8 V, 27 C; doc/bgr.md): VBG sigma <= 3 % of the mean (the 1.8 V/-40..125 C budget of the
 # users: a 3-sigma VBG error of 9 % keeps the 5 uA bias currents within +-10 %), worst supply current <= the ref_current limit
 set mcf [file join [dict get $opt -meas] tb_bgr_mc__mc_tt_1v80_27.meas]
+if {![dict get $opt -mc]} { puts "bgr_check: [expr {$fail ? "FAIL" : "PASS"}] (no MC rows)"; exit $fail }
 set mc {}
 if {[file exists $mcf]} { set h [open $mcf]; foreach l [split [read $h] \n] { if {[llength $l] == 2} { dict set mc {*}$l } }; close $h }
 set ilim [dict get [lindex [lsearch -all -inline -index 1 [lmap r [spec::rows] {list $r [dict get $r id]}] ref_current] 0 0] limit]

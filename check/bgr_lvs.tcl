@@ -17,6 +17,11 @@ exec netgen -batch lvs "bgr_lay.spice bgr" "bgr_sch.spice bgr" $pdk/sky130A/libs
 set fh [open $dir/lvs.out]; set out [read $fh]; close $fh
 foreach l [split $out \n] { if {[regexp {^(Number of (devices|nets)|Final result|Circuits match|Property errors)} $l]} { puts "  $l" } }
 puts "  unmatched net/device lines: [regexp -all {no matching} $out]"
-set ok [expr {[regexp {Circuits match uniquely} $out] && ![regexp {Property errors were found} $out]}]
+# PASS only on netgen's final verdict "Circuits match uniquely." with no property errors, no pin-matching failure,
+# and every schematic port present in the layout's pin list
+set ok [expr {[regexp -line {^Final result: Circuits match uniquely\.$} $out] && ![regexp -nocase {Property errors were found|failed pin matching|Netlists do not match} $out]}]
+foreach p {VDD VSS vbg vref_cm1 vref_cm2 ibias_n_5u_1 ibias_n_5u_2 ibias_n_5u_3 ibias_n_5u_4 ibias_p_5u_1 ibias_p_5u_2} {
+    if {![regexp -line "^\\.subckt bgr .*\\m$p\\M" [string map {"\n+" " "} [exec cat $dir/bgr_lay.spice]]]} { puts "  layout has no pin $p"; set ok 0 }
+}
 puts "bgr_lvs: [expr {$ok ? "PASS" : "FAIL (see build/bgr/lvs/lvs.out)"}]"
 exit [expr {!$ok}]

@@ -1,5 +1,8 @@
 # Parasitic extraction of build/bgr/layout/bgr.mag (Magic): C to substrate and coupling (cthresh 0) and the routing's
-# resistance (extresist), device cells kept as subcircuits (instance names survive: the loop bench finds Mn2).
+# resistance (extresist; VSS excluded: the substrate ring and pnp collectors gave 16.5k of the 17k resistors and made the
+# temperature sweep ~10x slower; VSS carries the core current only through the R strings' bottom ends); no resistance inside
+# the kit device cells (their .res.ext are dropped: terminal resistances belong to the device models; the pnp's base/collector
+# ring mesh alone was 388 resistors per instance, x49). Device cells stay subcircuits (instance names survive: loop bench finds Mn2).
 # Writes build/bgr/layout/bgr.pex_rc.spice, the netlist check/bgr_run.tcl -post 1 simulates in place of the schematic.
 # usage: tclsh check/bgr_pex.tcl   (after make bgr-ring); exits 1 if the netlist is missing, has no .subckt bgr with the
 #        schematic's ports in order, or has fewer devices than the schematic's LVS netlist
@@ -20,7 +23,9 @@ extract all
 ext2sim labels on
 ext2sim
 extresist tolerance 10
+extresist ignore VSS
 extresist all
+foreach f [glob -nocomplain sky130_fd_pr__*.res.ext] { file delete $f }
 ext2spice lvs
 ext2spice cthresh 0
 ext2spice extresist on

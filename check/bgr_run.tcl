@@ -42,7 +42,7 @@ proc loop_probe {net post} {
     if {$post} {
         # extracted netlist: the top subckt instantiates the device cells (XMn2 ... <cell>); Mn2's gate ports are the
         # cell ports wired to the gate (2nd terminal) of the cell's FETs; those positions of the XMn2 line go to o1x
-        set ptxt [string map {"\n+" " "} [file_text $::pexfile]]
+        set ptxt [string map $::tcmap [string map {"\n+" " "} [file_text $::pexfile]]]
         set sub [subckt_text $ptxt bgr]
         if {![regexp -line {^XMn2 (.*)$} $sub -> mline]} { error "loop_probe: no XMn2 in the extracted netlist" }
         set cell [lindex $mline end]; set conn [lrange $mline 0 end-1]
@@ -78,7 +78,7 @@ proc loop_probe {net post} {
 proc add_clamps {net} {
     set out ""; set in 0; set nodes {}
     foreach line [split $net \n] {
-        if {[regexp -nocase {^\.subckt (bgr\S*) (.*)$} $line -> nm ports]} {
+        if {[regexp -nocase {^\.subckt (bgr|bgr_lp[ab]) (.*)$} $line -> nm ports]} {
             set in 1; set nodes {}; set vdd [lindex $ports 0]; set vss [lindex $ports 1]
         }
         if {$in && [regexp -nocase {^x} $line]} {
@@ -152,6 +152,7 @@ proc wmeas {dir bench corner lines {scope ""}} {
     foreach {k v} $lines { puts $f "$k $v" }
     close $f
 }
+proc f2 {x {s 1.0} {p 2}} { if {[catch {format %.${p}f [expr {$x*$s}]} r]} { return nan }; return $r }
 proc num {x} { expr {[string is double -strict $x] ? $x : "nan"} }
 set bad 0
 foreach j $jobs {
@@ -229,10 +230,10 @@ foreach j $jobs {
         }
         tb_bgr_loop {
             set okop [expr {[dict exists $m op_ok] ? [dict get $m op_ok] : 0}]
-            set pm [num [expr {[dict exists $m bgr_pm] ? [dict get $m bgr_pm] : "nan"}]]
-            if {!$okop} { set pm nan }
-            lappend out bgr_pm [format %.2f $pm] bgr_ugf_khz [format %.2f [expr {[num [dict get $m ugf_hz]]/1e3}]] \
-                bgr_lg_dc_db [format %.2f [num [dict get $m lg_dc_db]]] bgr_ph_dc_deg [format %.1f [num [dict get $m ph_dc_deg]]]
+            # a missing or NaN value is written as "nan" (unparsable -> FAIL in the checks)
+            foreach k {bgr_pm ugf_hz lg_dc_db ph_dc_deg} { set lv($k) [if {$okop && [dict exists $m $k]} { dict get $m $k } else { list nan }] }
+            lappend out bgr_pm [f2 $lv(bgr_pm)] bgr_ugf_khz [f2 $lv(ugf_hz) 1e-3] \
+                bgr_lg_dc_db [f2 $lv(lg_dc_db)] bgr_ph_dc_deg [f2 $lv(ph_dc_deg) 1.0 1]
         }
         tb_bgr_psrr {
             lappend out psrr_dc_db [format %.2f [num [dict get $m psrr_dc_db]]] psrr_1meg_db [format %.2f [num [dict get $m psrr_1meg_db]]]

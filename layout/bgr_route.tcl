@@ -90,6 +90,7 @@ set yq [expr {5*$p+$ec}]
 v2 52.3 $ty 0.5; v2 52.3 $yq 0.5
 rect metal2 52.1 $ty 52.5 $yq
 rect metal3 [expr {4*$p+$ec-0.5}] [expr {$yq-0.35}] 52.6 [expr {$yq+0.35}]
+box 40.0um [expr {$yq-0.35}]um 40.6um [expr {$yq+0.35}]um; label ve2 FreeSans 0.3um 0 0 0 c metal3
 # va: Q1's met3 column -> met3 at y 46.6 -> the va riser
 rect metal3 [expr {$q1x-0.5}] 46.25 46.6 46.95
 foreach {ns} {{va bot} {ta bot} {vbg bot} {vb top} {tb top}} {
