@@ -6,20 +6,22 @@ source [file join $here ngspice.tcl]
 set root [file dirname $here]
 if {[file exists [file join $here chain_post.tcl]]} { source [file join $here chain_post.tcl] }
 
-set cset ci; set form short; set measdir [file join $root build meas]; set benches {}
+set cset ci; set nmc [corners::get mc_ci]; set form short; set measdir [file join $root build meas]; set benches {}
 for {set i 0} {$i < [llength $argv]} {incr i} {
     set a [lindex $argv $i]
     switch -- $a {
         -set { set cset [lindex $argv [incr i]] }
         -form { set form [lindex $argv [incr i]] }
+        -nmc { set nmc [lindex $argv [incr i]] }
         -meas { set measdir [file normalize [lindex $argv [incr i]]] }
         default { lappend benches $a }
     }
 }
-set corners [expr {$cset in {ci pvt45} ? [corners::get $cset] : [list [corners::lookup [expr {$cset eq "tt" ? "tt_1v80_27" : $cset}]]]}]
+# mc: mismatch Monte Carlo at tt (the kit's tt_mm section), 1.8 V, 27 C, nmc fixed seeds (one "corner", scope single)
+set corners [expr {$cset eq "mc" ? [list [list mc_tt_1v80_27 tt_mm 1.80 27]] : $cset in {ci pvt45} ? [corners::get $cset] : [list [corners::lookup [expr {$cset eq "tt" ? "tt_1v80_27" : $cset}]]]}]
 
 # keys each bench must produce (a missing or non-numeric one fails the run)
-set need {tb_chain_op {chain_current chi hr_pair_i hr_ai_n hr_cg_n hr_sink_n hr_src_p hr_cg_p hr_ai_p hr_pair_q}}
+set need {tb_chain_op {chain_current chi hr_pair_i hr_ai_n hr_cg_n hr_sink_n hr_src_p hr_cg_p hr_ai_p hr_pair_q} tb_chain_gain {gain irr_sys_db} tb_chain_iq {irr_sys_db iq_gain_err_db iq_phase_err_deg} tb_chain_iq_mc {irr mc_samples}}
 
 set net [file join $root build chain net]
 file mkdir $net $measdir
@@ -66,7 +68,7 @@ foreach bench $benches {
         foreach old [glob -nocomplain -directory $d *.txt *.dat] { file delete $old }
         set f [open [file join $d $bench.spice] w]; puts $f $deck; close $f
         set f [open [file join $d corner.inc] w]
-        puts $f "* corner $name, form $form\n.lib $ngs::lib $proc\n.param vdd=$vdd form=[expr {$form eq "full"}]\n.temp $temp"
+        puts $f "* corner $name, form $form\n.lib $ngs::lib $proc\n.param vdd=$vdd form=[expr {$form eq "full"}] nmc=$nmc\n.temp $temp"
         if {$name ne "tt_1v80_27" || $bench ne "tb_chain_op"} { puts $f "* nodesets from the tt seed op\n$nsets" }
         close $f
         lappend jobs [list $bench/$name $d $bench.spice]
@@ -95,6 +97,7 @@ foreach j $jobs {
     if {[llength $missing]} { incr bad; puts "  $key: MISSING $missing (log [file join $d $bench.log])" }
     set f [open [file join $measdir ${bench}__$name.meas] w]
     puts $f "bench $bench\ncorner $name\n# form $form"
+    if {$cset eq "mc"} { puts $f "scope single" }
     dict for {k v} $vals { puts $f "$k $v" }
     close $f
     puts "  $key: [join [lmap {k v} $vals {format %s=%s $k $v}] { }]"

@@ -77,7 +77,9 @@ proc opctl {} {
     append s "if ok eq 0\n  option noopiter gminsteps=0\n  let meth = 2\n  $chk\nend\n"
     append s "if ok eq 0\n  option noopiter gminsteps=20 srcsteps=0\n  let meth = 3\n  $chk\nend\n"
     append s "if ok eq 0\n  let meth = 0\nend\nwrnodev ic.txt\n"
-    append s "echo \"op_ok \$&ok\" > result.txt\necho \"op_method \$&meth\" >> result.txt\n"
+    append s "echo \"op_ok \$okv\" > result.txt
+echo \"iq_rf_gain_err_db \$&rfg\" >> result.txt
+echo \"iq_rf_phase_err_deg \$&rfph\" >> result.txt\necho \"op_method \$&meth\" >> result.txt\n"
     append s "let idrawn = -i(VDD)\nlet iref = -i(VDDR)\n"
     append s "let icgn = [dev xc.xfe.xl.xmnp n]\[id\] + [dev xc.xfe.xl.xmnn n]\[id\]\n"
     append s "let icgp = abs([dev xc.xfe.xl.xmpp p]\[id\]) + abs([dev xc.xfe.xl.xmpn p]\[id\])\n"
@@ -119,4 +121,109 @@ VRF rfs 0 0
 .control
 [opctl]
 .endc"
-puts "chain_tb: wrote tb_chain_op"
+
+# conversion gain (spec: available input voltage at the matched port -> differential IF output): va = 1 mV (-50 dBm
+# available from 50 ohm... the source EMF is 2 va) at LO + fif; LO running; 1.2 us from the op, the last 400 ns
+# (fif = 1.25 MHz: half a period) fitted by a sine in check/chain_post.tcl. I and Q together also give the systematic
+# I/Q phase and gain error.
+bench tb_chain_gain "$common$lo
+.param fif=1.25e6 va=1m
+VS rfs 0 dc 0 sin(0 {2*va} {flo+fif})
+.options method=gear
+.control
+[opctl]
+echo \"1m 1.25e6\" > gain.par
+tran 5p 1.2u 0.8u
+let vi = v(outip)-v(outin)
+let vq = v(outqp)-v(outqn)
+linearize vi vq
+wrdata gain.dat vi vq
+.endc"
+
+# ---- I/Q gain and phase mismatch, image rejection (static form, one .op and two .ac per sample):
+#   RF part: LO static with the I+ and Q+ switches on, ac 1 at 2.4 GHz from the source; the differential RF voltage on
+#   each half's baseband node (across C1, 110 pF, 0.6 ohm at 2.4 GHz: the RF current into that half) gives a_I, a_Q;
+#   IF part: ac 1 A differential injected into each TIA input (bench sources on the cells' nodes, by hierarchical name)
+#   at fif, out = Zt_I, Zt_Q. H = a Zt per path; g = |H_Q/H_I|, theta = arg(H_Q/H_I) (the 90 deg come from the ideal LO);
+#   IRR = 10 log((1 + 2 g cos theta + g^2)/(1 - 2 g cos theta + g^2)). DC offsets: differential outputs at the op.
+#   Cross-checked against the LO-running transient (tb_chain_gain, systematic) in doc/chain.md.
+set iqsrc {
+VS rfs 0 dc 0 ac 1
+IIJI xc.xip xc.xin dc 0 ac 0
+IIJQ xc.xqp xc.xqn dc 0 ac 0
+.param fif=1e6
+}
+proc iqbody {} {
+    return {
+op
+let ok = 0
+let ok = (v(xc.xip) gt 0.3) and (v(xc.xip) lt v(vdd)-0.3) and (v(xc.xqp) gt 0.3) and (v(xc.xqp) lt v(vdd)-0.3) and (v(xc.d1ip) lt v(vdd)-0.1) and (v(xc.d1qp) gt 0.1) and (v(inp) gt 0.1) and (v(inp) lt 0.4)
+if ok eq 0
+  option noopiter gminsteps=0
+  op
+end
+let ok = 0
+let ok = (v(xc.xip) gt 0.3) and (v(xc.xip) lt v(vdd)-0.3) and (v(xc.xqp) gt 0.3) and (v(xc.xqp) lt v(vdd)-0.3) and (v(xc.d1ip) lt v(vdd)-0.1) and (v(xc.d1qp) gt 0.1) and (v(inp) gt 0.1) and (v(inp) lt 0.4)
+let offi = (v(outip)-v(outin))*1e3
+let offq = (v(outqp)-v(outqn))*1e3
+set okv = \"\$&ok\"
+set offiv = \"\$&offi\"
+set offqv = \"\$&offq\"
+alter @vs[acmag] = 1
+alter @iiji[acmag] = 0
+alter @iijq[acmag] = 0
+ac lin 1 2.4e9 2.4e9
+let t1 = real(v(xc.xip)-v(xc.xin))
+let t2 = imag(v(xc.xip)-v(xc.xin))
+let t3 = real(v(xc.xqp)-v(xc.xqn))
+let t4 = imag(v(xc.xqp)-v(xc.xqn))
+set air = \"\$&t1\"
+set aii = \"\$&t2\"
+set aqr = \"\$&t3\"
+set aqi = \"\$&t4\"
+alter @vs[acmag] = 0
+alter @iiji[acmag] = 1
+alter @iijq[acmag] = 1
+ac lin 1 1e6 1e6
+let hi = (\$air + j(\$aii))*(v(outip)-v(outin))
+let hq = (\$aqr + j(\$aqi))*(v(outqp)-v(outqn))
+let r = hq/hi
+let g = mag(r)
+let th = cph(r)
+let gdb = 20*log10(g)
+let thd = th*180/pi
+let irr = 10*log10((1+2*g*cos(th)+g*g)/(1-2*g*cos(th)+g*g))
+let rfph = cph((\$aqr + j(\$aqi))/(\$air + j(\$aii)))*180/pi
+let rfg = 20*log10(sqrt((\$aqr*\$aqr + \$aqi*\$aqi)/(\$air*\$air + \$aii*\$aii)))
+}
+}
+# systematic, at a corner
+bench tb_chain_iq "$common$lo_static$iqsrc
+.control
+[iqbody]
+echo \"op_ok \$okv\" > result.txt
+echo \"iq_rf_gain_err_db \$&rfg\" >> result.txt
+echo \"iq_rf_phase_err_deg \$&rfph\" >> result.txt
+echo \"irr_sys_db \$&irr\" >> result.txt
+echo \"iq_gain_err_db \$&gdb\" >> result.txt
+echo \"iq_phase_err_deg \$&thd\" >> result.txt
+echo \"dc_offset_i_mv \$offiv\" >> result.txt
+echo \"dc_offset_q_mv \$offqv\" >> result.txt
+.endc"
+# Monte Carlo (mismatch, tt_mm section, 1.8 V, 27 C): fixed seeds 1..nmc in one process (setseed + mc_source), nmc from
+# corner.inc (.csparam nmc); one line per seed in mc.txt; the spec row irr holds the worst sample (chain_post.tcl)
+bench tb_chain_iq_mc "$common$lo_static$iqsrc
+.csparam nmcv={nmc}
+.control
+echo \"# seed ok irr_db gain_err_db phase_err_deg offset_i_mv offset_q_mv\" > mc.txt
+let run = 1
+dowhile run le nmcv
+  setseed \$&run
+  mc_source
+[iqbody]
+  echo \"\$&run \$okv \$&irr \$&gdb \$&thd \$offiv \$offqv\" >> mc.txt
+  echo \"seed \$&run of \$&nmcv: irr \$&irr dB\"
+  let run = run + 1
+end
+.endc"
+puts "chain_tb: wrote tb_chain_op tb_chain_gain tb_chain_iq tb_chain_iq_mc"
