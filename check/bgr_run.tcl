@@ -1,9 +1,9 @@
 # Runs the bandgap benches (tb_bgr_*) at a corner set, pre- or post-layout, and writes build/meas[_post]/<bench>__<corner>.meas.
-# usage: tclsh check/bgr_run.tcl ?-set ci|bgr45? ?-benches {temp line startup psrr}? ?-post 0|1?
+# usage: tclsh check/bgr_run.tcl ?-set ci|bgr45|mc? ?-benches {temp line startup psrr loop mc}? ?-post 0|1? ?-meas DIR? ?-nmc N? ?-ramps {1e-6 ..}?
 source [file join [file dirname [info script]] ngspice.tcl]
 source [file join [file dirname [info script]] corners.tcl]
 set root [file normalize [file join [file dirname [info script]] ..]]
-array set opt {-nmc 30 -set ci -benches {temp line startup psrr loop} -post 0 -meas ""}
+array set opt {-nmc 30 -set ci -benches {temp line startup psrr loop} -post 0 -meas "" -ramps {1e-6 1e-5 1e-4 1e-3}}
 array set opt $argv
 # bgr45: the full form, 5 process corners x 1.62/1.8/1.98 V (temperature is swept in each bench run; 27 C used by line/psrr/startup)
 proc cornerlist {set} {
@@ -120,6 +120,8 @@ foreach b $opt(-benches) {
     }
     set net [string map $tcmap $net]
     if {$tb eq "tb_bgr_loop"} { set net [loop_probe $net $post] }
+    # start-up ramps (-ramps: a subset of the bench's 1 us .. 1 ms list, e.g. the CI post-layout form without the 1 ms ramp)
+    if {$tb eq "tb_bgr_startup" && [regsub -line {^foreach tr 1e-6 1e-5 1e-4 1e-3$} $net "foreach tr $opt(-ramps)" net] != 1} { error "startup bench: ramp list not found" }
     set net [add_clamps $net]
     foreach c [cornerlist $opt(-set)] {
         lassign $c cn p v t
@@ -243,7 +245,7 @@ foreach j $jobs {
             # |VBG - VBG_op| > 1 % VBG_op; a run that ends outside the 1 % band is 'stuck' (unparsable -> FAIL)
             set vop [num [expr {[dict exists $m vbg_op] ? [dict get $m vbg_op] : "nan"}]]
             set worst 0; set stuck 0
-            foreach tr {1e-6 1e-5 1e-4 1e-3} {
+            foreach tr $opt(-ramps) {
                 set fn $d/startup_$tr
                 if {![file exists $fn]} { set stuck 1; lappend out startup_$tr missing; continue }
                 set f [open $fn]; set t0 ""; set tl ""; set last ""
