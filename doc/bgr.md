@@ -3,7 +3,8 @@
 Sources: `check/bgr_mksch.tcl` (device table -> `xschem/bgr.sch/.sym`), `check/bgr_mktb.tcl` (benches
 `xschem/tb_bgr_{temp,line,startup,psrr,loop,mc}.sch`), `check/bgr_run.tcl` (netlist, corner decks, runs, `build/meas`),
 `check/bgr_check.tcl` (ref_* rows, loop PM, MC limits), `layout/bgr.tcl` (Magic layout), `check/bgr_drc.tcl`,
-`check/bgr_guardring.tcl`, `mk/bgr.mk` (`bgr-test` in BLOCK_TESTS, `bgr-corners`, `bgr-mc`, `bgr-sch`, `bgr-layout`, `bgr-ring`).
+`check/bgr_guardring.tcl`, `check/bgr_lvs.tcl`, `check/bgr_pex.tcl`, `check/bgr_plots.tcl`, `layout/bgr_route.tcl`, `mk/bgr.mk`
+(`bgr-test` in BLOCK_TESTS, `bgr-post`, `bgr-post-full`, `bgr-corners`, `bgr-mc`, `bgr-sch`, `bgr-layout`, `bgr-ring`, `bgr-lvs`).
 
 ## Circuit (revision 2: mismatch fix)
 Banba core: Q1 (1x) and Q2 (24x) pnp_05v5 (7x7 array: Q1 centre, Q2 ring, dummy ring), R1 = xhigh_po_1p41 L=117.3,
@@ -26,19 +27,26 @@ Bench notes: resistor TC in the bench only (both widths: wrappers `bgr_xhpo_tc`,
 tc1 -1.47e-3, tc2 2.7e-6, flow-notes 9.1). Start-up from all nodes at 0 V (`.ic` 0, `uic`). Bench-only clamp diodes
 (is 1e-15) on every DUT node; all results range-checked. Loop bench: Tian probe between o1 and the gate of Mn2.
 
-## Figures (pre-layout, CI corners; `make bgr-test`)
-| figure | limit | tt_1v80_27 | ss_1v62_125 | ff_1v98_m40 | worst margin |
+## Figures, pre-layout (schematic) and post-layout (extracted R+C), CI corners (`make bgr-test`)
+| figure | limit | tt_1v80_27 pre / post | ss_1v62_125 pre / post | ff_1v98_m40 pre / post | worst post, margin |
 |---|---|---|---|---|---|
-| ref_tempco (ppm/C, -40..125, box) | 50 max | 22.21 | 24.65 | 22.85 | 25.35 |
-| ref_linereg (mV/V, 1.62..1.98) | 2 max | 0.17 | 0.06 | 0.72 | 1.28 |
-| ref_current (uA, max over T) | 20 max | 16.57 | 16.24 | 17.01 | 2.99 |
-| ref_startup (us, worst of 1u/10u/100u/1m ramps) | 20 max | 9.26 | 10.45 | 9.29 | 9.55 |
-| bgr_pm (deg) | 45 min | 66.2 | 66.4 | 60.4 | 15.4 |
-| loop UGF (kHz) / DC gain (dB) | - | 136 / 56.1 | 96 / 53.2 | 209 / 58.0 | |
-| PSRR DC / 1 MHz (dB) | - | -86.4 / -24.0 | -72.8 / -27.0 | -90.4 / -20.9 | |
-| VBG at 25 C (V) | - | 0.6143 | 0.6143 | 0.6141 | |
-| NMOS/PMOS output at 25 C (uA) | - | 4.65 / 4.62 | 4.49 / 4.47 | 4.80 / 4.77 | |
-Start-up got slower (3.5..4.5 -> 9..10.5 us) with the 7.3 pF Cc; all ramps settle, none stuck.
+| ref_tempco (ppm/C, -40..125, box) | 50 max | 22.21 / 22.20 | 24.65 / 24.63 | 22.85 / 22.84 | 24.63, 25.37 |
+| ref_linereg (mV/V, 1.62..1.98) | 2 max | 0.172 / 0.173 | 0.063 / 0.064 | 0.716 / 0.716 | 0.716, 1.284 |
+| ref_current (uA, max over T) | 20 max | 16.57 / 16.58 | 16.24 / 16.25 | 17.01 / 17.02 | 17.02, 2.98 |
+| ref_startup (us, worst ramp) | 20 max | 9.26 / 10.54 | 10.45 / 13.90 | 9.29 / 11.22 | 13.90, 6.10 |
+| bgr_pm (deg) | 45 min | 66.2 / 62.4 | 66.4 / 63.4 | 60.4 / 55.9 | 55.9, 10.9 |
+| loop UGF (kHz) / DC gain (dB) | - | 136 / 126, 56.1 | 96 / 90, 53.2 | 209 / 192, 58.0 | |
+| VBG at 25 C (V) | - | 0.6143 / 0.6143 | 0.6143 / 0.6144 | 0.6141 / 0.6141 | |
+| NMOS/PMOS output at 25 C (uA), pre | - | 4.65 / 4.62 | 4.49 / 4.47 | 4.80 / 4.77 | |
+Pre-layout start-up: worst of the 1 us, 10 us, 100 us, 1 ms VDD ramps; post-layout in CI: 1 us, 10 us, 100 us (the 1 ms ramp
+is quasi-static, 0 us settling pre and post at every CI corner, and is most of the bench's cost; `make bgr-post-full` runs it).
+DC figures move by less than 0.02 % with the routing's R and C; the routing's C (extracted top-level C on o1 91 fF, pg 74 fF,
+d1 63 fF, vbg 112 fF: met3 tracks and met4 trunks) slows the loop (UGF -7 %, PM -4 deg) and the start-up (+1..3.5 us). PSRR is run pre-layout only
+(DC -86 / 1 MHz -24 dB at tt). Plots: `doc/bgr_vbg_temp.png` (VBG vs T, pre solid, post dashed), `doc/bgr_startup.png`
+(1 us ramp); written by `tclsh check/bgr_plots.tcl` after `make bgr-test`.
+
+![VBG vs temperature](bgr_vbg_temp.png)
+![start-up](bgr_startup.png)
 
 ## Monte Carlo (mismatch, tt_mm, 1.8 V, 27 C, fixed seeds)
 | | 30 seeds (CI) | 300 seeds (`make bgr-mc`, 22 s) | revision 1 (300) |
@@ -56,33 +64,41 @@ estimate's own spread (a 30-sample sigma is known to about +-13 %) above the 300
 the temperature maximum of the supply current is ~0.4 uA above its 27 C value at the corners.
 The NMOS sinks (W1/L2 x9) still spread 5.6 %: not a spec row; larger sinks would cut it.
 
-## Layout (partial)
-`layout/bgr.tcl` (Magic, gencell): 112 cells placed (every device except Rv1/Rv2, plus dummies) — pnp 7x7 common-centroid with a dummy ring, the
-W=1.41 resistors in one interdigitated row (Ra/Rb alternating, Rc and R1 inside, dummy at each end), the input pair
-as dummy-A-B-B-A-dummy, mirror and bias rows, 2x2 MIM, 0.35 um resistor row, and a p-tap guard ring
-(psubdiff + licon, li, mcon, met1, 0.6 um wide, 2 um outside all devices). Output: build/bgr/layout/bgr.{mag,gds}.
-Magic drc(full) (box grown 2 um): 0 boxes; KLayout sky130A_mr.drc feol+beol: 0 items (161 categories).
-`check/bgr_guardring.tcl` (KLayout on the GDS, top-cell shapes): tap, li and met1 each one polygon with one hole that
-contains every device instance; licon cuts present. Fault `check/faults/bgr_guardring_deleted` is caught.
-`make bgr-layout` (build + routing + 2 DRC + ring) takes ~11 s and is in bgr-test; `make bgr-test` on a clean copy 1 m 46 s (NGSPICE_JOBS=2).
+## Layout (`layout/bgr.tcl` placement, `layout/bgr_route.tcl` routing; Magic Tcl, gencell devices)
+Floor plan (um): pnp 7x7 common-centroid array with dummy ring (0..45 x 0..45); the W=1.41 resistor row, interdigitated
+Ra/Rb with Rc and R1 inside and a dummy at each end (55..125 x 0..122); above them five device rows, each followed by a
+routing channel: (1) core mirror M1..M3 and every pg-gated pfet, (2) input pair dummy-A-B-B-A-dummy, (3) nfets and Msp,
+(4) the 0.35 um resistors (Rz as 2 x L=10, R5 string 12 x L=20, Rv1/Rv2 as 20 x L=20 each: series units, merged by netgen),
+(5) the compensation MIM, 4 separate 30x30 plates. Each device terminal (from the generated cell's li-met1 contacts) gets a
+via1 and a met2 riser into the channel above its row; one met3 track per net and channel; nets in more than one channel
+and the 11 ports on met4 trunks right of the guard ring (ports labelled at the trunk tops, in schematic order). Body ties:
+mcon + via1 on each FET's own tap ring. The W=1.41 row nets leave through met2 risers in the gap left of the row
+(va also to Q1's met3 column, ve2 to Q2's spines). VSS: guard ring, tied to the VSS tracks where they cross it.
+Every routed net carries its schematic name as a label (so the extracted netlists keep the names). Dummies in the
+schematic (QD m=24, MD1/MD2, RD1/RD2, all terminals on a supply, no current) so LVS sees the layout's devices.
 
-## Routing (partial, `layout/bgr_route.tcl`, sourced by `layout/bgr.tcl`)
-Routed, DRC clean on both decks (Magic drc(full) 0, KLayout 0 items):
-- pnp array: every base tied to the collector (VSS) by two li bridges per cell; the 24 dummies' emitters to VSS (met1 stub +
-  mcon to the collector ring); Q2's 24 emitters on met2 row stripes (row 3 split around Q1) joined by met3 spines at
-  columns 2 and 4 (net ve2); Q1's emitter (va) by via stack to a met3 column leaving the array at the top (open end).
-- W=1.41 resistor row: the three strings Ra (va..ta..VSS), Rb (vb..tb..VSS), Rc (vbg..VSS) and R1 (ve2 end, vb end joined
-  to Rb1): met2 risers over each resistor's own body, met3 tracks (greedy per side); dummies RD1/RD2 both ends to VSS; the
-  VSS tracks joined right of RD2 and taken down to the guard ring by met2 + via1.
-Extraction confirms these nets (e.g. XRb1/XR1 share the vb node, Rc4/Ra8/Rb8 on VSS, Q2 units on one emitter net).
-`make bgr-lvs` (not in bgr-test): xschem LVS netlist + Magic extraction + netgen, parses lvs.out (netgen exits 0),
-PASS only on "Circuits match uniquely" without "Property errors". Current result: FAIL, "Top level cell failed pin
-matching", devices 15 vs 35 / nets 31 vs 23 after netgen's parallel/series merging (unrouted FETs, MIM, 0.35 row, pnp
-ve2-to-R1 and va-to-Ra1 links, no pins yet). `check/bgr_guardring.tcl` now takes the ring as the polygon around all devices
-(routing on li/met1 makes other polygons). The build step fails on any Tcl error in build.log or a missing GDS.
+- **Area**: 178.2 x 311.3 um = **0.0555 mm2** (GDS bounding box, trunks and pins included; guard ring 143.2 x 308.2 um).
+- **DRC**: Magic drc(full), box grown 2 um: **0 boxes**; KLayout sky130A_mr.drc feol+beol: **0 items** (162 categories).
+- **Guard ring**: `check/bgr_guardring.tcl` PASS (tap, li, met1 one closed ring around every device; licon cuts).
+- **LVS** (`check/bgr_lvs.tcl`, netgen 1.5, kit setup): **"Circuits match uniquely."**, no property errors, 38 devices /
+  23 nets each side after parallel/series merging, all 11 pins matched. The script exits 1 unless the final result is that
+  line, no property error / pin-matching failure appears, and every port is in the layout netlist (netgen exits 0 always).
+- **Extraction** (`check/bgr_pex.tcl`): Magic, C to substrate and coupling (cthresh 0) plus extresist on the routing
+  (tolerance 10): 987 C, 302 R. Left out, with reasons: R of VSS (substrate ring and pnp collector mesh, 16.5k of 17k
+  resistors, made the benches ~10x slower) and R inside the kit device cells (terminal resistance is in the device models;
+  the pnp's base/collector ring mesh was 388 resistors per instance). Device cells stay subcircuits.
+- **Faults**: `bgr_guardring_deleted` (ring removed; `make -s bgr-ring` fails on the ring check) and `mim_spacing_cut`
+  (Cc4 moved to 0.3 um of Cc3: capm.11 MiM spacing to unrelated metal3 and met3.3d; `make -s bgr-layout` fails): both
+  CAUGHT by `tclsh check/plant_faults.tcl` (each passes on a clean copy).
+- A bug found on the way: the bench clamp diodes (bench-only) were added inside every subcircuit whose name starts with
+  `bgr`, which after the TC-wrapper renaming included the extracted resistor cells; the post-layout operating point then
+  fell into a start-up-held state (VBG 0.37 V). Clamps now go only on `bgr` and the loop copies `bgr_lpa/b`.
 
-## Not done
-Routing of the FETs (opamp, mirrors, start-up, outputs), MIM, 0.35 resistors, the links pnp -> resistor row, pins
-(`port make` in schematic order); so no passing LVS, no PEX, no post-layout re-runs (`bgr_run.tcl -post 1` is still untested),
-no plots. Rv1/Rv2 (L=400) and the vref_cm1 string's placement are in the 0.35 row only as far as Rz/Re go; Rv1/Rv2 not
-placed. Area of the placed block: 187 x 219 um (0.041 mm2) incl. ring.
+## CI (`make bgr-test`, NGSPICE_JOBS=2)
+Pre-layout benches at the CI corners, 30-seed MC, bgr_check, layout build + ring + both DRCs, LVS, extraction, post-layout
+temp/line/startup/loop at the CI corners, bgr_check on build/meas_post (every row and corner required, no MC) and
+check_spec -meas build/meas_post. Measured **10 min 44 s** wall on the shared host at load average ~20 (8 cores, 4 workers),
+user CPU 17 min, with the 1 ms ramp still in the post run; with it dropped, the post start-up step measured 2 min 26 s
+(was ~3.5 min). On an idle 2-core machine the pre-layout part took 1 min 46 s before; the post-layout part is ~2.4x the
+pre-layout cost per bench (extracted netlist). Over the ~5 min target under today's load; see "Not done".
+
