@@ -48,14 +48,16 @@ d1 63 fF, vbg 112 fF: met3 tracks and met4 trunks) slows the loop (UGF -7 %, PM 
 ![VBG vs temperature](bgr_vbg_temp.png)
 ![start-up](bgr_startup.png)
 
-## Monte Carlo (mismatch, tt_mm, 1.8 V, 27 C, fixed seeds)
-| | 30 seeds (CI) | 300 seeds (`make bgr-mc`, 22 s) | revision 1 (300) |
-|---|---|---|---|
-| VBG mean / sigma (mV) | 616.0 / 8.34 (1.35 %) | 614.7 / 10.52 (1.71 %) | 622.7 / 95.6 (15 %) |
-| VBG min / max (V) | 0.594 / 0.633 | 0.583 / 0.641 | 0.378 / 0.856 |
-| NMOS sink mean / sigma | 4.72 uA / 6.2 % | 4.68 uA / 5.6 % | 4.78 uA / 16.2 % |
-| PMOS source sigma | 1.2 % | 1.4 % | |
-| VDD current max (uA) | 15.18 | 15.33 | 20.53 |
+## Monte Carlo (mismatch, tt_mm, 1.8 V, 27 C, fixed seeds; schematic, pre-layout)
+Re-run with the dummies in the schematic (they take AGAUSS draws too, so the seeds give other samples than before).
+| | 30 seeds (CI) | 300 seeds (`make bgr-mc`) | before the dummies (300) | revision 1 (300) |
+|---|---|---|---|---|
+| VBG mean / sigma (mV) | 617.1 / 8.95 (1.45 %) | 614.8 / 10.09 (1.64 %) | 614.7 / 10.52 (1.71 %) | 622.7 / 95.6 (15 %) |
+| VBG min / max (V) | 0.597 / 0.634 | 0.581 / 0.642 | 0.583 / 0.641 | 0.378 / 0.856 |
+| NMOS sink mean / sigma | 4.72 uA / 6.5 % | 4.68 uA / 5.5 % | 4.68 uA / 5.6 % | 4.78 uA / 16.2 % |
+| PMOS source sigma | 1.4 % | 1.4 % | 1.4 % | |
+| VDD current max (uA) | 15.18 | 15.31 | 15.33 | 20.53 |
+No post-layout MC (mismatch of the extracted netlist would sample the same device models; not run).
 
 **MC limits in bgr-test** (check/bgr_check.tcl): 30-seed VBG sigma <= 3 % of the mean, and the worst MC supply current
 <= the ref_current limit (20 uA). Reason for 3 %: the reference's users take currents VBG/R; a 3-sigma VBG error of 9 %
