@@ -24,9 +24,15 @@ array set S {
 # rails swap on device terminals (VDD <-> VSS; resistor bodies stay on VSS); sizes come from SQ where it differs.
 set mir 0
 array set SQ {
-    w1 300 nf1 30 cm_w 15.5
+    w1 300 nf1 30 cm_w 17.5 rm_l 1.3
     w2 120 l2 0.25 nf2 12
     wsk 40 nfsk 4
+    mt2 24 wt2 8 lt2 2 kq 2.6 kx 1.75
+    wk 0.5 lk 1 wpt 5
+}
+# exploration hook: TIA_OVR="key value ..." overrides SQ entries, "S.key value" S entries (not used by make targets)
+if {[info exists ::env(TIA_OVR)]} {
+    foreach {k v} $::env(TIA_OVR) { if {[string match S.* $k]} { set S([string range $k 2 end]) $v } else { set SQ($k) $v } }
 }
 proc z {k} { if {$::mir && [info exists ::SQ($k)]} { return $::SQ($k) }; return $::S($k) }
 proc rl {n} { if {$::mir} { return [string map {VDD VSS VSS VDD} $n] }; return $n }
@@ -162,34 +168,43 @@ proc ota_bias {x} {
 # (which the Q OTA draws out through a PMOS diode), and its output turned around: Id -> NMOS diode -> PMOS diode nt
 # (W = 1/4 of a tail unit: tail = 4 x 12 x that current, as in I). The excess (half a tail unit minus a fixed
 # ibias-derived current) goes into the NMOS diode ps whose copies sit beside the stage-2 NMOS loads.
+# size lookup of ota_bias_q: SQ overrides S
+proc qv {k} { if {[info exists ::SQ($k)]} { return $::SQ($k) }; return $::S($k) }
 proc ota_bias_q {} {
     global S xs
     sch::new
     foreach pn {{VDD inout} {VSS inout} {ibias in} {nt out} {ps out}} { sch::port {*}$pn }
-    sch::fet p MIB $S(wb) $S(lb) 1 1 nb ibias VDD VDD
-    sch::fet n MNB $S(wb) $S(lb) 1 1 nb nb VSS VSS
-    sch::fet n MN1 [expr {2*$S(wbm)}] 4 1 1 a a VSS VSS
-    sch::fet n MN2 [expr {8*$S(wbm)}] 4 4 1 pb a r VSS
-    sch::res RB 0p35 $S(rb_l) 1 r VSS VSS
-    sch::fet p MP1 $S(wpb) $S(lpb) 1 1 a pb VDD VDD
-    sch::fet p MP2 $S(wpb) $S(lpb) 1 1 pb pb VDD VDD
+    sch::fet p MIB [qv wb] [qv lb] 1 1 nb ibias VDD VDD
+    sch::fet n MNB [qv wb] [qv lb] 1 1 nb nb VSS VSS
+    sch::fet n MN1 [expr {2*[qv wbm]}] 4 1 1 a a VSS VSS
+    sch::fet n MN2 [expr {8*[qv wbm]}] 4 4 1 pb a r VSS
+    sch::res RB 0p35 [qv rb_l] 1 r VSS VSS
+    sch::fet p MP1 [qv wpb] [qv lpb] 1 1 a pb VDD VDD
+    sch::fet p MP2 [qv wpb] [qv lpb] 1 1 pb pb VDD VDD
     sch::fet n MSU 1 10 1 1 pb nb VSS VSS
-    sch::fet p MP3 $S(wpb) $S(lpb) 1 1 n2 pb VDD VDD
-    sch::fet n MA $S(wtl) $S(ltl) 1 1 n1 n1 VSS VSS
-    sch::fet n MB $S(wtl) $S(ltl) 1 1 n2 n2 n1 VSS
-    sch::fet n MC $S(wtl) $S(ltl) 1 1 VDD n2 n3 VSS
-    sch::fet n MR 4 $S(lref) 1 1 n3 nb VSS VSS
-    sch::fet n MD $S(wtl) $S(ltl) 1 1 nd n3 VSS VSS
-    sch::fet p MPD $S(wpd) $S(lpb) 1 1 nd nd VDD VDD
-    sch::fet p MPT $S(wpt) $S(lpb) 1 1 nn nd VDD VDD
-    sch::fet n MNT $S(wt2) $S(lnt) 1 1 nn nn VSS VSS
+    sch::fet p MP3 [qv wpb] [qv lpb] 1 1 n2 pb VDD VDD
+    sch::fet n MA [qv wtl] [qv ltl] 1 1 n1 n1 VSS VSS
+    sch::fet n MB [qv wtl] [qv ltl] 1 1 n2 n2 n1 VSS
+    sch::fet n MC [qv wtl] [qv ltl] 1 1 VDD n2 n3 VSS
+    sch::fet n MR 4 [qv lref] 1 1 n3 nb VSS VSS
+    sch::fet n MD [qv wtl] [qv ltl] 1 1 nd n3 VSS VSS
+    sch::fet p MPD [qv wpd] [qv lpb] 1 1 nd nd VDD VDD
+    sch::fet p MPT [qv wpt] [qv lpb] 1 1 nn nd VDD VDD
+    sch::fet n MNT $::S(wt2) [qv lnt] 1 1 nn nn VSS VSS
     # turn-around into the PMOS tail diode (1/4 of the tail unit 4/1)
-    sch::fet n MNQ $S(wt2) $S(lnt) 1 1 nt nn VSS VSS
-    sch::fet p MPQ [expr {$S(wt2)/4.0}] $S(lt2) 1 1 nt nt VDD VDD
+    sch::fet n MNQ $::S(wt2) [qv lnt] 1 1 nt nn VSS VSS
+    # the Q tail has SQ(mt2) units (24: half the current density of I's 12, Vdsat ~0.09 V at 1.62 V cold); the
+    # diode and the excess source are k times the I design's (k = SQ(kq) = 2.6, not 2: the old 1 um diode's narrow-
+    # width Vth shift had lowered the effective ratio; 2.6 keeps the tail at ~67 uA at tt)
+    set k $::SQ(kq)
+    set wq [expr {[info exists ::SQ(wt2)] ? $::SQ(wt2) : [qv wt2]}]; set lq [expr {[info exists ::SQ(lt2)] ? $::SQ(lt2) : [qv lt2]}]
+    sch::fet p MPQ [expr {$wq/4.0*$k}] $lq 1 1 nt nt VDD VDD
+    # a constant part (nb copy, MK) beside the T^2 part in the tail diode: a flatter temperature law for Q
+    if {[info exists ::SQ(wk)]} { sch::fet n MK $::SQ(wk) $::SQ(lk) 1 1 nt nb VSS VSS }
     # excess: half a tail unit minus Ifix (nb copy) into the NMOS diode ps
-    sch::fet p MPX [expr {$S(wt2)/2.0}] $S(lt2) 1 1 ps nt VDD VDD
-    sch::fet n MF1 $S(wpf2) 4 1 1 ps nb VSS VSS
-    sch::fet n MYD $S(wyd) $S(lyd) 1 1 ps ps VSS VSS
+    sch::fet p MPX [expr {$wq/4.0*$k*$::SQ(kx)}] $lq 1 1 ps nt VDD VDD
+    sch::fet n MF1 [qv wpf2] 4 1 1 ps nb VSS VSS
+    sch::fet n MYD [qv wyd] [qv lyd] 1 1 ps ps VSS VSS
     sch::save $xs/ota_bias_q.sch
     sch::symbol $xs/ota_bias_q.sym ota_bias_q $sch::pins
 }

@@ -35,7 +35,7 @@ C {lab_pin.sym} 800 20 0 0 {name=l14 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 800 40 0 0 {name=l15 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 800 60 0 0 {name=l16 sig_type=std_logic lab=nt}
 C {lab_pin.sym} 800 80 0 0 {name=l17 sig_type=std_logic lab=ps}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MT2 W=4 L=1 nf=1 mult=12 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MT2 W=8 L=2 nf=1 mult=24 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 30 0 0 {name=l18 sig_type=std_logic lab=t2}
 C {lab_pin.sym} 1180 0 0 0 {name=l19 sig_type=std_logic lab=nt}
 C {lab_pin.sym} 1220 -30 0 0 {name=l20 sig_type=std_logic lab=VDD}
@@ -100,18 +100,18 @@ C {lab_pin.sym} 20 630 0 0 {name=l66 sig_type=std_logic lab=outn}
 C {lab_pin.sym} -20 600 0 0 {name=l67 sig_type=std_logic lab=cm2}
 C {lab_pin.sym} 20 570 0 0 {name=l68 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 600 0 0 {name=l69 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 300 600 0 0 {name=RMP L=2.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 300 600 0 0 {name=RMP L=1.3 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 300 570 0 0 {name=l70 sig_type=std_logic lab=o2p}
 C {lab_pin.sym} 300 630 0 0 {name=l71 sig_type=std_logic lab=mp}
 C {lab_pin.sym} 280 600 0 0 {name=l72 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 600 600 0 0 {name=RMN L=2.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 600 600 0 0 {name=RMN L=1.3 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 600 570 0 0 {name=l73 sig_type=std_logic lab=o2n}
 C {lab_pin.sym} 600 630 0 0 {name=l74 sig_type=std_logic lab=mn}
 C {lab_pin.sym} 580 600 0 0 {name=l75 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 600 0 0 {name=CMP model=cap_mim_m3_1 W=15.5 L=15.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 600 0 0 {name=CMP model=cap_mim_m3_1 W=17.5 L=17.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 900 570 0 0 {name=l76 sig_type=std_logic lab=mp}
 C {lab_pin.sym} 900 630 0 0 {name=l77 sig_type=std_logic lab=outp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 600 0 0 {name=CMN model=cap_mim_m3_1 W=15.5 L=15.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 600 0 0 {name=CMN model=cap_mim_m3_1 W=17.5 L=17.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 570 0 0 {name=l78 sig_type=std_logic lab=mn}
 C {lab_pin.sym} 1200 630 0 0 {name=l79 sig_type=std_logic lab=outn}
 C {cmfb1_q.sym} 1500 600 0 0 {name=XC1}
