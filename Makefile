@@ -6,7 +6,7 @@ BLOCK_TESTS :=
 .DEFAULT_GOAL := all
 -include mk/*.mk
 
-.PHONY: all doctor char analysis table test unit faults clean fresh-meas
+.PHONY: all doctor char analysis table test unit faults clean fresh-meas mc corners
 all: doctor analysis $(BLOCK_TESTS)
 	@$(TCLSH) check/datasheet.tcl -out build/datasheet_table.md
 	@echo "(datasheet table in build/datasheet_table.md; make table holds it against spec/)"
@@ -37,6 +37,10 @@ test: doctor fresh-meas unit analysis $(BLOCK_TESTS) faults
 # every figure the final table holds comes from this run: no measurement file survives from an earlier one
 fresh-meas:
 	rm -rf build/meas build/meas_post
+
+# long forms, outside CI: 300-seed Monte Carlo of every block that has one; all 45 PVT points
+mc: bgr-mc chain-mc
+corners: bgr-corners tia-corners tia-corners-q chain-corners
 
 clean:
 	rm -rf build

@@ -77,9 +77,7 @@ proc opctl {} {
     append s "if ok eq 0\n  option noopiter gminsteps=0\n  let meth = 2\n  $chk\nend\n"
     append s "if ok eq 0\n  option noopiter gminsteps=20 srcsteps=0\n  let meth = 3\n  $chk\nend\n"
     append s "if ok eq 0\n  let meth = 0\nend\nwrnodev ic.txt\n"
-    append s "echo \"op_ok \$okv\" > result.txt
-echo \"iq_rf_gain_err_db \$&rfg\" >> result.txt
-echo \"iq_rf_phase_err_deg \$&rfph\" >> result.txt\necho \"op_method \$&meth\" >> result.txt\n"
+    append s "echo \"op_ok \$&ok\" > result.txt\necho \"op_method \$&meth\" >> result.txt\n"
     append s "let idrawn = -i(VDD)\nlet iref = -i(VDDR)\n"
     append s "let icgn = [dev xc.xfe.xl.xmnp n]\[id\] + [dev xc.xfe.xl.xmnn n]\[id\]\n"
     append s "let icgp = abs([dev xc.xfe.xl.xmpp p]\[id\]) + abs([dev xc.xfe.xl.xmpn p]\[id\])\n"
