@@ -66,6 +66,13 @@ estimate's own spread (a 30-sample sigma is known to about +-13 %) above the 300
 the temperature maximum of the supply current is ~0.4 uA above its 27 C value at the corners.
 The NMOS sinks (W1/L2 x9) still spread 5.6 %: not a spec row; larger sinks would cut it.
 
+## Full corners (`make bgr-corners`, pre-layout, 5 process corners x 1.62/1.8/1.98 V; temp swept -40..125 in each)
+Re-run with the final schematic: 30 runs, all converged. Worst: **ref_tempco 28.85 ppm/C** (sf, 1.62 V; margin 21.15),
+**ref_current 17.01 uA** (ff, 1.98 V; margin 2.99), **ref_linereg 0.275 mV/V** (sf; the line bench sweeps 1.62..1.98 V
+itself at 27 C, so it repeats per process corner; margin 1.72). Per process (tempco at 1.62/1.8/1.98 V): tt 24.86/22.21/22.17,
+ss 24.65/21.57/21.48, ff 25.12/22.87/22.85, sf 28.85/25.11/24.95, fs 22.76/20.96/20.96; line tt 0.172, ss 0.224, ff 0.130,
+sf 0.275, fs 0.099 mV/V. Not run post-layout (the CI corners are; DC figures moved < 0.02 % there).
+
 ## Layout (`layout/bgr.tcl` placement, `layout/bgr_route.tcl` routing; Magic Tcl, gencell devices)
 Floor plan (um): pnp 7x7 common-centroid array with dummy ring (0..45 x 0..45); the W=1.41 resistor row, interdigitated
 Ra/Rb with Rc and R1 inside and a dummy at each end (55..125 x 0..122); above them five device rows, each followed by a
