@@ -106,8 +106,17 @@ schematic (QD m=24, MD1/MD2, RD1/RD2, all terminals on a supply, no current) so 
 ## CI (`make bgr-test`, NGSPICE_JOBS=2)
 Pre-layout benches at the CI corners, 30-seed MC, bgr_check, layout build + ring + both DRCs, LVS, extraction, post-layout
 temp/line/startup/loop at the CI corners, bgr_check on build/meas_post (every row and corner required, no MC) and
-check_spec -meas build/meas_post. Measured **10 min 44 s** wall on the shared host at load average ~20 (8 cores, 4 workers),
-user CPU 17 min, with the 1 ms ramp still in the post run; with it dropped, the post start-up step measured 2 min 26 s
-(was ~3.5 min). On an idle 2-core machine the pre-layout part took 1 min 46 s before; the post-layout part is ~2.4x the
-pre-layout cost per bench (extracted netlist). Over the ~5 min target under today's load; see "Not done".
+check_spec -meas build/meas_post. Measured on a clean copy of the sources: **PASS, 9 min 52 s wall**, user CPU 15.5 min,
+on the shared host at load average ~19 (8 cores, 4 workers, another `make test` running). Of that, the post-layout
+start-up step alone was 2 min 26 s wall / 3.8 min CPU. The pre-layout part took 1 min 46 s on an idle host earlier, so
+CPU times here look ~1.7x inflated by the load; an idle 2-core estimate is ~5 min, not measured.
 
+
+## Not done / short
+- CI time: 9 min 52 s measured under heavy load, ~5 min estimated idle (not measured); the post-layout benches cost ~2.4x
+  the schematic ones. CI post-layout start-up drops the 1 ms ramp (`bgr-post-full` has it).
+- Extraction leaves out VSS resistance and R inside the kit device cells (reasons above); no post-layout PSRR or MC, and
+  the 45-PVT set is pre-layout only.
+- Layout is not optimised for area (0.0555 mm2; trunk column and channels are generous) and has no density fill (not
+  required for a block); the core mirror M1..M3 sits in one row without common centroid (only the pnp array, the W=1.41
+  resistor row and the input pair are matched layouts).
