@@ -14,8 +14,8 @@ array set S {
     wb 4   lb 1
     wc 4   lc 1
     cc1_w 100
-    cm_w 18.5 rm_l 2.0
-    rb_l 5 wbm 8 wpb 4 lpb 2 wpd 4 wtl 40 ltl 8 lref 4 wpt 7.5 wpf2 4.5 lsrc 1 wsrc 24 lnt 4 lnx 2 wyd 2 lyd 1
+    cm_w 20.5 rm_l 1.6 wkp 0.6 lkp 2
+    rb_l 5 wbm 8 wpb 4 lpb 2 wpd 4 wtl 40 ltl 8 lref 4 wpt 5.8 wpf2 4.5 lsrc 1 wsrc 24 lnt 4 lnx 2 wyd 2 lyd 1
     rq_a 28 rq_b 24.5 wcq 20 lcq 0.5
     rs1_l 27 rs1c_l 40.5 rs2_l 13.6 rs2c_l 15.9 wc2 8 lc2 0.25
 }
@@ -159,6 +159,8 @@ proc ota_bias {x} {
     F p MPF [z wpd] [z lpb] 1 1 pf pf VDD VDD
     F p MPF2 [z wpf2] [z lpb] 1 1 ps pf VDD VDD
     F p MYD [z wyd] [z lyd] 1 1 ps ps VDD VDD
+    # a constant part (pf copy, MK) beside the T^2 part in the tail diode: a flatter temperature law
+    if {[info exists S(wkp)]} { F p MK $S(wkp) $S(lkp) 1 1 nt pf VDD VDD }
     sch::save $xs/ota_bias_$x.sch
     sch::symbol $xs/ota_bias_$x.sym ota_bias_$x $sch::pins
 }

@@ -73,7 +73,7 @@ C {lab_pin.sym} 1220 330 0 0 {name=l48 sig_type=std_logic lab=nd}
 C {lab_pin.sym} 1180 300 0 0 {name=l49 sig_type=std_logic lab=nd}
 C {lab_pin.sym} 1220 270 0 0 {name=l50 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1220 300 0 0 {name=l51 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 300 0 0 {name=MPT W=7.5 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 300 0 0 {name=MPT W=5.8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 330 0 0 {name=l52 sig_type=std_logic lab=nt}
 C {lab_pin.sym} 1480 300 0 0 {name=l53 sig_type=std_logic lab=nd}
 C {lab_pin.sym} 1520 270 0 0 {name=l54 sig_type=std_logic lab=VDD}
@@ -108,3 +108,8 @@ C {lab_pin.sym} 920 630 0 0 {name=l76 sig_type=std_logic lab=ps}
 C {lab_pin.sym} 880 600 0 0 {name=l77 sig_type=std_logic lab=ps}
 C {lab_pin.sym} 920 570 0 0 {name=l78 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 920 600 0 0 {name=l79 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 600 0 0 {name=MK W=0.6 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 630 0 0 {name=l80 sig_type=std_logic lab=nt}
+C {lab_pin.sym} 1180 600 0 0 {name=l81 sig_type=std_logic lab=pf}
+C {lab_pin.sym} 1220 570 0 0 {name=l82 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1220 600 0 0 {name=l83 sig_type=std_logic lab=VDD}

@@ -100,18 +100,18 @@ C {lab_pin.sym} 20 570 0 0 {name=l66 sig_type=std_logic lab=outn}
 C {lab_pin.sym} -20 600 0 0 {name=l67 sig_type=std_logic lab=cm2}
 C {lab_pin.sym} 20 630 0 0 {name=l68 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 600 0 0 {name=l69 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 300 600 0 0 {name=RMP L=2.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 300 600 0 0 {name=RMP L=1.6 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 300 570 0 0 {name=l70 sig_type=std_logic lab=o2p}
 C {lab_pin.sym} 300 630 0 0 {name=l71 sig_type=std_logic lab=mp}
 C {lab_pin.sym} 280 600 0 0 {name=l72 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 600 600 0 0 {name=RMN L=2.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 600 600 0 0 {name=RMN L=1.6 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 600 570 0 0 {name=l73 sig_type=std_logic lab=o2n}
 C {lab_pin.sym} 600 630 0 0 {name=l74 sig_type=std_logic lab=mn}
 C {lab_pin.sym} 580 600 0 0 {name=l75 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 600 0 0 {name=CMP model=cap_mim_m3_1 W=18.5 L=18.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 600 0 0 {name=CMP model=cap_mim_m3_1 W=20.5 L=20.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 900 570 0 0 {name=l76 sig_type=std_logic lab=mp}
 C {lab_pin.sym} 900 630 0 0 {name=l77 sig_type=std_logic lab=outp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 600 0 0 {name=CMN model=cap_mim_m3_1 W=18.5 L=18.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 600 0 0 {name=CMN model=cap_mim_m3_1 W=20.5 L=20.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 570 0 0 {name=l78 sig_type=std_logic lab=mn}
 C {lab_pin.sym} 1200 630 0 0 {name=l79 sig_type=std_logic lab=outn}
 C {cmfb1_i.sym} 1500 600 0 0 {name=XC1}
