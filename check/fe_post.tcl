@@ -130,3 +130,34 @@ namespace eval fepost {
         dict create fe_gain_db [expr {min($gi,$gq)}] fe_gain_i_db $gi fe_gain_q_db $gq
     }
 }
+namespace eval fepost {
+    # tb_fe_p1db: sweep.txt lines "p1db blocker_dBm |I(wanted)| |I(blocker)|" -> fe_p1db_dbm (blocker level where the wanted
+    # tone's current is 1 dB below its value at the smallest blocker, interpolated in dB); writes p1db_sweep.csv
+    proc p1db {dir} {
+        set f [file join $dir sweep.txt]
+        if {![file exists $f]} { return {} }
+        set fh [open $f]; set rows {}
+        foreach l [split [read $fh] \n] {
+            if {[lindex $l 0] ne "p1db" || [llength $l] != 4} continue
+            lassign $l - pb w b
+            if {[string is double -strict $w] && $w > 0} { lappend rows [list $pb [expr {20*log10($w)}]] }
+        }
+        close $fh
+        set rows [lsort -real -index 0 $rows]
+        if {[llength $rows] < 3} { return {} }
+        set ref [lindex $rows 0 1]
+        set csv "blocker_dbm,wanted_gain_change_db\n"
+        foreach r $rows { append csv [format "%s,%.4f\n" [lindex $r 0] [expr {[lindex $r 1]-$ref}]] }
+        set fh [open [file join $dir p1db_sweep.csv] w]; puts -nonewline $fh $csv; close $fh
+        set out [dict create fe_p1db_ref_dba $ref]
+        for {set i 1} {$i < [llength $rows]} {incr i} {
+            lassign [lindex $rows [expr {$i-1}]] p0 g0; lassign [lindex $rows $i] p1 g1
+            set d0 [expr {$g0-$ref}]; set d1 [expr {$g1-$ref}]
+            if {$d1 <= -1.0} {
+                dict set out fe_p1db_dbm [expr {$p0 + ($p1-$p0)*(-1.0-$d0)/($d1-$d0)}]
+                break
+            }
+        }
+        return $out
+    }
+}

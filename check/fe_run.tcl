@@ -35,7 +35,7 @@ foreach bench $benches {
         lassign $c name proc vdd temp
         set d [file join $root build fe $bench $name]
         file mkdir $d
-        file delete -force [file join $d result.txt] [file join $d sweep.txt] [file join $d gain.dat]
+        file delete -force [file join $d result.txt] [file join $d sweep.txt] [file join $d gain.dat] [file join $d p1db_sweep.csv] [file join $d iip3_sweep.csv]
         set f [open [file join $d $bench.spice] w]; puts $f $deck; close $f
         set f [open [file join $d corner.inc] w]
         puts $f "* corner $name, form $form\n.lib $ngs::lib $proc\n.param vdd=$vdd form=[expr {$form eq "full"}]\n.temp $temp"
@@ -59,6 +59,7 @@ foreach j $jobs {
     if {[string match tb_fe_iip3* $bench]} { set vals [dict merge $vals [fepost::iip3 $d]] }
     if {$bench eq "tb_fe_gain"} { set vals [dict merge $vals [fepost::gain $d]] }
     if {$bench eq "tb_fe_zai"} { set vals [dict merge $vals [fepost::zai $d]] }
+    if {$bench eq "tb_fe_p1db"} { set vals [dict merge $vals [fepost::p1db $d]] }
     set missing {}
     foreach k [dict get $need $bench] {
         if {![dict exists $vals $k] || ![string is double -strict [dict get $vals $k]]} { lappend missing $k; dict set vals $k missing }

@@ -187,6 +187,9 @@ meas ac s11c find s11 at=2.4e9
 echo \"fe_s11 \$&s11w\" >> result.txt
 echo \"fe_s11_2g4 \$&s11c\" >> result.txt
 wrdata s11.dat s11
+ac lin 101 1.4e9 3.4e9
+let s11 = db(abs(2*v(rfin)-1))
+wrdata s11wide.dat s11
 .endc
 "
 
@@ -295,6 +298,48 @@ end
 set iip3_levels {-36 -30 -24 -18}; set iip3_nper {(1 + (nval le 14))}; set iip3_tstart 30e-9
 iip3_bench tb_fe_iip3 frontend
 iip3_bench tb_fe_iip3_plain frontend_plain
+
+# ---- tb_fe_p1db: out-of-band 1 dB compression, static LO like the IIP3 bench: a small wanted tone at f0 = 2.4 GHz
+# (-50 dBm available) and a blocker 200 MHz above it (f0 + d, d = f0/12); the wanted tone's RF current into the I
+# baseband node (Hann-windowed DFT over 4 periods of d after 40 ns) against the blocker level; fe_post finds the
+# blocker level where the wanted gain is 1 dB down from the smallest-blocker point (interpolated in dB) ----
+bench tb_fe_p1db frontend "$common$lo_static
+.param vw=3.162e-3 vb=1m
+VS1 rfs mid dc 0 sin(0 {2*vw} 2.4e9)
+VS2 mid 0 dc 0 sin(0 {2*vb} 2.6e9)
+.options reltol=1e-5 abstol=1e-13 vntol=1e-8 method=gear
+.control
+$opctl
+setplot const
+let levels = vector(10)
+let levels\[0\] = -40
+let levels\[1\] = -20
+let levels\[2\] = -14
+let levels\[3\] = -10
+let levels\[4\] = -7
+let levels\[5\] = -4
+let levels\[6\] = -1
+let levels\[7\] = 2
+let levels\[8\] = 5
+let levels\[9\] = 8
+let nlev = length(levels)
+let j = 0
+while j lt nlev
+  let pb = levels\[j\]
+  let vbval = sqrt(10^(pb/10)*1e-3*100)
+  alterparam vb = \$&vbval
+  reset
+  tran 3p 60n 40n
+  let idiff = i(VMIP) - i(VMIN)
+  linearize idiff
+  let hw = 1 - cos(2*pi*(time - 40e-9)/20e-9)
+[dft idiff 2.4e9 w hw][dft idiff 2.6e9 b hw]
+  echo \"p1db \$&pb \$&amp_w \$&amp_b\" >> sweep.txt
+  setplot const
+  let j = j + 1
+end
+.endc
+"
 
 # ---- tb_fe_zai: Z_AI(f) of the AIs alone (.ac), plain and cross-coupled, common mode and differential ----
 proc zai_bench {} {

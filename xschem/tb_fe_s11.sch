@@ -177,4 +177,7 @@ meas ac s11c find s11 at=2.4e9
 echo \\"fe_s11 $&s11w\\" >> result.txt
 echo \\"fe_s11_2g4 $&s11c\\" >> result.txt
 wrdata s11.dat s11
+ac lin 101 1.4e9 3.4e9
+let s11 = db(abs(2*v(rfin)-1))
+wrdata s11wide.dat s11
 .endc"}
