@@ -520,14 +520,23 @@ wrdata zt_$x.txt ztdb
 }
 # output swing: DC differential input current swept (vsw 0.1 -> 0.7 V in 0.1 V steps = 10 -> 70 uA, 0.2 -> 1.4 V differential at
 # 2 R2); swing_pk = the largest differential output whose large-signal transimpedance |vod| / i is within 1 % of the
-# 10 kHz value (points past it masked), hi / lo = the single-ended output extremes inside it. The first point must
+# 10 kHz value with both outputs inside the rails (every point from the first that is not is masked: the kit
+# resistors allow non-physical DC states far out), hi / lo = the single-ended output extremes inside it. The first point must
 # sit on the ac op's output CM, else the path reports opfail.
 proc swing_meas {x} {
     return "let vod = v(outp_${x}a)-v(outn_${x}a)
 let vop = v(outp_${x}a)
 let von = v(outn_${x}a)
 let rat = abs(vod)/(\$z10k_$x*v(sw)*1e-4)
-let okm = rat ge 0.99
+let okm = (rat ge 0.99) and (vop gt -0.02) and (von gt -0.02) and (vop lt vddv+0.02) and (von lt vddv+0.02)
+let okc = okm
+let nsw = length(okm)
+let isw = 1
+while isw < nsw
+  let okc\[isw\] = okc\[isw-1\]*okm\[isw\]
+  let isw = isw + 1
+end
+let okm = okc
 let swa = vecmax(abs(vod)*okm)
 let shi = vecmax(vop*okm)
 let shn = vecmax(von*okm)

@@ -701,7 +701,15 @@ let vod = v(outp_ia)-v(outn_ia)
 let vop = v(outp_ia)
 let von = v(outn_ia)
 let rat = abs(vod)/($z10k_i*v(sw)*1e-4)
-let okm = rat ge 0.99
+let okm = (rat ge 0.99) and (vop gt -0.02) and (von gt -0.02) and (vop lt vddv+0.02) and (von lt vddv+0.02)
+let okc = okm
+let nsw = length(okm)
+let isw = 1
+while isw < nsw
+  let okc[isw] = okc[isw-1]*okm[isw]
+  let isw = isw + 1
+end
+let okm = okc
 let swa = vecmax(abs(vod)*okm)
 let shi = vecmax(vop*okm)
 let shn = vecmax(von*okm)
@@ -721,7 +729,15 @@ let vod = v(outp_qa)-v(outn_qa)
 let vop = v(outp_qa)
 let von = v(outn_qa)
 let rat = abs(vod)/($z10k_q*v(sw)*1e-4)
-let okm = rat ge 0.99
+let okm = (rat ge 0.99) and (vop gt -0.02) and (von gt -0.02) and (vop lt vddv+0.02) and (von lt vddv+0.02)
+let okc = okm
+let nsw = length(okm)
+let isw = 1
+while isw < nsw
+  let okc[isw] = okc[isw-1]*okm[isw]
+  let isw = isw + 1
+end
+let okm = okc
 let swa = vecmax(abs(vod)*okm)
 let shi = vecmax(vop*okm)
 let shn = vecmax(von*okm)
