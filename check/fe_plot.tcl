@@ -7,6 +7,15 @@ set doc [file join $root doc]
 set corners {tt_1v80_27 ss_1v62_125 ff_1v98_m40}
 set colors {tt_1v80_27 black ss_1v62_125 blue ff_1v98_m40 red}
 
+# ImageMagick's internal SVG renderer ignores stroke attributes and drops fill='none' paths (as noted in check/tia_plot.tcl):
+# every line is drawn as a thin filled polygon
+proc ln {x1 y1 x2 y2 col {w 1.0}} {
+    set dx [expr {$x2-$x1}]; set dy [expr {$y2-$y1}]; set l [expr {max(1e-9, hypot($dx,$dy))}]
+    set nx [expr {-$dy/$l*$w/2.0}]; set ny [expr {$dx/$l*$w/2.0}]
+    set pts [lmap {a b} [list [expr {$x1+$nx}] [expr {$y1+$ny}] [expr {$x2+$nx}] [expr {$y2+$ny}] \
+                 [expr {$x2-$nx}] [expr {$y2-$ny}] [expr {$x1-$nx}] [expr {$y1-$ny}]] {format %.2f,%.2f $a $b}]
+    return "<polygon points='[join $pts { }]' fill='$col'/>\n"
+}
 # series: list of {name color dash points}; points {x y}; xlog 0/1; hlines: list of {y label}
 proc plot {file title xl yl xlog xr yr series {hlines {}}} {
     lassign $xr x0v x1v; lassign $yr y0v y1v
@@ -14,23 +23,27 @@ proc plot {file title xl yl xlog xr yr series {hlines {}}} {
     set X [list apply {{v xlog x0v x1v L PW} {
         if {$xlog} { expr {$L + $PW*log10($v/$x0v)/log10($x1v/$x0v)} } else { expr {$L + $PW*($v-$x0v)/double($x1v-$x0v)} } }}]
     set Y [list apply {{v y0v y1v T PH} { set v [expr {min(max($v,$y0v),$y1v)}]; expr {$T + $PH*(1-($v-$y0v)/double($y1v-$y0v))} }}]
-    set o "<svg xmlns='http://www.w3.org/2000/svg' width='$W' height='$H' font-family='sans-serif' font-size='11'>\n<rect width='$W' height='$H' fill='white'/>\n"
-    append o "<text x='$L' y='18' font-size='13'>$title</text>\n<rect x='$L' y='$T' width='$PW' height='$PH' fill='none' stroke='black'/>\n"
+    set o "<svg xmlns='http://www.w3.org/2000/svg' width='$W' height='$H' font-family='DejaVu Sans' font-size='11'>\n<rect width='$W' height='$H' fill='white'/>\n"
+    append o "<text x='$L' y='18' font-size='13'>$title</text>\n"
+    append o [ln $L $T [expr {$L+$PW}] $T black][ln $L [expr {$T+$PH}] [expr {$L+$PW}] [expr {$T+$PH}] black][ln $L $T $L [expr {$T+$PH}] black][ln [expr {$L+$PW}] $T [expr {$L+$PW}] [expr {$T+$PH}] black]
     # grid: 6 divisions each way (decades when log)
     if {$xlog} { set xt {}; for {set e [expr {int(floor(log10($x0v)))}]} {$e <= int(ceil(log10($x1v)))} {incr e} { set v [expr {pow(10,$e)}]; if {$v >= $x0v && $v <= $x1v} { lappend xt $v } } } else {
         set xt {}; for {set k 0} {$k <= 6} {incr k} { lappend xt [expr {$x0v + $k*($x1v-$x0v)/6.0}] } }
     foreach v $xt { set x [{*}$X $v $xlog $x0v $x1v $L $PW]
-        append o "<line x1='$x' y1='$T' x2='$x' y2='[expr {$T+$PH}]' stroke='#ddd'/><text x='[expr {$x-12}]' y='[expr {$T+$PH+14}]'>[format %g $v]</text>\n" }
+        append o [ln $x $T $x [expr {$T+$PH}] #cccccc] "<text x='[expr {$x-12}]' y='[expr {$T+$PH+14}]'>[format %g $v]</text>\n" }
     for {set k 0} {$k <= 6} {incr k} { set v [expr {$y0v + $k*($y1v-$y0v)/6.0}]; set y [{*}$Y $v $y0v $y1v $T $PH]
-        append o "<line x1='$L' y1='$y' x2='[expr {$L+$PW}]' y2='$y' stroke='#ddd'/><text x='[expr {$L-40}]' y='[expr {$y+4}]'>[format %.4g $v]</text>\n" }
+        append o [ln $L $y [expr {$L+$PW}] $y #cccccc] "<text x='[expr {$L-40}]' y='[expr {$y+4}]'>[format %.4g $v]</text>\n" }
     append o "<text x='[expr {$L+$PW/2-40}]' y='[expr {$H-8}]'>$xl</text>\n<text x='12' y='[expr {$T+$PH/2}]' transform='rotate(-90 12 [expr {$T+$PH/2}])'>$yl</text>\n"
     foreach h $hlines { lassign $h v lab; set y [{*}$Y $v $y0v $y1v $T $PH]
-        append o "<line x1='$L' y1='$y' x2='[expr {$L+$PW}]' y2='$y' stroke='green' stroke-dasharray='6,3'/><text x='[expr {$L+$PW-150}]' y='[expr {$y-4}]' fill='green'>$lab</text>\n" }
+        for {set xx $L} {$xx < $L+$PW} {set xx [expr {$xx+9}]} { append o [ln $xx $y [expr {$xx+5}] $y green] }
+        append o "<text x='[expr {$L+$PW-150}]' y='[expr {$y-4}]' fill='green'>$lab</text>\n" }
     set k 0
     foreach s $series { lassign $s name color dash pts
-        set d ""; foreach p $pts { lassign $p xv yv; if {$xv < $x0v || $xv > $x1v} continue
-            append d [expr {$d eq "" ? "M" : " L"}] [format "%.1f,%.1f" [{*}$X $xv $xlog $x0v $x1v $L $PW] [{*}$Y $yv $y0v $y1v $T $PH]] }
-        append o "<path d='$d' fill='none' stroke='$color' stroke-width='1.5' stroke-dasharray='$dash'/>\n"
+        set prev {}; set seg 0
+        foreach p $pts { lassign $p xv yv; if {$xv < $x0v || $xv > $x1v} continue
+            set cur [list [{*}$X $xv $xlog $x0v $x1v $L $PW] [{*}$Y $yv $y0v $y1v $T $PH]]
+            if {[llength $prev] && ($dash eq "" || $seg % 2 == 0)} { append o [ln {*}$prev {*}$cur $color 1.6] }
+            set prev $cur; incr seg }
         foreach p $pts { lassign $p xv yv; if {$xv < $x0v || $xv > $x1v} continue
             if {[llength $pts] < 30} { append o "<circle cx='[format %.1f [{*}$X $xv $xlog $x0v $x1v $L $PW]]' cy='[format %.1f [{*}$Y $yv $y0v $y1v $T $PH]]' r='2.5' fill='$color'/>\n" } }
         append o "<text x='[expr {$L+10}]' y='[expr {$T+16+14*$k}]' fill='$color'>$name</text>\n"; incr k

@@ -73,7 +73,7 @@ namespace eval fepost {
         set fmin 1e6; set fmax 3e9; set zmin 50.0; set zmax 5000.0
         set X {apply {{f fmin fmax x0 pw} {expr {$x0 + $pw*log10($f/$fmin)/log10($fmax/$fmin)}}}}
         set Y {apply {{z zmin zmax y0 ph} {expr {$y0 + $ph*(1-log10(max($z,$zmin)/$zmin)/log10($zmax/$zmin))}}}}
-        set o "<svg xmlns='http://www.w3.org/2000/svg' width='$W' height='$H' font-family='sans-serif' font-size='11'>\n"
+        set o "<svg xmlns='http://www.w3.org/2000/svg' width='$W' height='$H' font-family='DejaVu Sans' font-size='11'>\n"
         append o "<rect x='$x0' y='$y0' width='$pw' height='$ph' fill='none' stroke='black'/>\n"
         foreach f {1e6 1e7 1e8 1e9} { set x [{*}$X $f $fmin $fmax $x0 $pw]
             append o "<line x1='$x' y1='$y0' x2='$x' y2='[expr {$y0+$ph}]' stroke='#ddd'/><text x='$x' y='[expr {$y0+$ph+14}]'>[format %g $f] Hz</text>\n" }

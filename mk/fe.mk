@@ -1,6 +1,6 @@
 # RF front end (issue 5): fe-test = CI short form (S11 static .ac, gain transient, Z_AI .ac, two-tone IIP3 at 200 MHz and the Z_AI peak, CI corners), fe-full, fe-sch.
-.PHONY: fe-sch fe-test fe-s11 fe-full fe-zai fe-faults
-# in CI: S11 and the CG bias-current rows only; gain and IIP3 do not meet their limits yet (doc/frontend.md), so fe-test is not in CI
+.PHONY: fe-sch fe-test fe-s11 fe-full fe-zai fe-faults fe-p1db fe-plot
+# in CI: S11 and the CG bias-current rows only; the gain still fails at ss_1v62_125 (37.8 dB vs 38.5, doc/frontend.md), so fe-test is not in CI
 BLOCK_TESTS += fe-s11
 fe-s11:
 	$(TCLSH) check/fe_run.tcl -set ci tb_fe_s11
@@ -12,6 +12,12 @@ fe-test:
 	$(TCLSH) check/fe_check.tcl
 fe-zai:
 	$(TCLSH) check/fe_run.tcl -set ci tb_fe_zai
+# out-of-band blocker compression (blocker 200 MHz above the wanted tone, static LO), CI corners; not in CI (10 transients per corner)
+fe-p1db:
+	$(TCLSH) check/fe_run.tcl -set ci -meas build/meas_fe_p1db tb_fe_p1db
+# figures doc/fe_*.svg/png from whatever bench outputs exist in build/fe
+fe-plot:
+	$(TCLSH) check/fe_plot.tcl
 # long forms: S11 and Z_AI over 45 PVT points; IIP3 against spacing 1-600 MHz, cross-coupled and plain, and the switching-LO S11 cross-check at tt
 fe-full:
 	$(TCLSH) check/fe_run.tcl -set pvt45 -meas build/meas_pvt45 tb_fe_s11 tb_fe_zai
