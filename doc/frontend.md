@@ -141,22 +141,40 @@ growth); ff 2.2-2.4 over -36..-12 dBm. The ff slope is not the numerical floor: 
 NMOS and PMOS g3 (push-pull). So the IM3 is not a clean cubic here and no IIP3 is claimed at ss and ff.
 
 ## Planted faults
-- fe_lnta_half_width (armed, CAUGHT): CG nfet 14.5, pfet 101.5 um (nf kept). Currents fall to 0.30-0.32 / 0.33-0.38 mA
-  because the bias holds density; with the new, stronger CGs S11 stays -12.2 dB (ss) and would NOT catch it. It is
-  caught by the new rows fe_in_cg_ma / fe_ip_cg_ma (min 0.595 / 0.45 mA: hand -15 %, the I/Q opamp first stages are
-  sized on these currents, current reuse); the .cmd checks S11 and those rows. fe_gain_db is NOT in the .cmd because
-  it fails on the clean tree (plant_faults would mark the fault INVALID).
-- fe_ai_xcpl_removed (.pending, NOT arming; not reworked this round): see the previous analysis below. Plain and
-  cross-coupled IIP3 were equal within 0.1 dB with the old sizes: the capacitive combiner ties each NMOS CG drain to
-  the PMOS CG drain through two 1.62 pF caps per half (~290 ohm CM at 171 MHz), far below the plain AI's 2.2 kohm
-  peak, so the AI cross-coupling has nothing left to remove.
+- fe_lnta_half_width (armed, CAUGHT, re-made for the round-3 sizes: CG nfet 29 um nf 16, pfet 71.05 um nf 28, i.e.
+  half width, same fingers). `tclsh check/plant_faults.tcl fe_lnta_half_width`: clean copy passes, faulted copy fails
+  on fe_in_cg_ma (0.317 / 0.333 / 0.283 mA at tt / ss / ff vs min 0.595) and fe_ip_cg_ma (0.316 / 0.320 / 0.366 vs
+  0.45); S11 stays -17.5 / -14.0 / -24.1 dB (passes: the bias holds the CG current density, so half width = half
+  current and the cross-coupled input still matches). fe_gain_db is not in the .cmd: it fails on the clean tree at ss
+  (plant_faults would mark the fault INVALID).
+- fe_ai_xcpl_removed (.pending, NOT armed; patch re-made for the new frontend.sch: x of each AI back to its own input,
+  i.e. frontend_plain). No physically honest way found this round, with numbers (tt, round-3 design,
+  tb_fe_iip3_plain vs tb_fe_iip3): IM3 at 200 MHz, -30 / -24 / -18 dBm: plain 2.18e-8 / 1.61e-7 / 1.39e-6 A against
+  cross-coupled 8.17e-9 / 8.32e-8 / 8.37e-7 A, i.e. the cross-coupling is worth 4.4-8.5 dB of IM3 (2-4 dB of IIP3):
+  plain IIP3 +10.8 dBm (-30/-24 pair, slope 2.90) against +14.7. The row limit is 0 dBm, so removing the caps leaves
+  the row passing by ~11 dB. Cause: the capacitive combiner joins each NMOS CG drain to the PMOS CG drain and, through
+  the on I switch, to the baseband C1: at 171-200 MHz each drain sees ~2 x 3.24 pF (~250-290 ohm) to AC ground, far
+  below the plain AI's 2.2 kohm peak (Z_AI bench), so the IM2 current at the tone spacing is absorbed there, not in
+  Z_AI (eq. 5-6 needs Z_AI to dominate the drain's CM impedance). A fault that the 0 dBm row catches would need the
+  combiner removed as well, i.e. a different circuit; a bench-only limit tighter than 0 dBm would not be a spec row.
+  So the brief's "IIP3 at the Z_AI peak spacing fails" cannot be shown with this (split-port, capacitive-combiner)
+  front end; the AI cross-coupling's measurable effect is the 2-4 dB above.
 
 ## Short / not done
-- Gain: 37.8 (tt), 35.1 (ss), 38.9 (ff) vs 38.5: short by 0.7 / 3.4 dB at tt / ss. Causes measured (table above);
-  the ss I switch (0.79 V gate drive, Ron 142 ohm) and the input-side bias devices are the largest; not fixable by
-  switch width (trade with the off half), nor by pfet switches. Candidates not tried: a lower-impedance RF ground for
-  the sink/source devices (cascode or L-extended with more VDS), a lower I-path CM (the I opamp's input pair is the
-  baseband's choice), a constant-gm bias from the reference (gm at ss/125 C).
-- IIP3: the bench now refuses slopes outside 2.7-3.3, so fe_iip3_* are missing at ss and ff (fe-test fails).
-- fe-test not in CI; the AI cross-coupling fault still pending; fe-full (PVT45, IIP3 sweep, plain vs xcpl,
-  switching-LO S11) not run.
+- Gain at ss_1v62_125: 37.82 dB vs 38.5 (-0.68 dB); tt 38.74 (+0.24), ff 39.45 (+0.95). What is left at ss (above):
+  gm_eff at 125 C with the CG currents fixed by the current rows, and the commutation loss (R1 = 100 ohm of the TIA
+  stand-in reflected to the drains). Not tried for lack of time: a higher switch gate bias (vg = V_CM + 0.15 V: static
+  +0.08 dB only), better sink/source devices (bound +0.45-0.5 dB with ideal sources, would not close 0.68 alone),
+  a constant-gm CG bias from the reference (the current rows allow the CG n current up to 0.805 mA, it is 0.666 at ss).
+- fe-test is therefore NOT in CI (BLOCK_TESTS keeps fe-s11: S11 + CG currents, ~50 s at NGSPICE_JOBS=2 on the loaded
+  host). fe-test wall time was not measurable cleanly: one fe_run of s11+gain+iip3+zai at NGSPICE_JOBS=3 took 2751 s on
+  a host at load 15-20 (other helpers); the gain transients alone were 17 min each there (168-233 s unloaded,
+  round 2). A 100-225 ns gain window (instead of 100-350) reads 0.02-0.03 dB lower (checked on the round-3 data) and
+  would cut the gain transient by ~35 % when fe-test goes into CI.
+- NEW PINS on `frontend` (and `mixer`): vg0, vg90, vg180, vg270 (switch-gate bias for the AC-coupled LO). The chain
+  must tie vg0 and vg180 to the I half's CM net (bwi) and vg90, vg270 to bwq, and keep those nets AC-quiet at the LO
+  rate (each vg pin carries the LO current of a 5 kohm resistor: decouple bwi / bwq with a MIM to VSS; in
+  check/chain_sch.tcl bwi / bwq are 50 kohm nodes, which would NOT be enough). check/chain_sch.tcl's symsub will
+  stop with "frontend.sym: 28 pins, 24 given" until the lead adds them.
+- Not done: fe-full (PVT45, IIP3 vs spacing full form, switching-LO S11), OOB P1dB at ss/ff (bench exists:
+  make fe-p1db), Z_AI figure if analysis results are missing.
