@@ -76,7 +76,7 @@ if {[llength $ser]} { plot [file join $doc fe_s11.svg] "Front end S11 (static LO
 set rows [readcsv [file join $root build fe tb_fe_zai tt_1v80_27 zai.csv]]
 if {[llength $rows]} {
     set ser {}
-    foreach col {1 2 4 5} name {{plain AI, sim} {NMOS/PMOS cross-coupled, CM, sim} {eq. (1) hand} {eq. (7) hand}} color {red blue red blue} dash {{} {} {5,3} {5,3}} {
+    foreach col {1 2 4 5} name {{plain AI, sim} {NMOS/PMOS cross-coupled, CM, sim} {eq. (1) hand, dashed} {eq. (7) hand, dashed}} color {red blue red blue} dash {{} {} {5,3} {5,3}} {
         lappend ser [list $name $color $dash [lmap r $rows {list [lindex $r 0] [expr {20*log10(max([lindex $r $col],1e-3))}]}]] }
     plot [file join $doc fe_zai.svg] "Z_AI (tt 1.80 V 27 C): simulated vs hand" "frequency (Hz)" "|Z| (dB ohm)" 1 {1e6 3e9} {30 75} $ser
 }
@@ -95,7 +95,7 @@ foreach c $corners { set rows [readcsv [file join $root build fe tb_fe_iip3 $c i
             set sl [expr {($m1-$m0)/($p1-$p0)}]; if {abs($sl-3) < $bd} { set bd [expr {abs($sl-3)}]; set best [expr {min($i0,$i1)}] } }
         if {$best ne ""} { lappend pts [list $d $best] } }
     lappend ser [list $c [dict get $colors $c] {} [lsort -real -index 0 $pts]] }
-if {[llength $ser]} { plot [file join $doc fe_iip3.svg] "Two-tone IIP3 vs tone spacing (static LO, IM3 at the LO)" "tone spacing d (MHz)" "IIP3 (dBm)" 1 {4 700} {-10 30} $ser {{0 "limit 0 dBm"}} }
+if {[llength $ser]} { plot [file join $doc fe_iip3.svg] "Two-tone IIP3 vs tone spacing (static LO; short form: 171.4 and 200 MHz only)" "tone spacing d (MHz)" "IIP3 (dBm)" 1 {4 700} {-10 30} $ser {{0 "limit 0 dBm"}} }
 
 # out-of-band blocker compression (blocker 200 MHz above the wanted tone)
 set ser {}

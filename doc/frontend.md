@@ -153,7 +153,7 @@ NMOS and PMOS g3 (push-pull). So the IM3 is not a clean cubic here and no IIP3 i
   cross-coupled 8.17e-9 / 8.32e-8 / 8.37e-7 A, i.e. the cross-coupling is worth 4.4-8.5 dB of IM3 (2-4 dB of IIP3):
   plain IIP3 +10.8 dBm (-30/-24 pair, slope 2.90) against +14.7. The row limit is 0 dBm, so removing the caps leaves
   the row passing by ~11 dB. Cause: the capacitive combiner joins each NMOS CG drain to the PMOS CG drain and, through
-  the on I switch, to the baseband C1: at 171-200 MHz each drain sees ~2 x 3.24 pF (~250-290 ohm) to AC ground, far
+  the on I switch, to the baseband C1: at 171 MHz each drain sees its 3.24 pF I-path combiner cap (290 ohm) into the on switch and C1, i.e. to AC ground,, far
   below the plain AI's 2.2 kohm peak (Z_AI bench), so the IM2 current at the tone spacing is absorbed there, not in
   Z_AI (eq. 5-6 needs Z_AI to dominate the drain's CM impedance). A fault that the 0 dBm row catches would need the
   combiner removed as well, i.e. a different circuit; a bench-only limit tighter than 0 dBm would not be a spec row.
