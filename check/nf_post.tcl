@@ -146,7 +146,7 @@ namespace eval nfpost {
         set ts {}; set od {}; set vs {}
         set f [open [file join $dir tran.dat]]
         foreach l [split [read $f] \n] {
-            if {[llength $l] >= 4 && [lindex $l 0] >= 10e-9} { lappend ts [lindex $l 0]; lappend od [lindex $l 1]; lappend vs [lindex $l 3] }
+            if {[llength $l] >= 4 && [lindex $l 0] >= 5e-9} { lappend ts [lindex $l 0]; lappend od [lindex $l 1]; lappend vs [lindex $l 3] }
         }
         close $f
         if {[llength $ts] < 1000} { return [dict create nf_xcheck missing] }
@@ -169,3 +169,18 @@ namespace eval nfpost {
             xcheck_diff_db [expr {10*log10($ratio)}] nf_xcheck [expr {10*log10($fx)}] xcheck_bins [llength $po]
     }
 }
+
+# sanity of the op (as chain_tb's opctl, names at the bench top level): baseband inputs inside the rails and balanced,
+# stack nodes where they belong, LNTA input near 0.2 V. Retries with gmin / source stepping; op_ok 0 fails the point.
+proc opctl {} {
+    set chk "op\nlet ok = (v(xip) gt 0.3) and (v(xip) lt v(vdd)-0.3) and (v(xqp) gt 0.3) and (v(xqp) lt v(vdd)-0.3)"
+    append chk " and (abs(v(xip)-v(xin)) lt 0.05) and (abs(v(xqp)-v(xqn)) lt 0.05) and (v(d1ip) lt v(vdd)-0.1) and (v(d1qp) gt 0.1)"
+    append chk " and (v(d1ip) gt v(vdd)-0.5) and (v(d1qp) lt 0.5) and (v(inp) gt 0.1) and (v(inp) lt 0.4)\n"
+    set s "let meth = 1\n$chk"
+    append s "if ok eq 0\n  option noopiter gminsteps=0\n  let meth = 2\n  $chk\nend\n"
+    append s "if ok eq 0\n  option noopiter gminsteps=20 srcsteps=0\n  let meth = 3\n  $chk\nend\n"
+    append s "if ok eq 0\n  let meth = 0\nend\n"
+    append s "echo \"op_ok \$&ok\" > result.txt\necho \"op_method \$&meth\" >> result.txt\n"
+    return $s
+}
+

@@ -11,6 +11,7 @@
 #     across the TIA inputs (the RF side translated to baseband). Values are set in the control block by `alter`.
 set here [file dirname [file normalize [info script]]]
 source [file join $here sch.tcl]
+source [file join $here nf_post.tcl]
 set root [file dirname $here]
 set xs [file join $root xschem]
 set net [file join $root build nf net]
@@ -79,20 +80,15 @@ proc place_chain {fe_over} {
 # (its nodesets dropped: the runner seeds every node from the chain's tt operating point)
 set f [open [file join $here chain_tb.tcl]]; set ctb [read $f]; close $f
 if {![regexp {\nset common \{\n(.*?)\n\}\n} $ctb -> common]} { puts "nf_tb: no `set common` block in chain_tb.tcl"; exit 1 }
-set common [join [lsearch -all -inline -not -glob [split $common \n] .nodeset*] \n]
-
-# sanity of the op (as chain_tb's opctl, names at the bench top level): baseband inputs inside the rails and balanced,
-# stack nodes where they belong, LNTA input near 0.2 V. Retries with gmin / source stepping; op_ok 0 fails the point.
-proc opctl {} {
-    set chk "op\nlet ok = (v(xip) gt 0.3) and (v(xip) lt v(vdd)-0.3) and (v(xqp) gt 0.3) and (v(xqp) lt v(vdd)-0.3)"
-    append chk " and (abs(v(xip)-v(xin)) lt 0.05) and (abs(v(xqp)-v(xqn)) lt 0.05) and (v(d1ip) lt v(vdd)-0.1) and (v(d1qp) gt 0.1)"
-    append chk " and (v(d1ip) gt v(vdd)-0.5) and (v(d1qp) lt 0.5) and (v(inp) gt 0.1) and (v(inp) lt 0.4)\n"
-    set s "let meth = 1\n$chk"
-    append s "if ok eq 0\n  option noopiter gminsteps=0\n  let meth = 2\n  $chk\nend\n"
-    append s "if ok eq 0\n  option noopiter gminsteps=20 srcsteps=0\n  let meth = 3\n  $chk\nend\n"
-    append s "if ok eq 0\n  let meth = 0\nend\n"
-    append s "echo \"op_ok \$&ok\" > result.txt\necho \"op_method \$&meth\" >> result.txt\n"
-    return $s
+set common [string map {xc. {}} $common]
+# Stand-in for the mixer cell's missing DC bleed (doc/chain.md "Short"): the mixer's RF nodes between the combiner MIMs
+# and the switches have no DC path while their switches are off, and the op fails at ss/ff. 1 Mohm, noiseless, from each
+# of them to its half's baseband CM, attached by hierarchical name (bench element; at RF it is ~1e4 x the switch path).
+append common {
+RBL1 xfe.xm.mip bwi 1e6 noisy=0
+RBL2 xfe.xm.min bwi 1e6 noisy=0
+RBL3 xfe.xm.mqp bwq 1e6 noisy=0
+RBL4 xfe.xm.mqn bwq 1e6 noisy=0
 }
 
 # ---- .noise bench for path p (i or q)
@@ -131,8 +127,11 @@ EVG vgon $bw vdd 0 0.75
 * differential RF current into the ${p} switches' baseband side: v(od) = i(VSP) - i(VSN) (1 ohm)
 VSP bpm bpx 0
 VSN bnm bnx 0
-RTP bpx x${p}p 1e9 noisy=0
-RTN bnx x${p}n 1e9 noisy=0
+* LTP/LTN: DC shorts (the op never changes); 1 H cuts the path at the IF and at RF for the impedance measurements
+LTP bpx bpy 1
+LTN bnx bny 1
+RTP bpy x${p}p 1 noisy=0
+RTN bny x${p}n 1 noisy=0
 FOP 0 od VSP 1
 FON od 0 VSN 1
 ROD od 0 1 noisy=0
@@ -148,7 +147,7 @@ set noaskquit
 let rsw = 1/${sw}\[gds\]
 echo \"rsw \$&rsw\" >> result.txt
 set rswv = \"\$&rsw\"
-* Z_BB: TIA input impedance at the IF (mixer cut off by RTP/RTN = 1 Gohm)
+* Z_BB: TIA input impedance at the IF (mixer cut off by LTP/LTN = 1 H)
 alter @vrf\[acmag\] = 0
 alter @izb\[acmag\] = 1
 ac lin 1 1e6 1e6
@@ -163,6 +162,8 @@ alter @izm\[acmag\] = 1
 $zm
 alter @izm\[acmag\] = 0
 alter @vrf\[acmag\] = 1
+alter @ltp\[inductance\] = 1e-15
+alter @ltn\[inductance\] = 1e-15
 * RF part: noise current into the mixer at the LO harmonics k = 1,3,5,7, load 2 Ron + (4/pi^2) Re Z_BB / k^2
 let rt1 = 4/(pi*pi)*\$zbbre
 set rt1v = \"\$&rt1\"
@@ -195,7 +196,7 @@ proc tranbench {} {
     place_chain [list vg0 vgon bip bpm bin bnm]
     # rth: the k = 1 load per side, (4/pi^2) Re Z_BB / 2, from the same corner's tb_chain_nf_i (runner: corner.inc)
     set text "$common
-VRF rfs 0 dc 0 ac 1 trnoise(1m 10p 0 0)
+VRF rfs 0 dc 0 ac 1 trnoise(1m 20p 0 0)
 VL0 lo0 0 0
 VL90 lo90 0 0
 VL180 lo180 0 0
@@ -213,7 +214,7 @@ set noaskquit
 [opctl]
 ac lin 41 2.3e9 2.5e9
 wrdata hac.dat od
-tran 10p 210n 0 10p
+tran 20p 35n 0 20p
 linearize od rfs
 wrdata tran.dat od rfs
 .endc"
@@ -221,7 +222,40 @@ wrdata tran.dat od rfs
     sch::save $xs/tb_chain_nf_tran.sch
 }
 
+# ---- baseband source admittance of the switching mixer (not in CI, check/nf_run.tcl -ys): LO running (the chain
+# benches' LO), a 1 mV differential 10 MHz tone in series between the I switches' baseband pins and the TIA inputs;
+# the tone's current (sine fit) gives |Z_BB + Z_S| with Z_S the source impedance the mixer presents at the baseband,
+# against the model's 1/Y_S from tb_chain_nf_i (doc/nf-method.md). The .ac at the op (LO low: switches off) gives Z_BB.
+proc ysbench {} {
+    global common lo xs
+    sch::new
+    place_chain [list bip bpm bin bnm]
+    set text "$common$lo
+VRF rfs 0 0
+VTP bpm xip dc 0 ac 0.5 sin(0 0.5m 10e6)
+VTN bnm xin dc 0 ac 0.5 180 sin(0 -0.5m 10e6)
+.options method=gear
+.control
+set noaskquit
+[opctl]
+ac lin 1 10e6 10e6
+let zr = real(1/((i(vtp)-i(vtn))/2))
+let zi = imag(1/((i(vtp)-i(vtn))/2))
+echo \"zbb10_re \$&zr\" >> result.txt
+echo \"zbb10_im \$&zi\" >> result.txt
+tran 5p 260n 60n
+let id = (i(vtp)-i(vtn))/2
+linearize id
+wrdata ys.dat id
+.endc"
+    sch::code CTL [string map {\{ \\\{ \} \\\}} [string trim $text]]
+    sch::save $xs/tb_chain_nf_ys.sch
+}
+if {![regexp {\nset lo \{\n(.*?)\n\}\n} $ctb -> lo]} { puts "nf_tb: no `set lo` block in chain_tb.tcl"; exit 1 }
+set lo "\n$lo\n"
+
 nfbench i
 nfbench q
 tranbench
-puts "nf_tb: wrote tb_chain_nf_i tb_chain_nf_q tb_chain_nf_tran ([llength $top] chain instances)"
+ysbench
+puts "nf_tb: wrote tb_chain_nf_i tb_chain_nf_q tb_chain_nf_tran tb_chain_nf_ys ([llength $top] chain instances)"

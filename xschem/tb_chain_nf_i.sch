@@ -108,6 +108,12 @@ LP p1 0 \{lsec/2\}
 LS s1 inn \{lsec\}
 RLS inp s1 \{rsec\}
 KB LP LS \{kb\}
+.nodeset v(inp)=0.2 v(inn)=0.2 v(xfe.xl.spp)=\{vdd-0.2\} v(xfe.xl.spn)=\{vdd-0.2\}
+RBL1 xfe.xm.mip bwi 1e6 noisy=0
+RBL2 xfe.xm.min bwi 1e6 noisy=0
+RBL3 xfe.xm.mqp bwq 1e6 noisy=0
+RBL4 xfe.xm.mqn bwq 1e6 noisy=0
+
 VRF rfs 0 dc 0 ac 1
 VL0 lo0 0 0
 VL90 lo90 0 0
@@ -118,8 +124,11 @@ EVG vgon bwi vdd 0 0.75
 * differential RF current into the i switches' baseband side: v(od) = i(VSP) - i(VSN) (1 ohm)
 VSP bpm bpx 0
 VSN bnm bnx 0
-RTP bpx xip 1e9 noisy=0
-RTN bnx xin 1e9 noisy=0
+* LTP/LTN: DC shorts (the op never changes); 1 H cuts the path at the IF and at RF for the impedance measurements
+LTP bpx bpy 1
+LTN bnx bny 1
+RTP bpy xip 1 noisy=0
+RTN bny xin 1 noisy=0
 FOP 0 od VSP 1
 FON od 0 VSN 1
 ROD od 0 1 noisy=0
@@ -157,7 +166,7 @@ echo \\"op_method $&meth\\" >> result.txt
 let rsw = 1/@m.xfe.xm.xsi1.msky130_fd_pr__nfet_01v8[gds]
 echo \\"rsw $&rsw\\" >> result.txt
 set rswv = \\"$&rsw\\"
-* Z_BB: TIA input impedance at the IF (mixer cut off by RTP/RTN = 1 Gohm)
+* Z_BB: TIA input impedance at the IF (mixer cut off by LTP/LTN = 1 H)
 alter @vrf[acmag] = 0
 alter @izb[acmag] = 1
 ac lin 1 1e6 1e6
@@ -244,6 +253,8 @@ echo \\"zm15_im $&zi\\" >> result.txt
 
 alter @izm[acmag] = 0
 alter @vrf[acmag] = 1
+alter @ltp[inductance] = 1e-15
+alter @ltn[inductance] = 1e-15
 * RF part: noise current into the mixer at the LO harmonics k = 1,3,5,7, load 2 Ron + (4/pi^2) Re Z_BB / k^2
 let rt1 = 4/(pi*pi)*$zbbre
 set rt1v = \\"$&rt1\\"

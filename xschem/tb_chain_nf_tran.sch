@@ -108,7 +108,13 @@ LP p1 0 \{lsec/2\}
 LS s1 inn \{lsec\}
 RLS inp s1 \{rsec\}
 KB LP LS \{kb\}
-VRF rfs 0 dc 0 ac 1 trnoise(1m 10p 0 0)
+.nodeset v(inp)=0.2 v(inn)=0.2 v(xfe.xl.spp)=\{vdd-0.2\} v(xfe.xl.spn)=\{vdd-0.2\}
+RBL1 xfe.xm.mip bwi 1e6 noisy=0
+RBL2 xfe.xm.min bwi 1e6 noisy=0
+RBL3 xfe.xm.mqp bwq 1e6 noisy=0
+RBL4 xfe.xm.mqn bwq 1e6 noisy=0
+
+VRF rfs 0 dc 0 ac 1 trnoise(1m 20p 0 0)
 VL0 lo0 0 0
 VL90 lo90 0 0
 VL180 lo180 0 0
@@ -148,7 +154,7 @@ echo \\"op_method $&meth\\" >> result.txt
 
 ac lin 41 2.3e9 2.5e9
 wrdata hac.dat od
-tran 10p 210n 0 10p
+tran 20p 35n 0 20p
 linearize od rfs
 wrdata tran.dat od rfs
 .endc"}

@@ -1,0 +1,88 @@
+# NF method (issue 6, brief item 4): `.noise` on the chain cells + a stated folding model + a trnoise cross-check
+
+Spec row `nf` (NF at 1 MHz IF, limit 10 dB max), bench `tb_chain_nf`, key `nf` in build/meas/tb_chain_nf__<corner>.meas.
+`make nf-test` (mk/nf.mk, in BLOCK_TESTS) = `tclsh check/nf_run.tcl -set ci`: regenerates the benches (check/nf_tb.tcl
+netlists xschem/chain.sch and copies its instances net for net), runs them at tt_1v80_27, ss_1v62_125, ff_1v98_m40,
+post-processes (check/nf_post.tcl), fails if `nf`, `nf_i`, `nf_q`, `nf_xcheck` or `xcheck_diff_db` is missing or
+unparsable or if the cross-check disagrees by more than 1 dB. The limit itself is held by the lead's spec check.
+`make nf-tt`: tt only, no transient. `tclsh check/nf_run.tcl -set tt -ys`: adds the switching-LO transient of the
+baseband source impedance (slow, not in CI). `tclsh check/nf_plot.tcl` draws doc/nf_contrib_<corner>.svg/.png.
+
+## Benches (xschem/tb_chain_nf_i, _q, _tran, _ys; all the chain's own cells, re-netlisted every run)
+The chain's instances (bgr, chain_bias, frontend, tia_i, tia_q, the well resistors) are placed with the same nets as
+chain.sch; the balun, supplies and LO are the chain benches' own (taken from check/chain_tb.tcl's `common`/`lo` text).
+Bench-only departures:
+- static LO for one path: that path's switch gates (frontend pin vg0 for I, vg90 for Q; tied to the half's CM in the
+  chain) at CM + 0.75 VDD by an ideal source, the high level of the AC-coupled 0..VDD 25 % LO; the other gates at the CM.
+- the on path's baseband pins reach the TIA inputs through 0 V sense sources (`od` = differential current), a DC-short
+  inductor (1 H for the impedance measurements, 1 fH otherwise: the op never changes between analyses) and noiseless
+  resistors RTP/RTN (the baseband impedance as the RF side sees it, below).
+- RSB1 (noiseless) + RSB2 (noisy) across the TIA inputs for the baseband run: the mixer's baseband source impedance.
+- 1 Mohm noiseless bleeds from the four mixer RF nodes to their half's CM, attached by hierarchical name: stand-in for
+  the DC bleed the mixer cell lacks (doc/chain.md "Short"); without it the op fails at ss/ff. Remove when the cell has it.
+- ops: nodesets from a tt seed op of the same bench (build/nf/seed), sanity check + gmin/source-stepping retries as the
+  chain benches; op_ok 0 fails every key of the point.
+
+## Folding model
+Notation: f_LO = 2.4 GHz, IF 1 MHz, k odd LO harmonics, S in one-sided A^2/Hz, differential quantities.
+
+1. **Switching functions.** The I path sees s_I(t) = +1 (0 deg phase), 0, -1 (180 deg), 0, 25 % each. Its Fourier
+   coefficients c_k = (1-(-1)^k) sin(k pi/4)/(k pi): even k vanish, and |c_k|^2 = 2/(pi k)^2 for EVERY odd k (the
+   25 % pulse has no missing odd harmonic). With the quadrature pair, s_I + j s_Q has lines only at k = 1, -3, 5, -7, ...,
+   so at the complex (I + jQ, image-rejected) IF output each harmonic folds exactly one sideband, with weight 1/k^2
+   relative to the signal at k = 1. The bench LO's 15 ps edges multiply |c_k|^2 by e_k = sinc^2(k f_LO t_e)
+   (trapezoid), so w_k = (e_k/e_1)/k^2: 1, 0.107, 0.036, 0.017, 0.0087, 0.0048, 0.0027, 0.0015 for k = 1..15.
+   If the LNTA output noise current were white over the harmonics and e_k = 1, sum w_k = pi^2/8 (0.91 dB): the factor
+   of the hand analysis (analysis/budget.tcl) for the differential 25 % mixer.
+2. **RF part (LNTA + balun + source, `.noise` at k f_LO).** The LNTA is a transconductor; in a 4-phase non-overlapping
+   mixer each RF terminal always sees exactly one closed switch, so the LNTA's load is time-invariant: 2 Ron (real
+   device, gate at the LO high level) in series with the baseband impedance translated to RF,
+   Z_in(f_LO + f) = 2 Ron + (4/pi^2) Z_BB(f) (I and Q together; for one switch path 2 |c_1|^2 = 4/pi^2). Z_BB is
+   the TIA input impedance at the IF, measured by .ac (about 10 ohm differential: the Rauch TIA is a virtual ground),
+   so RTP + RTN = (4/pi^2) Re Z_BB e_k/k^2 at harmonic k (a few ohm; the imaginary part is dropped).
+   S_od(k) = output noise of `od` (the RF current into the switches) at f_LO + 1 MHz (k = 1) and k f_LO (k >= 3).
+3. **Baseband part (TIA `.noise` at 1 MHz).** The TIA input is a virtual ground at the IF and C1 (110 pF) holds it at
+   RF, so the mixer is voltage-driven from the baseband: an IF voltage v at the I inputs is chopped onto the RF node
+   (v s_I(t)), drives a current through Z_M(k) = 2 Ron + Z_RF(k f_LO) at every harmonic, and that current is chopped
+   back. The baseband therefore sees the source admittance
+   Y_S = sum_k (4/pi^2)(e_k/k^2) Re{1/Z_M(k)}, k = 1..15,
+   with Z_M(k) measured by .ac from the switches' baseband side (TIA cut off). Z_M falls from ~74 - j283 ohm at f_LO
+   to ~25 - j25 ohm at 15 f_LO (the RF node's capacitance), so the harmonics carry most of Y_S: at tt 1/Y_S ~ 1.3 kohm,
+   against ~2.9 kohm from k = 1 alone and 48 ohm from the (wrong, current-driven) impedance sum. The switch share
+   rho = 2 Ron sum a_k |1/Z_M(k)|^2 / Y_S of the source resistance is a noisy resistor (RSB2), the rest noiseless
+   (RSB1: the RF side's noise is in the RF part). S_bb = output noise / |Z_T|^2, referred to a differential current
+   at the TIA inputs (IZB). It holds everything at 1 MHz: OTA, R1/R2, CMFB, bias, and the LNTA's low-frequency noise
+   that enters the OTA first stage through the current-reuse stack (the CG drain current flows into the OTA's d1 node).
+4. **Combination.** Complex output y = I + jQ (ideal combination): the signal adds coherently in I and Q (4x the power of
+   one path), the baseband noise of I and Q adds in power (2x), the RF noise folds once per harmonic:
+   F = 1 + [ sum_k w_k S_od(k) - S_RS(f_LO) + (pi^2/4) S_bb ] / S_src0,  pi^2/4 = 1/(2 |c_1|^2),
+   S_RS = the 50 ohm source's share of S_od at k = 1 (ngspice per-device output), S_src0 = S_RS x 290 K / T (IEEE
+   reference source). The source's own noise at the harmonics counts as added noise. The balun loss resistors are
+   inside the RF part. `nf` = the worse of the I and Q benches, each computed as if both paths were like it.
+5. **Neglected / approximated.**
+   - The off path (Q in the I bench) is static-off: its switches' time-varying loading of the RF node between its
+     phases is only in Z_M through the RF node it shares; no I/Q noise correlation through the shared RF node.
+   - Sidebands: noise at k f_LO +- 1 MHz taken at k f_LO (k >= 3); harmonics above 15 (sum of w_k for k >= 17 is
+     < 0.004, and Z_M there is not known better than 2 Ron).
+   - Ideal trapezoid conduction (the switch's conductance edge is taken as the LO edge; the gate's AC coupling and
+     Vth make it narrower in reality); ideal LO (no LO phase noise, no LO feedthrough, no flicker upconversion).
+   - Switch noise counted in full in the baseband part (it only conducts half the time: conservative) and again
+     (small) in the RF part.
+   - Ideal I/Q combination: a finite image rejection adds the image band's noise (10 log(1 + 1/IRR)).
+   - Im Z_BB dropped in RTP/RTN; the RF part is insensitive to it (the load is tens of ohm against a high-impedance
+     LNTA output).
+
+## Cross-checks
+- **trnoise (brief item 4, in CI at every CI corner), static case.** tb_chain_nf_tran: the I bench at its k = 1 load
+  (RTP = (4/pi^2) Re Z_BB / 2 from the .noise run of the same corner), white trnoise on the 50 ohm source's EMF (1 mV rms,
+  20 ps samples), 35 ns transient; Hann-windowed DFT of `od` and of the EMF over 2.3-2.5 GHz after the first 5 ns gives
+  |H|^2_tran = P_od/P_emf, against |H|^2 from .ac over the same band in the same deck. The device noise cannot be put
+  in trnoise (only the source's), so what is cross-checked is the denominator of F (the source's transfer through the
+  real, biased devices in the time domain, i.e. linearity and the .ac/.noise small-signal model); the cross-check NF is
+  10 log(1 + (F - 1)/ratio). The run fails if |ratio| > 1 dB.
+- **Switching-LO baseband source impedance (not in CI, `-ys`).** tb_chain_nf_ys: the chain benches' LO running, a
+  1 mV 10 MHz differential tone in series between the I switches and the TIA inputs, its current by sine fit gives
+  |Z_BB + Z_S|, against 1/Y_S of the model. This checks the model's most sensitive term.
+
+## Results
+RESULTS_PLACEHOLDER
