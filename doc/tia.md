@@ -149,7 +149,12 @@ G = 40.3 dB, Rs = 50 ohm, Zt = 20 kohm.
   C_M 20.5 + R_M 1.6: 39 (kept). For Q: tail 4/1 x 24 with a 2 um diode (currents +30 %, narrow-width Vth), excess
   1.5 / 1.65 / 1.85 / 2.0 x (stage 3 too large or starved hot), PMOS bias mirrors at L = 4 (VDD spread unchanged),
   R_M as an NMOS in triode with its gate at VDD (PM 28..45: worse).
-- `make tia-cm-corners`: the CM pulse bench over the 45 points (result below if it finished in time).
+- CM pulse bench (`tb_tia_cm`) over 29 of the 45 points (all tt, ss at 1.62/1.80 V and 1.98 V extremes, ff/sf/fs at
+  1.62/1.98 V x -40/125 C; the full `make tia-cm-corners` was stopped on a loaded host): output-CM ringing <= 0.34 uV
+  pk-pk (Q sf_1v62_m40), all others < 12 nV; limit 1 mV.
+- `make tia-corners-q` (final): 45 of 45, LG 30.18 dB fs_1v62_m40 (+0.18), PM 45.89 deg sf_1v98_m40 (+0.89); 159 s
+  wall at NGSPICE_JOBS=3 (loaded host). `make tia-corners` (both paths): Q as above (30.17 dB in the two-path bench),
+  I as above, 357 s.
 
 ## Interface (for the chain top level)
 Pins unchanged: VDD VSS xp xn outp outn d1p d1n vref1 ibias.
