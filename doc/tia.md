@@ -174,7 +174,7 @@ Pins unchanged: VDD VSS xp xn outp outn d1p d1n vref1 ibias.
 ## CI time
 `make tia-test` = loop bench + `tb_tia_ac` + `tb_tia_noise` + `tb_tia_cm` at the 3 CI corners + the block check:
 101 s wall at NGSPICE_JOBS=3 on a quiet host (loop 4 s, ac 47 s, noise 6 s, cm 15 s); 236 s with the host at load 18.
-Faults: `tia_cm_removed` (C_M out, PM row) and `tia_cmfb1_cap_small` (CM ringing row), both caught (30 s for the two).
+Faults: `tia_cm_removed` (C_M out: I PM 6.1..13.1 deg, patch regenerated for C_M 20.5 um) and `tia_cmfb1_cap_small` (CC1 20 um: I CM ringing 0.25..0.27 V), both caught (26 s for the two).
 
 Not done / short: I path 6 of 45 PVT points (VDD spread of stage 1); Q input noise 1.5x its budget (stage-1 NMOS 1/f);
 Q PVT margins thin (+0.17 dB, +0.89 deg); CM stability only checked with the 20 kohm AI stand-in.
