@@ -167,6 +167,8 @@ NMOS and PMOS g3 (push-pull). So the IM3 is not a clean cubic here and no IIP3 i
   stand-in reflected to the drains). Not tried for lack of time: a higher switch gate bias (vg = V_CM + 0.15 V: static
   +0.08 dB only), better sink/source devices (bound +0.45-0.5 dB with ideal sources, would not close 0.68 alone),
   a constant-gm CG bias from the reference (the current rows allow the CG n current up to 0.805 mA, it is 0.666 at ss).
+  Last static .ac trials on the final design (I-path current at ss vs -39.07 dBA): CG nfet 3x width +0.03, combiner
+  6.5 pF +0.16, sink nfet L 0.5 -0.07, source pfet L 0.3 +0.01: no single cell knob left is worth the 0.68 dB.
 - fe-test is therefore NOT in CI (BLOCK_TESTS keeps fe-s11: S11 + CG currents, ~50 s at NGSPICE_JOBS=2 on the loaded
   host). fe-test wall time was not measurable cleanly: one fe_run of s11+gain+iip3+zai at NGSPICE_JOBS=3 took 2751 s on
   a host at load 15-20 (other helpers); the gain transients alone were 17 min each there (168-233 s unloaded,
