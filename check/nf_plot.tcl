@@ -15,7 +15,7 @@ set vmax 0.0
 foreach r $rows { set vmax [expr {max($vmax, [lindex $r 1])}] }
 set W 760; set bh 22; set x0 230; set top 50
 set H [expr {$top + $bh*[llength $rows] + 40}]
-set s "<svg xmlns='http://www.w3.org/2000/svg' width='$W' height='$H' font-family='sans-serif' font-size='12'>\n"
+set s "<svg xmlns='http://www.w3.org/2000/svg' width='$W' height='$H' font-family='DejaVu Sans' font-size='12'>\n"
 append s "<rect width='$W' height='$H' fill='white'/>\n"
 append s "<text x='10' y='22' font-size='14'>NF contributors at $corner (share of F - 1 in units of F; NF [format %.2f $nf] dB)</text>\n"
 set i 0
@@ -31,5 +31,5 @@ foreach r $rows {
 append s "</svg>\n"
 set out [file join $root doc nf_contrib_$corner]
 set fh [open $out.svg w]; puts -nonewline $fh $s; close $fh
-exec convert $out.svg $out.png
+exec convert $out.svg $out.png 2>@1
 puts "nf_plot: wrote $out.svg/.png"

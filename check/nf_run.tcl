@@ -68,6 +68,7 @@ proc benchns {bench vdd} {
     if {![dict exists $seedv x${p}p]} { return {} }
     set xp [dict get $seedv x${p}p]; set xn [dict get $seedv x${p}n]
     set s ".nodeset v(bpm)=$xp v(bpx)=$xp v(bnm)=$xn v(bnx)=$xn"
+    if {$bench in {tb_chain_nf_i tb_chain_nf_q}} { append s " v(bpy)=$xp v(bny)=$xn v(sb)=$xn" }
     if {$bench ne "tb_chain_nf_ys"} { append s " v(vgon)=[expr {($xp+$xn)/2 + 0.75*$vdd}] v(xfe.xm.g[expr {$p eq "i" ? 0 : 90}])=[expr {($xp+$xn)/2 + 0.75*$vdd}]" }
     return "$s\n"
 }

@@ -62,6 +62,14 @@ proc place_chain {fe_over} {
             sch::res [string range $inst 1 end] $rw $l $mu [bnet $p] [bnet $m] [bnet $b]
             continue
         }
+        if {[regexp {^X\S+ (\S+) (\S+) sky130_fd_pr__cap_mim_m3_1 W=(\S+) L=(\S+) MF=(\S+)} $line -> c0 c1 cw cl mf]} {
+            sch::mim [string range $inst 1 end] $cw $cl $mf [bnet $c0] [bnet $c1]
+            continue
+        }
+        if {[regexp {^X\S+ (\S+) (\S+) (\S+) (\S+) sky130_fd_pr__([np])fet_01v8 L=(\S+) W=(\S+) nf=(\S+) .* mult=(\S+)} $line -> dd gg ss bb t fl fw fnf mu]} {
+            sch::fet $t [string range $inst 1 end] $fw $fl $fnf $mu [bnet $dd] [bnet $gg] [bnet $ss] [bnet $bb]
+            continue
+        }
         set cell [lindex $w end]
         if {![dict exists $subpins $cell] || ![file exists $::xs/$cell.sym]} { error "nf_tb: chain instance $inst ($cell) not handled" }
         set pins [dict get $subpins $cell]
@@ -84,12 +92,17 @@ set common [string map {xc. {}} $common]
 # Stand-in for the mixer cell's missing DC bleed (doc/chain.md "Short"): the mixer's RF nodes between the combiner MIMs
 # and the switches have no DC path while their switches are off, and the op fails at ss/ff. 1 Mohm, noiseless, from each
 # of them to its half's baseband CM, attached by hierarchical name (bench element; at RF it is ~1e4 x the switch path).
-append common {
+# Added only while the mixer cell has no bleed of its own (a kit resistor from mip to bwi).
+set mixbody {}
+regexp {\n\.subckt mixer [^\n]*\n(.*?)\n\.ends} $txt -> mixbody
+set cellbleed [regexp -line {^X\S+ (mip bwi|bwi mip) \S+ sky130_fd_pr__res} $mixbody]
+if {!$cellbleed} { append common {
 RBL1 xfe.xm.mip bwi 1e6 noisy=0
 RBL2 xfe.xm.min bwi 1e6 noisy=0
 RBL3 xfe.xm.mqp bwq 1e6 noisy=0
 RBL4 xfe.xm.mqn bwq 1e6 noisy=0
-}
+}}
+puts "nf_tb: mixer cell bleed [expr {$cellbleed ? "present" : "absent: bench stand-in added"}]"
 
 # ---- .noise bench for path p (i or q)
 proc nfbench {p} {
@@ -136,7 +149,7 @@ FOP 0 od VSP 1
 FON od 0 VSN 1
 ROD od 0 1 noisy=0
 * RF side seen from the baseband: noiseless translated part + switch noise (values by alter)
-RSB1 x${p}p sb 1e12 noisy=0
+RSB1 x${p}p sb 1e9 noisy=0
 RSB2 sb x${p}n 1
 * test currents: into the TIA inputs (Z_BB, transimpedance) and into the switches' baseband side (Z_RF + 2 Ron)
 IZB x${p}n x${p}p dc 0 ac 0
@@ -175,6 +188,10 @@ alter @rtp\[resistance\] = \$&rh
 alter @rtn\[resistance\] = \$&rh
 let ys = 0 $ysum
 let rho = 2*\$rswv*(0 $rhonum)/ys
+* the switch share cannot exceed the whole source resistance (Re Z_M < 2 Ron at high k when Re Z_RF < 0)
+if rho gt 1
+  let rho = 1
+end
 let rsb1 = (1-rho)/ys
 let rsb2 = rho/ys
 echo \"ys \$&ys\" >> result.txt
