@@ -20,10 +20,10 @@ proc symsub {sym name portnets} {
 #   PMOS: source finger (5/0.15, gate vbsp) over a CG finger (5.075/0.15, gate vbp) at ip_cg/40 = 13.25 uA.
 # The CG finger's gate is its drain through 0.2 V (R x I), so it runs at VDS = VGS - 0.2 V (the cell's VDS ~0.7 V),
 # and a small OTA drives the sink (source) gate so the replica's source node sits 0.2 V from its rail, as in the cell.
-# CMFB1 targets for the stacked first stages: vref1_i = 0.645 VDD (d1 = VDD - 0.23..0.28 V), vref1_q = 0.355 VDD
-# (d1 = 0.22..0.28 V), from one resistor string, so the AI drains keep the stack's headroom at every supply.
+# CMFB1 target of the stacked I first stage: vref1_i = 0.645 VDD (d1 = VDD - 0.23..0.28 V), so the NMOS AI drain keeps
+# the stack's headroom at every supply (the Q target is the bandgap's vref_cm1, see the chain).
 sch::new
-foreach {n d} {VDD inout VSS inout iref_n inout iref_p inout vbn out vbp out vbsn out vbsp out vref1_i out vref1_q out} { sch::port $n $d }
+foreach {n d} {VDD inout VSS inout iref_n inout iref_p inout vbn out vbp out vbsn out vbsp out vref1_i out} { sch::port $n $d }
 # reference current in: PMOS diode (bandgap sink) and NMOS diode (bandgap source), L = 2 mirrors
 sch::fet p MPD 4 2 1 1   iref_n iref_n VDD VDD
 sch::fet n MND 4 2 1 1   iref_p iref_p VSS VSS
@@ -62,10 +62,10 @@ sch::fet p MAP2 8 1 2 1      vbsp vd02d tp VDD
 sch::fet n MLP1 4 2 1 1      ap1 ap1 VSS VSS
 sch::fet n MLP2 4 2 1 1      vbsp ap1 VSS VSS
 sch::mim CP 20 20 1 vbsp VDD
-# CMFB1 targets: 0.355 : 0.29 : 0.355 string, ~400 kohm
+# CMFB1 target of the I path: vref1_i = 0.645 VDD (tia_i holds d1 = vref1/0.75 = VDD - 0.23..0.28 V), 0.355 : 0.645
+# string of ~400 kohm. The Q path's target (tia_q holds d1 = vref1 x 7/15) is the bandgap's vref_cm1 (0.92 V: d1 = 0.43 V).
 sch::res RV1 0p35 19.3 1 VDD vref1_i VSS
-sch::res RV2 0p35 15.7 1 vref1_i vref1_q VSS
-sch::res RV3 0p35 19.3 1 vref1_q VSS VSS
+sch::res RV2 0p35 35.0 1 vref1_i VSS VSS
 sch::save $xs/chain_bias.sch
 sch::symbol $xs/chain_bias.sym chain_bias $sch::pins
 
@@ -73,10 +73,10 @@ sch::symbol $xs/chain_bias.sym chain_bias $sch::pins
 sch::new
 foreach {n d} {VDD inout VDDREF inout VSS inout inp inout inn inout lo0 inout lo90 inout lo180 inout lo270 inout
                outip out outin out outqp out outqn out vbg out} { sch::port $n $d }
-symsub bgr.sym XREF {VDD VDDREF VSS VSS vbg vbg vref_cm1 vref_cm1 vref_cm2 vref_cm2 ibias_n_5u_1 ib_tq ibias_n_5u_2 ib_bn
+symsub bgr.sym XREF {VDD VDDREF VSS VSS vbg vbg vref_cm1 vref1_q vref_cm2 vref_cm2 ibias_n_5u_1 ib_tq ibias_n_5u_2 ib_bn
     ibias_n_5u_3 nc_n3 ibias_n_5u_4 nc_n4 ibias_p_5u_1 ib_ti ibias_p_5u_2 ib_bp}
 symsub chain_bias.sym XBIAS {VDD VDDREF VSS VSS iref_n ib_bn iref_p ib_bp vbn vbn vbp vbp vbsn vbsn vbsp vbsp
-    vref1_i vref1_i vref1_q vref1_q}
+    vref1_i vref1_i}
 # switch gate bias of the AC-coupled LO (frontend vg*): the half's baseband CM (bwi, bwq)
 # AI gate references at the rails (the bench's VDD - 50 mV / 50 mV needs no source of its own)
 symsub frontend.sym XFE {inp inp inn inn vbn vbn vbp vbp vbsn vbsn vbsp vbsp vbias_ai_n VDD vbias_ai_p VSS
@@ -89,6 +89,9 @@ sch::res RWI1 0p35 13.6 1 xip bwi VSS
 sch::res RWI2 0p35 13.6 1 xin bwi VSS
 sch::res RWQ1 0p35 13.6 1 xqp bwq VSS
 sch::res RWQ2 0p35 13.6 1 xqn bwq VSS
+# LO decoupling of the switch-gate bias nets (each vg pin carries LO current through the mixer's 5 kohm): 4 pF MIM each
+sch::mim CDI 45 45 1 bwi VSS
+sch::mim CDQ 45 45 1 bwq VSS
 sch::save $xs/chain.sch
 sch::symbol $xs/chain.sym chain $sch::pins
 puts "chain_sch: wrote chain_bias and chain"

@@ -26,7 +26,7 @@ KB LP LS {kb}
 proc tia_guard {} {
     set cl {}; set ns {}
     # nominal levels: d1 (stack), OTA input CM g, o2, cm2, cmref, CMFB2 tap s2 (as check/tia_gen.tcl's lev)
-    foreach {x lv} {i {d1 {vdd-0.25} g 0.9 o2 0.95 cm2 0.75 ga 0.63 s2 0.63} q {d1 0.25 g 0.7 o2 0.55 cm2 1.05 ga 1.0 s2 1.0}} {
+    foreach {x lv} {i {d1 {vdd-0.25} g 0.9 o2 0.95 cm2 0.75 ga 0.63 s2 0.63} q {d1 0.43 g 0.7 o2 0.55 cm2 1.05 ga 1.0 s2 1.0}} {
         set a xc.xt$x.xa
         foreach nd [list xc.d1${x}p xc.d1${x}n xc.x${x}p xc.x${x}n out${x}p out${x}n xc.xt$x.gp xc.xt$x.gn \
                         $a.xc1.s $a.xc2.s $a.cmref $a.o2p $a.o2n $a.cm2 $a.t2] {
@@ -72,7 +72,7 @@ proc opctl {} {
     global stack
     set chk "op\nlet ok = 0\nlet ok = (v(xc.xip) gt 0.3) and (v(xc.xip) lt v(vdd)-0.3) and (v(xc.xqp) gt 0.3) and (v(xc.xqp) lt v(vdd)-0.3)"
     append chk " and (abs(v(xc.xip)-v(xc.xin)) lt 0.05) and (abs(v(xc.xqp)-v(xc.xqn)) lt 0.05) and (v(xc.d1ip) lt v(vdd)-0.1) and (v(xc.d1qp) gt 0.1)"
-    append chk " and (v(xc.d1ip) gt v(vdd)-0.5) and (v(xc.d1qp) lt 0.5) and (v(inp) gt 0.1) and (v(inp) lt 0.4)\n"
+    append chk " and (v(xc.d1ip) gt v(vdd)-0.5) and (v(xc.d1qp) lt 0.6) and (v(inp) gt 0.1) and (v(inp) lt 0.4)\n"
     set s "let meth = 1\n$chk"
     append s "if ok eq 0\n  option noopiter gminsteps=0\n  let meth = 2\n  $chk\nend\n"
     append s "if ok eq 0\n  option noopiter gminsteps=20 srcsteps=0\n  let meth = 3\n  $chk\nend\n"

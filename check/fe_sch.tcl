@@ -98,6 +98,10 @@ proc mixer {} {
         sch::fet n S${h}3 $w $S(lsw) $nf 1 m${h}n $a b${h}n bw$h
         sch::fet n S${h}4 $w $S(lsw) $nf 1 m${h}n $b b${h}p bw$h
     }
+    # DC bleed of the switch input nodes m<h><s> (combiner MIMs on one side, switches whose gates rest at the CM on the
+    # other: with the AC-coupled LO no DC path is left and the chain's operating point did not converge at ss / ff):
+    # 1 Mohm (xhigh_po 0.35 x 136) to the half's CM, negligible beside the ~20 ohm RF impedance of the node
+    foreach h {i q} { foreach s {p n} { sch::res RBL$h$s 0p35 136 1 m$h$s bw$h gnd } }
     sch::save $xs/mixer.sch
     sch::symbol $xs/mixer.sym mixer $sch::pins
 }

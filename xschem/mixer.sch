@@ -115,3 +115,19 @@ C {lab_pin.sym} 2120 570 0 0 {name=l65 sig_type=std_logic lab=mqn}
 C {lab_pin.sym} 2080 600 0 0 {name=l66 sig_type=std_logic lab=g270}
 C {lab_pin.sym} 2120 630 0 0 {name=l67 sig_type=std_logic lab=bqp}
 C {lab_pin.sym} 2120 600 0 0 {name=l68 sig_type=std_logic lab=bwq}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 900 0 0 {name=RBLip L=136 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 0 870 0 0 {name=l69 sig_type=std_logic lab=mip}
+C {lab_pin.sym} 0 930 0 0 {name=l70 sig_type=std_logic lab=bwi}
+C {lab_pin.sym} -20 900 0 0 {name=l71 sig_type=std_logic lab=gnd}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 300 900 0 0 {name=RBLin L=136 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 300 870 0 0 {name=l72 sig_type=std_logic lab=min}
+C {lab_pin.sym} 300 930 0 0 {name=l73 sig_type=std_logic lab=bwi}
+C {lab_pin.sym} 280 900 0 0 {name=l74 sig_type=std_logic lab=gnd}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 600 900 0 0 {name=RBLqp L=136 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 600 870 0 0 {name=l75 sig_type=std_logic lab=mqp}
+C {lab_pin.sym} 600 930 0 0 {name=l76 sig_type=std_logic lab=bwq}
+C {lab_pin.sym} 580 900 0 0 {name=l77 sig_type=std_logic lab=gnd}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 900 900 0 0 {name=RBLqn L=136 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 900 870 0 0 {name=l78 sig_type=std_logic lab=mqn}
+C {lab_pin.sym} 900 930 0 0 {name=l79 sig_type=std_logic lab=bwq}
+C {lab_pin.sym} 880 900 0 0 {name=l80 sig_type=std_logic lab=gnd}

@@ -35,7 +35,7 @@ RLS inp s1 \{rsec\}
 KB LP LS \{kb\}
 .nodeset v(inp)=0.2 v(inn)=0.2 v(xc.xfe.xl.spp)=\{vdd-0.2\} v(xc.xfe.xl.spn)=\{vdd-0.2\}
 .nodeset v(xc.d1ip)=\{vdd-0.25\} v(xc.d1in)=\{vdd-0.25\} v(xc.xip)=0.9 v(xc.xin)=0.9 v(outip)=0.9 v(outin)=0.9 v(xc.xti.gp)=0.9 v(xc.xti.gn)=0.9 v(xc.xti.xa.o2p)=0.95 v(xc.xti.xa.o2n)=0.95 v(xc.xti.xa.cm2)=0.75 v(xc.xti.xa.cmref)=0.63 v(xc.xti.xa.xc2.s)=0.63
-.nodeset v(xc.d1qp)=\{0.25\} v(xc.d1qn)=\{0.25\} v(xc.xqp)=0.7 v(xc.xqn)=0.7 v(outqp)=0.7 v(outqn)=0.7 v(xc.xtq.gp)=0.7 v(xc.xtq.gn)=0.7 v(xc.xtq.xa.o2p)=0.55 v(xc.xtq.xa.o2n)=0.55 v(xc.xtq.xa.cm2)=1.05 v(xc.xtq.xa.cmref)=1.0 v(xc.xtq.xa.xc2.s)=1.0
+.nodeset v(xc.d1qp)=\{0.43\} v(xc.d1qn)=\{0.43\} v(xc.xqp)=0.7 v(xc.xqn)=0.7 v(outqp)=0.7 v(outqn)=0.7 v(xc.xtq.gp)=0.7 v(xc.xtq.gn)=0.7 v(xc.xtq.xa.o2p)=0.55 v(xc.xtq.xa.o2n)=0.55 v(xc.xtq.xa.cm2)=1.05 v(xc.xtq.xa.cmref)=1.0 v(xc.xtq.xa.xc2.s)=1.0
 
 VL0 lo0 0 pulse(0 \{vdd\} \{0.00/flo\} 15p 15p \{0.25/flo-15p\} \{1/flo\})
 VL90 lo90 0 pulse(0 \{vdd\} \{0.25/flo\} 15p 15p \{0.25/flo-15p\} \{1/flo\})
@@ -49,13 +49,13 @@ VS rfs 0 dc 0 sin(0 \{2*va\} \{flo+fif\})
 let meth = 1
 op
 let ok = 0
-let ok = (v(xc.xip) gt 0.3) and (v(xc.xip) lt v(vdd)-0.3) and (v(xc.xqp) gt 0.3) and (v(xc.xqp) lt v(vdd)-0.3) and (abs(v(xc.xip)-v(xc.xin)) lt 0.05) and (abs(v(xc.xqp)-v(xc.xqn)) lt 0.05) and (v(xc.d1ip) lt v(vdd)-0.1) and (v(xc.d1qp) gt 0.1) and (v(xc.d1ip) gt v(vdd)-0.5) and (v(xc.d1qp) lt 0.5) and (v(inp) gt 0.1) and (v(inp) lt 0.4)
+let ok = (v(xc.xip) gt 0.3) and (v(xc.xip) lt v(vdd)-0.3) and (v(xc.xqp) gt 0.3) and (v(xc.xqp) lt v(vdd)-0.3) and (abs(v(xc.xip)-v(xc.xin)) lt 0.05) and (abs(v(xc.xqp)-v(xc.xqn)) lt 0.05) and (v(xc.d1ip) lt v(vdd)-0.1) and (v(xc.d1qp) gt 0.1) and (v(xc.d1ip) gt v(vdd)-0.5) and (v(xc.d1qp) lt 0.6) and (v(inp) gt 0.1) and (v(inp) lt 0.4)
 if ok eq 0
   option noopiter gminsteps=0
   let meth = 2
   op
 let ok = 0
-let ok = (v(xc.xip) gt 0.3) and (v(xc.xip) lt v(vdd)-0.3) and (v(xc.xqp) gt 0.3) and (v(xc.xqp) lt v(vdd)-0.3) and (abs(v(xc.xip)-v(xc.xin)) lt 0.05) and (abs(v(xc.xqp)-v(xc.xqn)) lt 0.05) and (v(xc.d1ip) lt v(vdd)-0.1) and (v(xc.d1qp) gt 0.1) and (v(xc.d1ip) gt v(vdd)-0.5) and (v(xc.d1qp) lt 0.5) and (v(inp) gt 0.1) and (v(inp) lt 0.4)
+let ok = (v(xc.xip) gt 0.3) and (v(xc.xip) lt v(vdd)-0.3) and (v(xc.xqp) gt 0.3) and (v(xc.xqp) lt v(vdd)-0.3) and (abs(v(xc.xip)-v(xc.xin)) lt 0.05) and (abs(v(xc.xqp)-v(xc.xqn)) lt 0.05) and (v(xc.d1ip) lt v(vdd)-0.1) and (v(xc.d1qp) gt 0.1) and (v(xc.d1ip) gt v(vdd)-0.5) and (v(xc.d1qp) lt 0.6) and (v(inp) gt 0.1) and (v(inp) lt 0.4)
 
 end
 if ok eq 0
@@ -63,16 +63,14 @@ if ok eq 0
   let meth = 3
   op
 let ok = 0
-let ok = (v(xc.xip) gt 0.3) and (v(xc.xip) lt v(vdd)-0.3) and (v(xc.xqp) gt 0.3) and (v(xc.xqp) lt v(vdd)-0.3) and (abs(v(xc.xip)-v(xc.xin)) lt 0.05) and (abs(v(xc.xqp)-v(xc.xqn)) lt 0.05) and (v(xc.d1ip) lt v(vdd)-0.1) and (v(xc.d1qp) gt 0.1) and (v(xc.d1ip) gt v(vdd)-0.5) and (v(xc.d1qp) lt 0.5) and (v(inp) gt 0.1) and (v(inp) lt 0.4)
+let ok = (v(xc.xip) gt 0.3) and (v(xc.xip) lt v(vdd)-0.3) and (v(xc.xqp) gt 0.3) and (v(xc.xqp) lt v(vdd)-0.3) and (abs(v(xc.xip)-v(xc.xin)) lt 0.05) and (abs(v(xc.xqp)-v(xc.xqn)) lt 0.05) and (v(xc.d1ip) lt v(vdd)-0.1) and (v(xc.d1qp) gt 0.1) and (v(xc.d1ip) gt v(vdd)-0.5) and (v(xc.d1qp) lt 0.6) and (v(inp) gt 0.1) and (v(inp) lt 0.4)
 
 end
 if ok eq 0
   let meth = 0
 end
 wrnodev ic.txt
-echo \\"op_ok $okv\\" > result.txt
-echo \\"iq_rf_gain_err_db $&rfg\\" >> result.txt
-echo \\"iq_rf_phase_err_deg $&rfph\\" >> result.txt
+echo \\"op_ok $&ok\\" > result.txt
 echo \\"op_method $&meth\\" >> result.txt
 let idrawn = -i(VDD)
 let iref = -i(VDDR)

@@ -35,7 +35,7 @@ RLS inp s1 \{rsec\}
 KB LP LS \{kb\}
 .nodeset v(inp)=0.2 v(inn)=0.2 v(xc.xfe.xl.spp)=\{vdd-0.2\} v(xc.xfe.xl.spn)=\{vdd-0.2\}
 .nodeset v(xc.d1ip)=\{vdd-0.25\} v(xc.d1in)=\{vdd-0.25\} v(xc.xip)=0.9 v(xc.xin)=0.9 v(outip)=0.9 v(outin)=0.9 v(xc.xti.gp)=0.9 v(xc.xti.gn)=0.9 v(xc.xti.xa.o2p)=0.95 v(xc.xti.xa.o2n)=0.95 v(xc.xti.xa.cm2)=0.75 v(xc.xti.xa.cmref)=0.63 v(xc.xti.xa.xc2.s)=0.63
-.nodeset v(xc.d1qp)=\{0.25\} v(xc.d1qn)=\{0.25\} v(xc.xqp)=0.7 v(xc.xqn)=0.7 v(outqp)=0.7 v(outqn)=0.7 v(xc.xtq.gp)=0.7 v(xc.xtq.gn)=0.7 v(xc.xtq.xa.o2p)=0.55 v(xc.xtq.xa.o2n)=0.55 v(xc.xtq.xa.cm2)=1.05 v(xc.xtq.xa.cmref)=1.0 v(xc.xtq.xa.xc2.s)=1.0
+.nodeset v(xc.d1qp)=\{0.43\} v(xc.d1qn)=\{0.43\} v(xc.xqp)=0.7 v(xc.xqn)=0.7 v(outqp)=0.7 v(outqn)=0.7 v(xc.xtq.gp)=0.7 v(xc.xtq.gn)=0.7 v(xc.xtq.xa.o2p)=0.55 v(xc.xtq.xa.o2n)=0.55 v(xc.xtq.xa.cm2)=1.05 v(xc.xtq.xa.cmref)=1.0 v(xc.xtq.xa.xc2.s)=1.0
 
 VL0 lo0 0 \{vdd\}
 VL90 lo90 0 \{vdd\}

@@ -41,10 +41,15 @@ Measured (front end of commit ad77016, before its AC-coupled LO; seeded op, all 
 | d1 I / d1 Q (V) | 1.456 / 0.247 | 1.311 / 0.223 | 1.602 / 0.2 | |
 | reference + bias current (mA) | 0.150 | 0.148 | 0.156 | |
 
-With the front end's AC-coupled LO (e29af6b) the op fails at ss and ff: the mixer input nodes (between the combiner
-MIMs and the switches) have no DC path when the switch gates sit at the baseband CM. A 1 Mohm bleed from each of
-them to its half's CM (tried in the bench by hierarchical name, not kept) restores it: ss 2.989 mA, chi 1.852.
-The fix belongs in the mixer cell (a bleed resistor per node); see "Short".
+With the front end's AC-coupled LO (e29af6b) the op failed at ss and ff: the mixer input nodes (between the combiner
+MIMs and the switches) had no DC path when the switch gates sit at the baseband CM. A 1 Mohm bleed from each of
+them to its half's CM (tried in the bench by hierarchical name) restored it: ss 2.989 mA, chi 1.852; the bleed is now
+in the mixer cell (check/fe_sch.tcl; fe-s11 unchanged: S11 -14.19 dB worst, CG currents unchanged).
+Last integration step (this session's final cells: tia_q CMFB1 holding d1_Q at vref1 x 7/15, the chain feeding it the
+bandgap's vref_cm1 = 0.92 V, so d1_Q = 0.43 V; vref1_i = 0.645 VDD; 4 pF decoupling on the switch-gate bias nets; the
+bandgap's layout dummies in its schematic): the op finds no sane solution at any CI corner (NaN or rail states after
+source and gmin stepping; ngspice also flags the dummy pnp's internal collector node, all terminals at VSS, as
+singular). Not resolved in this session.
 
 ## I/Q mismatch and image rejection (`tb_chain_iq`, static form)
 LO static (I+ and Q+ on), ac 1 at 2.4 GHz from the source: the RF voltage across each half's C1 (the RF current
@@ -72,4 +77,5 @@ usable in CI in this form.
 - The gain transient (1.2 us with the LO running) takes > 60 min per corner: CI needs a static form cross-checked
   once against it (as the front end's S11).
 - NF method: separate work (doc/nf-method.md when landed). S11, IIP3, compression and TIA loops in place: not run.
-- `tb_chain_op` is not in CI: with the current front end it fails at two of the three CI corners (above).
+- `tb_chain_op` is not in CI: with the final cells its op fails at all three CI corners (above). Next: a supply-ramp
+  (dc sweep) continuation writing per-corner nodesets, and the dummy pnp's terminals off the common rail.
