@@ -43,7 +43,12 @@ set deck [netlist tb_chain_nf_i]
 set a [string first "\n.control\n" $deck]; set b [string last "\n.endc" $deck]
 set deck "[string range $deck 0 $a].control\nset noaskquit\n[opctl]wrnodev ic.txt[string range $deck $b end]"
 set f [open [file join $d tb_chain_nf_seed.spice] w]; puts $f $deck; close $f
-set f [open [file join $d corner.inc] w]; puts $f ".lib $ngs::lib tt\n.param vdd=1.8\n.temp 27\n.nodeset v(vgon)=2.3"; close $f
+# the chain benches' nominal baseband nodesets (check/chain_tb.tcl's tia_guard, read-only: evaluated here, xc. removed)
+set guard {}
+set f [open [file join $here chain_tb.tcl]]; set ctb [read $f]; close $f
+if {[regexp {\nproc tia_guard \{\} \{\n.*?\n\}\n} $ctb pg] && ![catch {eval $pg; tia_guard} g]} { set guard [string map {xc. {}} $g] }
+set f [open [file join $d corner.inc] w]
+puts $f ".lib $ngs::lib tt\n.param vdd=1.8\n.temp 27\n.nodeset v(vgon)=2.34 v(xfe.xm.g0)=2.34\n$guard"; close $f
 ngs::run [list [list seed $d tb_chain_nf_seed.spice]]
 set nsets {}; set seedv {}
 set ok 0

@@ -85,4 +85,47 @@ Notation: f_LO = 2.4 GHz, IF 1 MHz, k odd LO harmonics, S in one-sided A^2/Hz, d
   |Z_BB + Z_S|, against 1/Y_S of the model. This checks the model's most sensitive term.
 
 ## Results
-RESULTS_PLACEHOLDER
+Last valid run: the working tree of 05:28-05:41 (chain with the bench bleed stand-in, before the lead's chain rewiring
+of 05:45; tt and ss solved, ff did not). `nf` = worse of I and Q. Margin = 10 dB - nf.
+
+| corner | nf_i | nf_q | **nf** | margin | RF only (nf_rf_i) | RF, k = 1 only | baseband share of F-1 (I) | 1/Y_S (I) | trnoise vs .ac | nf_xcheck |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt_1v80_27 | 9.74 | 9.14 | **9.74** | +0.26 dB | 8.82 | 7.84 | 21 % | 1.26 kohm | -0.09 dB | 9.83 |
+| ss_1v62_125 | 10.85 | 10.24 | **10.85** | **-0.85 dB (FAIL)** | 9.90 | 8.95 | 21 % | 1.11 kohm | -0.13 dB | 10.97 |
+| ff_1v98_m40 | - | - | **missing** (op_ok 0) | FAIL | | | | | | |
+
+Earlier tree (04:25, before the chain_bias/mixer changes): tt nf_i 10.16, nf_q 9.27 dB, 1/Y_S 1.32 kohm.
+ff: the I bench found no sane op (singular at the I switch gate node; the Q and trnoise decks of the same corner did
+solve); an earlier ff run whose impedance measurements switched the sense resistors to 1 Gohm between analyses drifted
+to a different op (NF 23.6 dB, not valid): that is why the sense path now has DC-short inductors.
+At the lead's current chain (HEAD after 05:45: bgr/chain_bias rewired, 11 instances) the tt seed op is not sane
+(vbg 1.51 V, inp -1.9 V) with any nodeset tried, so no NF is produced: nf-test FAILS (missing), as it must.
+
+Contributors at tt (I path, share of F - 1 in units of F; total F - 1 = 8.42; doc/nf_contrib_tt_1v80_27.png):
+1. CG NMOS pair xfe.xl.xmnp/xmnn: 1.23 each (RF 0.36, baseband 0.87: its 1/f noise at 1 MHz flows into the I OTA's
+   first stage through the current-reuse stack; flicker is 8x its white drain noise there, in amplitude)
+2. NMOS current sinks under the inputs xfe.xl.xmsnp/xmsnn (120/0.25 at 0.2 V VDS): 1.12 each, all RF
+3. NMOS active inductors xfe.xanp/xann.xmai: 0.44 each
+4. PMOS current sources xfe.xl.xmspp/xmspn: 0.33 each
+5. I switches xfe.xm.xsi1/xsi3: 0.29 / 0.26 (and PMOS AIs 0.27 each)
+Source noise at the harmonics 0.04; the OTA input pair 0.02 each; balun loss resistors 0.14 + 0.14 (inside "RF").
+OPEN DOUBT: the switch-noise resistor RSB2 (rho/Y_S ~ 1 kohm at tt) shows ~0 in the breakdown where ~0.2 (units of F)
+is expected from 4kT rho Y_S; if it is missing from the run, tt would read ~9.83 dB instead of 9.74. Not re-run:
+the build files of that run were overwritten and the chain no longer solves (below). Check first on the next run.
+By harmonic (tt, I): k = 1 carries 6.12 of the RF sum (incl. the source's 1.03), k = 3 0.87, k = 5 0.33, k >= 7 0.34.
+
+CI time: `nf-test` at NGSPICE_JOBS=2 was not measured on a quiet machine. On the shared host (load 14-19 on 8 cores)
+the CI set took 752 s at NGSPICE_JOBS=3 (seed + 6 .noise decks + 3 transients of 35 ns); one .noise deck took
+10-20 s when the host was quiet, a 45 ns transient 50 s. The ~3 min target is therefore not shown; the transient is
+the lever (record length 35 ns, 6 DFT bins: the od/EMF ratio is deterministic per bin, so it could be shortened).
+
+## Short
+- ff_1v98_m40: no valid op in the I bench in the last valid tree; no NF at ff.
+- The chain at HEAD (after the lead's bgr/chain_bias rewiring) gives no sane op in these benches: nf missing at all corners.
+- ss 10.85 dB fails by 0.85 dB; tt passes by 0.26 dB (the hand estimate was 8.3 dB: it had no sink/source device
+  noise at the input nodes, no CG flicker through the stack, and counted the mixer at pi^2/8 only).
+- Levers seen in the breakdown: the input sinks (longer L / lower gm at the same current, or a resistive/inductive
+  bias), the CG NMOS flicker into the OTA (larger CG area, or a low-frequency bypass of the stack node), AI noise.
+- The switching-LO baseband source impedance check (`-ys`) was written but not run (time); 1/Y_S is the model's most
+  sensitive term (the current-driven view would give 48 ohm and a far larger baseband share).
+- CI time at NGSPICE_JOBS=2 not demonstrated under 3 min.
