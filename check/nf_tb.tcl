@@ -189,11 +189,13 @@ alter @rtn\[resistance\] = \$&rh
 let ys = 0 $ysum
 let rho = 2*\$rswv*(0 $rhonum)/ys
 * the switch share cannot exceed the whole source resistance (Re Z_M < 2 Ron at high k when Re Z_RF < 0)
-if rho gt 1
-  let rho = 1
+if rho gt 0.99
+  let rho = 0.99
 end
 let rsb1 = (1-rho)/ys
 let rsb2 = rho/ys
+alter @rsb1\[resistance\] = \$&rsb1
+alter @rsb2\[resistance\] = \$&rsb2
 echo \"ys \$&ys\" >> result.txt
 echo \"rho \$&rho\" >> result.txt
 echo \"rsb1 \$&rsb1\" >> result.txt

@@ -307,11 +307,13 @@ alter @rtn[resistance] = $&rh
 let ys = 0  + 0.403559678926413*$yr1 + 0.04332994362247652*$yr3 + 0.01455540642732156*$yr5 + 0.006681234283258061*$yr7 + 0.0034973488106776907*$yr9 + 0.001941220536358741*$yr11 + 0.001098210243670782*$yr13 + 0.0006160475475999669*$yr15
 let rho = 2*$rswv*(0  + 0.403559678926413*$ym1*$ym1 + 0.04332994362247652*$ym3*$ym3 + 0.01455540642732156*$ym5*$ym5 + 0.006681234283258061*$ym7*$ym7 + 0.0034973488106776907*$ym9*$ym9 + 0.001941220536358741*$ym11*$ym11 + 0.001098210243670782*$ym13*$ym13 + 0.0006160475475999669*$ym15*$ym15)/ys
 * the switch share cannot exceed the whole source resistance (Re Z_M < 2 Ron at high k when Re Z_RF < 0)
-if rho gt 1
-  let rho = 1
+if rho gt 0.99
+  let rho = 0.99
 end
 let rsb1 = (1-rho)/ys
 let rsb2 = rho/ys
+alter @rsb1[resistance] = $&rsb1
+alter @rsb2[resistance] = $&rsb2
 echo \\"ys $&ys\\" >> result.txt
 echo \\"rho $&rho\\" >> result.txt
 echo \\"rsb1 $&rsb1\\" >> result.txt

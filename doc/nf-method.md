@@ -85,47 +85,48 @@ Notation: f_LO = 2.4 GHz, IF 1 MHz, k odd LO harmonics, S in one-sided A^2/Hz, d
   |Z_BB + Z_S|, against 1/Y_S of the model. This checks the model's most sensitive term.
 
 ## Results
-Last valid run: the working tree of 05:28-05:41 (chain with the bench bleed stand-in, before the lead's chain rewiring
-of 05:45; tt and ss solved, ff did not). `nf` = worse of I and Q. Margin = 10 dB - nf.
+Cells of commit 97fa9ee (chain with 9 instances, mixer without its own bleed: the bench stand-in is used), NF scripts
+of this commit, run from a clean archive (`git archive 97fa9ee` + check/nf_*.tcl), `-noxcheck` for the table (the
+trnoise figures are from the run at 05:28-05:41 on the same cells, whose baseband part had a bug, below; the
+cross-check only involves the RF source transfer, which that bug did not touch). `nf` = worse of I and Q.
 
-| corner | nf_i | nf_q | **nf** | margin | RF only (nf_rf_i) | RF, k = 1 only | baseband share of F-1 (I) | 1/Y_S (I) | trnoise vs .ac | nf_xcheck |
+| corner | nf_i | nf_q | **nf** | margin to 10 dB | RF only (I) | RF, k = 1 only (I) | baseband share of F-1 (I) | 1/Y_S (I) | trnoise - .ac |H|^2 | nf_xcheck (I) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt_1v80_27 | 9.74 | 9.14 | **9.74** | +0.26 dB | 8.82 | 7.84 | 21 % | 1.26 kohm | -0.09 dB | 9.83 |
-| ss_1v62_125 | 10.85 | 10.24 | **10.85** | **-0.85 dB (FAIL)** | 9.90 | 8.95 | 21 % | 1.11 kohm | -0.13 dB | 10.97 |
-| ff_1v98_m40 | - | - | **missing** (op_ok 0) | FAIL | | | | | | |
+| tt_1v80_27 | 10.89 | 9.65 | **10.89** | **-0.89 dB (FAIL)** | 8.82 | 7.84 | 41 % | 1.26 kohm | -0.09 dB | 10.97 (= 10.89 + 0.08) |
+| ss_1v62_125 | 12.26 | 10.93 | **12.26** | **-2.26 dB (FAIL)** | 9.91 | 8.96 | 44 % | 1.13 kohm | -0.13 dB | ~12.4 (same shift) |
+| ff_1v98_m40 | 10.00 | op fail | **missing** | FAIL | 7.98 | 7.04 | 41 % | 1.32 kohm | - | - |
 
-Earlier tree (04:25, before the chain_bias/mixer changes): tt nf_i 10.16, nf_q 9.27 dB, 1/Y_S 1.32 kohm.
-ff: the I bench found no sane op (singular at the I switch gate node; the Q and trnoise decks of the same corner did
-solve); an earlier ff run whose impedance measurements switched the sense resistors to 1 Gohm between analyses drifted
-to a different op (NF 23.6 dB, not valid): that is why the sense path now has DC-short inductors.
-At the lead's current chain (HEAD after 05:45: bgr/chain_bias rewired, 11 instances) the tt seed op is not sane
-(vbg 1.51 V, inp -1.9 V) with any nodeset tried, so no NF is produced: nf-test FAILS (missing), as it must.
+nf_xcheck = 10 log(1 + (F-1)/ratio) with the measured ratio; at tt/ss the ratio is -0.09/-0.13 dB, so the cross-check NF
+is 0.08-0.12 dB above the .noise NF. ff: the I bench solved (nf_i 10.00 dB) but the Q bench found no sane op in this
+run (in an earlier run it was the other way round); the retries (gmin, source stepping) are not enough there.
+BUG found and fixed late: until commit "NF: ... RSB alter" the baseband run never applied RSB1/RSB2 (the alter lines
+were lost in an edit), i.e. the TIA saw an open source; the numbers in the lead's commit 1751c68 (tt 9.74, ss 10.85)
+are from that bug and are superseded by this table. rho (switch share of 1/Y_S) reaches the 0.99 cap at ss
+(Re Z_M < 2 Ron at high harmonics): the switch noise is then counted on the whole source resistance (conservative).
 
-Contributors at tt (I path, share of F - 1 in units of F; total F - 1 = 8.42; doc/nf_contrib_tt_1v80_27.png):
-1. CG NMOS pair xfe.xl.xmnp/xmnn: 1.23 each (RF 0.36, baseband 0.87: its 1/f noise at 1 MHz flows into the I OTA's
-   first stage through the current-reuse stack; flicker is 8x its white drain noise there, in amplitude)
-2. NMOS current sinks under the inputs xfe.xl.xmsnp/xmsnn (120/0.25 at 0.2 V VDS): 1.12 each, all RF
-3. NMOS active inductors xfe.xanp/xann.xmai: 0.44 each
-4. PMOS current sources xfe.xl.xmspp/xmspn: 0.33 each
-5. I switches xfe.xm.xsi1/xsi3: 0.29 / 0.26 (and PMOS AIs 0.27 each)
-Source noise at the harmonics 0.04; the OTA input pair 0.02 each; balun loss resistors 0.14 + 0.14 (inside "RF").
-OPEN DOUBT: the switch-noise resistor RSB2 (rho/Y_S ~ 1 kohm at tt) shows ~0 in the breakdown where ~0.2 (units of F)
-is expected from 4kT rho Y_S; if it is missing from the run, tt would read ~9.83 dB instead of 9.74. Not re-run:
-the build files of that run were overwritten and the chain no longer solves (below). Check first on the next run.
-By harmonic (tt, I): k = 1 carries 6.12 of the RF sum (incl. the source's 1.03), k = 3 0.87, k = 5 0.33, k >= 7 0.34.
+Contributors at tt (I path, share of F - 1 in units of F; total F - 1 = 11.3; doc/nf_contrib_tt_1v80_27.png):
+1. CG NMOS pair xfe.xl.xmnp/xmnn: 2.50 each (RF 0.36; the rest at the baseband: its 1/f noise at 1 MHz flows into the
+   I OTA's first stage through the current-reuse stack, and with the mixer's ~1.3 kohm source the TIA noise gain
+   (1 + 2 R2 / 1.3 k ~ 16) amplifies it; its flicker is 8x its white drain noise there, in amplitude)
+2. NMOS current sinks under the inputs xfe.xl.xmsnp/xmsnn (120/0.25 at 0.2 V VDS): 1.12 each, RF
+3. NMOS active inductors xfe.xanp/xann.xmai: 0.44 each, RF
+4. PMOS current sources xfe.xl.xmspp/xmspn: 0.33 each, RF
+5. I switches xfe.xm.xsi1/xsi3: 0.29 / 0.26 (RF), plus their baseband share (RSB2) 0.21; PMOS AIs 0.27 each
+Balun loss resistors 0.14 + 0.14; OTA input pair 0.09; source noise at the harmonics 0.04.
+By harmonic (tt, I, RF part): k = 1 carries 6.12 (incl. the source's own 1.03), k = 3 0.87, k = 5 0.33, k >= 7 0.34.
 
-CI time: `nf-test` at NGSPICE_JOBS=2 was not measured on a quiet machine. On the shared host (load 14-19 on 8 cores)
-the CI set took 752 s at NGSPICE_JOBS=3 (seed + 6 .noise decks + 3 transients of 35 ns); one .noise deck took
-10-20 s when the host was quiet, a 45 ns transient 50 s. The ~3 min target is therefore not shown; the transient is
-the lever (record length 35 ns, 6 DFT bins: the od/EMF ratio is deterministic per bin, so it could be shortened).
+CI time: tt only, no transient, 18.6 s (NGSPICE_JOBS=3, quiet host); the CI set without transient 220 s at
+NGSPICE_JOBS=3 on the shared host (load ~14); with the three 35 ns transients the CI set took 752 s at a load of 14-19.
+Under ~3 min at NGSPICE_JOBS=2 is NOT shown. (The lead has taken nf-test out of BLOCK_TESTS, commit 1751c68.)
 
 ## Short
-- ff_1v98_m40: no valid op in the I bench in the last valid tree; no NF at ff.
-- The chain at HEAD (after the lead's bgr/chain_bias rewiring) gives no sane op in these benches: nf missing at all corners.
-- ss 10.85 dB fails by 0.85 dB; tt passes by 0.26 dB (the hand estimate was 8.3 dB: it had no sink/source device
-  noise at the input nodes, no CG flicker through the stack, and counted the mixer at pi^2/8 only).
-- Levers seen in the breakdown: the input sinks (longer L / lower gm at the same current, or a resistive/inductive
-  bias), the CG NMOS flicker into the OTA (larger CG area, or a low-frequency bypass of the stack node), AI noise.
-- The switching-LO baseband source impedance check (`-ys`) was written but not run (time); 1/Y_S is the model's most
-  sensitive term (the current-driven view would give 48 ohm and a far larger baseband share).
-- CI time at NGSPICE_JOBS=2 not demonstrated under 3 min.
+- nf fails at tt (10.89 dB, -0.89) and ss (12.26 dB, -2.26); ff has no value (one of the two path benches finds no op).
+- The chain at the current HEAD (after the lead's bgr/chain_bias rewiring, 05:54) gives no sane op in these benches
+  (vbg 1.51 V, inp -1.9 V with every nodeset tried): nf-test on HEAD fails with missing keys.
+- Levers seen: the CG NMOS flicker into the OTA (larger CG gate area; or keep the LNTA's IF noise out of the stack
+  node), the input current sinks (lower gm at the same current: longer L, or a resistive bias), the AIs.
+- The hand estimate (8.3 dB) had no sink/source noise at the inputs, no CG flicker through the stack, and the mixer
+  at pi^2/8 with |Z_x| = 586 ohm; the measured mixer source seen by the TIA is ~1.1-1.3 kohm here, set mostly by the
+  LO harmonics 3..15.
+- The switching-LO check of 1/Y_S (`-ys`, tb_chain_nf_ys) is written but was not run (time).
+- CI time target not demonstrated.
