@@ -3,8 +3,9 @@
 # cross-check on the static-LO source transfer. Writes build/meas/tb_chain_nf__<corner>.meas (key nf) at the CI corners;
 # fails if a key is missing/unparsable or the cross-check disagrees by more than 1 dB. The limit is held by the spec check.
 .PHONY: nf-test nf-tt
-# Not in CI (lead, this session): the last run gave nf 9.74 dB (tt), 10.85 dB (ss_1v62_125, over the 10 dB limit) and
-# no value at ff_1v98_m40, so the spec check would fail; `make nf-test` runs it (doc/nf-method.md).
+# Not in CI: the last run (commit b7adea4's scripts on the cells of 97fa9ee) gave nf 10.89 dB (tt) and 12.26 dB
+# (ss_1v62_125), both over the 10 dB limit, and no value at ff_1v98_m40, so the spec check would fail; and at HEAD the
+# chain finds no sane operating point. `make nf-test` runs it (doc/nf-method.md).
 nf-test:
 	tclsh check/nf_run.tcl -set ci
 	@for c in tt_1v80_27 ss_1v62_125 ff_1v98_m40; do \

@@ -76,6 +76,8 @@ usable in CI in this form.
   symmetric combiner, then re-measure.
 - The gain transient (1.2 us with the LO running) takes > 60 min per corner: CI needs a static form cross-checked
   once against it (as the front end's S11).
-- NF method: separate work (doc/nf-method.md when landed). S11, IIP3, compression and TIA loops in place: not run.
+- NF (doc/nf-method.md, check/nf_*.tcl, not in CI): 10.89 dB (tt), 12.26 dB (ss_1v62_125) against 10 dB, ff no
+  value; largest terms the CG NMOS flicker noise entering the I opamp through the stack, the input sinks, the AIs.
+- S11, IIP3, compression and the TIA loops in place: not run on the chain.
 - `tb_chain_op` is not in CI: with the final cells its op fails at all three CI corners (above). Next: a supply-ramp
   (dc sweep) continuation writing per-corner nodesets, and the dummy pnp's terminals off the common rail.
