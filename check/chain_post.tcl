@@ -1,31 +1,8 @@
 # Post-processing of chain bench outputs (sourced by check/chain_run.tcl): one proc per bench, returns a dict of keys.
+source [file join [file dirname [file normalize [info script]]] fe_post.tcl]
 namespace eval chainpost {
-    # amplitude of the f component of ys(ts): least-squares fit of a + b cos + c sin (3x3 normal equations)
-    proc sinefit {ts ys f} {
-        set w [expr {2*acos(-1)*$f}]
-        foreach k {11 12 13 22 23 33 1 2 3} { set S$k 0.0 }
-        foreach t $ts y $ys {
-            set c [expr {cos($w*$t)}]; set s [expr {sin($w*$t)}]
-            set S11 [expr {$S11+1}]; set S12 [expr {$S12+$c}]; set S13 [expr {$S13+$s}]
-            set S22 [expr {$S22+$c*$c}]; set S23 [expr {$S23+$c*$s}]; set S33 [expr {$S33+$s*$s}]
-            set S1 [expr {$S1+$y}]; set S2 [expr {$S2+$y*$c}]; set S3 [expr {$S3+$y*$s}]
-        }
-        set M [list [list $S11 $S12 $S13] [list $S12 $S22 $S23] [list $S13 $S23 $S33]]
-        set r [list $S1 $S2 $S3]
-        set D [det3 $M]
-        set out {}
-        foreach col {1 2} {
-            set Mc $M
-            foreach i {0 1 2} { lset Mc $i $col [lindex $r $i] }
-            lappend out [expr {[det3 $Mc]/$D}]
-        }
-        lassign $out b c
-        return [list [expr {sqrt($b*$b+$c*$c)}] [expr {atan2(-$c,$b)}]]
-    }
-    proc det3 {m} {
-        lassign $m r0 r1 r2; lassign $r0 a b c; lassign $r1 d e f; lassign $r2 g h i
-        expr {$a*($e*$i-$f*$h) - $b*($d*$i-$f*$g) + $c*($d*$h-$e*$g)}
-    }
+    # sine fit shared with the front end: {amplitude phase} of the f component (check/fe_post.tcl)
+    proc sinefit {ts ys f} { fepost::sinefit $ts $ys $f }
     # conversion gain: differential I and Q outputs (gain.dat: t vi t vq) against the available input voltage va,
     # and the I/Q phase error (Q should lag or lead I by 90 deg) and gain error for the image rejection
     proc tb_chain_gain {dir} {

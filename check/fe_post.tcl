@@ -90,7 +90,8 @@ namespace eval fepost {
     }
 }
 namespace eval fepost {
-    # least-squares fit of a + b cos(wt) + c sin(wt) to columns (t, y) over the data: returns the amplitude sqrt(b^2+c^2)
+    # least-squares fit of a + b cos(wt) + c sin(wt) to columns (t, y) over the data: returns {amplitude sqrt(b^2+c^2),
+    # phase atan2(-c, b)} (also used by check/chain_post.tcl)
     # (a 3-parameter fit, so the window need not hold whole periods: tb_fe_gain uses half an IF period)
     proc sinefit {ts ys f} {
         set w [expr {2*acos(-1)*$f}]
@@ -112,7 +113,7 @@ namespace eval fepost {
             lappend out [expr {[det3 $Mc]/$D}]
         }
         lassign $out b c
-        return [expr {sqrt($b*$b+$c*$c)}]
+        return [list [expr {sqrt($b*$b+$c*$c)}] [expr {atan2(-$c,$b)}]]
     }
     proc det3 {m} {
         lassign $m r0 r1 r2; lassign $r0 a b c; lassign $r1 d e f; lassign $r2 g h i
@@ -126,7 +127,7 @@ namespace eval fepost {
         foreach l [split [read $fh] \n] { if {[llength $l] >= 4} { lappend ts [lindex $l 0]; lappend yi [lindex $l 1]; lappend yq [lindex $l 3] } }
         close $fh
         if {[llength $ts] < 100} { return {} }
-        set gi [expr {20*log10([sinefit $ts $yi 2e6]/1e-3)}]; set gq [expr {20*log10([sinefit $ts $yq 2e6]/1e-3)}]
+        set gi [expr {20*log10([lindex [sinefit $ts $yi 2e6] 0]/1e-3)}]; set gq [expr {20*log10([lindex [sinefit $ts $yq 2e6] 0]/1e-3)}]
         dict create fe_gain_db [expr {min($gi,$gq)}] fe_gain_i_db $gi fe_gain_q_db $gq
     }
 }
