@@ -151,17 +151,19 @@ IIJI xc.xip xc.xin dc 0 ac 0
 IIJQ xc.xqp xc.xqn dc 0 ac 0
 .param fif=1e6
 }
+# the op sanity test of the I/Q benches, written once and used after each op attempt
+set okexpr {let ok = (v(xc.xip) gt 0.3) and (v(xc.xip) lt v(vdd)-0.3) and (v(xc.xqp) gt 0.3) and (v(xc.xqp) lt v(vdd)-0.3) and (v(xc.d1ip) lt v(vdd)-0.1) and (v(xc.d1qp) gt 0.1) and (v(inp) gt 0.1) and (v(inp) lt 0.4)}
 proc iqbody {} {
-    return {
+    return [string map [list @OKEXPR@ $::okexpr] {
 op
 let ok = 0
-let ok = (v(xc.xip) gt 0.3) and (v(xc.xip) lt v(vdd)-0.3) and (v(xc.xqp) gt 0.3) and (v(xc.xqp) lt v(vdd)-0.3) and (v(xc.d1ip) lt v(vdd)-0.1) and (v(xc.d1qp) gt 0.1) and (v(inp) gt 0.1) and (v(inp) lt 0.4)
+@OKEXPR@
 if ok eq 0
   option noopiter gminsteps=0
   op
 end
 let ok = 0
-let ok = (v(xc.xip) gt 0.3) and (v(xc.xip) lt v(vdd)-0.3) and (v(xc.xqp) gt 0.3) and (v(xc.xqp) lt v(vdd)-0.3) and (v(xc.d1ip) lt v(vdd)-0.1) and (v(xc.d1qp) gt 0.1) and (v(inp) gt 0.1) and (v(inp) lt 0.4)
+@OKEXPR@
 let offi = (v(outip)-v(outin))*1e3
 let offq = (v(outqp)-v(outqn))*1e3
 set okv = \"\$&ok\"
@@ -193,7 +195,7 @@ let thd = th*180/pi
 let irr = 10*log10((1+2*g*cos(th)+g*g)/(1-2*g*cos(th)+g*g))
 let rfph = cph((\$aqr + j(\$aqi))/(\$air + j(\$aii)))*180/pi
 let rfg = 20*log10(sqrt((\$aqr*\$aqr + \$aqi*\$aqi)/(\$air*\$air + \$aii*\$aii)))
-}
+}]
 }
 # systematic, at a corner
 bench tb_chain_iq "$common$lo_static$iqsrc
