@@ -21,8 +21,12 @@ for {set i 0} {$i < [llength $argv]} {incr i} {
 set corners [expr {$cset eq "mc" ? [list [list mc_tt_1v80_27 tt_mm 1.80 27]] : $cset in {ci pvt45} ? [corners::get $cset] : [list [corners::lookup [expr {$cset eq "tt" ? "tt_1v80_27" : $cset}]]]}]
 
 # keys each bench must produce (a missing or non-numeric one fails the run)
-set need {tb_chain_op {chain_current chi hr_pair_i hr_ai_n hr_cg_n hr_sink_n hr_src_p hr_cg_p hr_ai_p hr_pair_q} tb_chain_gain {gain irr_sys_db} tb_chain_iq {irr_sys_db iq_gain_err_db iq_phase_err_deg} tb_chain_iq_mc {irr mc_samples}}
+set need {tb_chain_op {op_drift_mv cm_ring_mv chain_current chi hr_pair_i hr_ai_n hr_cg_n hr_sink_n hr_src_p hr_cg_p hr_ai_p hr_pair_q} tb_chain_gain {gain irr_sys_db} tb_chain_iq {irr_sys_db iq_gain_err_db iq_phase_err_deg} tb_chain_iq_mc {irr mc_samples}}
 
+# op validity (mV p-p in 0.3 us without stimulus; a true DC op moved <= 0.9 mV, transient-op snapshots of the oscillating
+# chain 50-800 mV) and in-place CM settling (mV p-p 2-3 us after a 20 mV VDD step;
+# the same 1 mV as the baseband's CM kick bench tb_tia_cm)
+set drift_max 5.0; set ring_max 1.0
 set net [file join $root build chain net]
 file mkdir $net $measdir
 # Seed: the chain's op at tt_1v80_27 (tb_chain_op), whose node voltages become nodesets (ns.inc) for every other
@@ -53,6 +57,8 @@ proc seed {} {
     puts "chain_run: seed [expr {$ok ? "ok" : "FAILED (no nodesets)"}]"
     return $ns
 }
+# no ngspice process of the chain runs longer than this (a transient-op fallback can crawl for an hour)
+set ngs::timeout 300
 set nsets [seed]
 set jobs {}
 foreach bench $benches {
@@ -72,29 +78,64 @@ foreach bench $benches {
         if {$name ne "tt_1v80_27" || $bench ne "tb_chain_op"} { puts $f "* nodesets from the tt seed op\n$nsets" }
         close $f
         lappend jobs [list $bench/$name $d $bench.spice]
+        # the op bench runs a second variant with gmin 1e-10 S per junction (100 pA at 1 V against uA branch currents):
+        # where Newton from the nodesets fails with the default 1e-12 (seen at ss_1v62_125) it often converges; the
+        # default variant is used whenever it gives a valid op (sane, stationary)
+        if {$bench eq "tb_chain_op"} {
+            set g [file join $d g10]
+            file mkdir $g
+            foreach old [glob -nocomplain -directory $g *.txt] { file delete $old }
+            file copy -force [file join $d $bench.spice] $g
+            set f [open [file join $d corner.inc]]; set ci [read $f]; close $f
+            set f [open [file join $g corner.inc] w]; puts $f "$ci\n.option gmin=1e-10"; close $f
+            lappend jobs [list $bench/$name/g10 $g $bench.spice]
+        }
     }
 }
 puts "chain_run: [llength $jobs] run(s), form $form, NGSPICE_JOBS=[ngs::jobs]"
 set t0 [clock milliseconds]
 ngs::run $jobs
 set bad 0
-foreach j $jobs {
-    lassign $j key d
-    lassign [split $key /] bench name
+proc readvals {d} {
     set vals [dict create]
     if {[file exists [file join $d result.txt]]} {
         set f [open [file join $d result.txt]]
         foreach line [split [read $f] \n] { if {[llength $line] == 2} { dict set vals {*}$line } }
         close $f
     }
+    return $vals
+}
+proc validop {vals} {
+    expr {[dict exists $vals op_ok] && [dict get $vals op_ok] == 1 && [dict exists $vals op_drift_mv]
+          && [string is double -strict [dict get $vals op_drift_mv]] && [dict get $vals op_drift_mv] <= $::drift_max}
+}
+foreach j $jobs {
+    lassign $j key d
+    lassign [split $key /] bench name variant
+    if {$variant ne ""} continue
+    set vals [readvals $d]
+    if {$bench eq "tb_chain_op"} {
+        dict set vals op_gmin 1e-12
+        if {![validop $vals] && [validop [readvals [file join $d g10]]]} {
+            set vals [readvals [file join $d g10]]; dict set vals op_gmin 1e-10
+            foreach fn {result.txt ic.txt} { if {[file exists [file join $d g10 $fn]]} { file copy -force [file join $d g10 $fn] $d } }
+        }
+    }
     if {[info commands chainpost::$bench] ne ""} { set vals [dict merge $vals [chainpost::$bench $d]] }
     set missing {}
     # a failed operating point (no sane solution found) must not pass as a measurement
     if {![dict exists $vals op_ok] || [dict get $vals op_ok] != 1} { foreach k [dict get $need $bench] { dict set vals $k opfail } }
+    # an op that moves in a quiet transient is not a DC solution (e.g. ngspice's transient-op snapshot of an oscillation)
+    if {[dict exists $vals op_drift_mv] && (![string is double -strict [dict get $vals op_drift_mv]] || [dict get $vals op_drift_mv] > $drift_max)} {
+        foreach k [dict get $need $bench] { if {$k ne "op_drift_mv"} { dict set vals $k opdrift } }
+    }
     foreach k [expr {[dict exists $need $bench] ? [dict get $need $bench] : {}}] {
         if {![dict exists $vals $k] || ![string is double -strict [dict get $vals $k]]} { lappend missing $k; dict set vals $k missing }
     }
     if {[llength $missing]} { incr bad; puts "  $key: MISSING $missing (log [file join $d $bench.log])" }
+    if {[dict exists $vals cm_ring_mv] && [string is double -strict [dict get $vals cm_ring_mv]] && [dict get $vals cm_ring_mv] > $ring_max} {
+        incr bad; puts "  $key: FAIL cm_ring_mv [dict get $vals cm_ring_mv] > $ring_max mV (CM loops ring or oscillate in place)"
+    }
     set f [open [file join $measdir ${bench}__$name.meas] w]
     puts $f "bench $bench\ncorner $name\n# form $form"
     if {$cset eq "mc"} { puts $f "scope single" }

@@ -21,9 +21,10 @@ proc symsub {sym name portnets} {
 # The CG finger's gate is its drain through 0.2 V (R x I), so it runs at VDS = VGS - 0.2 V (the cell's VDS ~0.7 V),
 # and a small OTA drives the sink (source) gate so the replica's source node sits 0.2 V from its rail, as in the cell.
 # CMFB1 target of the stacked I first stage: vref1_i = 0.645 VDD (d1 = VDD - 0.23..0.28 V), so the NMOS AI drain keeps
-# the stack's headroom at every supply (the Q target is the bandgap's vref_cm1, see the chain).
+# the stack's headroom at every supply. Q: vref1_q = 0.511 VDD (0.92 V at 1.8 V: d1 = vref1 x 7/15 = 0.43 V) from its
+# own string, sized with tia_q's CMFB1 input divider (387 kohm to VSS) as its load.
 sch::new
-foreach {n d} {VDD inout VSS inout iref_n inout iref_p inout vbn out vbp out vbsn out vbsp out vref1_i out} { sch::port $n $d }
+foreach {n d} {VDD inout VSS inout iref_n inout iref_p inout vbn out vbp out vbsn out vbsp out vref1_i out vref1_q out} { sch::port $n $d }
 # reference current in: PMOS diode (bandgap sink) and NMOS diode (bandgap source), L = 2 mirrors
 sch::fet p MPD 4 2 1 1   iref_n iref_n VDD VDD
 sch::fet n MND 4 2 1 1   iref_p iref_p VSS VSS
@@ -63,9 +64,14 @@ sch::fet n MLP1 4 2 1 1      ap1 ap1 VSS VSS
 sch::fet n MLP2 4 2 1 1      vbsp ap1 VSS VSS
 sch::mim CP 20 20 1 vbsp VDD
 # CMFB1 target of the I path: vref1_i = 0.645 VDD (tia_i holds d1 = vref1/0.75 = VDD - 0.23..0.28 V), 0.355 : 0.645
-# string of ~400 kohm. The Q path's target (tia_q holds d1 = vref1 x 7/15) is the bandgap's vref_cm1 (0.92 V: d1 = 0.43 V).
+# string of ~400 kohm (tia_i's vref1 is a gate: no load).
 sch::res RV1 0p35 19.3 1 VDD vref1_i VSS
 sch::res RV2 0p35 35.0 1 vref1_i VSS VSS
+# CMFB1 target of the Q path: 221 k over 576 k || 387 k (tia_q's cmfb1_q divider vref1 -> vr -> VSS) = 0.511 VDD.
+# (Not the bandgap's vref_cm1: that node is the start-up circuit's sense node, and the 387 k load held it low, so the
+# start-up never released and the reference ran at VBG 1.5 V in the chain.)
+sch::res RQ1 0p35 30.0 1 VDD vref1_q VSS
+sch::res RQ2 0p35 78.0 1 vref1_q VSS VSS
 sch::save $xs/chain_bias.sch
 sch::symbol $xs/chain_bias.sym chain_bias $sch::pins
 
@@ -73,10 +79,10 @@ sch::symbol $xs/chain_bias.sym chain_bias $sch::pins
 sch::new
 foreach {n d} {VDD inout VDDREF inout VSS inout inp inout inn inout lo0 inout lo90 inout lo180 inout lo270 inout
                outip out outin out outqp out outqn out vbg out} { sch::port $n $d }
-symsub bgr.sym XREF {VDD VDDREF VSS VSS vbg vbg vref_cm1 vref1_q vref_cm2 vref_cm2 ibias_n_5u_1 ib_tq ibias_n_5u_2 ib_bn
+symsub bgr.sym XREF {VDD VDDREF VSS VSS vbg vbg vref_cm1 nc_cm1 vref_cm2 vref_cm2 ibias_n_5u_1 ib_tq ibias_n_5u_2 ib_bn
     ibias_n_5u_3 nc_n3 ibias_n_5u_4 nc_n4 ibias_p_5u_1 ib_ti ibias_p_5u_2 ib_bp}
 symsub chain_bias.sym XBIAS {VDD VDDREF VSS VSS iref_n ib_bn iref_p ib_bp vbn vbn vbp vbp vbsn vbsn vbsp vbsp
-    vref1_i vref1_i}
+    vref1_i vref1_i vref1_q vref1_q}
 # switch gate bias of the AC-coupled LO (frontend vg*): the half's baseband CM (bwi, bwq)
 # AI gate references at the rails (the bench's VDD - 50 mV / 50 mV needs no source of its own)
 symsub frontend.sym XFE {inp inp inn inn vbn vbn vbp vbp vbsn vbsn vbsp vbsp vbias_ai_n VDD vbias_ai_p VSS

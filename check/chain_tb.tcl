@@ -114,10 +114,23 @@ proc chain_offs {} {
 }
 
 # operating point: chain current, chi from device currents, stack headroom (VDS - Vdsat), bias levels
-bench tb_chain_op "$common$lo_static
+# Validity and CM stability in place: from the op, 0.3 us quiet (a DC solution does not move: op_drift_mv; ngspice's
+# transient-op fallback can return a snapshot of an oscillating circuit), then a 20 mV step on VDD; the last 1 us of
+# 3.3 us must be quiet (cm_ring_mv, peak-to-peak of the stack and baseband nodes: the CM loops with the real AI loads).
+proc kickctl {} {
+    set s "tran 2n 3.3u\nlet drift = 0\nlet ring = 0\n"
+    foreach nd {xc.d1ip xc.d1qp outip outqp xc.xip xc.xqp xc.xti.xa.cmref xc.xtq.xa.cmref} {
+        append s "meas tran pa pp v($nd) from=0.01u to=0.29u\nif pa gt drift\n  let drift = pa\nend\n"
+        append s "meas tran pb pp v($nd) from=2.3u to=3.3u\nif pb gt ring\n  let ring = pb\nend\n"
+    }
+    append s "let t = drift*1e3\necho \"op_drift_mv \$&t\" >> result.txt\nlet t = ring*1e3\necho \"cm_ring_mv \$&t\" >> result.txt\n"
+    return $s
+}
+bench tb_chain_op "[string map {"VDD vdd 0 {vdd}" "VDD vdd 0 {vdd} pulse({vdd} {vdd+0.02} 0.3u 10n 10n 10u 20u)"} $common]$lo_static
 VRF rfs 0 0
 .control
 [opctl]
+[kickctl]
 .endc"
 
 # conversion gain (spec: available input voltage at the matched port -> differential IF output): va = 1 mV (-50 dBm

@@ -2,6 +2,8 @@
 namespace eval ngs {
     variable lib "$::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice"
     variable running 0
+    # wall-clock limit per ngspice process in seconds ("" = none): a transient-op fallback can crawl for an hour
+    variable timeout ""
     variable done
 
     proc jobs {} {
@@ -39,7 +41,9 @@ namespace eval ngs {
             incr k; puts "  ngspice \[$k/$n\] $name"; flush stdout
             spiceinit $dir
             set log [file join $dir [file rootname $deck].log]
-            set chan [open [list | sh -c "cd '$dir' && exec ngspice -b '$deck' >'$log' 2>&1"] r]
+            variable timeout
+            set tmo [expr {$timeout eq "" ? "" : "timeout $timeout "}]
+            set chan [open [list | sh -c "cd '$dir' && exec ${tmo}ngspice -b '$deck' >'$log' 2>&1"] r]
             fconfigure $chan -blocking 0
             fileevent $chan readable [list ngs::_finish $chan $name]
             incr running

@@ -13,7 +13,7 @@ array set S {
     wsk 16 lsk 1   nfsk 2
     wb 4   lb 1
     wc 4   lc 1
-    cc1_w 100
+    cc1_w 100 cc1q_mf 3
     cm_w 20.5 rm_l 1.6 wkp 0.6 lkp 2
     rb_l 5 wbm 8 wpb 4 lpb 2 wpd 4 wtl 40 ltl 8 lref 4 wpt 5.8 wpf2 4.5 lsrc 1 wsrc 24 lnt 4 lnx 2 wyd 2 lyd 1
     rq_a 28 rq_b 24.5 wcq 20 lcq 0.5
@@ -95,7 +95,9 @@ proc cmfb1_q {} {
     sch::fet p MB $S(wcq) $S(lcq) 1 1 cmref vr t VDD
     sch::fet n MNA $S(wc) $S(lc) 1 1 m m VSS VSS
     sch::fet n MNB $S(wc) $S(lc) 1 1 cmref m VSS VSS
-    sch::mim CC1 $S(cc1_w) $S(cc1_w) 1 cmref VSS
+    # three 100x100 um units (~60 pF): with the stacked PMOS AI at d1 (not the block bench's ideal source) the Q CM loop
+    # oscillated in the chain with one (d1q 0.4 V p-p after a 20 mV supply step, ss) and rang slowly with two (doc/chain.md)
+    sch::mim CC1 $S(cc1_w) $S(cc1_w) $S(cc1q_mf) cmref VSS
     sch::save $xs/cmfb1_q.sch
     sch::symbol $xs/cmfb1_q.sym cmfb1_q $sch::pins
 }

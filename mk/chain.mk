@@ -1,5 +1,7 @@
 # The chain (issue 6): tile schematic (chain = bgr + chain_bias + frontend + tia_i + tia_q) and its benches (doc/chain.md).
-# Not in CI yet: the operating point fails at ss/ff with the current front end (mixer input nodes without a DC path).
+# In CI: chain-op (chain current, chi, stack headroom, op validity and in-place CM settling at the CI corners).
+# Not in CI: chain-iq (systematic IRR fails), chain-gain (> 1 h per corner), chain-mc (IRR fails by design; doc/chain.md).
+BLOCK_TESTS += chain-op
 .PHONY: chain-sch chain-test chain-op chain-iq chain-gain chain-mc chain-corners
 # regenerate the chain cells and benches (the .sch files are tracked)
 chain-sch:

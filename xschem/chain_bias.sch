@@ -13,6 +13,7 @@ C {opin.sym} -400 -400 0 0 {name=p5 lab=vbp}
 C {opin.sym} -400 -440 0 0 {name=p6 lab=vbsn}
 C {opin.sym} -400 -480 0 0 {name=p7 lab=vbsp}
 C {opin.sym} -400 -520 0 0 {name=p8 lab=vref1_i}
+C {opin.sym} -400 -560 0 0 {name=p9 lab=vref1_q}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPD W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=iref_n}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=iref_n}
@@ -159,3 +160,11 @@ C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2100 900 0 0 {name=RV2 L=35.0 model=res_x
 C {lab_pin.sym} 2100 870 0 0 {name=l112 sig_type=std_logic lab=vref1_i}
 C {lab_pin.sym} 2100 930 0 0 {name=l113 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2080 900 0 0 {name=l114 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 1200 0 0 {name=RQ1 L=30.0 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 0 1170 0 0 {name=l115 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 0 1230 0 0 {name=l116 sig_type=std_logic lab=vref1_q}
+C {lab_pin.sym} -20 1200 0 0 {name=l117 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 300 1200 0 0 {name=RQ2 L=78.0 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 300 1170 0 0 {name=l118 sig_type=std_logic lab=vref1_q}
+C {lab_pin.sym} 300 1230 0 0 {name=l119 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 280 1200 0 0 {name=l120 sig_type=std_logic lab=VSS}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 -80 180 80 180 {}
-L 4 -80 -20 -80 180 {}
-L 4 80 -20 80 180 {}
+L 4 -80 200 80 200 {}
+L 4 -80 -20 -80 200 {}
+L 4 80 -20 80 200 {}
 L 4 -100 0 -80 0 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=VDD dir=inout}
 T {VDD} -75 -6 0 0 0.2 0.2 {}
@@ -38,5 +38,8 @@ T {vbsp} -75 134 0 0 0.2 0.2 {}
 L 4 -100 160 -80 160 {}
 B 5 -102.5 157.5 -97.5 162.5 {name=vref1_i dir=out}
 T {vref1_i} -75 154 0 0 0.2 0.2 {}
-T {@symname} -60 185 0 0 0.3 0.3 {}
+L 4 -100 180 -80 180 {}
+B 5 -102.5 177.5 -97.5 182.5 {name=vref1_q dir=out}
+T {vref1_q} -75 174 0 0 0.2 0.2 {}
+T {@symname} -60 205 0 0 0.3 0.3 {}
 T {@name} -60 -45 0 0 0.2 0.2 {}

@@ -52,6 +52,6 @@ C {lab_pin.sym} 20 270 0 0 {name=l29 sig_type=std_logic lab=cmref}
 C {lab_pin.sym} -20 300 0 0 {name=l30 sig_type=std_logic lab=m}
 C {lab_pin.sym} 20 330 0 0 {name=l31 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 300 0 0 {name=l32 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 300 0 0 {name=CC1 model=cap_mim_m3_1 W=100 L=100 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 300 0 0 {name=CC1 model=cap_mim_m3_1 W=100 L=100 MF=3 spiceprefix=X}
 C {lab_pin.sym} 300 270 0 0 {name=l33 sig_type=std_logic lab=cmref}
 C {lab_pin.sym} 300 330 0 0 {name=l34 sig_type=std_logic lab=VSS}

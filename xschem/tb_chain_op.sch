@@ -21,7 +21,7 @@ C {lab_pin.sym} -100.0 240.0 0 0 {name=l13 sig_type=std_logic lab=outqn}
 C {lab_pin.sym} -100.0 260.0 0 0 {name=l14 sig_type=std_logic lab=vbg}
 C {code_shown.sym} -900 -200 0 0 {name=CTL only_toplevel=false value=".include corner.inc
 .param flo=2.4e9
-VDD vdd 0 \{vdd\}
+VDD vdd 0 \{vdd\} pulse(\{vdd\} \{vdd+0.02\} 0.3u 10n 10n 10u 20u)
 VDDR vddref 0 \{vdd\}
 * balun (as the front-end benches, doc/frontend.md): 1:sqrt2, k = 0.9, 20 nH secondary, 1 dB loss as 6.5 + 13 ohm,
 * 2.4 pF series board capacitor on the primary
@@ -133,5 +133,77 @@ let t = v(outip)
 echo \\"v_outip $&t\\" >> result.txt
 let t = v(outqp)
 echo \\"v_outqp $&t\\" >> result.txt
+
+tran 2n 3.3u
+let drift = 0
+let ring = 0
+meas tran pa pp v(xc.d1ip) from=0.01u to=0.29u
+if pa gt drift
+  let drift = pa
+end
+meas tran pb pp v(xc.d1ip) from=2.3u to=3.3u
+if pb gt ring
+  let ring = pb
+end
+meas tran pa pp v(xc.d1qp) from=0.01u to=0.29u
+if pa gt drift
+  let drift = pa
+end
+meas tran pb pp v(xc.d1qp) from=2.3u to=3.3u
+if pb gt ring
+  let ring = pb
+end
+meas tran pa pp v(outip) from=0.01u to=0.29u
+if pa gt drift
+  let drift = pa
+end
+meas tran pb pp v(outip) from=2.3u to=3.3u
+if pb gt ring
+  let ring = pb
+end
+meas tran pa pp v(outqp) from=0.01u to=0.29u
+if pa gt drift
+  let drift = pa
+end
+meas tran pb pp v(outqp) from=2.3u to=3.3u
+if pb gt ring
+  let ring = pb
+end
+meas tran pa pp v(xc.xip) from=0.01u to=0.29u
+if pa gt drift
+  let drift = pa
+end
+meas tran pb pp v(xc.xip) from=2.3u to=3.3u
+if pb gt ring
+  let ring = pb
+end
+meas tran pa pp v(xc.xqp) from=0.01u to=0.29u
+if pa gt drift
+  let drift = pa
+end
+meas tran pb pp v(xc.xqp) from=2.3u to=3.3u
+if pb gt ring
+  let ring = pb
+end
+meas tran pa pp v(xc.xti.xa.cmref) from=0.01u to=0.29u
+if pa gt drift
+  let drift = pa
+end
+meas tran pb pp v(xc.xti.xa.cmref) from=2.3u to=3.3u
+if pb gt ring
+  let ring = pb
+end
+meas tran pa pp v(xc.xtq.xa.cmref) from=0.01u to=0.29u
+if pa gt drift
+  let drift = pa
+end
+meas tran pb pp v(xc.xtq.xa.cmref) from=2.3u to=3.3u
+if pb gt ring
+  let ring = pb
+end
+let t = drift*1e3
+echo \\"op_drift_mv $&t\\" >> result.txt
+let t = ring*1e3
+echo \\"cm_ring_mv $&t\\" >> result.txt
 
 .endc"}
