@@ -59,6 +59,16 @@ proc seed {} {
 }
 # no ngspice process of the chain runs longer than this (a transient-op fallback can crawl for an hour)
 set ngs::timeout 300
+# .ic lines of a wrnodev file -> .nodeset lines (sources' nodes left out)
+proc ic2ns {file} {
+    set ns {}
+    set f [open $file]
+    foreach line [split [read $f] \n] {
+        if {[regexp {^\.ic v\(([^)]+)\) = (\S+)} $line -> n v] && $n ni {vdd vddref lo0 lo90 lo180 lo270 rfs}} { append ns ".nodeset v($n)=$v\n" }
+    }
+    close $f
+    return $ns
+}
 set nsets [seed]
 set jobs {}
 foreach bench $benches {
@@ -77,6 +87,32 @@ foreach bench $benches {
         puts $f "* corner $name, form $form\n.lib $ngs::lib $proc\n.param vdd=$vdd form=[expr {$form eq "full"}] nmc=$nmc\n.temp $temp"
         if {$name ne "tt_1v80_27" || $bench ne "tb_chain_op"} { puts $f "* nodesets from the tt seed op\n$nsets" }
         close $f
+        # the static I/Q bench: one deck per path (iqi = 1: I+ on, 0: Q+ on), combined after the run; nodesets from this
+        # corner's valid chain op when chain-op ran before (make chain-iq runs it first), else the tt seed's
+        if {$bench eq "tb_chain_iq"} {
+            set ns $nsets
+            set icf [file join $root build chain tb_chain_op $name ic.txt]
+            if {[file exists $icf]} { set ns [ic2ns $icf] }
+            # gate nets at their driven levels (the B-source drivers start from the seed's CM otherwise: 0.1 S x 1.35 V)
+            set bwi 0.9; set bwq 0.7
+            regexp {v\(xc\.bwi\)=(\S+)} $ns -> bwi
+            regexp {v\(xc\.bwq\)=(\S+)} $ns -> bwq
+            foreach {v iqi} {i 1 q 0} {
+                set on [expr {0.75*$vdd}]; set off [expr {-0.25*$vdd}]
+                set nsv $ns
+                append nsv [format ".nodeset v(xc.xfe.xm.g0)=%.4f v(xc.xfe.xm.g180)=%.4f v(xc.xfe.xm.g90)=%.4f v(xc.xfe.xm.g270)=%.4f\n" \
+                    [expr {$bwi + ($iqi ? $on : $off)}] [expr {$bwi + $off}] [expr {$bwq + ($iqi ? $off : $on)}] [expr {$bwq + $off}]]
+                set g [file join $d $v]
+                file mkdir $g
+                foreach old [glob -nocomplain -directory $g *.txt] { file delete $old }
+                file copy -force [file join $d $bench.spice] $g
+                set f [open [file join $g corner.inc] w]
+                puts $f "* corner $name, path $v\n.lib $ngs::lib $proc\n.param vdd=$vdd form=0 iqi=$iqi\n.temp $temp\n$nsv"
+                close $f
+                lappend jobs [list $bench/$name/$v $g $bench.spice]
+            }
+            continue
+        }
         lappend jobs [list $bench/$name $d $bench.spice]
         # the op bench runs a second variant with gmin 1e-10 S per junction (100 pA at 1 V against uA branch currents):
         # where Newton from the nodesets fails with the default 1e-12 (seen at ss_1v62_125) it often converges; the
@@ -96,6 +132,36 @@ puts "chain_run: [llength $jobs] run(s), form $form, NGSPICE_JOBS=[ngs::jobs]"
 set t0 [clock milliseconds]
 ngs::run $jobs
 set bad 0
+# I/Q from the two static decks: H_I = a_I Zt_I (I+ on), H_Q = a_Q Zt_Q (Q+ on); g = |H_Q/H_I|, th = arg(H_Q/H_I)
+# (the 90 deg of the LO are ideal and left out); IRR = 10 log((1 + 2g cos th + g^2)/(1 - 2g cos th + g^2))
+proc iqcombine {vi vq} {
+    set out [dict create op_ok 0]
+    foreach k {rf_i_re rf_i_im zt_i_re zt_i_im} { if {![dict exists $vi $k] || ![string is double -strict [dict get $vi $k]]} { return $out } }
+    foreach k {rf_q_re rf_q_im zt_q_re zt_q_im} { if {![dict exists $vq $k] || ![string is double -strict [dict get $vq $k]]} { return $out } }
+    if {![dict exists $vi op_ok] || [dict get $vi op_ok] != 1 || ![dict exists $vq op_ok] || [dict get $vq op_ok] != 1} { return $out }
+    proc cmul {a b} { lassign $a ar ai; lassign $b br bi; list [expr {$ar*$br - $ai*$bi}] [expr {$ar*$bi + $ai*$br}] }
+    proc cdiv {a b} { lassign $a ar ai; lassign $b br bi; set m [expr {$br*$br + $bi*$bi}]; list [expr {($ar*$br + $ai*$bi)/$m}] [expr {($ai*$br - $ar*$bi)/$m}] }
+    set ai [list [dict get $vi rf_i_re] [dict get $vi rf_i_im]]; set aq [list [dict get $vq rf_q_re] [dict get $vq rf_q_im]]
+    set zi [list [dict get $vi zt_i_re] [dict get $vi zt_i_im]]; set zq [list [dict get $vq zt_q_re] [dict get $vq zt_q_im]]
+    # each .ac re-solves the op; a TIA whose small-signal op is broken shows |Zt| far below 2 R2 = 20 kohm: not a result
+    if {hypot([lindex $zi 0],[lindex $zi 1]) < 10e3 || hypot([lindex $zq 0],[lindex $zq 1]) < 10e3} { return $out }
+    set r [cdiv [cmul $aq $zq] [cmul $ai $zi]]; set rr [cdiv $aq $ai]; set rz [cdiv $zq $zi]
+    lassign $r x y
+    set g [expr {hypot($x,$y)}]; set th [expr {atan2($y,$x)}]
+    set irr [expr {10*log10((1 + 2*$g*cos($th) + $g*$g)/(1 - 2*$g*cos($th) + $g*$g))}]
+    set pi [expr {acos(-1)}]
+    dict set out op_ok 1
+    dict set out irr_sys_db [format %.3f $irr]
+    dict set out iq_gain_err_db [format %.4f [expr {20*log10($g)}]]
+    dict set out iq_phase_err_deg [format %.4f [expr {$th*180/$pi}]]
+    dict set out iq_rf_gain_err_db [format %.4f [expr {20*log10(hypot([lindex $rr 0],[lindex $rr 1]))}]]
+    dict set out iq_rf_phase_err_deg [format %.4f [expr {atan2([lindex $rr 1],[lindex $rr 0])*180/$pi}]]
+    dict set out iq_bb_gain_err_db [format %.4f [expr {20*log10(hypot([lindex $rz 0],[lindex $rz 1]))}]]
+    dict set out iq_bb_phase_err_deg [format %.4f [expr {atan2([lindex $rz 1],[lindex $rz 0])*180/$pi}]]
+    dict set out dc_offset_i_mv [dict get $vi dc_offset_i_mv]
+    dict set out dc_offset_q_mv [dict get $vq dc_offset_q_mv]
+    return $out
+}
 proc readvals {d} {
     set vals [dict create]
     if {[file exists [file join $d result.txt]]} {
@@ -112,8 +178,13 @@ proc validop {vals} {
 foreach j $jobs {
     lassign $j key d
     lassign [split $key /] bench name variant
-    if {$variant ne ""} continue
-    set vals [readvals $d]
+    if {$variant ne "" && !($bench eq "tb_chain_iq" && $variant eq "i")} continue
+    if {$bench eq "tb_chain_iq"} {
+        set d [file dirname $d]; set key $bench/$name
+        set vals [iqcombine [readvals [file join $d i]] [readvals [file join $d q]]]
+    } else {
+        set vals [readvals $d]
+    }
     if {$bench eq "tb_chain_op"} {
         dict set vals op_gmin 1e-12
         if {![validop $vals] && [validop [readvals [file join $d g10]]]} {

@@ -210,18 +210,58 @@ let rfph = cph((\$aqr + j(\$aqi))/(\$air + j(\$aii)))*180/pi
 let rfg = 20*log10(sqrt((\$aqr*\$aqr + \$aqi*\$aqi)/(\$air*\$air + \$aii*\$aii)))
 }]
 }
-# systematic, at a corner
-bench tb_chain_iq "$common$lo_static$iqsrc
+# systematic, at a corner, one path per deck (chain_run runs it with iqi = 1 and iqi = 0 and combines the two):
+#   the LO is AC-coupled to the switch gates (2 pF; gate DC = the half's CM through 5 kohm), so a DC level on the LO
+#   pins does not reach the gates: bench B-sources on the gate nets (by hierarchical name) hold each gate at its half's
+#   CM + 0.75 VDD (on) or CM - 0.25 VDD (off), the levels the AC-coupled 0..VDD 25 % LO takes, and return their current
+#   to the CM net (no net current into the CM bias). The 25 % quadrature LO closes one of the four switches at a time:
+#   iqi = 1 -> I+ (g0) on, iqi = 0 -> Q+ (g90) on, the others off. Per deck: RF .ac at 2.4 GHz from the source (the
+#   on half's differential RF voltage across C1 = its RF current x 0.6 ohm), IF .ac at fif with 1 A into that path's
+#   TIA inputs (Zt), DC offset of that path's output. chain_run: H = a Zt per path, IRR from H_Q/H_I (chain_post.tcl).
+# control lines writing complex vectors as <key>_re / <key>_im to result.txt: cwrite {key vector ...}
+proc cwrite {pairs} {
+    set s ""
+    foreach {k v} $pairs {
+        foreach {part f} {re real im imag} { append s "let t = $f\($v)\necho \"${k}_$part \$&t\" >> result.txt\n" }
+    }
+    return [string trimright $s \n]
+}
+set gatedrv {
+BG0 xc.bwi xc.xfe.xm.g0 I = 0.1*(v(xc.bwi) + {iqi*0.75*vdd - (1-iqi)*0.25*vdd} - v(xc.xfe.xm.g0))
+BG180 xc.bwi xc.xfe.xm.g180 I = 0.1*(v(xc.bwi) - {0.25*vdd} - v(xc.xfe.xm.g180))
+BG90 xc.bwq xc.xfe.xm.g90 I = 0.1*(v(xc.bwq) + {(1-iqi)*0.75*vdd - iqi*0.25*vdd} - v(xc.xfe.xm.g90))
+BG270 xc.bwq xc.xfe.xm.g270 I = 0.1*(v(xc.bwq) - {0.25*vdd} - v(xc.xfe.xm.g270))
+}
+bench tb_chain_iq "$common$lo_static$iqsrc$gatedrv
 .control
-[iqbody]
-echo \"op_ok \$okv\" > result.txt
-echo \"iq_rf_gain_err_db \$&rfg\" >> result.txt
-echo \"iq_rf_phase_err_deg \$&rfph\" >> result.txt
-echo \"irr_sys_db \$&irr\" >> result.txt
-echo \"iq_gain_err_db \$&gdb\" >> result.txt
-echo \"iq_phase_err_deg \$&thd\" >> result.txt
-echo \"dc_offset_i_mv \$offiv\" >> result.txt
-echo \"dc_offset_q_mv \$offqv\" >> result.txt
+op
+let ok = 0
+$okexpr
+if ok eq 0
+  option noopiter gminsteps=0
+  op
+end
+let ok = 0
+$okexpr
+let offi = (v(outip)-v(outin))*1e3
+let offq = (v(outqp)-v(outqn))*1e3
+let gon = v(xc.xfe.xm.g0) - v(xc.bwi) + v(xc.xfe.xm.g90) - v(xc.bwq)
+echo \"op_ok \$&ok\" > result.txt
+echo \"dc_offset_i_mv \$&offi\" >> result.txt
+echo \"dc_offset_q_mv \$&offq\" >> result.txt
+echo \"gate_sum_v \$&gon\" >> result.txt
+alter @vs\[acmag\] = 1
+ac lin 1 2.4e9 2.4e9
+let ai = v(xc.xip)-v(xc.xin)
+let aq = v(xc.xqp)-v(xc.xqn)
+[cwrite {rf_i ai rf_q aq}]
+alter @vs\[acmag\] = 0
+alter @iiji\[acmag\] = 1
+alter @iijq\[acmag\] = 1
+ac lin 1 1e6 1e6
+let zi = v(outip)-v(outin)
+let zq = v(outqp)-v(outqn)
+[cwrite {zt_i zi zt_q zq}]
 .endc"
 # Monte Carlo (mismatch, tt_mm section, 1.8 V, 27 C): fixed seeds 1..nmc in one process (setseed + mc_source), nmc from
 # corner.inc (.csparam nmc); one line per seed in mc.txt; the spec row irr holds the worst sample (chain_post.tcl)

@@ -47,8 +47,12 @@ IIJI xc.xip xc.xin dc 0 ac 0
 IIJQ xc.xqp xc.xqn dc 0 ac 0
 .param fif=1e6
 
-.control
+BG0 xc.bwi xc.xfe.xm.g0 I = 0.1*(v(xc.bwi) + \{iqi*0.75*vdd - (1-iqi)*0.25*vdd\} - v(xc.xfe.xm.g0))
+BG180 xc.bwi xc.xfe.xm.g180 I = 0.1*(v(xc.bwi) - \{0.25*vdd\} - v(xc.xfe.xm.g180))
+BG90 xc.bwq xc.xfe.xm.g90 I = 0.1*(v(xc.bwq) + \{(1-iqi)*0.75*vdd - iqi*0.25*vdd\} - v(xc.xfe.xm.g90))
+BG270 xc.bwq xc.xfe.xm.g270 I = 0.1*(v(xc.bwq) - \{0.25*vdd\} - v(xc.xfe.xm.g270))
 
+.control
 op
 let ok = 0
 let ok = (v(xc.xip) gt 0.3) and (v(xc.xip) lt v(vdd)-0.3) and (v(xc.xqp) gt 0.3) and (v(xc.xqp) lt v(vdd)-0.3) and (v(xc.d1ip) lt v(vdd)-0.1) and (v(xc.d1qp) gt 0.1) and (v(inp) gt 0.1) and (v(inp) lt 0.4)
@@ -60,42 +64,35 @@ let ok = 0
 let ok = (v(xc.xip) gt 0.3) and (v(xc.xip) lt v(vdd)-0.3) and (v(xc.xqp) gt 0.3) and (v(xc.xqp) lt v(vdd)-0.3) and (v(xc.d1ip) lt v(vdd)-0.1) and (v(xc.d1qp) gt 0.1) and (v(inp) gt 0.1) and (v(inp) lt 0.4)
 let offi = (v(outip)-v(outin))*1e3
 let offq = (v(outqp)-v(outqn))*1e3
-set okv = \\\"\$&ok\\\"
-set offiv = \\\"\$&offi\\\"
-set offqv = \\\"\$&offq\\\"
+let gon = v(xc.xfe.xm.g0) - v(xc.bwi) + v(xc.xfe.xm.g90) - v(xc.bwq)
+echo \\"op_ok $&ok\\" > result.txt
+echo \\"dc_offset_i_mv $&offi\\" >> result.txt
+echo \\"dc_offset_q_mv $&offq\\" >> result.txt
+echo \\"gate_sum_v $&gon\\" >> result.txt
 alter @vs[acmag] = 1
-alter @iiji[acmag] = 0
-alter @iijq[acmag] = 0
 ac lin 1 2.4e9 2.4e9
-let t1 = real(v(xc.xip)-v(xc.xin))
-let t2 = imag(v(xc.xip)-v(xc.xin))
-let t3 = real(v(xc.xqp)-v(xc.xqn))
-let t4 = imag(v(xc.xqp)-v(xc.xqn))
-set air = \\\"\$&t1\\\"
-set aii = \\\"\$&t2\\\"
-set aqr = \\\"\$&t3\\\"
-set aqi = \\\"\$&t4\\\"
+let ai = v(xc.xip)-v(xc.xin)
+let aq = v(xc.xqp)-v(xc.xqn)
+let t = real(ai)
+echo \\"rf_i_re $&t\\" >> result.txt
+let t = imag(ai)
+echo \\"rf_i_im $&t\\" >> result.txt
+let t = real(aq)
+echo \\"rf_q_re $&t\\" >> result.txt
+let t = imag(aq)
+echo \\"rf_q_im $&t\\" >> result.txt
 alter @vs[acmag] = 0
 alter @iiji[acmag] = 1
 alter @iijq[acmag] = 1
 ac lin 1 1e6 1e6
-let hi = (\$air + j(\$aii))*(v(outip)-v(outin))
-let hq = (\$aqr + j(\$aqi))*(v(outqp)-v(outqn))
-let r = hq/hi
-let g = mag(r)
-let th = cph(r)
-let gdb = 20*log10(g)
-let thd = th*180/pi
-let irr = 10*log10((1+2*g*cos(th)+g*g)/(1-2*g*cos(th)+g*g))
-let rfph = cph((\$aqr + j(\$aqi))/(\$air + j(\$aii)))*180/pi
-let rfg = 20*log10(sqrt((\$aqr*\$aqr + \$aqi*\$aqi)/(\$air*\$air + \$aii*\$aii)))
-
-echo \\"op_ok $okv\\" > result.txt
-echo \\"iq_rf_gain_err_db $&rfg\\" >> result.txt
-echo \\"iq_rf_phase_err_deg $&rfph\\" >> result.txt
-echo \\"irr_sys_db $&irr\\" >> result.txt
-echo \\"iq_gain_err_db $&gdb\\" >> result.txt
-echo \\"iq_phase_err_deg $&thd\\" >> result.txt
-echo \\"dc_offset_i_mv $offiv\\" >> result.txt
-echo \\"dc_offset_q_mv $offqv\\" >> result.txt
+let zi = v(outip)-v(outin)
+let zq = v(outqp)-v(outqn)
+let t = real(zi)
+echo \\"zt_i_re $&t\\" >> result.txt
+let t = imag(zi)
+echo \\"zt_i_im $&t\\" >> result.txt
+let t = real(zq)
+echo \\"zt_q_re $&t\\" >> result.txt
+let t = imag(zq)
+echo \\"zt_q_im $&t\\" >> result.txt
 .endc"}

@@ -37,4 +37,5 @@ at once (default: all cores).
 `make table` (spec table from whatever benches ran), `make faults` (planted faults only), `make clean`.
 Long forms outside CI: `make mc` (300-seed Monte Carlo: reference, chain I/Q), `make corners` (45 PVT points).
 Per block: `make bgr-test`, `tia-test`, `fe-test`, `fe-s11`, `nf-test`, `chain-op`, `chain-iq` (doc/bgr.md, tia.md,
-frontend.md, nf-method.md, chain.md say which are in CI and why the others are not yet).
+frontend.md, nf-method.md, chain.md say which are in CI and why the others are not yet). In CI: bgr-test, chain-op
+(chain current, chi, stack headroom, op validity, in-place CM settling), fe-s11, tia-test, the planted faults.

@@ -17,39 +17,57 @@ outip/outin/outqp/outqn, vbg.
   at VDS = VGS - 0.2 V, close to the cell's ~0.7 V. A 5-transistor OTA per half drives the sink (source) gate so the
   replica's source node sits 0.2 V from its rail (NMOS: PMOS pair at 0.2 V; PMOS: the same PMOS-pair OTA on a 0.3
   divider of the node, because an NMOS pair at VDD - 0.2 V has its tail above the gate voltage it must drive).
-  CMFB1 targets from one resistor string: vref1_i = 0.645 VDD, vref1_q = 0.355 VDD, which put the stacked first
-  stages' drains (d1) at VDD - 0.23..0.28 V and 0.22..0.28 V: the stack's headroom at every supply. (The baseband
-  bench holds d1 at 1.2 V / 0.6 V, which the stack cannot give: with the AI gate at VDD its source is ~1.1 V.)
+  CMFB1 targets: vref1_i = 0.645 VDD (string RV1/RV2; tia_i's vref1 is a gate): d1_I = vref1_i / 0.75 = VDD - 0.23..0.28 V
+  (the NMOS AI's gate is at VDD, so the baseband bench's d1 = 1.2 V is not reachable in the stack). vref1_q = 0.511 VDD
+  (string RQ1/RQ2 of 221 k over 576 k, sized with tia_q's CMFB1 input divider, 387 k to VSS, as its load): d1_Q =
+  vref1_q x 7/15 = 0.43 V at 1.8 V.
+  NOT the bandgap's vref_cm1 (the previous session's wiring): vref_cm1 is the bandgap start-up circuit's sense node,
+  and the 387 k load held it low, so the start-up never released and the reference sat at VBG = 1.51 V with the chain
+  drawing 6 mA (seen in a power-up transient; this was why no op was found at any corner). vref_cm1 is now unused.
 - tia_i ibias <- bandgap PMOS output 1, tia_q ibias <- bandgap NMOS sink 1. AI gate references at the rails (the front-end
   bench's VDD - 50 mV / 50 mV). Mixer switch wells and the AC-coupled LO gate bias (vg*) at each half's baseband CM,
   from 100 kohm to each TIA input.
 
-## Operating point (`tb_chain_op`, `make chain-op`)
-Chain current = VDD current (reference and bias on VDDREF: 0.15 mA, reported apart). chi = I_conv / I_drawn with
+## Operating point (`tb_chain_op`, `make chain-op`, in CI)
+Chain current = VDD current (reference and bias on VDDREF, reported apart). chi = I_conv / I_drawn with
 I_conv = I_drawn + I_pair,I + I_pair,Q (a conventional chain would draw each opamp's first-stage current itself), all
 from device currents. Headroom = |VDS| - Vdsat of each stack device.
 
-Measured (front end of commit ad77016, before its AC-coupled LO; seeded op, all three converged):
+**Validity of the op.** ngspice falls back to a "transient op" (10 us of transient with the sources on) when Newton,
+gmin and source stepping fail, and returns the last time point as the op. With the chain oscillating (below) that was a
+snapshot, not a DC solution: two such "ops" at tt differed by 0.23 V on d1_Q, and the Q CMFB1's sense node was 70 mV
+away from the d1 average it is wired to (KCL violated). The bench now runs a quiet 0.3 us transient from the op:
+`op_drift_mv` (largest p-p of d1, outputs, TIA inputs, cmref) must be <= 5 mV (DC solutions: 0.06-0.89 mV; snapshots
+50-800 mV), else every key of the point is `opdrift` and the run fails. chain_run runs each corner twice, with gmin
+1e-12 and 1e-10 S per junction (100 pA at 1 V, against uA branch currents), and keeps the default unless only the
+other is valid (`op_gmin` in the .meas); no ngspice process of the chain runs longer than 300 s.
+
+**CM stability in place (`cm_ring_mv`).** After the quiet window the bench steps VDD by 20 mV and holds the p-p of the
+same nodes 2.0-3.0 us after the step to <= 1 mV (the baseband's CM kick limit). Found with the first valid op: the Q
+path's CM loop (CMFB1_q -> cmref -> CMFB2_q -> output CM -> stage-1 gate -> d1_Q) OSCILLATED in the stack at ss_1v62_125
+(d1_Q 0.16-0.59 V sustained after the step): with the PMOS AI at d1_Q instead of the baseband bench's ideal current
+source, d1_Q has a higher impedance, so more loop gain. Located by freezing nodes with a 1 uF bench capacitor: cmref_Q
+or cm2_Q frozen -> no oscillation; cmref_I or the PMOS AI gate frozen -> still 0.42 V p-p. Fix: CMFB1_q's cmref
+capacitor 1 -> 3 units of 100x100 um MIM (~60 pF; check/tia_gen.tcl `cc1q_mf`). Measured at ss: 1 unit oscillates,
+2 units ring slowly (1.26 mV p-p 2-3 us after the step, 12 mV at 1-2 us), 3 units 0.02 mV. The I path was stable.
+
+Measured (`make chain-op`, this commit; all three ops valid):
 
 | | tt_1v80_27 | ss_1v62_125 | ff_1v98_m40 | limit |
 |---|---|---|---|---|
-| chain current (mA) | 2.935 | 2.980 | 2.969 | <= 3.5 |
-| chi | 1.867 | 1.849 | 1.884 | >= 1.8 (brief 2.5, revised at M1) |
-| NMOS / PMOS CG current, both sides (mA) | 1.409 / 1.131 | 1.394 / 1.131 | 1.440 / 1.168 | hand 1.40 / 1.06 |
-| headroom pair_i / ai_n / cg_n / sink_n (V) | 0.251 / 0.297 / 0.625 / 0.121 | 0.196 / 0.268 / 0.450 / 0.083 | 0.299 / 0.308 / 0.797 / 0.158 | > 0 |
-| headroom src_p / cg_p / ai_p / pair_q (V) | 0.134 / 0.517 / 0.447 / 0.182 | 0.102 / 0.433 / 0.313 / 0.136 | 0.168 / 0.638 / 0.508 / 0.224 | > 0 |
-| d1 I / d1 Q (V) | 1.456 / 0.247 | 1.311 / 0.223 | 1.602 / 0.2 | |
-| reference + bias current (mA) | 0.150 | 0.148 | 0.156 | |
+| chain current (mA) | 2.966 | 2.983 | 3.004 | <= 3.5 (margin 0.50 worst, ff) |
+| chi | 1.855 | 1.854 | 1.861 | >= 1.8 (brief 2.5, revised at M1; margin 0.054 worst, ss) |
+| NMOS / PMOS CG current, both sides (mA) | 1.457 / 1.084 | 1.451 / 1.091 | 1.481 / 1.100 | hand 1.40 / 1.06 |
+| I / Q first-stage pair current (mA) | 1.462 / 1.074 | 1.455 / 1.091 | 1.486 / 1.100 | |
+| headroom pair_i / ai_n / cg_n / sink_n (V) | 0.159 / 0.387 / 0.594 / 0.176 | 0.112 / 0.349 / 0.415 / 0.147 | 0.199 / 0.406 / 0.769 / 0.204 | > 0 |
+| headroom src_p / cg_p / ai_p / pair_q (V) | 0.109 / 0.511 / 0.280 / 0.369 | 0.071 / 0.435 / 0.155 / 0.308 | 0.148 / 0.622 / 0.335 / 0.430 | > 0 |
+| d1 I / d1 Q (V) | 1.545 / 0.432 | 1.392 / 0.393 | 1.700 / 0.478 | targets VDD - 0.25 / 0.43 |
+| VBG (V) | 0.614 | 0.611 | 0.613 | |
+| reference + bias current (mA) | 0.155 | 0.151 | 0.159 | |
+| op_drift_mv / cm_ring_mv | 0.26 / 0.09 | 0.89 / 0.04 | 0.06 / 0.09 | <= 5 / <= 1 |
+| op method (gmin) | source stepping (1e-12) | source stepping (1e-10) | source stepping (1e-12) | |
 
-With the front end's AC-coupled LO (e29af6b) the op failed at ss and ff: the mixer input nodes (between the combiner
-MIMs and the switches) had no DC path when the switch gates sit at the baseband CM. A 1 Mohm bleed from each of
-them to its half's CM (tried in the bench by hierarchical name) restored it: ss 2.989 mA, chi 1.852; the bleed is now
-in the mixer cell (check/fe_sch.tcl; fe-s11 unchanged: S11 -14.19 dB worst, CG currents unchanged).
-Last integration step (this session's final cells: tia_q CMFB1 holding d1_Q at vref1 x 7/15, the chain feeding it the
-bandgap's vref_cm1 = 0.92 V, so d1_Q = 0.43 V; vref1_i = 0.645 VDD; 4 pF decoupling on the switch-gate bias nets; the
-bandgap's layout dummies in its schematic): the op finds no sane solution at any CI corner (NaN or rail states after
-source and gmin stepping; ngspice also flags the dummy pnp's internal collector node, all terminals at VSS, as
-singular). Not resolved in this session.
+Smallest headroom: the PMOS current source src_p at ss, 0.071 V. CI time of chain-op: see the closing note.
 
 ## I/Q mismatch and image rejection (`tb_chain_iq`, static form)
 LO static (I+ and Q+ on), ac 1 at 2.4 GHz from the source: the RF voltage across each half's C1 (the RF current
@@ -61,8 +79,20 @@ arg(H_Q/H_I). Measured:
 | ad77016 (I switch 60, Q 40 um; DC-coupled LO) | IRR 20.4 dB (gain err 0.91 dB, phase -9.1 deg, all at RF) | | |
 | e29af6b (AC-coupled LO, 50/50 um) | op failed | 27.3 dB (0.33 dB, -4.5 deg) | 9.4 dB (3.87 dB, -29.1 deg) |
 
-The phase and gain error are at RF: the I and Q halves' RF currents differ (switch on-resistance and the halves'
-loading through the combiner). The limit is 30 dB over MC, so the systematic error alone fails it.
+**These figures are not valid (found this session).** Since the front end's AC-coupled LO (round 3), a DC level on the
+LO pins does not reach the switch gates (2 pF MIM in series; the gate DC is the half's CM through 5 kohm), so in this
+static bench every switch sat at VGS = 0: the "IRR" above is that of four off switches. A static form must set the
+gate levels themselves (on: CM + 0.75 VDD, off: CM - 0.25 VDD, the levels the AC-coupled 25 % LO takes) and take one
+path on at a time (the 25 % quadrature LO closes one of the four switches at a time). **Rewritten this session (`tb_chain_iq`, not in CI):** one deck per path, run by chain_run with `iqi` = 1 (I+ on) and
+0 (Q+ on); bench B-sources on the gate nets (by hierarchical name) hold each gate at its half's CM + 0.75 VDD (on) or
+CM - 0.25 VDD (off) and return their current to the CM net; nodesets from the corner's valid chain op plus the gate
+levels; chain_run combines H = a Zt of the two decks (`iqcombine`: IRR, total / RF-only / baseband-only gain and
+phase error, DC offsets) and rejects the point if either path's |Zt| is below 10 kohm (2 R2 = 20 kohm).
+Status at tt: the I deck is sane (Zt_I = 20.17 - j2.98 kohm, a_I = 3.78 mV per V EMF), but in both decks the Q TIA's
+Zt at 1 MHz is 5-130 ohm although the printed op is sane (d1_Q 0.435 V, x_Q 0.686 V): each `.ac` re-solves the op and
+lands elsewhere for the Q half. So the bench reports op_ok 0 and no IRR. An earlier trial (one deck, both ops in one
+process) gave the RF side alone: gain error -0.04..-0.07 dB, phase error -0.7 deg (~40 dB IRR from the RF side), not
+from valid ops. Next: keep the .ac on the op (or check the op inside each .ac with the same sanity test).
 
 ## Monte Carlo (`tb_chain_iq_mc`, `make chain-mc`)
 setseed + mc_source per sample in one process (tt_mm, 1.8 V, 27 C). Trial with 5 seeds (front end ad77016): ~100 s per
@@ -70,14 +100,15 @@ sample and three of five samples in non-physical or failed operating points (Q o
 usable in CI in this form.
 
 ## Short
-- The mixer input nodes need a DC bleed (front-end cell) before the op converges at ss/ff with the AC-coupled LO.
-- IRR fails by design (systematic 9-27 dB vs 30): the I and Q halves must present equal RF loads; proposed change:
-  equal switch on-resistance at each half's own CM (the AC-coupled LO already gives both the same VGS) and a
-  symmetric combiner, then re-measure.
+- IRR: no valid measurement. The static I/Q bench drives the gates wrongly since the AC-coupled LO (above); the RF side
+  alone looks like ~40 dB at tt, not yet with valid ops, no MC. The MC bench inherits the same flaw.
 - The gain transient (1.2 us with the LO running) takes > 60 min per corner: CI needs a static form cross-checked
   once against it (as the front end's S11).
-- NF (doc/nf-method.md, check/nf_*.tcl, not in CI): 10.89 dB (tt), 12.26 dB (ss_1v62_125) against 10 dB, ff no
-  value; largest terms the CG NMOS flicker noise entering the I opamp through the stack, the input sinks, the AIs.
-- S11, IIP3, compression and the TIA loops in place: not run on the chain.
-- `tb_chain_op` is not in CI: with the final cells its op fails at all three CI corners (above). Next: a supply-ramp
-  (dc sweep) continuation writing per-corner nodesets, and the dummy pnp's terminals off the common rail.
+- NF (doc/nf-method.md, not in CI): 10.89 dB (tt), 12.26 dB (ss_1v62_125) against 10 dB on the cells before this
+  session's changes; see nf-method.md for the re-run status.
+- S11, IIP3, compression and the TIA loops in place: not run on the chain. The in-place CM settling is now checked
+  (cm_ring_mv); the differential TIA loop gain with the real AI load is not.
+- 45 PVT points of the op (`make chain-corners`) not run this session; the op needs the gmin variant at ss, so other
+  hot/slow points may need it too.
+- No planted fault for cm_ring_mv in CI (the evidence that it bites is the measurement above: 1 unit oscillates,
+  2 units 1.26 mV > 1 mV at ss).
