@@ -173,7 +173,8 @@ proc readvals {d} {
 }
 proc validop {vals} {
     expr {[dict exists $vals op_ok] && [dict get $vals op_ok] == 1 && [dict exists $vals op_drift_mv]
-          && [string is double -strict [dict get $vals op_drift_mv]] && [dict get $vals op_drift_mv] <= $::drift_max}
+          && [string is double -strict [dict get $vals op_drift_mv]] && [dict get $vals op_drift_mv] >= 0
+          && [dict get $vals op_drift_mv] <= $::drift_max}
 }
 foreach j $jobs {
     lassign $j key d
@@ -197,14 +198,15 @@ foreach j $jobs {
     # a failed operating point (no sane solution found) must not pass as a measurement
     if {![dict exists $vals op_ok] || [dict get $vals op_ok] != 1} { foreach k [dict get $need $bench] { dict set vals $k opfail } }
     # an op that moves in a quiet transient is not a DC solution (e.g. ngspice's transient-op snapshot of an oscillation)
-    if {[dict exists $vals op_drift_mv] && (![string is double -strict [dict get $vals op_drift_mv]] || [dict get $vals op_drift_mv] > $drift_max)} {
+    if {[dict exists $vals op_drift_mv] && (![string is double -strict [dict get $vals op_drift_mv]] || [dict get $vals op_drift_mv] > $drift_max
+                                            || [dict get $vals op_drift_mv] < 0)} {
         foreach k [dict get $need $bench] { if {$k ne "op_drift_mv"} { dict set vals $k opdrift } }
     }
     foreach k [expr {[dict exists $need $bench] ? [dict get $need $bench] : {}}] {
         if {![dict exists $vals $k] || ![string is double -strict [dict get $vals $k]]} { lappend missing $k; dict set vals $k missing }
     }
     if {[llength $missing]} { incr bad; puts "  $key: MISSING $missing (log [file join $d $bench.log])" }
-    if {[dict exists $vals cm_ring_mv] && [string is double -strict [dict get $vals cm_ring_mv]] && [dict get $vals cm_ring_mv] > $ring_max} {
+    if {[dict exists $vals cm_ring_mv] && [string is double -strict [dict get $vals cm_ring_mv]] && ([dict get $vals cm_ring_mv] > $ring_max || [dict get $vals cm_ring_mv] < 0)} {
         incr bad; puts "  $key: FAIL cm_ring_mv [dict get $vals cm_ring_mv] > $ring_max mV (CM loops ring or oscillate in place)"
     }
     set f [open [file join $measdir ${bench}__$name.meas] w]

@@ -118,7 +118,8 @@ proc chain_offs {} {
 # transient-op fallback can return a snapshot of an oscillating circuit), then a 20 mV step on VDD; the last 1 us of
 # 3.3 us must be quiet (cm_ring_mv, peak-to-peak of the stack and baseband nodes: the CM loops with the real AI loads).
 proc kickctl {} {
-    set s "tran 2n 3.3u\nlet drift = 0\nlet ring = 0\n"
+    # -1 until a measurement succeeds: a transient that fails leaves a negative figure, which chain_run rejects
+    set s "tran 2n 3.3u\nlet drift = -1\nlet ring = -1\n"
     foreach nd {xc.d1ip xc.d1qp outip outqp xc.xip xc.xqp xc.xti.xa.cmref xc.xtq.xa.cmref} {
         append s "meas tran pa pp v($nd) from=0.01u to=0.29u\nif pa gt drift\n  let drift = pa\nend\n"
         append s "meas tran pb pp v($nd) from=2.3u to=3.3u\nif pb gt ring\n  let ring = pb\nend\n"

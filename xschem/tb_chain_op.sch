@@ -135,8 +135,8 @@ let t = v(outqp)
 echo \\"v_outqp $&t\\" >> result.txt
 
 tran 2n 3.3u
-let drift = 0
-let ring = 0
+let drift = -1
+let ring = -1
 meas tran pa pp v(xc.d1ip) from=0.01u to=0.29u
 if pa gt drift
   let drift = pa

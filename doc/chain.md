@@ -67,7 +67,20 @@ Measured (`make chain-op`, this commit; all three ops valid):
 | op_drift_mv / cm_ring_mv | 0.26 / 0.09 | 0.89 / 0.04 | 0.06 / 0.09 | <= 5 / <= 1 |
 | op method (gmin) | source stepping (1e-12) | source stepping (1e-10) | source stepping (1e-12) | |
 
-Smallest headroom: the PMOS current source src_p at ss, 0.071 V. CI time of chain-op: see the closing note.
+Smallest headroom: the PMOS current source src_p at ss, 0.071 V. CI time of chain-op: 7.5 min at NGSPICE_JOBS=2 on
+2 cores (whole `make test` 26.6 min there).
+
+**45 PVT points (`make chain-corners`, this session, 35 min at 5 jobs; before the sentinel fix below):** a valid op at
+34 of 45 points. No op found at 8 (ff_1v80_m40, fs_1v62_125, fs_1v62_27, fs_1v98_m40, sf_1v62_27, sf_1v80_m40,
+sf_1v98_27, tt_1v80_m40); 3 more (ff_1v80_125, ss_1v80_27, ss_1v80_m40) reported drift = ring = 0 exactly, i.e. the
+check transient had failed and the figures defaulted to 0: the check could pass vacuously. Fixed: drift and ring
+start at -1 and chain_run rejects a negative figure. Over the 34 valid points:
+- chain current worst 3.393 mA (ff_1v98_125), margin 0.107 mA to 3.5; chi worst 1.8465 (sf_1v62_125), margin 0.047.
+- CM settling FAILS at 2: sf_1v62_m40 211 mV p-p (the Q CM loop oscillates; slow NMOS, cold, low VDD) and
+  ss_1v98_27 5.4 mV; all others <= 0.15 mV.
+- headroom: the PMOS AI leaves saturation hot at high VDD with a fast PMOS: -0.043 V (fs_1v98_125), -0.033 V
+  (ff_1v98_125), -0.008 V (fs_1v80_125); smallest elsewhere: src_p 0.071 V (ss_1v62_125), pair_i 0.112 V (ss_1v62_125).
+Short from this: op convergence at 8-11 points, the Q CM loop at sf cold, the PMOS AI's VDS hot.
 
 ## I/Q mismatch and image rejection (`tb_chain_iq`, static form)
 LO static (I+ and Q+ on), ac 1 at 2.4 GHz from the source: the RF voltage across each half's C1 (the RF current
@@ -108,7 +121,7 @@ usable in CI in this form.
   session's changes; see nf-method.md for the re-run status.
 - S11, IIP3, compression and the TIA loops in place: not run on the chain. The in-place CM settling is now checked
   (cm_ring_mv); the differential TIA loop gain with the real AI load is not.
-- 45 PVT points of the op (`make chain-corners`) not run this session; the op needs the gmin variant at ss, so other
-  hot/slow points may need it too.
+- 45 PVT points of the op: valid at 34 only; CM settling fails at sf_1v62_m40 and ss_1v98_27; PMOS AI headroom
+  negative at three hot high-VDD points (above).
 - No planted fault for cm_ring_mv in CI (the evidence that it bites is the measurement above: 1 unit oscillates,
   2 units 1.26 mV > 1 mV at ss).

@@ -130,3 +130,8 @@ Under ~3 min at NGSPICE_JOBS=2 is NOT shown. (The lead has taken nf-test out of 
   LO harmonics 3..15.
 - The switching-LO check of 1/Y_S (`-ys`, tb_chain_nf_ys) is written but was not run (time).
 - CI time target not demonstrated.
+- Re-run at tt after this session's chain fixes (vref1_q string, Q CMFB1 cap; commit 456ef43): the NF seed op failed
+  ("seed FAILED (no nodesets)") and the I bench gave nf_i 28.2 dB (RF part 19.2 dB, 1/Y_S 230 ohm), the Q bench
+  nf_q 10.23 dB: the I figure is not credible (its op was not validated; the chain-op bench found a transient-op
+  snapshot of the then-oscillating chain to be the cause of such outliers). The NF benches need the chain-op bench's
+  validity scheme (quiet-transient drift test, gmin variant) before their numbers mean anything; not done.
