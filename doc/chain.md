@@ -123,5 +123,8 @@ usable in CI in this form.
   (cm_ring_mv); the differential TIA loop gain with the real AI load is not.
 - 45 PVT points of the op: valid at 34 only; CM settling fails at sf_1v62_m40 and ss_1v98_27; PMOS AI headroom
   negative at three hot high-VDD points (above).
-- No planted fault for cm_ring_mv in CI (the evidence that it bites is the measurement above: 1 unit oscillates,
-  2 units 1.26 mV > 1 mV at ss).
+- Planted fault `chain_cmfb1q_cap_small` (check/faults/*.pending, NOT in CI): cmfb1_q's cmref capacitor back to 1
+  unit; the tt chain op then has no valid solution (the transient-op snapshot drifts 300 mV in the quiet window), so
+  chain_run fails: caught (run once with the files renamed to .patch/.cmd: 11.2 min at 6 jobs, because each of the
+  clean and faulted runs waits out one 300 s timeout). In CI it would add ~15 min on 2 cores; first make chain_run
+  start the gmin variant only where the default one fails.
