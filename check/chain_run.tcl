@@ -29,6 +29,25 @@ set need {tb_chain_op {op_drift_mv cm_ring_mv chain_current chi hr_pair_i hr_ai_
 set drift_max 5.0; set ring_max 1.0
 set net [file join $root build chain net]
 file mkdir $net $measdir
+# .ic lines of a wrnodev file -> .nodeset lines (sources' nodes left out)
+proc ic2ns {file} {
+    set ns {}
+    set f [open $file]
+    foreach line [split [read $f] \n] {
+        if {[regexp {^\.ic v\(([^)]+)\) = (\S+)} $line -> n v] && $n ni {vdd vddref lo0 lo90 lo180 lo270 rfs}} { append ns ".nodeset v($n)=$v\n" }
+    }
+    close $f
+    return $ns
+}
+# a variant of a deck in its own subfolder d/sub: the same netlist, corner.inc = inc; returns the folder
+proc variant {d sub deck inc} {
+    set g [file join $d $sub]
+    file mkdir $g
+    foreach old [glob -nocomplain -directory $g *.txt] { file delete $old }
+    file copy -force [file join $d $deck] $g
+    set f [open [file join $g corner.inc] w]; puts $f $inc; close $f
+    return $g
+}
 # Seed: the chain's op at tt_1v80_27 (tb_chain_op), whose node voltages become nodesets (ns.inc) for every other
 # corner and bench (continuation from a known sane state: plain .op from the nominal nodesets fails at ff_1v98_m40).
 proc seed {} {
@@ -47,28 +66,12 @@ proc seed {} {
     if {[file exists [file join $d result.txt]]} {
         set f [open [file join $d result.txt]]; set ok [regexp {op_ok 1} [read $f]]; close $f
     }
-    if {$ok && [file exists [file join $d ic.txt]]} {
-        set f [open [file join $d ic.txt]]
-        foreach line [split [read $f] \n] {
-            if {[regexp {^\.ic v\(([^)]+)\) = (\S+)} $line -> n v] && $n ni {vdd vddref lo0 lo90 lo180 lo270 rfs}} { append ns ".nodeset v($n)=$v\n" }
-        }
-        close $f
-    }
+    if {$ok && [file exists [file join $d ic.txt]]} { set ns [ic2ns [file join $d ic.txt]] }
     puts "chain_run: seed [expr {$ok ? "ok" : "FAILED (no nodesets)"}]"
     return $ns
 }
 # no ngspice process of the chain runs longer than this (a transient-op fallback can crawl for an hour)
 set ngs::timeout 300
-# .ic lines of a wrnodev file -> .nodeset lines (sources' nodes left out)
-proc ic2ns {file} {
-    set ns {}
-    set f [open $file]
-    foreach line [split [read $f] \n] {
-        if {[regexp {^\.ic v\(([^)]+)\) = (\S+)} $line -> n v] && $n ni {vdd vddref lo0 lo90 lo180 lo270 rfs}} { append ns ".nodeset v($n)=$v\n" }
-    }
-    close $f
-    return $ns
-}
 set nsets [seed]
 set jobs {}
 foreach bench $benches {
@@ -102,13 +105,7 @@ foreach bench $benches {
                 set nsv $ns
                 append nsv [format ".nodeset v(xc.xfe.xm.g0)=%.4f v(xc.xfe.xm.g180)=%.4f v(xc.xfe.xm.g90)=%.4f v(xc.xfe.xm.g270)=%.4f\n" \
                     [expr {$bwi + ($iqi ? $on : $off)}] [expr {$bwi + $off}] [expr {$bwq + ($iqi ? $off : $on)}] [expr {$bwq + $off}]]
-                set g [file join $d $v]
-                file mkdir $g
-                foreach old [glob -nocomplain -directory $g *.txt] { file delete $old }
-                file copy -force [file join $d $bench.spice] $g
-                set f [open [file join $g corner.inc] w]
-                puts $f "* corner $name, path $v\n.lib $ngs::lib $proc\n.param vdd=$vdd form=0 iqi=$iqi\n.temp $temp\n$nsv"
-                close $f
+                set g [variant $d $v $bench.spice "* corner $name, path $v\n.lib $ngs::lib $proc\n.param vdd=$vdd form=0 iqi=$iqi\n.temp $temp\n$nsv"]
                 lappend jobs [list $bench/$name/$v $g $bench.spice]
             }
             continue
@@ -118,12 +115,8 @@ foreach bench $benches {
         # where Newton from the nodesets fails with the default 1e-12 (seen at ss_1v62_125) it often converges; the
         # default variant is used whenever it gives a valid op (sane, stationary)
         if {$bench eq "tb_chain_op"} {
-            set g [file join $d g10]
-            file mkdir $g
-            foreach old [glob -nocomplain -directory $g *.txt] { file delete $old }
-            file copy -force [file join $d $bench.spice] $g
             set f [open [file join $d corner.inc]]; set ci [read $f]; close $f
-            set f [open [file join $g corner.inc] w]; puts $f "$ci\n.option gmin=1e-10"; close $f
+            set g [variant $d g10 $bench.spice "$ci\n.option gmin=1e-10"]
             lappend jobs [list $bench/$name/g10 $g $bench.spice]
         }
     }
@@ -134,13 +127,13 @@ ngs::run $jobs
 set bad 0
 # I/Q from the two static decks: H_I = a_I Zt_I (I+ on), H_Q = a_Q Zt_Q (Q+ on); g = |H_Q/H_I|, th = arg(H_Q/H_I)
 # (the 90 deg of the LO are ideal and left out); IRR = 10 log((1 + 2g cos th + g^2)/(1 - 2g cos th + g^2))
+proc cmul {a b} { lassign $a ar ai; lassign $b br bi; list [expr {$ar*$br - $ai*$bi}] [expr {$ar*$bi + $ai*$br}] }
+proc cdiv {a b} { lassign $a ar ai; lassign $b br bi; set m [expr {$br*$br + $bi*$bi}]; list [expr {($ar*$br + $ai*$bi)/$m}] [expr {($ai*$br - $ar*$bi)/$m}] }
 proc iqcombine {vi vq} {
     set out [dict create op_ok 0]
     foreach k {rf_i_re rf_i_im zt_i_re zt_i_im} { if {![dict exists $vi $k] || ![string is double -strict [dict get $vi $k]]} { return $out } }
     foreach k {rf_q_re rf_q_im zt_q_re zt_q_im} { if {![dict exists $vq $k] || ![string is double -strict [dict get $vq $k]]} { return $out } }
     if {![dict exists $vi op_ok] || [dict get $vi op_ok] != 1 || ![dict exists $vq op_ok] || [dict get $vq op_ok] != 1} { return $out }
-    proc cmul {a b} { lassign $a ar ai; lassign $b br bi; list [expr {$ar*$br - $ai*$bi}] [expr {$ar*$bi + $ai*$br}] }
-    proc cdiv {a b} { lassign $a ar ai; lassign $b br bi; set m [expr {$br*$br + $bi*$bi}]; list [expr {($ar*$br + $ai*$bi)/$m}] [expr {($ai*$br - $ar*$bi)/$m}] }
     set ai [list [dict get $vi rf_i_re] [dict get $vi rf_i_im]]; set aq [list [dict get $vq rf_q_re] [dict get $vq rf_q_im]]
     set zi [list [dict get $vi zt_i_re] [dict get $vi zt_i_im]]; set zq [list [dict get $vq zt_q_re] [dict get $vq zt_q_im]]
     # each .ac re-solves the op; a TIA whose small-signal op is broken shows |Zt| far below 2 R2 = 20 kohm: not a result
@@ -171,11 +164,12 @@ proc readvals {d} {
     }
     return $vals
 }
-proc validop {vals} {
-    expr {[dict exists $vals op_ok] && [dict get $vals op_ok] == 1 && [dict exists $vals op_drift_mv]
-          && [string is double -strict [dict get $vals op_drift_mv]] && [dict get $vals op_drift_mv] >= 0
-          && [dict get $vals op_drift_mv] <= $::drift_max}
+# the quiet-transient figure of a DC solution: numeric, not the -1 sentinel, within drift_max
+proc driftok {vals} {
+    expr {[dict exists $vals op_drift_mv] && [string is double -strict [dict get $vals op_drift_mv]]
+          && [dict get $vals op_drift_mv] >= 0 && [dict get $vals op_drift_mv] <= $::drift_max}
 }
+proc validop {vals} { expr {[dict exists $vals op_ok] && [dict get $vals op_ok] == 1 && [driftok $vals]} }
 foreach j $jobs {
     lassign $j key d
     lassign [split $key /] bench name variant
@@ -198,8 +192,7 @@ foreach j $jobs {
     # a failed operating point (no sane solution found) must not pass as a measurement
     if {![dict exists $vals op_ok] || [dict get $vals op_ok] != 1} { foreach k [dict get $need $bench] { dict set vals $k opfail } }
     # an op that moves in a quiet transient is not a DC solution (e.g. ngspice's transient-op snapshot of an oscillation)
-    if {[dict exists $vals op_drift_mv] && (![string is double -strict [dict get $vals op_drift_mv]] || [dict get $vals op_drift_mv] > $drift_max
-                                            || [dict get $vals op_drift_mv] < 0)} {
+    if {[dict exists $vals op_drift_mv] && ![driftok $vals]} {
         foreach k [dict get $need $bench] { if {$k ne "op_drift_mv"} { dict set vals $k opdrift } }
     }
     foreach k [expr {[dict exists $need $bench] ? [dict get $need $bench] : {}}] {

@@ -167,9 +167,9 @@ IIJQ xc.xqp xc.xqn dc 0 ac 0
 }
 # the op sanity test of the I/Q benches, written once and used after each op attempt
 set okexpr {let ok = (v(xc.xip) gt 0.3) and (v(xc.xip) lt v(vdd)-0.3) and (v(xc.xqp) gt 0.3) and (v(xc.xqp) lt v(vdd)-0.3) and (v(xc.d1ip) lt v(vdd)-0.1) and (v(xc.d1qp) gt 0.1) and (v(inp) gt 0.1) and (v(inp) lt 0.4)}
-proc iqbody {} {
-    return [string map [list @OKEXPR@ $::okexpr] {
-op
+# op of the I/Q benches: plain, then source stepping if the sanity test fails; ok holds the final verdict
+proc iqop {} {
+    return [string map [list @OKEXPR@ $::okexpr] {op
 let ok = 0
 @OKEXPR@
 if ok eq 0
@@ -177,8 +177,10 @@ if ok eq 0
   op
 end
 let ok = 0
-@OKEXPR@
-let offi = (v(outip)-v(outin))*1e3
+@OKEXPR@}]
+}
+proc iqbody {} {
+    return "\n[iqop]\n[string map [list @OKEXPR@ $::okexpr] {let offi = (v(outip)-v(outin))*1e3
 let offq = (v(outqp)-v(outqn))*1e3
 set okv = \"\$&ok\"
 set offiv = \"\$&offi\"
@@ -209,7 +211,7 @@ let thd = th*180/pi
 let irr = 10*log10((1+2*g*cos(th)+g*g)/(1-2*g*cos(th)+g*g))
 let rfph = cph((\$aqr + j(\$aqi))/(\$air + j(\$aii)))*180/pi
 let rfg = 20*log10(sqrt((\$aqr*\$aqr + \$aqi*\$aqi)/(\$air*\$air + \$aii*\$aii)))
-}]
+}]"
 }
 # systematic, at a corner, one path per deck (chain_run runs it with iqi = 1 and iqi = 0 and combines the two):
 #   the LO is AC-coupled to the switch gates (2 pF; gate DC = the half's CM through 5 kohm), so a DC level on the LO
@@ -235,15 +237,7 @@ BG270 xc.bwq xc.xfe.xm.g270 I = 0.1*(v(xc.bwq) - {0.25*vdd} - v(xc.xfe.xm.g270))
 }
 bench tb_chain_iq "$common$lo_static$iqsrc$gatedrv
 .control
-op
-let ok = 0
-$okexpr
-if ok eq 0
-  option noopiter gminsteps=0
-  op
-end
-let ok = 0
-$okexpr
+[iqop]
 let offi = (v(outip)-v(outin))*1e3
 let offq = (v(outqp)-v(outqn))*1e3
 let gon = v(xc.xfe.xm.g0) - v(xc.bwi) + v(xc.xfe.xm.g90) - v(xc.bwq)
