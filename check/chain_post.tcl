@@ -22,19 +22,62 @@ namespace eval chainpost {
         dict create gain [expr {min($gi,$gq)}] gain_i_db $gi gain_q_db $gq iq_phase_deg $dph iq_phase_err_deg $eps \
             iq_gain_err_db [expr {$gq-$gi}] irr_sys_db $irr
     }
-    # Monte Carlo I/Q: worst IRR over the seeds; every seed must have a sane op (else the key is left out: the run fails)
-    proc tb_chain_iq_mc {dir} {
-        set f [file join $dir mc.txt]
-        if {![file exists $f]} { return {} }
-        set fh [open $f]; set rows {}
-        foreach l [split [read $fh] \n] { if {[string index $l 0] ne "#" && [llength $l] == 7} { lappend rows $l } }
-        close $fh
-        set n [llength $rows]; set bad 0; set irr {}; set ge {}; set pe {}; set oi {}; set oq {}
-        foreach r $rows {
-            lassign $r seed ok i g p a b
-            if {!($ok == 1) || ![string is double -strict $i]} { incr bad; continue }
-            lappend irr $i; lappend ge $g; lappend pe $p; lappend oi $a; lappend oq $b
+    proc cmul {a b} { lassign $a ar ai; lassign $b br bi; list [expr {$ar*$br - $ai*$bi}] [expr {$ar*$bi + $ai*$br}] }
+    proc cdiv {a b} { lassign $a ar ai; lassign $b br bi; set m [expr {$br*$br + $bi*$bi}]; list [expr {($ar*$br + $ai*$bi)/$m}] [expr {($ai*$br - $ar*$bi)/$m}] }
+    proc cmag {a} { expr {hypot([lindex $a 0],[lindex $a 1])} }
+    proc cdeg {a} { expr {atan2([lindex $a 1],[lindex $a 0])*180/acos(-1)} }
+    # I/Q error from the two paths' RF voltages a (complex {re im}) and transimpedances Zt: H = a Zt per path;
+    # g = |H_Q/H_I|, th = arg(H_Q/H_I) (the LO's 90 deg are ideal and left out);
+    # IRR = 10 log((1 + 2g cos th + g^2)/(1 - 2g cos th + g^2)); empty when a TIA's small-signal op is broken
+    # (|Zt| far below 2 R2 = 20 kohm)
+    proc iqerr {ai zi aq zq} {
+        if {[cmag $zi] < 10e3 || [cmag $zq] < 10e3} { return {} }
+        set r [cdiv [cmul $aq $zq] [cmul $ai $zi]]; set rr [cdiv $aq $ai]; set rz [cdiv $zq $zi]
+        set g [cmag $r]; set th [expr {[cdeg $r]*acos(-1)/180}]
+        set irr [expr {10*log10((1 + 2*$g*cos($th) + $g*$g)/(1 - 2*$g*cos($th) + $g*$g))}]
+        dict create irr_sys_db [format %.3f $irr] iq_gain_err_db [format %.4f [expr {20*log10($g)}]] \
+            iq_phase_err_deg [format %.4f [cdeg $r]] \
+            iq_rf_gain_err_db [format %.4f [expr {20*log10([cmag $rr])}]] iq_rf_phase_err_deg [format %.4f [cdeg $rr]] \
+            iq_bb_gain_err_db [format %.4f [expr {20*log10([cmag $rz])}]] iq_bb_phase_err_deg [format %.4f [cdeg $rz]] \
+            zt_i_kohm [format %.3f [expr {[cmag $zi]/1e3}]] zt_q_kohm [format %.3f [expr {[cmag $zq]/1e3}]]
+    }
+    # rows of an MC deck (mc.txt): seed -> {rf_re rf_im zt_re zt_im offset_i offset_q}, seeds whose op check passed
+    proc mcrows {g} {
+        set rows [dict create]
+        if {![file exists [file join $g mc.txt]]} { return $rows }
+        set f [open [file join $g mc.txt]]
+        foreach l [split [read $f] \n] {
+            if {[string index $l 0] eq "#" || [llength $l] != 8} continue
+            if {[lindex $l 1] != 1 || ![string is double -strict [lindex $l 5]]} continue
+            dict set rows [lindex $l 0] [lrange $l 2 end]
         }
+        close $f
+        return $rows
+    }
+    # Monte Carlo I/Q (decks i and q in dir): per seed IRR from the two paths; worst IRR over the seeds. A seed whose
+    # op needed stepping in either deck, or whose Zt is broken, counts in mc_bad, and any bad seed leaves irr out
+    # (the run fails): the spec row holds the worst of all seeds.
+    proc tb_chain_iq_mc {dir} {
+        set ri [mcrows [file join $dir i]]; set rq [mcrows [file join $dir q]]
+        set n 0; set bad 0; set irr {}; set ge {}; set pe {}; set oi {}; set oq {}; set nmc 0
+        foreach g {i q} {
+            set f [file join $dir $g mc.txt]
+            if {[file exists $f]} { set fh [open $f]; set nmc [expr {max($nmc, [llength [lsearch -all -regexp [split [read $fh] \n] {^\d}]])}]; close $fh }
+        }
+        set rows [open [file join $dir mc_iq.txt] w]
+        puts $rows "# seed irr_db gain_err_db phase_err_deg offset_i_mv offset_q_mv"
+        for {set s 1} {$s <= $nmc} {incr s} {
+            incr n
+            if {![dict exists $ri $s] || ![dict exists $rq $s]} { incr bad; continue }
+            lassign [dict get $ri $s] ar aim zr zim oii
+            lassign [dict get $rq $s] br bim wr wim - oqq
+            set e [iqerr [list $ar $aim] [list $zr $zim] [list $br $bim] [list $wr $wim]]
+            if {![dict size $e]} { incr bad; continue }
+            lappend irr [dict get $e irr_sys_db]; lappend ge [dict get $e iq_gain_err_db]; lappend pe [dict get $e iq_phase_err_deg]
+            lappend oi $oii; lappend oq $oqq
+            puts $rows "$s [dict get $e irr_sys_db] [dict get $e iq_gain_err_db] [dict get $e iq_phase_err_deg] $oii $oqq"
+        }
+        close $rows
         set d [dict create mc_samples $n mc_bad $bad]
         if {$n == 0 || $bad} { return $d }
         proc sd {l} { set m [expr {([join $l +])/double([llength $l])}]; set s 0; foreach x $l { set s [expr {$s+($x-$m)**2}] }; list $m [expr {sqrt($s/max(1,[llength $l]-1))}] }

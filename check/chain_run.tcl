@@ -70,16 +70,22 @@ proc seed {} {
     puts "chain_run: seed [expr {$ok ? "ok" : "FAILED (no nodesets)"}]"
     return $ns
 }
-# no ngspice process of the chain runs longer than this (a transient-op fallback can crawl for an hour)
-set ngs::timeout 300
-set nsets [seed]
-set jobs {}
-foreach bench $benches {
+# the ngspice netlist of a bench (xschem), as text
+proc netlist {bench} {
+    global root net
     cd [file join $root xschem]
     set rc [catch {exec xschem -n -s -q -x -r --rcfile $::env(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc \
         --tcl {set bespice_listen_port {}} -o $net -N $bench.spice [file join $root xschem $bench.sch] 2>@1} out]
     if {$rc || ![file exists [file join $net $bench.spice]]} { puts "chain_run: xschem failed for $bench:\n$out"; exit 1 }
     set f [open [file join $net $bench.spice]]; set deck [read $f]; close $f
+    return $deck
+}
+# no ngspice process of the chain runs longer than this (a transient-op fallback can crawl for an hour)
+set ngs::timeout 300
+set nsets [seed]
+set jobs {}
+foreach bench $benches {
+    set deck [netlist $bench]
     foreach c $corners {
         lassign $c name proc vdd temp
         set d [file join $root build chain $bench $name]
@@ -90,9 +96,9 @@ foreach bench $benches {
         puts $f "* corner $name, form $form\n.lib $ngs::lib $proc\n.param vdd=$vdd form=[expr {$form eq "full"}] nmc=$nmc\n.temp $temp"
         if {$name ne "tt_1v80_27" || $bench ne "tb_chain_op"} { puts $f "* nodesets from the tt seed op\n$nsets" }
         close $f
-        # the static I/Q bench: one deck per path (iqi = 1: I+ on, 0: Q+ on), combined after the run; nodesets from this
-        # corner's valid chain op when chain-op ran before (make chain-iq runs it first), else the tt seed's
-        if {$bench eq "tb_chain_iq"} {
+        # the I/Q benches: one deck per path (iqi = 1: I+ on, 0: Q+ on), combined after the run; the first-pass op starts
+        # from this corner's valid chain op when chain-op ran before (make chain-iq runs it first), else the tt seed's
+        if {$bench in {tb_chain_iq tb_chain_iq_mc}} {
             set ns $nsets
             set icf [file join $root build chain tb_chain_op $name ic.txt]
             if {[file exists $icf]} { set ns [ic2ns $icf] }
@@ -105,7 +111,7 @@ foreach bench $benches {
                 set nsv $ns
                 append nsv [format ".nodeset v(xc.xfe.xm.g0)=%.4f v(xc.xfe.xm.g180)=%.4f v(xc.xfe.xm.g90)=%.4f v(xc.xfe.xm.g270)=%.4f\n" \
                     [expr {$bwi + ($iqi ? $on : $off)}] [expr {$bwi + $off}] [expr {$bwq + ($iqi ? $off : $on)}] [expr {$bwq + $off}]]
-                set g [variant $d $v $bench.spice "* corner $name, path $v\n.lib $ngs::lib $proc\n.param vdd=$vdd form=0 iqi=$iqi\n.temp $temp\n$nsv"]
+                set g [variant $d $v $bench.spice "* corner $name, path $v\n.lib $ngs::lib $proc\n.param vdd=$vdd form=0 iqi=$iqi nmc=$nmc\n.temp $temp\n$nsv"]
                 lappend jobs [list $bench/$name/$v $g $bench.spice]
             }
             continue
@@ -121,40 +127,6 @@ foreach bench $benches {
         }
     }
 }
-puts "chain_run: [llength $jobs] run(s), form $form, NGSPICE_JOBS=[ngs::jobs]"
-set t0 [clock milliseconds]
-ngs::run $jobs
-set bad 0
-# I/Q from the two static decks: H_I = a_I Zt_I (I+ on), H_Q = a_Q Zt_Q (Q+ on); g = |H_Q/H_I|, th = arg(H_Q/H_I)
-# (the 90 deg of the LO are ideal and left out); IRR = 10 log((1 + 2g cos th + g^2)/(1 - 2g cos th + g^2))
-proc cmul {a b} { lassign $a ar ai; lassign $b br bi; list [expr {$ar*$br - $ai*$bi}] [expr {$ar*$bi + $ai*$br}] }
-proc cdiv {a b} { lassign $a ar ai; lassign $b br bi; set m [expr {$br*$br + $bi*$bi}]; list [expr {($ar*$br + $ai*$bi)/$m}] [expr {($ai*$br - $ar*$bi)/$m}] }
-proc iqcombine {vi vq} {
-    set out [dict create op_ok 0]
-    foreach k {rf_i_re rf_i_im zt_i_re zt_i_im} { if {![dict exists $vi $k] || ![string is double -strict [dict get $vi $k]]} { return $out } }
-    foreach k {rf_q_re rf_q_im zt_q_re zt_q_im} { if {![dict exists $vq $k] || ![string is double -strict [dict get $vq $k]]} { return $out } }
-    if {![dict exists $vi op_ok] || [dict get $vi op_ok] != 1 || ![dict exists $vq op_ok] || [dict get $vq op_ok] != 1} { return $out }
-    set ai [list [dict get $vi rf_i_re] [dict get $vi rf_i_im]]; set aq [list [dict get $vq rf_q_re] [dict get $vq rf_q_im]]
-    set zi [list [dict get $vi zt_i_re] [dict get $vi zt_i_im]]; set zq [list [dict get $vq zt_q_re] [dict get $vq zt_q_im]]
-    # each .ac re-solves the op; a TIA whose small-signal op is broken shows |Zt| far below 2 R2 = 20 kohm: not a result
-    if {hypot([lindex $zi 0],[lindex $zi 1]) < 10e3 || hypot([lindex $zq 0],[lindex $zq 1]) < 10e3} { return $out }
-    set r [cdiv [cmul $aq $zq] [cmul $ai $zi]]; set rr [cdiv $aq $ai]; set rz [cdiv $zq $zi]
-    lassign $r x y
-    set g [expr {hypot($x,$y)}]; set th [expr {atan2($y,$x)}]
-    set irr [expr {10*log10((1 + 2*$g*cos($th) + $g*$g)/(1 - 2*$g*cos($th) + $g*$g))}]
-    set pi [expr {acos(-1)}]
-    dict set out op_ok 1
-    dict set out irr_sys_db [format %.3f $irr]
-    dict set out iq_gain_err_db [format %.4f [expr {20*log10($g)}]]
-    dict set out iq_phase_err_deg [format %.4f [expr {$th*180/$pi}]]
-    dict set out iq_rf_gain_err_db [format %.4f [expr {20*log10(hypot([lindex $rr 0],[lindex $rr 1]))}]]
-    dict set out iq_rf_phase_err_deg [format %.4f [expr {atan2([lindex $rr 1],[lindex $rr 0])*180/$pi}]]
-    dict set out iq_bb_gain_err_db [format %.4f [expr {20*log10(hypot([lindex $rz 0],[lindex $rz 1]))}]]
-    dict set out iq_bb_phase_err_deg [format %.4f [expr {atan2([lindex $rz 1],[lindex $rz 0])*180/$pi}]]
-    dict set out dc_offset_i_mv [dict get $vi dc_offset_i_mv]
-    dict set out dc_offset_q_mv [dict get $vq dc_offset_q_mv]
-    return $out
-}
 proc readvals {d} {
     set vals [dict create]
     if {[file exists [file join $d result.txt]]} {
@@ -164,19 +136,118 @@ proc readvals {d} {
     }
     return $vals
 }
+# Two-pass operating point for the small-signal benches (why: check/chain_tb.tcl, "One operating point for every
+# analysis"). Pass 1 runs the deck's control up to its "* pass1-end" line (the checked op, written to op.raw); pass 2
+# ties every circuit node to its pass-1 voltage by a bench source through 1 MH (pins.inc). The pass-2 op's pin currents
+# must stay below pin_max_na: the pinned op is then a solution of the circuit without pins to within Newton's own
+# tolerance (reltol 1e-3 of the smallest branch currents, the ~4.6 uA reference branches; a wrong solution shows uA to mA).
+set twopass {tb_chain_iq tb_chain_iq_mc}
+set pin_max_na 5.0
+# node voltages and branch currents of an ASCII raw file (one point): dict name -> value
+proc rawop {file} {
+    set d [dict create]
+    if {![file exists $file]} { return $d }
+    set f [open $file]; set lines [split [read $f] \n]; close $f
+    set vi [lsearch -exact $lines Variables:]; set xi [lsearch -exact $lines Values:]
+    if {$vi < 0 || $xi < 0} { return $d }
+    set names [lmap l [lrange $lines $vi+1 $xi-1] {lindex [split [string trim $l] \t] 1}]
+    set k 0
+    foreach l [lrange $lines $xi+1 end] {
+        if {$k >= [llength $names]} break
+        dict set d [lindex $names $k] [lindex [split [string trim $l] \t] end]; incr k
+    }
+    return $d
+}
+# pins for every circuit node of a pass-1 op; not the sources' nodes, nor the balun's (its inductors would close
+# inductor loops with the pins), nor device-internal nodes (#)
+proc pins {op} {
+    set s "* DC pins: every node at its pass-1 voltage through 1 MH (bench elements)\n"; set k 0
+    dict for {n v} $op {
+        if {![regexp {^v\(([^)#]+)\)$} $n -> nd] || $nd in {vdd vddref lo0 lo90 lo180 lo270 rfs rfin p0 p1 s1 inp inn}} continue
+        incr k
+        append s "LPIN$k $nd pin$k 1e6\nVPIN$k pin$k 0 dc $v\n"
+    }
+    return $s
+}
+# largest pin current (nA) of a pass-2 op; -1 if there is none
+proc pinmax {op} {
+    set m -1
+    dict for {n v} $op { if {[string match i(vpin*) $n]} { set m [expr {max($m, abs($v)*1e9)}] } }
+    return $m
+}
+proc pass1tail {} { return "echo \"op_ok \$okall\" > result.txt\n" }
+set p1jobs {}
+foreach j $jobs {
+    lassign $j key g deck
+    if {[lindex [split $key /] 0] ni $twopass} continue
+    set f [open [file join $g $deck]]; set t [read $f]; close $f
+    set c0 [string first .control $t]; set c1 [string first "* pass1-end" $t $c0]
+    if {$c1 < 0} { puts "chain_run: $deck has no pass1-end marker"; exit 1 }
+    set t "[string range $t 0 $c1-1][pass1tail].endc[string range $t [string last .endc $t]+5 end]"
+    set f [open [file join $g corner.inc]]; set inc [read $f]; close $f
+    set p [file join $g p1]; file mkdir $p
+    foreach old [glob -nocomplain -directory $p *.txt *.raw] { file delete $old }
+    set f [open [file join $p $deck] w]; puts $f $t; close $f
+    set f [open [file join $p corner.inc] w]; puts $f $inc; close $f
+    lappend p1jobs [list $key/p1 $p $deck]
+}
+if {[llength $p1jobs]} {
+    puts "chain_run: pass 1 (op), [llength $p1jobs] run(s)"
+    ngs::run $p1jobs
+    foreach j $p1jobs {
+        set p [lindex $j 1]; set g [file dirname $p]
+        set f [open [file join $g corner.inc]]; set inc [read $f]; close $f
+        set inc [join [lsearch -all -inline -not -glob [split $inc \n] .nodeset*] \n]
+        set pv [readvals $p]
+        set f [open [file join $g pins.inc] w]
+        if {[dict exists $pv op_ok] && [dict get $pv op_ok] == 1} { puts $f [pins [rawop [file join $p op.raw]]] } else { puts $f "* pass-1 op FAILED: no pins" }
+        close $f
+        foreach old [glob -nocomplain -directory $g *.txt *.raw] { file delete $old }
+        set f [open [file join $g corner.inc] w]; puts $f "$inc\n.include pins.inc"; close $f
+    }
+}
+puts "chain_run: [llength $jobs] run(s), form $form, NGSPICE_JOBS=[ngs::jobs]"
+set t0 [clock milliseconds]
+ngs::run $jobs
+set bad 0
+# I/Q from the two static decks: H_I = a_I Zt_I (I+ on), H_Q = a_Q Zt_Q (Q+ on); IRR etc. in chainpost::iqerr
+proc iqcombine {vi vq} {
+    set out [dict create op_ok 0]
+    foreach k {rf_i_re rf_i_im zt_i_re zt_i_im} { if {![dict exists $vi $k] || ![string is double -strict [dict get $vi $k]]} { return $out } }
+    foreach k {rf_q_re rf_q_im zt_q_re zt_q_im} { if {![dict exists $vq $k] || ![string is double -strict [dict get $vq $k]]} { return $out } }
+    if {![dict exists $vi op_ok] || [dict get $vi op_ok] != 1 || ![dict exists $vq op_ok] || [dict get $vq op_ok] != 1} { return $out }
+    set e [chainpost::iqerr [list [dict get $vi rf_i_re] [dict get $vi rf_i_im]] [list [dict get $vi zt_i_re] [dict get $vi zt_i_im]] \
+               [list [dict get $vq rf_q_re] [dict get $vq rf_q_im]] [list [dict get $vq zt_q_re] [dict get $vq zt_q_im]]]
+    if {![dict size $e]} { return $out }
+    set out [dict merge [dict create op_ok 1] $e]
+    dict set out dc_offset_i_mv [dict get $vi dc_offset_i_mv]
+    dict set out dc_offset_q_mv [dict get $vq dc_offset_q_mv]
+    return $out
+}
 # the quiet-transient figure of a DC solution: numeric, not the -1 sentinel, within drift_max
 proc driftok {vals} {
     expr {[dict exists $vals op_drift_mv] && [string is double -strict [dict get $vals op_drift_mv]]
           && [dict get $vals op_drift_mv] >= 0 && [dict get $vals op_drift_mv] <= $::drift_max}
 }
+# a two-pass deck: pass-1 op sane, pass-2 op sane and pinned with pin currents below pin_max_na
+proc passok {g} {
+    set p [readvals [file join $g p1]]; set v [readvals $g]; set pm [pinmax [rawop [file join $g op.raw]]]
+    expr {[dict exists $p op_ok] && [dict get $p op_ok] == 1 && [dict exists $v op_ok] && [dict get $v op_ok] == 1
+          && $pm >= 0 && $pm <= $::pin_max_na}
+}
+proc pathvals {g} { dict merge [readvals $g] [dict create op_ok [passok $g] pin_max_na [format %.3g [pinmax [rawop [file join $g op.raw]]]]] }
 proc validop {vals} { expr {[dict exists $vals op_ok] && [dict get $vals op_ok] == 1 && [driftok $vals]} }
 foreach j $jobs {
     lassign $j key d
     lassign [split $key /] bench name variant
-    if {$variant ne "" && !($bench eq "tb_chain_iq" && $variant eq "i")} continue
+    if {$variant ne "" && !($bench in {tb_chain_iq tb_chain_iq_mc} && $variant eq "i")} continue
     if {$bench eq "tb_chain_iq"} {
         set d [file dirname $d]; set key $bench/$name
-        set vals [iqcombine [readvals [file join $d i]] [readvals [file join $d q]]]
+        set vi [pathvals [file join $d i]]; set vq [pathvals [file join $d q]]
+        set vals [dict merge [iqcombine $vi $vq] [dict create pin_max_na_i [dict get $vi pin_max_na] pin_max_na_q [dict get $vq pin_max_na]]]
+    } elseif {$bench eq "tb_chain_iq_mc"} {
+        set d [file dirname $d]; set key $bench/$name
+        set vals [dict create op_ok [expr {[passok [file join $d i]] && [passok [file join $d q]]}]]
     } else {
         set vals [readvals $d]
     }

@@ -165,54 +165,6 @@ IIJI xc.xip xc.xin dc 0 ac 0
 IIJQ xc.xqp xc.xqn dc 0 ac 0
 .param fif=1e6
 }
-# the op sanity test of the I/Q benches, written once and used after each op attempt
-set okexpr {let ok = (v(xc.xip) gt 0.3) and (v(xc.xip) lt v(vdd)-0.3) and (v(xc.xqp) gt 0.3) and (v(xc.xqp) lt v(vdd)-0.3) and (v(xc.d1ip) lt v(vdd)-0.1) and (v(xc.d1qp) gt 0.1) and (v(inp) gt 0.1) and (v(inp) lt 0.4)}
-# op of the I/Q benches: plain, then source stepping if the sanity test fails; ok holds the final verdict
-proc iqop {} {
-    return [string map [list @OKEXPR@ $::okexpr] {op
-let ok = 0
-@OKEXPR@
-if ok eq 0
-  option noopiter gminsteps=0
-  op
-end
-let ok = 0
-@OKEXPR@}]
-}
-proc iqbody {} {
-    return "\n[iqop]\n[string map [list @OKEXPR@ $::okexpr] {let offi = (v(outip)-v(outin))*1e3
-let offq = (v(outqp)-v(outqn))*1e3
-set okv = \"\$&ok\"
-set offiv = \"\$&offi\"
-set offqv = \"\$&offq\"
-alter @vs[acmag] = 1
-alter @iiji[acmag] = 0
-alter @iijq[acmag] = 0
-ac lin 1 2.4e9 2.4e9
-let t1 = real(v(xc.xip)-v(xc.xin))
-let t2 = imag(v(xc.xip)-v(xc.xin))
-let t3 = real(v(xc.xqp)-v(xc.xqn))
-let t4 = imag(v(xc.xqp)-v(xc.xqn))
-set air = \"\$&t1\"
-set aii = \"\$&t2\"
-set aqr = \"\$&t3\"
-set aqi = \"\$&t4\"
-alter @vs[acmag] = 0
-alter @iiji[acmag] = 1
-alter @iijq[acmag] = 1
-ac lin 1 1e6 1e6
-let hi = (\$air + j(\$aii))*(v(outip)-v(outin))
-let hq = (\$aqr + j(\$aqi))*(v(outqp)-v(outqn))
-let r = hq/hi
-let g = mag(r)
-let th = cph(r)
-let gdb = 20*log10(g)
-let thd = th*180/pi
-let irr = 10*log10((1+2*g*cos(th)+g*g)/(1-2*g*cos(th)+g*g))
-let rfph = cph((\$aqr + j(\$aqi))/(\$air + j(\$aii)))*180/pi
-let rfg = 20*log10(sqrt((\$aqr*\$aqr + \$aqi*\$aqi)/(\$air*\$air + \$aii*\$aii)))
-}]"
-}
 # systematic, at a corner, one path per deck (chain_run runs it with iqi = 1 and iqi = 0 and combines the two):
 #   the LO is AC-coupled to the switch gates (2 pF; gate DC = the half's CM through 5 kohm), so a DC level on the LO
 #   pins does not reach the gates: bench B-sources on the gate nets (by hierarchical name) hold each gate at its half's
@@ -235,13 +187,40 @@ BG180 xc.bwi xc.xfe.xm.g180 I = 0.1*(v(xc.bwi) - {0.25*vdd} - v(xc.xfe.xm.g180))
 BG90 xc.bwq xc.xfe.xm.g90 I = 0.1*(v(xc.bwq) + {(1-iqi)*0.75*vdd - iqi*0.25*vdd} - v(xc.xfe.xm.g90))
 BG270 xc.bwq xc.xfe.xm.g270 I = 0.1*(v(xc.bwq) - {0.25*vdd} - v(xc.xfe.xm.g270))
 }
+
+# ---- One operating point for every analysis (doc/chain.md, "DC pins").
+# Each .ac/.noise re-solves the op, and the chain has many DC solutions for Newton to land on (the kit's xhigh_po
+# body expression is non-physical outside the rails; from nodesets, gmin and source stepping wander): at tt the same
+# printed node voltages came with a dead OTA in the .ac (Zt 5 ohm), and even nodesets on every node with 12 digits did
+# not hold. So chain_run runs each deck twice. Pass 1: the control up to "* pass1-end": an op with retries until a
+# sanity test on the stack, TIA inputs/outputs and second-stage nodes passes (okexpr); every node voltage is written.
+# Pass 2: every circuit node is tied to its pass-1 voltage by a bench source through 1 MH (chain_run's pins.inc): at DC
+# this fixes the op to the pass-1 solution; the pin currents (pin_max_na) prove it is a solution of the unpinned circuit;
+# at 1 MHz and above each pin is > 6 Tohm, so the small-signal and noise analyses see the circuit alone.
+set okexpr {let ok = (v(xc.xip) gt 0.3) and (v(xc.xip) lt v(vdd)-0.3) and (v(xc.xqp) gt 0.3) and (v(xc.xqp) lt v(vdd)-0.3) and (abs(v(xc.xip)-v(xc.xin)) lt 0.05) and (abs(v(xc.xqp)-v(xc.xqn)) lt 0.05) and (v(outip) gt 0.3) and (v(outip) lt v(vdd)-0.3) and (v(outqp) gt 0.3) and (v(outqp) lt v(vdd)-0.3) and (abs(v(outip)-v(outin)) lt 0.05) and (abs(v(outqp)-v(outqn)) lt 0.05) and (v(xc.xti.xa.o2p) gt 0.15) and (v(xc.xti.xa.o2p) lt v(vdd)-0.15) and (v(xc.xtq.xa.o2p) gt 0.15) and (v(xc.xtq.xa.o2p) lt v(vdd)-0.15) and (abs(v(xc.xti.xa.o2p)-v(xc.xti.xa.o2n)) lt 0.05) and (abs(v(xc.xtq.xa.o2p)-v(xc.xtq.xa.o2n)) lt 0.05) and (v(xc.d1ip) lt v(vdd)-0.1) and (v(xc.d1ip) gt v(vdd)-0.5) and (v(xc.d1qp) gt 0.1) and (v(xc.d1qp) lt 0.6) and (v(inp) gt 0.1) and (v(inp) lt 0.4)}
+# Control state lives in ngspice variables (set), not vectors: a vector belongs to the plot of the analysis that made it.
+# control lines: variable <var> = <var> + 1
+proc incrvar {var} { return "let t = \$$var + 1\nset $var = \"\$&t\"\n" }
+# op options tried in turn until the op passes the sanity test
+set optries {{} {noopiter gminsteps=0} {gmin=1e-10 gminsteps=20 srcsteps=0} {itl1=1000}}
+# the checked op (variable okall = verdict), then every node voltage and branch current to op.raw (ASCII, 15 digits);
+# pass 1 ends at the marker line
+proc opcheck {} {
+    set s "set ok = 0\nset try = 0\ndowhile (\$ok eq 0) and (\$try lt [llength $::optries])\n"
+    set k 0
+    foreach o [lrange $::optries 1 end] { incr k; append s "  if \$try eq $k\n    option $o\n  end\n" }
+    append s "  op\n  let ok = 0\n  $::okexpr\n  set ok = \"\$&ok\"\n[incrvar try]end\nset okall = \$ok\n"
+    append s "set filetype=ascii\nwrite op.raw\n* pass1-end\n"
+}
+
 bench tb_chain_iq "$common$lo_static$iqsrc$gatedrv
+.csparam iqi={iqi}
 .control
-[iqop]
+echo \"# tb_chain_iq\" > result.txt
+[opcheck]
 let offi = (v(outip)-v(outin))*1e3
 let offq = (v(outqp)-v(outqn))*1e3
 let gon = v(xc.xfe.xm.g0) - v(xc.bwi) + v(xc.xfe.xm.g90) - v(xc.bwq)
-echo \"op_ok \$&ok\" > result.txt
 echo \"dc_offset_i_mv \$&offi\" >> result.txt
 echo \"dc_offset_q_mv \$&offq\" >> result.txt
 echo \"gate_sum_v \$&gon\" >> result.txt
@@ -257,21 +236,7 @@ ac lin 1 1e6 1e6
 let zi = v(outip)-v(outin)
 let zq = v(outqp)-v(outqn)
 [cwrite {zt_i zi zt_q zq}]
+echo \"op_ok \$okall\" >> result.txt
 .endc"
-# Monte Carlo (mismatch, tt_mm section, 1.8 V, 27 C): fixed seeds 1..nmc in one process (setseed + mc_source), nmc from
-# corner.inc (.csparam nmc); one line per seed in mc.txt; the spec row irr holds the worst sample (chain_post.tcl)
-bench tb_chain_iq_mc "$common$lo_static$iqsrc
-.csparam nmcv={nmc}
-.control
-echo \"# seed ok irr_db gain_err_db phase_err_deg offset_i_mv offset_q_mv\" > mc.txt
-let run = 1
-dowhile run le nmcv
-  setseed \$&run
-  mc_source
-[iqbody]
-  echo \"\$&run \$okv \$&irr \$&gdb \$&thd \$offiv \$offqv\" >> mc.txt
-  echo \"seed \$&run of \$&nmcv: irr \$&irr dB\"
-  let run = run + 1
-end
-.endc"
-puts "chain_tb: wrote tb_chain_op tb_chain_gain tb_chain_iq tb_chain_iq_mc"
+# Monte Carlo of the I/Q error: tb_chain_iq itself at tt_mm, one seed per run (.option seed=N; chain_run -set mc).
+puts "chain_tb: wrote tb_chain_op tb_chain_gain tb_chain_iq"

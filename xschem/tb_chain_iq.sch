@@ -52,20 +52,36 @@ BG180 xc.bwi xc.xfe.xm.g180 I = 0.1*(v(xc.bwi) - \{0.25*vdd\} - v(xc.xfe.xm.g180
 BG90 xc.bwq xc.xfe.xm.g90 I = 0.1*(v(xc.bwq) + \{(1-iqi)*0.75*vdd - iqi*0.25*vdd\} - v(xc.xfe.xm.g90))
 BG270 xc.bwq xc.xfe.xm.g270 I = 0.1*(v(xc.bwq) - \{0.25*vdd\} - v(xc.xfe.xm.g270))
 
+.csparam iqi=\{iqi\}
 .control
-op
-let ok = 0
-let ok = (v(xc.xip) gt 0.3) and (v(xc.xip) lt v(vdd)-0.3) and (v(xc.xqp) gt 0.3) and (v(xc.xqp) lt v(vdd)-0.3) and (v(xc.d1ip) lt v(vdd)-0.1) and (v(xc.d1qp) gt 0.1) and (v(inp) gt 0.1) and (v(inp) lt 0.4)
-if ok eq 0
-  option noopiter gminsteps=0
+echo \\"# tb_chain_iq\\" > result.txt
+set ok = 0
+set try = 0
+dowhile ($ok eq 0) and ($try lt 4)
+  if $try eq 1
+    option noopiter gminsteps=0
+  end
+  if $try eq 2
+    option gmin=1e-10 gminsteps=20 srcsteps=0
+  end
+  if $try eq 3
+    option itl1=1000
+  end
   op
+  let ok = 0
+  let ok = (v(xc.xip) gt 0.3) and (v(xc.xip) lt v(vdd)-0.3) and (v(xc.xqp) gt 0.3) and (v(xc.xqp) lt v(vdd)-0.3) and (abs(v(xc.xip)-v(xc.xin)) lt 0.05) and (abs(v(xc.xqp)-v(xc.xqn)) lt 0.05) and (v(outip) gt 0.3) and (v(outip) lt v(vdd)-0.3) and (v(outqp) gt 0.3) and (v(outqp) lt v(vdd)-0.3) and (abs(v(outip)-v(outin)) lt 0.05) and (abs(v(outqp)-v(outqn)) lt 0.05) and (v(xc.xti.xa.o2p) gt 0.15) and (v(xc.xti.xa.o2p) lt v(vdd)-0.15) and (v(xc.xtq.xa.o2p) gt 0.15) and (v(xc.xtq.xa.o2p) lt v(vdd)-0.15) and (abs(v(xc.xti.xa.o2p)-v(xc.xti.xa.o2n)) lt 0.05) and (abs(v(xc.xtq.xa.o2p)-v(xc.xtq.xa.o2n)) lt 0.05) and (v(xc.d1ip) lt v(vdd)-0.1) and (v(xc.d1ip) gt v(vdd)-0.5) and (v(xc.d1qp) gt 0.1) and (v(xc.d1qp) lt 0.6) and (v(inp) gt 0.1) and (v(inp) lt 0.4)
+  set ok = \\"$&ok\\"
+let t = $try + 1
+set try = \\"$&t\\"
 end
-let ok = 0
-let ok = (v(xc.xip) gt 0.3) and (v(xc.xip) lt v(vdd)-0.3) and (v(xc.xqp) gt 0.3) and (v(xc.xqp) lt v(vdd)-0.3) and (v(xc.d1ip) lt v(vdd)-0.1) and (v(xc.d1qp) gt 0.1) and (v(inp) gt 0.1) and (v(inp) lt 0.4)
+set okall = $ok
+set filetype=ascii
+write op.raw
+* pass1-end
+
 let offi = (v(outip)-v(outin))*1e3
 let offq = (v(outqp)-v(outqn))*1e3
 let gon = v(xc.xfe.xm.g0) - v(xc.bwi) + v(xc.xfe.xm.g90) - v(xc.bwq)
-echo \\"op_ok $&ok\\" > result.txt
 echo \\"dc_offset_i_mv $&offi\\" >> result.txt
 echo \\"dc_offset_q_mv $&offq\\" >> result.txt
 echo \\"gate_sum_v $&gon\\" >> result.txt
@@ -95,4 +111,5 @@ let t = real(zq)
 echo \\"zt_q_re $&t\\" >> result.txt
 let t = imag(zq)
 echo \\"zt_q_im $&t\\" >> result.txt
+echo \\"op_ok $okall\\" >> result.txt
 .endc"}

@@ -1,103 +1,0 @@
-v {xschem version=3.4.7 file_version=1.2}
-G {}
-K {}
-V {}
-S {}
-E {}
-C {chain.sym} 0 0 0 0 {name=XC}
-C {lab_pin.sym} -100.0 0.0 0 0 {name=l1 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -100.0 20.0 0 0 {name=l2 sig_type=std_logic lab=vddref}
-C {lab_pin.sym} -100.0 40.0 0 0 {name=l3 sig_type=std_logic lab=0}
-C {lab_pin.sym} -100.0 60.0 0 0 {name=l4 sig_type=std_logic lab=inp}
-C {lab_pin.sym} -100.0 80.0 0 0 {name=l5 sig_type=std_logic lab=inn}
-C {lab_pin.sym} -100.0 100.0 0 0 {name=l6 sig_type=std_logic lab=lo0}
-C {lab_pin.sym} -100.0 120.0 0 0 {name=l7 sig_type=std_logic lab=lo90}
-C {lab_pin.sym} -100.0 140.0 0 0 {name=l8 sig_type=std_logic lab=lo180}
-C {lab_pin.sym} -100.0 160.0 0 0 {name=l9 sig_type=std_logic lab=lo270}
-C {lab_pin.sym} -100.0 180.0 0 0 {name=l10 sig_type=std_logic lab=outip}
-C {lab_pin.sym} -100.0 200.0 0 0 {name=l11 sig_type=std_logic lab=outin}
-C {lab_pin.sym} -100.0 220.0 0 0 {name=l12 sig_type=std_logic lab=outqp}
-C {lab_pin.sym} -100.0 240.0 0 0 {name=l13 sig_type=std_logic lab=outqn}
-C {lab_pin.sym} -100.0 260.0 0 0 {name=l14 sig_type=std_logic lab=vbg}
-C {code_shown.sym} -900 -200 0 0 {name=CTL only_toplevel=false value=".include corner.inc
-.param flo=2.4e9
-VDD vdd 0 \{vdd\}
-VDDR vddref 0 \{vdd\}
-* balun (as the front-end benches, doc/frontend.md): 1:sqrt2, k = 0.9, 20 nH secondary, 1 dB loss as 6.5 + 13 ohm,
-* 2.4 pF series board capacitor on the primary
-.param lsec=20n kb=0.9 rpri=6.5 rsec=13 cser=2.4p
-RS rfs rfin 50
-CSER rfin p0 \{cser\}
-RLP p0 p1 \{rpri\}
-LP p1 0 \{lsec/2\}
-LS s1 inn \{lsec\}
-RLS inp s1 \{rsec\}
-KB LP LS \{kb\}
-.nodeset v(inp)=0.2 v(inn)=0.2 v(xc.xfe.xl.spp)=\{vdd-0.2\} v(xc.xfe.xl.spn)=\{vdd-0.2\}
-.nodeset v(xc.d1ip)=\{vdd-0.25\} v(xc.d1in)=\{vdd-0.25\} v(xc.xip)=0.9 v(xc.xin)=0.9 v(outip)=0.9 v(outin)=0.9 v(xc.xti.gp)=0.9 v(xc.xti.gn)=0.9 v(xc.xti.xa.o2p)=0.95 v(xc.xti.xa.o2n)=0.95 v(xc.xti.xa.cm2)=0.75 v(xc.xti.xa.cmref)=0.63 v(xc.xti.xa.xc2.s)=0.63
-.nodeset v(xc.d1qp)=\{0.43\} v(xc.d1qn)=\{0.43\} v(xc.xqp)=0.7 v(xc.xqn)=0.7 v(outqp)=0.7 v(outqn)=0.7 v(xc.xtq.gp)=0.7 v(xc.xtq.gn)=0.7 v(xc.xtq.xa.o2p)=0.55 v(xc.xtq.xa.o2n)=0.55 v(xc.xtq.xa.cm2)=1.05 v(xc.xtq.xa.cmref)=1.0 v(xc.xtq.xa.xc2.s)=1.0
-
-VL0 lo0 0 \{vdd\}
-VL90 lo90 0 \{vdd\}
-VL180 lo180 0 0
-VL270 lo270 0 0
-
-VS rfs 0 dc 0 ac 1
-IIJI xc.xip xc.xin dc 0 ac 0
-IIJQ xc.xqp xc.xqn dc 0 ac 0
-.param fif=1e6
-
-.csparam nmcv=\{nmc\}
-.control
-echo \\"# seed ok irr_db gain_err_db phase_err_deg offset_i_mv offset_q_mv\\" > mc.txt
-let run = 1
-dowhile run le nmcv
-  setseed $&run
-  mc_source
-
-op
-let ok = 0
-let ok = (v(xc.xip) gt 0.3) and (v(xc.xip) lt v(vdd)-0.3) and (v(xc.xqp) gt 0.3) and (v(xc.xqp) lt v(vdd)-0.3) and (v(xc.d1ip) lt v(vdd)-0.1) and (v(xc.d1qp) gt 0.1) and (v(inp) gt 0.1) and (v(inp) lt 0.4)
-if ok eq 0
-  option noopiter gminsteps=0
-  op
-end
-let ok = 0
-let ok = (v(xc.xip) gt 0.3) and (v(xc.xip) lt v(vdd)-0.3) and (v(xc.xqp) gt 0.3) and (v(xc.xqp) lt v(vdd)-0.3) and (v(xc.d1ip) lt v(vdd)-0.1) and (v(xc.d1qp) gt 0.1) and (v(inp) gt 0.1) and (v(inp) lt 0.4)
-let offi = (v(outip)-v(outin))*1e3
-let offq = (v(outqp)-v(outqn))*1e3
-set okv = \\\"\$&ok\\\"
-set offiv = \\\"\$&offi\\\"
-set offqv = \\\"\$&offq\\\"
-alter @vs[acmag] = 1
-alter @iiji[acmag] = 0
-alter @iijq[acmag] = 0
-ac lin 1 2.4e9 2.4e9
-let t1 = real(v(xc.xip)-v(xc.xin))
-let t2 = imag(v(xc.xip)-v(xc.xin))
-let t3 = real(v(xc.xqp)-v(xc.xqn))
-let t4 = imag(v(xc.xqp)-v(xc.xqn))
-set air = \\\"\$&t1\\\"
-set aii = \\\"\$&t2\\\"
-set aqr = \\\"\$&t3\\\"
-set aqi = \\\"\$&t4\\\"
-alter @vs[acmag] = 0
-alter @iiji[acmag] = 1
-alter @iijq[acmag] = 1
-ac lin 1 1e6 1e6
-let hi = (\$air + j(\$aii))*(v(outip)-v(outin))
-let hq = (\$aqr + j(\$aqi))*(v(outqp)-v(outqn))
-let r = hq/hi
-let g = mag(r)
-let th = cph(r)
-let gdb = 20*log10(g)
-let thd = th*180/pi
-let irr = 10*log10((1+2*g*cos(th)+g*g)/(1-2*g*cos(th)+g*g))
-let rfph = cph((\$aqr + j(\$aqi))/(\$air + j(\$aii)))*180/pi
-let rfg = 20*log10(sqrt((\$aqr*\$aqr + \$aqi*\$aqi)/(\$air*\$air + \$aii*\$aii)))
-
-  echo \\"$&run $okv $&irr $&gdb $&thd $offiv $offqv\\" >> mc.txt
-  echo \\"seed $&run of $&nmcv: irr $&irr dB\\"
-  let run = run + 1
-end
-.endc"}
