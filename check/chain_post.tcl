@@ -34,48 +34,27 @@ namespace eval chainpost {
         if {[cmag $zi] < 10e3 || [cmag $zq] < 10e3} { return {} }
         set r [cdiv [cmul $aq $zq] [cmul $ai $zi]]; set rr [cdiv $aq $ai]; set rz [cdiv $zq $zi]
         set g [cmag $r]; set th [expr {[cdeg $r]*acos(-1)/180}]
-        set irr [expr {10*log10((1 + 2*$g*cos($th) + $g*$g)/(1 - 2*$g*cos($th) + $g*$g))}]
+        # a perfect match has no image: the floor keeps the figure finite (~300 dB)
+        set irr [expr {10*log10((1 + 2*$g*cos($th) + $g*$g)/max(1 - 2*$g*cos($th) + $g*$g, 1e-30))}]
         dict create irr_sys_db [format %.3f $irr] iq_gain_err_db [format %.4f [expr {20*log10($g)}]] \
             iq_phase_err_deg [format %.4f [cdeg $r]] \
             iq_rf_gain_err_db [format %.4f [expr {20*log10([cmag $rr])}]] iq_rf_phase_err_deg [format %.4f [cdeg $rr]] \
             iq_bb_gain_err_db [format %.4f [expr {20*log10([cmag $rz])}]] iq_bb_phase_err_deg [format %.4f [cdeg $rz]] \
             zt_i_kohm [format %.3f [expr {[cmag $zi]/1e3}]] zt_q_kohm [format %.3f [expr {[cmag $zq]/1e3}]]
     }
-    # rows of an MC deck (mc.txt): seed -> {rf_re rf_im zt_re zt_im offset_i offset_q}, seeds whose op check passed
-    proc mcrows {g} {
-        set rows [dict create]
-        if {![file exists [file join $g mc.txt]]} { return $rows }
-        set f [open [file join $g mc.txt]]
-        foreach l [split [read $f] \n] {
-            if {[string index $l 0] eq "#" || [llength $l] != 8} continue
-            if {[lindex $l 1] != 1 || ![string is double -strict [lindex $l 5]]} continue
-            dict set rows [lindex $l 0] [lrange $l 2 end]
-        }
-        close $f
-        return $rows
-    }
-    # Monte Carlo I/Q (decks i and q in dir): per seed IRR from the two paths; worst IRR over the seeds. A seed whose
-    # op needed stepping in either deck, or whose Zt is broken, counts in mc_bad, and any bad seed leaves irr out
+    # Monte Carlo I/Q: seeds = {seed iqcombine-dict ...}; worst IRR over the seeds, mean and sigma of the errors and
+    # offsets, one row per seed in file. A seed without a valid result counts in mc_bad, and any bad seed leaves irr out
     # (the run fails): the spec row holds the worst of all seeds.
-    proc tb_chain_iq_mc {dir} {
-        set ri [mcrows [file join $dir i]]; set rq [mcrows [file join $dir q]]
-        set n 0; set bad 0; set irr {}; set ge {}; set pe {}; set oi {}; set oq {}; set nmc 0
-        foreach g {i q} {
-            set f [file join $dir $g mc.txt]
-            if {[file exists $f]} { set fh [open $f]; set nmc [expr {max($nmc, [llength [lsearch -all -regexp [split [read $fh] \n] {^\d}]])}]; close $fh }
-        }
-        set rows [open [file join $dir mc_iq.txt] w]
+    proc mcreduce {seeds file} {
+        set n 0; set bad 0; set irr {}; set ge {}; set pe {}; set oi {}; set oq {}
+        set rows [open $file w]
         puts $rows "# seed irr_db gain_err_db phase_err_deg offset_i_mv offset_q_mv"
-        for {set s 1} {$s <= $nmc} {incr s} {
+        foreach {s e} $seeds {
             incr n
-            if {![dict exists $ri $s] || ![dict exists $rq $s]} { incr bad; continue }
-            lassign [dict get $ri $s] ar aim zr zim oii
-            lassign [dict get $rq $s] br bim wr wim - oqq
-            set e [iqerr [list $ar $aim] [list $zr $zim] [list $br $bim] [list $wr $wim]]
-            if {![dict size $e]} { incr bad; continue }
+            if {![dict exists $e irr_sys_db] || [dict get $e op_ok] != 1} { incr bad; puts $rows "$s invalid"; continue }
             lappend irr [dict get $e irr_sys_db]; lappend ge [dict get $e iq_gain_err_db]; lappend pe [dict get $e iq_phase_err_deg]
-            lappend oi $oii; lappend oq $oqq
-            puts $rows "$s [dict get $e irr_sys_db] [dict get $e iq_gain_err_db] [dict get $e iq_phase_err_deg] $oii $oqq"
+            lappend oi [dict get $e dc_offset_i_mv]; lappend oq [dict get $e dc_offset_q_mv]
+            puts $rows "$s [dict get $e irr_sys_db] [dict get $e iq_gain_err_db] [dict get $e iq_phase_err_deg] [lindex $oi end] [lindex $oq end]"
         }
         close $rows
         set d [dict create mc_samples $n mc_bad $bad]

@@ -1,5 +1,5 @@
 # Runs chain benches (tb_chain_*) over corners and writes build/meas/<bench>__<corner>.meas (keys from each deck's result.txt).
-# usage: tclsh check/chain_run.tcl ?-set ci|pvt45|tt|<corner>? ?-form short|full? ?-meas DIR? bench ...
+# usage: tclsh check/chain_run.tcl ?-set ci|pvt45|vdd10|mc|tt|<corner>? ?-form short|full? ?-meas DIR? bench ...
 set here [file dirname [file normalize [info script]]]
 source [file join $here corners.tcl]
 source [file join $here ngspice.tcl]
@@ -18,7 +18,7 @@ for {set i 0} {$i < [llength $argv]} {incr i} {
     }
 }
 # mc: mismatch Monte Carlo at tt (the kit's tt_mm section), 1.8 V, 27 C, nmc fixed seeds (one "corner", scope single)
-set corners [expr {$cset eq "mc" ? [list [list mc_tt_1v80_27 tt_mm 1.80 27]] : $cset in {ci pvt45} ? [corners::get $cset] : [list [corners::lookup [expr {$cset eq "tt" ? "tt_1v80_27" : $cset}]]]}]
+set corners [expr {$cset eq "mc" ? [list [list mc_tt_1v80_27 tt_mm 1.80 27]] : $cset in {ci pvt45 vdd10} ? [corners::get $cset] : [list [corners::lookup [expr {$cset eq "tt" ? "tt_1v80_27" : $cset}]]]}]
 
 # keys each bench must produce (a missing or non-numeric one fails the run)
 set need {tb_chain_op {op_drift_mv cm_ring_mv chain_current chi hr_pair_i hr_ai_n hr_cg_n hr_sink_n hr_src_p hr_cg_p hr_ai_p hr_pair_q} tb_chain_gain {gain irr_sys_db} tb_chain_iq {irr_sys_db iq_gain_err_db iq_phase_err_deg} tb_chain_iq_mc {irr mc_samples}}
@@ -39,11 +39,25 @@ proc ic2ns {file} {
     close $f
     return $ns
 }
+# node voltages and branch currents of an ASCII raw file (its last point): dict name -> value
+proc rawop {file} {
+    set d [dict create]
+    if {![file exists $file]} { return $d }
+    set f [open $file]; set lines [split [read $f] \n]; close $f
+    set vi [lsearch -exact $lines Variables:]; set xi [lsearch -exact $lines Values:]
+    if {$vi < 0 || $xi < 0} { return $d }
+    set names [lmap l [lrange $lines $vi+1 $xi-1] {lindex [split [string trim $l] \t] 1}]
+    set vals [lsearch -all -inline -not -exact [lrange $lines $xi+1 end] {}]
+    if {[llength $vals] < [llength $names]} { return $d }
+    # the last point (an op has one; a transient's last is its settled state)
+    foreach n $names l [lrange $vals end-[expr {[llength $names]-1}] end] { dict set d $n [lindex [split [string trim $l] \t] end] }
+    return $d
+}
 # a variant of a deck in its own subfolder d/sub: the same netlist, corner.inc = inc; returns the folder
 proc variant {d sub deck inc} {
     set g [file join $d $sub]
     file mkdir $g
-    foreach old [glob -nocomplain -directory $g *.txt] { file delete $old }
+    foreach old [glob -nocomplain -directory $g *.txt *.raw] { file delete $old }
     file copy -force [file join $d $deck] $g
     set f [open [file join $g corner.inc] w]; puts $f $inc; close $f
     return $g
@@ -85,12 +99,13 @@ set ngs::timeout 300
 set nsets [seed]
 set jobs {}
 foreach bench $benches {
-    set deck [netlist $bench]
+    # the Monte Carlo of the I/Q error runs the static I/Q bench itself, one seed per run
+    set deck [netlist [expr {$bench eq "tb_chain_iq_mc" ? "tb_chain_iq" : $bench}]]
     foreach c $corners {
         lassign $c name proc vdd temp
         set d [file join $root build chain $bench $name]
         file mkdir $d
-        foreach old [glob -nocomplain -directory $d *.txt *.dat] { file delete $old }
+        foreach old [glob -nocomplain -directory $d *.txt *.dat *.raw] { file delete $old }
         set f [open [file join $d $bench.spice] w]; puts $f $deck; close $f
         set f [open [file join $d corner.inc] w]
         puts $f "* corner $name, form $form\n.lib $ngs::lib $proc\n.param vdd=$vdd form=[expr {$form eq "full"}] nmc=$nmc\n.temp $temp"
@@ -111,8 +126,17 @@ foreach bench $benches {
                 set nsv $ns
                 append nsv [format ".nodeset v(xc.xfe.xm.g0)=%.4f v(xc.xfe.xm.g180)=%.4f v(xc.xfe.xm.g90)=%.4f v(xc.xfe.xm.g270)=%.4f\n" \
                     [expr {$bwi + ($iqi ? $on : $off)}] [expr {$bwi + $off}] [expr {$bwq + ($iqi ? $off : $on)}] [expr {$bwq + $off}]]
-                set g [variant $d $v $bench.spice "* corner $name, path $v\n.lib $ngs::lib $proc\n.param vdd=$vdd form=0 iqi=$iqi nmc=$nmc\n.temp $temp\n$nsv"]
-                lappend jobs [list $bench/$name/$v $g $bench.spice]
+                set head "* corner $name, path $v\n.lib $ngs::lib $proc\n.param vdd=$vdd form=0 iqi=$iqi nmc=$nmc\n.temp $temp\n"
+                if {$bench eq "tb_chain_iq"} {
+                    lappend jobs [list $bench/$name/$v [variant $d $v $bench.spice "$head$nsv"] $bench.spice]
+                    continue
+                }
+                # Monte Carlo: seeds 1..nmc (.option seed=N: the same sample in both passes and both paths), nodesets as
+                # above (6-digit nodesets from the tt chain op converge faster than 15-digit ones of the nominal I/Q op,
+                # which sent Newton into gmin stepping for minutes)
+                for {set sd 1} {$sd <= $nmc} {incr sd} {
+                    lappend jobs [list $bench/$name/s${sd}_$v [variant $d s${sd}_$v $bench.spice "$head.option seed=$sd\n$nsv"] $bench.spice]
+                }
             }
             continue
         }
@@ -140,32 +164,26 @@ proc readvals {d} {
 # analysis"). Pass 1 runs the deck's control up to its "* pass1-end" line (the checked op, written to op.raw); pass 2
 # ties every circuit node to its pass-1 voltage by a bench source through 1 MH (pins.inc). The pass-2 op's pin currents
 # must stay below pin_max_na: the pinned op is then a solution of the circuit without pins to within Newton's own
-# tolerance (reltol 1e-3 of the smallest branch currents, the ~4.6 uA reference branches; a wrong solution shows uA to mA).
+# tolerance and the first pass's gmin (a wrong solution shows uA to mA). 20 nA into the highest DC node impedance of
+# the tile (the CMFB input dividers, ~400 kohm) moves that node by < 8 mV; at tt the largest pin carries 1.2 nA.
 set twopass {tb_chain_iq tb_chain_iq_mc}
-set pin_max_na 5.0
-# node voltages and branch currents of an ASCII raw file (one point): dict name -> value
-proc rawop {file} {
-    set d [dict create]
-    if {![file exists $file]} { return $d }
-    set f [open $file]; set lines [split [read $f] \n]; close $f
-    set vi [lsearch -exact $lines Variables:]; set xi [lsearch -exact $lines Values:]
-    if {$vi < 0 || $xi < 0} { return $d }
-    set names [lmap l [lrange $lines $vi+1 $xi-1] {lindex [split [string trim $l] \t] 1}]
-    set k 0
-    foreach l [lrange $lines $xi+1 end] {
-        if {$k >= [llength $names]} break
-        dict set d [lindex $names $k] [lindex [split [string trim $l] \t] end]; incr k
-    }
-    return $d
-}
+set pin_max_na 20.0
 # pins for every circuit node of a pass-1 op; not the sources' nodes, nor the balun's (its inductors would close
 # inductor loops with the pins), nor device-internal nodes (#)
-proc pins {op} {
+proc pins {op {sw 0}} {
     set s "* DC pins: every node at its pass-1 voltage through 1 MH (bench elements)\n"; set k 0
+    # settling form: a switch instead of the inductor, on for the initial op, open from 10 ns
+    if {$sw} { set s "* pins released at 10 ns (settling transient)\nVPCTL pctl 0 pulse(1 0 10n 1n 1n 1 2)\n.model swpin sw vt=0.5 vh=0.2 ron=1e-3 roff=1e15\n" }
     dict for {n v} $op {
         if {![regexp {^v\(([^)#]+)\)$} $n -> nd] || $nd in {vdd vddref lo0 lo90 lo180 lo270 rfs rfin p0 p1 s1 inp inn}} continue
+        # the mixer switch gates and their bias resistors (driven by the bench's gate drivers, different per path) and
+        # the mixer's RF-side nodes with their 1 Mohm bias resistors (DC set through an on switch, settling with
+        # ~25 us): left to Newton, which solves them from their pinned neighbours
+        if {[regexp {^xc\.xfe\.xm\.(g|xrlo|m[iq][pn]$|xrbl)} $nd]} continue
+        # the pins' own nodes (a settled op's raw file has them)
+        if {[regexp {^(pin\d+|pctl)$} $nd]} continue
         incr k
-        append s "LPIN$k $nd pin$k 1e6\nVPIN$k pin$k 0 dc $v\n"
+        append s [expr {$sw ? "SPIN$k $nd pin$k pctl 0 swpin\n" : "LPIN$k $nd pin$k 1e6\n"}] "VPIN$k pin$k 0 dc $v\n"
     }
     return $s
 }
@@ -176,39 +194,109 @@ proc pinmax {op} {
     return $m
 }
 proc pass1tail {} { return "echo \"op_ok \$okall\" > result.txt\n" }
-set p1jobs {}
-foreach j $jobs {
-    lassign $j key g deck
-    if {[lindex [split $key /] 0] ni $twopass} continue
+# the quiet-transient figure of a DC solution: numeric, not the -1 sentinel, within drift_max
+proc driftok {vals} {
+    expr {[dict exists $vals op_drift_mv] && [string is double -strict [dict get $vals op_drift_mv]]
+          && [dict get $vals op_drift_mv] >= 0 && [dict get $vals op_drift_mv] <= $::drift_max}
+}
+# a two-pass deck: pass-1 op sane, pass-2 op sane and pinned with pin currents below pin_max_na
+proc passok {g} {
+    set v [readvals $g]; set pm [pinmax [rawop [file join $g op.raw]]]
+    expr {[dict exists $v op_ok] && [dict get $v op_ok] == 1 && $pm >= 0 && $pm <= $::pin_max_na}
+}
+proc pathvals {g} { dict merge [readvals $g] [dict create op_ok [passok $g] pin_max_na [format %.3g [pinmax [rawop [file join $g op.raw]]]]] }
+proc validop {vals} { expr {[dict exists $vals op_ok] && [dict get $vals op_ok] == 1 && [driftok $vals]} }
+# pass-1 deck of a job in <g>/p1, op form: the deck's control cut at the marker (the checked op, op.raw)
+proc pass1job {key g deck} {
     set f [open [file join $g $deck]]; set t [read $f]; close $f
     set c0 [string first .control $t]; set c1 [string first "* pass1-end" $t $c0]
     if {$c1 < 0} { puts "chain_run: $deck has no pass1-end marker"; exit 1 }
     set t "[string range $t 0 $c1-1][pass1tail].endc[string range $t [string last .endc $t]+5 end]"
-    set f [open [file join $g corner.inc]]; set inc [read $f]; close $f
     set p [file join $g p1]; file mkdir $p
-    foreach old [glob -nocomplain -directory $p *.txt *.raw] { file delete $old }
+    foreach old [glob -nocomplain -directory $p *.txt *.raw *.inc] { file delete $old }
     set f [open [file join $p $deck] w]; puts $f $t; close $f
-    set f [open [file join $p corner.inc] w]; puts $f $inc; close $f
-    lappend p1jobs [list $key/p1 $p $deck]
+    file copy -force [file join $g corner.inc] $p
+    return [list $key/p1 $p $deck]
+}
+# settle form, in <g>/<sub>: from the op in file src, every node held there by a switch that opens at 10 ns, then a
+# 4 us transient (static LO, no stimulus); its last point is op.raw. The deck's own circuit finds its DC state
+# physically (mismatch, a switch held on) from a nearby one, where Newton from nodesets wanders.
+proc settlejob {key g deck src sub} {
+    set st [file join $g $sub]; file mkdir $st
+    foreach old [glob -nocomplain -directory $st *.txt *.raw *.inc] { file delete $old }
+    set f [open [file join $g $deck]]; set t [read $f]; close $f
+    set t "[string range $t 0 [string first .control $t]-1].control\ntran 10n 4u 3u\nset filetype=ascii\nwrite op.raw\necho \"op_ok 1\" > result.txt\n.endc[string range $t [string last .endc $t]+5 end]"
+    set f [open [file join $st $deck] w]; puts $f $t; close $f
+    set f [open [file join $g corner.inc]]; set inc [read $f]; close $f
+    set inc [join [lsearch -all -inline -not -glob [split $inc \n] .nodeset*] \n]
+    set f [open [file join $st corner.inc] w]; puts $f "[string map {".include pins.inc" ""} $inc]\n.include spins.inc"; close $f
+    set f [open [file join $st spins.inc] w]; puts $f [pins [rawop $src] 1]; close $f
+    return [list $key/$sub $st $deck]
+}
+proc p1ok {p} { set v [readvals $p]; expr {[dict exists $v op_ok] && [dict get $v op_ok] == 1 && [file exists [file join $p op.raw]]} }
+# pass 2 of a deck: pins at the op in <src>/op.raw
+proc pinto {g src} {
+    set f [open [file join $g corner.inc]]; set inc [read $f]; close $f
+    set inc [join [lsearch -all -inline -not -glob [split $inc \n] .nodeset*] \n]
+    if {![string match "*.include pins.inc*" $inc]} { append inc "\n.include pins.inc" }
+    set f [open [file join $g corner.inc] w]; puts $f $inc; close $f
+    set f [open [file join $g pins.inc] w]
+    if {[p1ok $src]} { puts $f "* pass 1: $src\n[pins [rawop [file join $src op.raw]]]" } else { puts $f "* pass-1 op FAILED: no pins" }
+    close $f
+    foreach old [glob -nocomplain -directory $g *.txt *.raw] { file delete $old }
+}
+# Pass 1 of each I/Q deck: settled from the corner's chain op (tb_chain_op, checked for drift and CM ringing; the MC
+# seeds from the tt one) when it ran, else the op form. Where that fails, the other path's pass 1 is tried (without
+# mismatch the paths differ in DC only at the gates, never pinned); the pin currents decide in every case.
+set p1jobs {}
+foreach j $jobs {
+    lassign $j key g deck
+    if {[lindex [split $key /] 0] ni $twopass} continue
+    set co [file join $root build chain tb_chain_op [expr {[string match tb_chain_iq_mc* $key] ? "tt_1v80_27" : [file tail [file dirname $g]]}]]
+    if {[p1ok $co] && [validop [readvals $co]]} {
+        lappend p1jobs [settlejob $key $g $deck [file join $co op.raw] p1]
+    } else {
+        lappend p1jobs [pass1job $key $g $deck]
+    }
 }
 if {[llength $p1jobs]} {
     puts "chain_run: pass 1 (op), [llength $p1jobs] run(s)"
     ngs::run $p1jobs
-    foreach j $p1jobs {
-        set p [lindex $j 1]; set g [file dirname $p]
-        set f [open [file join $g corner.inc]]; set inc [read $f]; close $f
-        set inc [join [lsearch -all -inline -not -glob [split $inc \n] .nodeset*] \n]
-        set pv [readvals $p]
-        set f [open [file join $g pins.inc] w]
-        if {[dict exists $pv op_ok] && [dict get $pv op_ok] == 1} { puts $f [pins [rawop [file join $p op.raw]]] } else { puts $f "* pass-1 op FAILED: no pins" }
-        close $f
-        foreach old [glob -nocomplain -directory $g *.txt *.raw] { file delete $old }
-        set f [open [file join $g corner.inc] w]; puts $f "$inc\n.include pins.inc"; close $f
+    foreach j $jobs {
+        lassign $j key g deck
+        if {[lindex [split $key /] 0] ni $twopass} continue
+        set tail [file tail $g]
+        set src [file join $g p1]
+        if {![p1ok $src]} { set src [file join [file dirname $g] [string range $tail 0 end-1][string map {i q q i} [string index $tail end]] p1] }
+        pinto $g $src
     }
 }
 puts "chain_run: [llength $jobs] run(s), form $form, NGSPICE_JOBS=[ngs::jobs]"
 set t0 [clock milliseconds]
 ngs::run $jobs
+# Where the pinned op is not a solution (pin currents over the limit: an op-form pass 1 that was ngspice's transient-op
+# snapshot, or the other path's op), settle from it (settlejob) and run pass 2 again; the pin currents decide as before.
+set stjobs {}
+foreach j $jobs {
+    lassign $j key g deck
+    if {[lindex [split $key /] 0] ni $twopass || [passok $g]} continue
+    set f [open [file join $g pins.inc]]; set pi [read $f]; close $f
+    if {![regexp {^\* pass 1: (\S+)} $pi -> src] || [file exists [file join $src spins.inc]]} continue
+    lappend stjobs [settlejob $key $g $deck [file join $src op.raw] st]
+}
+if {[llength $stjobs]} {
+    puts "chain_run: settling [llength $stjobs] op(s) whose pins carried current"
+    ngs::run $stjobs
+    set rerun {}
+    foreach j $stjobs {
+        lassign $j key st deck
+        set g [file dirname $st]
+        if {![p1ok $st]} continue
+        pinto $g $st
+        lappend rerun [list [string range $key 0 end-3] $g $deck]
+    }
+    if {[llength $rerun]} { ngs::run $rerun }
+}
 set bad 0
 # I/Q from the two static decks: H_I = a_I Zt_I (I+ on), H_Q = a_Q Zt_Q (Q+ on); IRR etc. in chainpost::iqerr
 proc iqcombine {vi vq} {
@@ -224,30 +312,22 @@ proc iqcombine {vi vq} {
     dict set out dc_offset_q_mv [dict get $vq dc_offset_q_mv]
     return $out
 }
-# the quiet-transient figure of a DC solution: numeric, not the -1 sentinel, within drift_max
-proc driftok {vals} {
-    expr {[dict exists $vals op_drift_mv] && [string is double -strict [dict get $vals op_drift_mv]]
-          && [dict get $vals op_drift_mv] >= 0 && [dict get $vals op_drift_mv] <= $::drift_max}
-}
-# a two-pass deck: pass-1 op sane, pass-2 op sane and pinned with pin currents below pin_max_na
-proc passok {g} {
-    set p [readvals [file join $g p1]]; set v [readvals $g]; set pm [pinmax [rawop [file join $g op.raw]]]
-    expr {[dict exists $p op_ok] && [dict get $p op_ok] == 1 && [dict exists $v op_ok] && [dict get $v op_ok] == 1
-          && $pm >= 0 && $pm <= $::pin_max_na}
-}
-proc pathvals {g} { dict merge [readvals $g] [dict create op_ok [passok $g] pin_max_na [format %.3g [pinmax [rawop [file join $g op.raw]]]]] }
-proc validop {vals} { expr {[dict exists $vals op_ok] && [dict get $vals op_ok] == 1 && [driftok $vals]} }
 foreach j $jobs {
     lassign $j key d
     lassign [split $key /] bench name variant
-    if {$variant ne "" && !($bench in {tb_chain_iq tb_chain_iq_mc} && $variant eq "i")} continue
+    if {$variant ne "" && !($bench eq "tb_chain_iq" && $variant eq "i") && !($bench eq "tb_chain_iq_mc" && $variant eq "s1_i")} continue
     if {$bench eq "tb_chain_iq"} {
         set d [file dirname $d]; set key $bench/$name
         set vi [pathvals [file join $d i]]; set vq [pathvals [file join $d q]]
         set vals [dict merge [iqcombine $vi $vq] [dict create pin_max_na_i [dict get $vi pin_max_na] pin_max_na_q [dict get $vq pin_max_na]]]
     } elseif {$bench eq "tb_chain_iq_mc"} {
+        # every seed: I/Q error from its two decks (an invalid op leaves the seed without a result: mc_bad)
         set d [file dirname $d]; set key $bench/$name
-        set vals [dict create op_ok [expr {[passok [file join $d i]] && [passok [file join $d q]]}]]
+        set seeds {}
+        for {set sd 1} {$sd <= $nmc} {incr sd} {
+            lappend seeds $sd [iqcombine [pathvals [file join $d s${sd}_i]] [pathvals [file join $d s${sd}_q]]]
+        }
+        set vals [dict merge [dict create op_ok 1] [chainpost::mcreduce $seeds [file join $d mc_iq.txt]]]
     } else {
         set vals [readvals $d]
     }
@@ -255,7 +335,7 @@ foreach j $jobs {
         dict set vals op_gmin 1e-12
         if {![validop $vals] && [validop [readvals [file join $d g10]]]} {
             set vals [readvals [file join $d g10]]; dict set vals op_gmin 1e-10
-            foreach fn {result.txt ic.txt} { if {[file exists [file join $d g10 $fn]]} { file copy -force [file join $d g10 $fn] $d } }
+            foreach fn {result.txt ic.txt op.raw} { if {[file exists [file join $d g10 $fn]]} { file copy -force [file join $d g10 $fn] $d } }
         }
     }
     if {[info commands chainpost::$bench] ne ""} { set vals [dict merge $vals [chainpost::$bench $d]] }

@@ -76,7 +76,7 @@ proc opctl {} {
     set s "let meth = 1\n$chk"
     append s "if ok eq 0\n  option noopiter gminsteps=0\n  let meth = 2\n  $chk\nend\n"
     append s "if ok eq 0\n  option noopiter gminsteps=20 srcsteps=0\n  let meth = 3\n  $chk\nend\n"
-    append s "if ok eq 0\n  let meth = 0\nend\nwrnodev ic.txt\n"
+    append s "if ok eq 0\n  let meth = 0\nend\nwrnodev ic.txt\nset filetype=ascii\nwrite op.raw\n"
     append s "echo \"op_ok \$&ok\" > result.txt\necho \"op_method \$&meth\" >> result.txt\n"
     append s "let idrawn = -i(VDD)\nlet iref = -i(VDDR)\n"
     append s "let icgn = [dev xc.xfe.xl.xmnp n]\[id\] + [dev xc.xfe.xl.xmnn n]\[id\]\n"

@@ -6,6 +6,12 @@ namespace eval corners {
         {ss_1v62_125    ss 1.62 125}
         {ff_1v98_m40    ff 1.98 -40}
     }
+    # supply +-10 % at typical process and temperature (the I/Q error systematic at nominal and VDD +-10 %, issue 6)
+    variable vdd10 {
+        {tt_1v62_27     tt 1.62  27}
+        {tt_1v80_27     tt 1.80  27}
+        {tt_1v98_27     tt 1.98  27}
+    }
     # Full PVT set: 5 process corners x 3 supplies x 3 temperatures = 45 points (make corners)
     variable pvt45 {}
     foreach p {tt ss ff sf fs} {

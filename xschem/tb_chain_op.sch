@@ -68,6 +68,8 @@ if ok eq 0
   let meth = 0
 end
 wrnodev ic.txt
+set filetype=ascii
+write op.raw
 echo \\"op_ok $&ok\\" > result.txt
 echo \\"op_method $&meth\\" >> result.txt
 let idrawn = -i(VDD)
