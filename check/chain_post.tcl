@@ -59,7 +59,7 @@ namespace eval chainpost {
         close $rows
         set d [dict create mc_samples $n mc_bad $bad]
         if {$n == 0 || $bad} { return $d }
-        proc sd {l} { set m [expr {([join $l +])/double([llength $l])}]; set s 0; foreach x $l { set s [expr {$s+($x-$m)**2}] }; list $m [expr {sqrt($s/max(1,[llength $l]-1))}] }
+        proc sd {l} { set m [expr {[tcl::mathop::+ {*}$l]/double([llength $l])}]; set s 0; foreach x $l { set s [expr {$s+($x-$m)**2}] }; list $m [expr {sqrt($s/max(1,[llength $l]-1))}] }
         lassign [sd $ge] gm gs; lassign [sd $pe] pm ps; lassign [sd $oi] im is; lassign [sd $oq] qm qs
         dict set d irr [tcl::mathfunc::min {*}$irr]
         dict set d irr_median [lindex [lsort -real $irr] [expr {$n/2}]]

@@ -3,6 +3,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here corners.tcl]
 source [file join $here ngspice.tcl]
+source [file join $here chain_pins.tcl]
 set root [file dirname $here]
 if {[file exists [file join $here chain_post.tcl]]} { source [file join $here chain_post.tcl] }
 
@@ -39,20 +40,6 @@ proc ic2ns {file} {
     close $f
     return $ns
 }
-# node voltages and branch currents of an ASCII raw file (its last point): dict name -> value
-proc rawop {file} {
-    set d [dict create]
-    if {![file exists $file]} { return $d }
-    set f [open $file]; set lines [split [read $f] \n]; close $f
-    set vi [lsearch -exact $lines Variables:]; set xi [lsearch -exact $lines Values:]
-    if {$vi < 0 || $xi < 0} { return $d }
-    set names [lmap l [lrange $lines $vi+1 $xi-1] {lindex [split [string trim $l] \t] 1}]
-    set vals [lsearch -all -inline -not -exact [lrange $lines $xi+1 end] {}]
-    if {[llength $vals] < [llength $names]} { return $d }
-    # the last point (an op has one; a transient's last is its settled state)
-    foreach n $names l [lrange $vals end-[expr {[llength $names]-1}] end] { dict set d $n [lindex [split [string trim $l] \t] end] }
-    return $d
-}
 # a variant of a deck in its own subfolder d/sub: the same netlist, corner.inc = inc; returns the folder
 proc variant {d sub deck inc} {
     set g [file join $d $sub]
@@ -62,6 +49,27 @@ proc variant {d sub deck inc} {
     set f [open [file join $g corner.inc] w]; puts $f $inc; close $f
     return $g
 }
+proc readvals {d} {
+    set vals [dict create]
+    if {[file exists [file join $d result.txt]]} {
+        set f [open [file join $d result.txt]]
+        foreach line [split [read $f] \n] { if {[llength $line] == 2} { dict set vals {*}$line } }
+        close $f
+    }
+    return $vals
+}
+# the quiet-transient figure of a DC solution: numeric, not the -1 sentinel, within drift_max
+proc driftok {vals} {
+    expr {[dict exists $vals op_drift_mv] && [string is double -strict [dict get $vals op_drift_mv]]
+          && [dict get $vals op_drift_mv] >= 0 && [dict get $vals op_drift_mv] <= $::drift_max}
+}
+# a two-pass deck: pass-1 op sane, pass-2 op sane and pinned with pin currents below pin_max_na
+proc passok {g} {
+    set v [readvals $g]; set pm [pinmax [rawop [file join $g op.raw]]]
+    expr {[dict exists $v op_ok] && [dict get $v op_ok] == 1 && $pm >= 0 && $pm <= $::pin_max_na}
+}
+proc pathvals {g} { dict merge [readvals $g] [dict create op_ok [passok $g] pin_max_na [format %.3g [pinmax [rawop [file join $g op.raw]]]]] }
+proc validop {vals} { expr {[dict exists $vals op_ok] && [dict get $vals op_ok] == 1 && [driftok $vals]} }
 # Seed: the chain's op at tt_1v80_27 (tb_chain_op), whose node voltages become nodesets (ns.inc) for every other
 # corner and bench (continuation from a known sane state: plain .op from the nominal nodesets fails at ff_1v98_m40).
 proc seed {} {
@@ -96,7 +104,17 @@ proc netlist {bench} {
 }
 # no ngspice process of the chain runs longer than this (a transient-op fallback can crawl for an hour)
 set ngs::timeout 300
-set nsets [seed]
+# the I/Q, MC and gain decks start from the tt chain op when chain-op ran (as in make test): no seed run needed
+set tticf [file join $root build chain tb_chain_op tt_1v80_27 ic.txt]
+if {[llength [lsearch -all -inline -not -exact $benches tb_chain_op]] == [llength $benches] && [file exists $tticf]
+    && [validop [readvals [file dirname $tticf]]]} {
+    puts "chain_run: nodesets from the tt chain op"
+    set nsets [ic2ns $tticf]
+} else {
+    set nsets [seed]
+}
+# the LO-running transient is long by nature (doc/chain.md): 3 h
+if {"tb_chain_gain" in $benches} { set ngs::timeout 10800 }
 set jobs {}
 foreach bench $benches {
     # the Monte Carlo of the I/Q error runs the static I/Q bench itself, one seed per run
@@ -151,15 +169,6 @@ foreach bench $benches {
         }
     }
 }
-proc readvals {d} {
-    set vals [dict create]
-    if {[file exists [file join $d result.txt]]} {
-        set f [open [file join $d result.txt]]
-        foreach line [split [read $f] \n] { if {[llength $line] == 2} { dict set vals {*}$line } }
-        close $f
-    }
-    return $vals
-}
 # Two-pass operating point for the small-signal benches (why: check/chain_tb.tcl, "One operating point for every
 # analysis"). Pass 1 runs the deck's control up to its "* pass1-end" line (the checked op, written to op.raw); pass 2
 # ties every circuit node to its pass-1 voltage by a bench source through 1 MH (pins.inc). The pass-2 op's pin currents
@@ -168,44 +177,7 @@ proc readvals {d} {
 # the tile (the CMFB input dividers, ~400 kohm) moves that node by < 8 mV; at tt the largest pin carries 1.2 nA.
 set twopass {tb_chain_iq tb_chain_iq_mc}
 set pin_max_na 20.0
-# pins for every circuit node of a pass-1 op; not the sources' nodes, nor the balun's (its inductors would close
-# inductor loops with the pins), nor device-internal nodes (#)
-proc pins {op {sw 0}} {
-    set s "* DC pins: every node at its pass-1 voltage through 1 MH (bench elements)\n"; set k 0
-    # settling form: a switch instead of the inductor, on for the initial op, open from 10 ns
-    if {$sw} { set s "* pins released at 10 ns (settling transient)\nVPCTL pctl 0 pulse(1 0 10n 1n 1n 1 2)\n.model swpin sw vt=0.5 vh=0.2 ron=1e-3 roff=1e15\n" }
-    dict for {n v} $op {
-        if {![regexp {^v\(([^)#]+)\)$} $n -> nd] || $nd in {vdd vddref lo0 lo90 lo180 lo270 rfs rfin p0 p1 s1 inp inn}} continue
-        # the mixer switch gates and their bias resistors (driven by the bench's gate drivers, different per path) and
-        # the mixer's RF-side nodes with their 1 Mohm bias resistors (DC set through an on switch, settling with
-        # ~25 us): left to Newton, which solves them from their pinned neighbours
-        if {[regexp {^xc\.xfe\.xm\.(g|xrlo|m[iq][pn]$|xrbl)} $nd]} continue
-        # the pins' own nodes (a settled op's raw file has them)
-        if {[regexp {^(pin\d+|pctl)$} $nd]} continue
-        incr k
-        append s [expr {$sw ? "SPIN$k $nd pin$k pctl 0 swpin\n" : "LPIN$k $nd pin$k 1e6\n"}] "VPIN$k pin$k 0 dc $v\n"
-    }
-    return $s
-}
-# largest pin current (nA) of a pass-2 op; -1 if there is none
-proc pinmax {op} {
-    set m -1
-    dict for {n v} $op { if {[string match i(vpin*) $n]} { set m [expr {max($m, abs($v)*1e9)}] } }
-    return $m
-}
 proc pass1tail {} { return "echo \"op_ok \$okall\" > result.txt\n" }
-# the quiet-transient figure of a DC solution: numeric, not the -1 sentinel, within drift_max
-proc driftok {vals} {
-    expr {[dict exists $vals op_drift_mv] && [string is double -strict [dict get $vals op_drift_mv]]
-          && [dict get $vals op_drift_mv] >= 0 && [dict get $vals op_drift_mv] <= $::drift_max}
-}
-# a two-pass deck: pass-1 op sane, pass-2 op sane and pinned with pin currents below pin_max_na
-proc passok {g} {
-    set v [readvals $g]; set pm [pinmax [rawop [file join $g op.raw]]]
-    expr {[dict exists $v op_ok] && [dict get $v op_ok] == 1 && $pm >= 0 && $pm <= $::pin_max_na}
-}
-proc pathvals {g} { dict merge [readvals $g] [dict create op_ok [passok $g] pin_max_na [format %.3g [pinmax [rawop [file join $g op.raw]]]]] }
-proc validop {vals} { expr {[dict exists $vals op_ok] && [dict get $vals op_ok] == 1 && [driftok $vals]} }
 # pass-1 deck of a job in <g>/p1, op form: the deck's control cut at the marker (the checked op, op.raw)
 proc pass1job {key g deck} {
     set f [open [file join $g $deck]]; set t [read $f]; close $f
@@ -218,14 +190,15 @@ proc pass1job {key g deck} {
     file copy -force [file join $g corner.inc] $p
     return [list $key/p1 $p $deck]
 }
-# settle form, in <g>/<sub>: from the op in file src, every node held there by a switch that opens at 10 ns, then a
-# 4 us transient (static LO, no stimulus); its last point is op.raw. The deck's own circuit finds its DC state
+# settle form, in <g>/<sub>: from the op in file src, every node held there by a switch that opens at 10 ns, then an
+# 8 us transient (static LO, no stimulus); its last microsecond is op.raw (averaged by rawop: with 4 us, slow bias
+# nodes of some Monte Carlo seeds still carried 20-30 nA in the pins). The deck's own circuit finds its DC state
 # physically (mismatch, a switch held on) from a nearby one, where Newton from nodesets wanders.
 proc settlejob {key g deck src sub} {
     set st [file join $g $sub]; file mkdir $st
     foreach old [glob -nocomplain -directory $st *.txt *.raw *.inc] { file delete $old }
     set f [open [file join $g $deck]]; set t [read $f]; close $f
-    set t "[string range $t 0 [string first .control $t]-1].control\ntran 10n 4u 3u\nset filetype=ascii\nwrite op.raw\necho \"op_ok 1\" > result.txt\n.endc[string range $t [string last .endc $t]+5 end]"
+    set t "[string range $t 0 [string first .control $t]-1].control\ntran 10n 8u 7u\nset filetype=ascii\nwrite op.raw\necho \"op_ok 1\" > result.txt\n.endc[string range $t [string last .endc $t]+5 end]"
     set f [open [file join $st $deck] w]; puts $f $t; close $f
     set f [open [file join $g corner.inc]]; set inc [read $f]; close $f
     set inc [join [lsearch -all -inline -not -glob [split $inc \n] .nodeset*] \n]
@@ -241,7 +214,7 @@ proc pinto {g src} {
     if {![string match "*.include pins.inc*" $inc]} { append inc "\n.include pins.inc" }
     set f [open [file join $g corner.inc] w]; puts $f $inc; close $f
     set f [open [file join $g pins.inc] w]
-    if {[p1ok $src]} { puts $f "* pass 1: $src\n[pins [rawop [file join $src op.raw]]]" } else { puts $f "* pass-1 op FAILED: no pins" }
+    if {[p1ok $src]} { puts $f "* pass 1: $src\n[pins [rawop [file join $src op.raw] 1]]" } else { puts $f "* pass-1 op FAILED: no pins" }
     close $f
     foreach old [glob -nocomplain -directory $g *.txt *.raw] { file delete $old }
 }
@@ -251,6 +224,9 @@ proc pinto {g src} {
 set p1jobs {}
 foreach j $jobs {
     lassign $j key g deck
+    # the LO-running gain transient starts pinned at the I deck's op of its corner (make chain-gain runs chain-iq
+    # first): at the IF and above the 1 MH pins are open, and they hold the op only at t = 0
+    if {[lindex [split $key /] 0] eq "tb_chain_gain"} { pinto $g [file join $root build chain tb_chain_iq [file tail $g] i p1]; continue }
     if {[lindex [split $key /] 0] ni $twopass} continue
     set co [file join $root build chain tb_chain_op [expr {[string match tb_chain_iq_mc* $key] ? "tt_1v80_27" : [file tail [file dirname $g]]}]]
     if {[p1ok $co] && [validop [readvals $co]]} {
@@ -330,6 +306,7 @@ foreach j $jobs {
         set vals [dict merge [dict create op_ok 1] [chainpost::mcreduce $seeds [file join $d mc_iq.txt]]]
     } else {
         set vals [readvals $d]
+        if {$bench eq "tb_chain_gain"} { dict set vals op_ok [passok $d]; dict set vals pin_max_na [format %.3g [pinmax [rawop [file join $d op.raw]]]] }
     }
     if {$bench eq "tb_chain_op"} {
         dict set vals op_gmin 1e-12
@@ -352,6 +329,15 @@ foreach j $jobs {
     if {[llength $missing]} { incr bad; puts "  $key: MISSING $missing (log [file join $d $bench.log])" }
     if {[dict exists $vals cm_ring_mv] && [string is double -strict [dict get $vals cm_ring_mv]] && ([dict get $vals cm_ring_mv] > $ring_max || [dict get $vals cm_ring_mv] < 0)} {
         incr bad; puts "  $key: FAIL cm_ring_mv [dict get $vals cm_ring_mv] > $ring_max mV (CM loops ring or oscillate in place)"
+    }
+    # S11 of the chain at this corner from the two I/Q decks (one switch on, as at every instant of the 25 % LO)
+    if {$bench eq "tb_chain_iq"} {
+        set sv [lmap g {i q} { set x [readvals [file join $d $g]]; expr {[dict exists $x s11_db] ? [dict get $x s11_db] : "missing"} }]
+        set s11 [expr {[dict get $vals op_ok] == 1 && [string is double -strict [lindex $sv 0]] && [string is double -strict [lindex $sv 1]] ? [tcl::mathfunc::max {*}$sv] : "missing"}]
+        dict set vals s11_db $s11
+        set f [open [file join $measdir tb_chain_s11__$name.meas] w]
+        puts $f "bench tb_chain_s11\ncorner $name\n# from tb_chain_iq: worst of the I+ on and Q+ on states over 2.3-2.5 GHz\ns11 $s11"
+        close $f
     }
     set f [open [file join $measdir ${bench}__$name.meas] w]
     puts $f "bench $bench\ncorner $name\n# form $form"

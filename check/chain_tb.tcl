@@ -225,9 +225,14 @@ echo \"dc_offset_i_mv \$&offi\" >> result.txt
 echo \"dc_offset_q_mv \$&offq\" >> result.txt
 echo \"gate_sum_v \$&gon\" >> result.txt
 alter @vs\[acmag\] = 1
-ac lin 1 2.4e9 2.4e9
-let ai = v(xc.xip)-v(xc.xin)
-let aq = v(xc.xqp)-v(xc.xqn)
+ac lin 5 2.3e9 2.5e9
+* S11 at the 50 ohm port (balun included) with one switch on, as at every instant of the 25 % LO: EMF 1 V ->
+* v(rfin) = Zin/(Zin + 50), S11 = 2 v(rfin) - 1; the worst over 2.3-2.5 GHz
+let s11 = db(2*v(rfin)-1)
+let s11w = vecmax(s11)
+echo \"s11_db \$&s11w\" >> result.txt
+let ai = v(xc.xip)\[2\]-v(xc.xin)\[2\]
+let aq = v(xc.xqp)\[2\]-v(xc.xqn)\[2\]
 [cwrite {rf_i ai rf_q aq}]
 alter @vs\[acmag\] = 0
 alter @iiji\[acmag\] = 1

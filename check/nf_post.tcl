@@ -180,7 +180,7 @@ proc opctl {} {
     append s "if ok eq 0\n  option noopiter gminsteps=0\n  let meth = 2\n  $chk\nend\n"
     append s "if ok eq 0\n  option noopiter gminsteps=20 srcsteps=0\n  let meth = 3\n  $chk\nend\n"
     append s "if ok eq 0\n  let meth = 0\nend\n"
-    append s "echo \"op_ok \$&ok\" > result.txt\necho \"op_method \$&meth\" >> result.txt\n"
+    append s "echo \"op_ok \$&ok\" > result.txt\necho \"op_method \$&meth\" >> result.txt\nset filetype=ascii\nwrite op.raw\n"
     return $s
 }
 

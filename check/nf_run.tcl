@@ -7,6 +7,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here corners.tcl]
 source [file join $here ngspice.tcl]
 source [file join $here nf_post.tcl]
+source [file join $here chain_pins.tcl]
 set root [file dirname $here]
 set cset ci; set measdir [file join $root build meas]; set xcheck 1; set ys 0
 for {set i 0} {$i < [llength $argv]} {incr i} {
@@ -87,8 +88,17 @@ proc decks {bench extra} {
         file mkdir $d
         foreach old [glob -nocomplain -directory $d *.txt *.dat] { file delete $old }
         set f [open [file join $d $bench.spice] w]; puts $f $deck; close $f
+        # the op: pinned at the static I/Q bench's op of this corner and path (check/chain_pins.tcl; make nf-test runs
+        # chain-iq first) where it ran, else nodesets from the tt seed op
+        set src [file join $root build chain tb_chain_iq $name [expr {$bench eq "tb_chain_nf_q" ? "q" : "i"}] p1 op.raw]
+        foreach old [glob -nocomplain -directory $d pins.inc op.raw] { file delete $old }
         set f [open [file join $d corner.inc] w]
-        puts $f "* corner $name\n.lib $ngs::lib $proc\n.param vdd=$vdd\n.temp $temp\n[dict get $extra $name]\n* nodesets from the tt seed op\n$nsets[benchns $bench $vdd]"
+        if {[file exists $src]} {
+            set pf [open [file join $d pins.inc] w]; puts $pf "* pass 1: $src\n[pins [rawop $src] 0 xc.]"; close $pf
+            puts $f "* corner $name\n.lib $ngs::lib $proc\n.param vdd=$vdd\n.temp $temp\n[dict get $extra $name]\n.include pins.inc\n[benchns $bench $vdd]"
+        } else {
+            puts $f "* corner $name\n.lib $ngs::lib $proc\n.param vdd=$vdd\n.temp $temp\n[dict get $extra $name]\n* nodesets from the tt seed op\n$nsets[benchns $bench $vdd]"
+        }
         close $f
         lappend jobs [list $bench/$name $d $bench.spice]
     }
@@ -125,6 +135,15 @@ foreach c $corners {
     set vals [nfpost::combine [dict get $res $name i] [dict get $res $name q]]
     if {$xcheck} {
         set vals [dict merge $vals [nfpost::xcheck [file join $root build nf tb_chain_nf_tran $name] [dict get $res $name i]]]
+    }
+    # a pinned op must be a solution of the circuit without pins (pin currents within 20 nA, as check/chain_run.tcl)
+    foreach p {i q} {
+        set dd [file join $root build nf tb_chain_nf_$p $name]
+        if {[file exists [file join $dd pins.inc]]} {
+            set pm [pinmax [rawop [file join $dd op.raw]]]
+            dict set vals pin_max_na_$p [format %.3g $pm]
+            if {$pm < 0 || $pm > 20.0} { foreach k {nf nf_i nf_q} { dict set vals $k pinfail } }
+        }
     }
     set missing {}
     set need {nf nf_i nf_q}

@@ -1,9 +1,9 @@
 # The chain (issue 6): tile schematic (chain = bgr + chain_bias + frontend + tia_i + tia_q) and its benches (doc/chain.md).
-# In CI: chain-op (chain current, chi, stack headroom, op validity and in-place CM settling at the CI corners).
-# Not in CI: chain-iq (no valid op with a mixer switch held on at ff_1v98_m40 yet), chain-gain (> 1 h per corner),
-# chain-mc (30 seeds take longer than the CI budget leaves; doc/chain.md).
-BLOCK_TESTS += chain-op
-.PHONY: chain-sch chain-test chain-op chain-iq chain-iq-vdd chain-gain chain-mc chain-mc-30 chain-corners
+# In CI: chain-op (chain current, chi, stack headroom, op validity and in-place CM settling at the CI corners), chain-iq
+# (static I/Q error and S11 at the CI corners) and chain-mc-ci (30-seed Monte Carlo of the I/Q error: the irr row).
+# Not in CI: chain-gain (the LO-running transient, > 1 h per corner), chain-mc (300 seeds), chain-corners.
+BLOCK_TESTS += chain-op chain-iq chain-mc-ci
+.PHONY: chain-sch chain-test chain-op chain-iq chain-iq-vdd chain-gain chain-mc chain-mc-ci chain-corners
 # regenerate the chain cells and benches (the .sch files are tracked)
 chain-sch:
 	tclsh check/chain_sch.tcl && tclsh check/chain_tb.tcl
@@ -14,16 +14,18 @@ chain-op:
 # static I/Q error per path, on the corner's chain op (run chain-op first)
 chain-iq: chain-op
 	tclsh check/chain_run.tcl -set ci tb_chain_iq
-# the same at tt and VDD +-10 %
+# the same at tt and VDD +-10 % (each on its own chain op)
 chain-iq-vdd:
+	tclsh check/chain_run.tcl -set vdd10 -meas build/meas_vdd10 tb_chain_op
 	tclsh check/chain_run.tcl -set vdd10 -meas build/meas_vdd10 tb_chain_iq
 # conversion gain with the LO running (long: > 1 h per corner)
 chain-gain:
+	tclsh check/chain_run.tcl -set tt tb_chain_iq
 	tclsh check/chain_run.tcl -set tt tb_chain_gain
 # mismatch Monte Carlo of the I/Q error, IRR and DC offsets (tb_chain_iq per seed): 300 fixed seeds (make mc), or 30
 chain-mc:
 	tclsh check/chain_run.tcl -set mc -nmc 300 -meas build/meas_mc tb_chain_iq_mc
-chain-mc-30:
-	tclsh check/chain_run.tcl -set mc -nmc 30 -meas build/meas_mc30 tb_chain_iq_mc
+chain-mc-ci: chain-op
+	tclsh check/chain_run.tcl -set mc -nmc 30 tb_chain_iq_mc
 chain-corners:
 	tclsh check/chain_run.tcl -set pvt45 -meas build/meas_pvt45_chain tb_chain_op
