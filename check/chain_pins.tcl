@@ -36,8 +36,9 @@ proc pins {op {sw 0} {strip ""}} {
         # the mixer's RF-side nodes with their 1 Mohm bias resistors (DC set through an on switch, settling with
         # ~25 us): left to Newton, which solves them from their pinned neighbours
         if {[regexp {^xc\.xfe\.xm\.(g|xrlo|m[iq][pn]$|xrbl)} $nd]} continue
-        # the switch well / gate-bias nets: 100 kohm to each TIA input, carrying the bench gate drivers' return
-        if {$nd in {xc.bwi xc.bwq}} continue
+        # the switch well / gate-bias nets and their 100 kohm resistors to each TIA input (they carry the bench gate
+        # drivers' return; the NF benches drive the gates differently)
+        if {$nd in {xc.bwi xc.bwq} || [string match xc.xrw* $nd]} continue
         # the pins' own nodes (a settled op's raw file has them)
         if {[regexp {^(pin\d+|pctl)$} $nd]} continue
         if {$strip ne ""} { if {![string match $strip* $nd]} continue; set nd [string range $nd [string length $strip] end] }

@@ -3,10 +3,9 @@
 # cross-check on the static-LO source transfer. Writes build/meas/tb_chain_nf__<corner>.meas (key nf) at the CI corners;
 # fails if a key is missing/unparsable or the cross-check disagrees by more than 1 dB. The limit is held by the spec check.
 .PHONY: nf-test nf-tt
-# Not in CI: the last run (commit b7adea4's scripts on the cells of 97fa9ee) gave nf 10.89 dB (tt) and 12.26 dB
-# (ss_1v62_125), both over the 10 dB limit, and no value at ff_1v98_m40, so the spec check would fail; and at HEAD the
-# chain finds no sane operating point. `make nf-test` runs it (doc/nf-method.md).
-nf-test:
+# Each NF deck is pinned at the static I/Q bench's op of its corner (chain-iq runs first). Not in CI: the row fails
+# at all three CI corners (10.97 / 12.29 / 10.03 dB against 10 dB, doc/nf-method.md), so the spec check would fail.
+nf-test: chain-iq
 	tclsh check/nf_run.tcl -set ci
 	@for c in tt_1v80_27 ss_1v62_125 ff_1v98_m40; do \
 	  v=$$(awk '$$1=="nf"{print $$2}' build/meas/tb_chain_nf__$$c.meas 2>/dev/null); \

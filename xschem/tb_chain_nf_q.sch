@@ -163,6 +163,8 @@ if ok eq 0
 end
 echo \\"op_ok $&ok\\" > result.txt
 echo \\"op_method $&meth\\" >> result.txt
+set filetype=ascii
+write op.raw
 
 let rsw = 1/@m.xfe.xm.xsq1.msky130_fd_pr__nfet_01v8[gds]
 echo \\"rsw $&rsw\\" >> result.txt

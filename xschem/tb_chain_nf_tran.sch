@@ -152,6 +152,8 @@ if ok eq 0
 end
 echo \\"op_ok $&ok\\" > result.txt
 echo \\"op_method $&meth\\" >> result.txt
+set filetype=ascii
+write op.raw
 
 ac lin 41 2.3e9 2.5e9
 wrdata hac.dat od

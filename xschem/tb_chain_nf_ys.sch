@@ -148,6 +148,8 @@ if ok eq 0
 end
 echo \\"op_ok $&ok\\" > result.txt
 echo \\"op_method $&meth\\" >> result.txt
+set filetype=ascii
+write op.raw
 
 ac lin 1 10e6 10e6
 let zr = real(1/((i(vtp)-i(vtn))/2))

@@ -82,45 +82,91 @@ start at -1 and chain_run rejects a negative figure. Over the 34 valid points:
   (ff_1v98_125), -0.008 V (fs_1v80_125); smallest elsewhere: src_p 0.071 V (ss_1v62_125), pair_i 0.112 V (ss_1v62_125).
 Short from this: op convergence at 8-11 points, the Q CM loop at sf cold, the PMOS AI's VDS hot.
 
-## I/Q mismatch and image rejection (`tb_chain_iq`, static form)
-LO static (I+ and Q+ on), ac 1 at 2.4 GHz from the source: the RF voltage across each half's C1 (the RF current
-into that half); ac 1 A injected into each TIA input at 1 MHz: Zt. H = a Zt per path, IRR from |H_Q/H_I| and
-arg(H_Q/H_I). Measured:
+## One operating point for every analysis (DC pins; `check/chain_pins.tcl`, `check/chain_run.tcl`)
+Each `.ac`, `.noise` and `tran` re-solves the operating point, and the chain has many DC solutions for Newton to land
+on (the kit's xhigh_po body expression is non-physical outside the rails; from nodesets, gmin and source stepping
+wander). Found at tt: the same printed node voltages came with a dead Q OTA inside the `.ac` (Zt 5 ohm instead of
+20 kohm); even nodesets on all 889 nodes (body nodes included) with 12 digits did not hold Newton there. So the
+small-signal benches run in two passes:
+- **Pass 1 (settle):** the deck itself (gate drivers, mismatch sample) starts from the corner's chain op (`tb_chain_op`,
+  checked for drift and CM ringing; the Monte Carlo seeds from the tt one) with every node held by a bench switch that
+  opens at 10 ns; an 8 us transient (static LO, no stimulus) lets the circuit find its own DC state physically; the
+  mean over the last microsecond is the op (`p1/op.raw`, 15 digits). Where no chain op exists, pass 1 is an `.op` with
+  retries and a sanity test (stack, TIA inputs and outputs, second-stage nodes).
+- **Pass 2:** every circuit node is tied to its pass-1 voltage by a bench source through 1 MH (`pins.inc`). At DC
+  this fixes the op; at 1 MHz and above each pin is > 6 Tohm, so the `.ac`/`.noise` see the circuit alone (inductor
+  and source are noiseless). Left to Newton: the mixer switch gates (the bench's gate drivers), the mixer RF nodes and
+  their 1 Mohm bias resistors, and the switch-well nets bwi/bwq (100 kohm to the TIA inputs), all solved from their
+  pinned neighbours.
+- **Validity:** the pin currents of the pass-2 op must stay <= 20 nA (`pin_max_na`, limit in chain_run): the pinned
+  op is then a solution of the circuit without pins to within Newton's tolerance (a wrong state shows uA to mA). At
+  tt the largest pin carries 8.5 nA (bwq, before it was unpinned) / 2 nA (LNTA output nodes). A 4 us settle left
+  20-34 nA at slow bias nodes of 9 of 30 Monte Carlo seeds (a 0.1 mV p-p ripple of the chain_bias replica loop
+  averaged out by the mean; rejected, not waived): hence 8 us and the mean.
+- Unit tests: `tests/t_chain_iq.tcl` (the I/Q arithmetic).
 
-| front end | tt | ss_1v62_125 | ff_1v98_m40 |
-|---|---|---|---|
-| ad77016 (I switch 60, Q 40 um; DC-coupled LO) | IRR 20.4 dB (gain err 0.91 dB, phase -9.1 deg, all at RF) | | |
-| e29af6b (AC-coupled LO, 50/50 um) | op failed | 27.3 dB (0.33 dB, -4.5 deg) | 9.4 dB (3.87 dB, -29.1 deg) |
+## I/Q error and image rejection (`tb_chain_iq`, `make chain-iq`, in CI)
+The 25 % quadrature LO closes one of the four switches at a time, so the static form runs one deck per path: I+ on
+(`iqi` = 1) and Q+ on (`iqi` = 0). The LO is AC-coupled to the gates (2 pF; gate DC = the half's CM through 5 kohm),
+so bench B-sources on the gate nets (by hierarchical name) hold each gate at its half's CM + 0.75 VDD (on) or CM -
+0.25 VDD (off), the levels the AC-coupled 0..VDD LO takes, returning their current to the CM net. Per deck: `.ac` at
+2.3-2.5 GHz from the source (the on half's differential RF voltage across C1 = its RF current, and S11 at the 50 ohm
+port), `.ac` at 1 MHz with 1 A into the TIA inputs (Zt), DC offsets. chain_run: H = a Zt per path; g = |H_Q/H_I|,
+theta = arg(H_Q/H_I); IRR = 10 log((1 + 2g cos theta + g^2)/(1 - 2g cos theta + g^2)); also the RF-only (a_Q/a_I) and
+baseband-only (Zt_Q/Zt_I) parts. A point fails if an op is invalid or a |Zt| is below 10 kohm (2 R2 = 20 kohm).
+(The old static bench, before this session, left every switch at VGS = 0 since the AC-coupled LO: its figures were
+four off switches and are withdrawn.)
 
-**These figures are not valid (found this session).** Since the front end's AC-coupled LO (round 3), a DC level on the
-LO pins does not reach the switch gates (2 pF MIM in series; the gate DC is the half's CM through 5 kohm), so in this
-static bench every switch sat at VGS = 0: the "IRR" above is that of four off switches. A static form must set the
-gate levels themselves (on: CM + 0.75 VDD, off: CM - 0.25 VDD, the levels the AC-coupled 25 % LO takes) and take one
-path on at a time (the 25 % quadrature LO closes one of the four switches at a time). **Rewritten this session (`tb_chain_iq`, not in CI):** one deck per path, run by chain_run with `iqi` = 1 (I+ on) and
-0 (Q+ on); bench B-sources on the gate nets (by hierarchical name) hold each gate at its half's CM + 0.75 VDD (on) or
-CM - 0.25 VDD (off) and return their current to the CM net; nodesets from the corner's valid chain op plus the gate
-levels; chain_run combines H = a Zt of the two decks (`iqcombine`: IRR, total / RF-only / baseband-only gain and
-phase error, DC offsets) and rejects the point if either path's |Zt| is below 10 kohm (2 R2 = 20 kohm).
-Status at tt: the I deck is sane (Zt_I = 20.17 - j2.98 kohm, a_I = 3.78 mV per V EMF), but in both decks the Q TIA's
-Zt at 1 MHz is 5-130 ohm although the printed op is sane (d1_Q 0.435 V, x_Q 0.686 V): each `.ac` re-solves the op and
-lands elsewhere for the Q half. So the bench reports op_ok 0 and no IRR. An earlier trial (one deck, both ops in one
-process) gave the RF side alone: gain error -0.04..-0.07 dB, phase error -0.7 deg (~40 dB IRR from the RF side), not
-from valid ops. Next: keep the .ac on the op (or check the op inside each .ac with the same sanity test).
+Systematic (this commit; pin currents <= 0.25 nA at every point):
 
-## Monte Carlo (`tb_chain_iq_mc`, `make chain-mc`)
-setseed + mc_source per sample in one process (tt_mm, 1.8 V, 27 C). Trial with 5 seeds (front end ad77016): ~100 s per
-sample and three of five samples in non-physical or failed operating points (Q output offsets of 0.46 to 4.8 V): not
-usable in CI in this form.
+| corner | IRR (dB) | gain err (dB) | phase err (deg) | of which RF: gain / phase | baseband: gain / phase | Zt_I / Zt_Q (kohm) |
+|---|---|---|---|---|---|---|
+| tt_1v80_27 | 60.17 | 0.005 | 0.11 | 0.015 / 0.02 | -0.010 / 0.09 | 20.36 / 20.34 |
+| ss_1v62_125 | 63.76 | -0.002 | 0.07 | 0.014 / 0.03 | -0.016 / 0.04 | 20.32 / 20.28 |
+| ff_1v98_m40 | 56.65 | 0.005 | 0.17 | 0.019 / 0.01 | -0.014 / 0.16 | 20.36 / 20.32 |
+| tt_1v62_27 (VDD -10 %) | 53.95 | 0.003 | 0.23 | 0.016 / 0.02 | -0.013 / 0.21 | 20.38 / 20.35 |
+| tt_1v98_27 (VDD +10 %) | 50.30 | 0.010 | 0.34 | 0.018 / 0.30 | -0.008 / 0.04 | 20.35 / 20.33 |
+
+Sensitivity found on the way: the I switches' well/gate-bias net bwi (100 kohm to each TIA input) moves the I path's
+RF phase by ~0.5 deg per 10 mV (bwi 10 mV low: a_I = -0.954 - j3.662 mV instead of -0.991 - j3.652). Earlier runs of
+this session pinned bwi (or its resistors' midpoints) at the chain op's value, 8.4 mV below the TIA CM (there the
+switches are off), and showed 46.6 / 41.3 / 55.0 dB at tt / ss / ff; those are superseded. In the real chain bwi is
+set by the LO gate drive's average; the LO-running gain transient (tb_chain_gain) gives the switching case's I/Q error
+(run at tt, below).
+
+**S11 at the chain's port** (`tb_chain_s11__<corner>.meas`, from the same decks; worst of the two states over
+2.3-2.5 GHz; one switch on, as at every instant of the 25 % LO; balun of the front-end benches): tt -17.6 dB,
+ss_1v62_125 -21.4 dB, ff_1v98_m40 -14.5 dB (limit -10 dB; worst margin 4.5 dB, ff). Not cross-checked against a
+switching-LO S11 on the chain (the front end's own static/switching cross-check is in doc/frontend.md).
+
+## Monte Carlo (`tb_chain_iq_mc`, `make chain-mc-ci` in CI with 30 seeds, `make chain-mc` 300)
+tb_chain_iq at tt_mm, 1.8 V, 27 C, one seed per run (`.option seed=N`: the same sample in both passes and both paths;
+N = 1..30 in CI). Both passes per seed and path (with mismatch the two paths' ops differ: the on switch carries the
+offset, 1-55 uA in the pins when one path's op was tried for the other). Per seed IRR from the two decks
+(`mc_iq.txt`); the spec row holds the worst seed; any seed without a valid op fails the run.
+
+Measured (30 seeds, this commit, all 30 valid; 4.7 min at 8 jobs; pin currents <= 20 nA in every deck):
+
+| | worst | median | mean | sigma |
+|---|---|---|---|---|
+| IRR (dB) | **33.16** (seed 4: -0.37 dB, 0.52 deg) | 47.3 | | |
+| gain error (dB) | | | 0.007 | 0.146 |
+| phase error (deg) | | | 0.114 | 0.149 |
+| DC offset I / Q (mV, differential output) | | | -0.45 / 0.25 | 1.86 / 1.17 |
+
+irr row (worst of 30 seeds): 33.16 dB against 30 dB (brief 30): margin 3.2 dB. The spread is mostly gain error
+(+-0.37 dB), the phase error stays within 0.5 deg. With MC_MM_SWITCH = 0 the same pipeline gives the nominal tt
+figure exactly (60.17 dB, 0.107 deg), so the MC is centred on the systematic point. 300 seeds (`make chain-mc`) not
+run.
 
 ## Short
-- IRR: no valid measurement. The static I/Q bench drives the gates wrongly since the AC-coupled LO (above); the RF side
-  alone looks like ~40 dB at tt, not yet with valid ops, no MC. The MC bench inherits the same flaw.
-- The gain transient (1.2 us with the LO running) takes > 60 min per corner: CI needs a static form cross-checked
-  once against it (as the front end's S11).
-- NF (doc/nf-method.md, not in CI): 10.89 dB (tt), 12.26 dB (ss_1v62_125) against 10 dB on the cells before this
-  session's changes; see nf-method.md for the re-run status.
-- S11, IIP3, compression and the TIA loops in place: not run on the chain. The in-place CM settling is now checked
-  (cm_ring_mv); the differential TIA loop gain with the real AI load is not.
+- Conversion gain on the chain: only the LO-running transient measures it (tb_chain_gain, > 1 h per corner, not in
+  CI); run at tt this session, result below if it finished. No static form of the gain yet.
+- NF (doc/nf-method.md, not in CI): 10.97 dB (tt), 12.29 dB (ss_1v62_125), 10.03 dB (ff_1v98_m40) against 10 dB, by
+  both methods within 0.26 dB: the row FAILS at all three corners.
+- IIP3, compression and the TIA loops in place: not run on the chain. S11 is the static form only.
+- IRR: the static form's sensitivity to the switch well bias (above) means the switching case should be checked
+  against it at more than one corner.
 - 45 PVT points of the op: valid at 34 only; CM settling fails at sf_1v62_m40 and ss_1v98_27; PMOS AI headroom
   negative at three hot high-VDD points (above).
 - Planted fault `chain_cmfb1q_cap_small` (check/faults/*.pending, NOT in CI): cmfb1_q's cmref capacitor back to 1

@@ -85,6 +85,24 @@ Notation: f_LO = 2.4 GHz, IF 1 MHz, k odd LO harmonics, S in one-sided A^2/Hz, d
   |Z_BB + Z_S|, against 1/Y_S of the model. This checks the model's most sensitive term.
 
 ## Results
+**This session (chain of this commit, every op pinned and checked):** `tclsh check/nf_run.tcl -set ci` (1 min 40 s at
+8 jobs). Each NF deck is pinned at the static I/Q bench's settled op of its corner and path (`check/chain_pins.tcl`,
+doc/chain.md "One operating point for every analysis"; the NF decks place the chain's cells flat, so the pins' names
+lose their `xc.` prefix); the pins' currents in the NF deck's own op must stay <= 20 nA (`pin_max_na_i/_q`, held by
+nf_run). They were 0.004-2.3 nA. `nf` = worse of I and Q.
+
+| corner | nf_i | nf_q | **nf** | margin to 10 dB | RF only (I) | RF, k = 1 only (I) | baseband share of F-1 (I / Q) | trnoise - .ac |H|^2 | nf_xcheck (I) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_1v80_27 | 10.97 | 9.71 | **10.97** | **-0.97 dB (FAIL)** | 8.84 | 7.86 | 42 % / 20 % | -0.07 dB | 11.03 |
+| ss_1v62_125 | 12.29 | 10.99 | **12.29** | **-2.29 dB (FAIL)** | 9.93 | 8.98 | 45 % / 23 % | +0.26 dB | 12.05 |
+| ff_1v98_m40 | 10.03 | 8.75 | **10.03** | **-0.03 dB (FAIL)** | 7.98 | 7.04 | 42 % / 19 % | -0.07 dB | 10.09 |
+
+Both methods (the `.noise` folding model and the trnoise cross-check on the static case) agree within 0.26 dB. The I
+path is the worse: its baseband (PMOS-input OTA, and the CG NMOS flicker reaching it through the stack, below) is twice
+the Q path's share. The figures agree with the earlier session's (10.89 / 12.26 dB), which were run on the cells
+before the chain's op fixes and are superseded. nf-test stays out of CI: the row fails at all three corners.
+
+Earlier results (cells of commit 97fa9ee, superseded):
 Cells of commit 97fa9ee (chain with 9 instances, mixer without its own bleed: the bench stand-in is used), NF scripts
 of this commit, run from a clean archive (`git archive 97fa9ee` + check/nf_*.tcl), `-noxcheck` for the table (the
 trnoise figures are from the run at 05:28-05:41 on the same cells, whose baseband part had a bug, below; the
@@ -120,9 +138,7 @@ NGSPICE_JOBS=3 on the shared host (load ~14); with the three 35 ns transients th
 Under ~3 min at NGSPICE_JOBS=2 is NOT shown. (The lead has taken nf-test out of BLOCK_TESTS, commit 1751c68.)
 
 ## Short
-- nf fails at tt (10.89 dB, -0.89) and ss (12.26 dB, -2.26); ff has no value (one of the two path benches finds no op).
-- The chain at the current HEAD (after the lead's bgr/chain_bias rewiring, 05:54) gives no sane op in these benches
-  (vbg 1.51 V, inp -1.9 V with every nodeset tried): nf-test on HEAD fails with missing keys.
+- nf fails at all three CI corners: 10.97 dB (tt, -0.97), 12.29 dB (ss, -2.29), 10.03 dB (ff, -0.03); see Results.
 - Levers seen: the CG NMOS flicker into the OTA (larger CG gate area; or keep the LNTA's IF noise out of the stack
   node), the input current sinks (lower gm at the same current: longer L, or a resistive bias), the AIs.
 - The hand estimate (8.3 dB) had no sink/source noise at the inputs, no CG flicker through the stack, and the mixer
@@ -130,8 +146,5 @@ Under ~3 min at NGSPICE_JOBS=2 is NOT shown. (The lead has taken nf-test out of 
   LO harmonics 3..15.
 - The switching-LO check of 1/Y_S (`-ys`, tb_chain_nf_ys) is written but was not run (time).
 - CI time target not demonstrated.
-- Re-run at tt after this session's chain fixes (vref1_q string, Q CMFB1 cap; commit 456ef43): the NF seed op failed
-  ("seed FAILED (no nodesets)") and the I bench gave nf_i 28.2 dB (RF part 19.2 dB, 1/Y_S 230 ohm), the Q bench
-  nf_q 10.23 dB: the I figure is not credible (its op was not validated; the chain-op bench found a transient-op
-  snapshot of the then-oscillating chain to be the cause of such outliers). The NF benches need the chain-op bench's
-  validity scheme (quiet-transient drift test, gmin variant) before their numbers mean anything; not done.
+- The previous session's tt re-run (nf_i 28.2 dB) came from an unvalidated op; the NF decks are now pinned at a
+  checked op (above), which settles it.
