@@ -284,6 +284,15 @@ proc iqcombine {vi vq} {
                [list [dict get $vq rf_q_re] [dict get $vq rf_q_im]] [list [dict get $vq zt_q_re] [dict get $vq zt_q_im]]]
     if {![dict size $e]} { return $out }
     set out [dict merge [dict create op_ok 1] $e]
+    # static estimate of the conversion gain (doc/chain.md): the on path's differential RF current a / Z_x (Z_x from
+    # the other deck, where this path's switches are open), its baseband share sqrt(2)/pi (the fundamental of the 25 %
+    # +1/0/-1/0 switching of the I+/I- pair, halved), times |Zt|; per available input voltage (EMF / 2)
+    foreach p {i q} on [list $vi $vq] off [list $vq $vi] {
+        if {![dict exists $off zx_${p}_re] || ![string is double -strict [dict get $off zx_${p}_re]]} continue
+        set a [list [dict get $on rf_${p}_re] [dict get $on rf_${p}_im]]; set z [list [dict get $on zt_${p}_re] [dict get $on zt_${p}_im]]
+        set zx [list [dict get $off zx_${p}_re] [dict get $off zx_${p}_im]]
+        dict set out gain_static_${p}_db [format %.3f [expr {20*log10(2*sqrt(2)/acos(-1)*[chainpost::cmag $a]/[chainpost::cmag $zx]*[chainpost::cmag $z])}]]
+    }
     dict set out dc_offset_i_mv [dict get $vi dc_offset_i_mv]
     dict set out dc_offset_q_mv [dict get $vq dc_offset_q_mv]
     return $out

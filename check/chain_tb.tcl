@@ -237,10 +237,14 @@ let aq = v(xc.xqp)\[2\]-v(xc.xqn)\[2\]
 alter @vs\[acmag\] = 0
 alter @iiji\[acmag\] = 1
 alter @iijq\[acmag\] = 1
-ac lin 1 1e6 1e6
-let zi = v(outip)-v(outin)
-let zq = v(outqp)-v(outqn)
-[cwrite {zt_i zi zt_q zq}]
+* 1 A into both TIA inputs at the IF (Zt) and at 2.4 GHz (the off path's input node impedance Z_x: C1 and the TIA,
+* its switches open; the static gain estimate in chain_run takes the on path's RF current as a / Z_x of the other deck)
+ac lin 3 1e6 2.4e9
+let zi = v(outip)\[0\]-v(outin)\[0\]
+let zq = v(outqp)\[0\]-v(outqn)\[0\]
+let xi = v(xc.xip)\[2\]-v(xc.xin)\[2\]
+let xq = v(xc.xqp)\[2\]-v(xc.xqn)\[2\]
+[cwrite {zt_i zi zt_q zq zx_i xi zx_q xq}]
 echo \"op_ok \$okall\" >> result.txt
 .endc"
 # Monte Carlo of the I/Q error: tb_chain_iq itself at tt_mm, one seed per run (.option seed=N; chain_run -set mc).

@@ -105,9 +105,13 @@ echo \\"rf_q_im $&t\\" >> result.txt
 alter @vs[acmag] = 0
 alter @iiji[acmag] = 1
 alter @iijq[acmag] = 1
-ac lin 1 1e6 1e6
-let zi = v(outip)-v(outin)
-let zq = v(outqp)-v(outqn)
+* 1 A into both TIA inputs at the IF (Zt) and at 2.4 GHz (the off path's input node impedance Z_x: C1 and the TIA,
+* its switches open; the static gain estimate in chain_run takes the on path's RF current as a / Z_x of the other deck)
+ac lin 3 1e6 2.4e9
+let zi = v(outip)[0]-v(outin)[0]
+let zq = v(outqp)[0]-v(outqn)[0]
+let xi = v(xc.xip)[2]-v(xc.xin)[2]
+let xq = v(xc.xqp)[2]-v(xc.xqn)[2]
 let t = real(zi)
 echo \\"zt_i_re $&t\\" >> result.txt
 let t = imag(zi)
@@ -116,5 +120,13 @@ let t = real(zq)
 echo \\"zt_q_re $&t\\" >> result.txt
 let t = imag(zq)
 echo \\"zt_q_im $&t\\" >> result.txt
+let t = real(xi)
+echo \\"zx_i_re $&t\\" >> result.txt
+let t = imag(xi)
+echo \\"zx_i_im $&t\\" >> result.txt
+let t = real(xq)
+echo \\"zx_q_re $&t\\" >> result.txt
+let t = imag(xq)
+echo \\"zx_q_im $&t\\" >> result.txt
 echo \\"op_ok $okall\\" >> result.txt
 .endc"}

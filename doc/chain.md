@@ -139,6 +139,16 @@ set by the LO gate drive's average; the LO-running gain transient (tb_chain_gain
 ss_1v62_125 -21.4 dB, ff_1v98_m40 -14.5 dB (limit -10 dB; worst margin 4.5 dB, ff). Not cross-checked against a
 switching-LO S11 on the chain (the front end's own static/switching cross-check is in doc/frontend.md).
 
+**Static estimate of the conversion gain (not the spec figure).** From the same decks: the on path's differential
+RF current is a / Z_x, with Z_x the path's input-node impedance at 2.4 GHz measured in the other deck (its switches
+open: C1 = 110 pF differential and the TIA, |Z_x| = 0.60 ohm); the 25 % LO switches the I+/I- pair as +1/0/-1/0, whose
+fundamental is 2 sqrt(2)/pi, so the IF current is sqrt(2)/pi = 0.450 of the RF amplitude; times |Zt|; per available
+input voltage (EMF / 2): G = 2 (sqrt(2)/pi) |a / Z_x| |Zt|. Measured: tt 41.27 dB, ss_1v62_125 40.47 dB, ff_1v98_m40
+41.82 dB (I and Q within 0.01 dB). It leaves out everything the switching adds (finite LO edges, the harmonic
+re-radiation of the N-path mixer, charge sharing at the transitions) and is optimistic: the front end's LO-running
+gain bench with the baseband stand-in gave 38.74 / 37.82 / 39.45 dB (doc/frontend.md), 2.5-2.6 dB lower. It does not
+hold the gain row; the LO-running transient on the chain (tb_chain_gain) does, and is to be compared with it once.
+
 ## Monte Carlo (`tb_chain_iq_mc`, `make chain-mc-ci` in CI with 30 seeds, `make chain-mc` 300)
 tb_chain_iq at tt_mm, 1.8 V, 27 C, one seed per run (`.option seed=N`: the same sample in both passes and both paths;
 N = 1..30 in CI). Both passes per seed and path (with mismatch the two paths' ops differ: the on switch carries the
