@@ -22,7 +22,7 @@ for {set i 0} {$i < [llength $argv]} {incr i} {
 set corners [expr {$cset eq "mc" ? [list [list mc_tt_1v80_27 tt_mm 1.80 27]] : $cset in {ci pvt45 vdd10} ? [corners::get $cset] : [list [corners::lookup [expr {$cset eq "tt" ? "tt_1v80_27" : $cset}]]]}]
 
 # keys each bench must produce (a missing or non-numeric one fails the run)
-set need {tb_chain_op {op_drift_mv cm_ring_mv chain_current chi hr_pair_i hr_ai_n hr_cg_n hr_sink_n hr_src_p hr_cg_p hr_ai_p hr_pair_q} tb_chain_gain {gain irr_sys_db} tb_chain_iq {irr_sys_db iq_gain_err_db iq_phase_err_deg} tb_chain_iq_mc {irr mc_samples}}
+set need {tb_chain_op {op_drift_mv cm_ring_mv chain_current chi hr_pair_i hr_ai_n hr_cg_n hr_sink_n hr_src_p hr_cg_p hr_ai_p hr_pair_q} tb_chain_gain {gain irr_sys_db} tb_chain_iq {irr_sys_db iq_gain_err_db iq_phase_err_deg gain_static_i_db gain_static_q_db} tb_chain_iq_mc {irr mc_samples}}
 
 # op validity (mV p-p in 0.3 us without stimulus; a true DC op moved <= 0.9 mV, transient-op snapshots of the oscillating
 # chain 50-800 mV) and in-place CM settling (mV p-p 2-3 us after a 20 mV VDD step;
@@ -346,6 +346,15 @@ foreach j $jobs {
         dict set vals s11_db $s11
         set f [open [file join $measdir tb_chain_s11__$name.meas] w]
         puts $f "bench tb_chain_s11\ncorner $name\n# from tb_chain_iq: worst of the I+ on and Q+ on states over 2.3-2.5 GHz\ns11 $s11"
+        close $f
+        # the static conversion-gain estimate, the worse path (cross-checked against the LO-running transient
+        # tb_chain_gain: doc/chain.md)
+        set gs missing
+        if {[dict get $vals op_ok] == 1 && [dict exists $vals gain_static_i_db] && [dict exists $vals gain_static_q_db]} {
+            set gs [expr {min([dict get $vals gain_static_i_db], [dict get $vals gain_static_q_db])}]
+        }
+        set f [open [file join $measdir tb_chain_gain_static__$name.meas] w]
+        puts $f "bench tb_chain_gain_static\ncorner $name\n# from tb_chain_iq: 2 (sqrt2/pi) |a/Z_x| |Zt|, the worse of I and Q\ngain $gs"
         close $f
     }
     set f [open [file join $measdir ${bench}__$name.meas] w]

@@ -144,7 +144,7 @@ VS rfs 0 dc 0 sin(0 {2*va} {flo+fif})
 .options method=gear
 .control
 [opctl]
-echo \"1m 1.25e6\" > gain.par
+echo \"1e-3 1.25e6\" > gain.par
 tran 5p 1.2u 0.8u
 let vi = v(outip)-v(outin)
 let vq = v(outqp)-v(outqn)

@@ -1,6 +1,7 @@
 # The chain (issue 6): tile schematic (chain = bgr + chain_bias + frontend + tia_i + tia_q) and its benches (doc/chain.md).
 # In CI: chain-op (chain current, chi, stack headroom, op validity and in-place CM settling at the CI corners), chain-iq
-# (static I/Q error and S11 at the CI corners) and chain-mc-ci (30-seed Monte Carlo of the I/Q error: the irr row).
+# (static I/Q error, S11 and the static conversion gain at the CI corners) and chain-mc-ci (30-seed Monte Carlo of the
+# I/Q error: the irr row).
 # Not in CI: chain-gain (the LO-running transient, > 1 h per corner), chain-mc (300 seeds), chain-corners.
 BLOCK_TESTS += chain-op chain-iq chain-mc-ci
 .PHONY: chain-sch chain-test chain-op chain-iq chain-iq-vdd chain-gain chain-mc chain-mc-ci chain-corners
@@ -18,7 +19,7 @@ chain-iq: chain-op
 chain-iq-vdd:
 	tclsh check/chain_run.tcl -set vdd10 -meas build/meas_vdd10 tb_chain_op
 	tclsh check/chain_run.tcl -set vdd10 -meas build/meas_vdd10 tb_chain_iq
-# conversion gain with the LO running (long: > 1 h per corner)
+# conversion gain with the LO running (long: ~1 h per corner); the cross-check of the static gain (doc/chain.md)
 chain-gain:
 	tclsh check/chain_run.tcl -set tt tb_chain_iq
 	tclsh check/chain_run.tcl -set tt tb_chain_gain

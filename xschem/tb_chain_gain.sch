@@ -138,7 +138,7 @@ echo \\"v_outip $&t\\" >> result.txt
 let t = v(outqp)
 echo \\"v_outqp $&t\\" >> result.txt
 
-echo \\"1m 1.25e6\\" > gain.par
+echo \\"1e-3 1.25e6\\" > gain.par
 tran 5p 1.2u 0.8u
 let vi = v(outip)-v(outin)
 let vq = v(outqp)-v(outqn)

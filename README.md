@@ -39,6 +39,6 @@ Long forms outside CI: `make mc` (300-seed Monte Carlo: reference, chain I/Q), `
 Per block: `make bgr-test`, `tia-test`, `fe-test`, `fe-s11`, `nf-test`, `chain-op`, `chain-iq`, `chain-iq-vdd`,
 `chain-mc-ci`, `chain-gain` (doc/bgr.md, tia.md, frontend.md, nf-method.md, chain.md say which are in CI and why the
 others are not yet). In CI: bgr-test, chain-op (chain current, chi, stack headroom, op validity, in-place CM settling),
-chain-iq (static I/Q error and the chain's S11), chain-mc-ci (30-seed Monte Carlo: the IRR row), fe-s11, tia-test,
+chain-iq (static I/Q error, the chain's S11 and static conversion gain), chain-mc-ci (30-seed Monte Carlo: the IRR row), fe-s11, tia-test,
 the planted faults. Not in CI because their rows fail: nf-test (NF 10.0-12.3 dB against 10 dB), fe-test (gain at
 ss_1v62_125).

@@ -139,15 +139,22 @@ set by the LO gate drive's average; the LO-running gain transient (tb_chain_gain
 ss_1v62_125 -21.4 dB, ff_1v98_m40 -14.5 dB (limit -10 dB; worst margin 4.5 dB, ff). Not cross-checked against a
 switching-LO S11 on the chain (the front end's own static/switching cross-check is in doc/frontend.md).
 
-**Static estimate of the conversion gain (not the spec figure).** From the same decks: the on path's differential
-RF current is a / Z_x, with Z_x the path's input-node impedance at 2.4 GHz measured in the other deck (its switches
-open: C1 = 110 pF differential and the TIA, |Z_x| = 0.60 ohm); the 25 % LO switches the I+/I- pair as +1/0/-1/0, whose
-fundamental is 2 sqrt(2)/pi, so the IF current is sqrt(2)/pi = 0.450 of the RF amplitude; times |Zt|; per available
-input voltage (EMF / 2): G = 2 (sqrt(2)/pi) |a / Z_x| |Zt|. Measured: tt 41.27 dB, ss_1v62_125 40.47 dB, ff_1v98_m40
-41.82 dB (I and Q within 0.01 dB). It leaves out everything the switching adds (finite LO edges, the harmonic
-re-radiation of the N-path mixer, charge sharing at the transitions) and is optimistic: the front end's LO-running
-gain bench with the baseband stand-in gave 38.74 / 37.82 / 39.45 dB (doc/frontend.md), 2.5-2.6 dB lower. It does not
-hold the gain row; the LO-running transient on the chain (tb_chain_gain) does, and is to be compared with it once.
+**Conversion gain, static form (holds the gain row in CI: `tb_chain_gain_static__<corner>.meas`).** From the same
+decks: the on path's differential RF current is a / Z_x, with Z_x the path's input-node impedance at 2.4 GHz measured
+in the other deck (its switches open: C1 = 110 pF differential and the TIA, |Z_x| = 0.60 ohm); the 25 % LO switches
+the I+/I- pair as +1/0/-1/0, whose fundamental is 2 sqrt(2)/pi, so the IF current is sqrt(2)/pi = 0.450 of the RF
+amplitude; times |Zt|; per available input voltage (EMF / 2): G = 2 (sqrt(2)/pi) |a / Z_x| |Zt|. The row holds the
+worse of I and Q. Measured: tt 41.27 dB, ss_1v62_125 40.47 dB, ff_1v98_m40 41.82 dB (I and Q within 0.01 dB); limit
+38 dB (brief 38): worst margin 2.47 dB (ss).
+
+**Cross-check against the LO-running transient (`tb_chain_gain`, `make chain-gain`, not in CI).** The chain with the
+ideal 25 % LO (15 ps edges), a 1 mV available tone at LO + 1.25 MHz, pinned at the I deck's op at t = 0 (pin current
+8.5 nA), 1.2 us of transient, the last 0.4 us fitted by a sine per output (gear; 55 min at tt on one process). At tt:
+gain 41.47 dB (I 41.51, Q 41.47), I/Q gain error -0.04 dB and phase error 0.05 deg, i.e. IRR 52.1 dB with the LO
+switching. Static form minus transient: -0.20 dB (static 41.27 dB): the static form is slightly pessimistic at tt.
+SSFF_XCHECK
+(The front end's own gain bench, with a baseband stand-in load, gave 38.74 / 37.82 / 39.45 dB; the chain's real TIA
+input is the lower impedance, hence more gain.)
 
 ## Monte Carlo (`tb_chain_iq_mc`, `make chain-mc-ci` in CI with 30 seeds, `make chain-mc` 300)
 tb_chain_iq at tt_mm, 1.8 V, 27 C, one seed per run (`.option seed=N`: the same sample in both passes and both paths;
@@ -170,13 +177,13 @@ figure exactly (60.17 dB, 0.107 deg), so the MC is centred on the systematic poi
 run.
 
 ## Short
-- Conversion gain on the chain: only the LO-running transient measures it (tb_chain_gain, > 1 h per corner, not in
-  CI); run at tt this session, result below if it finished. No static form of the gain yet.
+- Conversion gain: held in CI by the static form, cross-checked against the LO-running transient at tt (0.20 dB);
+  the transient takes ~1 h per corner and is not in CI.
 - NF (doc/nf-method.md, not in CI): 10.97 dB (tt), 12.29 dB (ss_1v62_125), 10.03 dB (ff_1v98_m40) against 10 dB, by
   both methods within 0.26 dB: the row FAILS at all three corners.
 - IIP3, compression and the TIA loops in place: not run on the chain. S11 is the static form only.
-- IRR: the static form's sensitivity to the switch well bias (above) means the switching case should be checked
-  against it at more than one corner.
+- IRR: the static form's sensitivity to the switch well bias (above): the switching case gave 52.1 dB at tt against
+  the static 60.2 dB (both far above 30 dB); the MC is on the static form.
 - 45 PVT points of the op: valid at 34 only; CM settling fails at sf_1v62_m40 and ss_1v98_27; PMOS AI headroom
   negative at three hot high-VDD points (above).
 - Planted fault `chain_cmfb1q_cap_small` (check/faults/*.pending, NOT in CI): cmfb1_q's cmref capacitor back to 1
