@@ -152,7 +152,11 @@ ideal 25 % LO (15 ps edges), a 1 mV available tone at LO + 1.25 MHz, pinned at t
 8.5 nA), 1.2 us of transient, the last 0.4 us fitted by a sine per output (gear; 55 min at tt on one process). At tt:
 gain 41.47 dB (I 41.51, Q 41.47), I/Q gain error -0.04 dB and phase error 0.05 deg, i.e. IRR 52.1 dB with the LO
 switching. Static form minus transient: -0.20 dB (static 41.27 dB): the static form is slightly pessimistic at tt.
-SSFF_XCHECK
+At the extremes (same bench, about 1 h each): ss_1v62_125 40.64 dB (I/Q -0.05 dB, 0.14 deg; IRR 50.6 dB), static
+40.47 dB, difference -0.17 dB; ff_1v98_m40 42.00 dB (-0.03 dB, 0.10 deg; IRR 53.4 dB), static 41.82 dB, difference
+-0.18 dB. So the static form reads 0.17-0.20 dB below the switching one at all three corners. Its optimism from
+ideal switching is outweighed by the transient's extra gain, which is not modelled here; the row it holds is on the
+safe side.
 (The front end's own gain bench, with a baseband stand-in load, gave 38.74 / 37.82 / 39.45 dB; the chain's real TIA
 input is the lower impedance, hence more gain.)
 
@@ -177,8 +181,8 @@ figure exactly (60.17 dB, 0.107 deg), so the MC is centred on the systematic poi
 run.
 
 ## Short
-- Conversion gain: held in CI by the static form, cross-checked against the LO-running transient at tt (0.20 dB);
-  the transient takes ~1 h per corner and is not in CI.
+- Conversion gain: held in CI by the static form, cross-checked against the LO-running transient at all three CI
+  corners (static 0.17-0.20 dB lower); the transient takes ~1 h per corner and is not in CI.
 - NF (doc/nf-method.md, not in CI): 10.97 dB (tt), 12.29 dB (ss_1v62_125), 10.03 dB (ff_1v98_m40) against 10 dB, by
   both methods within 0.26 dB: the row FAILS at all three corners.
 - IIP3, compression and the TIA loops in place: not run on the chain. S11 is the static form only.
