@@ -63,12 +63,14 @@ proc driftok {vals} {
     expr {[dict exists $vals op_drift_mv] && [string is double -strict [dict get $vals op_drift_mv]]
           && [dict get $vals op_drift_mv] >= 0 && [dict get $vals op_drift_mv] <= $::drift_max}
 }
-# a two-pass deck: pass-1 op sane, pass-2 op sane and pinned with pin currents below pin_max_na
-proc passok {g} {
+# a pinned deck's result.txt with op_ok = its own sanity verdict and pin currents within pin_max_na (pin_max_na: the
+# largest, nA; the op.raw is read once)
+proc pathvals {g} {
     set v [readvals $g]; set pm [pinmax [rawop [file join $g op.raw]]]
-    expr {[dict exists $v op_ok] && [dict get $v op_ok] == 1 && $pm >= 0 && $pm <= $::pin_max_na}
+    set ok [expr {[dict exists $v op_ok] && [dict get $v op_ok] == 1 && $pm >= 0 && $pm <= $::pin_max_na}]
+    dict merge $v [dict create op_ok $ok pin_max_na [format %.3g $pm]]
 }
-proc pathvals {g} { dict merge [readvals $g] [dict create op_ok [passok $g] pin_max_na [format %.3g [pinmax [rawop [file join $g op.raw]]]]] }
+proc passok {g} { dict get [pathvals $g] op_ok }
 proc validop {vals} { expr {[dict exists $vals op_ok] && [dict get $vals op_ok] == 1 && [driftok $vals]} }
 # Seed: the chain's op at tt_1v80_27 (tb_chain_op), whose node voltages become nodesets (ns.inc) for every other
 # corner and bench (continuation from a known sane state: plain .op from the nominal nodesets fails at ff_1v98_m40).
@@ -170,11 +172,11 @@ foreach bench $benches {
     }
 }
 # Two-pass operating point for the small-signal benches (why: check/chain_tb.tcl, "One operating point for every
-# analysis"). Pass 1 runs the deck's control up to its "* pass1-end" line (the checked op, written to op.raw); pass 2
-# ties every circuit node to its pass-1 voltage by a bench source through 1 MH (pins.inc). The pass-2 op's pin currents
-# must stay below pin_max_na: the pinned op is then a solution of the circuit without pins to within Newton's own
-# tolerance and the first pass's gmin (a wrong solution shows uA to mA). 20 nA into the highest DC node impedance of
-# the tile (the CMFB input dividers, ~400 kohm) moves that node by < 8 mV; at tt the largest pin carries 1.2 nA.
+# analysis"). Pass 1 finds the deck's op (settlejob, else pass1job: the deck's control up to its "* pass1-end" line),
+# written to op.raw; pass 2 ties every circuit node to it by a bench source through 1 MH (pins.inc). The pass-2 op's
+# pin currents must stay below pin_max_na: the pinned op is then a solution of the circuit without pins to within
+# Newton's own tolerance (a wrong solution shows uA to mA). 20 nA into the highest DC node impedance of the tile (the
+# CMFB input dividers, ~400 kohm) moves that node by < 8 mV.
 set twopass {tb_chain_iq tb_chain_iq_mc}
 set pin_max_na 20.0
 proc pass1tail {} { return "echo \"op_ok \$okall\" > result.txt\n" }
@@ -200,17 +202,20 @@ proc settlejob {key g deck src sub} {
     set f [open [file join $g $deck]]; set t [read $f]; close $f
     set t "[string range $t 0 [string first .control $t]-1].control\ntran 10n 8u 7u\nset filetype=ascii\nwrite op.raw\necho \"op_ok 1\" > result.txt\n.endc[string range $t [string last .endc $t]+5 end]"
     set f [open [file join $st $deck] w]; puts $f $t; close $f
-    set f [open [file join $g corner.inc]]; set inc [read $f]; close $f
-    set inc [join [lsearch -all -inline -not -glob [split $inc \n] .nodeset*] \n]
+    set inc [incnons $g]
     set f [open [file join $st corner.inc] w]; puts $f "[string map {".include pins.inc" ""} $inc]\n.include spins.inc"; close $f
     set f [open [file join $st spins.inc] w]; puts $f [pins [rawop $src] 1]; close $f
     return [list $key/$sub $st $deck]
 }
+# corner.inc of a deck without its .nodeset lines (a pinned or settled deck starts from its pins)
+proc incnons {g} {
+    set f [open [file join $g corner.inc]]; set inc [read $f]; close $f
+    join [lsearch -all -inline -not -glob [split $inc \n] .nodeset*] \n
+}
 proc p1ok {p} { set v [readvals $p]; expr {[dict exists $v op_ok] && [dict get $v op_ok] == 1 && [file exists [file join $p op.raw]]} }
 # pass 2 of a deck: pins at the op in <src>/op.raw
 proc pinto {g src} {
-    set f [open [file join $g corner.inc]]; set inc [read $f]; close $f
-    set inc [join [lsearch -all -inline -not -glob [split $inc \n] .nodeset*] \n]
+    set inc [incnons $g]
     if {![string match "*.include pins.inc*" $inc]} { append inc "\n.include pins.inc" }
     set f [open [file join $g corner.inc] w]; puts $f $inc; close $f
     set f [open [file join $g pins.inc] w]
@@ -315,7 +320,7 @@ foreach j $jobs {
         set vals [dict merge [dict create op_ok 1] [chainpost::mcreduce $seeds [file join $d mc_iq.txt]]]
     } else {
         set vals [readvals $d]
-        if {$bench eq "tb_chain_gain"} { dict set vals op_ok [passok $d]; dict set vals pin_max_na [format %.3g [pinmax [rawop [file join $d op.raw]]]] }
+        if {$bench eq "tb_chain_gain"} { set vals [pathvals $d] }
     }
     if {$bench eq "tb_chain_op"} {
         dict set vals op_gmin 1e-12

@@ -192,11 +192,12 @@ BG270 xc.bwq xc.xfe.xm.g270 I = 0.1*(v(xc.bwq) - {0.25*vdd} - v(xc.xfe.xm.g270))
 # Each .ac/.noise re-solves the op, and the chain has many DC solutions for Newton to land on (the kit's xhigh_po
 # body expression is non-physical outside the rails; from nodesets, gmin and source stepping wander): at tt the same
 # printed node voltages came with a dead OTA in the .ac (Zt 5 ohm), and even nodesets on every node with 12 digits did
-# not hold. So chain_run runs each deck twice. Pass 1: the control up to "* pass1-end": an op with retries until a
-# sanity test on the stack, TIA inputs/outputs and second-stage nodes passes (okexpr); every node voltage is written.
-# Pass 2: every circuit node is tied to its pass-1 voltage by a bench source through 1 MH (chain_run's pins.inc): at DC
-# this fixes the op to the pass-1 solution; the pin currents (pin_max_na) prove it is a solution of the unpinned circuit;
-# at 1 MHz and above each pin is > 6 Tohm, so the small-signal and noise analyses see the circuit alone.
+# not hold. So chain_run runs each deck twice. Pass 1 finds the op: settled from the corner's chain op (chain_run
+# settlejob) or, without one, the control up to "* pass1-end": an op with retries until a sanity test on the stack, TIA
+# inputs/outputs and second-stage nodes passes (okexpr); every node voltage is written. Pass 2: every circuit node is
+# tied to its pass-1 voltage by a bench source through 1 MH (chain_run's pins.inc): at DC this fixes the op to the
+# pass-1 solution; the pin currents (pin_max_na) prove it is a solution of the unpinned circuit; at 1 MHz and above
+# each pin is > 6 Tohm, so the small-signal and noise analyses see the circuit alone.
 set okexpr {let ok = (v(xc.xip) gt 0.3) and (v(xc.xip) lt v(vdd)-0.3) and (v(xc.xqp) gt 0.3) and (v(xc.xqp) lt v(vdd)-0.3) and (abs(v(xc.xip)-v(xc.xin)) lt 0.05) and (abs(v(xc.xqp)-v(xc.xqn)) lt 0.05) and (v(outip) gt 0.3) and (v(outip) lt v(vdd)-0.3) and (v(outqp) gt 0.3) and (v(outqp) lt v(vdd)-0.3) and (abs(v(outip)-v(outin)) lt 0.05) and (abs(v(outqp)-v(outqn)) lt 0.05) and (v(xc.xti.xa.o2p) gt 0.15) and (v(xc.xti.xa.o2p) lt v(vdd)-0.15) and (v(xc.xtq.xa.o2p) gt 0.15) and (v(xc.xtq.xa.o2p) lt v(vdd)-0.15) and (abs(v(xc.xti.xa.o2p)-v(xc.xti.xa.o2n)) lt 0.05) and (abs(v(xc.xtq.xa.o2p)-v(xc.xtq.xa.o2n)) lt 0.05) and (v(xc.d1ip) lt v(vdd)-0.1) and (v(xc.d1ip) gt v(vdd)-0.5) and (v(xc.d1qp) gt 0.1) and (v(xc.d1qp) lt 0.6) and (v(inp) gt 0.1) and (v(inp) lt 0.4)}
 # Control state lives in ngspice variables (set), not vectors: a vector belongs to the plot of the analysis that made it.
 # control lines: variable <var> = <var> + 1
