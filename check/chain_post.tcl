@@ -70,3 +70,15 @@ namespace eval chainpost {
         return $d
     }
 }
+# amplitude of the frequency fr in samples x(t) on a uniform grid (ngspice linearize) over
+# [t0, t1] with a Hann window: 2 |sum x w e^{-j w t}| / sum w
+proc chainpost::hannamp {t x t0 t1 fr} {
+    set pi [expr {acos(-1)}]; set re 0.0; set im 0.0; set sw 0.0
+    foreach tt $t xx $x {
+        if {$tt < $t0 || $tt > $t1} continue
+        set w [expr {0.5 - 0.5*cos(2*$pi*($tt-$t0)/($t1-$t0))}]
+        set sw [expr {$sw + $w}]
+        set re [expr {$re + $xx*$w*cos(2*$pi*$fr*$tt)}]; set im [expr {$im + $xx*$w*sin(2*$pi*$fr*$tt)}]
+    }
+    expr {$sw > 0 ? 2*hypot($re, $im)/$sw : 0.0}
+}

@@ -22,7 +22,7 @@ for {set i 0} {$i < [llength $argv]} {incr i} {
 set corners [expr {$cset eq "mc" ? [list [list mc_tt_1v80_27 tt_mm 1.80 27]] : $cset in {ci pvt45 vdd10} ? [corners::get $cset] : [list [corners::lookup [expr {$cset eq "tt" ? "tt_1v80_27" : $cset}]]]}]
 
 # keys each bench must produce (a missing or non-numeric one fails the run)
-set need {tb_chain_op {op_drift_mv cm_ring_mv chain_current chi hr_pair_i hr_ai_n hr_cg_n hr_sink_n hr_src_p hr_cg_p hr_ai_p hr_pair_q} tb_chain_gain {gain irr_sys_db} tb_chain_iq {irr_sys_db iq_gain_err_db iq_phase_err_deg gain_static_i_db gain_static_q_db} tb_chain_iq_mc {irr mc_samples}}
+set need {tb_chain_op {op_drift_mv cm_ring_mv chain_current chi hr_pair_i hr_ai_n hr_cg_n hr_sink_n hr_src_p hr_cg_p hr_ai_p hr_pair_q} tb_chain_gain {gain irr_sys_db} tb_chain_iq {irr_sys_db iq_gain_err_db iq_phase_err_deg gain_static_i_db gain_static_q_db} tb_chain_iq_mc {irr mc_samples} tb_chain_iip3 {iip3_oob iip3_slope}}
 
 # op validity (mV p-p in 0.3 us without stimulus; a true DC op moved <= 0.9 mV, transient-op snapshots of the oscillating
 # chain 50-800 mV) and in-place CM settling (mV p-p 2-3 us after a 20 mV VDD step;
@@ -117,13 +117,59 @@ if {[llength [lsearch -all -inline -not -exact $benches tb_chain_op]] == [llengt
 }
 # the LO-running transient is long by nature (doc/chain.md): 3 h
 if {"tb_chain_gain" in $benches} { set ngs::timeout 10800 }
+if {"tb_chain_iip3" in $benches} { set ngs::timeout [expr {max($ngs::timeout, 1800)}] }
+# ---- IIP3 of the chain, two tones 200 MHz out of band (static LO, short form; doc/chain.md "IIP3"): the I deck of
+# tb_chain_iq with I+ on, held at its settled op (pass 1 of tb_chain_iq at the corner, make chain-iq first) by the
+# switch pins released at 10 ns; EMF tones at 2.6 and 2.8 GHz, IM3 (2 f1 - f2) at 2.4 GHz in the I half's RF current
+# (the differential voltage across C1, as a in tb_chain_iq); Hann window over 30-50 ns (four periods of the 200 MHz
+# grid; settled to 3 % by 30 ns). One deck per level (available power per tone, dBm); IIP3 referred to the input by the
+# in-band a at 2.4 GHz of tb_chain_iq (same deck, same op).
+# a pass-1 folder with a checked op
+proc p1ok {p} { set v [readvals $p]; expr {[dict exists $v op_ok] && [dict get $v op_ok] == 1 && [file exists [file join $p op.raw]]} }
+set ip3_levels {-24 -18}
+set ip3_win {30e-9 50e-9}
+proc ip3amp {dbm} { expr {sqrt(8*50*pow(10, $dbm/10.0)*1e-3)} }
+proc ip3jobs {d deck c} {
+    global root ip3_levels ip3_win
+    lassign $c name proc vdd temp
+    set src [file join $root build chain tb_chain_iq $name i p1]
+    set out {}
+    set k 0
+    foreach lv $ip3_levels {
+        set g [file join $d l$k]; file mkdir $g
+        foreach old [glob -nocomplain -directory $g *.txt *.dat *.raw *.inc] { file delete $old }
+        set a [ip3amp $lv]
+        set ctl ".control
+option method=gear
+echo \"op_ok [p1ok $src]\" > result.txt
+echo \"level_dbm $lv\" >> result.txt
+"
+        append ctl "alter @vs\[sin\] = \[ 0 $a 2.6e9 \]\nalter @vs2\[sin\] = \[ 0 $a 2.8e9 \]\n"
+        append ctl "tran 2p [lindex $ip3_win 1] [lindex $ip3_win 0]\nlinearize v(xc.xip) v(xc.xin)\nlet x = v(xc.xip) - v(xc.xin)\nwrdata ip3.dat x\n.endc"
+        set t "[string range $deck 0 [string first .control $deck]-1]$ctl[string range $deck [string last .endc $deck]+5 end]"
+        set f [open [file join $g tb_chain_iip3.spice] w]; puts $f $t; close $f
+        set f [open [file join $g corner.inc] w]
+        puts $f "* corner $name, I+ on, tone level $lv dBm\n.lib $ngs::lib $proc\n.param vdd=$vdd form=0 iqi=1 nmc=0\n.temp $temp\n.include spins.inc"
+        close $f
+        set f [open [file join $g spins.inc] w]
+        puts $f [expr {[p1ok $src] ? [pins [rawop [file join $src op.raw] 1] 1] : "* no pass-1 op of tb_chain_iq at $src: run make chain-iq first"}]
+        close $f
+        lappend out [list tb_chain_iip3/$name/l$k $g tb_chain_iip3.spice]
+        incr k
+    }
+    return $out
+}
 set jobs {}
 foreach bench $benches {
     # the Monte Carlo of the I/Q error runs the static I/Q bench itself, one seed per run
-    set deck [netlist [expr {$bench eq "tb_chain_iq_mc" ? "tb_chain_iq" : $bench}]]
+    set deck [netlist [expr {$bench in {tb_chain_iq_mc tb_chain_iip3} ? "tb_chain_iq" : $bench}]]
     foreach c $corners {
         lassign $c name proc vdd temp
         set d [file join $root build chain $bench $name]
+        if {$bench eq "tb_chain_iip3"} {
+            foreach j [ip3jobs $d $deck $c] { lappend jobs $j }
+            continue
+        }
         file mkdir $d
         foreach old [glob -nocomplain -directory $d *.txt *.dat *.raw] { file delete $old }
         set f [open [file join $d $bench.spice] w]; puts $f $deck; close $f
@@ -212,7 +258,6 @@ proc incnons {g} {
     set f [open [file join $g corner.inc]]; set inc [read $f]; close $f
     join [lsearch -all -inline -not -glob [split $inc \n] .nodeset*] \n
 }
-proc p1ok {p} { set v [readvals $p]; expr {[dict exists $v op_ok] && [dict get $v op_ok] == 1 && [file exists [file join $p op.raw]]} }
 # pass 2 of a deck: pins at the op in <src>/op.raw
 proc pinto {g src} {
     set inc [incnons $g]
@@ -279,6 +324,39 @@ if {[llength $stjobs]} {
     if {[llength $rerun]} { ngs::run $rerun }
 }
 set bad 0
+# IIP3 from the level decks: IM3 and f1 amplitudes (Hann-windowed DFT of the I half's RF voltage), input-referred by
+# the in-band a; iip3_oob = the lower of the levels' figures; the IM3 slope between the levels must lie in 2.7-3.3
+# (else the levels are not in the small-signal region, or IM3 is numerical noise: the figure is not reported)
+proc ip3vals {d iq} {
+    global ip3_levels ip3_win
+    set out [dict create op_ok 0]
+    if {![dict exists $iq rf_i_re] || ![string is double -strict [dict get $iq rf_i_re]]} { return $out }
+    set a [expr {hypot([dict get $iq rf_i_re], [dict get $iq rf_i_im])}]
+    set ok 1; set ips {}; set im3s {}; set k 0
+    foreach lv $ip3_levels {
+        set g [file join $d l$k]; incr k
+        set v [readvals $g]
+        if {![dict exists $v op_ok] || [dict get $v op_ok] != 1 || ![file exists [file join $g ip3.dat]]} { set ok 0; continue }
+        set f [open [file join $g ip3.dat]]; set t {}; set x {}
+        foreach l [split [read $f] \n] { if {[llength $l] >= 2} { lappend t [lindex $l 0]; lappend x [lindex $l 1] } }
+        close $f
+        set im3 [chainpost::hannamp $t $x {*}$ip3_win 2.4e9]; set f1 [chainpost::hannamp $t $x {*}$ip3_win 2.6e9]
+        if {$im3 <= 0} { set ok 0; continue }
+        set A [ip3amp $lv]
+        set aip3 [expr {sqrt($A**3*$a/$im3)}]
+        set ip [expr {10*log10($aip3**2/400.0/1e-3)}]
+        dict set out iip3_dbm_at_[string map {- m} $lv] [format %.3f $ip]
+        dict set out f1_gain_db_at_[string map {- m} $lv] [format %.3f [expr {20*log10($f1/$A)}]]
+        lappend ips $ip; lappend im3s $im3
+    }
+    dict set out ip3_a_db [format %.3f [expr {20*log10($a)}]]
+    if {!$ok || [llength $ips] < 2} { return $out }
+    set slope [expr {20*log10([lindex $im3s 1]/[lindex $im3s 0])/([lindex $ip3_levels 1]-[lindex $ip3_levels 0])}]
+    dict set out op_ok 1
+    dict set out iip3_slope [format %.3f $slope]
+    dict set out iip3_oob [expr {$slope >= 2.7 && $slope <= 3.3 ? [format %.3f [tcl::mathfunc::min {*}$ips]] : "slope"}]
+    return $out
+}
 # I/Q from the two static decks: H_I = a_I Zt_I (I+ on), H_Q = a_Q Zt_Q (Q+ on); IRR etc. in chainpost::iqerr
 proc iqcombine {vi vq} {
     set out [dict create op_ok 0]
@@ -305,11 +383,14 @@ proc iqcombine {vi vq} {
 foreach j $jobs {
     lassign $j key d
     lassign [split $key /] bench name variant
-    if {$variant ne "" && !($bench eq "tb_chain_iq" && $variant eq "i") && !($bench eq "tb_chain_iq_mc" && $variant eq "s1_i")} continue
+    if {$variant ne "" && !($bench eq "tb_chain_iq" && $variant eq "i") && !($bench eq "tb_chain_iq_mc" && $variant eq "s1_i") && !($bench eq "tb_chain_iip3" && $variant eq "l0")} continue
     if {$bench eq "tb_chain_iq"} {
         set d [file dirname $d]; set key $bench/$name
         set vi [pathvals [file join $d i]]; set vq [pathvals [file join $d q]]
         set vals [dict merge [iqcombine $vi $vq] [dict create pin_max_na_i [dict get $vi pin_max_na] pin_max_na_q [dict get $vq pin_max_na]]]
+    } elseif {$bench eq "tb_chain_iip3"} {
+        set d [file dirname $d]; set key $bench/$name
+        set vals [ip3vals $d [readvals [file join $root build chain tb_chain_iq $name i]]]
     } elseif {$bench eq "tb_chain_iq_mc"} {
         # every seed: I/Q error from its two decks (an invalid op leaves the seed without a result: mc_bad)
         set d [file dirname $d]; set key $bench/$name

@@ -16,10 +16,11 @@ proc symsub {sym name portnets} {
 # ---- chain_bias: kit devices only. Inputs: one reference sink current (iref_n: the bandgap pulls ~4.6 uA out of it)
 # and one source current (iref_p: the bandgap pushes ~4.6 uA into it). Outputs: the LNTA gate voltages.
 # Each LNTA half has a replica stack, one finger of the cell's devices at the cell's current per finger:
-#   NMOS: sink finger (15/0.25 nf 3, gate vbsn) under a CG finger (3.625/0.15, gate vbn) at in_cg/8 = 87.5 uA;
+#   NMOS: sink 8/1 nf 2 (1/8 of the cell's 64/1, gate vbsn) under a CG finger (3.625/0.15, gate vbn) at in_cg/8 = 87.5 uA;
 #   PMOS: source finger (5/0.15, gate vbsp) over a CG finger (5.075/0.15, gate vbp) at ip_cg/40 = 13.25 uA.
 # The CG finger's gate is its drain through 0.2 V (R x I), so it runs at VDS = VGS - 0.2 V (the cell's VDS ~0.7 V),
-# and a small OTA drives the sink (source) gate so the replica's source node sits 0.2 V from its rail, as in the cell.
+# and a small OTA drives the sink (source) gate so the replica's source node sits 0.4 V above VSS (NMOS; round 4, for
+# a low-gm long sink, doc/frontend.md) or 0.2 V below VDD (PMOS), as in the cell.
 # CMFB1 target of the stacked I first stage: vref1_i = 0.645 VDD (d1 = VDD - 0.23..0.28 V), so the NMOS AI drain keeps
 # the stack's headroom at every supply. Q: vref1_q = 0.511 VDD (0.92 V at 1.8 V: d1 = vref1 x 7/15 = 0.43 V) from its
 # own string, sized with tia_q's CMFB1 input divider (387 kohm to VSS) as its load.
@@ -32,18 +33,18 @@ sch::fet n MND 4 2 1 1   iref_p iref_p VSS VSS
 sch::fet p MPRN 76 2 19 1 vbn iref_n VDD VDD
 sch::res RN 0p69 0.60 1 vbn rnd VSS
 sch::fet n MCGN 3.625 0.15 1 1 rnd vbn rns VSS
-sch::fet n MSKN 15 0.25 3 1  rns vbsn VSS VSS
+sch::fet n MSKN 8 1 2 1  rns vbsn VSS VSS
 # PMOS replica: 13.25 uA out of vbp to VSS (NMOS copy x2.9 as 4 x 2.9/2), 0.2 V across RP from the CG finger's drain
 sch::fet n MNRP 11.6 2 4 1 vbp iref_p VSS VSS
 sch::res RP 0p35 2.05 1 rpd vbp VSS
 sch::fet p MCGP 5.075 0.15 1 1 rpd vbp rps VDD
 sch::fet p MSRP 5 0.15 1 1   rps vbsp VDD VDD
-# 0.2 V references: 4.6 uA copies into 43 kohm (xhigh_po 0.35 x 5.8)
+# source-level references: 4.6 uA copies into 86 kohm (v02: 0.4 V, xhigh_po 0.35 x 11.6) and 43 kohm (vd02: VDD - 0.2 V)
 sch::fet p MPR2 4 2 1 1      v02 iref_n VDD VDD
-sch::res R02 0p35 5.8 1 v02 VSS VSS
+sch::res R02 0p35 11.6 1 v02 VSS VSS
 sch::fet n MNR2 4 2 1 1      vd02 iref_p VSS VSS
 sch::res RD02 0p35 5.8 1 VDD vd02 VSS
-# OTA N (PMOS pair, inputs near 0.2 V): drives vbsn up when rns is above v02
+# OTA N (PMOS pair, inputs near 0.4 V): drives vbsn up when rns is above v02
 sch::fet p MTN 8 2 2 1       tn iref_n VDD VDD
 sch::fet p MAN1 8 1 2 1      an1 rns tn VDD
 sch::fet p MAN2 8 1 2 1      vbsn v02 tn VDD

@@ -18,7 +18,7 @@ LP p1 0 {lsec/2}
 LS s1 inn {lsec}
 RLS inp s1 {rsec}
 KB LP LS {kb}
-.nodeset v(inp)=0.2 v(inn)=0.2 v(xc.xfe.xl.spp)={vdd-0.2} v(xc.xfe.xl.spn)={vdd-0.2}
+.nodeset v(xc.xfe.xl.snp)=0.5 v(xc.xfe.xl.snn)=0.5 v(inp)=0.5 v(inn)=0.5 v(xc.xfe.xl.spp)={vdd-0.2} v(xc.xfe.xl.spn)={vdd-0.2}
 }
 # The kit xhigh_po body resistance turns negative far outside the rails, so Newton can land in non-physical states
 # (a TIA input at -1.4 V was seen): nodesets at the nominal levels and an op sanity check with source- and
@@ -72,7 +72,7 @@ proc opctl {} {
     global stack
     set chk "op\nlet ok = 0\nlet ok = (v(xc.xip) gt 0.3) and (v(xc.xip) lt v(vdd)-0.3) and (v(xc.xqp) gt 0.3) and (v(xc.xqp) lt v(vdd)-0.3)"
     append chk " and (abs(v(xc.xip)-v(xc.xin)) lt 0.05) and (abs(v(xc.xqp)-v(xc.xqn)) lt 0.05) and (v(xc.d1ip) lt v(vdd)-0.1) and (v(xc.d1qp) gt 0.1)"
-    append chk " and (v(xc.d1ip) gt v(vdd)-0.5) and (v(xc.d1qp) lt 0.6) and (v(inp) gt 0.1) and (v(inp) lt 0.4)\n"
+    append chk " and (v(xc.d1ip) gt v(vdd)-0.5) and (v(xc.d1qp) lt 0.6) and (v(xc.xfe.xl.snp) gt 0.25) and (v(xc.xfe.xl.snp) lt 0.6)\n"
     set s "let meth = 1\n$chk"
     append s "if ok eq 0\n  option noopiter gminsteps=0\n  let meth = 2\n  $chk\nend\n"
     append s "if ok eq 0\n  option noopiter gminsteps=20 srcsteps=0\n  let meth = 3\n  $chk\nend\n"
@@ -90,7 +90,7 @@ proc opctl {} {
     foreach {n p t} $stack {
         append s "let h = abs([dev $p $t]\[vds\]) - abs([dev $p $t]\[vdsat\])\necho \"hr_$n \$&h\" >> result.txt\n"
     }
-    foreach v {vbg xc.vbn xc.vbp xc.vbsn xc.vbsp xc.d1ip xc.d1qp inp xc.xfe.xl.spp xc.xip xc.xqp outip outqp} {
+    foreach v {vbg xc.vbn xc.vbp xc.vbsn xc.vbsp xc.d1ip xc.d1qp xc.xfe.xl.snp xc.xfe.xl.spp xc.xip xc.xqp outip outqp} {
         append s "let t = v($v)\necho \"v_[string map {xc. {} . _} $v] \$&t\" >> result.txt\n"
     }
     return $s
@@ -159,8 +159,10 @@ wrdata gain.dat vi vq
 #   at fif, out = Zt_I, Zt_Q. H = a Zt per path; g = |H_Q/H_I|, theta = arg(H_Q/H_I) (the 90 deg come from the ideal LO);
 #   IRR = 10 log((1 + 2 g cos theta + g^2)/(1 - 2 g cos theta + g^2)). DC offsets: differential outputs at the op.
 #   Cross-checked against the LO-running transient (tb_chain_gain, systematic) in doc/chain.md.
+#   VS2 and the sine parts of VS (amplitude 0 here) are the two tones of the chain's IIP3 (chain_run, tb_chain_iip3).
 set iqsrc {
-VS rfs 0 dc 0 ac 1
+VS rfs rfs2 dc 0 ac 1 sin(0 0 2.6e9)
+VS2 rfs2 0 dc 0 sin(0 0 2.8e9)
 IIJI xc.xip xc.xin dc 0 ac 0
 IIJQ xc.xqp xc.xqn dc 0 ac 0
 .param fif=1e6
@@ -198,7 +200,7 @@ BG270 xc.bwq xc.xfe.xm.g270 I = 0.1*(v(xc.bwq) - {0.25*vdd} - v(xc.xfe.xm.g270))
 # tied to its pass-1 voltage by a bench source through 1 MH (chain_run's pins.inc): at DC this fixes the op to the
 # pass-1 solution; the pin currents (pin_max_na) prove it is a solution of the unpinned circuit; at 1 MHz and above
 # each pin is > 6 Tohm, so the small-signal and noise analyses see the circuit alone.
-set okexpr {let ok = (v(xc.xip) gt 0.3) and (v(xc.xip) lt v(vdd)-0.3) and (v(xc.xqp) gt 0.3) and (v(xc.xqp) lt v(vdd)-0.3) and (abs(v(xc.xip)-v(xc.xin)) lt 0.05) and (abs(v(xc.xqp)-v(xc.xqn)) lt 0.05) and (v(outip) gt 0.3) and (v(outip) lt v(vdd)-0.3) and (v(outqp) gt 0.3) and (v(outqp) lt v(vdd)-0.3) and (abs(v(outip)-v(outin)) lt 0.05) and (abs(v(outqp)-v(outqn)) lt 0.05) and (v(xc.xti.xa.o2p) gt 0.15) and (v(xc.xti.xa.o2p) lt v(vdd)-0.15) and (v(xc.xtq.xa.o2p) gt 0.15) and (v(xc.xtq.xa.o2p) lt v(vdd)-0.15) and (abs(v(xc.xti.xa.o2p)-v(xc.xti.xa.o2n)) lt 0.05) and (abs(v(xc.xtq.xa.o2p)-v(xc.xtq.xa.o2n)) lt 0.05) and (v(xc.d1ip) lt v(vdd)-0.1) and (v(xc.d1ip) gt v(vdd)-0.5) and (v(xc.d1qp) gt 0.1) and (v(xc.d1qp) lt 0.6) and (v(inp) gt 0.1) and (v(inp) lt 0.4)}
+set okexpr {let ok = (v(xc.xip) gt 0.3) and (v(xc.xip) lt v(vdd)-0.3) and (v(xc.xqp) gt 0.3) and (v(xc.xqp) lt v(vdd)-0.3) and (abs(v(xc.xip)-v(xc.xin)) lt 0.05) and (abs(v(xc.xqp)-v(xc.xqn)) lt 0.05) and (v(outip) gt 0.3) and (v(outip) lt v(vdd)-0.3) and (v(outqp) gt 0.3) and (v(outqp) lt v(vdd)-0.3) and (abs(v(outip)-v(outin)) lt 0.05) and (abs(v(outqp)-v(outqn)) lt 0.05) and (v(xc.xti.xa.o2p) gt 0.15) and (v(xc.xti.xa.o2p) lt v(vdd)-0.15) and (v(xc.xtq.xa.o2p) gt 0.15) and (v(xc.xtq.xa.o2p) lt v(vdd)-0.15) and (abs(v(xc.xti.xa.o2p)-v(xc.xti.xa.o2n)) lt 0.05) and (abs(v(xc.xtq.xa.o2p)-v(xc.xtq.xa.o2n)) lt 0.05) and (v(xc.d1ip) lt v(vdd)-0.1) and (v(xc.d1ip) gt v(vdd)-0.5) and (v(xc.d1qp) gt 0.1) and (v(xc.d1qp) lt 0.6) and (v(xc.xfe.xl.snp) gt 0.25) and (v(xc.xfe.xl.snp) lt 0.6)}
 # Control state lives in ngspice variables (set), not vectors: a vector belongs to the plot of the analysis that made it.
 # control lines: variable <var> = <var> + 1
 proc incrvar {var} { return "let t = \$$var + 1\nset $var = \"\$&t\"\n" }

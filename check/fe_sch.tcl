@@ -12,8 +12,8 @@ set xs [file normalize [file join [file dirname [info script]] .. xschem]]
 array set S {
     wn 58 nfn 16  wp 142.1 nfp 28  lcg 0.15
     ccn 17.2  ccp 44.6   rg_l 20
-    csrc_w 28.7 csrc_mf 6
-    wsn 120 nfsn 24 lsn 0.25   wsp 200 nfsp 40 lsp 0.15
+    csrc_w 28.7 csrc_mf 6  csn_mf 12  lbn 10
+    wsn 64 nfsn 16 lsn 1   wsp 200 nfsp 40 lsp 0.15
     wain 226 nfain 40 lain 0.25   waip 186 nfaip 36 laip 0.15
     rdeg_l 0.76  ndeg_n 2  ndeg_p 3   rai_l 0.95
     cai_w 25.6  cai_mf 4
@@ -32,10 +32,12 @@ proc lnta {} {
     foreach pn {{inp inout} {inn inout} {dnp inout} {dnn inout} {dpp inout} {dpn inout} {vbn inout} {vbp inout}
                 {vbsn inout} {vbsp inout} {vdd inout} {gnd inout}} { sch::port {*}$pn }
     foreach s {p n} o {n p} {
-        sch::fet n MN$s $S(wn) $S(lcg) $S(nfn) 1 dn$s gn$s in$s in$s
+        sch::fet n MN$s $S(wn) $S(lcg) $S(nfn) 1 dn$s gn$s sn$s sn$s
         sch::fet p MP$s $S(wp) $S(lcg) $S(nfp) 1 dp$s gp$s sp$s sp$s
         sch::mim CSRC$s $S(csrc_w) $S(csrc_w) $S(csrc_mf) sp$s in$s
-        sch::fet n MSN$s $S(wsn) $S(lsn) $S(nfsn) 1 in$s vbsn gnd gnd
+        sch::fet n MSN$s $S(wsn) $S(lsn) $S(nfsn) 1 sn$s vbsn gnd gnd
+        sch::mim CSN$s $S(csrc_w) $S(csrc_w) $S(csn_mf) sn$s in$s
+        sch::fet n MBN$s 0.42 $S(lbn) 1 1 in$s vdd sn$s gnd
         sch::fet p MSP$s $S(wsp) $S(lsp) $S(nfsp) 1 sp$s vbsp vdd vdd
         sch::mim CCN$s $S(ccn) $S(ccn) 1 gn$s in$o
         sch::mim CCP$s $S(ccp) $S(ccp) 1 gp$s sp$o

@@ -175,7 +175,7 @@ namespace eval nfpost {
 proc opctl {} {
     set chk "op\nlet ok = (v(xip) gt 0.3) and (v(xip) lt v(vdd)-0.3) and (v(xqp) gt 0.3) and (v(xqp) lt v(vdd)-0.3)"
     append chk " and (abs(v(xip)-v(xin)) lt 0.05) and (abs(v(xqp)-v(xqn)) lt 0.05) and (v(d1ip) lt v(vdd)-0.1) and (v(d1qp) gt 0.1)"
-    append chk " and (v(d1ip) gt v(vdd)-0.5) and (v(d1qp) lt 0.5) and (v(inp) gt 0.1) and (v(inp) lt 0.4)\n"
+    append chk " and (v(d1ip) gt v(vdd)-0.5) and (v(d1qp) lt 0.5) and (v(xfe.xl.snp) gt 0.25) and (v(xfe.xl.snp) lt 0.6)\n"
     set s "let meth = 1\n$chk"
     append s "if ok eq 0\n  option noopiter gminsteps=0\n  let meth = 2\n  $chk\nend\n"
     append s "if ok eq 0\n  option noopiter gminsteps=20 srcsteps=0\n  let meth = 3\n  $chk\nend\n"

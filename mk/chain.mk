@@ -1,10 +1,11 @@
 # The chain (issue 6): tile schematic (chain = bgr + chain_bias + frontend + tia_i + tia_q) and its benches (doc/chain.md).
 # In CI: chain-op (chain current, chi, stack headroom, op validity and in-place CM settling at the CI corners), chain-iq
-# (static I/Q error, S11 and the static conversion gain at the CI corners) and chain-mc-ci (30-seed Monte Carlo of the
+# (static I/Q error, S11 and the static conversion gain at the CI corners), chain-iip3 (the iip3_oob row, static-LO
+# two-tone form) and chain-mc-ci (30-seed Monte Carlo of the
 # I/Q error: the irr row).
 # Not in CI: chain-gain (the LO-running transient, > 1 h per corner), chain-mc (300 seeds), chain-corners.
-BLOCK_TESTS += chain-op chain-iq chain-mc-ci
-.PHONY: chain-sch chain-test chain-op chain-iq chain-iq-vdd chain-gain chain-mc chain-mc-ci chain-corners
+BLOCK_TESTS += chain-op chain-iq chain-iip3 chain-mc-ci
+.PHONY: chain-sch chain-test chain-op chain-iq chain-iip3 chain-iq-vdd chain-gain chain-mc chain-mc-ci chain-corners
 # regenerate the chain cells and benches (the .sch files are tracked)
 chain-sch:
 	tclsh check/chain_sch.tcl && tclsh check/chain_tb.tcl
@@ -15,6 +16,9 @@ chain-op:
 # static I/Q error per path, on the corner's chain op (run chain-op first)
 chain-iq: chain-op
 	tclsh check/chain_run.tcl -set ci tb_chain_iq
+# IIP3, two tones 200 MHz out of band (static LO, I+ on, held at chain-iq's settled op; two levels, slope 2.7-3.3)
+chain-iip3: chain-iq
+	tclsh check/chain_run.tcl -set ci tb_chain_iip3
 # the same at tt and VDD +-10 % (each on its own chain op)
 chain-iq-vdd:
 	tclsh check/chain_run.tcl -set vdd10 -meas build/meas_vdd10 tb_chain_op

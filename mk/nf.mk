@@ -4,7 +4,7 @@
 # fails if a key is missing/unparsable or the cross-check disagrees by more than 1 dB. The limit is held by the spec check.
 .PHONY: nf-test nf-tt
 # Each NF deck is pinned at the static I/Q bench's op of its corner (chain-iq runs first). Not in CI: the row fails
-# at all three CI corners (10.97 / 12.29 / 10.03 dB against 10 dB, doc/nf-method.md), so the spec check would fail.
+# at ss_1v62_125 (9.11 / 10.54 / 8.17 dB at tt / ss / ff against 10 dB, doc/nf-method.md), so the spec check would fail.
 nf-test: chain-iq
 	tclsh check/nf_run.tcl -set ci
 	@for c in tt_1v80_27 ss_1v62_125 ff_1v98_m40; do \

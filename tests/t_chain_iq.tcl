@@ -13,3 +13,13 @@ check "iqerr: near 4/(eg^2+th^2) = 39.6 dB"      {abs($ref - 39.6) < 0.1} {$ref}
 check "iqerr: |Zt| < 10 kohm -> no result"       {[dict size [chainpost::iqerr {1e-3 0} {20e3 0} {1e-3 0} {120 30}]] == 0} {}
 # ideal match: no image at all -> a large finite figure, not an error
 check "iqerr: perfect match is finite"           {[dict get [chainpost::iqerr {1e-3 0} {20e3 0} {1e-3 0} {20e3 0}] irr_sys_db] > 200} {}
+# chain IIP3 (check/chain_post.tcl hannamp): two tones and a cubic IM3 product on the 200 MHz grid, 2 ps samples over
+# 30-50 ns; each amplitude is recovered by the Hann-windowed DFT, and the neighbours (200 MHz away) do not leak in
+set t {}; set x {}; set pi [expr {acos(-1)}]
+for {set i 0} {$i <= 10000} {incr i} {
+    set tt [expr {30e-9 + $i*2e-12}]; lappend t $tt
+    lappend x [expr {1e-4*cos(2*$pi*2.6e9*$tt) + 1e-4*cos(2*$pi*2.8e9*$tt + 0.3) + 5e-8*sin(2*$pi*2.4e9*$tt) + 2e-3}]
+}
+check "hannamp: IM3 amplitude beside 2000x larger tones" {abs([chainpost::hannamp $t $x 30e-9 50e-9 2.4e9]/5e-8 - 1) < 0.01} {[chainpost::hannamp $t $x 30e-9 50e-9 2.4e9]}
+check "hannamp: tone amplitude"                   {abs([chainpost::hannamp $t $x 30e-9 50e-9 2.6e9]/1e-4 - 1) < 1e-3} {[chainpost::hannamp $t $x 30e-9 50e-9 2.6e9]}
+check "hannamp: empty window is 0"                {[chainpost::hannamp $t $x 60e-9 70e-9 2.4e9] == 0.0} {}

@@ -38,7 +38,7 @@ C {lab_pin.sym} 1220 -30 0 0 {name=l16 sig_type=std_logic lab=rnd}
 C {lab_pin.sym} 1180 0 0 0 {name=l17 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1220 30 0 0 {name=l18 sig_type=std_logic lab=rns}
 C {lab_pin.sym} 1220 0 0 0 {name=l19 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=MSKN W=15 L=0.25 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=MSKN W=8 L=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 0 {name=l20 sig_type=std_logic lab=rns}
 C {lab_pin.sym} 1480 0 0 0 {name=l21 sig_type=std_logic lab=vbsn}
 C {lab_pin.sym} 1520 30 0 0 {name=l22 sig_type=std_logic lab=VSS}
@@ -67,7 +67,7 @@ C {lab_pin.sym} 620 330 0 0 {name=l39 sig_type=std_logic lab=v02}
 C {lab_pin.sym} 580 300 0 0 {name=l40 sig_type=std_logic lab=iref_n}
 C {lab_pin.sym} 620 270 0 0 {name=l41 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 620 300 0 0 {name=l42 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 900 300 0 0 {name=R02 L=5.8 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 900 300 0 0 {name=R02 L=11.6 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 900 270 0 0 {name=l43 sig_type=std_logic lab=v02}
 C {lab_pin.sym} 900 330 0 0 {name=l44 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 880 300 0 0 {name=l45 sig_type=std_logic lab=VSS}

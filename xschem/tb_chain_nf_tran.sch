@@ -114,7 +114,7 @@ LP p1 0 \{lsec/2\}
 LS s1 inn \{lsec\}
 RLS inp s1 \{rsec\}
 KB LP LS \{kb\}
-.nodeset v(inp)=0.2 v(inn)=0.2 v(xfe.xl.spp)=\{vdd-0.2\} v(xfe.xl.spn)=\{vdd-0.2\}
+.nodeset v(xfe.xl.snp)=0.5 v(xfe.xl.snn)=0.5 v(inp)=0.5 v(inn)=0.5 v(xfe.xl.spp)=\{vdd-0.2\} v(xfe.xl.spn)=\{vdd-0.2\}
 VRF rfs 0 dc 0 ac 1 trnoise(1m 20p 0 0)
 VL0 lo0 0 0
 VL90 lo90 0 0
@@ -132,19 +132,19 @@ ROD od 0 1 noisy=0
 set noaskquit
 let meth = 1
 op
-let ok = (v(xip) gt 0.3) and (v(xip) lt v(vdd)-0.3) and (v(xqp) gt 0.3) and (v(xqp) lt v(vdd)-0.3) and (abs(v(xip)-v(xin)) lt 0.05) and (abs(v(xqp)-v(xqn)) lt 0.05) and (v(d1ip) lt v(vdd)-0.1) and (v(d1qp) gt 0.1) and (v(d1ip) gt v(vdd)-0.5) and (v(d1qp) lt 0.5) and (v(inp) gt 0.1) and (v(inp) lt 0.4)
+let ok = (v(xip) gt 0.3) and (v(xip) lt v(vdd)-0.3) and (v(xqp) gt 0.3) and (v(xqp) lt v(vdd)-0.3) and (abs(v(xip)-v(xin)) lt 0.05) and (abs(v(xqp)-v(xqn)) lt 0.05) and (v(d1ip) lt v(vdd)-0.1) and (v(d1qp) gt 0.1) and (v(d1ip) gt v(vdd)-0.5) and (v(d1qp) lt 0.5) and (v(xfe.xl.snp) gt 0.25) and (v(xfe.xl.snp) lt 0.6)
 if ok eq 0
   option noopiter gminsteps=0
   let meth = 2
   op
-let ok = (v(xip) gt 0.3) and (v(xip) lt v(vdd)-0.3) and (v(xqp) gt 0.3) and (v(xqp) lt v(vdd)-0.3) and (abs(v(xip)-v(xin)) lt 0.05) and (abs(v(xqp)-v(xqn)) lt 0.05) and (v(d1ip) lt v(vdd)-0.1) and (v(d1qp) gt 0.1) and (v(d1ip) gt v(vdd)-0.5) and (v(d1qp) lt 0.5) and (v(inp) gt 0.1) and (v(inp) lt 0.4)
+let ok = (v(xip) gt 0.3) and (v(xip) lt v(vdd)-0.3) and (v(xqp) gt 0.3) and (v(xqp) lt v(vdd)-0.3) and (abs(v(xip)-v(xin)) lt 0.05) and (abs(v(xqp)-v(xqn)) lt 0.05) and (v(d1ip) lt v(vdd)-0.1) and (v(d1qp) gt 0.1) and (v(d1ip) gt v(vdd)-0.5) and (v(d1qp) lt 0.5) and (v(xfe.xl.snp) gt 0.25) and (v(xfe.xl.snp) lt 0.6)
 
 end
 if ok eq 0
   option noopiter gminsteps=20 srcsteps=0
   let meth = 3
   op
-let ok = (v(xip) gt 0.3) and (v(xip) lt v(vdd)-0.3) and (v(xqp) gt 0.3) and (v(xqp) lt v(vdd)-0.3) and (abs(v(xip)-v(xin)) lt 0.05) and (abs(v(xqp)-v(xqn)) lt 0.05) and (v(d1ip) lt v(vdd)-0.1) and (v(d1qp) gt 0.1) and (v(d1ip) gt v(vdd)-0.5) and (v(d1qp) lt 0.5) and (v(inp) gt 0.1) and (v(inp) lt 0.4)
+let ok = (v(xip) gt 0.3) and (v(xip) lt v(vdd)-0.3) and (v(xqp) gt 0.3) and (v(xqp) lt v(vdd)-0.3) and (abs(v(xip)-v(xin)) lt 0.05) and (abs(v(xqp)-v(xqn)) lt 0.05) and (v(d1ip) lt v(vdd)-0.1) and (v(d1qp) gt 0.1) and (v(d1ip) gt v(vdd)-0.5) and (v(d1qp) lt 0.5) and (v(xfe.xl.snp) gt 0.25) and (v(xfe.xl.snp) lt 0.6)
 
 end
 if ok eq 0

@@ -45,9 +45,9 @@ VDD vdd 0 \{vdd\}
 * each of the cell's devices at the cell's current density and operating voltages, so the cell sees gate VOLTAGES
 * (a mis-sized cell device then carries a different current: nothing here regulates the LNTA current itself).
 * Current-source gates vbsn / vbsp: slow ideal loops (frozen in .ac/.tran by 1 s) that hold the CG source nodes'
-* DC at 0.2 V from their rails, as the reference's common-mode loop would: with the CG gate voltages fixed by the
+* DC at 0.4 V from their rails, as the reference's common-mode loop would: with the CG gate voltages fixed by the
 * replicas, this holds the CG current DENSITY, so a narrower CG device carries proportionally less current.
-BRSN vbsnx 0 V=\{max(0,min(1.8,0.6 + 100*((v(inp)+v(inn))/2 - 0.2)))\}
+BRSN vbsnx 0 V=\{max(0,min(1.8,0.6 + 100*((v(xfe.xl.snp)+v(xfe.xl.snn))/2 - 0.4)))\}
 RRSN vbsnx vbsn 1e6
 CRSN vbsn 0 1u
 BRSP vbspx 0 V=\{max(0,min(1.8,vdd-0.7 + 100*((v(xfe.xl.spp)+v(xfe.xl.spn))/2 - (vdd-0.2))))\}
@@ -56,13 +56,13 @@ CRSP vbsp 0 1u
 .nodeset v(vbsn)=0.6 v(vbsnx)=0.6 v(vbsp)=\{vdd-0.7\} v(vbspx)=\{vdd-0.7\}
 * the bias loops have a latched solution (NMOS CG off, PMOS source in triode) that the IIP3 bench's tighter
 * tolerances found at ff: the source nodes are nodeset to their targets
-.nodeset v(inp)=0.2 v(inn)=0.2 v(xfe.xl.spp)=\{vdd-0.2\} v(xfe.xl.spn)=\{vdd-0.2\}
+.nodeset v(xfe.xl.snp)=0.4 v(xfe.xl.snn)=0.4 v(inp)=0.4 v(inn)=0.4 v(xfe.xl.spp)=\{vdd-0.2\} v(xfe.xl.spn)=\{vdd-0.2\}
 * CG gate bias: one finger of each CG device (nfet 3.625/0.15, pfet 5.075/0.15), source at the cell's source level,
-* drain at 0.7 V from the source (the cell's VDS at tt: 0.73 / 0.69 V), gate set by a slow ideal loop so the finger
+* drain at 0.9 V / VDD-0.9 V (VDS 0.5 / 0.7 V; the cells at tt: 0.53 / 0.69 V), gate set by a slow ideal loop so the finger
 * carries in_cg/16 (ip_cg/28: the cells have 16 / 28 fingers): the cell's current density at the cell's VDS, as a cascoded reference would set it
 * (the former diode replica at VDS = VGS ~ 0.9 V left the cells 10-18 % short of current through DIBL and CLM).
 * A drain copied from the cell's own drain node was tried: positive feedback through the AI, latched at ff.
-VRCN rcn 0 0.2
+VRCN rcn 0 0.4
 VRCMN rcdn1 rcdn 0
 VRCDN rcdn1 0 0.9
 XRCN rcdn vbn rcn rcn sky130_fd_pr__nfet_01v8 W=3.625 L=0.15 nf=1
@@ -142,9 +142,9 @@ VS2 mid 0 dc 0 sin(0 \{2*va\} \{f0*(nn+2)/nn\})
 op
 let in_ma = -(i(VTP)+i(VTN))*1e3/2
 let ip_ma = (i(VBTP)+i(VBTN))*1e3/2
-let vsn = v(inp)
+let vsn = v(xfe.xl.snp)
 let vsp = v(xfe.xl.spp)
-let vds_cgn = v(xfe.dnp)-v(inp)
+let vds_cgn = v(xfe.dnp)-v(xfe.xl.snp)
 let vsd_cgp = v(xfe.xl.spp)-v(xfe.dpp)
 let vsd_src = v(vdd)-v(xfe.xl.spp)
 let vbn_room = v(vdd) - v(vbn)

@@ -85,6 +85,37 @@ Notation: f_LO = 2.4 GHz, IF 1 MHz, k odd LO harmonics, S in one-sided A^2/Hz, d
   |Z_BB + Z_S|, against 1/Y_S of the model. This checks the model's most sensitive term.
 
 ## Results
+**Session 5 (LNTA round 4, doc/frontend.md): the NMOS CG source AC-coupled, a long low-gm sink.** Same method and
+scripts; `tclsh check/nf_run.tcl -set ci` on the chain of this commit (pins <= 0.02 nA in every NF deck).
+
+| corner | nf_i | nf_q | **nf** | margin to 10 dB | RF only (I / Q) | baseband share of F-1 (I / Q) | trnoise - .ac |H|^2 | nf_xcheck (I) |
+|---|---|---|---|---|---|---|---|---|
+| tt_1v80_27 | 8.60 | 9.11 | **9.11** | +0.89 dB | 8.10 / 8.09 | 13 % / 24 % | -0.03 dB | 8.63 |
+| ss_1v62_125 | 9.99 | 10.54 | **10.54** | **-0.54 dB (FAIL)** | 9.25 / 9.29 | 17 % / 27 % | -0.06 dB | 10.04 |
+| ff_1v98_m40 | 7.59 | 8.17 | **8.17** | +1.83 dB | 7.24 / 7.24 | 9 % / 23 % | -0.02 dB | 7.61 |
+
+Against the session-4 chain (table below): I path -2.37 / -2.30 / -2.44 dB, Q path -0.60 / -0.46 / -0.58 dB.
+What changed and why (per-device shares of F-1 at ss_1v62_125, I bench, from build/nf/contrib and the split of the
+`.noise` runs into RF and baseband parts):
+- The CG NMOS's low-frequency noise (flicker and thermal, 3.15 per device of F-1 = 16.0, 40 % of it) reached the I
+  opamp through the stack: its source sat on the balun's secondary, which is a short at 1 MHz, so the device acted as
+  a grounded-source amplifier of its own noise into d1. A 20 pF MIM between the balun terminal and the source (3.3 ohm
+  at 2.4 GHz) leaves the source on the sink's output resistance at the IF: the device is degenerated (0.01 per device
+  after). That alone gave nf_i 11.41 dB at ss (from 12.29).
+- Its price: the sink's own low-frequency noise now flows through the stack in full (1.68 per device with the old
+  120/0.25 sink, gm 8.8 mS at 0.28 V VDS). The sink became 64/1 (2x the gate area) at 0.50 V VDS (the source level
+  raised from 0.2 to 0.4-0.5 V by the reference's v02 resistor; the CG keeps 0.21 V of headroom at ss): gm 3.5 mS; its
+  share fell to 0.41 (baseband) + 0.54 (RF, was 1.27) per device.
+- Left at ss (I): rsb2 (switches, baseband) 0.49, AI NMOS 0.66 x 2, switches (RF) 0.64 x 2, CG NMOS 0.58 x 2, sink
+  0.54 x 2, PMOS source 0.41 x 2. Q: its opamp's NMOS input pair (300/0.2) 1.10 x 2 of F-1 = 10.3 at ss: the
+  baseband input noise 1.5x over budget that issue 4 reports. A 600/0.4 pair (4x area) brings the block's input noise
+  to 4.22 pA/rtHz at tt (from 6.67) but needs C_M 28 um (PM and loop gain then within 1-2 deg / 1 dB of the limits
+  over PVT) and the chain's op at ff_1v98_m40 was not found with it (Newton lands in a non-physical state of the kit
+  resistor model): not in this commit.
+- Tried and dropped: the PMOS source at L = 0.5 with 0.4 V across it (the chain's op at ff was lost with it; its
+  share is 0.41 per device).
+
+**Session 4 (superseded by the above):**
 **This session (chain of this commit, every op pinned and checked):** `tclsh check/nf_run.tcl -set ci` (1 min 40 s at
 8 jobs). Each NF deck is pinned at the static I/Q bench's settled op of its corner and path (`check/chain_pins.tcl`,
 doc/chain.md "One operating point for every analysis"; the NF decks place the chain's cells flat, so the pins' names
@@ -122,7 +153,8 @@ were lost in an edit), i.e. the TIA saw an open source; the numbers in the lead'
 are from that bug and are superseded by this table. rho (switch share of 1/Y_S) reaches the 0.99 cap at ss
 (Re Z_M < 2 Ron at high harmonics): the switch noise is then counted on the whole source resistance (conservative).
 
-Contributors at tt (I path, share of F - 1 in units of F; total F - 1 = 11.3; doc/nf_contrib_tt_1v80_27.png):
+Contributors at tt, session 4's chain (I path, share of F - 1 in units of F; total F - 1 = 11.3; the plots
+doc/nf_contrib_tt_1v80_27.png and doc/nf_contrib_ss_1v62_125.png are of session 5's chain, worse path):
 1. CG NMOS pair xfe.xl.xmnp/xmnn: 2.50 each (RF 0.36; the rest at the baseband: its 1/f noise at 1 MHz flows into the
    I OTA's first stage through the current-reuse stack, and with the mixer's ~1.3 kohm source the TIA noise gain
    (1 + 2 R2 / 1.3 k ~ 16) amplifies it; its flicker is 8x its white drain noise there, in amplitude)
