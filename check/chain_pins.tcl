@@ -31,7 +31,7 @@ proc pins {op {sw 0} {strip ""}} {
     # settling form: a switch instead of the inductor, on for the initial op, open from 10 ns
     if {$sw} { set s "* pins released at 10 ns (settling transient)\nVPCTL pctl 0 pulse(1 0 10n 1n 1n 1 2)\n.model swpin sw vt=0.5 vh=0.2 ron=1e-3 roff=1e15\n" }
     dict for {n v} $op {
-        if {![regexp {^v\(([^)#]+)\)$} $n -> nd] || $nd in {vdd vddref lo0 lo90 lo180 lo270 rfs rfin p0 p1 s1 inp inn}} continue
+        if {![regexp {^v\(([^)#]+)\)$} $n -> nd] || $nd in {vdd vddref lo0 lo90 lo180 lo270 rfs rfs2 rfin p0 p1 s1 inp inn}} continue
         # the mixer switch gates and their bias resistors (driven by the bench's gate drivers, different per path) and
         # the mixer's RF-side nodes with their 1 Mohm bias resistors (DC set through an on switch, settling with
         # ~25 us): left to Newton, which solves them from their pinned neighbours

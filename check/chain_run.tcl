@@ -35,7 +35,7 @@ proc ic2ns {file} {
     set ns {}
     set f [open $file]
     foreach line [split [read $f] \n] {
-        if {[regexp {^\.ic v\(([^)]+)\) = (\S+)} $line -> n v] && $n ni {vdd vddref lo0 lo90 lo180 lo270 rfs}} { append ns ".nodeset v($n)=$v\n" }
+        if {[regexp {^\.ic v\(([^)]+)\) = (\S+)} $line -> n v] && $n ni {vdd vddref lo0 lo90 lo180 lo270 rfs rfs2}} { append ns ".nodeset v($n)=$v\n" }
     }
     close $f
     return $ns
