@@ -3,6 +3,8 @@ SHELL := /bin/bash
 TCLSH ?= tclsh
 export NGSPICE_JOBS ?= $(shell nproc 2>/dev/null || echo 2)
 BLOCK_TESTS :=
+# spec rows that the BLOCK_TESTS must measure (each mk/*.mk adds the rows of its CI benches): NOT MEASURED fails them
+CI_ROWS :=
 .DEFAULT_GOAL := all
 -include mk/*.mk
 
@@ -32,7 +34,7 @@ faults:
 
 # CI: tool check, regression and harness tests, every block's short form, planted faults, spec check
 test: doctor fresh-meas unit analysis $(BLOCK_TESTS) faults
-	$(TCLSH) check/check_spec.tcl
+	$(TCLSH) check/check_spec.tcl -expect "$(CI_ROWS)"
 
 # every figure the final table holds comes from this run: no measurement file survives from an earlier one
 fresh-meas:

@@ -1,8 +1,10 @@
 # Holds every measured figure in build/meas (or -meas DIR) against spec/; exits 1 on any FAIL.
-# usage: tclsh check/check_spec.tcl ?-meas DIR? ?-spec FILE? ?-require ci|none?   (the markdown table: check/datasheet.tcl)
+# usage: tclsh check/check_spec.tcl ?-meas DIR? ?-spec FILE? ?-require ci|none? ?-expect "ROW ..."?
+#   -expect: rows that a bench in this run must have measured (make test passes the CI_ROWS of mk/*.mk): such a row
+#   left NOT MEASURED fails, so a CI bench that silently wrote nothing cannot pass.   (markdown table: check/datasheet.tcl)
 source [file join [file dirname [info script]] spec.tcl]
 
-set opt [dict create -meas [file join $spec::root build meas] -spec "" -require ci]
+set opt [dict create -meas [file join $spec::root build meas] -spec "" -require ci -expect ""]
 foreach {k v} $argv {
     if {![dict exists $opt $k]} { puts stderr "unknown option $k"; exit 2 }
     dict set opt $k $v
@@ -10,12 +12,17 @@ foreach {k v} $argv {
 set required [expr {[dict get $opt -require] eq "none" ? {} : [corners::names [dict get $opt -require]]}]
 if {[catch {spec::rows [dict get $opt -spec]} rows]} { puts "SPEC ERROR: $rows"; exit 2 }
 set by [spec::load_dir [dict get $opt -meas]]
+set ids [lmap r $rows {dict get $r id}]
+foreach e [dict get $opt -expect] { if {$e ni $ids} { puts "SPEC ERROR: -expect names no row: $e"; exit 2 } }
 
 set n(PASS) 0; set n(FAIL) 0; set n(NOT\ MEASURED) 0
 puts [format "%-14s %8s %8s %-6s %-4s %10s %10s  %s" spec brief limit unit dir worst margin verdict]
 puts [string repeat - 84]
 foreach r $rows {
     set j [spec::judge $r $by $required]
+    if {[dict get $j verdict] eq "NOT MEASURED" && [dict get $r id] in [dict get $opt -expect]} {
+        dict set j verdict FAIL; dict append j why " (a CI bench must measure this row)"
+    }
     set vd [dict get $j verdict]; incr n($vd)
     puts [format "%-14s %8s %8s %-6s %-4s %10s %10s  %s" [dict get $r id] [dict get $r brief] \
               [dict get $r limit] [dict get $r unit] [dict get $r dir] [spec::fmt [dict get $j worst]] \

@@ -3,6 +3,7 @@
 BGR_RUN = tclsh check/bgr_run.tcl
 .PHONY: bgr-sch bgr-test bgr-corners bgr-mc bgr-post
 BLOCK_TESTS += bgr-test
+CI_ROWS += ref_tempco ref_linereg ref_current ref_startup
 # regenerate schematics/benches from their generator tables (the .sch files are tracked)
 bgr-sch:
 	tclsh check/bgr_mksch.tcl

@@ -5,6 +5,7 @@
 # I/Q error: the irr row).
 # Not in CI: chain-gain (the LO-running transient, > 1 h per corner), chain-mc (300 seeds), chain-corners.
 BLOCK_TESTS += chain-op chain-iq chain-iip3 chain-mc-ci
+CI_ROWS += chain_current chi s11 gain iip3_oob irr
 .PHONY: chain-sch chain-test chain-op chain-iq chain-iip3 chain-iq-vdd chain-gain chain-mc chain-mc-ci chain-corners
 # regenerate the chain cells and benches (the .sch files are tracked)
 chain-sch:

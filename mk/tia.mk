@@ -2,6 +2,7 @@
 # 45 PVT points; Q path alone; block benches (transimpedance / swing / currents, noise, CM stability) with their checks.
 .PHONY: tia-gen tia-test tia-block tia-corners tia-q tia-corners-q tia-cm-corners
 BLOCK_TESTS += tia-test
+CI_ROWS += tia_lg_2m tia_pm
 TIA_BLOCK_BENCHES = tb_tia_ac tb_tia_noise tb_tia_cm
 tia-gen:
 	tclsh check/tia_gen.tcl

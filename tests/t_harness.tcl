@@ -32,3 +32,10 @@ check "brief figures as in the brief"          {$ok}
 set ok 1
 foreach r $rows { if {[dict get $r limit] != [dict get $r brief] && [string length [dict get $r reason]] < 20} { set ok 0 } }
 check "every revised limit has its reason"     {$ok}
+# a row that a CI bench must measure (make test passes CI_ROWS as -expect) fails when nothing wrote it
+lassign [run_cmd tclsh $::chk -spec [file join $::H mini.spec] -meas [file join $::H pass] -expect "gain"] rc out
+check "expected row measured -> exit 0"        {$rc == 0 && [regexp {2 pass, 0 fail, 1 not measured} $out]} {$out}
+lassign [run_cmd tclsh $::chk -spec [file join $::H mini.spec] -meas [file join $::H pass] -expect "area"] rc out
+check "expected row NOT MEASURED -> exit 1"    {$rc == 1 && [regexp {1 fail} $out] && [regexp {a CI bench must measure} $out]} {$out}
+lassign [run_cmd tclsh $::chk -spec [file join $::H mini.spec] -meas [file join $::H pass] -expect "nosuchrow"] rc out
+check "expect names no row -> exit 2"          {$rc == 2} {rc $rc}
