@@ -17,6 +17,10 @@ make          # main job: simulate the chain (what exists of it) and print its d
 make test     # the CI check (.ci/run calls this): tests, block benches, planted faults, spec table
 ```
 
+The spec table's check (`check/check_spec.tcl`) fails on a figure over its limit, on a missing or unparsable
+figure, on a CI corner not run, and on a row that a CI bench should have measured (the `CI_ROWS` of `mk/*.mk`) but
+left NOT MEASURED. Rows no CI bench measures yet (NF, area) print NOT MEASURED beside the brief's figure.
+
 Everything generated goes to `build/` (ignored). `NGSPICE_JOBS=N` sets how many ngspice processes run
 at once (default: all cores).
 

@@ -31,28 +31,28 @@ baseband blocks on their own benches (doc/tia.md); the reference rows have a pos
 (doc/bgr.md).
 
 ## Rows not held in CI, with what was measured
-- **NF at 1 MHz IF** (doc/nf-method.md; `make nf-test`): 10.97 dB (tt), 12.29 dB (ss_1v62_125), 10.03 dB
-  (ff_1v98_m40) against 10 dB. **FAILS** at all three corners, worst by 2.29 dB (ss). The two methods agree within
-  0.26 dB: the `.noise` folding model, and a trnoise transient on the static case (11.03 / 12.05 / 10.09 dB). It is
-  not in CI because CI would go red. The I path is the worse: 42 % of F-1 is at its baseband, where the CG NMOS
-  flicker reaches the PMOS-input OTA through the current-reuse stack.
-- **IIP3 at 200 MHz spacing, on the chain:** not run. The front end alone (doc/frontend.md): +14.7 dBm at tt.
+- **NF at 1 MHz IF** (doc/nf-method.md; `make nf-test`): 9.11 dB (tt), 10.54 dB (ss_1v62_125), 8.17 dB
+  (ff_1v98_m40) against 10 dB. **FAILS** at ss by 0.54 dB (the Q path; the I path is 9.99 dB there); passes at tt
+  (+0.89 dB) and ff (+1.83 dB). The two methods agree within 0.06 dB: the `.noise` folding model, and a trnoise
+  transient on the static case (I path 8.63 / 10.04 / 7.61 dB). It is not in CI because CI would go red. Left at ss:
+  the Q opamp's NMOS input-pair flicker (doc/tia.md, 1.5x over its budget).
 - **TIA loop gain and phase margin:** held in CI on the baseband blocks (tb_tia_loop; doc/tia.md). Not yet in place
   in the chain.
 - **Area:** no tile layout yet.
 
 ## Chain figures behind the rows (doc/chain.md)
-- **Operating point** (tb_chain_op): chain current 2.966 / 2.983 / 3.004 mA; chi 1.855 / 1.854 / 1.861 (tt / ss /
-  ff). Reference and bias draw 0.155 mA. VBG is 0.614 V.
-- **S11** (static: one switch on, as at every instant of the 25 % LO; balun of the benches): -17.6 / -21.4 / -14.5 dB.
-- **Conversion gain**, static form: 41.27 / 40.47 / 41.82 dB. Cross-checked against the LO-running transient at each
-  corner: 41.47 / 40.64 / 42.00 dB, so the static form reads 0.17-0.20 dB low.
+- **Operating point** (tb_chain_op): chain current 2.887 / 2.897 / 2.930 mA; chi 1.858 / 1.849 / 1.861 (tt / ss /
+  ff). Reference and bias draw 0.148-0.159 mA. VBG is 0.611-0.614 V.
+- **S11** (static: one switch on, as at every instant of the 25 % LO; balun of the benches): -18.0 / -21.4 / -15.0 dB.
+- **Conversion gain**, static form: 41.24 / 40.41 / 41.76 dB. Cross-checked on session 4's chain against the
+  LO-running transient at each corner (static 0.17-0.20 dB low); not re-run on this chain.
+- **IIP3, 200 MHz out of band** (static LO, two levels): +9.35 / +10.33 / +8.73 dBm at -24 dBm per tone (slopes
+  2.81-2.94); the front end's switching bench gives +8.43 / +11.28 / +8.97 dBm.
 - **Image rejection:**
-  - Systematic: 60.2 / 63.8 / 56.7 dB; at VDD -10 % / +10 % (tt): 54.0 / 50.3 dB. The switching transients give
-    52.1 / 50.6 / 53.4 dB.
-  - Monte Carlo, 30 fixed seeds (CI): worst 33.16 dB (the row), median 47.3 dB.
-  - MC spread: gain error sigma 0.146 dB, phase error sigma 0.149 deg.
-  - DC offset sigma at the differential outputs: 1.86 mV (I), 1.17 mV (Q).
+  - Systematic: 61.0 / 48.2 / 57.6 dB.
+  - Monte Carlo, 30 fixed seeds (CI): worst 34.65 dB (the row), median 43.96 dB.
+  - MC spread: gain error sigma 0.141 dB, phase error sigma 0.169 deg.
+  - DC offset sigma at the differential outputs: 0.63 mV (I), 0.95 mV (Q).
 
 ![Monte Carlo histograms](chain_mc.png)
 
