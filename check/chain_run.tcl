@@ -4,6 +4,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here corners.tcl]
 source [file join $here ngspice.tcl]
 source [file join $here chain_pins.tcl]
+source [file join $here tian.tcl]
 set root [file dirname $here]
 if {[file exists [file join $here chain_post.tcl]]} { source [file join $here chain_post.tcl] }
 
@@ -22,7 +23,7 @@ for {set i 0} {$i < [llength $argv]} {incr i} {
 set corners [expr {$cset eq "mc" ? [list [list mc_tt_1v80_27 tt_mm 1.80 27]] : $cset in {ci pvt45 vdd10} ? [corners::get $cset] : [list [corners::lookup [expr {$cset eq "tt" ? "tt_1v80_27" : $cset}]]]}]
 
 # keys each bench must produce (a missing or non-numeric one fails the run)
-set need {tb_chain_op {op_drift_mv cm_ring_mv chain_current chi hr_pair_i hr_ai_n hr_cg_n hr_sink_n hr_src_p hr_cg_p hr_ai_p hr_pair_q} tb_chain_gain {gain irr_sys_db} tb_chain_iq {irr_sys_db iq_gain_err_db iq_phase_err_deg gain_static_i_db gain_static_q_db} tb_chain_iq_mc {irr mc_samples} tb_chain_iip3 {iip3_oob iip3_slope}}
+set need {tb_chain_op {op_drift_mv cm_ring_mv chain_current chi hr_pair_i hr_ai_n hr_cg_n hr_sink_n hr_src_p hr_cg_p hr_ai_p hr_pair_q} tb_chain_gain {gain irr_sys_db} tb_chain_iq {irr_sys_db iq_gain_err_db iq_phase_err_deg gain_static_i_db gain_static_q_db} tb_chain_iq_mc {irr mc_samples} tb_chain_iip3 {iip3_oob iip3_slope} tb_chain_loop {tia_lg_2m_chain_i tia_fc_chain_i tia_pm_chain_i tia_lg_2m_chain_q tia_fc_chain_q tia_pm_chain_q tia_lg_2m_chain tia_pm_chain}}
 
 # op validity (mV p-p in 0.3 us without stimulus; a true DC op moved <= 0.9 mV, transient-op snapshots of the oscillating
 # chain 50-800 mV) and in-place CM settling (mV p-p 2-3 us after a 20 mV VDD step;
@@ -118,6 +119,7 @@ if {[llength [lsearch -all -inline -not -exact $benches tb_chain_op]] == [llengt
 # the LO-running transient is long by nature (doc/chain.md): 3 h
 if {"tb_chain_gain" in $benches} { set ngs::timeout 10800 }
 if {"tb_chain_iip3" in $benches} { set ngs::timeout [expr {max($ngs::timeout, 1800)}] }
+if {"tb_chain_loop" in $benches} { set ngs::timeout [expr {max($ngs::timeout, 1200)}] }
 # ---- IIP3 of the chain, two tones 200 MHz out of band (static LO, short form; doc/chain.md "IIP3"): the I deck of
 # tb_chain_iq with I+ on, held at its settled op (pass 1 of tb_chain_iq at the corner, make chain-iq first) by the
 # switch pins released at 10 ns; EMF tones at 2.6 and 2.8 GHz, IM3 (2 f1 - f2) at 2.4 GHz in the I half's RF current
@@ -159,15 +161,91 @@ echo \"level_dbm $lv\" >> result.txt
     }
     return $out
 }
+# ---- Loop gain of both TIAs in place (issue 6; doc/chain.md "Loop gain in place"): the decks of tb_chain_iq (I+ on:
+# path i, Q+ on: path q) with the same corner.inc and pins.inc as its pass 2 (its settled pass-1 op, make chain-iq
+# first), both TIA cells replaced in the bench's netlist text by copies with tb_tia_loop's differential Tian probe
+# between the OTA output and the Rauch network (check/tian.tcl: one copy, two ac runs on the pinned op). Each deck
+# probes both TIAs: the on path's figures are the keys (tia_*_chain_<x>), the other's, whose switches are open, are
+# reported as tia_*_chain_<x>_off. The pin currents of each deck's op must stay <= pin_max_na, as in tb_chain_iq.
+set loop_sweep "dec 40 10k 10G"
+proc loopdeck {deck} {
+    global loop_sweep
+    set rl "XR xp xn gp gn outp outn VSS tia_rauch"
+    set deck [tian::probecell [tian::probecell $deck tia_i $rl] tia_q $rl]
+    set c0 [string first .control $deck]; set c1 [string first "* pass1-end" $deck $c0]
+    if {$c1 < 0} { puts "chain_run: tb_chain_iq has no pass1-end marker"; exit 1 }
+    # the deck's own op check (pinned: the first try passes) and op.raw; then the RF source off and the probes
+    set ctl "[string range $deck $c0 $c1-1]alter @vs\[acmag\] = 0\n"
+    foreach x {i q} {
+        set p xc.xt$x
+        append ctl [tian::ctl [dict create vtp @v.$p.vtp vtn @v.$p.vtn itp @i.$p.itp itn @i.$p.itn bp i(v.$p.vtp) bn i(v.$p.vtn) \
+            op out${x}p on out${x}n fp $p.fbp fn $p.fbn key ${x}_t sweep $loop_sweep]]
+    }
+    # the ac runs re-solve the op (held by the pins): stage-1 VDS of both opamps before and after them must agree (sum of
+    # the two changes, uV; kept in ngspice variables, since a vector belongs to its analysis plot)
+    append ctl "echo \"op_ok \$okall\" >> result.txt\nlet rep = abs(@m.xc.xti.xa.xm1p.msky130_fd_pr__pfet_01v8\[vds\] - \$vds1i) + abs(@m.xc.xtq.xa.xm1p.msky130_fd_pr__nfet_01v8\[vds\] - \$vds1q)\nlet rep = rep*1e6\necho \"op_repeat_uv \$&rep\" >> result.txt\n"
+    set pre "let t = @m.xc.xti.xa.xm1p.msky130_fd_pr__pfet_01v8\[vds\]\nset vds1i = \"\$&t\"\nlet t = @m.xc.xtq.xa.xm1p.msky130_fd_pr__nfet_01v8\[vds\]\nset vds1q = \"\$&t\"\n"
+    # stage-1 small-signal figures of both opamps at the pinned op (info: the in-place VSD of I's PMOS pair is ~0.25 V)
+    foreach {x t} {i pfet q nfet} {
+        foreach par {gm gds vds} { append pre "let t = abs(@m.xc.xt$x.xa.xm1p.msky130_fd_pr__${t}_01v8\[$par\])\necho \"${par}1_$x \$&t\" >> result.txt\n" }
+    }
+    set ctl [string map [list "alter @vs\[acmag\] = 0\n" "alter @vs\[acmag\] = 0\n$pre"] $ctl]
+    return "[string range $deck 0 $c0-1]$ctl.endc[string range $deck [string last .endc $deck]+5 end]"
+}
+proc loopjobs {d deck c} {
+    global root
+    set name [lindex $c 0]
+    set out {}
+    foreach v {i q} {
+        set g [file join $d $v]; file mkdir $g
+        foreach old [glob -nocomplain -directory $g *.txt *.raw *.inc] { file delete $old }
+        set src [file join $root build chain tb_chain_iq $name $v]
+        set f [open [file join $g tb_chain_loop.spice] w]; puts $f $deck; close $f
+        if {[file exists [file join $src pins.inc]] && [file exists [file join $src corner.inc]]} {
+            file copy -force [file join $src corner.inc] [file join $src pins.inc] $g
+        } else {
+            set f [open [file join $g corner.inc] w]; puts $f "* no pass-2 deck of tb_chain_iq at $src: run make chain-iq first"; close $f
+        }
+        lappend out [list tb_chain_loop/$name/$v $g tb_chain_loop.spice]
+    }
+    return $out
+}
+# a loop deck's figures: the on path's keys and the off path's (_off), op_ok with the pin check (pathvals)
+proc loopvals {g on} {
+    set v [pathvals $g]
+    set rep [expr {[dict exists $v op_repeat_uv] ? [dict get $v op_repeat_uv] : "missing"}]
+    set out [dict create op_ok [dict get $v op_ok] pin_max_na_$on [dict get $v pin_max_na] op_repeat_uv_$on $rep]
+    # an ac whose op moved by more than 0.1 mV from the pinned one (stage-1 VDS) is not on the checked op
+    if {![string is double -strict $rep] || $rep > 100} { dict set out op_ok 0 }
+    foreach x {i q} {
+        set sfx [expr {$x eq $on ? "" : "_off"}]
+        foreach k {lg_2m fc pm} {
+            set val [expr {[dict exists $v tia_${k}_${x}_t] ? [dict get $v tia_${k}_${x}_t] : "missing"}]
+            dict set out tia_${k}_chain_$x$sfx $val
+        }
+        if {$x eq $on} {
+            foreach k {gm1 gds1 vds1} { dict set out ${k}_$x [expr {[dict exists $v ${k}_$x] ? [dict get $v ${k}_$x] : "missing"}] }
+        }
+        lassign [tian::extra [file join $g loop_${x}_t.txt]] gm phmin
+        dict set out tia_gm_chain_$x$sfx $gm
+        dict set out tia_phmin_chain_$x$sfx $phmin
+    }
+    return $out
+}
 set jobs {}
 foreach bench $benches {
     # the Monte Carlo of the I/Q error runs the static I/Q bench itself, one seed per run
-    set deck [netlist [expr {$bench in {tb_chain_iq_mc tb_chain_iip3} ? "tb_chain_iq" : $bench}]]
+    set deck [netlist [expr {$bench in {tb_chain_iq_mc tb_chain_iip3 tb_chain_loop} ? "tb_chain_iq" : $bench}]]
+    if {$bench eq "tb_chain_loop"} { set deck [loopdeck $deck] }
     foreach c $corners {
         lassign $c name proc vdd temp
         set d [file join $root build chain $bench $name]
         if {$bench eq "tb_chain_iip3"} {
             foreach j [ip3jobs $d $deck $c] { lappend jobs $j }
+            continue
+        }
+        if {$bench eq "tb_chain_loop"} {
+            foreach j [loopjobs $d $deck $c] { lappend jobs $j }
             continue
         }
         file mkdir $d
@@ -383,11 +461,22 @@ proc iqcombine {vi vq} {
 foreach j $jobs {
     lassign $j key d
     lassign [split $key /] bench name variant
-    if {$variant ne "" && !($bench eq "tb_chain_iq" && $variant eq "i") && !($bench eq "tb_chain_iq_mc" && $variant eq "s1_i") && !($bench eq "tb_chain_iip3" && $variant eq "l0")} continue
+    if {$variant ne "" && !($bench eq "tb_chain_iq" && $variant eq "i") && !($bench eq "tb_chain_iq_mc" && $variant eq "s1_i") && !($bench eq "tb_chain_iip3" && $variant eq "l0") && !($bench eq "tb_chain_loop" && $variant eq "i")} continue
     if {$bench eq "tb_chain_iq"} {
         set d [file dirname $d]; set key $bench/$name
         set vi [pathvals [file join $d i]]; set vq [pathvals [file join $d q]]
         set vals [dict merge [iqcombine $vi $vq] [dict create pin_max_na_i [dict get $vi pin_max_na] pin_max_na_q [dict get $vq pin_max_na]]]
+    } elseif {$bench eq "tb_chain_loop"} {
+        # both decks must hold their op (op_ok and pins); the keys come from the on path of each
+        set d [file dirname $d]; set key $bench/$name
+        set li [loopvals [file join $d i] i]; set lq [loopvals [file join $d q] q]
+        set vals [dict merge $li $lq [dict create op_ok [expr {[dict get $li op_ok] == 1 && [dict get $lq op_ok] == 1}]]]
+        # the worst over both paths and both switch states (the 25 % LO alternates them at 2.4 GHz), as tb_tia_loop's
+        # tia_lg_2m / tia_pm hold the worse path
+        foreach k {lg_2m pm} {
+            set vs [lmap s {i q i_off q_off} { dict get $vals tia_${k}_chain_$s }]
+            dict set vals tia_${k}_chain [expr {[llength [lsearch -all -not -regexp $vs {^[-+0-9.eE]+$}]] ? "missing" : [tcl::mathfunc::min {*}$vs]}]
+        }
     } elseif {$bench eq "tb_chain_iip3"} {
         set d [file dirname $d]; set key $bench/$name
         set vals [ip3vals $d [readvals [file join $root build chain tb_chain_iq $name i]]]

@@ -3,9 +3,10 @@
 # (static I/Q error, S11 and the static conversion gain at the CI corners), chain-iip3 (the iip3_oob row, static-LO
 # two-tone form) and chain-mc-ci (30-seed Monte Carlo of the
 # I/Q error: the irr row).
-# Not in CI: chain-gain (the LO-running transient, > 1 h per corner), chain-mc (300 seeds), chain-corners.
+# Not in CI (yet: the lead decides): chain-loop (loop gain and phase margin of both TIAs in place, held at chain-iq's
+# settled op). Not in CI: chain-gain (the LO-running transient, > 1 h per corner), chain-mc (300 seeds), chain-corners.
 BLOCK_TESTS += chain-op chain-iq chain-iip3 chain-mc-ci
-.PHONY: chain-sch chain-test chain-op chain-iq chain-iip3 chain-iq-vdd chain-gain chain-mc chain-mc-ci chain-corners
+.PHONY: chain-sch chain-test chain-op chain-iq chain-iip3 chain-loop tian-check chain-iq-vdd chain-gain chain-mc chain-mc-ci chain-corners
 # regenerate the chain cells and benches (the .sch files are tracked)
 chain-sch:
 	tclsh check/chain_sch.tcl && tclsh check/chain_tb.tcl
@@ -19,6 +20,15 @@ chain-iq: chain-op
 # IIP3, two tones 200 MHz out of band (static LO, I+ on, held at chain-iq's settled op; two levels, slope 2.7-3.3)
 chain-iip3: chain-iq
 	tclsh check/chain_run.tcl -set ci tb_chain_iip3
+# loop gain at 2 MHz, crossover and phase margin of tia_i and tia_q in place (Tian probe at the OTA output in a
+# bench-only copy of each TIA cell; I+ on deck for I, Q+ on deck for Q; pinned at chain-iq's settled op)
+chain-loop: chain-iq
+	tclsh check/chain_run.tcl -set ci tb_chain_loop
+# block-level cross-check of the one-copy two-run Tian probe against tb_tia_loop's two-copy probe
+tian-check:
+	tclsh check/tia_run.tcl tb_tia_loop ci
+	tclsh check/tia_run.tcl tb_tia_ac ci
+	tclsh check/tian_check.tcl ci
 # the same at tt and VDD +-10 % (each on its own chain op)
 chain-iq-vdd:
 	tclsh check/chain_run.tcl -set vdd10 -meas build/meas_vdd10 tb_chain_op

@@ -72,6 +72,10 @@ current and CMFB2 saturated); C_M = 17.5 um MIM (0.61 pF), R_M = xhigh_po_1p41 L
 | crossover I / Q | info | 137 / 168 MHz | 94 / 109 MHz | 193 / 243 MHz | |
 
 Spec keys tia_lg_2m / tia_pm (worse of I and Q): 31.63 dB (ff_1v98_m40, +1.63), 48.98 deg (Q ff_1v98_m40, +3.98).
+**In place** (the chain's own op, AI/LNTA/mixer loads; `tb_chain_loop`, `make chain-loop`, doc/chain.md "Loop gain and
+phase margin of both TIAs in place"; not in CI): I LG 31.04 / 30.45 / 30.33 dB (tt / ss / ff: 1.3-1.4 dB below this
+table, stage 1's VSD ~0.25 V raises its gds by 28-36 %), Q 32.89 / 32.59 / 33.29 dB; PM 69-84 deg (crossover lower);
+the in-band phase dip at 2-3 MHz reaches 30.5-36.3 deg (46.6-51.9 here).
 Bode plots (loop gain T from the Tian probe) at typical and the worst PVT corners: `doc/tia_bode_i.png`
 (tt_1v80_27, worst LG ff_1v62_m40, worst PM ss_1v98_125), `doc/tia_bode_q.png` (tt_1v80_27, worst LG fs_1v62_m40,
 worst PM sf_1v98_m40). The shape: OTA pole ~0.5 MHz, LG(2 MHz) on the -20 dB/dec slope, a shelf at ~10 dB from
