@@ -293,7 +293,7 @@ open, ss_1v62_125; block worst 48.98). So both rows hold in place at the CI corn
   the block bench (the same dip at 2.4-3.0 MHz, shallower; for Q ff_1v98_m40 the block's lowest is at its crossover). The phase never reaches -180 deg while |T| > 1 (no conditional stability), and the spec's PM is the
   one at the crossover; recorded as info, not judged.
 - Run time: the loop step alone 15-21 s wall for the 6 decks (3 jobs, host load ~11-14); `make chain-loop` with its
-  chain-op and chain-iq prerequisites 502 s.
+  chain-op and chain-iq prerequisites 502 s; `make tian-check` (tb_tia_loop, tb_tia_ac and the cross-check) 229 s.
 
 ## Short
 - Conversion gain: held in CI by the static form, cross-checked against the LO-running transient at all three CI
