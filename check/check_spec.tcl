@@ -1,16 +1,22 @@
 # Holds every measured figure in build/meas (or -meas DIR) against spec/; exits 1 on any FAIL.
 # usage: tclsh check/check_spec.tcl ?-meas DIR? ?-spec FILE? ?-require ci|none? ?-expect "ROW ..."?
 #   -expect: rows that a bench in this run must have measured (make test passes the CI_ROWS of mk/*.mk): such a row
-#   left NOT MEASURED fails, so a CI bench that silently wrote nothing cannot pass.   (markdown table: check/datasheet.tcl)
+#   left NOT MEASURED fails, so a CI bench that silently wrote nothing cannot pass.
+#   -bench B: hold only the rows that bench B writes, on B alone (a block bench's own run of a row that CI holds on
+#   several benches, e.g. tb_tia_loop over 45 PVT points, or a planted fault's check).   (markdown table: check/datasheet.tcl)
 source [file join [file dirname [info script]] spec.tcl]
 
-set opt [dict create -meas [file join $spec::root build meas] -spec "" -require ci -expect ""]
+set opt [dict create -meas [file join $spec::root build meas] -spec "" -require ci -expect "" -bench ""]
 foreach {k v} $argv {
     if {![dict exists $opt $k]} { puts stderr "unknown option $k"; exit 2 }
     dict set opt $k $v
 }
 set required [expr {[dict get $opt -require] eq "none" ? {} : [corners::names [dict get $opt -require]]}]
 if {[catch {spec::rows [dict get $opt -spec]} rows]} { puts "SPEC ERROR: $rows"; exit 2 }
+if {[set only [dict get $opt -bench]] ne ""} {
+    set rows [lmap r $rows { expr {$only in [split [dict get $r bench] +] ? [dict replace $r bench $only] : [continue]} }]
+    if {![llength $rows]} { puts "SPEC ERROR: no row is written by bench $only"; exit 2 }
+}
 set by [spec::load_dir [dict get $opt -meas]]
 set ids [lmap r $rows {dict get $r id}]
 foreach e [dict get $opt -expect] { if {$e ni $ids} { puts "SPEC ERROR: -expect names no row: $e"; exit 2 } }

@@ -7,7 +7,14 @@ set pre [spec::load_dir [file join $spec::root build meas]]
 set post [spec::load_dir [file join $spec::root build meas_post]]
 set req [corners::names ci]
 proc cell {j key} { spec::fmt [dict get $j $key] }
-proc typ {j} { foreach p [dict get $j per] { if {[lindex $p 0] eq "tt_1v80_27"} { return [spec::fmt [lindex $p 1]] } }; return "" }
+# typical: the tt_1v80_27 figure (of a row held on several benches, the worst of their tt figures)
+proc typ {j dir} {
+    set w ""
+    foreach p [dict get $j per] { lassign $p c v
+        if {[lindex [split $c /] 0] ne "tt_1v80_27" || ![string is double -strict $v]} continue
+        if {$w eq "" || ($dir eq "min" ? $v < $w : $v > $w)} { set w $v } }
+    expr {$w eq "" ? "" : [spec::fmt $w]}
+}
 proc worstc {j dir} {
     set w ""; set wc ""
     foreach p [dict get $j per] { lassign $p c v
@@ -20,7 +27,7 @@ lappend lines "| figure | unit | brief | our limit | typical | worst corner | ma
 lappend lines "|---|---|---|---|---|---|---|---|---|---|"
 foreach r [spec::rows] {
     set j [spec::judge $r $pre $req]; set k [spec::judge $r $post $req]
-    lappend lines "| [dict get $r text] | [dict get $r unit] | [dict get $r brief] | [dict get $r limit] | [typ $j] | [worstc $j [dict get $r dir]] | [cell $j margin] | [dict get $j verdict] | [worstc $k [dict get $r dir]] | [dict get $k verdict] |"
+    lappend lines "| [dict get $r text] | [dict get $r unit] | [dict get $r brief] | [dict get $r limit] | [typ $j [dict get $r dir]] | [worstc $j [dict get $r dir]] | [cell $j margin] | [dict get $j verdict] | [worstc $k [dict get $r dir]] | [dict get $k verdict] |"
 }
 set f [open $out w]; puts $f [join $lines \n]; close $f
 puts [join $lines \n]

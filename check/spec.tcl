@@ -59,31 +59,41 @@ namespace eval spec {
     }
 
     # Judge one row: returns dict verdict (PASS|FAIL|NOT MEASURED), worst, margin, per (list corner value note).
+    # A row's bench may name several benches joined by '+' (e.g. a block bench and the same figure in place): every
+    # one must have run, each at every required corner, and the row holds the worst of all; the corner of such a row
+    # is labelled 'corner/bench'.
     proc judge {row by required} {
-        set id [dict get $row id]; set bench [dict get $row bench]
+        set id [dict get $row id]; set benches [split [dict get $row bench] +]
         set lim [dict get $row limit]; set dir [dict get $row dir]
-        if {![dict exists $by $bench]} {
-            return [dict create verdict "NOT MEASURED" worst "" margin "" per {} why "bench $bench has not run"]
+        set ran [lmap b $benches { expr {[dict exists $by $b] ? $b : [continue]} }]
+        if {![llength $ran]} {
+            return [dict create verdict "NOT MEASURED" worst "" margin "" per {} why "bench [join $benches { and }] has not run"]
         }
-        set per {}; set bad {}; set worst ""; set seen {}; set single 0
-        foreach m [dict get $by $bench] {
-            set c [dict get $m corner]
-            if {[dict get $m scope] eq "single"} { set single 1 }
-            lappend seen $c
-            if {![dict exists [dict get $m vals] $id]} {
-                lappend per [list $c "" missing]; lappend bad "$c: missing"; continue
+        set per {}; set bad {}; set worst ""
+        foreach bench $benches {
+            set tag [expr {[llength $benches] > 1 ? "/$bench" : ""}]
+            if {$bench ni $ran} { lappend bad "bench $bench has not run"; continue }
+            set seen {}; set single 0
+            foreach m [dict get $by $bench] {
+                set c [dict get $m corner]
+                if {[dict get $m scope] eq "single"} { set single 1 }
+                lappend seen $c
+                set c $c$tag
+                if {![dict exists [dict get $m vals] $id]} {
+                    lappend per [list $c "" missing]; lappend bad "$c: missing"; continue
+                }
+                set v [dict get [dict get $m vals] $id]
+                if {![string is double -strict $v] || [string match -nocase *nan* $v] || [string match -nocase *inf* $v]} {
+                    lappend per [list $c $v unparsable]; lappend bad "$c: unparsable '$v'"; continue
+                }
+                set ok [expr {$dir eq "min" ? $v >= $lim : $v <= $lim}]
+                lappend per [list $c $v [expr {$ok ? "" : "over limit"}]]
+                if {!$ok} { lappend bad "$c: $v" }
+                if {$worst eq "" || ($dir eq "min" ? $v < $worst : $v > $worst)} { set worst $v }
             }
-            set v [dict get [dict get $m vals] $id]
-            if {![string is double -strict $v] || [string match -nocase *nan* $v] || [string match -nocase *inf* $v]} {
-                lappend per [list $c $v unparsable]; lappend bad "$c: unparsable '$v'"; continue
+            if {!$single} {
+                foreach c $required { if {$c ni $seen} { lappend bad "$c$tag: corner not run" } }
             }
-            set ok [expr {$dir eq "min" ? $v >= $lim : $v <= $lim}]
-            lappend per [list $c $v [expr {$ok ? "" : "over limit"}]]
-            if {!$ok} { lappend bad "$c: $v" }
-            if {$worst eq "" || ($dir eq "min" ? $v < $worst : $v > $worst)} { set worst $v }
-        }
-        if {!$single} {
-            foreach c $required { if {$c ni $seen} { lappend bad "$c: corner not run" } }
         }
         set margin [expr {$worst eq "" ? "" : ($dir eq "min" ? $worst - $lim : $lim - $worst)}]
         return [dict create verdict [expr {[llength $bad] ? "FAIL" : "PASS"}] worst $worst \

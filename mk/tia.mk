@@ -17,13 +17,13 @@ tia-block:
 	tclsh check/tia_check.tcl -meas build/meas_tia_blk
 tia-corners:
 	tclsh check/tia_run.tcl tb_tia_loop pvt45 -meas build/meas_pvt45
-	tclsh check/check_spec.tcl -meas build/meas_pvt45
+	tclsh check/check_spec.tcl -bench tb_tia_loop -meas build/meas_pvt45
 tia-q:
 	tclsh check/tia_run.tcl tb_tia_loop_q ci -meas build/meas_tiaq
-	tclsh check/check_spec.tcl -meas build/meas_tiaq
+	tclsh check/check_spec.tcl -bench tb_tia_loop -meas build/meas_tiaq
 tia-corners-q:
 	tclsh check/tia_run.tcl tb_tia_loop_q pvt45 -meas build/meas_pvt45_q
-	tclsh check/check_spec.tcl -meas build/meas_pvt45_q
+	tclsh check/check_spec.tcl -bench tb_tia_loop -meas build/meas_pvt45_q
 # CM stability over the 45 PVT points
 tia-cm-corners:
 	tclsh check/tia_run.tcl tb_tia_cm pvt45 -meas build/meas_pvt45_cm

@@ -39,3 +39,16 @@ lassign [run_cmd tclsh $::chk -spec [file join $::H mini.spec] -meas [file join 
 check "expected row NOT MEASURED -> exit 1"    {$rc == 1 && [regexp {1 fail} $out] && [regexp {a CI bench must measure} $out]} {$out}
 lassign [run_cmd tclsh $::chk -spec [file join $::H mini.spec] -meas [file join $::H pass] -expect "nosuchrow"] rc out
 check "expect names no row -> exit 2"          {$rc == 2} {rc $rc}
+# a row held on two benches ('tb_a+tb_b'): the worst of both; one bench not run fails the row
+proc multi {dir} { run_cmd tclsh $::chk -spec [file join $::H multi.spec] -meas [file join $::H $dir] }
+lassign [multi multi] rc out
+check "two benches: worst of both, labelled"   {$rc == 0 && [regexp {lg\s+30\s+30\s+dB\s+min\s+30.5\s+0.5\s+PASS} $out] && [regexp {ss_1v62_125/tb_b} $out]} {$out}
+lassign [multi multi_one] rc out
+check "two benches, one not run -> exit 1"     {$rc == 1 && [regexp {bench tb_b has not run} $out]} {$out}
+lassign [multi none] rc out
+check "two benches, none run -> NOT MEASURED"  {$rc == 0 && [regexp {0 pass, 0 fail, 1 not measured} $out]} {$out}
+# -bench B: only the rows B writes, held on B alone (a block bench's own run of a two-bench row)
+lassign [run_cmd tclsh $::chk -spec [file join $::H multi.spec] -meas [file join $::H multi_one] -bench tb_a] rc out
+check "-bench: the row on that bench alone"    {$rc == 0 && [regexp {1 pass, 0 fail, 0 not measured} $out]} {$out}
+lassign [run_cmd tclsh $::chk -spec [file join $::H multi.spec] -meas [file join $::H multi_one] -bench tb_z] rc out
+check "-bench naming no row's bench -> exit 2" {$rc == 2} {rc $rc}
