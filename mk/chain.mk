@@ -43,5 +43,8 @@ chain-mc:
 	tclsh check/chain_run.tcl -set mc -nmc 300 -meas build/meas_mc tb_chain_iq_mc
 chain-mc-ci: chain-op
 	tclsh check/chain_run.tcl -set mc -nmc 30 tb_chain_iq_mc
+# 45 PVT points: op (current, chi, headroom, CM settling), static I/Q (S11, gain, systematic IRR), TIA loops in place
 chain-corners:
 	tclsh check/chain_run.tcl -set pvt45 -meas build/meas_pvt45_chain tb_chain_op
+	tclsh check/chain_run.tcl -set pvt45 -meas build/meas_pvt45_chain tb_chain_iq
+	tclsh check/chain_run.tcl -set pvt45 -meas build/meas_pvt45_chain tb_chain_loop
