@@ -44,7 +44,7 @@ chain-mc:
 chain-mc-ci: chain-op
 	tclsh check/chain_run.tcl -set mc -nmc 30 tb_chain_iq_mc
 # 45 PVT points: op (current, chi, headroom, CM settling), static I/Q (S11, gain, systematic IRR), TIA loops in place
+# (each bench runs even where an earlier one failed at some points; the target fails if any did)
 chain-corners:
-	tclsh check/chain_run.tcl -set pvt45 -meas build/meas_pvt45_chain tb_chain_op
-	tclsh check/chain_run.tcl -set pvt45 -meas build/meas_pvt45_chain tb_chain_iq
-	tclsh check/chain_run.tcl -set pvt45 -meas build/meas_pvt45_chain tb_chain_loop
+	@rc=0; for b in tb_chain_op tb_chain_iq tb_chain_loop; do \
+	  tclsh check/chain_run.tcl -set pvt45 -meas build/meas_pvt45_chain $$b || rc=1; done; exit $$rc
