@@ -140,7 +140,4 @@ foreach {name rows} $curves {
     incr ly 15
 }
 append s "</svg>\n"
-set out [file join $root doc chain_gain_freq]
-set fh [open $out.svg w]; puts -nonewline $fh $s; close $fh
-if {[catch {exec convert $out.svg $out.png 2>@1} err]} { puts "chain_fsweep: PNG not written: $err"; exit 1 }
-puts "chain_fsweep: wrote $out.svg/.png"
+svg::save $s [file join $root doc chain_gain_freq] chain_fsweep

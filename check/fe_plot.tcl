@@ -7,15 +7,9 @@ set doc [file join $root doc]
 set corners {tt_1v80_27 ss_1v62_125 ff_1v98_m40}
 set colors {tt_1v80_27 black ss_1v62_125 blue ff_1v98_m40 red}
 
-# ImageMagick's internal SVG renderer ignores stroke attributes and drops fill='none' paths (as noted in check/tia_plot.tcl):
-# every line is drawn as a thin filled polygon
-proc ln {x1 y1 x2 y2 col {w 1.0}} {
-    set dx [expr {$x2-$x1}]; set dy [expr {$y2-$y1}]; set l [expr {max(1e-9, hypot($dx,$dy))}]
-    set nx [expr {-$dy/$l*$w/2.0}]; set ny [expr {$dx/$l*$w/2.0}]
-    set pts [lmap {a b} [list [expr {$x1+$nx}] [expr {$y1+$ny}] [expr {$x2+$nx}] [expr {$y2+$ny}] \
-                 [expr {$x2-$nx}] [expr {$y2-$ny}] [expr {$x1-$nx}] [expr {$y1-$ny}]] {format %.2f,%.2f $a $b}]
-    return "<polygon points='[join $pts { }]' fill='$col'/>\n"
-}
+# lines as thin filled polygons (check/svg.tcl: ImageMagick's SVG renderer ignores strokes)
+source [file join [file dirname [file normalize [info script]]] svg.tcl]
+interp alias {} ln {} svg::ln
 # series: list of {name color dash points}; points {x y}; xlog 0/1; hlines: list of {y label}
 proc plot {file title xl yl xlog xr yr series {hlines {}}} {
     lassign $xr x0v x1v; lassign $yr y0v y1v

@@ -20,4 +20,10 @@ namespace eval svg {
         set s ""; for {set x $x1} {$x < $x2} {set x [expr {$x + 9}]} { append s [ln $x $y [expr {min($x + 5, $x2)}] $y $col 1.2] }
         return $s
     }
+    # write the SVG text to <out>.svg and convert it to <out>.png; tag names the caller in messages
+    proc save {s out tag} {
+        set fh [open $out.svg w]; puts -nonewline $fh $s; close $fh
+        if {[catch {exec convert $out.svg $out.png 2>@1} err]} { puts "$tag: PNG not written: $err"; exit 1 }
+        puts "$tag: wrote $out.svg/.png"
+    }
 }

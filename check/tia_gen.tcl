@@ -1,6 +1,7 @@
 # Writes the baseband schematics and symbols (xschem/ota_*, cmfb*_*, tia_*) from the sizes below.
 # usage: tclsh check/tia_gen.tcl   (run from anywhere; rewrites the files in xschem/)
 source [file join [file dirname [info script]] sch.tcl]
+source [file join [file dirname [info script]] tian.tcl]
 set xs [file normalize [file join [file dirname [info script]] .. xschem]]
 
 # ---- sizes (W, L in um); I path shown, the Q path is its mirror image (device types swapped) ----
@@ -434,19 +435,7 @@ proc ns_ctl {x c} {
 proc loop_meas {x} {
     return "let tv = -(v(outp_${x}a)-v(outn_${x}a))/(v(fbp_${x}a)-v(fbn_${x}a))
 let isent = -(i(vtp${x}b)-i(vtn${x}b))/2
-let ti = -(isent-1)/isent
-let t = (tv*ti-1)/(tv+ti+2)
-let tdb = db(t)
-let tph = 180/pi*cph(t)
-meas ac lg2m find tdb at=2e6
-meas ac fc when tdb=0 fall=last
-meas ac phc find tph when tdb=0 fall=last
-let pm = 180 + phc
-echo \"tia_lg_2m_$x \$&lg2m\" >> result.txt
-echo \"tia_fc_$x \$&fc\" >> result.txt
-echo \"tia_pm_$x \$&pm\" >> result.txt
-wrdata loop_$x.txt tdb tph
-"
+[tian::reduce $x]"
 }
 # control text of a bench: acspec = the ac sweep whose op is checked, meas = proc giving the per-path measurement
 # text after it, tail = text run after all paths (further analyses)

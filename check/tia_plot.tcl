@@ -16,15 +16,9 @@ proc readcols {file cols} {
     close $f
     return $out
 }
-# ImageMagick's internal SVG renderer ignores stroke colour / width and drops fill='none' paths: every line is drawn
-# as a thin filled polygon instead
-proc ln {x1 y1 x2 y2 col {w 1.0}} {
-    set dx [expr {$x2-$x1}]; set dy [expr {$y2-$y1}]; set l [expr {max(1e-9, hypot($dx,$dy))}]
-    set nx [expr {-$dy/$l*$w/2.0}]; set ny [expr {$dx/$l*$w/2.0}]
-    set pts [lmap {a b} [list [expr {$x1+$nx}] [expr {$y1+$ny}] [expr {$x2+$nx}] [expr {$y2+$ny}] \
-                 [expr {$x2-$nx}] [expr {$y2-$ny}] [expr {$x1-$nx}] [expr {$y1-$ny}]] {format %.2f,%.2f $a $b}]
-    return "<polygon points='[join $pts { }]' fill='$col'/>\n"
-}
+# lines as thin filled polygons (check/svg.tcl: ImageMagick's SVG renderer ignores strokes)
+source [file join [file dirname [file normalize [info script]]] svg.tcl]
+interp alias {} ln {} svg::ln
 set colors {#1f4e9c #c0392b #2e8b57 #8e44ad #d68910 #555555}
 # one panel: series = list of {label points}, x logarithmic; returns svg text placed at y0
 proc panel {series y0 h ylabel xlabel {ymin ""} {ymax ""} {ylog 0} {hlines {}} {ny 6}} {

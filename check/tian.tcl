@@ -15,6 +15,23 @@ ITP 0 $op dc 0 ac 0
 ITN 0 $on dc 0 ac 0 180
 "
     }
+    # the reduction of the two runs (tv: voltage run, isent: current run) to T, LG at 2 MHz, crossover and PM, written
+    # to result.txt as tia_lg_2m_<key>, tia_fc_<key>, tia_pm_<key>; T to loop_<key>.txt (also tb_tia_loop's, tia_gen.tcl)
+    proc reduce {key} {
+        return "let ti = -(isent-1)/isent
+let t = (tv*ti-1)/(tv+ti+2)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+meas ac lg2m find tdb at=2e6
+meas ac fc when tdb=0 fall=last
+meas ac phc find tph when tdb=0 fall=last
+let pm = 180 + phc
+echo \"tia_lg_2m_$key \$&lg2m\" >> result.txt
+echo \"tia_fc_$key \$&fc\" >> result.txt
+echo \"tia_pm_$key \$&pm\" >> result.txt
+wrdata loop_$key.txt tdb tph
+"
+    }
     # control text. v: dict with vtp vtn (alter names, e.g. @v.xc.xti.vtp), itp itn (alter names), bp bn (branch
     # currents of the V sources, e.g. i(v.xc.xti.vtp)), op on fp fn (node names), key (result suffix), sweep (ac spec)
     proc ctl {v} {
@@ -33,19 +50,7 @@ alter $itn\[acmag\] = 1
 ac $sweep
 let tv = {\$tianpv}.tv
 let isent = -($bp-$bn)/2
-let ti = -(isent-1)/isent
-let t = (tv*ti-1)/(tv+ti+2)
-let tdb = db(t)
-let tph = 180/pi*cph(t)
-meas ac lg2m find tdb at=2e6
-meas ac fc when tdb=0 fall=last
-meas ac phc find tph when tdb=0 fall=last
-let pm = 180 + phc
-echo \"tia_lg_2m_$key \$&lg2m\" >> result.txt
-echo \"tia_fc_$key \$&fc\" >> result.txt
-echo \"tia_pm_$key \$&pm\" >> result.txt
-wrdata loop_$key.txt tdb tph
-alter $itp\[acmag\] = 0
+[reduce $key]alter $itp\[acmag\] = 0
 alter $itn\[acmag\] = 0
 "
     }
