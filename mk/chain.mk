@@ -7,7 +7,7 @@
 # Not in CI: chain-gain (the LO-running transient, > 1 h per corner), chain-mc (300 seeds), chain-corners.
 BLOCK_TESTS += chain-op chain-iq chain-iip3 chain-loop chain-mc-ci
 CI_ROWS += chain_current chi s11 gain iip3_oob irr
-.PHONY: chain-sch chain-test chain-op chain-iq chain-iip3 chain-fsweep chain-loop tian-check chain-iq-vdd chain-gain chain-mc chain-mc-ci chain-corners
+.PHONY: chain-sch chain-test chain-op chain-iq chain-iip3 chain-fsweep chain-p1db chain-loop tian-check chain-iq-vdd chain-gain chain-mc chain-mc-ci chain-corners
 # regenerate the chain cells and benches (the .sch files are tracked)
 chain-sch:
 	tclsh check/chain_sch.tcl && tclsh check/chain_tb.tcl
@@ -33,6 +33,9 @@ tian-check:
 # gain and S11 against RF frequency, 1.6-3.2 GHz (original Fig. 17; static form on chain-iq's pinned decks): doc/chain_gain_freq.png
 chain-fsweep: chain-iq
 	tclsh check/chain_fsweep.tcl -set ci
+# OOB 1 dB compression, blocker 200 MHz away (original Fig. 20; static LO, tb_chain_iip3's decks): doc/chain_p1db.png
+chain-p1db: chain-iip3
+	tclsh check/chain_p1db.tcl -set tt
 # the same at tt and VDD +-10 % (each on its own chain op)
 chain-iq-vdd:
 	tclsh check/chain_run.tcl -set vdd10 -meas build/meas_vdd10 tb_chain_op

@@ -232,8 +232,10 @@ irr row (worst of 30 seeds): 33.16 dB against 30 dB (brief 30): margin 3.2 dB. T
 figure exactly (60.17 dB, 0.107 deg), so the MC is centred on the systematic point. 300 seeds (`make chain-mc`) not
 run.
 
-## Loop gain and phase margin of both TIAs in place (`tb_chain_loop`, `make chain-loop`, not in CI)
-The spec rows tia_lg_2m / tia_pm are held by the block bench `tb_tia_loop` (doc/tia.md), whose stage 1 has a bench
+## Loop gain and phase margin of both TIAs in place (`tb_chain_loop`, `make chain-loop`, in CI)
+Since session 6 the spec rows tia_lg_2m / tia_pm are held on this bench AND the block bench (spec bench field
+`tb_tia_loop+tb_chain_loop`: the worst of both, each at every CI corner; `check_spec.tcl -bench tb_tia_loop` holds the
+block bench alone, for its 45-PVT runs and the C_M fault). Before, they were held by the block bench `tb_tia_loop` (doc/tia.md) alone, whose stage 1 has a bench
 stand-in (0.70 mA per side with 20 kohm to 1.2 V; mixer source 1 kohm per side). In the chain, d1_I sits ~0.25 V below
 VDD (stage-1 VSD 0.23-0.28 V instead of 0.42-0.78 V) and the real AI / LNTA / mixer load d1 and the TIA inputs. This
 bench measures the loops in place.
@@ -295,6 +297,30 @@ open, ss_1v62_125; block worst 48.98). So both rows hold in place at the CI corn
 - Run time: the loop step alone 15-21 s wall for the 6 decks (3 jobs, host load ~11-14); `make chain-loop` with its
   chain-op and chain-iq prerequisites 502 s; `make tian-check` (tb_tia_loop, tb_tia_ac and the cross-check) 229 s.
 
+## Gain and S11 against RF frequency (`check/chain_fsweep.tcl`, `make chain-fsweep`, not in CI; original Fig. 17)
+tb_chain_iq's pass-2 decks (same corner.inc and pins.inc, so the same checked op), the control cut at its op check and
+three sweeps appended: the RF source (S11 and a(f), the on half's differential RF voltage across C1), 1 A into both TIA
+inputs (Z_x(f)), 1 A at the IF (Zt). Gain(f) = 2 (sqrt2/pi) |a(f)| / |Z_x(f)| |Zt| with Z_x from the other path's
+deck: chain_run's gain_static formula, so the point at 2.4 GHz reproduces the CI figure (41.24 dB at tt). Static LO:
+the curve is the RF transfer with the LO tracking the RF (fixed 1 MHz IF).
+
+![gain and S11 against RF frequency](chain_gain_freq.png)
+
+| corner | gain, worse of I/Q, 2.3-2.5 GHz (dB) | S11 worst 2.3-2.5 GHz (dB) | gain at 1.6 / 3.2 GHz (dB) |
+|---|---|---|---|
+| tt_1v80_27 | 41.22 | -17.98 | 41.20 / 40.94 |
+| ss_1v62_125 | 40.37 | -21.37 | 40.50 / 40.02 |
+| ff_1v98_m40 | 41.74 | -15.01 | 41.64 / 41.48 |
+
+The gain is flat within ~0.5 dB from 1.6 to 3.2 GHz at every CI corner and S11 stays below -10 dB over the whole
+sweep: the balun model (coupled inductors, k 0.9, no self-resonance or board parasitics) and the CG input are
+broadband; a real balun's own band would set the edges. 20 s for the three corners at 2 jobs.
+
+## Out-of-band compression (`check/chain_p1db.tcl`, `make chain-p1db`, not in CI; original Fig. 20)
+tb_chain_iip3's decks (I+ on, static LO, held at chain-iq's settled op) with the wanted tone at 2.4 GHz (-40 dBm
+available) and a blocker at 2.6 GHz, 50 ns transient, the wanted RF current DFT'd (Hann, 30-50 ns) against the
+small-signal a of tb_chain_iq's .ac; P1dB = blocker level at -1 dB. Results: see below (P1DB_RESULTS).
+
 ## Short
 - Conversion gain: held in CI by the static form, cross-checked against the LO-running transient at all three CI
   corners (static 0.17-0.20 dB lower); the transient takes ~1 h per corner and is not in CI.
@@ -303,7 +329,8 @@ open, ss_1v62_125; block worst 48.98). So both rows hold in place at the CI corn
   the I path is 9.99 dB there). Left: the Q opamp's NMOS input pair flicker (issue 4's 1.5x noise budget); a 4x / 2.5x
   gate-area pair was tried and lost either the chain's op at ff_1v98_m40 or the TIA's loop-gain/PM margins.
 - IIP3 is the static-LO form (above), cross-checked against the front end's switching bench only. OOB compression: not run on
-  the chain. The TIA loops in place (tb_chain_loop, above): I LG 30.33 dB worst (ff, +0.33 dB), not in CI. S11 is the static form only.
+  the chain. The TIA loops in place (tb_chain_loop, above, in CI): I LG 30.33 dB worst (ff, +0.33 dB): a thin margin, and the block
+  bench's I path already fails LG at the 1.62 V ff points, where the in-place VSD is lower still (not run in place). S11 is the static form only.
 - IRR: the static form's sensitivity to the switch well bias (above): the switching case gave 52.1 dB at tt against
   the static 60.2 dB (both far above 30 dB); the MC is on the static form.
 - 45 PVT points of the op: valid at 34 only; CM settling fails at sf_1v62_m40 and ss_1v98_27; PMOS AI headroom
