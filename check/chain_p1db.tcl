@@ -2,7 +2,8 @@
 # away, static-LO form on tb_chain_iip3's decks (I+ on, held at tb_chain_iq's settled op; make chain-iip3 first).
 # usage: tclsh check/chain_p1db.tcl ?-set tt|ci|<corner>?   (long: one ~8 min transient per blocker level and corner)
 # Per blocker level: the wanted EMF tone at 2.4 GHz (-40 dBm available) and the blocker at 2.6 GHz, 50 ns, the I half's
-# RF current (differential voltage across C1, as tb_chain_iq's a) DFT'd at 2.4 GHz with a Hann window over 30-50 ns;
+# RF current (differential voltage across C1, as tb_chain_iq's a) DFT'd at 2.4 GHz with a Hann window over the deck's
+# saved interval (tb_chain_iip3's: 30-40 ns since session 6);
 # compression = that amplitude per EMF against the small-signal a of tb_chain_iq's .ac (same deck, same op). P1dB = the
 # blocker level (available power) where the wanted gain is 1 dB down, interpolated; writes build/chain/p1db/<corner>.txt,
 # build/meas_p1db/tb_chain_p1db__<corner>.meas (key p1db_oob_dbm) and doc/chain_p1db.svg/.png.
@@ -17,7 +18,6 @@ foreach {k v} $argv { switch -- $k { -set { set cset $v } default { puts "chain_
 set corners [expr {$cset eq "ci" ? [corners::get ci] : [list [corners::lookup [expr {$cset eq "tt" ? "tt_1v80_27" : $cset}]]]}]
 set wanted_dbm -40
 set levels {-30 -15 -9 -6 -4 -2 0}
-set win {30e-9 50e-9}
 proc amp {dbm} { expr {sqrt(8*50*pow(10, $dbm/10.0)*1e-3)} }
 proc kv {file key} {
     if {![file exists $file]} { return "" }
@@ -25,6 +25,7 @@ proc kv {file key} {
     if {![regexp -line "^$key (\\S+)" $t -> v]} { return "" }; return $v
 }
 set ngs::timeout 3600
+set win {}
 set jobs {}
 foreach c $corners {
     set name [lindex $c 0]
@@ -33,6 +34,9 @@ foreach c $corners {
         puts "chain_p1db: no valid tb_chain_iip3 deck at $src (make chain-iip3 first)"; exit 1
     }
     set f [open [file join $src tb_chain_iip3.spice]]; set deck [read $f]; close $f
+    # the DFT window is the deck's saved interval: tran <step> <stop> <start>
+    if {![regexp -line {^tran \S+ (\S+) (\S+)} $deck -> t1 t0]} { puts "chain_p1db: no tran line in $src"; exit 1 }
+    dict set win $name [list $t0 $t1]
     set k 0
     foreach lv $levels {
         set g [file join $root build chain p1db $name b$k]; file mkdir $g; incr k
@@ -59,7 +63,7 @@ foreach c $corners {
         set f [open [file join $g ip3.dat]]; set t {}; set x {}
         foreach l [split [read $f] \n] { if {[llength $l] >= 2} { lappend t [lindex $l 0]; lappend x [lindex $l 1] } }
         close $f
-        set w [chainpost::hannamp $t $x {*}$win 2.4e9]
+        set w [chainpost::hannamp $t $x {*}[dict get $win $name] 2.4e9]
         lappend pts $lv [expr {20*log10($w/[amp $wanted_dbm]/$a)}]
     }
     # P1dB: first crossing of -1 dB, linear in dB between levels

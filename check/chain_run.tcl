@@ -123,16 +123,18 @@ if {"tb_chain_loop" in $benches} { set ngs::timeout [expr {max($ngs::timeout, 12
 # ---- IIP3 of the chain, two tones 200 MHz out of band (static LO, short form; doc/chain.md "IIP3"): the I deck of
 # tb_chain_iq with I+ on, held at its settled op (pass 1 of tb_chain_iq at the corner, make chain-iq first) by the
 # switch pins released at 10 ns; EMF tones at 2.6 and 2.8 GHz, IM3 (2 f1 - f2) at 2.4 GHz in the I half's RF current
-# (the differential voltage across C1, as a in tb_chain_iq); Hann window over 30-50 ns (four periods of the 200 MHz
-# grid; settled to 3 % by 30 ns). One deck per level (available power per tone, dBm); IIP3 referred to the input by the
+# (the differential voltage across C1, as a in tb_chain_iq); Hann window over 30-40 ns (two periods of the 100 MHz
+# grid the tones lie on; settled to 3 % by 30 ns), 4 ps step (session 6, against 2 ps and a 30-50 ns window at tt:
+# IIP3 within 0.01 dB at both levels, half the run time: CI budget). One deck per level (available power per tone, dBm); IIP3 referred to the input by the
 # in-band a at 2.4 GHz of tb_chain_iq (same deck, same op).
 # a pass-1 folder with a checked op
 proc p1ok {p} { set v [readvals $p]; expr {[dict exists $v op_ok] && [dict get $v op_ok] == 1 && [file exists [file join $p op.raw]]} }
 set ip3_levels {-24 -18}
-set ip3_win {30e-9 50e-9}
+set ip3_win {30e-9 40e-9}
+set ip3_step 4p
 proc ip3amp {dbm} { expr {sqrt(8*50*pow(10, $dbm/10.0)*1e-3)} }
 proc ip3jobs {d deck c} {
-    global root ip3_levels ip3_win
+    global root ip3_levels ip3_win ip3_step
     lassign $c name proc vdd temp
     set src [file join $root build chain tb_chain_iq $name i p1]
     set out {}
@@ -147,7 +149,7 @@ echo \"op_ok [p1ok $src]\" > result.txt
 echo \"level_dbm $lv\" >> result.txt
 "
         append ctl "alter @vs\[sin\] = \[ 0 $a 2.6e9 \]\nalter @vs2\[sin\] = \[ 0 $a 2.8e9 \]\n"
-        append ctl "tran 2p [lindex $ip3_win 1] [lindex $ip3_win 0]\nlinearize v(xc.xip) v(xc.xin)\nlet x = v(xc.xip) - v(xc.xin)\nwrdata ip3.dat x\n.endc"
+        append ctl "tran $ip3_step [lindex $ip3_win 1] [lindex $ip3_win 0]\nlinearize v(xc.xip) v(xc.xin)\nlet x = v(xc.xip) - v(xc.xin)\nwrdata ip3.dat x\n.endc"
         set t "[string range $deck 0 [string first .control $deck]-1]$ctl[string range $deck [string last .endc $deck]+5 end]"
         set f [open [file join $g tb_chain_iip3.spice] w]; puts $f $t; close $f
         set f [open [file join $g corner.inc] w]

@@ -180,8 +180,11 @@ input is the lower impedance, hence more gain.)
 ## IIP3, two tones 200 MHz out of band (`tb_chain_iip3`, `make chain-iip3`, in CI)
 Static-LO form (as S11 and the static gain): the I deck of tb_chain_iq (I+ on, the others off), held at its settled
 op (pass 1 of chain-iq) by the switch pins released at 10 ns; two EMF tones at 2.6 and 2.8 GHz (the 200 MHz
-out-of-band spacing above the band; IM3 2 f1 - f2 falls at 2.4 GHz), gear, 2 ps step, 50 ns; the I half's RF
-current (the differential voltage across C1, as a in tb_chain_iq) is DFT'd with a Hann window over 30-50 ns (four
+out-of-band spacing above the band; IM3 2 f1 - f2 falls at 2.4 GHz), gear, 4 ps step, 40 ns (session 6; was 2 ps,
+50 ns: at tt 9.343 / 9.755 dBm against 9.348 / 9.759 dBm, slope 2.863 both, in 497 s instead of ~960 s per deck on a
+loaded host); the I half's RF
+current (the differential voltage across C1, as a in tb_chain_iq) is DFT'd with a Hann window over 30-40 ns (until
+session 6 30-50 ns, four
 periods of the 200 MHz grid; IM3 settled to 3 % by 30 ns: 40-60 and 50-70 ns windows gave 6.59 and 6.53 against
 6.79e-8 V at tt). The IM3 amplitude is referred to the input by the in-band a at 2.4 GHz of the same deck and op:
 A_IP3 = sqrt(A^3 a / V_IM3), IIP3 = A_IP3^2 / (8 x 50 ohm) (available power per tone). Two levels, -24 and -18 dBm per
