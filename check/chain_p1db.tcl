@@ -1,6 +1,7 @@
 # Out-of-band 1 dB compression of the chain (original Fig. 20): small-signal gain at 2.4 GHz against a blocker 200 MHz
 # away, static-LO form on tb_chain_iip3's decks (I+ on, held at tb_chain_iq's settled op; make chain-iip3 first).
-# usage: tclsh check/chain_p1db.tcl ?-set tt|ci|<corner>?   (long: one ~8 min transient per blocker level and corner)
+# usage: tclsh check/chain_p1db.tcl ?-set tt|ci|<corner>? ?-nosim?   (long: one ~8 min transient per blocker level and
+# corner; -nosim: only the figures and the plot from the transients already run)
 # Per blocker level: the wanted EMF tone at 2.4 GHz (-40 dBm available) and the blocker at 2.6 GHz, 50 ns, the I half's
 # RF current (differential voltage across C1, as tb_chain_iq's a) DFT'd at 2.4 GHz with a Hann window over the deck's
 # saved interval (tb_chain_iip3's: 30-40 ns since session 6);
@@ -13,8 +14,10 @@ source [file join $here corners.tcl]
 source [file join $here ngspice.tcl]
 source [file join $here chain_post.tcl]
 source [file join $here svg.tcl]
-set cset tt
-foreach {k v} $argv { switch -- $k { -set { set cset $v } default { puts "chain_p1db: unknown option $k"; exit 2 } } }
+set cset tt; set sim 1
+for {set i 0} {$i < [llength $argv]} {incr i} {
+    switch -- [lindex $argv $i] { -set { set cset [lindex $argv [incr i]] } -nosim { set sim 0 } default { puts "chain_p1db: unknown option [lindex $argv $i]"; exit 2 } }
+}
 set corners [expr {$cset eq "ci" ? [corners::get ci] : [list [corners::lookup [expr {$cset eq "tt" ? "tt_1v80_27" : $cset}]]]}]
 set wanted_dbm -40
 set levels {-30 -15 -9 -6 -4 -2 0}
@@ -30,16 +33,19 @@ set jobs {}
 foreach c $corners {
     set name [lindex $c 0]
     set src [file join $root build chain tb_chain_iip3 $name l0]
-    if {![file exists [file join $src spins.inc]] || [kv [file join $src result.txt] op_ok] ne "1"} {
-        puts "chain_p1db: no valid tb_chain_iip3 deck at $src (make chain-iip3 first)"; exit 1
+    if {![file exists [file join $src spins.inc]] || ![file exists [file join $src tb_chain_iip3.spice]]} {
+        puts "chain_p1db: no tb_chain_iip3 deck at $src (make chain-iip3 first)"; exit 1
     }
     set f [open [file join $src tb_chain_iip3.spice]]; set deck [read $f]; close $f
+    # chain_run writes the deck with op_ok 1 only when tb_chain_iq's pass-1 op of the corner was valid
+    if {![string match {*echo "op_ok 1"*} $deck]} { puts "chain_p1db: the deck at $src has no valid op (make chain-iq first)"; exit 1 }
     # the DFT window is the deck's saved interval: tran <step> <stop> <start>
     if {![regexp -line {^tran \S+ (\S+) (\S+)} $deck -> t1 t0]} { puts "chain_p1db: no tran line in $src"; exit 1 }
     dict set win $name [list $t0 $t1]
     set k 0
     foreach lv $levels {
         set g [file join $root build chain p1db $name b$k]; file mkdir $g; incr k
+        if {!$sim} continue
         foreach old [glob -nocomplain -directory $g *.txt *.dat] { file delete $old }
         file copy -force [file join $src corner.inc] [file join $src spins.inc] $g
         set t [regsub {alter @vs\[sin\] = \[[^\]]*\]} $deck "alter @vs\[sin\] = \[ 0 [amp $wanted_dbm] 2.4e9 \]"]
