@@ -344,8 +344,14 @@ asks for the bench); ss and ff not run (time).
   bench's I path already fails LG at the 1.62 V ff points, where the in-place VSD is lower still (not run in place). S11 is the static form only.
 - IRR: the static form's sensitivity to the switch well bias (above): the switching case gave 52.1 dB at tt against
   the static 60.2 dB (both far above 30 dB); the MC is on the static form.
-- 45 PVT points of the op: valid at 34 only; CM settling fails at sf_1v62_m40 and ss_1v98_27; PMOS AI headroom
-  negative at three hot high-VDD points (above).
+- 45 PVT points of the op (`make chain-corners`, re-run in session 6 on the LNTA of round 4, 97 min at 3 jobs): an op
+  found and holding still at 33 (session 3: 34); none at 12: ff_1v62_27, ff_1v62_m40, ff_1v80_m40, fs_1v62_m40,
+  fs_1v80_27, fs_1v98_27, sf_1v62_27, sf_1v80_27, sf_1v98_27, sf_1v98_m40, tt_1v98_27, tt_1v98_m40 (Newton and the
+  transient fallback end in non-physical or drifting states; whether the circuit or the solver is at fault is not
+  settled). CM settling fails at 3 of the 33: tt_1v62_125 45.5 mV p-p (a mild corner: the CM loops need more margin,
+  not only at the cold sf point), ss_1v98_27 7.6 mV, sf_1v62_m40 2.7 mV (limit 1 mV). Over the 33: chain current
+  worst 3.322 mA (ff_1v98_125, margin 0.178 mA to 3.5), chi worst 1.8435 (sf_1v62_125, margin 0.044 to 1.8), stack
+  headroom negative at ff_1v98_125 (-0.033 V), fs_1v98_125 (-0.043 V), fs_1v80_125 (-0.008 V) (PMOS AI, hot).
 - Planted fault `chain_cmfb1q_cap_small` (check/faults/*.pending, NOT in CI): cmfb1_q's cmref capacitor back to 1
   unit; the tt chain op then has no valid solution (the transient-op snapshot drifts 300 mV in the quiet window), so
   chain_run fails: caught (run once with the files renamed to .patch/.cmd: 11.2 min at 6 jobs, because each of the

@@ -34,11 +34,20 @@ baseband blocks on their own benches (doc/tia.md); the reference rows have a pos
 - **NF at 1 MHz IF** (doc/nf-method.md; `make nf-test`): 9.11 dB (tt), 10.54 dB (ss_1v62_125), 8.17 dB
   (ff_1v98_m40) against 10 dB. **FAILS** at ss by 0.54 dB (the Q path; the I path is 9.99 dB there); passes at tt
   (+0.89 dB) and ff (+1.83 dB). The two methods agree within 0.06 dB: the `.noise` folding model, and a trnoise
-  transient on the static case (I path 8.63 / 10.04 / 7.61 dB). It is not in CI because CI would go red. Left at ss:
-  the Q opamp's NMOS input-pair flicker (doc/tia.md, 1.5x over its budget).
-- **TIA loop gain and phase margin:** held in CI on the baseband blocks (tb_tia_loop; doc/tia.md). Not yet in place
-  in the chain.
+  transient on the static case (I path 8.63 / 10.04 / 7.61 dB). It is not in CI because CI would go red. Tried in
+  session 6 and not merged (doc/nf-method.md): a 4x Q input pair gives 10.04 dB at ss (the I path binds) and costs
+  the Q loop two of its 45 PVT points.
 - **Area:** no tile layout yet.
+
+## Over 45 PVT points (long forms, not in CI)
+- Chain op (`make chain-corners`, session 6, LNTA round 4): an op is found and holds still at 33 of 45 points; none
+  at 12 (ff_1v62_27, ff_1v62_m40, ff_1v80_m40, fs_1v62_m40, fs_1v80_27, fs_1v98_27, sf_1v62_27, sf_1v80_27,
+  sf_1v98_27, sf_1v98_m40, tt_1v98_27, tt_1v98_m40). In-place CM settling fails at 3 of the 33 (tt_1v62_125 45.5 mV,
+  ss_1v98_27 7.6 mV, sf_1v62_m40 2.7 mV p-p, limit 1 mV). Over the 33: chain current worst 3.322 mA (ff_1v98_125,
+  margin 0.178 mA), chi worst 1.8435 (sf_1v62_125, margin 0.044), stack headroom negative at ff_1v98_125, fs_1v98_125,
+  fs_1v80_125 (down to -0.043 V).
+- TIA loops, block benches (doc/tia.md): Q 45/45, I 39/45 (worst LG 29.48 dB ff_1v62_m40, PM 43.51 deg ss_1v98_125).
+  In place at the PVT points named in doc/chain.md.
 
 ## Chain figures behind the rows (doc/chain.md)
 - **Operating point** (tb_chain_op): chain current 2.887 / 2.897 / 2.930 mA; chi 1.858 / 1.849 / 1.861 (tt / ss /
@@ -46,13 +55,23 @@ baseband blocks on their own benches (doc/tia.md); the reference rows have a pos
 - **S11** (static: one switch on, as at every instant of the 25 % LO; balun of the benches): -18.0 / -21.4 / -15.0 dB.
 - **Conversion gain**, static form: 41.24 / 40.41 / 41.76 dB. Cross-checked on session 4's chain against the
   LO-running transient at each corner (static 0.17-0.20 dB low); not re-run on this chain.
-- **IIP3, 200 MHz out of band** (static LO, two levels): +9.35 / +10.33 / +8.73 dBm at -24 dBm per tone (slopes
-  2.81-2.94); the front end's switching bench gives +8.43 / +11.28 / +8.97 dBm.
+- **Gain and S11 against RF frequency** (`make chain-fsweep`, original Fig. 17): gain flat within 0.5 dB from 1.6 to
+  3.2 GHz; over 2.3-2.5 GHz worst 41.22 / 40.37 / 41.74 dB, S11 -17.98 / -21.37 / -15.01 dB.
+
+![gain and S11 against RF frequency](chain_gain_freq.png)
+
+- **IIP3, 200 MHz out of band** (static LO, two levels, 4 ps step / 30-40 ns window since session 6): see the table;
+  the front end's switching bench gives +8.43 / +11.28 / +8.97 dBm.
+- **OOB 1 dB compression**, blocker 200 MHz away (`make chain-p1db`, original Fig. 20, static LO): P1DB_FIGS.
+
+![OOB compression](chain_p1db.png)
+
+- **TIA loops in place** (tb_chain_loop, in CI beside the block bench): I LG 31.04 / 30.45 / 30.33 dB (1.3-1.4 dB
+  below the block bench: stage 1's VSD is ~0.25 V in the stack), Q 32.89 / 32.59 / 33.29 dB; PM 69-84 deg at
+  crossover (the in-band phase dip at 2-3 MHz reaches 30.5-36.3 deg, above -180 deg: not conditionally stable).
 - **Image rejection:**
   - Systematic: 61.0 / 48.2 / 57.6 dB.
-  - Monte Carlo, 30 fixed seeds (CI): worst 34.65 dB (the row), median 43.96 dB.
-  - MC spread: gain error sigma 0.141 dB, phase error sigma 0.169 deg.
-  - DC offset sigma at the differential outputs: 0.63 mV (I), 0.95 mV (Q).
+  - Monte Carlo, 30 fixed seeds (CI): MC_FIGS.
 
 ![Monte Carlo histograms](chain_mc.png)
 
@@ -62,4 +81,4 @@ Plots elsewhere:
 - reference: doc/bgr.md;
 - NF contributors: doc/nf-method.md.
 
-Not yet made: gain and NF against RF frequency (original Fig. 17).
+Not yet made: NF against RF frequency (the NF decks take f_LO = 2.4 GHz only).
