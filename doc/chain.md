@@ -297,6 +297,23 @@ open, ss_1v62_125; block worst 48.98). So both rows hold in place at the CI corn
   margin below the crossover is 30.5-36.3 deg in place** (at 2.2-2.7 MHz, |T| 27.5-31.3 dB) against 46.6-51.9 deg in
   the block bench (the same dip at 2.4-3.0 MHz, shallower; for Q ff_1v98_m40 the block's lowest is at its crossover). The phase never reaches -180 deg while |T| > 1 (no conditional stability), and the spec's PM is the
   one at the crossover; recorded as info, not judged.
+- **Off the CI corners (session 6, `tclsh check/chain_run.tcl -set <corner> tb_chain_iq` then `tb_chain_loop`, on the
+  45-PVT ops of `make chain-corners`)**, at the valid-op points where the block bench is thinnest:
+
+  | corner | I LG 2 MHz (dB) | I PM (deg) | Q LG (dB) | Q PM (deg) | I stage-1 VSD (V) |
+  |---|---|---|---|---|---|
+  | tt_1v62_27 | **29.34 (FAIL, -0.66)** | 78.8 | 32.03 | 83.8 | 0.227 |
+  | ff_1v62_125 | **28.78 (FAIL, -1.22)** | 82.6 | 31.17 | 88.4 | 0.227 |
+  | sf_1v62_125 | **29.59 (FAIL, -0.41)** | 75.1 | 32.26 | 77.9 | 0.227 |
+  | fs_1v62_125 | 30.08 (+0.08) | 74.4 | 31.39 | 85.7 | 0.227 |
+  | ss_1v98_125 | 32.68 | 58.9 | 33.89 | 68.9 | 0.279 |
+  | ss_1v98_m40 | 32.05 | 63.9 | 34.19 | 68.6 | 0.280 |
+
+  **The I loop gain in place fails 30 dB at 1.62 V**, typical process included (the CI's low-supply corner,
+  ss_1v62_125, is hot and slow and gives 30.45 dB). PM in place is ample everywhere (>= 57.8 deg, all four states).
+  Cause as above: stage 1's VSD of ~0.23 V at 1.62 V. Design change proposed (not tried): give the I pair more VSD
+  (d1_I lower, which the NMOS AI's gate at VDD forbids today: gate the AI from a level below VDD, or a cascode-free
+  pair at longer L for more intrinsic gain at low VSD), or more gm2/C_M in the I OTA with R_M retuned.
 - Run time: the loop step alone 15-21 s wall for the 6 decks (3 jobs, host load ~11-14); `make chain-loop` with its
   chain-op and chain-iq prerequisites 502 s; `make tian-check` (tb_tia_loop, tb_tia_ac and the cross-check) 229 s.
 

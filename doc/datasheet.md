@@ -47,7 +47,8 @@ baseband blocks on their own benches (doc/tia.md); the reference rows have a pos
   margin 0.178 mA), chi worst 1.8435 (sf_1v62_125, margin 0.044), stack headroom negative at ff_1v98_125, fs_1v98_125,
   fs_1v80_125 (down to -0.043 V).
 - TIA loops, block benches (doc/tia.md): Q 45/45, I 39/45 (worst LG 29.48 dB ff_1v62_m40, PM 43.51 deg ss_1v98_125).
-  In place at the PVT points named in doc/chain.md.
+  **In place the I loop gain fails 30 dB at 1.62 V**: 29.34 dB at tt_1v62_27, 28.78 dB at ff_1v62_125 (-1.22 dB),
+  29.59 dB at sf_1v62_125 (6 points run, doc/chain.md); PM in place >= 57.8 deg at those points.
 
 ## Chain figures behind the rows (doc/chain.md)
 - **Operating point** (tb_chain_op): chain current 2.887 / 2.897 / 2.930 mA; chi 1.858 / 1.849 / 1.861 (tt / ss /
