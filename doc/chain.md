@@ -345,7 +345,8 @@ Measured at tt_1v80_27 (session 6, on the tb_chain_iip3 decks of the 2 ps / 30-5
 10-18 min each on a loaded host): gain change -0.00 / -0.10 / -0.38 / -0.70 / -1.40 / -1.93 / -2.71 dB at a blocker
 of -30 / -15 / -9 / -6 / -4 / -2 / 0 dBm: **OOB P1dB -5.15 dBm** (the front end alone, doc/frontend.md: -3.53 dBm
 with its TIA stand-in). The smallest-blocker point reproduces the .ac a to 0.005 dB. No spec row holds it (the brief
-asks for the bench); ss and ff not run (time).
+asks for the bench). ss_1v62_125: -0.01 / -0.11 / -0.42 / -0.82 / -1.63 / -2.65 / -3.91 dB, **P1dB -5.56 dBm**;
+ff_1v98_m40: -0.01 / -0.11 / -0.40 / -0.69 / -1.32 / -1.87 / -2.25 dB, **P1dB -5.02 dBm**.
 
 ![OOB compression](chain_p1db.png)
 
@@ -356,8 +357,8 @@ asks for the bench); ss and ff not run (time).
   against 10 dB (session 4: 10.97 / 12.29 / 10.03), both methods within 0.06 dB: FAILS at ss by 0.54 dB (the Q path;
   the I path is 9.99 dB there). Left: the Q opamp's NMOS input pair flicker (issue 4's 1.5x noise budget); a 4x / 2.5x
   gate-area pair was tried and lost either the chain's op at ff_1v98_m40 or the TIA's loop-gain/PM margins.
-- IIP3 is the static-LO form (above), cross-checked against the front end's switching bench only. OOB compression: tt only
-  (-5.15 dBm, above). The TIA loops in place (tb_chain_loop, above, in CI): I LG 30.33 dB worst (ff, +0.33 dB): a thin margin, and the block
+- IIP3 is the static-LO form (above), cross-checked against the front end's switching bench only. OOB compression:
+  P1dB -5.15 / -5.56 / -5.02 dBm (tt / ss / ff, above), static LO only. The TIA loops in place (tb_chain_loop, above, in CI): I LG 30.33 dB worst (ff, +0.33 dB): a thin margin, and the block
   bench's I path already fails LG at the 1.62 V ff points, where the in-place VSD is lower still (not run in place). S11 is the static form only.
 - IRR: the static form's sensitivity to the switch well bias (above): the switching case gave 52.1 dB at tt against
   the static 60.2 dB (both far above 30 dB); the MC is on the static form.

@@ -63,7 +63,8 @@ baseband blocks on their own benches (doc/tia.md); the reference rows have a pos
 
 - **IIP3, 200 MHz out of band** (static LO, two levels, 4 ps step / 30-40 ns window since session 6): see the table;
   the front end's switching bench gives +8.43 / +11.28 / +8.97 dBm.
-- **OOB 1 dB compression**, blocker 200 MHz away (`make chain-p1db`, original Fig. 20, static LO): P1DB_FIGS.
+- **OOB 1 dB compression**, blocker 200 MHz away (`make chain-p1db`, original Fig. 20, static LO): P1dB -5.15 / -5.56 / -5.02 dBm
+  (tt / ss / ff); no spec row holds it.
 
 ![OOB compression](chain_p1db.png)
 
