@@ -85,17 +85,18 @@ Notation: f_LO = 2.4 GHz, IF 1 MHz, k odd LO harmonics, S in one-sided A^2/Hz, d
   |Z_BB + Z_S|, against 1/Y_S of the model. This checks the model's most sensitive term.
 
 ## Results
-**Session 6: design trials, NOT in the design (branch `nf-qpair`, commits d3ff993 and 1e87270; the figures below were
-measured there with `make tia-test`, `make tia-corners-q`, `make chain-op chain-iq nf-test`).** The committed cells
-are still session 5's (table below).
-- Q opamp stage-1 NMOS pair 300/0.2 -> 1200/0.2 (nf 120), R_M L 1.3 -> 1.5 (d3ff993): nf 8.59 / **10.04** / 7.62 dB
+**Session 6: design trials, NOT in the design (measured on a work branch that does not land, with `make tia-test`,
+`make tia-corners-q`, `make chain-op chain-iq nf-test`; to repeat one, put the sizes below into check/tia_gen.tcl's SQ /
+S arrays, or `TIA_OVR="w1 1200 nf1 120 rm_l 1.5" tclsh check/tia_gen.tcl`, then `make chain-sch`).** The committed
+cells are still session 5's (table below).
+- Q opamp stage-1 NMOS pair 300/0.2 -> 1200/0.2 (SQ w1 1200, nf1 120), R_M L 1.3 -> 1.5 (SQ rm_l 1.5): nf 8.59 / **10.04** / 7.62 dB
   (tt / ss / ff; nf_q at ss 10.54 -> 9.96, but nf_i 9.99 -> 10.04: the 4x drain capacitance on d1q raises the PMOS
   AIs' share 0.34 -> 0.40 and the I switches' 0.60 -> 0.64 per device); trnoise within 0.09 dB. Q block input noise
   3.90 / 4.43 / 3.60 pA/rtHz (inside the 4.58 budget). TIA CI corners pass (Q LG >= 31.54 dB, PM >= 49.1 deg), but
   `make tia-corners-q` falls from 45/45 to 43/45 (LG 29.85 dB at fs_1v62_m40, PM 44.83 deg at ss_1v98_125), and C_M /
   R_M alone do not recover both. Static IRR at ss 48.2 -> 45.5 dB; MC not run. Not merged: the row still fails, and
   the Q loop's PVT margin is lost.
-- On top of that, the I pair 800 -> 1600 um (1e87270, R_M L 1.6): nf 8.66 / 10.01 / 7.66 dB; gm1 +5.5 % only, and the
+- On top of that, the I pair 800 -> 1600 um (S w1 1600, nf1 160; R_M L 1.6): nf 8.66 / 10.01 / 7.66 dB; gm1 +5.5 % only, and the
   NMOS AIs' share rises 0.65 -> 0.76 (drain capacitance again); with R_M L 1.8 the chain op was lost at tt.
 - What is left in I at ss (F-1 9.09 with the 1200 um Q pair): the NMOS input sinks 0.95 each (0.54 RF + 0.41
   baseband, their IF noise reaching d1i through the CG), NMOS AIs 0.65 each, I switches 0.64 each, CG 0.58 each, rsb2
