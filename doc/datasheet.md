@@ -10,24 +10,29 @@ figure. They were fixed at the first milestone, and one (chi) was revised there 
 
 | figure | unit | brief | our limit | typical | worst corner | margin | verdict | post-layout worst | post verdict |
 |---|---|---|---|---|---|---|---|---|---|
-| Chain current, excluding LO and reference | mA | 3.5 | 3.5 | 2.966 | 3.004 (ff_1v98_m40) | 0.4958 | PASS |  | NOT MEASURED |
-| Current-reuse factor I_conv/I_drawn from operating-point currents | - | 2.5 | 1.8 | 1.855 | 1.854 (ss_1v62_125) | 0.05367 | PASS |  | NOT MEASURED |
-| S11 across 2.3 to 2.5 GHz | dB | -10 | -10 | -17.64 | -14.53 (ff_1v98_m40) | 4.525 | PASS |  | NOT MEASURED |
-| Conversion gain, available input voltage to diff. IF out | dB | 38 | 38 | 41.27 | 40.47 (ss_1v62_125) | 2.466 | PASS |  | NOT MEASURED |
+| Chain current, excluding LO and reference | mA | 3.5 | 3.5 | 2.887 | 2.93 (ff_1v98_m40) | 0.5701 | PASS |  | NOT MEASURED |
+| Current-reuse factor I_conv/I_drawn from operating-point currents | - | 2.5 | 1.8 | 1.858 | 1.849 (ss_1v62_125) | 0.0494 | PASS |  | NOT MEASURED |
+| S11 across 2.3 to 2.5 GHz | dB | -10 | -10 | -17.98 | -15.01 (ff_1v98_m40) | 5.006 | PASS |  | NOT MEASURED |
+| Conversion gain, available input voltage to diff. IF out | dB | 38 | 38 | 41.24 | 40.41 (ss_1v62_125) | 2.406 | PASS |  | NOT MEASURED |
 | NF at 1 MHz IF | dB | 10 | 10 |  |  |  | NOT MEASURED |  | NOT MEASURED |
-| IIP3, two tones 200 MHz out of band | dBm | 0 | 0 |  |  |  | NOT MEASURED |  | NOT MEASURED |
-| TIA loop gain at 2 MHz | dB | 30 | 30 | 32.18 | 31.63 (ff_1v98_m40) | 1.631 | PASS |  | NOT MEASURED |
-| TIA phase margin, every corner | deg | 45 | 45 | 56.05 | 48.98 (ff_1v98_m40) | 3.981 | PASS |  | NOT MEASURED |
-| Image rejection, worst Monte Carlo sample | dB | 30 | 30 |  | 33.16 (mc_tt_1v80_27) | 3.155 | PASS |  | NOT MEASURED |
+| IIP3, two tones 200 MHz out of band | dBm | 0 | 0 | 9.342 | 8.731 (ff_1v98_m40) | 8.731 | PASS |  | NOT MEASURED |
+| TIA loop gain at 2 MHz | dB | 30 | 30 | 31.04 | 30.33 (ff_1v98_m40/tb_chain_loop) | 0.3334 | PASS |  | NOT MEASURED |
+| TIA phase margin, every corner | deg | 45 | 45 | 56.05 | 48.98 (ff_1v98_m40/tb_tia_loop) | 3.981 | PASS |  | NOT MEASURED |
+| Image rejection, worst Monte Carlo sample | dB | 30 | 30 |  | 34.65 (mc_tt_1v80_27) | 4.654 | PASS |  | NOT MEASURED |
 | Reference tempco (box method, -40 to 125 C) | ppm/C | 50 | 50 | 22.21 | 24.65 (ss_1v62_125) | 25.35 | PASS | 24.63 (ss_1v62_125) | PASS |
 | Reference line regulation, 1.62 to 1.98 V | mV/V | 2 | 2 | 0.1722 | 0.7156 (ff_1v98_m40) | 1.284 | PASS | 0.7155 (ff_1v98_m40) | PASS |
 | Reference current from VDD | uA | 20 | 20 | 16.57 | 17.01 (ff_1v98_m40) | 2.989 | PASS | 17.02 (ff_1v98_m40) | PASS |
 | Reference start-up to 1 % of final | us | 20 | 20 | 9.262 | 10.45 (ss_1v62_125) | 9.552 | PASS | 13.9 (ss_1v62_125) | PASS |
 | Laid-out tile area, without balun and pads | mm2 | 0.8 | 0.8 |  |  |  | NOT MEASURED |  | NOT MEASURED |
 
-Run: `bash .ci/run` on a clean clone of commit 62e2b3f, pinned to 2 cores (NGSPICE_JOBS=2), took 49.3 min. The
-spec check gave 11 pass, 0 fail, 3 not measured; 6 of 6 planted faults were caught. The TIA loop rows are the
-baseband blocks on their own benches (doc/tia.md); the reference rows have a post-layout column from its extraction
+Run (session 6, commit 63dcd4b, the sources of this table): a clean clone, `make test` pinned to 2 cores
+(NGSPICE_JOBS=2) through chain-loop, the rest (chain-mc-ci, fe-s11, tia-test, faults, spec check) by the same
+commands at 6 jobs for lack of session time. Spec check 12 pass, 0 fail, 2 not measured (nf, area); 6 of 6 planted
+faults caught. Stage times on 2 cores, with the other 6 cores of the host busy: unit + analysis + bgr-test 18.1 min,
+chain-op 8.8, chain-iq 2.4, chain-iip3 18.6 (4 ps form), chain-loop 0.4; the 2-core total with the 30-seed MC
+(~15 min on 2 cores in session 4), tia-test and the faults is estimated at ~70 min, over the brief's 60 (the landed CI
+of session 4 ran its 49-min emulated content in 17 min). The TIA loop rows take the worse of the block bench and the
+loop in place (tb_tia_loop+tb_chain_loop); the reference rows have a post-layout column from its extraction
 (doc/bgr.md).
 
 ## Rows not held in CI, with what was measured
@@ -73,7 +78,9 @@ baseband blocks on their own benches (doc/tia.md); the reference rows have a pos
   crossover (the in-band phase dip at 2-3 MHz reaches 30.5-36.3 deg, above -180 deg: not conditionally stable).
 - **Image rejection:**
   - Systematic: 61.0 / 48.2 / 57.6 dB.
-  - Monte Carlo, 30 fixed seeds (CI): MC_FIGS.
+  - Monte Carlo, 30 fixed seeds (CI): worst 34.65 dB (the row), median 43.96 dB.
+  - MC spread: gain error sigma 0.141 dB, phase error sigma 0.169 deg.
+  - DC offset sigma at the differential outputs: 0.63 mV (I), 0.95 mV (Q).
 
 ![Monte Carlo histograms](chain_mc.png)
 
