@@ -1,7 +1,7 @@
 # uxstackrx: 2.4 GHz current-reuse receive chain, SKY130A, 1.8 V: datasheet
 
 Every figure here comes from a bench that ran on the committed sources. The table is what `make test` (CI) printed
-on a clean clone of this commit on 2 cores (`tclsh check/datasheet.tcl` writes it from `build/meas`). Corners:
+on a clean clone (see "Run" below; `tclsh check/datasheet.tcl` writes it from `build/meas`). Corners:
 tt_1v80_27, ss_1v62_125, ff_1v98_m40 (check/corners.tcl). Limits are in spec/uxstackrx.spec, beside the brief's
 figure. They were fixed at the first milestone, and one (chi) was revised there for a written reason.
 "NOT MEASURED" means no bench in CI writes the row; the sections below say why, and give what was measured outside CI.
