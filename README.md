@@ -41,7 +41,7 @@ at once (default: all cores).
 `make table` (spec table from whatever benches ran), `make faults` (planted faults only), `make clean`.
 Long forms outside CI: `make mc` (300-seed Monte Carlo: reference, chain I/Q), `make corners` (45 PVT points).
 Per block: `make bgr-test`, `tia-test`, `fe-test`, `fe-s11`, `nf-test`, `chain-op`, `chain-iq`, `chain-iq-vdd`,
-`chain-iip3`, `chain-loop`, `chain-mc-ci`, `chain-gain` (doc/bgr.md, tia.md, frontend.md, nf-method.md, chain.md say which are in CI and why the
+`chain-iip3`, `chain-loop`, `chain-mc-ci`, `chain-gain`, `chain-fsweep`, `chain-p1db` (doc/bgr.md, tia.md, frontend.md, nf-method.md, chain.md say which are in CI and why the
 others are not yet). In CI: bgr-test, chain-op (chain current, chi, stack headroom, op validity, in-place CM settling),
 chain-iq (static I/Q error, the chain's S11 and static conversion gain), chain-iip3 (two-tone IIP3 200 MHz out of
 band, static-LO form), chain-loop (loop gain and phase margin of both TIAs in place in the chain, held with the
