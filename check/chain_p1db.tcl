@@ -21,7 +21,6 @@ for {set i 0} {$i < [llength $argv]} {incr i} {
 set corners [expr {$cset eq "ci" ? [corners::get ci] : [list [corners::lookup [expr {$cset eq "tt" ? "tt_1v80_27" : $cset}]]]}]
 set wanted_dbm -40
 set levels {-30 -15 -9 -6 -4 -2 0}
-proc amp {dbm} { expr {sqrt(8*50*pow(10, $dbm/10.0)*1e-3)} }
 proc kv {file key} {
     if {![file exists $file]} { return "" }
     set f [open $file]; set t [read $f]; close $f
@@ -48,8 +47,8 @@ foreach c $corners {
         if {!$sim} continue
         foreach old [glob -nocomplain -directory $g *.txt *.dat] { file delete $old }
         file copy -force [file join $src corner.inc] [file join $src spins.inc] $g
-        set t [regsub {alter @vs\[sin\] = \[[^\]]*\]} $deck "alter @vs\[sin\] = \[ 0 [amp $wanted_dbm] 2.4e9 \]"]
-        set t [regsub {alter @vs2\[sin\] = \[[^\]]*\]} $t "alter @vs2\[sin\] = \[ 0 [amp $lv] 2.6e9 \]"]
+        set t [regsub {alter @vs\[sin\] = \[[^\]]*\]} $deck "alter @vs\[sin\] = \[ 0 [chainpost::emfamp $wanted_dbm] 2.4e9 \]"]
+        set t [regsub {alter @vs2\[sin\] = \[[^\]]*\]} $t "alter @vs2\[sin\] = \[ 0 [chainpost::emfamp $lv] 2.6e9 \]"]
         if {$t eq $deck} { puts "chain_p1db: tone lines not found in $src"; exit 1 }
         set f [open [file join $g tb_chain_p1db.spice] w]; puts $f $t; close $f
         lappend jobs [list p1db/$name/b$lv $g tb_chain_p1db.spice]
@@ -66,11 +65,9 @@ foreach c $corners {
     foreach lv $levels {
         set g [file join $root build chain p1db $name b$k]; incr k
         if {[kv [file join $g result.txt] op_ok] ne "1" || ![file exists [file join $g ip3.dat]]} { puts "chain_p1db: $name blocker $lv dBm: no result"; incr bad; continue }
-        set f [open [file join $g ip3.dat]]; set t {}; set x {}
-        foreach l [split [read $f] \n] { if {[llength $l] >= 2} { lappend t [lindex $l 0]; lappend x [lindex $l 1] } }
-        close $f
+        lassign [chainpost::tdat [file join $g ip3.dat]] t x
         set w [chainpost::hannamp $t $x {*}[dict get $win $name] 2.4e9]
-        lappend pts $lv [expr {20*log10($w/[amp $wanted_dbm]/$a)}]
+        lappend pts $lv [expr {20*log10($w/[chainpost::emfamp $wanted_dbm]/$a)}]
     }
     # P1dB: first crossing of -1 dB, linear in dB between levels
     set p1 ""

@@ -82,3 +82,12 @@ proc chainpost::hannamp {t x t0 t1 fr} {
     }
     expr {$sw > 0 ? 2*hypot($re, $im)/$sw : 0.0}
 }
+# EMF amplitude (V) of a 50 ohm source whose available power is dbm: P = A^2 / (8 x 50 ohm)
+proc chainpost::emfamp {dbm} { expr {sqrt(8*50*pow(10, $dbm/10.0)*1e-3)} }
+# the first two columns of a wrdata file of one vector (time, value): returns {t x}
+proc chainpost::tdat {file} {
+    set f [open $file]; set t {}; set x {}
+    foreach l [split [read $f] \n] { if {[llength $l] >= 2} { lappend t [lindex $l 0]; lappend x [lindex $l 1] } }
+    close $f
+    list $t $x
+}

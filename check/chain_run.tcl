@@ -132,7 +132,6 @@ proc p1ok {p} { set v [readvals $p]; expr {[dict exists $v op_ok] && [dict get $
 set ip3_levels {-24 -18}
 set ip3_win {30e-9 40e-9}
 set ip3_step 4p
-proc ip3amp {dbm} { expr {sqrt(8*50*pow(10, $dbm/10.0)*1e-3)} }
 proc ip3jobs {d deck c} {
     global root ip3_levels ip3_win ip3_step
     lassign $c name proc vdd temp
@@ -142,7 +141,7 @@ proc ip3jobs {d deck c} {
     foreach lv $ip3_levels {
         set g [file join $d l$k]; file mkdir $g
         foreach old [glob -nocomplain -directory $g *.txt *.dat *.raw *.inc] { file delete $old }
-        set a [ip3amp $lv]
+        set a [chainpost::emfamp $lv]
         set ctl ".control
 option method=gear
 echo \"op_ok [p1ok $src]\" > result.txt
@@ -417,12 +416,10 @@ proc ip3vals {d iq} {
         set g [file join $d l$k]; incr k
         set v [readvals $g]
         if {![dict exists $v op_ok] || [dict get $v op_ok] != 1 || ![file exists [file join $g ip3.dat]]} { set ok 0; continue }
-        set f [open [file join $g ip3.dat]]; set t {}; set x {}
-        foreach l [split [read $f] \n] { if {[llength $l] >= 2} { lappend t [lindex $l 0]; lappend x [lindex $l 1] } }
-        close $f
+        lassign [chainpost::tdat [file join $g ip3.dat]] t x
         set im3 [chainpost::hannamp $t $x {*}$ip3_win 2.4e9]; set f1 [chainpost::hannamp $t $x {*}$ip3_win 2.6e9]
         if {$im3 <= 0} { set ok 0; continue }
-        set A [ip3amp $lv]
+        set A [chainpost::emfamp $lv]
         set aip3 [expr {sqrt($A**3*$a/$im3)}]
         set ip [expr {10*log10($aip3**2/400.0/1e-3)}]
         dict set out iip3_dbm_at_[string map {- m} $lv] [format %.3f $ip]

@@ -7,21 +7,17 @@ set pre [spec::load_dir [file join $spec::root build meas]]
 set post [spec::load_dir [file join $spec::root build meas_post]]
 set req [corners::names ci]
 proc cell {j key} { spec::fmt [dict get $j $key] }
-# typical: the tt_1v80_27 figure (of a row held on several benches, the worst of their tt figures)
-proc typ {j dir} {
-    set w ""
-    foreach p [dict get $j per] { lassign $p c v
-        if {[lindex [split $c /] 0] ne "tt_1v80_27" || ![string is double -strict $v]} continue
-        if {$w eq "" || ($dir eq "min" ? $v < $w : $v > $w)} { set w $v } }
-    expr {$w eq "" ? "" : [spec::fmt $w]}
-}
-proc worstc {j dir} {
+# the worst figure of a judged row and its corner label (entries whose label starts with corner only, if given)
+proc worstof {j dir {corner ""}} {
     set w ""; set wc ""
     foreach p [dict get $j per] { lassign $p c v
-        if {![string is double -strict $v]} continue
+        if {($corner ne "" && [lindex [split $c /] 0] ne $corner) || ![string is double -strict $v]} continue
         if {$w eq "" || ($dir eq "min" ? $v < $w : $v > $w)} { set w $v; set wc $c } }
-    expr {$w eq "" ? "" : "[spec::fmt $w] ($wc)"}
+    list $w $wc
 }
+# typical: the tt_1v80_27 figure (of a row held on several benches, the worst of their tt figures)
+proc typ {j dir} { lassign [worstof $j $dir tt_1v80_27] w; expr {$w eq "" ? "" : [spec::fmt $w]} }
+proc worstc {j dir} { lassign [worstof $j $dir] w wc; expr {$w eq "" ? "" : "[spec::fmt $w] ($wc)"} }
 set lines {}
 lappend lines "| figure | unit | brief | our limit | typical | worst corner | margin | verdict | post-layout worst | post verdict |"
 lappend lines "|---|---|---|---|---|---|---|---|---|---|"
