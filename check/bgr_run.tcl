@@ -1,10 +1,12 @@
 # Runs the bandgap benches (tb_bgr_*) at a corner set, pre- or post-layout, and writes build/meas[_post]/<bench>__<corner>.meas.
-# usage: tclsh check/bgr_run.tcl ?-set ci|bgr45|mc? ?-benches {temp line startup psrr loop mc}? ?-post 0|1? ?-meas DIR? ?-nmc N? ?-ramps {1e-6 ..}?
+# usage: tclsh check/bgr_run.tcl ?-set ci|bgr45|mc? ?-benches {temp line startup psrr loop mc}? ?-post 0|1? ?-meas DIR? ?-nmc ci|full? ?-ramps {1e-6 ..}?
 source [file join [file dirname [info script]] ngspice.tcl]
 source [file join [file dirname [info script]] corners.tcl]
 set root [file normalize [file join [file dirname [info script]] ..]]
-array set opt {-nmc 30 -set ci -benches {temp line startup psrr loop} -post 0 -meas "" -ramps {1e-6 1e-5 1e-4 1e-3}}
+array set opt {-nmc ci -set ci -benches {temp line startup psrr loop} -post 0 -meas "" -ramps {1e-6 1e-5 1e-4 1e-3}}
 array set opt $argv
+# Monte Carlo seed count: ci (corners::mc_ci, the brief's 30) or full (corners::mc_full, make mc); no count is written elsewhere
+set opt(-nmc) [corners::nmc $opt(-nmc)]
 # bgr45: the full form, 5 process corners x 1.62/1.8/1.98 V (temperature is swept in each bench run; 27 C used by line/psrr/startup)
 proc cornerlist {set} {
     if {$set eq "mc"} { return {{mc_tt_1v80_27 tt_mm 1.80 27}} }
@@ -207,7 +209,7 @@ foreach j $jobs {
                 incr nok; lappend col(vbg) $v; lappend col(ivdd) $i; lappend col(vcm1) $c1
                 lappend col(in) $n1 $n2 $n3 $n4; lappend col(ip) $p1 $p2
             }
-            lappend out mc_samples [llength $rows] mc_samples_ok $nok
+            lappend out mc_samples [llength $rows] mc_samples_ok $nok mc_bad [expr {[llength $rows] - $nok}]
             if {$nok != $opt(-nmc) || $nok < 2} {
                 lappend out bgr_mc_vbg_sigma_mv not_converged
             } else {
@@ -218,7 +220,7 @@ foreach j $jobs {
                     set st($k) [list $mu $sg [tcl::mathfunc::min {*}$l] [tcl::mathfunc::max {*}$l]]
                 }
                 lassign $st(vbg) mu sg lo hi
-                lappend out bgr_mc_vbg_mean [format %.5f $mu] bgr_mc_vbg_sigma_mv [format %.3f [expr {$sg*1e3}]] \
+                lappend out bgr_mc_vbg_mean [format %.5f $mu] bgr_mc_vbg_sigma_mv [format %.3f [expr {$sg*1e3}]] bgr_mc_vbg_sigma_pct [format %.4f [expr {100*$sg/$mu}]] \
                     bgr_mc_vbg_min [format %.5f $lo] bgr_mc_vbg_max [format %.5f $hi]
                 lassign $st(vcm1) mu sg
                 lappend out bgr_mc_vcm1_sigma_mv [format %.3f [expr {$sg*1e3}]]

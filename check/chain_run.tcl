@@ -1,10 +1,11 @@
 # Runs chain benches (tb_chain_*) over corners and writes build/meas/<bench>__<corner>.meas (keys from each deck's result.txt).
-# usage: tclsh check/chain_run.tcl ?-set ci|pvt45|vdd10|mc|tt|<corner>? ?-form short|full? ?-meas DIR? bench ...
+# usage: tclsh check/chain_run.tcl ?-set ci|pvt45|vdd10|mc|tt|<corner>? ?-form short|full? ?-nmc ci|full? ?-meas DIR? bench ...
 set here [file dirname [file normalize [info script]]]
 source [file join $here corners.tcl]
 source [file join $here ngspice.tcl]
 source [file join $here chain_pins.tcl]
 source [file join $here tian.tcl]
+source [file join $here spec.tcl]
 set root [file dirname $here]
 if {[file exists [file join $here chain_post.tcl]]} { source [file join $here chain_post.tcl] }
 
@@ -14,7 +15,7 @@ for {set i 0} {$i < [llength $argv]} {incr i} {
     switch -- $a {
         -set { set cset [lindex $argv [incr i]] }
         -form { set form [lindex $argv [incr i]] }
-        -nmc { set nmc [lindex $argv [incr i]] }
+        -nmc { set nmc [corners::nmc [lindex $argv [incr i]]] }
         -meas { set measdir [file normalize [lindex $argv [incr i]]] }
         default { lappend benches $a }
     }
@@ -25,10 +26,9 @@ set corners [expr {$cset eq "mc" ? [list [list mc_tt_1v80_27 tt_mm 1.80 27]] : $
 # keys each bench must produce (a missing or non-numeric one fails the run)
 set need {tb_chain_op {op_drift_mv cm_ring_mv chain_current chi hr_pair_i hr_ai_n hr_cg_n hr_sink_n hr_src_p hr_cg_p hr_ai_p hr_pair_q} tb_chain_gain {gain irr_sys_db} tb_chain_iq {irr_sys_db iq_gain_err_db iq_phase_err_deg gain_static_i_db gain_static_q_db} tb_chain_iq_mc {irr mc_samples} tb_chain_iip3 {iip3_oob iip3_slope} tb_chain_loop {tia_lg_2m_chain_i tia_fc_chain_i tia_pm_chain_i tia_lg_2m_chain_q tia_fc_chain_q tia_pm_chain_q tia_lg_2m_chain tia_pm_chain tia_lg_2m tia_pm}}
 
-# op validity (mV p-p in 0.3 us without stimulus; a true DC op moved <= 0.9 mV, transient-op snapshots of the oscillating
-# chain 50-800 mV) and in-place CM settling (mV p-p 2-3 us after a 20 mV VDD step;
-# the same 1 mV as the baseband's CM kick bench tb_tia_cm)
-set drift_max 5.0; set ring_max 1.0
+# op validity: drift p-p in 0.3 us without stimulus (limit and reason: spec/chain.spec, op_drift_mv); the in-place CM
+# settling (cm_ring_mv) is written here and held by the spec check of spec/chain.spec
+set drift_max [spec::limit op_drift_mv]
 set net [file join $root build chain net]
 file mkdir $net $measdir
 # .ic lines of a wrnodev file -> .nodeset lines (sources' nodes left out)
@@ -217,7 +217,7 @@ proc loopvals {g on} {
     set rep [expr {[dict exists $v op_repeat_uv] ? [dict get $v op_repeat_uv] : "missing"}]
     set out [dict create op_ok [dict get $v op_ok] pin_max_na_$on [dict get $v pin_max_na] op_repeat_uv_$on $rep]
     # an ac whose op moved by more than 0.1 mV from the pinned one (stage-1 VDS) is not on the checked op
-    if {![string is double -strict $rep] || $rep > 100} { dict set out op_ok 0 }
+    if {![string is double -strict $rep] || $rep > [spec::limit op_repeat_uv]} { dict set out op_ok 0 }
     foreach x {i q} {
         set sfx [expr {$x eq $on ? "" : "_off"}]
         foreach k {lg_2m fc pm} {
@@ -303,7 +303,7 @@ foreach bench $benches {
 # Newton's own tolerance (a wrong solution shows uA to mA). 20 nA into the highest DC node impedance of the tile (the
 # CMFB input dividers, ~400 kohm) moves that node by < 8 mV.
 set twopass {tb_chain_iq tb_chain_iq_mc}
-set pin_max_na 20.0
+set pin_max_na [spec::limit pin_max_na]
 proc pass1tail {} { return "echo \"op_ok \$okall\" > result.txt\n" }
 # pass-1 deck of a job in <g>/p1, op form: the deck's control cut at the marker (the checked op, op.raw)
 proc pass1job {key g deck} {
@@ -431,7 +431,8 @@ proc ip3vals {d iq} {
     set slope [expr {20*log10([lindex $im3s 1]/[lindex $im3s 0])/([lindex $ip3_levels 1]-[lindex $ip3_levels 0])}]
     dict set out op_ok 1
     dict set out iip3_slope [format %.3f $slope]
-    dict set out iip3_oob [expr {$slope >= 2.7 && $slope <= 3.3 ? [format %.3f [tcl::mathfunc::min {*}$ips]] : "slope"}]
+    set sok [expr {[spec::gate [spec::row iip3_slope] $slope] eq "ok" && [spec::gate [spec::row iip3_slope_max] $slope] eq "ok"}]
+    dict set out iip3_oob [expr {$sok ? [format %.3f [tcl::mathfunc::min {*}$ips]] : "slope"}]
     return $out
 }
 # I/Q from the two static decks: H_I = a_I Zt_I (I+ on), H_Q = a_Q Zt_Q (Q+ on); IRR etc. in chainpost::iqerr
@@ -478,6 +479,8 @@ foreach j $jobs {
         }
         # the spec rows tia_lg_2m / tia_pm are held on this bench beside tb_tia_loop (spec/uxstackrx.spec)
         dict set vals tia_lg_2m [dict get $vals tia_lg_2m_chain]; dict set vals tia_pm [dict get $vals tia_pm_chain]
+        set rs [list [dict get $vals op_repeat_uv_i] [dict get $vals op_repeat_uv_q]]
+        dict set vals op_repeat_uv [expr {[llength [lsearch -all -not -regexp $rs {^[0-9.eE+-]+$}]] ? "missing" : [tcl::mathfunc::max {*}$rs]}]
     } elseif {$bench eq "tb_chain_iip3"} {
         set d [file dirname $d]; set key $bench/$name
         set vals [ip3vals $d [readvals [file join $root build chain tb_chain_iq $name i]]]
@@ -512,8 +515,14 @@ foreach j $jobs {
         if {![dict exists $vals $k] || ![string is double -strict [dict get $vals $k]]} { lappend missing $k; dict set vals $k missing }
     }
     if {[llength $missing]} { incr bad; puts "  $key: MISSING $missing (log [file join $d $bench.log])" }
-    if {[dict exists $vals cm_ring_mv] && [string is double -strict [dict get $vals cm_ring_mv]] && ([dict get $vals cm_ring_mv] > $ring_max || [dict get $vals cm_ring_mv] < 0)} {
-        incr bad; puts "  $key: FAIL cm_ring_mv [dict get $vals cm_ring_mv] > $ring_max mV (CM loops ring or oscillate in place)"
+    # the worst stack headroom (spec/chain.spec stack_headroom) and the largest pin current of the bench's decks
+    if {$bench eq "tb_chain_op"} {
+        set hs [lmap k {hr_pair_i hr_ai_n hr_cg_n hr_sink_n hr_src_p hr_cg_p hr_ai_p hr_pair_q} { dict get $vals $k }]
+        dict set vals hr_min [expr {[llength [lsearch -all -not -regexp $hs {^[-+0-9.eE]+$}]] ? "missing" : [tcl::mathfunc::min {*}$hs]}]
+    }
+    if {$bench in {tb_chain_iq tb_chain_loop}} {
+        set ps [lmap k {pin_max_na_i pin_max_na_q} { expr {[dict exists $vals $k] ? [dict get $vals $k] : "missing"} }]
+        dict set vals pin_max_na [expr {[llength [lsearch -all -not -regexp $ps {^[0-9.eE+-]+$}]] ? "missing" : [tcl::mathfunc::max {*}$ps]}]
     }
     # S11 of the chain at this corner from the two I/Q decks (one switch on, as at every instant of the 25 % LO)
     if {$bench eq "tb_chain_iq"} {

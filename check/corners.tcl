@@ -27,6 +27,11 @@ namespace eval corners {
     # Monte Carlo: fixed seeds 1..N; the mismatch library section is <process>_mm
     variable mc_ci 30
     variable mc_full 300
+    # seed count of a Monte Carlo form: ci or full (every runner takes its count from here)
+    proc nmc {form} {
+        switch -- $form { ci { variable mc_ci; return $mc_ci } full { variable mc_full; return $mc_full } }
+        error "corners: Monte Carlo form must be ci or full, not $form"
+    }
     proc get {set} { variable $set; return [set $set] }
     proc names {set} { lmap c [get $set] {lindex $c 0} }
     proc lookup {name} {

@@ -4,6 +4,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here corners.tcl]
 source [file join $here ngspice.tcl]
 source [file join $here fe_post.tcl]
+source [file join $here spec.tcl]
 set root [file dirname $here]
 
 set cset ci; set form short; set measdir [file join $root build meas]; set benches {}
@@ -65,7 +66,8 @@ foreach j $jobs {
         if {![dict exists $vals $k] || ![string is double -strict [dict get $vals $k]]} { lappend missing $k; dict set vals $k missing }
     }
     # operating-point sanity: a latched bias solution must not pass as a measurement
-    if {[dict exists $vals fe_in_cg_ma] && !([dict get $vals fe_in_cg_ma] > 0.2 && [dict get $vals fe_in_cg_ma] < 1.2)} { lappend missing {fe_in_cg_ma (op latched?)} }
+    # (the CG current inside half and twice its spec window, spec/frontend.spec: a latched bias is far outside it)
+    if {[dict exists $vals fe_in_cg_ma] && !([dict get $vals fe_in_cg_ma] > 0.5*[spec::limit fe_in_cg_ma] && [dict get $vals fe_in_cg_ma] < 2*[spec::limit fe_in_cg_ma_max])} { lappend missing {fe_in_cg_ma (op latched?)} }
     if {[llength $missing]} { incr bad; puts "  $key: MISSING $missing (log [file join $d $bench.log])" }
     set f [open [file join $measdir ${bench}__$name.meas] w]
     puts $f "bench $bench\ncorner $name\n# form $form"

@@ -8,6 +8,7 @@ source [file join $here corners.tcl]
 source [file join $here ngspice.tcl]
 source [file join $here nf_post.tcl]
 source [file join $here chain_pins.tcl]
+source [file join $here spec.tcl]
 set root [file dirname $here]
 set cset ci; set measdir [file join $root build meas]; set xcheck 1; set ys 0
 for {set i 0} {$i < [llength $argv]} {incr i} {
@@ -136,15 +137,18 @@ foreach c $corners {
     if {$xcheck} {
         set vals [dict merge $vals [nfpost::xcheck [file join $root build nf tb_chain_nf_tran $name] [dict get $res $name i]]]
     }
-    # a pinned op must be a solution of the circuit without pins (pin currents within 20 nA, as check/chain_run.tcl)
+    # a pinned op must be a solution of the circuit without pins (pin currents within spec/chain.spec pin_max_na, as
+    # check/chain_run.tcl; the spec check holds pin_max_na too)
+    set pms {}
     foreach p {i q} {
         set dd [file join $root build nf tb_chain_nf_$p $name]
         if {[file exists [file join $dd pins.inc]]} {
             set pm [pinmax [rawop [file join $dd op.raw]]]
-            dict set vals pin_max_na_$p [format %.3g $pm]
-            if {$pm < 0 || $pm > 20.0} { foreach k {nf nf_i nf_q} { dict set vals $k pinfail } }
+            dict set vals pin_max_na_$p [format %.3g $pm]; lappend pms $pm
+            if {$pm < 0 || [spec::gate [spec::row pin_max_na] $pm] ne "ok"} { foreach k {nf nf_i nf_q} { dict set vals $k pinfail } }
         }
     }
+    dict set vals pin_max_na [expr {[llength $pms] == 2 ? [format %.3g [tcl::mathfunc::max {*}$pms]] : "missing"}]
     set missing {}
     set need {nf nf_i nf_q}
     if {$xcheck} { lappend need nf_xcheck xcheck_diff_db }
@@ -152,9 +156,9 @@ foreach c $corners {
         if {![dict exists $vals $k] || ![string is double -strict [dict get $vals $k]]} { lappend missing $k; dict set vals $k missing }
     }
     if {[llength $missing]} { incr bad; puts "  $name: MISSING $missing" }
-    # the cross-check must agree: transient and .ac source transfer within 1 dB
-    if {$xcheck && [string is double -strict [dict get $vals xcheck_diff_db]] && abs([dict get $vals xcheck_diff_db]) > 1.0} {
-        incr bad; puts "  $name: trnoise cross-check disagrees by [dict get $vals xcheck_diff_db] dB (limit 1 dB)"
+    # the cross-check's agreement |transient - .ac source transfer| is held by the spec check (spec/chain.spec nf_xcheck_diff)
+    if {$xcheck} {
+        dict set vals xcheck_absdiff_db [expr {[string is double -strict [dict get $vals xcheck_diff_db]] ? abs([dict get $vals xcheck_diff_db]) : "missing"}]
     }
     set f [open [file join $measdir tb_chain_nf__$name.meas] w]
     puts $f "bench tb_chain_nf\ncorner $name"

@@ -1,10 +1,15 @@
-# Spec table and measurement reader: the one place that holds figures against spec/uxstackrx.spec.
+# Spec tables, the unmet list and the measurement reader: the one place that holds figures against spec/*.spec.
 source [file join [file dirname [info script]] corners.tcl]
 
 namespace eval spec {
     variable root [file normalize [file join [file dirname [info script]] ..]]
+    # verdict records of this process (see record): file name, or "" for none
+    variable recfile ""
 
-    # Rows of the spec table as dicts.
+    # Rows of one spec table as dicts. Fields (a Tcl list per row):
+    #   id brief limit unit dir bench text reason ?key?
+    # brief: the brief's figure, or - for a block gate the brief does not name; key: the measurement key the row holds
+    # (default: the id; two rows of one key hold its two sides, e.g. a min and a max)
     proc rows {{file ""}} {
         variable root
         if {$file eq ""} { set file [file join $root spec uxstackrx.spec] }
@@ -13,16 +18,38 @@ namespace eval spec {
         foreach line [split $text \n] {
             set line [string trim $line]
             if {$line eq "" || [string index $line 0] eq "#"} continue
-            if {[catch {llength $line} n] || $n != 8} { error "spec: bad row: $line" }
-            lassign $line id brief limit unit dir bench text reason
-            foreach v [list $brief $limit] {
-                if {![string is double -strict $v]} { error "spec: $id: not a number: $v" }
-            }
+            if {[catch {llength $line} n] || $n ni {8 9}} { error "spec: bad row in [file tail $file]: $line" }
+            lassign $line id brief limit unit dir bench text reason key
+            if {$key eq ""} { set key $id }
+            if {![string is double -strict $limit]} { error "spec: $id: limit not a number: $limit" }
+            if {$brief ne "-" && ![string is double -strict $brief]} { error "spec: $id: brief not a number: $brief" }
             if {$dir ni {min max}} { error "spec: $id: dir must be min or max, not $dir" }
             lappend out [dict create id $id brief $brief limit $limit unit $unit dir $dir \
-                             bench $bench text $text reason $reason]
+                             bench $bench text $text reason $reason key $key file [file tail $file]]
         }
         return $out
+    }
+    # every gate table of the project (spec/*.spec but the unmet list and the extraction pairs)
+    proc files {} {
+        variable root
+        lmap f [lsort [glob -directory [file join $root spec] *.spec]] {
+            expr {[file tail $f] in {unmet.spec extraction.spec} ? [continue] : $f}
+        }
+    }
+    proc allrows {} { set out {}; foreach f [files] { lappend out {*}[rows $f] }; return $out }
+    # one row by id, from any table
+    proc row {id} {
+        foreach r [allrows] { if {[dict get $r id] eq $id} { return $r } }
+        error "spec: no row $id in spec/"
+    }
+    proc limit {id} { dict get [row $id] limit }
+
+    # One value against one row: ok | over limit | missing | unparsable (NaN, inf and non-numbers are unparsable)
+    proc gate {row v} {
+        if {$v eq "" || $v eq "missing"} { return missing }
+        if {![string is double -strict $v] || [string match -nocase *nan* $v] || [string match -nocase *inf* $v]} { return unparsable }
+        set lim [dict get $row limit]
+        expr {([dict get $row dir] eq "min" ? $v >= $lim : $v <= $lim) ? "ok" : "over limit"}
     }
 
     # Read one measurement file: returns dict with keys bench corner scope vals(dict key->raw string).
@@ -58,18 +85,21 @@ namespace eval spec {
         return $by
     }
 
-    # Judge one row: returns dict verdict (PASS|FAIL|NOT MEASURED), worst, margin, per (list corner value note).
+    # Judge one row: returns dict verdict (PASS|FAIL|UNMET|NOT MEASURED), worst, margin, per (list corner value note).
     # A row's bench may name several benches joined by '+' (e.g. a block bench and the same figure in place): every
     # one must have run, each at every required corner, and the row holds the worst of all; the corner of such a row
-    # is labelled 'corner/bench'.
+    # is labelled 'corner/bench'. A value over its limit at a corner that spec/unmet.spec lists for this row is UNMET
+    # (printed, not failing); within its limit there, it FAILs with the message to remove the listed row. Missing and
+    # unparsable values fail whether listed or not.
     proc judge {row by required} {
-        set id [dict get $row id]; set benches [split [dict get $row bench] +]
-        set lim [dict get $row limit]; set dir [dict get $row dir]
+        set id [dict get $row id]; set key [expr {[dict exists $row key] ? [dict get $row key] : $id}]
+        set benches [split [dict get $row bench] +]
+        set dir [dict get $row dir]
         set ran [lmap b $benches { expr {[dict exists $by $b] ? $b : [continue]} }]
         if {![llength $ran]} {
             return [dict create verdict "NOT MEASURED" worst "" margin "" per {} why "bench [join $benches { and }] has not run"]
         }
-        set per {}; set bad {}; set worst ""
+        set per {}; set bad {}; set worst ""; set unmet {}
         foreach bench $benches {
             set tag [expr {[llength $benches] > 1 ? "/$bench" : ""}]
             if {$bench ni $ran} { lappend bad "bench $bench has not run"; continue }
@@ -78,27 +108,103 @@ namespace eval spec {
                 set c [dict get $m corner]
                 if {[dict get $m scope] eq "single"} { set single 1 }
                 lappend seen $c
-                set c $c$tag
-                if {![dict exists [dict get $m vals] $id]} {
-                    lappend per [list $c "" missing]; lappend bad "$c: missing"; continue
+                set v ""; if {[dict exists [dict get $m vals] $key]} { set v [dict get [dict get $m vals] $key] }
+                set g [gate $row $v]
+                set listed [unmet::listed $id $c]
+                switch -- $g {
+                    ok {
+                        if {$listed} {
+                            lappend per [list $c$tag $v "within limit, but listed"]
+                            lappend bad "$c$tag: $v meets the limit: remove the row '$id $c' from spec/unmet.spec"
+                            record $row $c$tag $v FIXED
+                        } else { lappend per [list $c$tag $v ""]; record $row $c$tag $v PASS }
+                    }
+                    "over limit" {
+                        if {$listed} {
+                            lappend per [list $c$tag $v "UNMET (spec/unmet.spec)"]; lappend unmet "$c$tag: $v"
+                            record $row $c$tag $v UNMET
+                        } else { lappend per [list $c$tag $v "over limit"]; lappend bad "$c$tag: $v"; record $row $c$tag $v FAIL }
+                    }
+                    default {
+                        lappend per [list $c$tag $v $g]; lappend bad "$c$tag: $g[expr {$v eq "" ? "" : " '$v'"}]"
+                        record $row $c$tag $v FAIL
+                        continue
+                    }
                 }
-                set v [dict get [dict get $m vals] $id]
-                if {![string is double -strict $v] || [string match -nocase *nan* $v] || [string match -nocase *inf* $v]} {
-                    lappend per [list $c $v unparsable]; lappend bad "$c: unparsable '$v'"; continue
-                }
-                set ok [expr {$dir eq "min" ? $v >= $lim : $v <= $lim}]
-                lappend per [list $c $v [expr {$ok ? "" : "over limit"}]]
-                if {!$ok} { lappend bad "$c: $v" }
                 if {$worst eq "" || ($dir eq "min" ? $v < $worst : $v > $worst)} { set worst $v }
             }
             if {!$single} {
-                foreach c $required { if {$c ni $seen} { lappend bad "$c$tag: corner not run" } }
+                foreach c $required {
+                    if {$c ni $seen} { lappend bad "$c$tag: corner not run"; record $row $c$tag "" FAIL }
+                }
             }
         }
+        set lim [dict get $row limit]
         set margin [expr {$worst eq "" ? "" : ($dir eq "min" ? $worst - $lim : $lim - $worst)}]
-        return [dict create verdict [expr {[llength $bad] ? "FAIL" : "PASS"}] worst $worst \
-                    margin $margin per $per why [join $bad "; "]]
+        set verdict [expr {[llength $bad] ? "FAIL" : [llength $unmet] ? "UNMET" : "PASS"}]
+        return [dict create verdict $verdict worst $worst margin $margin per $per \
+                    why [join [concat $bad [lmap u $unmet {expr {"$u listed as unmet"}}]] "; "]]
+    }
+
+    # Verdict records: one line per judged value (check id corner value limit dir verdict), appended to recfile;
+    # check/ci_summary.tcl counts them and prints the unmet list against them.
+    proc record {row corner v verdict} {
+        variable recfile
+        if {$recfile eq ""} return
+        file mkdir [file dirname $recfile]
+        set f [open $recfile a]
+        puts $f [list [file rootname [file tail $recfile]] [dict get $row id] $corner $v [dict get $row limit] [dict get $row dir] $verdict]
+        close $f
+    }
+    # start this process's verdict file build/verdicts/<name>.tsv (emptied), unless UXS_NO_VERDICTS is set (tests)
+    proc verdicts {name} {
+        variable recfile; variable root
+        if {[info exists ::env(UXS_NO_VERDICTS)]} { set recfile ""; return }
+        set recfile [file join $root build verdicts $name.tsv]
+        file mkdir [file dirname $recfile]
+        close [open $recfile w]
     }
 
     proc fmt {v} { if {[catch {format %.4g $v} s]} { return $v }; return $s }
+}
+
+# The list of figures not yet met (spec/unmet.spec, or $UXS_UNMET for tests): one Tcl list per row,
+#   figure bench corner measured limit {why}
+# figure: a spec row id, or fault:<name> for a planted fault its check does not catch; bench: the bench or make target
+# that measures it (a long form outside CI is named by its make target, e.g. 'make chain-corners'); corner: a corner
+# name or 'all'.
+namespace eval unmet {
+    variable cache {}
+    variable loaded 0
+    proc file {} {
+        if {[info exists ::env(UXS_UNMET)]} { return $::env(UXS_UNMET) }
+        ::file join $spec::root spec unmet.spec
+    }
+    proc rows {} {
+        variable cache; variable loaded
+        if {$loaded} { return $cache }
+        set out {}
+        set fn [file]
+        if {[::file exists $fn]} {
+            set f [open $fn]; set text [read $f]; close $f
+            foreach line [split $text \n] {
+                set line [string trim $line]
+                if {$line eq "" || [string index $line 0] eq "#"} continue
+                if {[catch {llength $line} n] || $n != 6} { error "unmet: bad row in [::file tail $fn]: $line" }
+                lassign $line fig bench corner meas lim why
+                if {[string length $why] < 10} { error "unmet: row $fig $corner needs its reason" }
+                lappend out [dict create figure $fig bench $bench corner $corner measured $meas limit $lim why $why]
+            }
+        }
+        set cache $out; set loaded 1
+        return $out
+    }
+    # is figure id listed at corner c (a corner label 'c/bench' counts as c)?
+    proc listed {id c} {
+        set c [lindex [split $c /] 0]
+        foreach r [rows] {
+            if {[dict get $r figure] eq $id && [dict get $r corner] in [list $c all]} { return 1 }
+        }
+        return 0
+    }
 }

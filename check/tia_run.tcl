@@ -3,6 +3,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here corners.tcl]
 source [file join $here ngspice.tcl]
+source [file join $here spec.tcl]
 set root [file dirname $here]
 
 set bench [lindex $argv 0]
@@ -63,21 +64,27 @@ foreach c $corners {
         foreach p {i q} {
             if {[dict exists $vals ${spec}_$p]} { lappend vs [dict get $vals ${spec}_$p] }
         }
-        # operating-point sanity: a bench that solved to a wrong state must not report figures
+        # operating-point sanity: a bench that solved to a wrong state must not report figures. The op figures are
+        # written as keys (tia_op_*_<p>) and their limits come from spec/baseband.spec, which holds them too.
         foreach p {i q} {
             if {[dict exists $vals vd1_cm_$p]} {
                 set vt [expr {$p eq "i" ? 1.2 : 0.42}]
                 set vdd [lindex $c 2]
-                # d1 CM on target (CMFB1 regulates), output CM inside the rails, CMFB2 regulates (|s - cmref| < 0.1 V; nonphysical states are volts off)
-                if {[catch {expr {abs([dict get $vals vd1_cm_$p]-$vt) > 0.1 || [dict get $vals vout_cm_$p] < 0.3
-                        || [dict get $vals vout_cm_$p] > $vdd - 0.3 || abs([dict get $vals dcm2_$p]) > 0.1}} off] || $off} {
+                if {[catch {
+                    dict set vals tia_op_vd1_err_$p [format %.4f [expr {abs([dict get $vals vd1_cm_$p]-$vt)}]]
+                    dict set vals tia_op_vout_hr_$p [format %.4f [expr {min([dict get $vals vout_cm_$p], $vdd - [dict get $vals vout_cm_$p])}]]
+                    dict set vals tia_op_dcm2_$p [format %.4f [expr {abs([dict get $vals dcm2_$p])}]]
+                }]} { foreach k {vd1_err vout_hr dcm2} { dict set vals tia_op_${k}_$p nan } }
+                set off [expr {[llength [lmap k {vd1_err vout_hr dcm2} {
+                    expr {[spec::gate [spec::row tia_op_${k}_$p] [dict get $vals tia_op_${k}_$p]] eq "ok" ? [continue] : $k}]}] > 0}]
+                if {$off} {
                     puts "  $name: path $p operating point off target"
                     set vs [lreplace $vs 0 end opfail]
                     if {[string match tb_tia_loop* $bench]} {
                         dict set vals ${spec}_$p opfail
                     } else {
                         # block benches: every figure of the path is void
-                        foreach k [dict keys $vals tia_*_$p] { dict set vals $k opfail }
+                        foreach k [dict keys $vals tia_*_$p] { if {![string match tia_op_* $k]} { dict set vals $k opfail } }
                     }
                 }
             }

@@ -13,7 +13,7 @@ bgr-sch:
 # extraction and the post-layout benches held against the same rows (bgr-post)
 bgr-test:
 	$(BGR_RUN) -set ci -benches "temp line startup psrr loop"
-	$(BGR_RUN) -set mc -nmc 30 -benches mc
+	$(BGR_RUN) -set mc -nmc ci -benches mc
 	tclsh check/bgr_check.tcl
 	$(MAKE) -s bgr-layout
 	tclsh check/bgr_lvs.tcl
@@ -37,7 +37,7 @@ bgr-corners:
 	$(BGR_RUN) -set bgr45 -benches "temp line" -meas build/meas_bgr45
 # Monte Carlo (mismatch, tt_mm, 1.8 V, 27 C): 300 fixed seeds in one ngspice process (the CI form runs 30 in bgr-test)
 bgr-mc:
-	$(BGR_RUN) -set mc -nmc 300 -benches mc -meas build/meas_mc
+	$(BGR_RUN) -set mc -nmc full -benches mc -meas build/meas_mc
 # layout: build by Magic Tcl (layout/bgr.tcl + bgr_route.tcl), Magic drc(full), KLayout sky130A_mr.drc feol+beol, ring check
 MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 .PHONY: bgr-layout bgr-ring bgr-lvs

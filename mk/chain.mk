@@ -46,9 +46,9 @@ chain-gain:
 	tclsh check/chain_run.tcl -set tt tb_chain_gain
 # mismatch Monte Carlo of the I/Q error, IRR and DC offsets (tb_chain_iq per seed): 300 fixed seeds (make mc), or 30
 chain-mc:
-	tclsh check/chain_run.tcl -set mc -nmc 300 -meas build/meas_mc tb_chain_iq_mc
+	tclsh check/chain_run.tcl -set mc -nmc full -meas build/meas_mc tb_chain_iq_mc
 chain-mc-ci: chain-op
-	tclsh check/chain_run.tcl -set mc -nmc 30 tb_chain_iq_mc
+	tclsh check/chain_run.tcl -set mc -nmc ci tb_chain_iq_mc
 # 45 PVT points: op (current, chi, headroom, CM settling), static I/Q (S11, gain, systematic IRR), TIA loops in place
 # (each bench runs even where an earlier one failed at some points; the target fails if any did)
 chain-corners:

@@ -5,7 +5,7 @@ set ::H [file join $t::root tests cases harness]
 proc harness {dir} { run_cmd tclsh $::chk -spec [file join $::H mini.spec] -meas [file join $::H $dir] }
 lassign [harness pass] rc out
 check "all in limit -> exit 0"                 {$rc == 0} {rc $rc}
-check "pass: rows PASS, area NOT MEASURED"     {[regexp {2 pass, 0 fail, 1 not measured} $out]} {$out}
+check "pass: rows PASS, area NOT MEASURED"     {[regexp {2 pass, 0 fail, 0 unmet, 1 not measured} $out]} {$out}
 check "brief figure printed beside our limit"  {[regexp {nf\s+10\s+9\s+dB} $out]} {}
 lassign [harness fail] rc out
 check "one corner over limit -> exit 1"        {$rc == 1 && [regexp {ss_1v62_125\s+37.9\s+over limit} $out]} {$out}
@@ -17,7 +17,7 @@ check "unparsable value (nan) -> exit 1"       {$rc == 1 && [regexp {unparsable}
 lassign [harness corner_missing] rc out
 check "a CI corner not run -> exit 1"          {$rc == 1 && [regexp {ff_1v98_m40: corner not run} $out]} {$out}
 lassign [harness none] rc out
-check "nothing ran -> all NOT MEASURED, exit 0" {$rc == 0 && [regexp {0 pass, 0 fail, 3 not measured} $out]} {$out}
+check "nothing ran -> all NOT MEASURED, exit 0" {$rc == 0 && [regexp {0 pass, 0 fail, 0 unmet, 3 not measured} $out]} {$out}
 lassign [harness single] rc out
 check "scope single needs no corners"          {$rc == 0 && [regexp {area\s+0.8\s+0.8\s+mm2\s+max\s+0.31\s+0.49\s+PASS} $out]} {$out}
 lassign [run_cmd tclsh $::chk -spec [file join $::H nonexistent.spec] -meas [file join $::H pass]] rc out
@@ -34,7 +34,7 @@ foreach r $rows { if {[dict get $r limit] != [dict get $r brief] && [string leng
 check "every revised limit has its reason"     {$ok}
 # a row that a CI bench must measure (make test passes CI_ROWS as -expect) fails when nothing wrote it
 lassign [run_cmd tclsh $::chk -spec [file join $::H mini.spec] -meas [file join $::H pass] -expect "gain"] rc out
-check "expected row measured -> exit 0"        {$rc == 0 && [regexp {2 pass, 0 fail, 1 not measured} $out]} {$out}
+check "expected row measured -> exit 0"        {$rc == 0 && [regexp {2 pass, 0 fail, 0 unmet, 1 not measured} $out]} {$out}
 lassign [run_cmd tclsh $::chk -spec [file join $::H mini.spec] -meas [file join $::H pass] -expect "area"] rc out
 check "expected row NOT MEASURED -> exit 1"    {$rc == 1 && [regexp {1 fail} $out] && [regexp {a CI bench must measure} $out]} {$out}
 lassign [run_cmd tclsh $::chk -spec [file join $::H mini.spec] -meas [file join $::H pass] -expect "nosuchrow"] rc out
@@ -46,9 +46,9 @@ check "two benches: worst of both, labelled"   {$rc == 0 && [regexp {lg\s+30\s+3
 lassign [multi multi_one] rc out
 check "two benches, one not run -> exit 1"     {$rc == 1 && [regexp {bench tb_b has not run} $out]} {$out}
 lassign [multi none] rc out
-check "two benches, none run -> NOT MEASURED"  {$rc == 0 && [regexp {0 pass, 0 fail, 1 not measured} $out]} {$out}
+check "two benches, none run -> NOT MEASURED"  {$rc == 0 && [regexp {0 pass, 0 fail, 0 unmet, 1 not measured} $out]} {$out}
 # -bench B: only the rows B writes, held on B alone (a block bench's own run of a two-bench row)
 lassign [run_cmd tclsh $::chk -spec [file join $::H multi.spec] -meas [file join $::H multi_one] -bench tb_a] rc out
-check "-bench: the row on that bench alone"    {$rc == 0 && [regexp {1 pass, 0 fail, 0 not measured} $out]} {$out}
+check "-bench: the row on that bench alone"    {$rc == 0 && [regexp {1 pass, 0 fail, 0 unmet, 0 not measured} $out]} {$out}
 lassign [run_cmd tclsh $::chk -spec [file join $::H multi.spec] -meas [file join $::H multi_one] -bench tb_z] rc out
 check "-bench naming no row's bench -> exit 2" {$rc == 2} {rc $rc}
