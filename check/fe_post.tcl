@@ -92,7 +92,7 @@ namespace eval fepost {
 namespace eval fepost {
     # least-squares fit of a + b cos(wt) + c sin(wt) to columns (t, y) over the data: returns {amplitude sqrt(b^2+c^2),
     # phase atan2(-c, b)} (also used by check/chain_post.tcl)
-    # (a 3-parameter fit, so the window need not hold whole periods: tb_fe_gain uses half an IF period)
+    # (a 3-parameter fit, so the window need not hold whole periods)
     proc sinefit {ts ys f} {
         set w [expr {2*acos(-1)*$f}]
         foreach k {11 12 13 22 23 33 1 2 3} { set S$k 0.0 }
@@ -118,17 +118,6 @@ namespace eval fepost {
     proc det3 {m} {
         lassign $m r0 r1 r2; lassign $r0 a b c; lassign $r1 d e f; lassign $r2 g h i
         expr {$a*($e*$i-$f*$h) - $b*($d*$i-$f*$g) + $c*($d*$h-$e*$g)}
-    }
-    # tb_fe_gain: gain.dat (t outi t outq), available input va = 1 mV, IF 2 MHz -> keys
-    proc gain {dir} {
-        set f [file join $dir gain.dat]
-        if {![file exists $f]} { return {} }
-        set fh [open $f]; set ts {}; set yi {}; set yq {}
-        foreach l [split [read $fh] \n] { if {[llength $l] >= 4} { lappend ts [lindex $l 0]; lappend yi [lindex $l 1]; lappend yq [lindex $l 3] } }
-        close $fh
-        if {[llength $ts] < 100} { return {} }
-        set gi [expr {20*log10([lindex [sinefit $ts $yi 2e6] 0]/1e-3)}]; set gq [expr {20*log10([lindex [sinefit $ts $yq 2e6] 0]/1e-3)}]
-        dict create fe_gain_db [expr {min($gi,$gq)}] fe_gain_i_db $gi fe_gain_q_db $gq
     }
 }
 namespace eval fepost {

@@ -20,7 +20,7 @@ for {set i 0} {$i < [llength $argv]} {incr i} {
 set corners [expr {$cset in {ci pvt45} ? [corners::get $cset] : [list [corners::lookup [expr {$cset eq "tt" ? "tt_1v80_27" : $cset}]]]}]
 
 # keys each bench must produce (a missing one fails the run)
-set need {tb_fe_s11 {fe_s11 fe_in_cg_ma} tb_fe_gain {fe_gain_db} tb_fe_zai {fe_zai_peak_ohm fe_zai_fpeak_hz}
+set need {tb_fe_s11 {fe_s11 fe_in_cg_ma} tb_fe_zai {fe_zai_peak_ohm fe_zai_fpeak_hz}
           tb_fe_iip3 {fe_iip3_200m_dbm fe_iip3_peak_dbm} tb_fe_iip3_plain {fe_iip3_peak_dbm} tb_fe_s11sw {fe_s11sw} tb_fe_p1db {fe_p1db_dbm}}
 
 set net [file join $root build fe net]
@@ -58,7 +58,6 @@ foreach j $jobs {
         close $f
     }
     if {[string match tb_fe_iip3* $bench]} { set vals [dict merge $vals [fepost::iip3 $d]] }
-    if {$bench eq "tb_fe_gain"} { set vals [dict merge $vals [fepost::gain $d]] }
     if {$bench eq "tb_fe_zai"} { set vals [dict merge $vals [fepost::zai $d]] }
     if {$bench eq "tb_fe_p1db"} { set vals [dict merge $vals [fepost::p1db $d]] }
     set missing {}

@@ -1,4 +1,4 @@
-# Writes the front-end benches xschem/tb_fe_{s11,s11sw,gain,zai,iip3}.sch (bench elements and .control in a code block).
+# Writes the front-end benches xschem/tb_fe_{s11,s11sw,zai,iip3}.sch (bench elements and .control in a code block).
 source [file join [file dirname [info script]] sch.tcl]
 set xs [file normalize [file join [file dirname [info script]] .. xschem]]
 
@@ -209,19 +209,8 @@ echo \"fe_s11sw \$&s11\" >> result.txt
 .endc
 "
 
-# ---- tb_fe_gain: conversion gain, available input voltage va (1 mV, -50 dBm) at LO+2 MHz -> differential IF out;
-# half an IF period (100-350 ns) and a 3-parameter sine fit in check/fe_post.tcl (keeps the CI transient short) ----
-bench tb_fe_gain frontend "$common$lo
-.param fif=2e6 va=1m
-VS rfs 0 dc 0 sin(0 {2*va} {flo+fif})
-.options method=gear
-.control
-$opctl
-tran 5p 350n 100n
-linearize outi outq
-wrdata gain.dat outi outq
-.endc
-"
+# (tb_fe_gain, the front end's LO-running gain into an ideal TIA stand-in, was retired in issue 13: the chain's
+# conversion gain with the real TIAs, tb_chain_gain_static in CI and the LO-running tb_chain_gain, supersedes it)
 
 # ---- tb_fe_iip3 / tb_fe_iip3_plain: two-tone IIP3, static LO (the mixer as its on-switch), RF current into the I
 # baseband node. Tones at f0 + d and f0 + 2d with f0 = 2.4 GHz, d = f0/N (common grid d: window = whole periods),

@@ -1,8 +1,23 @@
 # Plants each named fault (check/faults/<name>.patch) in a temporary copy and requires its check (<name>.cmd) to fail.
 # usage: tclsh check/plant_faults.tcl ?name ...?   (default: every fault)   exits 1 if any fault is not caught
+# A fault that spec/unmet.spec lists (figure fault:<name>) and that is not caught is UNMET (printed, not failing); a
+# listed fault that is caught fails, with the message to remove its row. Every file in check/faults/ is a fault: a
+# .patch without its .cmd (or the reverse), or any other file there, fails.
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root check spec.tcl]
 set fdir [file join $root check faults]
+set strays [lmap f [lsort [glob -nocomplain -directory $fdir *]] {
+    set r [file rootname [file tail $f]]
+    expr {[file extension $f] in {.patch .cmd} && [file exists [file join $fdir $r.patch]] && [file exists [file join $fdir $r.cmd]] ? [continue] : [file tail $f]}
+}]
 set names [expr {[llength $argv] ? $argv : [lmap p [lsort [glob -nocomplain -directory $fdir *.patch]] {file rootname [file tail $p]}]}]
+if {![llength $argv]} { spec::verdicts faults }
+set unmetn {}
+# one verdict record per fault (figure fault:<name>, 'caught' 1/0, limit 1)
+proc frec {name caught} {
+    spec::record [dict create id fault:$name limit 1 dir min] all $caught \
+        [expr {$caught ? ([unmet::listed fault:$name all] ? "FIXED" : "PASS") : ([unmet::listed fault:$name all] ? "UNMET" : "FAIL")}]
+}
 
 # A clean copy of the sources (tracked and untracked-but-not-ignored files; build/ is never copied).
 proc copy_sources {root dest} {
@@ -30,11 +45,16 @@ foreach name $names {
     }
     set log [file join $dest fault.log]
     set rc [catch {exec sh -c "cd '$dest' && $cmd" > $log 2>@1}]
+    frec $name $rc
     if {$rc} {
         incr caught; puts "  CAUGHT (check failed on the faulted copy; log $log)"
+        if {[unmet::listed fault:$name all]} { lappend missed "$name (caught: remove fault:$name from spec/unmet.spec)" }
+    } elseif {[unmet::listed fault:$name all]} {
+        lappend unmetn $name; puts "  NOT CAUGHT, listed in spec/unmet.spec: UNMET (log $log)"
     } else {
         lappend missed $name; puts "  NOT CAUGHT: the check passed on the faulted copy (log $log)"
     }
 }
-puts "faults: $caught caught, [llength $missed] not caught[expr {[llength $missed] ? ": [join $missed {, }]" : ""}]"
-exit [expr {[llength $missed] || $caught == 0 ? 1 : 0}]
+foreach s $strays { lappend missed "check/faults/$s (not a .patch/.cmd pair)" }
+puts "faults: $caught caught, [llength $unmetn] unmet (listed)[expr {[llength $unmetn] ? ": [join $unmetn {, }]" : ""}], [llength $missed] failing[expr {[llength $missed] ? ": [join $missed {, }]" : ""}]"
+exit [expr {[llength $missed] || ($caught + [llength $unmetn]) == 0 ? 1 : 0}]

@@ -203,7 +203,7 @@ namespace eval unmet {
     proc listed {id c} {
         set c [lindex [split $c /] 0]
         foreach r [rows] {
-            if {[dict get $r figure] eq $id && [dict get $r corner] in [list $c all]} { return 1 }
+            if {[dict get $r figure] eq $id && ([dict get $r corner] eq "all" || $c in [dict get $r corner])} { return 1 }
         }
         return 0
     }

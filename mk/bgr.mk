@@ -3,7 +3,8 @@
 BGR_RUN = tclsh check/bgr_run.tcl
 .PHONY: bgr-sch bgr-test bgr-corners bgr-mc bgr-post
 BLOCK_TESTS += bgr-test
-CI_ROWS += ref_tempco ref_linereg ref_current ref_startup
+BGR_REF_ROWS := ref_tempco ref_linereg ref_current ref_startup
+CI_ROWS += $(BGR_REF_ROWS)
 # regenerate schematics/benches from their generator tables (the .sch files are tracked)
 bgr-sch:
 	tclsh check/bgr_mksch.tcl
@@ -14,7 +15,8 @@ bgr-sch:
 bgr-test:
 	$(BGR_RUN) -set ci -benches "temp line startup psrr loop"
 	$(BGR_RUN) -set mc -nmc ci -benches mc
-	tclsh check/bgr_check.tcl
+	$(SPEC_CHECK) -spec spec/reference.spec -expect all -name reference
+	$(SPEC_CHECK) -only "$(BGR_REF_ROWS)" -expect all
 	$(MAKE) -s bgr-layout
 	tclsh check/bgr_lvs.tcl
 	$(MAKE) -s bgr-post
@@ -26,12 +28,13 @@ bgr-test:
 bgr-post-full:
 	tclsh check/bgr_pex.tcl
 	$(BGR_RUN) -set ci -benches "temp line startup loop" -post 1
-	tclsh check/bgr_check.tcl -meas build/meas_post -mc 0
+	$(SPEC_CHECK) -spec spec/reference.spec -meas build/meas_post -only bgr_pm -expect all
+	$(SPEC_CHECK) -meas build/meas_post -only "$(BGR_REF_ROWS)" -expect all
 bgr-post:
 	tclsh check/bgr_pex.tcl
 	$(BGR_RUN) -set ci -benches "temp line startup loop" -post 1 -ramps "1e-6 1e-5 1e-4"
-	tclsh check/bgr_check.tcl -meas build/meas_post -mc 0
-	tclsh check/check_spec.tcl -meas build/meas_post
+	$(SPEC_CHECK) -spec spec/reference.spec -meas build/meas_post -only bgr_pm -expect all -name reference_post
+	$(SPEC_CHECK) -meas build/meas_post -only "$(BGR_REF_ROWS)" -expect all -name brief_post
 # full form: 5 process corners x 1.62/1.8/1.98 V, temperature swept -40..125 in each (written to build/meas_bgr45)
 bgr-corners:
 	$(BGR_RUN) -set bgr45 -benches "temp line" -meas build/meas_bgr45

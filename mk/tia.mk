@@ -6,15 +6,16 @@ CI_ROWS += tia_lg_2m tia_pm
 TIA_BLOCK_BENCHES = tb_tia_ac tb_tia_noise tb_tia_cm
 tia-gen:
 	tclsh check/tia_gen.tcl
-# CI: loop gain / PM (spec rows) + block benches at the CI corners; block rows marked known-short are reported, not held
+# CI: loop gain / PM (spec rows) + block benches at the CI corners, held against spec/baseband.spec (a listed row of
+# spec/unmet.spec prints UNMET)
 tia-test:
 	tclsh check/tia_run.tcl tb_tia_loop ci
 	for b in $(TIA_BLOCK_BENCHES); do tclsh check/tia_run.tcl $$b ci || exit 1; done
-	tclsh check/tia_check.tcl -ci
-# the same block benches, every row held
+	$(SPEC_CHECK) -spec spec/baseband.spec -expect all -name baseband
+# the same block benches in their own folder
 tia-block:
 	for b in $(TIA_BLOCK_BENCHES); do tclsh check/tia_run.tcl $$b ci -meas build/meas_tia_blk || exit 1; done
-	tclsh check/tia_check.tcl -meas build/meas_tia_blk
+	$(SPEC_CHECK) -spec spec/baseband.spec -expect all -meas build/meas_tia_blk
 tia-corners:
 	tclsh check/tia_run.tcl tb_tia_loop pvt45 -meas build/meas_pvt45
 	tclsh check/check_spec.tcl -bench tb_tia_loop -meas build/meas_pvt45

@@ -2,6 +2,8 @@
 source [file join $t::root check spec.tcl]
 set ::chk [file join $t::root check check_spec.tcl]
 set ::H [file join $t::root tests cases harness]
+# the harness cases use their own unmet lists (the project's lists real figures of the project's rows)
+set ::env(UXS_UNMET) [file join $::H unmet_none.spec]
 proc harness {dir} { run_cmd tclsh $::chk -spec [file join $::H mini.spec] -meas [file join $::H $dir] }
 lassign [harness pass] rc out
 check "all in limit -> exit 0"                 {$rc == 0} {rc $rc}
@@ -52,3 +54,16 @@ lassign [run_cmd tclsh $::chk -spec [file join $::H multi.spec] -meas [file join
 check "-bench: the row on that bench alone"    {$rc == 0 && [regexp {1 pass, 0 fail, 0 unmet, 0 not measured} $out]} {$out}
 lassign [run_cmd tclsh $::chk -spec [file join $::H multi.spec] -meas [file join $::H multi_one] -bench tb_z] rc out
 check "-bench naming no row's bench -> exit 2" {$rc == 2} {rc $rc}
+# the unmet list: a listed figure over its limit is UNMET (exit 0), within its limit it fails (remove the row); an
+# unlisted one over its limit fails; missing and NaN fail whether listed or not
+set ::env(UXS_UNMET) [file join $::H unmet_gain.spec]
+lassign [harness fail] rc out
+check "listed figure over its limit -> UNMET, exit 0" {$rc == 0 && [regexp {gain\s+38\s+38\s+dB\s+min\s+37.9\s+-0.1\s+UNMET} $out] && [regexp {1 unmet} $out]} {$out}
+lassign [harness pass] rc out
+check "listed figure within its limit -> exit 1, remove it" {$rc == 1 && [regexp {remove the row 'gain ss_1v62_125' from spec/unmet.spec} $out]} {$out}
+lassign [harness missing] rc out
+check "listed row, missing value elsewhere -> exit 1" {$rc == 1} {$out}
+set ::env(UXS_UNMET) [file join $::H unmet_none.spec]
+lassign [harness fail] rc out
+check "same figure unlisted -> FAIL, exit 1"   {$rc == 1 && [regexp {gain.*FAIL} $out]} {$out}
+unset ::env(UXS_UNMET)

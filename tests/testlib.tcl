@@ -1,10 +1,10 @@
 # Minimal test framework: `check name cond ?detail?` records a result; tests/run.tcl prints the summary.
-namespace eval t { variable pass 0; variable fail 0; variable root [file normalize [file join [file dirname [info script]] ..]] }
+namespace eval t { variable pass 0; variable fail 0; variable results {}; variable file ""; variable root [file normalize [file join [file dirname [info script]] ..]] }
 proc check {name cond {detail ""}} {
     if {[uplevel 1 [list expr $cond]]} {
-        incr t::pass; puts "  ok    $name"
+        incr t::pass; puts "  ok    $name"; lappend t::results [list $t::file $name PASS]
     } else {
-        incr t::fail; puts "  FAIL  $name  [uplevel 1 [list subst $detail]]"
+        incr t::fail; puts "  FAIL  $name  [uplevel 1 [list subst $detail]]"; lappend t::results [list $t::file $name FAIL]
     }
 }
 # Run a command, return {rc output}.
