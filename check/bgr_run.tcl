@@ -8,14 +8,7 @@ array set opt $argv
 # Monte Carlo seed count: ci (corners::mc_ci, the brief's 30) or full (corners::mc_full, make mc); no count is written elsewhere
 set opt(-nmc) [corners::nmc $opt(-nmc)]
 # bgr45: the full form, 5 process corners x 1.62/1.8/1.98 V (temperature is swept in each bench run; 27 C used by line/psrr/startup)
-proc cornerlist {set} {
-    if {$set eq "mc"} { return {{mc_tt_1v80_27 tt_mm 1.80 27}} }
-    if {$set ne "bgr45"} { return [corners::get $set] }
-    set l {}
-    foreach p {tt ss ff sf fs} { foreach v {1.62 1.80 1.98} {
-        lappend l [list ${p}_[string map {. v} $v]_27 $p $v 27] } }
-    return $l
-}
+proc cornerlist {set} { corners::get $set }
 # res_xhigh_po TC, W=0.35 and W=1.41 (the combined lib drops it, flow-notes 9.1): kit device in series with a B source scaling the current by
 # 1/(1+tc1*(T-25)+tc2*(T-25)^2). tc1=-1.47e-3 tc2=2.7e-6 tnom=25: rbody of
 # $PDK_ROOT/sky130A/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__res_xhigh_po__base.model.spice (tc1/tc2) and the tnom of

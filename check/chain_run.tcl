@@ -21,7 +21,7 @@ for {set i 0} {$i < [llength $argv]} {incr i} {
     }
 }
 # mc: mismatch Monte Carlo at tt (the kit's tt_mm section), 1.8 V, 27 C, nmc fixed seeds (one "corner", scope single)
-set corners [expr {$cset eq "mc" ? [list [list mc_tt_1v80_27 tt_mm 1.80 27]] : $cset in {ci pvt45 vdd10} ? [corners::get $cset] : [list [corners::lookup [expr {$cset eq "tt" ? "tt_1v80_27" : $cset}]]]}]
+set corners [expr {$cset in {mc ci pvt45 vdd10} ? [corners::get $cset] : [list [corners::lookup [expr {$cset eq "tt" ? "tt_1v80_27" : $cset}]]]}]
 
 # keys each bench must produce (a missing or non-numeric one fails the run)
 set need {tb_chain_op {op_drift_mv cm_ring_mv chain_current chi hr_pair_i hr_ai_n hr_cg_n hr_sink_n hr_src_p hr_cg_p hr_ai_p hr_pair_q} tb_chain_gain {gain irr_sys_db} tb_chain_iq {irr_sys_db iq_gain_err_db iq_phase_err_deg gain_static_i_db gain_static_q_db} tb_chain_iq_mc {irr mc_samples} tb_chain_iip3 {iip3_oob iip3_slope} tb_chain_loop {tia_lg_2m_chain_i tia_fc_chain_i tia_pm_chain_i tia_lg_2m_chain_q tia_fc_chain_q tia_pm_chain_q tia_lg_2m_chain tia_pm_chain tia_lg_2m tia_pm}}
@@ -279,7 +279,7 @@ foreach bench $benches {
                 # Monte Carlo: seeds 1..nmc (.option seed=N: the same sample in both passes and both paths), nodesets as
                 # above (6-digit nodesets from the tt chain op converge faster than 15-digit ones of the nominal I/Q op,
                 # which sent Newton into gmin stepping for minutes)
-                for {set sd 1} {$sd <= $nmc} {incr sd} {
+                foreach sd [corners::seeds $nmc] {
                     lappend jobs [list $bench/$name/s${sd}_$v [variant $d s${sd}_$v $bench.spice "$head.option seed=$sd\n$nsv"] $bench.spice]
                 }
             }
@@ -488,7 +488,7 @@ foreach j $jobs {
         # every seed: I/Q error from its two decks (an invalid op leaves the seed without a result: mc_bad)
         set d [file dirname $d]; set key $bench/$name
         set seeds {}
-        for {set sd 1} {$sd <= $nmc} {incr sd} {
+        foreach sd [corners::seeds $nmc] {
             lappend seeds $sd [iqcombine [pathvals [file join $d s${sd}_i]] [pathvals [file join $d s${sd}_q]]]
         }
         set vals [dict merge [dict create op_ok 1] [chainpost::mcreduce $seeds [file join $d mc_iq.txt]]]

@@ -24,9 +24,13 @@ namespace eval corners {
         }
     }
     unset p v t vn tn
-    # Monte Carlo: fixed seeds 1..N; the mismatch library section is <process>_mm
+    # the reference's full form: 5 process corners x 3 supplies at 27 C (each bench sweeps temperature itself)
+    variable bgr45 [lsearch -all -inline -index 3 -exact $pvt45 27]
+    # Monte Carlo: fixed seeds 1..N (seeds), at tt with the mismatch library section tt_mm, 1.8 V, 27 C
+    variable mc {{mc_tt_1v80_27 tt_mm 1.80 27}}
     variable mc_ci 30
     variable mc_full 300
+    proc seeds {n} { set l {}; for {set s 1} {$s <= $n} {incr s} { lappend l $s }; return $l }
     # seed count of a Monte Carlo form: ci or full (every runner takes its count from here)
     proc nmc {form} {
         switch -- $form { ci { variable mc_ci; return $mc_ci } full { variable mc_full; return $mc_full } }

@@ -17,15 +17,19 @@ foreach {name cmd re} $tools {
     puts [format "%-9s %-12s %s" $name $ver $path]
 }
 puts [format "%-9s %-12s %s" tclsh [info patchlevel] [info nameofexecutable]]
-if {![info exists ::env(PDK_ROOT)]} {
+# the kit: $PDK (default sky130A, the only kit this project is drawn for) under $PDK_ROOT
+set kit [expr {[info exists ::env(PDK)] && $::env(PDK) ne "" ? $::env(PDK) : "sky130A"}]
+if {$kit ne "sky130A"} {
+    lappend missing "the kit sky130A (PDK=$kit names another kit: this project is drawn for sky130A only)"
+} elseif {![info exists ::env(PDK_ROOT)]} {
     lappend missing "PDK_ROOT (environment variable)"
 } else {
-    foreach f {sky130A/libs.tech/combined/sky130.lib.spice sky130A/libs.tech/xschem/xschemrc
-               sky130A/libs.tech/magic/sky130A.magicrc sky130A/libs.tech/netgen/sky130A_setup.tcl
-               sky130A/libs.tech/klayout/drc/sky130A_mr.drc} {
-        if {![file exists [file join $::env(PDK_ROOT) $f]]} { lappend missing "\$PDK_ROOT/$f" }
+    foreach f {libs.tech/combined/sky130.lib.spice libs.tech/xschem/xschemrc
+               libs.tech/magic/sky130A.magicrc libs.tech/netgen/sky130A_setup.tcl
+               libs.tech/klayout/drc/sky130A_mr.drc} {
+        if {![file exists [file join $::env(PDK_ROOT) $kit $f]]} { lappend missing "\$PDK_ROOT/$kit/$f (kit $kit)" }
     }
-    puts [format "%-9s %-12s %s" kit sky130A $::env(PDK_ROOT)/sky130A]
+    puts [format "%-9s %-12s %s" kit $kit $::env(PDK_ROOT)/$kit]
 }
 if {[llength $missing]} { puts stderr "doctor: missing: [join $missing {, }]"; exit 1 }
 puts "doctor: all tools and the sky130A kit found"

@@ -46,7 +46,8 @@ namespace eval spec {
 
     # One value against one row: ok | over limit | missing | unparsable (NaN, inf and non-numbers are unparsable)
     proc gate {row v} {
-        if {$v eq "" || $v eq "missing"} { return missing }
+        # (string compare: expr would read "nan" as a number and fail)
+        if {[string equal $v ""] || [string equal $v missing]} { return missing }
         if {![string is double -strict $v] || [string match -nocase *nan* $v] || [string match -nocase *inf* $v]} { return unparsable }
         set lim [dict get $row limit]
         expr {([dict get $row dir] eq "min" ? $v >= $lim : $v <= $lim) ? "ok" : "over limit"}
@@ -126,7 +127,7 @@ namespace eval spec {
                         } else { lappend per [list $c$tag $v "over limit"]; lappend bad "$c$tag: $v"; record $row $c$tag $v FAIL }
                     }
                     default {
-                        lappend per [list $c$tag $v $g]; lappend bad "$c$tag: $g[expr {$v eq "" ? "" : " '$v'"}]"
+                        lappend per [list $c$tag $v $g]; lappend bad "$c$tag: $g[if {[string equal $v ""]} { list } else { list " '$v'" }]"
                         record $row $c$tag $v FAIL
                         continue
                     }

@@ -75,8 +75,10 @@ foreach c $corners {
                     dict set vals tia_op_vout_hr_$p [format %.4f [expr {min([dict get $vals vout_cm_$p], $vdd - [dict get $vals vout_cm_$p])}]]
                     dict set vals tia_op_dcm2_$p [format %.4f [expr {abs([dict get $vals dcm2_$p])}]]
                 }]} { foreach k {vd1_err vout_hr dcm2} { dict set vals tia_op_${k}_$p nan } }
-                set off [expr {[llength [lmap k {vd1_err vout_hr dcm2} {
-                    expr {[spec::gate [spec::row tia_op_${k}_$p] [dict get $vals tia_op_${k}_$p]] eq "ok" ? [continue] : $k}]}] > 0}]
+                set off 0
+                foreach k {vd1_err vout_hr dcm2} {
+                    if {[spec::gate [spec::row tia_op_${k}_$p] [dict get $vals tia_op_${k}_$p]] ne "ok"} { set off 1 }
+                }
                 if {$off} {
                     puts "  $name: path $p operating point off target"
                     set vs [lreplace $vs 0 end opfail]

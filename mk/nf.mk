@@ -4,7 +4,7 @@
 # fails if a key is missing/unparsable; the limits (nf, the cross-check's agreement) are held by the spec checks.
 .PHONY: nf-test nf-tt
 # Each NF deck is pinned at the static I/Q bench's op of its corner (chain-iq runs first). In CI: the nf row at the CI
-# corners (NF at ss_1v62_125 is on spec/unmet.spec until issue 16), its pin currents and the trnoise cross-check
+# corners (NF at ss, 1.62 V, 125 C is on spec/unmet.spec until issue 16), its pin currents and the trnoise cross-check
 # (spec/chain.spec nf_xcheck_diff, pin_max_na).
 BLOCK_TESTS += nf-test
 CI_ROWS += nf

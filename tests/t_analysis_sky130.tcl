@@ -1,5 +1,8 @@
 # The SKY130 hand analysis runs from the device tables and its estimates meet the spec limits it set (design intent).
 source [file join $t::root check spec.tcl]
+# the device tables are made by their own rule (make char: rebuilt only when missing or older than run_char.tcl)
+lassign [run_cmd make -s -C $t::root char] rc out
+check "make char (the tables this test reads)" {$rc == 0} {$out}
 lassign [run_cmd tclsh [file join $t::root analysis run.tcl]] rc out
 check "analysis/run.tcl runs"                   {$rc == 0} {[string range $out end-400 end]}
 source [file join $t::root build analysis results.tcl]

@@ -1,5 +1,8 @@
 # Device tables (build/char, from `make char`) and devtab lookups checked against physics, flow-notes and an independent .op run.
 source [file join $t::root analysis/lib/devtab.tcl]
+# the device tables are made by their own rule (make char: rebuilt only when missing or older than run_char.tcl)
+lassign [run_cmd make -s -C $t::root char] rc out
+check "make char (the tables this test reads)" {$rc == 0} {$out}
 source [file join $t::root check/ngspice.tcl]
 set corners {tt_27 ss_m40 ss_125 ff_m40 ff_125}
 
