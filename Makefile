@@ -42,6 +42,8 @@ ci-stages: doctor fresh-meas unit analysis $(BLOCK_TESTS) faults spec-tables
 spec-tables: $(BLOCK_TESTS)
 	$(SPEC_CHECK) -expect "$(CI_ROWS)" -name brief
 	$(SPEC_CHECK) -spec spec/chain.spec -expect all -name chain
+	$(TCLSH) check/xcheck.tcl
+	$(SPEC_CHECK) -spec spec/xcheck.spec -expect all -name xcheck
 
 # no release while spec/unmet.spec holds a row (exit 1, naming them)
 release:

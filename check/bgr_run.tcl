@@ -168,12 +168,12 @@ foreach j $jobs {
                 # physical range: VBG near a bandgap (0.4..0.9 V), VB a diode plus R1 drop (0.3..1.2 V), supply current below 100 uA
                 if {!($v > 0.4 && $v < 0.9 && $sb > 0.3 && $sb < 1.2 && $i < 100e-6)} { set ok 0 }
                 lappend vb $v; lappend iv $i; lappend io $n1 $n2 $n3 $n4 $p1 $p2
-                if {$t == 25 || $t == 30} { dict set at $t [list $v $c1 $c2 $n1 $p1] }
+                if {$t == 25 || $t == 30} { dict set at $t [list $v $c1 $c2 $n1 $p1 $i] }
             }
             if {$ok} {
                 set vmax [tcl::mathfunc::max {*}$vb]; set vmin [tcl::mathfunc::min {*}$vb]
                 set vmid [expr {([lindex $vb 13] + [lindex $vb 14]) / 2}]
-                lassign [dict get $at 25] v25 c125 c225 n25 p25
+                lassign [dict get $at 25] v25 c125 c225 n25 p25 i25
                 set tc [expr {($vmax - $vmin) / $vmid / 165.0 * 1e6}]
                 set imax [tcl::mathfunc::max {*}$iv]
                 lappend out ref_tempco [format %.2f $tc] ref_current [format %.3f [expr {$imax*1e6}]] \
@@ -182,7 +182,7 @@ foreach j $jobs {
                     ibias_n_25c_uA [format %.3f [expr {$n25*1e6}]] ibias_p_25c_uA [format %.3f [expr {$p25*1e6}]] \
                     ibias_out_min_uA [format %.3f [expr {[tcl::mathfunc::min {*}$io]*1e6}]] \
                     ibias_out_max_uA [format %.3f [expr {[tcl::mathfunc::max {*}$io]*1e6}]] \
-                    ivdd_min_uA [format %.3f [expr {[tcl::mathfunc::min {*}$iv]*1e6}]]
+                    ivdd_min_uA [format %.3f [expr {[tcl::mathfunc::min {*}$iv]*1e6}]] ivdd_25c_uA [format %.3f [expr {$i25*1e6}]]
                 set f [open $d/vbg_t.txt w]; foreach r $rows { puts $f [lrange $r 0 2] }; close $f
             } else {
                 lappend out ref_tempco not_converged ref_current not_converged; set bad 1

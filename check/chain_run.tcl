@@ -466,6 +466,10 @@ foreach j $jobs {
         set d [file dirname $d]; set key $bench/$name
         set vi [pathvals [file join $d i]]; set vq [pathvals [file join $d q]]
         set vals [dict merge [iqcombine $vi $vq] [dict create pin_max_na_i [dict get $vi pin_max_na] pin_max_na_q [dict get $vq pin_max_na]]]
+        # second method for the chain current: the mean I(VDD) of the I deck's settling transient (pass 1, last 1 us),
+        # against the .op of tb_chain_op (check/xcheck.tcl compares them)
+        set op1 [rawop [file join $d i p1 op.raw] 1]
+        dict set vals chain_current_tran [expr {[dict exists $op1 i(vdd)] ? [format %.4f [expr {-[dict get $op1 i(vdd)]*1e3}]] : "missing"}]
     } elseif {$bench eq "tb_chain_loop"} {
         # both decks must hold their op (op_ok and pins); the keys come from the on path of each
         set d [file dirname $d]; set key $bench/$name
