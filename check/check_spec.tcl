@@ -1,5 +1,5 @@
 # Holds every measured figure in build/meas (or -meas DIR) against a spec table; exits 1 on any FAIL.
-# usage: tclsh check/check_spec.tcl ?-meas DIR? ?-spec FILE? ?-require ci|none? ?-expect "ROW ..."|all? ?-bench B? ?-only "ROW ..."? ?-name N?
+# usage: tclsh check/check_spec.tcl ?-meas DIR? ?-spec FILE? ?-require ci|none|SET|CORNER...? ?-expect "ROW ..."|all? ?-bench B? ?-only "ROW ..."? ?-name N?
 #   -spec: the table (default spec/uxstackrx.spec, the brief's rows); block gates live in spec/<block>.spec.
 #   -expect: rows that a bench in this run must have measured (make test passes the CI_ROWS of mk/*.mk; 'all': every
 #   row of the table): such a row left NOT MEASURED fails, so a CI bench that silently wrote nothing cannot pass.
@@ -16,7 +16,11 @@ foreach {k v} $argv {
     if {![dict exists $opt $k]} { puts stderr "unknown option $k"; exit 2 }
     dict set opt $k $v
 }
-set required [expr {[dict get $opt -require] eq "none" ? {} : [corners::names [dict get $opt -require]]}]
+# -require: a corner set of check/corners.tcl (ci, vdd10, pvt45), none, or corner names (a planted fault's one-corner run)
+set rq [dict get $opt -require]
+if {$rq eq "none"} { set required {} } elseif {![catch {corners::names $rq} required]} {} else {
+    if {[catch {lmap c $rq {lindex [corners::lookup $c] 0}} required]} { puts "SPEC ERROR: -require $rq: $required"; exit 2 }
+}
 if {[catch {spec::rows [dict get $opt -spec]} rows]} { puts "SPEC ERROR: $rows"; exit 2 }
 if {[catch {unmet::rows} err]} { puts "SPEC ERROR: $err"; exit 2 }
 if {[set only [dict get $opt -bench]] ne ""} {

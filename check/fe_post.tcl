@@ -20,7 +20,7 @@ namespace eval fepost {
             set tag [expr {abs($d-200.0) < 0.5 ? "200m" : (abs($d-171.429) < 0.5 ? "peak" : "[string map {. p} [format %g $d]]m")}]
             # adjacent level pairs: IM3 slope (dB/dB); keep the pair nearest 3 (the small-signal region: below it the
             # transient's floor flattens the slope, above it 5th-order terms steepen it); an extrapolation from a
-            # slope outside 2.7-3.3 is not an IIP3, so the key is then left out (fe_run reports it MISSING: fail)
+            # slope outside the IM3 slope window (spec/chain.spec) is not an IIP3, so the key is then left out (fe_run reports it MISSING: fail)
             set best {}; set bdev 1e9
             for {set i 0} {$i < [llength $lv]-1} {incr i} {
                 lassign [lindex $lv $i] p0 i0 m0; lassign [lindex $lv [expr {$i+1}]] p1 i1 m1
@@ -35,7 +35,10 @@ namespace eval fepost {
                 # both extrapolations of the kept pair (from its lower and its upper level); the row takes the lower
                 dict set out fe_iip3_${tag}_at_lo_dbm $i0
                 dict set out fe_iip3_${tag}_at_hi_dbm $i1
-                if {$sl >= 2.7 && $sl <= 3.3} { dict set out fe_iip3_${tag}_dbm $v } else { dict set out fe_iip3_${tag}_dbm "slope_out_of_2.7-3.3" }
+                # the slope window is the chain's (spec/chain.spec iip3_slope, iip3_slope_max)
+                if {[spec::gate [spec::row iip3_slope] $sl] eq "ok" && [spec::gate [spec::row iip3_slope_max] $sl] eq "ok"} {
+                    dict set out fe_iip3_${tag}_dbm $v
+                } else { dict set out fe_iip3_${tag}_dbm "slope_out_of_window" }
             }
             append csv [format "%s,%s\n" $d [join [concat {*}[lmap r $lv {lrange $r 0 2}]] ,]]
         }

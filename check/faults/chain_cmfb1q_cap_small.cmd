@@ -1,1 +1,1 @@
-tclsh check/tia_run.tcl tb_tia_cm ci -meas build/meas_fault_tiacmq && tclsh check/check_spec.tcl -spec spec/baseband.spec -meas build/meas_fault_tiacmq -only tia_cm_ring_q -expect all
+tclsh check/chain_run.tcl -set tt -meas build/meas_fault_chaincm tb_chain_op && tclsh check/check_spec.tcl -spec spec/chain.spec -meas build/meas_fault_chaincm -only "op_drift_mv cm_ring_mv" -require tt_1v80_27 -expect all

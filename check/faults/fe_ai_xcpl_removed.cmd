@@ -1,1 +1,1 @@
-tclsh check/fe_run.tcl -set ci -meas build/meas_fe_fault tb_fe_iip3 && tclsh check/check_spec.tcl -spec spec/frontend.spec -meas build/meas_fe_fault -only fe_iip3_peak_dbm -expect all
+tclsh check/fe_run.tcl -set tt -meas build/meas_fe_fault tb_fe_iip3 && tclsh check/check_spec.tcl -spec spec/frontend.spec -meas build/meas_fe_fault -only "fe_iip3_peak_dbm fe_iip3_200m_dbm" -require tt_1v80_27 -expect all

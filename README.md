@@ -14,23 +14,32 @@ names what is missing.
 
 ```sh
 make          # main job: simulate the chain (what exists of it) and print its datasheet table
-make test     # the CI check (.ci/run calls this): tests, block benches, planted faults, spec table
+make test     # the CI check (.ci/run calls this): tests, block benches, planted faults, spec tables, unmet list
+make release  # refuses (exit 1, naming the rows) while spec/unmet.spec lists a figure not yet met
 ```
 
-The spec table's check (`check/check_spec.tcl`) fails on a figure over its limit, on a missing or unparsable
-figure, on a CI corner not run, and on a row that a CI bench should have measured (the `CI_ROWS` of `mk/*.mk`) but
-left NOT MEASURED. Rows no CI bench measures yet (NF, area) print NOT MEASURED beside the brief's figure.
+`make test` runs every stage even when one fails (`make -k`), then prints, as its last table, the list of figures not
+yet met (`spec/unmet.spec`: figure, bench, corner, last measured value, limit, why) against what this run measured,
+and last the line `N passed, N failed`. The checks (`check/check_spec.tcl` over each table of `spec/`, the planted
+faults) fail on a figure past its limit, on a missing, NaN or infinite figure, on a CI corner not run, and on a row a
+CI bench should have measured but left NOT MEASURED; a figure past its limit that `spec/unmet.spec` lists is UNMET
+(printed, not failing), and a listed figure that meets its limit fails with the message to remove its row, so the list
+stays true. Every limit lives in `spec/` (the brief's rows in `spec/uxstackrx.spec`, block gates in
+`spec/<block>.spec`, second-method tolerances in `spec/xcheck.spec`); `tests/t_gates.tcl` feeds every row a value
+one printed digit past its limit, one inside, and missing / NaN / inf.
 
 Everything generated goes to `build/` (ignored). `NGSPICE_JOBS=N` sets how many ngspice processes run
-at once (default: all cores).
+at once (default: all cores). On a fresh machine `.ci/run` installs ImageMagick (`convert`, for the PNG plots) and
+works with an empty HOME.
 
 ## Layout of the repository
 
 | folder | what |
 |---|---|
 | `spec/uxstackrx.spec` | the specification table: brief figure, our limit, unit, direction, bench, reason; read by every check |
+| `spec/*.spec` | block gates (`baseband`, `frontend`, `reference`, `chain`, `layout`), second-method tolerances (`xcheck`), extraction-corner pairs (`extraction`), and `unmet.spec`: the one list of figures not yet met |
 | `analysis/` | device characterisation (`char/`) and hand analysis in Tcl (`run.tcl` prints every derivation); report in `doc/hand-analysis.md` |
-| `check/` | corner list (`corners.tcl`), ngspice runner, spec checker (`check_spec.tcl`), fault planting (`plant_faults.tcl`, `faults/`), tool check |
+| `check/` | corner list and MC counts (`corners.tcl`), ngspice runner, spec checker (`check_spec.tcl`, `spec.tcl`), second methods (`xcheck.tcl`), CI summary (`ci_summary.tcl`), fault planting (`plant_faults.tcl`, `faults/`: every fault runs in CI), tool check |
 | `xschem/`, `layout/`, `mk/` | cells, benches, Magic layout scripts and per-block make fragments (as blocks land) |
 | `tests/` | `run.tcl` runs `t_*.tcl`; inputs the project writes in `tests/cases/`, files from elsewhere in `tests/fixtures/` |
 | `doc/` | datasheet and reports |
@@ -41,10 +50,11 @@ at once (default: all cores).
 `make table` (spec table from whatever benches ran), `make faults` (planted faults only), `make clean`.
 Long forms outside CI: `make mc` (300-seed Monte Carlo: reference, chain I/Q), `make corners` (45 PVT points).
 Per block: `make bgr-test`, `tia-test`, `fe-test`, `fe-s11`, `nf-test`, `chain-op`, `chain-iq`, `chain-iq-vdd`,
-`chain-iip3`, `chain-loop`, `chain-mc-ci`, `chain-gain`, `chain-fsweep`, `chain-p1db` (doc/bgr.md, tia.md, frontend.md, nf-method.md, chain.md say which are in CI and why the
-others are not yet). In CI: bgr-test, chain-op (chain current, chi, stack headroom, op validity, in-place CM settling),
-chain-iq (static I/Q error, the chain's S11 and static conversion gain), chain-iip3 (two-tone IIP3 200 MHz out of
-band, static-LO form), chain-loop (loop gain and phase margin of both TIAs in place in the chain, held with the
-block bench's), chain-mc-ci (30-seed Monte Carlo: the IRR row), fe-s11, tia-test, the planted faults. Not in CI
-because their rows fail: nf-test (NF 9.1 / 10.5 / 8.2 dB at tt / ss / ff against 10 dB), fe-test (gain at
-ss_1v62_125).
+`chain-iip3`, `chain-loop`, `chain-mc-ci`, `chain-gain`, `chain-fsweep`, `chain-p1db` (doc/bgr.md, tia.md, frontend.md,
+nf-method.md, chain.md). In CI: bgr-test, chain-op (chain current, chi, stack headroom, op validity, in-place CM
+settling), chain-iq (static I/Q error, the chain's S11 and static conversion gain), chain-iip3 (two-tone IIP3 200 MHz
+out of band, static-LO form), chain-loop (loop gain and phase margin of both TIAs in place, held with the block
+bench's), chain-mc-ci (30-seed Monte Carlo: the irr row), fe-test (S11, Z_AI, IIP3 of the front end), nf-test (NF at
+the CI corners with its noise-transient cross-check), tia-test, every planted fault, the spec tables and the second
+methods (`check/xcheck.tcl`). Long forms outside CI: `make mc`, `make corners`, `chain-gain`, `chain-fsweep`,
+`chain-p1db`, `fe-full`, `bgr-post-full`.
