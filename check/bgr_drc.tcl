@@ -1,4 +1,7 @@
-# Magic full DRC of build/bgr/layout/bgr.mag (box grown 2 um; counts the error boxes of drc listall why). Run in build/bgr/layout.
+# Magic full DRC of build/bgr/layout/bgr.mag (box grown 2 um; counts the error boxes of drc listall why). Run in build/bgr/layout
+# by mk/bgr.mk bgr-layout, output to drc.log. check/reports.tcl (reports::magic_drc) reads that log: Magic's 'DRC style is now
+# "drc(full)"' line, one 'DRC_RULE: <rule> (<n> boxes)' line per rule and the 'DRC_BOXES: <total>' line (the figure
+# drc_magic_boxes of spec/layout.spec bgr_drc_magic); keep these formats.
 crashbackups stop
 drc euclidean on
 drc style drc(full)

@@ -2,6 +2,7 @@
 # usage: tclsh check/bgr_run.tcl ?-set ci|bgr45|mc? ?-benches {temp line startup psrr loop mc}? ?-post 0|1? ?-meas DIR? ?-nmc ci|full? ?-ramps {1e-6 ..}?
 source [file join [file dirname [info script]] ngspice.tcl]
 source [file join [file dirname [info script]] corners.tcl]
+source [file join [file dirname [info script]] reports.tcl]
 set root [file normalize [file join [file dirname [info script]] ..]]
 array set opt {-nmc ci -set ci -benches {temp line startup psrr loop} -post 0 -meas "" -ramps {1e-6 1e-5 1e-4 1e-3}}
 array set opt $argv
@@ -9,6 +10,14 @@ array set opt $argv
 set opt(-nmc) [corners::nmc $opt(-nmc)]
 # bgr45: the full form, 5 process corners x 1.62/1.8/1.98 V (temperature is swept in each bench run; 27 C used by line/psrr/startup)
 proc cornerlist {set} { corners::get $set }
+# post-layout netlist of a corner {style file}: the extraction style paired with it in spec/extraction.spec (the corner's own
+# row, else its process's row; extraction::pair errors when neither exists), as extracted by check/bgr_pex.tcl
+proc post_netlist {cn p} {
+    set s [dict get [extraction::pair $cn $p] style]
+    list $s [extraction::netlist [file join $::root build bgr layout] bgr $s]
+}
+# tests (tests/t_reports.tcl) source this file for the procs above only
+if {[info exists ::bgr_run_procs]} return
 # res_xhigh_po TC, W=0.35 and W=1.41 (the combined lib drops it, flow-notes 9.1): kit device in series with a B source scaling the current by
 # 1/(1+tc1*(T-25)+tc2*(T-25)^2). tc1=-1.47e-3 tc2=2.7e-6 tnom=25: rbody of
 # $PDK_ROOT/sky130A/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__res_xhigh_po__base.model.spice (tc1/tc2) and the tnom of
@@ -33,11 +42,11 @@ proc subckt_text {txt name} {
     set b [string first "\n.ends" $txt $a]
     return [string range $txt [expr {$a+1}] [expr {$b+5}]]
 }
-proc loop_probe {net post} {
+proc loop_probe {net post {pexf ""}} {
     if {$post} {
-        # extracted netlist: the top subckt instantiates the device cells (XMn2 ... <cell>); Mn2's gate ports are the
+        # extracted netlist pexf: the top subckt instantiates the device cells (XMn2 ... <cell>); Mn2's gate ports are the
         # cell ports wired to the gate (2nd terminal) of the cell's FETs; those positions of the XMn2 line go to o1x
-        set ptxt [string map $::tcmap [string map {"\n+" " "} [file_text $::pexfile]]]
+        set ptxt [string map $::tcmap [string map {"\n+" " "} [file_text $pexf]]]
         set sub [subckt_text $ptxt bgr]
         if {![regexp -line {^XMn2 (.*)$} $sub -> mline]} { error "loop_probe: no XMn2 in the extracted netlist" }
         set cell [lindex $mline end]; set conn [lrange $mline 0 end-1]
@@ -92,12 +101,38 @@ proc add_clamps {net} {
     return $out
 }
 proc file_text {f} { set h [open $f]; set t [read $h]; close $h; return $t }
-set pexfile [file join $root build bgr layout bgr.pex_rc.spice]
+# the deck of one bench: the xschem netlist net with the TC wrappers, the loop probe, the start-up ramps and the clamps; post-layout
+# (pexf: an extracted netlist) the schematic subckt is replaced by an include of pexf (same port order) with TC wrappers and
+# clamps, written beside the bench as bgr_pex_tc_<variant>.spice
+proc bench_deck {net tb nd post {pexf ""}} {
+    if {$post} {
+        regsub {^bgr\.pex_rc_} [file rootname [file tail $pexf]] {} v
+        set inc [file join $nd bgr_pex_tc_$v.spice]
+        regsub {\n\.subckt bgr .*?\n\.ends} $net "\n.include $inc" net
+        set pf [open $inc w]; puts $pf [add_clamps [string map $::tcmap [file_text $pexf]]]; close $pf
+    }
+    set net [string map $::tcmap $net]
+    if {$tb eq "tb_bgr_loop"} { set net [loop_probe $net $post $pexf] }
+    # start-up ramps (-ramps: a subset of the bench's 1 us .. 1 ms list, e.g. the CI post-layout form without the 1 ms ramp)
+    if {$tb eq "tb_bgr_startup" && [regsub -line {^foreach tr 1e-6 1e-5 1e-4 1e-3$} $net "foreach tr $::opt(-ramps)" net] != 1} { error "startup bench: ramp list not found" }
+    return [add_clamps $net]
+}
 set R $::env(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 set post $opt(-post)
 set tag [expr {$post ? "post" : "pre"}]
 set meas [expr {$opt(-meas) ne "" ? [file normalize $opt(-meas)] : [file join $root build [expr {$post ? "meas_post" : "meas"}]]}]
 file mkdir $meas
+# post-layout: each corner on the netlist of its extraction pair (check/bgr_pex.tcl writes one per style)
+set pexnet [dict create]
+if {$post} {
+    foreach c [cornerlist $opt(-set)] {
+        lassign $c cn p
+        lassign [post_netlist $cn $p] style nf
+        if {![file exists $nf]} { error "bgr_run: no extracted netlist $nf for $cn ($style): run tclsh check/bgr_pex.tcl" }
+        dict set pexnet $cn [list $style $nf]
+        puts "bgr (post): $cn on $style netlist [file tail $nf]"
+    }
+}
 set jobs {}
 foreach b $opt(-benches) {
     set tb tb_bgr_$b
@@ -105,21 +140,14 @@ foreach b $opt(-benches) {
     file mkdir $nd
     cd [file join $root xschem]
     if {[catch {exec xschem -n -s -q -x -r --rcfile $R --tcl {set bespice_listen_port {}} -o $nd -N $tb.spice $tb.sch} err]} { if {![file exists $nd/$tb.spice]} { error $err } }
-    set f [open $nd/$tb.spice]; set net [read $f]; close $f
-    if {$post} {
-        # replace the schematic subckt by the extracted one (same port order)
-        regsub {\n\.subckt bgr .*?\n\.ends} $net "\n.include [file join $root build bgr layout bgr.pex_rc.spice]" net
-        set pf [open [file join $root build bgr layout bgr.pex_rc.spice]]; set ptxt [read $pf]; close $pf
-        set pf [open $nd/bgr_pex_tc.spice w]; puts $pf [add_clamps [string map $tcmap $ptxt]]; close $pf
-        set net [string map [list [file join $root build bgr layout bgr.pex_rc.spice] [file join $nd bgr_pex_tc.spice]] $net]
-    }
-    set net [string map $tcmap $net]
-    if {$tb eq "tb_bgr_loop"} { set net [loop_probe $net $post] }
-    # start-up ramps (-ramps: a subset of the bench's 1 us .. 1 ms list, e.g. the CI post-layout form without the 1 ms ramp)
-    if {$tb eq "tb_bgr_startup" && [regsub -line {^foreach tr 1e-6 1e-5 1e-4 1e-3$} $net "foreach tr $opt(-ramps)" net] != 1} { error "startup bench: ramp list not found" }
-    set net [add_clamps $net]
+    set f [open $nd/$tb.spice]; set net0 [read $f]; close $f
+    # one deck per netlist: the schematic's (pre), or each extracted netlist the set's corners use (post)
+    set decks [dict create]
     foreach c [cornerlist $opt(-set)] {
         lassign $c cn p v t
+        set pexf [expr {$post ? [lindex [dict get $pexnet $cn] 1] : ""}]
+        if {![dict exists $decks $pexf]} { dict set decks $pexf [bench_deck $net0 $tb $nd $post $pexf] }
+        set net [dict get $decks $pexf]
         set d [file join $nd $cn]
         file mkdir $d
         set f [open $d/corner.spice w]
@@ -263,6 +291,7 @@ foreach j $jobs {
             set out [linsert $out 0 ref_startup [expr {$stuck ? "stuck" : [format %.3f $worst]}]]
         }
     }
+    if {$post} { lappend out pex_style [lindex [dict get $pexnet $cn] 0] }
     wmeas $meas $tb $cn $out [expr {$tb eq "tb_bgr_mc" ? "single" : ""}]
     puts "  $tb $cn: $out"
 }
