@@ -214,8 +214,9 @@ echo \"fe_s11sw \$&s11\" >> result.txt
 
 # ---- tb_fe_iip3 / tb_fe_iip3_plain: two-tone IIP3, static LO (the mixer as its on-switch), RF current into the I
 # baseband node. Tones at f0 + d and f0 + 2d with f0 = 2.4 GHz, d = f0/N (common grid d: window = whole periods),
-# IM3 at 2 f1 - f2 = f0. Short form: d = 200 MHz (N 12) and the Z_AI-peak spacing d = 171.4 MHz (N 14), four levels
-# (-36..-18 dBm, 6 dB apart; fe_post keeps the adjacent pair whose IM3 slope is nearest 3 and fails outside 2.7-3.3).
+# IM3 at 2 f1 - f2 = f0. Short form: d = 200 MHz (N 12) and the Z_AI-peak spacing d = 171.4 MHz (N 14), two levels
+# (-24/-18 dBm; the full form four, -36..-18 dBm, 6 dB apart; fe_post keeps the adjacent pair whose IM3 slope is nearest 3
+# and fails outside the slope window of spec/chain.spec).
 # Hann-windowed DFT (tones on bins >= 2 from f0: the window's zeros), reltol 1e-5, abstol 1e-13, vntol 1e-8.
 # Full form (form=1): N over 4..480 (600 MHz .. 5 MHz). Window: 2 periods of d (1 for d < 171 MHz, after 150 ns more settling).
 proc iip3_bench {name sym} {
@@ -277,14 +278,24 @@ while k lt nn_n
 end
 .endc
 }
-    global iip3_levels iip3_nper iip3_tstart
-    set lv "let levels = vector([llength $iip3_levels])\n"
-    set k 0; foreach l $iip3_levels { append lv "let levels\[$k\] = $l\n"; incr k }
+    global iip3_levels iip3_levels_short iip3_nper iip3_tstart
+    set lv "if formv gt 0\n"
+    foreach lvl [list $iip3_levels $iip3_levels_short] {
+        append lv "  let levels = vector([llength $lvl])\n"
+        set k 0; foreach l $lvl { append lv "  let levels\[$k\] = $l\n"; incr k }
+        if {$lvl eq $iip3_levels} { append lv "else\n" }
+    }
+    append lv "end\n"
     set ctl [string map [list @LEVELS@ $lv @NPER@ $iip3_nper @TSTART@ $iip3_tstart] $ctl]
     set ctl [string map [list @OPCTL@ $opctl @DFT@ "[dft idiff f1 a hw][dft idiff f2 b hw][dft idiff 2.4e9 c hw]"] $ctl]
     bench $name $sym "$common$lo_static\n$ctl"
 }
-set iip3_levels {-36 -30 -24 -18}; set iip3_nper {(1 + (nval le 14))}; set iip3_tstart 30e-9
+# levels: the full form four (-36..-18 dBm, 6 dB apart; fe_post keeps the adjacent pair whose slope is nearest 3), the
+# short (CI) form the top pair -24/-18 dBm alone, whose slope lies in 2.84-2.92 at every CI corner (session 7, 4-level runs:
+# 200 MHz / Z_AI peak IIP3 of the pair against the 4-level choice: tt 9.23 / 8.74 against 8.43 / 8.74 dBm (the 4-level form
+# kept -36/-30 at 200 MHz, slope 3.12), ss 11.28 / 10.43 and ff 8.97 / 8.50 against 11.28 / 10.43 and 8.97 / 8.29 dBm):
+# half the transients (the CI budget); the chain holds the iip3_oob row, this bench its second method
+set iip3_levels {-36 -30 -24 -18}; set iip3_levels_short {-24 -18}; set iip3_nper {(1 + (nval le 14))}; set iip3_tstart 30e-9
 iip3_bench tb_fe_iip3 frontend
 iip3_bench tb_fe_iip3_plain frontend_plain
 

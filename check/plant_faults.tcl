@@ -5,7 +5,8 @@
 # .patch without its .cmd (or the reverse), or any other file there, fails.
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root check spec.tcl]
-set fdir [file join $root check faults]
+# UXS_FAULTS: another fault folder (tests/t_faults.tcl)
+set fdir [expr {[info exists ::env(UXS_FAULTS)] ? $::env(UXS_FAULTS) : [file join $root check faults]}]
 set strays [lmap f [lsort [glob -nocomplain -directory $fdir *]] {
     set r [file rootname [file tail $f]]
     expr {[file extension $f] in {.patch .cmd} && [file exists [file join $fdir $r.patch]] && [file exists [file join $fdir $r.cmd]] ? [continue] : [file tail $f]}
@@ -55,6 +56,7 @@ foreach name $names {
         lappend missed $name; puts "  NOT CAUGHT: the check passed on the faulted copy (log $log)"
     }
 }
-foreach s $strays { lappend missed "check/faults/$s (not a .patch/.cmd pair)" }
+# (the whole folder only: a run of named faults looks at those alone)
+if {![llength $argv]} { foreach s $strays { lappend missed "[file tail $fdir]/$s (not a .patch/.cmd pair)" } }
 puts "faults: $caught caught, [llength $unmetn] unmet (listed)[expr {[llength $unmetn] ? ": [join $unmetn {, }]" : ""}], [llength $missed] failing[expr {[llength $missed] ? ": [join $missed {, }]" : ""}]"
 exit [expr {[llength $missed] || ($caught + [llength $unmetn]) == 0 ? 1 : 0}]

@@ -176,11 +176,17 @@ echo \\"fe_vcmq $&vcmq_v\\" >> result.txt
 echo \\"fe_vgs_sw_i $&vgs_swi\\" >> result.txt
 
 setplot const
-let levels = vector(4)
-let levels[0] = -36
-let levels[1] = -30
-let levels[2] = -24
-let levels[3] = -18
+if formv gt 0
+  let levels = vector(4)
+  let levels[0] = -36
+  let levels[1] = -30
+  let levels[2] = -24
+  let levels[3] = -18
+else
+  let levels = vector(2)
+  let levels[0] = -24
+  let levels[1] = -18
+end
 let nlev = length(levels)
 if formv gt 0
   let nlist = vector(9)

@@ -1,0 +1,1 @@
+grep -q uxstackrx tests/cases/faults/target.txt
