@@ -26,7 +26,9 @@ proc kv {file key} {
     set f [open $file]; set t [read $f]; close $f
     if {![regexp -line "^$key (\\S+)" $t -> v]} { return "" }; return $v
 }
-set ngs::timeout 3600
+# count limit (check/ngspice.tcl): a tran stops and its run fails at 10000 written points (the 30-40 ns window at 4 ps:
+# about 2500)
+dict set ngs::limits tranpoints 10000
 set win {}
 set jobs {}
 foreach c $corners {

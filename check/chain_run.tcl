@@ -93,6 +93,7 @@ proc seed {} {
     }
     if {$ok && [file exists [file join $d ic.txt]]} { set ns [ic2ns [file join $d ic.txt]] }
     puts "chain_run: seed [expr {$ok ? "ok" : "FAILED (no nodesets)"}]"
+    set ::seed_ok $ok
     return $ns
 }
 # the ngspice netlist of a bench (xschem), as text
@@ -105,8 +106,10 @@ proc netlist {bench} {
     set f [open [file join $net $bench.spice]]; set deck [read $f]; close $f
     return $deck
 }
-# no ngspice process of the chain runs longer than this (a transient-op fallback can crawl for an hour)
-set ngs::timeout 300
+# count limit of every chain run (check/ngspice.tcl): a tran stops and its run fails at 3000 written points. tb_chain_op's
+# quiet and kick transient writes 1664 at the CI corners; its gmin 1e-10 variant at tt crawls at 2.82 us (~0.2 s per
+# point; it used to wait out a 300 s timeout): a limit of 2000 stopped it 153 s after its start, 4000 after 559 s.
+dict set ngs::limits tranpoints 3000
 # the I/Q, MC and gain decks start from the tt chain op when chain-op ran (as in make test): no seed run needed
 set tticf [file join $root build chain tb_chain_op tt_1v80_27 ic.txt]
 if {[llength [lsearch -all -inline -not -exact $benches tb_chain_op]] == [llength $benches] && [file exists $tticf]
@@ -116,10 +119,10 @@ if {[llength [lsearch -all -inline -not -exact $benches tb_chain_op]] == [llengt
 } else {
     set nsets [seed]
 }
-# the LO-running transient is long by nature (doc/chain.md): 3 h
-if {"tb_chain_gain" in $benches} { set ngs::timeout 10800 }
-if {"tb_chain_iip3" in $benches} { set ngs::timeout [expr {max($ngs::timeout, 1800)}] }
-if {"tb_chain_loop" in $benches} { set ngs::timeout [expr {max($ngs::timeout, 1200)}] }
+# the IIP3 window (30-40 ns at 4 ps) writes about 2500 points; the LO-running transient is long by nature (doc/chain.md):
+# its 0.8-1.2 us window writes ~1e5 points (the LO's edges alone give 103681 at 5 ps)
+if {"tb_chain_iip3" in $benches} { dict set ngs::limits tranpoints 10000 }
+if {"tb_chain_gain" in $benches} { dict set ngs::limits tranpoints 2000000 }
 # ---- IIP3 of the chain, two tones 200 MHz out of band (static LO, short form; doc/chain.md "IIP3"): the I deck of
 # tb_chain_iq with I+ on, held at its settled op (pass 1 of tb_chain_iq at the corner, make chain-iq first) by the
 # switch pins released at 10 ns; EMF tones at 2.6 and 2.8 GHz, IM3 (2 f1 - f2) at 2.4 GHz in the I half's RF current
@@ -233,7 +236,7 @@ proc loopvals {g on} {
     }
     return $out
 }
-set jobs {}
+set jobs {}; set g10jobs {}
 foreach bench $benches {
     # the Monte Carlo of the I/Q error runs the static I/Q bench itself, one seed per run
     set deck [netlist [expr {$bench in {tb_chain_iq_mc tb_chain_iip3 tb_chain_loop} ? "tb_chain_iq" : $bench}]]
@@ -285,14 +288,22 @@ foreach bench $benches {
             }
             continue
         }
-        lappend jobs [list $bench/$name $d $bench.spice]
-        # the op bench runs a second variant with gmin 1e-10 S per junction (100 pA at 1 V against uA branch currents):
-        # where Newton from the nodesets fails with the default 1e-12 (seen at ss_1v62_125) it often converges; the
-        # default variant is used whenever it gives a valid op (sane, stationary)
+        # the op bench at tt is the seed run itself (same netlist, corner and no nodesets): its results, valid or not, are
+        # taken over instead of running it again (figures identical: the same deck)
+        if {$bench eq "tb_chain_op" && $name eq "tt_1v80_27" && [info exists ::seed_ok]} {
+            set sd [file join $root build chain seed]
+            foreach fn {result.txt ic.txt op.raw tb_chain_op.log} { if {[file exists [file join $sd $fn]]} { file copy -force [file join $sd $fn] $d } }
+            puts "chain_run: $bench/$name from the seed run"
+        } else {
+            lappend jobs [list $bench/$name $d $bench.spice]
+        }
+        # the op bench has a second variant with gmin 1e-10 S per junction (100 pA at 1 V against uA branch currents):
+        # where Newton from the nodesets fails with the default 1e-12 (seen at ss_1v62_125) it often converges. It runs
+        # only where the default variant gave no valid op (sane, stationary), which is used whenever it does.
         if {$bench eq "tb_chain_op"} {
             set f [open [file join $d corner.inc]]; set ci [read $f]; close $f
             set g [variant $d g10 $bench.spice "$ci\n.option gmin=1e-10"]
-            lappend jobs [list $bench/$name/g10 $g $bench.spice]
+            lappend g10jobs [list $bench/$name/g10 $g $bench.spice]
         }
     }
 }
@@ -378,7 +389,13 @@ if {[llength $p1jobs]} {
 }
 puts "chain_run: [llength $jobs] run(s), form $form, NGSPICE_JOBS=[ngs::jobs]"
 set t0 [clock milliseconds]
-ngs::run $jobs
+if {[llength $jobs]} { ngs::run $jobs }
+# the gmin variants of the op bench where the default variant gave no valid op
+set g10run [lmap j $g10jobs { expr {[validop [readvals [file dirname [lindex $j 1]]]] ? [continue] : $j} }]
+if {[llength $g10run]} {
+    puts "chain_run: gmin 1e-10 variant at [llength $g10run] corner(s) without a valid default op"
+    ngs::run $g10run
+}
 # Where the pinned op is not a solution (pin currents over the limit: an op-form pass 1 that was ngspice's transient-op
 # snapshot, or the other path's op), settle from it (settlejob) and run pass 2 again; the pin currents decide as before.
 set stjobs {}

@@ -1,6 +1,6 @@
 # Writes the NF benches (issue 6, brief item 4; method in doc/nf-method.md):
 #   xschem/tb_chain_nf_i.sch, tb_chain_nf_q.sch  .noise benches, I (Q) switches held on (static LO)
-#   xschem/tb_chain_nf_tran.sch                  trnoise cross-check (I path, static LO)
+#   xschem/tb_chain_nf_tran.sch                  transient-noise cross-check (I path, static LO; seeded noise)
 # The benches hold the chain's own cells (bgr, chain_bias, frontend, tia_i, tia_q, the well resistors) wired exactly as
 # xschem/chain.sch: the chain schematic is netlisted here (build/nf/net/chain.spice) and its instance lines are copied
 # net for net, so a change of chain.sch or of a cell's pins follows on the next run. Two departures, bench-side only:
@@ -206,16 +206,22 @@ print all > nbb.txt
     sch::save $xs/tb_chain_nf_$p.sch
 }
 
-# ---- trnoise cross-check (I path, static LO): white trnoise on the 50 ohm source's EMF; the RF current into the I
-# switches (od) and the EMF itself are written for a DFT over 2.3-2.5 GHz (check/nf_post.tcl); the same deck's .ac
-# over that band is the deterministic reference |H|^2.
+# ---- transient-noise cross-check (I path, static LO): white noise on the 50 ohm source's EMF; the RF current into the
+# I switches (od) and the EMF itself are written for a DFT over 2.3-2.5 GHz (check/nf_post.tcl); the same deck's .ac
+# over that band is the deterministic reference |H|^2. The noise is the process of trnoise(1m 20p 0 0) (1 mV rms per
+# 20 ps sample, linear in between) with a fixed seed: ngspice 45 cannot seed trnoise (check/ngspice.tcl), so the
+# runner (ngs::run) writes the samples into the run folder from the `*ngs noise` line (same seed, same file).
+set nf_seed 1
+set nf_tstop 35n
 proc tranbench {} {
-    global common xs
+    global common xs nf_seed nf_tstop
     sch::new
     place_chain [list vg0 vgon bip bpm bin bnm]
     # rth: the k = 1 load per side, (4/pi^2) Re Z_BB / 2, from the same corner's tb_chain_nf_i (runner: corner.inc)
     set text "$common
-VRF rfs 0 dc 0 ac 1 trnoise(1m 20p 0 0)
+* RF source: EMF with seeded white noise (ngs::run writes rfnoise.inc from the next line: check/ngspice.tcl)
+*ngs noise rfnoise.inc seed=$nf_seed rms=1m hold=20p stop=$nf_tstop VRF rfs 0 dc 0 ac 1
+.include rfnoise.inc
 VL0 lo0 0 0
 VL90 lo90 0 0
 VL180 lo180 0 0
@@ -233,7 +239,7 @@ set noaskquit
 [opctl]
 ac lin 41 2.3e9 2.5e9
 wrdata hac.dat od
-tran 20p 35n 0 20p
+tran 20p $nf_tstop 0 20p
 linearize od rfs
 wrdata tran.dat od rfs
 .endc"

@@ -115,7 +115,9 @@ LS s1 inn \{lsec\}
 RLS inp s1 \{rsec\}
 KB LP LS \{kb\}
 .nodeset v(xfe.xl.snp)=0.5 v(xfe.xl.snn)=0.5 v(inp)=0.5 v(inn)=0.5 v(xfe.xl.spp)=\{vdd-0.2\} v(xfe.xl.spn)=\{vdd-0.2\}
-VRF rfs 0 dc 0 ac 1 trnoise(1m 20p 0 0)
+* RF source: EMF with seeded white noise (ngs::run writes rfnoise.inc from the next line: check/ngspice.tcl)
+*ngs noise rfnoise.inc seed=1 rms=1m hold=20p stop=35n VRF rfs 0 dc 0 ac 1
+.include rfnoise.inc
 VL0 lo0 0 0
 VL90 lo90 0 0
 VL180 lo180 0 0

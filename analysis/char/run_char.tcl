@@ -45,19 +45,23 @@ proc pass_deck {sec} {
     return "$d.control\n$c.endc\n.end\n"
 }
 
+# one run folder per deck (its own .spiceinit, log and data): build/char/run/<deck>; the tables stay in build/char
 set jobs {}
+proc rundir {name} { set d [file join $::out run $name]; file mkdir $d; return $d }
 foreach {sec temps} $sections {
-    set f [open [file join $out fet_$sec.sp] w]; puts -nonewline $f [fet_deck $sec $temps]; close $f
-    lappend jobs [list fet_$sec $out fet_$sec.sp]
+    set d [rundir fet_$sec]
+    set f [open [file join $d fet_$sec.sp] w]; puts -nonewline $f [fet_deck $sec $temps]; close $f
+    lappend jobs [list fet_$sec $d fet_$sec.sp]
 }
 foreach sec {tt hh ll} {
-    set f [open [file join $out pass_$sec.sp] w]; puts -nonewline $f [pass_deck $sec]; close $f
-    lappend jobs [list pass_$sec $out pass_$sec.sp]
+    set d [rundir pass_$sec]
+    set f [open [file join $d pass_$sec.sp] w]; puts -nonewline $f [pass_deck $sec]; close $f
+    lappend jobs [list pass_$sec $d pass_$sec.sp]
 }
-puts "run_char: [llength $jobs] ngspice decks in $out"
+puts "run_char: [llength $jobs] ngspice decks in [file join $out run]"
 set t0 [clock milliseconds]
 set rcs [ngs::run $jobs]
-dict for {k rc} $rcs { if {$rc} { puts stderr "run_char: $k failed (rc=$rc), see $out/$k.log"; exit 1 } }
+dict for {k rc} $rcs { if {$rc} { puts stderr "run_char: $k failed (rc=$rc), see [file join $out run $k $k.log]"; exit 1 } }
 puts "run_char: simulations done in [expr {([clock milliseconds]-$t0)/1000.0}] s"
 
 proc numrows {file} {
@@ -73,7 +77,7 @@ foreach {sec temps} $sections {
             set lines [list "# columns: L vgs idw gm_id ft cggw gdsw vth vdsat"]
             set i 0
             foreach L $Ls {
-                foreach r [numrows [file join $out ${dev}_${i}_$sec$t.dat]] {
+                foreach r [numrows [file join $out run fet_$sec ${dev}_${i}_$sec$t.dat]] {
                     lassign [lmap x $r {expr {abs($x)}}] vgs id gm cgg gds vth vdsat
                     if {$id < 1e-12} continue
                     lappend lines [format "%g %.3f %.6e %.6e %.6e %.6e %.6e %.6f %.6f" $L $vgs [expr {$id/$W}] \
@@ -89,7 +93,7 @@ foreach {sec temps} $sections {
 
 # Passives: parse "PASS key value" from logs, fit lines.
 proc pass_vals {sec} {
-    set f [open [file join $::out pass_$sec.log]]; set d {}
+    set f [open [file join $::out run pass_$sec pass_$sec.log]]; set d {}
     foreach line [split [read $f] \n] { if {[lindex $line 0] eq "PASS"} { dict set d [lindex $line 1] [lindex $line 2] } }
     close $f; return $d
 }
@@ -114,7 +118,7 @@ foreach sec {tt hh ll} {
     if {$sec eq "tt"} { lappend P "xhigh_head_ohm [expr {$a/2}] ohm" }
 }
 set vbe {}
-foreach r [numrows [file join $out pnp.dat]] { dict set vbe [expr {round([lindex $r 0])}] [lrange $r 1 2] }
+foreach r [numrows [file join $out run pass_tt pnp.dat]] { dict set vbe [expr {round([lindex $r 0])}] [lrange $r 1 2] }
 foreach t {-40 27 125} {
     lassign [dict get $vbe $t] v1 v10
     set tn [string map {- m} $t]
