@@ -2,7 +2,7 @@
 
 Sources: `check/bgr_mksch.tcl` (device table -> `xschem/bgr.sch/.sym`), `check/bgr_mktb.tcl` (benches
 `xschem/tb_bgr_{temp,line,startup,psrr,loop,mc}.sch`), `check/bgr_run.tcl` (netlist, corner decks, runs, `build/meas`),
-`check/bgr_check.tcl` (ref_* rows, loop PM, MC limits), `layout/bgr.tcl` (Magic layout), `check/bgr_drc.tcl`,
+`spec/reference.spec` held by `check/check_spec.tcl` (loop PM, MC limits; the ref_* rows are in spec/uxstackrx.spec), `layout/bgr.tcl` (Magic layout), `check/bgr_drc.tcl`,
 `check/bgr_guardring.tcl`, `check/bgr_lvs.tcl`, `check/bgr_pex.tcl`, `check/bgr_plots.tcl`, `layout/bgr_route.tcl`, `mk/bgr.mk`
 (`bgr-test` in BLOCK_TESTS, `bgr-post`, `bgr-post-full`, `bgr-corners`, `bgr-mc`, `bgr-sch`, `bgr-layout`, `bgr-ring`, `bgr-lvs`).
 
@@ -59,7 +59,7 @@ Re-run with the dummies in the schematic (they take AGAUSS draws too, so the see
 | VDD current max (uA) | 15.18 | 15.31 | 15.33 | 20.53 |
 No post-layout MC (mismatch of the extracted netlist would sample the same device models; not run).
 
-**MC limits in bgr-test** (check/bgr_check.tcl): 30-seed VBG sigma <= 3 % of the mean, and the worst MC supply current
+**MC limits in bgr-test** (spec/reference.spec: bgr_mc_sigma, bgr_mc_ivdd, bgr_mc_samples, bgr_mc_bad): 30-seed VBG sigma <= 3 % of the mean, and the worst MC supply current
 <= the ref_current limit (20 uA). Reason for 3 %: the reference's users take currents VBG/R; a 3-sigma VBG error of 9 %
 keeps the 5 uA bias currents inside +-10 % before the mirrors' own mismatch, and 3 % leaves room for the 30-seed
 estimate's own spread (a 30-sample sigma is known to about +-13 %) above the 300-seed 1.7 %. Note the MC runs at 27 C;
@@ -87,7 +87,7 @@ Every routed net carries its schematic name as a label (so the extracted netlist
 schematic (QD m=24, MD1/MD2, RD1/RD2, all terminals on a supply, no current) so LVS sees the layout's devices.
 
 - **Area**: 178.2 x 311.3 um = **0.0555 mm2** (GDS bounding box, trunks and pins included; guard ring 143.2 x 308.2 um).
-- **DRC**: Magic drc(full), box grown 2 um: **0 boxes**; KLayout sky130A_mr.drc feol+beol: **0 items** (162 categories).
+- **DRC**: Magic drc(full), box grown 2 um: **0 boxes**; KLayout sky130A_mr.drc feol+beol: **0 items** (161 categories). Since issue 13 each count is read by check/reports.tcl into build/meas/lay_bgr.meas and held by spec/layout.spec (bgr_drc_magic, bgr_drc_klayout, bgr_lvs, bgr_guardring: max 0 each).
 - **Guard ring**: `check/bgr_guardring.tcl` PASS (tap, li, met1 one closed ring around every device; licon cuts).
 - **LVS** (`check/bgr_lvs.tcl`, netgen 1.5, kit setup): **"Circuits match uniquely."**, no property errors, 38 devices /
   23 nets each side after parallel/series merging, all 11 pins matched. The script exits 1 unless the final result is that
@@ -104,8 +104,8 @@ schematic (QD m=24, MD1/MD2, RD1/RD2, all terminals on a supply, no current) so 
   fell into a start-up-held state (VBG 0.37 V). Clamps now go only on `bgr` and the loop copies `bgr_lpa/b`.
 
 ## CI (`make bgr-test`, NGSPICE_JOBS=2)
-Pre-layout benches at the CI corners, 30-seed MC, bgr_check, layout build + ring + both DRCs, LVS, extraction, post-layout
-temp/line/startup/loop at the CI corners, bgr_check on build/meas_post (every row and corner required, no MC) and
+Pre-layout benches at the CI corners, 30-seed MC, the reference.spec check, layout build + ring + both DRCs, LVS, extraction, post-layout
+temp/line/startup/loop at the CI corners, the spec check on build/meas_post (every row and corner required, no MC) and
 check_spec -meas build/meas_post. Measured on a clean copy of the sources: **PASS, 9 min 52 s wall**, user CPU 15.5 min,
 on the shared host at load average ~19 (8 cores, 4 workers, another `make test` running). Of that, the post-layout
 start-up step alone was 2 min 26 s wall / 3.8 min CPU. The pre-layout part took 1 min 46 s on an idle host earlier, so
@@ -120,3 +120,19 @@ CPU times here look ~1.7x inflated by the load; an idle 2-core estimate is ~5 mi
 - Layout is not optimised for area (0.0555 mm2; trunk column and channels are generous) and has no density fill (not
   required for a block); the core mirror M1..M3 sits in one row without common centroid (only the pnp array, the W=1.41
   resistor row and the input pair are matched layouts).
+
+## Issue 13: gates in spec/, extraction corners, start-up ramps in CI
+- Layout gates are spec rows (spec/layout.spec): Magic drc(full) boxes, KLayout items, LVS errors (0 only on "Circuits match
+  uniquely." with no property error, no unmatched pin, no "Netlists do not match" and every schematic port on the layout's
+  top .subckt), guard-ring faults; check/reports.tcl reads each tool's report (a missing or empty report is 'missing': FAIL),
+  tests/t_reports.tcl feeds it real reports and one-fault copies. bgr_lvs.tcl and bgr_guardring.tcl write the figure; the
+  verdict is the spec check's.
+- Post-layout corners use their extraction pair (spec/extraction.spec): tt_1v80_27 on `ngspice()`, ss_1v62_125 on
+  `ngspice(hrhc)`, ff_1v98_m40 on `ngspice(lrlc)`. Total parasitic C 1.317 / 1.52 / 1.032 pF (nom / hrhc / lrlc), wire R
+  +16 % / -14 %. Post-layout (pre in brackets): tempco 22.20 (22.21) / 24.63 (24.65) / 22.84 (22.85) ppm/C; line reg.
+  0.173 / 0.064 / 0.716 mV/V; current 16.58 / 16.25 / 17.02 uA; start-up 10.54 / 13.82 / 10.94 us; PM 62.4 / 64.9 / 56.4
+  deg (UGF 126 / 86.4 / 195.6 kHz). hrhc at ss moves the UGF -3.6 % and PM +1.5 deg against the nominal netlist; lrlc at ff
+  +1.9 % and +0.5 deg. Worst post-layout margins: start-up 6.18 us, PM 11.4 deg.
+- Start-up ramps in CI: pre-layout 1 us / 10 us / 100 us, post-layout 1 us / 10 us (the row is set by the 1 us and 10 us
+  ramps at every CI corner; the 1 ms ramp settles in 0 / 0 / 0 us pre-layout and the 100 us ramp in 0 / 0 / 2.2 us
+  post-layout). `make bgr-full` runs all four ramps, pre and post.

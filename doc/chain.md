@@ -370,7 +370,7 @@ ff_1v98_m40: -0.01 / -0.11 / -0.40 / -0.69 / -1.32 / -1.87 / -2.25 dB, **P1dB -5
   not only at the cold sf point), ss_1v98_27 7.6 mV, sf_1v62_m40 2.7 mV (limit 1 mV). Over the 33: chain current
   worst 3.322 mA (ff_1v98_125, margin 0.178 mA to 3.5), chi worst 1.8435 (sf_1v62_125, margin 0.044 to 1.8), stack
   headroom negative at ff_1v98_125 (-0.033 V), fs_1v98_125 (-0.043 V), fs_1v80_125 (-0.008 V) (PMOS AI, hot).
-- Planted fault `chain_cmfb1q_cap_small` (check/faults/*.pending, NOT in CI): cmfb1_q's cmref capacitor back to 1
+- Planted fault `chain_cmfb1q_cap_small` (in CI since issue 13; the chain op at tt, held on op_drift_mv and cm_ring_mv): cmfb1_q's cmref capacitor back to 1
   unit; the tt chain op then has no valid solution (the transient-op snapshot drifts 300 mV in the quiet window), so
   chain_run fails: caught (run once with the files renamed to .patch/.cmd: 11.2 min at 6 jobs, because each of the
   clean and faulted runs waits out one 300 s timeout). In CI it would add ~15 min on 2 cores; first make chain_run

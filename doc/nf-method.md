@@ -199,3 +199,11 @@ Under ~3 min at NGSPICE_JOBS=2 is NOT shown. (The lead has taken nf-test out of 
 - CI time target not demonstrated.
 - The previous session's tt re-run (nf_i 28.2 dB) came from an unvalidated op; the NF decks are now pinned at a
   checked op (above), which settles it.
+
+## Issue 13: a seeded noise source, NF in CI
+ngspice 45 cannot seed trnoise (its samples come from a pool filled from the process id; `set rndseed`, `setseed` and
+`.option seed` do not reach it). The cross-check's source is now the project's own seeded Gaussian PWL at the same 1 mV rms
+and 20 ps hold (check/ngspice.tcl `*ngs noise`, ngs::gauss: xorshift64* seeded by splitmix64, Box-Muller; seed 1), joined
+linearly as trnoise joins its samples: two runs give identical files and waveforms (tests/t_repro.tcl). nf-test runs in
+CI; NF at ss_1v62_125 stands on spec/unmet.spec until issue 16; the agreement |trnoise - .ac| is held by spec/chain.spec
+nf_xcheck_diff (1 dB).

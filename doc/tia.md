@@ -96,7 +96,7 @@ set by the OTA's high-frequency poles there, not by the 2 MHz figure.
 (The Q CMFB1 no longer has its own ibias copy; Q's ibias 5 uA is drawn through the cell's PMOS diode and is counted by
 whoever sources it.)
 
-## Block benches (new): `tb_tia_ac`, `tb_tia_noise`, `tb_tia_cm`, judged by `check/tia_check.tcl`
+## Block benches (new): `tb_tia_ac`, `tb_tia_noise`, `tb_tia_cm`, judged by spec/baseband.spec (check/check_spec.tcl)
 The complete cells `tia_i` / `tia_q` (the ones the chain instantiates) with the loop bench's bias and AI stand-ins, the
 mixer source resistance 1 kohm per side (AC-coupled) and a differential current i_in into xp (out of xn).
 - `tb_tia_ac`: Zt = (v(outp) - v(outn)) / i_in at 10 kHz and 1 MHz, -3 dB bandwidth, peaking; output swing = the
@@ -124,7 +124,7 @@ mixer source resistance 1 kohm per side (AC-coupled) and a differential current 
 | CM ringing (tia_cm_ring), V pk-pk | <= 1 mV | 2 n / 6 n | 2 n / 7 n | 2 n / 3 n |
 
 (The swing steps are 0.2 V, so 1.2 means 1.2..1.4 V; the DC sweep ends at 1.4 V.) Plots: `doc/tia_zt.png`,
-`doc/tia_noise.png`. The noise budget 4.58 pA/sqrt(Hz) is derived in `check/tia_check.tcl` from the hand NF budget:
+`doc/tia_noise.png`. The noise budget 4.58 pA/sqrt(Hz) is derived from the hand NF budget (spec/baseband.spec; tests/t_consistency.tcl recomputes it from the nf row):
 NF 10 dB minus front end with folding (6.85 dB) and balun (1 dB) leaves F_BB = 3.90; i_n^2 Zt^2 = F_BB G kT0 Rs with
 G = 40.3 dB, Rs = 50 ohm, Zt = 20 kohm.
 - **Q input noise is over its budget (6.6..7.2 pA/sqrt(Hz), 1.5x)**: at 1 MHz it is the flicker noise of the stage-1
