@@ -34,18 +34,23 @@ foreach name $names {
     set f [open $cmdf]; set cmd [string trim [read $f]]; close $f
     set dest [file join $root build faults $name]
     puts "fault \[$k/[llength $names]\] $name: $cmd"; flush stdout
-    # the same check must pass on a clean copy, or a crash would count as a catch
+    # the same check must pass on a clean copy, or a crash would count as a catch; the clean and the faulted copy run
+    # side by side (most checks are one serial tool or one corner: two cores are then both busy)
     set clean [file join $root build faults ${name}__clean]
     copy_sources $root $clean
-    if {[catch {exec sh -c "cd '$clean' && $cmd" > [file join $clean fault.log] 2>@1}]} {
-        puts "  INVALID: the check fails on the clean copy too (log $clean/fault.log)"; lappend missed "$name (fails clean)"; continue
-    }
     copy_sources $root $dest
     if {[catch {exec patch -p1 -d $dest -i $patch 2>@1} out]} {
         puts "  patch does not apply: $out"; lappend missed "$name (patch does not apply)"; continue
     }
     set log [file join $dest fault.log]
-    set rc [catch {exec sh -c "cd '$dest' && $cmd" > $log 2>@1}]
+    exec sh -c "(cd '$clean' && { $cmd ; } > fault.log 2>&1; echo \$? > fault.rc) & (cd '$dest' && { $cmd ; } > fault.log 2>&1; echo \$? > fault.rc) & wait"
+    set rcs [lmap d [list $clean $dest] { set h [open [file join $d fault.rc]]; set r [string trim [read $h]]; close $h; set r }]
+    if {[lindex $rcs 0] != 0} {
+        puts "  INVALID: the check fails on the clean copy too (log $clean/fault.log)"; lappend missed "$name (fails clean)"
+        spec::record [dict create id fault:$name limit 1 dir min] all "" FAIL
+        continue
+    }
+    set rc [expr {[lindex $rcs 1] != 0}]
     frec $name $rc
     if {$rc} {
         incr caught; puts "  CAUGHT (check failed on the faulted copy; log $log)"
