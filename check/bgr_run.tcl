@@ -2,6 +2,8 @@
 # usage: tclsh check/bgr_run.tcl ?-set ci|bgr45|mc? ?-benches {temp line startup psrr loop mc}? ?-post 0|1? ?-meas DIR? ?-nmc ci|full? ?-ramps {1e-6 ..}?
 source [file join [file dirname [info script]] ngspice.tcl]
 source [file join [file dirname [info script]] corners.tcl]
+source [file join [file dirname [info script]] spec.tcl]
+foreach {k row} {vbg_lo bgr_vbg_lo vbg_hi bgr_vbg_hi vb_lo bgr_vb_lo vb_hi bgr_vb_hi} { set lim($k) [spec::limit $row] }
 source [file join [file dirname [info script]] reports.tcl]
 set root [file normalize [file join [file dirname [info script]] ..]]
 array set opt {-nmc ci -set ci -benches {temp line startup psrr loop} -post 0 -meas "" -ramps {1e-6 1e-5 1e-4 1e-3}}
@@ -190,11 +192,13 @@ foreach j $jobs {
         tb_bgr_temp {
             # columns: t vbg ivdd in1 in2 in3 in4 ip1 ip2 vcm1 vcm2 vb ; a point is valid if VB and VBG are physical
             set ok [expr {[llength $rows] == 34}]
-            set vb {}; set iv {}; set io {}
+            set vb {}; set iv {}; set io {}; set vbs {}
             foreach r $rows {
                 lassign $r t v i n1 n2 n3 n4 p1 p2 c1 c2 sb
-                # physical range: VBG near a bandgap (0.4..0.9 V), VB a diode plus R1 drop (0.3..1.2 V), supply current below 100 uA
-                if {!($v > 0.4 && $v < 0.9 && $sb > 0.3 && $sb < 1.2 && $i < 100e-6)} { set ok 0 }
+                # physical range (spec/reference.spec bgr_vbg_*, bgr_vb_*): VBG near a bandgap, VB a diode plus R1 drop; the
+                # supply current is held by the ref_current row
+                if {!($v >= $::lim(vbg_lo) && $v <= $::lim(vbg_hi) && $sb >= $::lim(vb_lo) && $sb <= $::lim(vb_hi))} { set ok 0 }
+                lappend vbs $sb
                 lappend vb $v; lappend iv $i; lappend io $n1 $n2 $n3 $n4 $p1 $p2
                 if {$t == 25 || $t == 30} { dict set at $t [list $v $c1 $c2 $n1 $p1 $i] }
             }
@@ -210,7 +214,8 @@ foreach j $jobs {
                     ibias_n_25c_uA [format %.3f [expr {$n25*1e6}]] ibias_p_25c_uA [format %.3f [expr {$p25*1e6}]] \
                     ibias_out_min_uA [format %.3f [expr {[tcl::mathfunc::min {*}$io]*1e6}]] \
                     ibias_out_max_uA [format %.3f [expr {[tcl::mathfunc::max {*}$io]*1e6}]] \
-                    ivdd_min_uA [format %.3f [expr {[tcl::mathfunc::min {*}$iv]*1e6}]] ivdd_25c_uA [format %.3f [expr {$i25*1e6}]]
+                    ivdd_min_uA [format %.3f [expr {[tcl::mathfunc::min {*}$iv]*1e6}]] ivdd_25c_uA [format %.3f [expr {$i25*1e6}]] \
+                    vb_min [format %.4f [tcl::mathfunc::min {*}$vbs]] vb_max [format %.4f [tcl::mathfunc::max {*}$vbs]]
                 set f [open $d/vbg_t.txt w]; foreach r $rows { puts $f [lrange $r 0 2] }; close $f
             } else {
                 lappend out ref_tempco not_converged ref_current not_converged; set bad 1

@@ -1,7 +1,7 @@
 # Block-level cross-check of the one-copy, two-run Tian probe (check/tian.tcl, used in place by tb_chain_loop) against
 # tb_tia_loop's two-copy probe: tb_tia_loop's own deck at each corner (run check/tia_run.tcl tb_tia_loop first), with
 # the one-copy method appended on copy a (its V injection alone, then its I injection alone, same op). Both figures
-# come out of one ngspice run; they must agree (|dLG| <= 0.05 dB, |dPM| <= 0.2 deg, |dfc| <= 1 %).
+# come out of one ngspice run; they must agree (the tolerances of spec/longform.spec: tian_lg_xcheck, tian_fc_xcheck, tian_pm_xcheck).
 # Second form (the cell substitution itself, as tb_chain_loop does it): tb_tia_ac's deck (run check/tia_run.tcl tb_tia_ac
 # first), whose complete cells tia_i / tia_q (XT<x>a) are replaced by tian::probecell copies, the one-copy probe run
 # after its op search and before its swing sweep; the same bias stand-ins as tb_tia_loop, so the figures must agree
@@ -11,6 +11,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here corners.tcl]
 source [file join $here ngspice.tcl]
 source [file join $here tian.tcl]
+source [file join $here spec.tcl]
 set root [file dirname $here]
 set sets [expr {[llength $argv] ? $argv : "ci"}]
 set corners {}
@@ -69,7 +70,9 @@ foreach c $corners {
     }
     foreach {x form} {i 1c q 1c i cell q cell} {
         set line "$name $x $form:"
-        foreach {k tol rel} {tia_lg_2m 0.05 0 tia_fc 0.01 1 tia_pm 0.2 0} {
+        # agreements from spec/longform.spec (tian_*_xcheck; the crossover's is a per cent)
+        foreach {k row rel} {tia_lg_2m tian_lg_xcheck 0 tia_fc tian_fc_xcheck 1 tia_pm tian_pm_xcheck 0} {
+            set tol [expr {[spec::limit $row] / ($rel ? 100.0 : 1.0)}]
             set a [expr {[dict exists $v ${k}_$x] ? [dict get $v ${k}_$x] : "missing"}]
             set b [expr {[dict exists $v ${k}_${x}_$form] ? [dict get $v ${k}_${x}_$form] : "missing"}]
             if {![string is double -strict $a] || ![string is double -strict $b]} { incr bad; append line " $k $a / $b"; continue }
