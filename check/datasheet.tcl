@@ -31,7 +31,7 @@ set xc {}
 foreach {id what gates} {
     chain_current {I(VDD) mean of the I/Q bench's settling transient against the .op (CI)} chain_current_xcheck
     chi {hand analysis, analysis/budget.tcl: 1.86 (doc/hand-analysis.md)} {}
-    s11 {reflected wave at the 50 ohm port, DFT of an LO-running transient at tt (CI: tb_chain_s11tran)} s11_xcheck
+    s11 {reflected wave at the 50 ohm port, DFT of an LO-running transient at tt, 2.3/2.4/2.5 GHz (CI: tb_chain_s11tran)} {s11_xcheck s11_xcheck_phase}
     gain {LO-running chain transient tb_chain_gain (make chain-gain, ~1 h per corner): static form 0.17-0.20 dB low at all three CI corners (session 4)} {}
     nf {seeded noise transient of the static case against the .noise folding model (CI, every CI corner)} nf_xcheck_diff
     iip3_oob {front end alone, four-level two-tone bench tb_fe_iip3 (CI)} iip3_xcheck

@@ -5,9 +5,9 @@
 # tia_lg_2m and tia_pm rows take the worse of it and the block bench tb_tia_loop) and chain-mc-ci (30-seed Monte Carlo
 # of the I/Q error: the irr row).
 # Not in CI: chain-gain (the LO-running transient, > 1 h per corner), chain-mc (300 seeds), chain-corners.
-BLOCK_TESTS += chain-op chain-iq chain-iip3 chain-loop chain-mc-ci
+BLOCK_TESTS += chain-op chain-iq chain-s11tran chain-iip3 chain-loop chain-mc-ci
 CI_ROWS += chain_current chi s11 gain iip3_oob irr
-.PHONY: chain-sch chain-test chain-op chain-iq chain-iip3 chain-fsweep chain-p1db chain-loop tian-check chain-iq-vdd chain-gain chain-mc chain-mc-ci chain-corners
+.PHONY: chain-sch chain-test chain-op chain-iq chain-s11tran chain-iip3 chain-fsweep chain-p1db chain-loop tian-check chain-iq-vdd chain-gain chain-mc chain-mc-ci chain-corners
 # regenerate the chain cells and benches (the .sch files are tracked)
 chain-sch:
 	tclsh check/chain_sch.tcl && tclsh check/chain_tb.tcl
@@ -18,6 +18,11 @@ chain-op:
 # static I/Q error per path, on the corner's chain op (run chain-op first)
 chain-iq: chain-op
 	tclsh check/chain_run.tcl -set ci tb_chain_iq
+# S11 with the LO running (second method of the s11 row, tt): b/a by DFT of a transient at 2.3/2.4/2.5 GHz, ideal 25 % LO
+# 100 MHz below each; held against the static form by spec/xcheck.spec (s11_xcheck, s11_xcheck_phase)
+chain-s11tran: chain-iq
+	tclsh check/chain_s11tran.tcl -set tt
+	$(SPEC_CHECK) -spec spec/xcheck.spec -only "s11_xcheck s11_xcheck_phase" -expect all
 # IIP3, two tones 200 MHz out of band (static LO, I+ on, held at chain-iq's settled op; two levels, slope 2.7-3.3)
 chain-iip3: chain-iq
 	tclsh check/chain_run.tcl -set ci tb_chain_iip3
