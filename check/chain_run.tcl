@@ -236,7 +236,7 @@ proc loopvals {g on} {
     }
     return $out
 }
-set jobs {}; set g10jobs {}
+set jobs {}; set g10jobs {}; set fromseed {}
 foreach bench $benches {
     # the Monte Carlo of the I/Q error runs the static I/Q bench itself, one seed per run
     set deck [netlist [expr {$bench in {tb_chain_iq_mc tb_chain_iip3 tb_chain_loop} ? "tb_chain_iq" : $bench}]]
@@ -294,9 +294,9 @@ foreach bench $benches {
             set sd [file join $root build chain seed]
             foreach fn {result.txt ic.txt op.raw tb_chain_op.log} { if {[file exists [file join $sd $fn]]} { file copy -force [file join $sd $fn] $d } }
             puts "chain_run: $bench/$name from the seed run"
-        } else {
-            lappend jobs [list $bench/$name $d $bench.spice]
+            lappend fromseed $bench/$name
         }
+        lappend jobs [list $bench/$name $d $bench.spice]
         # the op bench has a second variant with gmin 1e-10 S per junction (100 pA at 1 V against uA branch currents):
         # where Newton from the nodesets fails with the default 1e-12 (seen at ss_1v62_125) it often converges. It runs
         # only where the default variant gave no valid op (sane, stationary), which is used whenever it does.
@@ -387,9 +387,11 @@ if {[llength $p1jobs]} {
         pinto $g $src
     }
 }
-puts "chain_run: [llength $jobs] run(s), form $form, NGSPICE_JOBS=[ngs::jobs]"
+puts "chain_run: [expr {[llength $jobs] - [llength $fromseed]}] run(s), form $form, NGSPICE_JOBS=[ngs::jobs]"
 set t0 [clock milliseconds]
-if {[llength $jobs]} { ngs::run $jobs }
+# (a job whose results the seed run gave is not run again; it is read below like the others)
+set torun [lmap j $jobs { expr {[lindex $j 0] in $fromseed ? [continue] : $j} }]
+if {[llength $torun]} { ngs::run $torun }
 # the gmin variants of the op bench where the default variant gave no valid op
 set g10run [lmap j $g10jobs { expr {[validop [readvals [file dirname [lindex $j 1]]]] ? [continue] : $j} }]
 if {[llength $g10run]} {
