@@ -9,7 +9,7 @@ CI_ROWS :=
 .DEFAULT_GOAL := all
 -include mk/*.mk
 
-.PHONY: all doctor char analysis table test ci-stages spec-tables release unit faults clean fresh-meas mc corners
+.PHONY: all doctor char analysis table test ci-stages spec-tables spec-brief spec-chain spec-xcheck release unit faults clean fresh-meas mc corners
 all: doctor analysis $(BLOCK_TESTS)
 	@$(TCLSH) check/datasheet.tcl -out build/datasheet_table.md
 	@echo "(datasheet table in build/datasheet_table.md; make table holds it against spec/)"
@@ -38,10 +38,14 @@ faults:
 test:
 	@rc=0; $(MAKE) -k ci-stages || rc=$$?; $(TCLSH) check/ci_summary.tcl -rc $$rc
 ci-stages: doctor fresh-meas unit analysis $(BLOCK_TESTS) faults spec-tables
-# the brief's rows (CI_ROWS of mk/*.mk must be measured) and the chain's own gates
-spec-tables: $(BLOCK_TESTS)
+# the brief's rows (CI_ROWS of mk/*.mk must be measured), the chain's own gates and the second methods (one target each:
+# make -k runs all three even when one fails)
+spec-tables: spec-brief spec-chain spec-xcheck
+spec-brief: $(BLOCK_TESTS)
 	$(SPEC_CHECK) -expect "$(CI_ROWS)" -name brief
+spec-chain: $(BLOCK_TESTS)
 	$(SPEC_CHECK) -spec spec/chain.spec -expect all -name chain
+spec-xcheck: $(BLOCK_TESTS)
 	$(TCLSH) check/xcheck.tcl
 	$(SPEC_CHECK) -spec spec/xcheck.spec -expect all -name xcheck
 

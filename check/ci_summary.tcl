@@ -60,7 +60,7 @@ foreach r $rows {
     } elseif {"FIXED" in $vds} {
         lappend status "MET: remove the row"
     } else {
-        lappend status "UNMET [join [lmap s $seen {spec::fmt [lindex $s 0]}] /]"
+        lappend status [expr {[string match fault:* $fig] ? "UNMET (not caught)" : "UNMET [join [lmap s $seen {spec::fmt [lindex $s 0]}] /]"}]
     }
 }
 if {[dict get $opt -rc] != 0 && !$n(FAIL) && !$n(FIXED)} { lappend fails "a CI stage failed (exit [dict get $opt -rc]; see its output above)" }
