@@ -127,7 +127,8 @@ namespace eval spec {
                         } else { lappend per [list $c$tag $v "over limit"]; lappend bad "$c$tag: $v"; record $row $c$tag $v FAIL }
                     }
                     default {
-                        lappend per [list $c$tag $v $g]; lappend bad "$c$tag: $g[if {[string equal $v ""]} { list } else { list " '$v'" }]"
+                        set shown ""; if {![string equal $v ""]} { set shown " '$v'" }
+                        lappend per [list $c$tag $v $g]; lappend bad "$c$tag: $g$shown"
                         record $row $c$tag $v FAIL
                         continue
                     }
