@@ -1,10 +1,11 @@
 # uxstackrx: 2.4 GHz current-reuse receive chain, SKY130A, 1.8 V: datasheet
 
-Every figure here comes from a bench that ran on the committed sources. The table is what `make test` (CI) printed
-on a clean clone (see "Run" below; `tclsh check/datasheet.tcl` writes it from `build/meas`). Corners:
-tt_1v80_27, ss_1v62_125, ff_1v98_m40 (check/corners.tcl). Limits are in spec/uxstackrx.spec, beside the brief's
-figure. They were fixed at the first milestone, and one (chi) was revised there for a written reason.
-"NOT MEASURED" means no bench in CI writes the row; the sections below say why, and give what was measured outside CI.
+Every figure here comes from a bench that ran on the committed sources. The tables are what `make test` (CI) measured
+on a clean clone (see "Run" below; `tclsh check/datasheet.tcl` writes them from `build/meas` and `build/meas_post`).
+Corners: tt_1v80_27, ss_1v62_125, ff_1v98_m40 (check/corners.tcl). Limits are in spec/uxstackrx.spec, beside the
+brief's figure; they were fixed at the first milestone, and one (chi) was revised there for a written reason. UNMET: a
+figure past its limit that the list of figures not yet met (spec/unmet.spec) holds; CI prints that list as its last
+table, and no release is cut while it holds a row. Post-layout: the reference only (the chain has no layout yet).
 
 ## Specification table (CI)
 
@@ -14,7 +15,7 @@ figure. They were fixed at the first milestone, and one (chi) was revised there 
 | Current-reuse factor I_conv/I_drawn from operating-point currents | - | 2.5 | 1.8 | 1.858 | 1.849 (ss_1v62_125) | 0.0494 | PASS |  | NOT MEASURED |
 | S11 across 2.3 to 2.5 GHz | dB | -10 | -10 | -17.98 | -15.01 (ff_1v98_m40) | 5.006 | PASS |  | NOT MEASURED |
 | Conversion gain, available input voltage to diff. IF out | dB | 38 | 38 | 41.24 | 40.41 (ss_1v62_125) | 2.406 | PASS |  | NOT MEASURED |
-| NF at 1 MHz IF | dB | 10 | 10 |  |  |  | NOT MEASURED |  | NOT MEASURED |
+| NF at 1 MHz IF | dB | 10 | 10 | 9.114 | 10.54 (ss_1v62_125) | -0.5352 | UNMET |  | NOT MEASURED |
 | IIP3, two tones 200 MHz out of band | dBm | 0 | 0 | 9.342 | 8.731 (ff_1v98_m40) | 8.731 | PASS |  | NOT MEASURED |
 | TIA loop gain at 2 MHz | dB | 30 | 30 | 31.04 | 30.33 (ff_1v98_m40/tb_chain_loop) | 0.3334 | PASS |  | NOT MEASURED |
 | TIA phase margin, every corner | deg | 45 | 45 | 56.05 | 48.98 (ff_1v98_m40/tb_tia_loop) | 3.981 | PASS |  | NOT MEASURED |
@@ -22,27 +23,55 @@ figure. They were fixed at the first milestone, and one (chi) was revised there 
 | Reference tempco (box method, -40 to 125 C) | ppm/C | 50 | 50 | 22.21 | 24.65 (ss_1v62_125) | 25.35 | PASS | 24.63 (ss_1v62_125) | PASS |
 | Reference line regulation, 1.62 to 1.98 V | mV/V | 2 | 2 | 0.1722 | 0.7156 (ff_1v98_m40) | 1.284 | PASS | 0.7155 (ff_1v98_m40) | PASS |
 | Reference current from VDD | uA | 20 | 20 | 16.57 | 17.01 (ff_1v98_m40) | 2.989 | PASS | 17.02 (ff_1v98_m40) | PASS |
-| Reference start-up to 1 % of final | us | 20 | 20 | 9.262 | 10.45 (ss_1v62_125) | 9.552 | PASS | 13.9 (ss_1v62_125) | PASS |
+| Reference start-up to 1 % of final | us | 20 | 20 | 9.262 | 10.45 (ss_1v62_125) | 9.552 | PASS | 13.82 (ss_1v62_125) | PASS |
 | Laid-out tile area, without balun and pads | mm2 | 0.8 | 0.8 |  |  |  | NOT MEASURED |  | NOT MEASURED |
 
-Run (session 6, commit 63dcd4b, the sources of this table): a clean clone, `make test` pinned to 2 cores
-(NGSPICE_JOBS=2) through chain-loop, the rest (chain-mc-ci, fe-s11, tia-test, faults, spec check) by the same
-commands at 6 jobs for lack of session time. Spec check 12 pass, 0 fail, 2 not measured (nf, area); 6 of 6 planted
-faults caught. Stage times on 2 cores, with the other 6 cores of the host busy: unit + analysis + bgr-test 18.1 min,
-chain-op 8.8, chain-iq 2.4, chain-iip3 18.6 (4 ps form), chain-loop 0.4; the 2-core total with the 30-seed MC
-(~15 min on 2 cores in session 4), tia-test and the faults is estimated at ~70 min, over the brief's 60 (the landed CI
-of session 4 ran its 49-min emulated content in 17 min). The TIA loop rows take the worse of the block bench and the
-loop in place (tb_tia_loop+tb_chain_loop); the reference rows have a post-layout column from its extraction
-(doc/bgr.md).
+### Second methods
 
-## Rows not held in CI, with what was measured
-- **NF at 1 MHz IF** (doc/nf-method.md; `make nf-test`): 9.11 dB (tt), 10.54 dB (ss_1v62_125), 8.17 dB
-  (ff_1v98_m40) against 10 dB. **FAILS** at ss by 0.54 dB (the Q path; the I path is 9.99 dB there); passes at tt
-  (+0.89 dB) and ff (+1.83 dB). The two methods agree within 0.06 dB: the `.noise` folding model, and a trnoise
-  transient on the static case (I path 8.63 / 10.04 / 7.61 dB). It is not in CI because CI would go red. Tried in
-  session 6 and not merged (doc/nf-method.md): a 4x Q input pair gives 10.04 dB at ss (the I path binds) and costs
-  the Q loop two of its 45 PVT points.
-- **Area:** no tile layout yet.
+| figure | independent simulation | agreement (worst over the CI corners) | tolerance |
+|---|---|---|---|
+| Chain current, excluding LO and reference | I(VDD) mean of the I/Q bench's settling transient against the .op (CI) | 0.0324 % (PASS) | max 2 % |
+| Current-reuse factor I_conv/I_drawn from operating-point currents | hand analysis, analysis/budget.tcl: 1.86 (doc/hand-analysis.md) |  |  |
+| S11 across 2.3 to 2.5 GHz | reflected wave at the 50 ohm port, DFT of an LO-running transient at tt, 2.3/2.4/2.5 GHz (CI: tb_chain_s11tran) | 0.321 dB (PASS); 0.18 deg (PASS) | max 1 dB; max 8 deg |
+| Conversion gain, available input voltage to diff. IF out | LO-running chain transient tb_chain_gain (make chain-gain, ~1 h per corner): static form 0.17-0.20 dB low at all three CI corners (session 4) |  |  |
+| NF at 1 MHz IF | seeded noise transient of the static case against the .noise folding model (CI, every CI corner) | 0.06864 dB (PASS) | max 1 dB |
+| IIP3, two tones 200 MHz out of band | front end alone, four-level two-tone bench tb_fe_iip3 (CI) | 0.9694 dB (PASS) | max 2 dB |
+| TIA loop gain at 2 MHz | block bench tb_tia_loop against the loop in place tb_chain_loop (CI); one-copy two-run Tian against two-copy (make tian-check: equal to every printed digit) | 1.377 dB (PASS); 0.7031 dB (PASS) | max 3 dB; max 3 dB |
+| TIA phase margin, every corner | one-copy two-run Tian probe against tb_tia_loop's two-copy probe (make tian-check: equal to every printed digit); held on both benches |  |  |
+| Image rejection, worst Monte Carlo sample | MC with MC_MM_SWITCH=0 reproduces the nominal static figure exactly; LO-running systematic 52.1 dB against static 60.2 dB at tt (doc/chain.md) |  |  |
+| Reference tempco (box method, -40 to 125 C) | post-layout extraction re-run (R+C) of the same benches |  |  |
+| Reference line regulation, 1.62 to 1.98 V | post-layout extraction re-run (R+C) of the same benches |  |  |
+| Reference current from VDD | Monte Carlo mean at 27 C against the tt sweep at 25 C (CI) | 0.6449 % (PASS) | max 5 % |
+| Reference start-up to 1 % of final | post-layout re-run; four VDD ramps 1 us - 1 ms |  |  |
+| Laid-out tile area, without balun and pads | none yet (no tile layout) |  |  |
+
+### Figures not yet met (spec/unmet.spec)
+
+| figure | bench | corner | measured | limit | why |
+|---|---|---|---|---|---|
+| nf | tb_chain_nf | ss_1v62_125 | 10.54 | 10 | Q baseband input noise at 1 MHz is 1.5x its budget (stage-1 NMOS flicker); the CG NMOS 1/f reaches the I opamp through the stack (doc/nf-method.md); issue 16 |
+| tia_in_noise_1m_q | tb_tia_noise | all | 7.15p | 4.576p | Q TIA stage-1 NMOS flicker at 1 MHz (6.58-7.15 pA/rtHz at the CI corners); the chain nf row holds the consequence; issue 16 |
+| fault:fe_ai_xcpl_removed | plant_faults | all | not caught | caught | without the AI cross-coupling capacitors the front-end IIP3 at the Z_AI-peak spacing stays far above 0 dBm (doc/frontend.md): the brief's fault needs a bench that sees the Z_AI peak; issue 5 |
+| tia_lg_2m | make chain-corners | tt_1v62_27 ff_1v62_125 sf_1v62_125 | 28.78 | 30 | I loop gain in place at 1.62 V: the I pair's VSD in the stack is ~0.23 V (doc/chain.md); issue 15 |
+| tia_lg_2m | make tia-corners | ff_1v62_m40 ff_1v62_27 ff_1v62_125 sf_1v62_m40 | 29.48 | 30 | I loop gain of the block bench at 1.62 V: stage-1 VSD = VDD - 1.2 V (doc/tia.md); issue 15 |
+| tia_pm | make tia-corners | ss_1v98_125 ss_1v98_m40 | 43.51 | 45 | I phase margin of the block bench at 1.98 V: the supply spread of stage 1 (doc/tia.md); issue 15 |
+| op_drift_mv | make chain-corners | ff_1v62_27 ff_1v62_m40 ff_1v80_m40 fs_1v62_m40 fs_1v80_27 fs_1v98_27 sf_1v62_27 sf_1v80_27 sf_1v98_27 sf_1v98_m40 tt_1v98_27 tt_1v98_m40 | no op | 5 | the op search from tt nodesets finds no held op at 12 of 45 points, where plain power-up transients do (the method, not the circuit); issue 14 |
+| cm_ring_mv | make chain-corners | tt_1v62_125 ss_1v98_27 sf_1v62_m40 | 45.5 | 1 | in-place CM settling after a 20 mV VDD step rings at 3 of the 33 points with an op (doc/chain.md); issues 14 and 15 |
+| stack_headroom | make chain-corners | ff_1v98_125 fs_1v98_125 fs_1v80_125 | -0.043 | 0 | the PMOS AI leaves saturation hot at high VDD with a fast PMOS (doc/chain.md); issue 14 |
+| area | make tile-layout (none yet) | all | not measured | 0.8 | no chain block has a layout yet: the tile area is measured when the tile is laid out (issues 18 onwards) |
+
+Run (session 7, issue 13, commit ae71c62; the later commits change docs only): a clean clone, empty HOME, `bash .ci/run`
+pinned to 2 cores (`taskset -c 0,1`, NGSPICE_JOBS=2): green in 45.8 min, "607 passed, 0 failed", 5 values unmet
+(listed), 7 of 8 planted faults caught, the eighth (the AI cross-coupling capacitors removed) on the unmet list. Stage
+times: doctor, char, unit tests and hand analysis 0.5 min; bgr-test 5.3 (pre-layout benches and MC 1.8, layout, DRC and
+LVS 0.3, extraction and post-layout 3.2); chain-op 1.6; chain-iq 1.2; chain-s11tran 2.1; chain-iip3 6.2; chain-loop 0.4;
+chain-mc-ci 12.2; fe-test 4.2; nf-test 4.75; tia-test 2.5; faults 4.9; spec tables 0.0.
+
+## Rows not held at every corner, with what was measured
+- **NF at 1 MHz IF** (doc/nf-method.md; in CI since issue 13): 9.11 dB (tt), 10.54 dB (ss_1v62_125), 8.17 dB
+  (ff_1v98_m40) against 10 dB: UNMET at ss by 0.54 dB (the Q path; the I path is 9.99 dB there), on spec/unmet.spec
+  until issue 16. The seeded-noise transient agrees with the `.noise` folding model within 0.07 dB at every CI corner.
+- **Area:** no tile layout yet (on spec/unmet.spec).
 
 ## Over 45 PVT points (long forms, not in CI)
 - Chain op (`make chain-corners`, session 6, LNTA round 4): an op is found and holds still at 33 of 45 points; none
