@@ -1,5 +1,5 @@
 # DC pins of the chain benches (why: check/chain_tb.tcl, "One operating point for every analysis"): read an op from
-# an ASCII raw file, write the pins that hold it, and the largest pin current of a pinned op. Sourced by chain_run, nf_run.
+# an ASCII raw file, write the pins that hold it, and the largest pin current of a pinned op. Sourced by chain_run, nf_run, chain_s11tran.
 # node voltages and branch currents of an ASCII raw file: dict name -> value; its last point, or with avg 1 the mean
 # over all its points (a settling transient's last microsecond: a slow ripple of the bias loops, 0.1 mV p-p in the
 # Monte Carlo, then averages out instead of leaving its phase in the pins)
@@ -52,4 +52,14 @@ proc pinmax {op} {
     set m -1
     dict for {n v} $op { if {[string match i(vpin*) $n]} { set m [expr {max($m, abs($v)*1e9)}] } }
     return $m
+}
+# the key-value lines of a run folder's result.txt (a deck's echo lines) as a dict
+proc readvals {d} {
+    set vals [dict create]
+    if {[file exists [file join $d result.txt]]} {
+        set f [open [file join $d result.txt]]
+        foreach line [split [read $f] \n] { if {[llength $line] == 2} { dict set vals {*}$line } }
+        close $f
+    }
+    return $vals
 }

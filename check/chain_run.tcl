@@ -50,15 +50,6 @@ proc variant {d sub deck inc} {
     set f [open [file join $g corner.inc] w]; puts $f $inc; close $f
     return $g
 }
-proc readvals {d} {
-    set vals [dict create]
-    if {[file exists [file join $d result.txt]]} {
-        set f [open [file join $d result.txt]]
-        foreach line [split [read $f] \n] { if {[llength $line] == 2} { dict set vals {*}$line } }
-        close $f
-    }
-    return $vals
-}
 # the quiet-transient figure of a DC solution: numeric, not the -1 sentinel, within drift_max
 proc driftok {vals} {
     expr {[dict exists $vals op_drift_mv] && [string is double -strict [dict get $vals op_drift_mv]]

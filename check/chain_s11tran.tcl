@@ -181,15 +181,6 @@ proc db {g} { expr {10*log10([lindex $g 0]**2 + [lindex $g 1]**2)} }
 proc deg {g} { expr {atan2([lindex $g 1], [lindex $g 0])*180/acos(-1)} }
 # phase difference wrapped to (-180, 180]
 proc dphase {a b} { set d [expr {fmod($a - $b + 540.0, 360.0) - 180.0}]; expr {$d == -180.0 ? 180.0 : $d} }
-proc readvals {d} {
-    set vals [dict create]
-    if {[file exists [file join $d result.txt]]} {
-        set f [open [file join $d result.txt]]
-        foreach line [split [read $f] \n] { if {[llength $line] == 2} { dict set vals {*}$line } }
-        close $f
-    }
-    return $vals
-}
 proc isnum {v} { string is double -strict $v }
 # seconds of one ngspice run (its rusage line; the runs set num_threads=1: one core each)
 proc runsec {g} {
