@@ -4,7 +4,7 @@
 # corner; -nosim: only the figures and the plot from the transients already run)
 # Per blocker level: the wanted EMF tone at 2.4 GHz (-40 dBm available) and the blocker at 2.6 GHz, 50 ns, the I half's
 # RF current (differential voltage across C1, as tb_chain_iq's a) DFT'd at 2.4 GHz with a Hann window over the deck's
-# saved interval (tb_chain_iip3's: 30-40 ns since session 6);
+# saved interval (tb_chain_iip3's: 20-30 ns, pins released at 0 ns, since issue 13; 30-40 ns before);
 # compression = that amplitude per EMF against the small-signal a of tb_chain_iq's .ac (same deck, same op). P1dB = the
 # blocker level (available power) where the wanted gain is 1 dB down, interpolated; writes build/chain/p1db/<corner>.txt,
 # build/meas_p1db/tb_chain_p1db__<corner>.meas (key p1db_oob_dbm) and doc/chain_p1db.svg/.png.
@@ -26,7 +26,7 @@ proc kv {file key} {
     set f [open $file]; set t [read $f]; close $f
     if {![regexp -line "^$key (\\S+)" $t -> v]} { return "" }; return $v
 }
-# count limit (check/ngspice.tcl): a tran stops and its run fails at 10000 written points (the 30-40 ns window at 4 ps:
+# count limit (check/ngspice.tcl): a tran stops and its run fails at 10000 written points (the 20-30 ns window at 4 ps:
 # about 2500)
 dict set ngs::limits tranpoints 10000
 set win {}

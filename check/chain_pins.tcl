@@ -26,10 +26,11 @@ proc rawop {file {avg 0}} {
 # pins for every circuit node of a pass-1 op; not the sources' nodes, nor the balun's (its inductors would close
 # inductor loops with the pins), nor device-internal nodes (#)
 # strip: prefix taken off the node names (the NF benches place the chain's cells flat, without the xc. instance)
-proc pins {op {sw 0} {strip ""}} {
+# rel: when the settling form's switches start to open (SPICE time; open 0.7 ns later)
+proc pins {op {sw 0} {strip ""} {rel 10n}} {
     set s "* DC pins: every node at its pass-1 voltage through 1 MH (bench elements)\n"; set k 0
-    # settling form: a switch instead of the inductor, on for the initial op, open from 10 ns
-    if {$sw} { set s "* pins released at 10 ns (settling transient)\nVPCTL pctl 0 pulse(1 0 10n 1n 1n 1 2)\n.model swpin sw vt=0.5 vh=0.2 ron=1e-3 roff=1e15\n" }
+    # settling form: a switch instead of the inductor, on for the initial op, open from rel (10 ns unless told)
+    if {$sw} { set s "* pins released at $rel (settling transient)\nVPCTL pctl 0 pulse(1 0 $rel 1n 1n 1 2)\n.model swpin sw vt=0.5 vh=0.2 ron=1e-3 roff=1e15\n" }
     dict for {n v} $op {
         if {![regexp {^v\(([^)#]+)\)$} $n -> nd] || $nd in {vdd vddref lo0 lo90 lo180 lo270 rfs rfs2 rfin p0 p1 s1 inp inn}} continue
         # the mixer switch gates and their bias resistors (driven by the bench's gate drivers, different per path) and

@@ -110,24 +110,33 @@ if {[llength [lsearch -all -inline -not -exact $benches tb_chain_op]] == [llengt
 } else {
     set nsets [seed]
 }
-# the IIP3 window (30-40 ns at 4 ps) writes about 2500 points; the LO-running transient is long by nature (doc/chain.md):
+# the IIP3 window (20-30 ns at 4 ps) writes about 2500 points; the LO-running transient is long by nature (doc/chain.md):
 # its 0.8-1.2 us window writes ~1e5 points (the LO's edges alone give 103681 at 5 ps)
 if {"tb_chain_iip3" in $benches} { dict set ngs::limits tranpoints 10000 }
 if {"tb_chain_gain" in $benches} { dict set ngs::limits tranpoints 2000000 }
 # ---- IIP3 of the chain, two tones 200 MHz out of band (static LO, short form; doc/chain.md "IIP3"): the I deck of
 # tb_chain_iq with I+ on, held at its settled op (pass 1 of tb_chain_iq at the corner, make chain-iq first) by the
-# switch pins released at 10 ns; EMF tones at 2.6 and 2.8 GHz, IM3 (2 f1 - f2) at 2.4 GHz in the I half's RF current
-# (the differential voltage across C1, as a in tb_chain_iq); Hann window over 30-40 ns (two periods of the 100 MHz
-# grid the tones lie on; settled to 3 % by 30 ns), 4 ps step (session 6, against 2 ps and a 30-50 ns window at tt:
-# IIP3 within 0.01 dB at both levels, half the run time: CI budget). One deck per level (available power per tone, dBm); IIP3 referred to the input by the
-# in-band a at 2.4 GHz of tb_chain_iq (same deck, same op).
+# switch pins, which hold the initial op and open from t = 0 (ip3_rel; open at 0.7 ns); EMF tones at 2.6 and 2.8 GHz,
+# IM3 (2 f1 - f2) at 2.4 GHz in the I half's RF current (the differential voltage across C1, as a in tb_chain_iq); Hann
+# window over 20-30 ns, 20 ns after the release (two periods of the 200 MHz grid the tones lie on), 4 ps step (session
+# 6, against 2 ps and a 30-50 ns window at tt: IIP3 within 0.01 dB at both levels, half the run time: CI budget).
+# Release and window are session 6's (10 ns, 30-40 ns) moved 10 ns earlier, two periods of the grid: every tone has the
+# same phase at the release and in the window. Against session 6's form at the CI corners: iip3_oob 9.353 / 10.319 /
+# 8.729 dBm against 9.342 / 10.312 / 8.731 (tt / ss_1v62_125 / ff_1v98_m40; within 0.011 dB), at -18 dBm within
+# 0.006 dB, slope 2.867 / 2.809 / 2.942 against 2.863 / 2.805 / 2.942 (within 0.005). make chain-iip3's run on 2 cores,
+# back to back on a quiet host: 3.8 min instead of 4.8 min (CPU 7.5 and 9.5 min; on a loaded host 5.3 and 8.9 min).
+# Not so a window 15 ns after the release (release at 5 ns, window 20-30 ns): iip3_oob +0.05..+0.18 dB, slope
+# +0.014..+0.038 (IM3 still moves by a few % between 15 and 30 ns after the release).
+# One deck per level (available power per tone, dBm); IIP3 referred to the input by the in-band a at 2.4 GHz of
+# tb_chain_iq (same deck, same op).
 # a pass-1 folder with a checked op
 proc p1ok {p} { set v [readvals $p]; expr {[dict exists $v op_ok] && [dict get $v op_ok] == 1 && [file exists [file join $p op.raw]]} }
 set ip3_levels {-24 -18}
-set ip3_win {30e-9 40e-9}
+set ip3_win {20e-9 30e-9}
 set ip3_step 4p
+set ip3_rel 0n
 proc ip3jobs {d deck c} {
-    global root ip3_levels ip3_win ip3_step
+    global root ip3_levels ip3_win ip3_step ip3_rel
     lassign $c name proc vdd temp
     set src [file join $root build chain tb_chain_iq $name i p1]
     set out {}
@@ -149,7 +158,7 @@ echo \"level_dbm $lv\" >> result.txt
         puts $f "* corner $name, I+ on, tone level $lv dBm\n.lib $ngs::lib $proc\n.param vdd=$vdd form=0 iqi=1 nmc=0\n.temp $temp\n.include spins.inc"
         close $f
         set f [open [file join $g spins.inc] w]
-        puts $f [expr {[p1ok $src] ? [pins [rawop [file join $src op.raw] 1] 1] : "* no pass-1 op of tb_chain_iq at $src: run make chain-iq first"}]
+        puts $f [expr {[p1ok $src] ? [pins [rawop [file join $src op.raw] 1] 1 "" $ip3_rel] : "* no pass-1 op of tb_chain_iq at $src: run make chain-iq first"}]
         close $f
         lappend out [list tb_chain_iip3/$name/l$k $g tb_chain_iip3.spice]
         incr k
@@ -227,9 +236,92 @@ proc loopvals {g on} {
     }
     return $out
 }
+# ---- Monte Carlo of the I/Q error (tb_chain_iq_mc; doc/chain.md "Monte Carlo"): tb_chain_iq at tt_mm, both paths, seeds
+# 1..nmc, with tb_chain_iq's two-pass op, in one ngspice process per pass for each batch of mc_batch seeds of one path
+# (a run per seed and pass spent 6 s of its ~15 s (pass 1) or ~8 s (pass 2) loading the models; re-parsing the loaded
+# deck takes ~0.3 s). Per seed, in each pass: `setseed N` + `mc_source`, the deck re-parsed with the mismatch sample of
+# `.option seed=N` (seed 3's settled op byte-identical to a fresh run with .option seed=3, also after another seed's
+# mc_source; the decks have no .option seed, which would re-seed every re-parse).
+# - pass 1 (<batch>/p1, into s<N>_<v>/p1): settlejob's settling transient from the tt chain op, with a largest step of
+#   50 ns instead of 10 ns (21 points in the last microsecond instead of 101);
+# - pass 2 (<batch>, into s<N>_<v>): the 1 MH pins of pinto, each source set by alter to its node's mean over seed N's last
+#   microsecond (rawop's value, as pinto writes it), then tb_chain_iq's own control (checked op, op.raw with the pin
+#   currents, the .ac's); mcpass2 writes it after pass 1.
+# Cross-check against the form it replaced (two runs per seed and path, settlejob's 10 ns step), 30 CI seeds, both
+# paths: batched with the 10 ns step, mc_iq.txt identical to every digit (pin currents within 4e-8 nA); with the 50 ns
+# step, per seed IRR within 0.01 dB (seed 9, at 59.1 dB), gain error within 1e-4 dB, phase error identical, DC offsets
+# within 2e-5 mV, worst seed unchanged (seed 7, 34.654 dB), largest pin current 10.07 nA (was 9.85; each within
+# 1.4 nA). make chain-mc-ci's run on 2 cores (NGSPICE_JOBS=2), the two forms back to back on a quiet host: 9.2 min
+# before, 1.9 min after (CPU 16.6 and 3.6 min).
+set mc_batch 10
+set mcbatch {}
+proc mcjobs {d deck c} {
+    global root nmc mc_batch mcbatch
+    lassign $c name proc vdd temp
+    file mkdir $d
+    # the start op of pass 1: the tt chain op (checked for drift and CM ringing), else the seed run's (the same deck)
+    set src ""
+    foreach s [list [file join $root build chain tb_chain_op tt_1v80_27] [file join $root build chain seed]] {
+        if {[p1ok $s] && [validop [readvals $s]]} { set src $s; break }
+    }
+    if {$src eq ""} { puts "chain_run: no valid tt chain op to start the Monte Carlo from (run make chain-op first)"; exit 1 }
+    set sp "* pass 1 from $src\n[pins [rawop [file join $src op.raw]] 1]"
+    set c0 [string first .control $deck]; set c1 [string last .endc $deck]
+    set seeds [corners::seeds $nmc]
+    set out {}
+    foreach {v iqi} {i 1 q 0} {
+        for {set b 0} {$b < [llength $seeds]} {incr b $mc_batch} {
+            set bs [lrange $seeds $b [expr {$b + $mc_batch - 1}]]
+            set g [file join $d ${v}_[lindex $bs 0]-[lindex $bs end]]
+            file delete -force $g
+            file mkdir [file join $g p1]
+            set head "* corner $name, path $v, seeds $bs (setseed and mc_source per seed)\n.lib $ngs::lib $proc\n.param vdd=$vdd form=0 iqi=$iqi nmc=$nmc\n.temp $temp"
+            set ctl ".control\nset filetype=ascii\n"
+            foreach sd $bs {
+                file delete -force [file join $d s${sd}_$v]
+                file mkdir [file join $d s${sd}_$v p1]
+                append ctl "* seed $sd\nsetseed $sd\nmc_source\ncd ../../s${sd}_$v/p1\ntran 10n 8u 7u 50n\nwrite op.raw\necho \"op_ok 1\" > result.txt\ndestroy all\n"
+            }
+            set f [open [file join $g p1 tb_chain_iq_mc.spice] w]; puts $f "[string range $deck 0 $c0-1]$ctl.endc[string range $deck $c1+5 end]"; close $f
+            set f [open [file join $g p1 corner.inc] w]; puts $f "$head\n.include spins.inc"; close $f
+            set f [open [file join $g p1 spins.inc] w]; puts $f $sp; close $f
+            set f [open [file join $g corner.inc] w]; puts $f "$head\n.include pins.inc"; close $f
+            set key tb_chain_iq_mc/$name/${v}_[lindex $bs 0]-[lindex $bs end]
+            dict set mcbatch $key [list $v $bs [string range $deck 0 $c0-1] [string range $deck $c0+8 $c1-1] [string range $deck $c1+5 end]]
+            lappend out [list $key $g tb_chain_iq_mc.spice]
+        }
+    }
+    return $out
+}
+# the pass-2 deck of a Monte Carlo batch (key, in folder g): pins.inc from the first seed's pass-1 op, its sources set per
+# seed by alter; a seed whose pass 1 gave no op (or another node set) is left out (no result: mc_bad)
+proc mcpass2 {key g} {
+    lassign [dict get $::mcbatch $key] v bs pre body post
+    set d [file dirname $g]
+    set ctl ".control\n"; set pk {}
+    foreach sd $bs {
+        set p1 [file join $d s${sd}_$v p1]
+        if {![p1ok $p1]} { puts "chain_run: $key: seed $sd has no pass-1 op"; continue }
+        set pn [pins [rawop [file join $p1 op.raw] 1]]
+        if {![llength $pk]} {
+            set f [open [file join $g pins.inc] w]; puts $f "* pass 1: $p1 (each seed's sources set by alter)\n$pn"; close $f
+            foreach {- k nd} [regexp -all -inline -line {^LPIN(\d+) (\S+) } $pn] { dict set pk $nd $k }
+        }
+        set vals {}
+        foreach {- k val} [regexp -all -inline -line {^VPIN(\d+) pin\d+ 0 dc (\S+)$} $pn] { dict set vals $k $val }
+        set al ""; set n 0
+        foreach {- k nd} [regexp -all -inline -line {^LPIN(\d+) (\S+) } $pn] {
+            if {![dict exists $pk $nd]} break
+            append al "alter vpin[dict get $pk $nd] dc = [dict get $vals $k]\n"; incr n
+        }
+        if {$n != [dict size $pk] || $n != [dict size $vals]} { puts "chain_run: $key: seed $sd's pass-1 nodes differ from the deck's pins"; continue }
+        append ctl "* seed $sd: pinned at its pass-1 op\nsetseed $sd\nmc_source\n${al}cd ../s${sd}_$v\n$body\ndestroy all\n"
+    }
+    set f [open [file join $g tb_chain_iq_mc.spice] w]; puts $f "$pre$ctl.endc$post"; close $f
+}
 set jobs {}; set g10jobs {}; set fromseed {}
 foreach bench $benches {
-    # the Monte Carlo of the I/Q error runs the static I/Q bench itself, one seed per run
+    # the Monte Carlo of the I/Q error runs the static I/Q bench itself, seeds in batches (mcjobs)
     set deck [netlist [expr {$bench in {tb_chain_iq_mc tb_chain_iip3 tb_chain_loop} ? "tb_chain_iq" : $bench}]]
     if {$bench eq "tb_chain_loop"} { set deck [loopdeck $deck] }
     foreach c $corners {
@@ -243,6 +335,10 @@ foreach bench $benches {
             foreach j [loopjobs $d $deck $c] { lappend jobs $j }
             continue
         }
+        if {$bench eq "tb_chain_iq_mc"} {
+            foreach j [mcjobs $d $deck $c] { lappend jobs $j }
+            continue
+        }
         file mkdir $d
         foreach old [glob -nocomplain -directory $d *.txt *.dat *.raw] { file delete $old }
         set f [open [file join $d $bench.spice] w]; puts $f $deck; close $f
@@ -252,7 +348,7 @@ foreach bench $benches {
         close $f
         # the I/Q benches: one deck per path (iqi = 1: I+ on, 0: Q+ on), combined after the run; the first-pass op starts
         # from this corner's valid chain op when chain-op ran before (make chain-iq runs it first), else the tt seed's
-        if {$bench in {tb_chain_iq tb_chain_iq_mc}} {
+        if {$bench eq "tb_chain_iq"} {
             set ns $nsets
             set icf [file join $root build chain tb_chain_op $name ic.txt]
             if {[file exists $icf]} { set ns [ic2ns $icf] }
@@ -266,16 +362,7 @@ foreach bench $benches {
                 append nsv [format ".nodeset v(xc.xfe.xm.g0)=%.4f v(xc.xfe.xm.g180)=%.4f v(xc.xfe.xm.g90)=%.4f v(xc.xfe.xm.g270)=%.4f\n" \
                     [expr {$bwi + ($iqi ? $on : $off)}] [expr {$bwi + $off}] [expr {$bwq + ($iqi ? $off : $on)}] [expr {$bwq + $off}]]
                 set head "* corner $name, path $v\n.lib $ngs::lib $proc\n.param vdd=$vdd form=0 iqi=$iqi nmc=$nmc\n.temp $temp\n"
-                if {$bench eq "tb_chain_iq"} {
-                    lappend jobs [list $bench/$name/$v [variant $d $v $bench.spice "$head$nsv"] $bench.spice]
-                    continue
-                }
-                # Monte Carlo: seeds 1..nmc (.option seed=N: the same sample in both passes and both paths), nodesets as
-                # above (6-digit nodesets from the tt chain op converge faster than 15-digit ones of the nominal I/Q op,
-                # which sent Newton into gmin stepping for minutes)
-                foreach sd [corners::seeds $nmc] {
-                    lappend jobs [list $bench/$name/s${sd}_$v [variant $d s${sd}_$v $bench.spice "$head.option seed=$sd\n$nsv"] $bench.spice]
-                }
+                lappend jobs [list $bench/$name/$v [variant $d $v $bench.spice "$head$nsv"] $bench.spice]
             }
             continue
         }
@@ -304,7 +391,7 @@ foreach bench $benches {
 # pin currents must stay below pin_max_na: the pinned op is then a solution of the circuit without pins to within
 # Newton's own tolerance (a wrong solution shows uA to mA). 20 nA into the highest DC node impedance of the tile (the
 # CMFB input dividers, ~400 kohm) moves that node by < 8 mV.
-set twopass {tb_chain_iq tb_chain_iq_mc}
+set twopass {tb_chain_iq}
 set pin_max_na [spec::limit pin_max_na]
 proc pass1tail {} { return "echo \"op_ok \$okall\" > result.txt\n" }
 # pass-1 deck of a job in <g>/p1, op form: the deck's control cut at the marker (the checked op, op.raw)
@@ -349,17 +436,18 @@ proc pinto {g src} {
     close $f
     foreach old [glob -nocomplain -directory $g *.txt *.raw] { file delete $old }
 }
-# Pass 1 of each I/Q deck: settled from the corner's chain op (tb_chain_op, checked for drift and CM ringing; the MC
-# seeds from the tt one) when it ran, else the op form. Where that fails, the other path's pass 1 is tried (without
-# mismatch the paths differ in DC only at the gates, never pinned); the pin currents decide in every case.
-set p1jobs {}
+# Pass 1 of each I/Q deck: settled from the corner's chain op (tb_chain_op, checked for drift and CM ringing) when it
+# ran, else the op form. Where that fails, the other path's pass 1 is tried (without mismatch the paths differ in DC
+# only at the gates, never pinned); the pin currents decide in every case. The Monte Carlo's pass 1: its batches' p1
+# decks (mcjobs, from the tt chain op); their pass-2 decks are written after them (mcpass2).
+set p1jobs [lmap j $jobs { expr {[dict exists $mcbatch [lindex $j 0]] ? [list [lindex $j 0]/p1 [file join [lindex $j 1] p1] [lindex $j 2]] : [continue]} }]
 foreach j $jobs {
     lassign $j key g deck
     # the LO-running gain transient starts pinned at the I deck's op of its corner (make chain-gain runs chain-iq
     # first): at the IF and above the 1 MH pins are open, and they hold the op only at t = 0
     if {[lindex [split $key /] 0] eq "tb_chain_gain"} { pinto $g [file join $root build chain tb_chain_iq [file tail $g] i p1]; continue }
     if {[lindex [split $key /] 0] ni $twopass} continue
-    set co [file join $root build chain tb_chain_op [expr {[string match tb_chain_iq_mc* $key] ? "tt_1v80_27" : [file tail [file dirname $g]]}]]
+    set co [file join $root build chain tb_chain_op [file tail [file dirname $g]]]
     if {[p1ok $co] && [validop [readvals $co]]} {
         lappend p1jobs [settlejob $key $g $deck [file join $co op.raw] p1]
     } else {
@@ -377,6 +465,7 @@ if {[llength $p1jobs]} {
         if {![p1ok $src]} { set src [file join [file dirname $g] [string range $tail 0 end-1][string map {i q q i} [string index $tail end]] p1] }
         pinto $g $src
     }
+    foreach j $jobs { if {[dict exists $mcbatch [lindex $j 0]]} { mcpass2 {*}[lrange $j 0 1] } }
 }
 puts "chain_run: [expr {[llength $jobs] - [llength $fromseed]}] run(s), form $form, NGSPICE_JOBS=[ngs::jobs]"
 set t0 [clock milliseconds]
@@ -471,7 +560,7 @@ proc iqcombine {vi vq} {
 foreach j $jobs {
     lassign $j key d
     lassign [split $key /] bench name variant
-    if {$variant ne "" && !($bench eq "tb_chain_iq" && $variant eq "i") && !($bench eq "tb_chain_iq_mc" && $variant eq "s1_i") && !($bench eq "tb_chain_iip3" && $variant eq "l0") && !($bench eq "tb_chain_loop" && $variant eq "i")} continue
+    if {$variant ne "" && !($bench eq "tb_chain_iq" && $variant eq "i") && !($bench eq "tb_chain_iq_mc" && [string match i_1-* $variant]) && !($bench eq "tb_chain_iip3" && $variant eq "l0") && !($bench eq "tb_chain_loop" && $variant eq "i")} continue
     if {$bench eq "tb_chain_iq"} {
         set d [file dirname $d]; set key $bench/$name
         set vi [pathvals [file join $d i]]; set vq [pathvals [file join $d q]]

@@ -16,7 +16,7 @@ check "MC seeds are 1..N" {[corners::seeds 3] eq {1 2 3} && [llength [corners::s
 check "spec rows of the MC sample count = corners::mc_ci" {[spec::limit bgr_mc_samples] == [corners::nmc ci] && [spec::limit chain_mc_samples] == [corners::nmc ci]}
 set bgrtb [slurp [file join $t::root xschem tb_bgr_mc.sch]]
 check "the reference MC deck seeds 1..nmc (setseed run, run from 1)" {[regexp {let run = 1\n} $bgrtb] && [regexp {setseed \$&run} $bgrtb]}
-check "the chain MC runs one deck per seed of corners::seeds" {[regexp {foreach sd \[corners::seeds \$nmc\]} [slurp [file join $t::root check chain_run.tcl]]]}
+check "the chain MC seeds are corners::seeds" {[regexp {set seeds \[corners::seeds \$nmc\]} [slurp [file join $t::root check chain_run.tcl]]]}
 
 # corner lists: no corner name in mk/ (the runners take -set ci|pvt45|...), the sets from corners.tcl only
 set cn {}

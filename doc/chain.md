@@ -375,3 +375,22 @@ ff_1v98_m40: -0.01 / -0.11 / -0.40 / -0.69 / -1.32 / -1.87 / -2.25 dB, **P1dB -5
   chain_run fails: caught (run once with the files renamed to .patch/.cmd: 11.2 min at 6 jobs, because each of the
   clean and faulted runs waits out one 300 s timeout). In CI it would add ~15 min on 2 cores; first make chain_run
   start the gmin variant only where the default one fails.
+
+## Issue 13: cheaper CI forms of the op, the Monte Carlo and IIP3 (each cross-checked once against the form it replaces)
+- **chain-op:** the tt job is the seed run itself (same deck, same corner, no nodesets): its results are read, not run
+  again; the gmin 1e-10 variant runs only where the default op is not valid (at the CI corners: ff_1v98_m40, as before,
+  whose default run fails its quiet-window measurements). Figures identical (chain current 2.88745 / 2.89694 / 2.92995 mA).
+  The 300 s wall-clock kill is gone: every run is bounded by written points (check/ngspice.tcl, ngs::limits).
+- **Monte Carlo (chain-mc-ci):** one ngspice process per pass for each batch of 10 seeds of one path (`setseed N` +
+  `mc_source`: the same sample as `.option seed=N`, seed 3's settled op byte-identical), and pass 1's settling transient
+  with a 50 ns largest step. Against the form it replaced (one run per seed, path and pass; 10 ns step), 30 seeds, both
+  paths: IRR within 0.01 dB at every seed, gain error within 1e-4 dB, phase error identical, DC offsets within 2e-5 mV,
+  worst seed unchanged (seed 7, 34.654 dB), largest pin current 10.07 nA (9.85). Batching alone reproduced mc_iq.txt to
+  every digit. 2 cores: 9.2 min before, 1.9 min after (quiet host). Tried and dropped: `.op` from the nominal settled
+  op's nodesets (Newton falls into gmin stepping, slower than the settle, and one seed landed on a failing state), a 2 us
+  settle (pins 5-85 nA at 23 of 30 seeds), a DC sweep of the pins' conductance (Newton diverges between 1e-4 and 1e-5 S).
+- **IIP3 (chain-iip3):** the pins release at 0 ns and the Hann window is 20-30 ns (session 6's form moved 10 ns
+  earlier: two periods of the 200 MHz grid, every tone in the same phase at the release and in the window). Against the
+  30-40 ns form: iip3_oob 9.353 / 10.319 / 8.729 dBm against 9.342 / 10.312 / 8.731 (within 0.011 dB), slope within
+  0.005. Release at 5 ns with the same window was 0.05-0.18 dB high (IM3 still settling 15 ns after the release). chain_p1db
+  reuses these decks (not re-checked against its 30-40 ns figures).
