@@ -59,3 +59,14 @@ the NF cross-check's noise is the project's own seeded Gaussian PWL (ngspice 45 
 counts (`ngs::limits`: a `stop after N` before every tran, a clear failure naming run, deck and limit). Not bounded by a
 count: the steps of a transient before its tstart, and ngspice's transient-op fallback (its work grows with its tstop;
 it stays on because tb_chain_op's ops have needed it).
+
+## Time on 2 cores (issue 13's final run)
+A clean clone beside ../shared, empty HOME, `taskset -c 0,1`, NGSPICE_JOBS=2, quiet host: 29.2 min. doctor, device
+tables, unit tests, hand analysis 0.4; bgr-test 3.9; chain-op 1.2; chain-iq 0.9; chain-s11tran 1.6; chain-iip3 3.8;
+chain-loop 0.35; chain-mc-ci 2.4; fe-test 4.1; nf-test 4.25; tia-test 1.7; faults 4.5; spec tables 0.1. The issue's
+run of the old content took 60 min 11 s; this session's cuts, each cross-checked once against the form it replaces:
+the Monte Carlo in batches of 10 seeds per ngspice process with a 50 ns settle step (per-seed IRR within 0.01 dB), IIP3
+released at 0 ns with a 20-30 ns window (within 0.011 dB), the op's tt job taken from the seed run and the gmin variant
+only where needed (identical figures), the front end's IIP3 on its top level pair (identical to the pair of the 4-level
+run), the quasi-static start-up ramps left to `make bgr-full` (they settle in 0-2.2 us against the row's 9-14 us), the
+faults' clean and faulted copies side by side.

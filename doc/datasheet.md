@@ -16,7 +16,7 @@ table, and no release is cut while it holds a row. Post-layout: the reference on
 | S11 across 2.3 to 2.5 GHz | dB | -10 | -10 | -17.98 | -15.01 (ff_1v98_m40) | 5.006 | PASS |  | NOT MEASURED |
 | Conversion gain, available input voltage to diff. IF out | dB | 38 | 38 | 41.24 | 40.41 (ss_1v62_125) | 2.406 | PASS |  | NOT MEASURED |
 | NF at 1 MHz IF | dB | 10 | 10 | 9.114 | 10.54 (ss_1v62_125) | -0.5352 | UNMET |  | NOT MEASURED |
-| IIP3, two tones 200 MHz out of band | dBm | 0 | 0 | 9.342 | 8.731 (ff_1v98_m40) | 8.731 | PASS |  | NOT MEASURED |
+| IIP3, two tones 200 MHz out of band | dBm | 0 | 0 | 9.353 | 8.729 (ff_1v98_m40) | 8.729 | PASS |  | NOT MEASURED |
 | TIA loop gain at 2 MHz | dB | 30 | 30 | 31.04 | 30.33 (ff_1v98_m40/tb_chain_loop) | 0.3334 | PASS |  | NOT MEASURED |
 | TIA phase margin, every corner | deg | 45 | 45 | 56.05 | 48.98 (ff_1v98_m40/tb_tia_loop) | 3.981 | PASS |  | NOT MEASURED |
 | Image rejection, worst Monte Carlo sample | dB | 30 | 30 |  | 34.65 (mc_tt_1v80_27) | 4.654 | PASS |  | NOT MEASURED |
@@ -35,7 +35,7 @@ table, and no release is cut while it holds a row. Post-layout: the reference on
 | S11 across 2.3 to 2.5 GHz | reflected wave at the 50 ohm port, DFT of an LO-running transient at tt, 2.3/2.4/2.5 GHz (CI: tb_chain_s11tran) | 0.321 dB (PASS); 0.18 deg (PASS) | max 1 dB; max 8 deg |
 | Conversion gain, available input voltage to diff. IF out | LO-running chain transient tb_chain_gain (make chain-gain, ~1 h per corner): static form 0.17-0.20 dB low at all three CI corners (session 4) |  |  |
 | NF at 1 MHz IF | seeded noise transient of the static case against the .noise folding model (CI, every CI corner) | 0.06864 dB (PASS) | max 1 dB |
-| IIP3, two tones 200 MHz out of band | front end alone, four-level two-tone bench tb_fe_iip3 (CI) | 0.9694 dB (PASS) | max 2 dB |
+| IIP3, two tones 200 MHz out of band | front end alone, four-level two-tone bench tb_fe_iip3 (CI) | 0.9624 dB (PASS) | max 2 dB |
 | TIA loop gain at 2 MHz | block bench tb_tia_loop against the loop in place tb_chain_loop (CI); one-copy two-run Tian against two-copy (make tian-check: equal to every printed digit) | 1.377 dB (PASS); 0.7031 dB (PASS) | max 3 dB; max 3 dB |
 | TIA phase margin, every corner | one-copy two-run Tian probe against tb_tia_loop's two-copy probe (make tian-check: equal to every printed digit); held on both benches |  |  |
 | Image rejection, worst Monte Carlo sample | MC with MC_MM_SWITCH=0 reproduces the nominal static figure exactly; LO-running systematic 52.1 dB against static 60.2 dB at tt (doc/chain.md) |  |  |
@@ -60,12 +60,13 @@ table, and no release is cut while it holds a row. Post-layout: the reference on
 | stack_headroom | make chain-corners | ff_1v98_125 fs_1v98_125 fs_1v80_125 | -0.043 | 0 | the PMOS AI leaves saturation hot at high VDD with a fast PMOS (doc/chain.md); issue 14 |
 | area | make tile-layout (none yet) | all | not measured | 0.8 | no chain block has a layout yet: the tile area is measured when the tile is laid out (issues 18 onwards) |
 
-Run (session 7, issue 13, commit ae71c62; the later commits change docs only): a clean clone, empty HOME, `bash .ci/run`
-pinned to 2 cores (`taskset -c 0,1`, NGSPICE_JOBS=2): green in 45.8 min, "607 passed, 0 failed", 5 values unmet
-(listed), 7 of 8 planted faults caught, the eighth (the AI cross-coupling capacitors removed) on the unmet list. Stage
-times: doctor, char, unit tests and hand analysis 0.5 min; bgr-test 5.3 (pre-layout benches and MC 1.8, layout, DRC and
-LVS 0.3, extraction and post-layout 3.2); chain-op 1.6; chain-iq 1.2; chain-s11tran 2.1; chain-iip3 6.2; chain-loop 0.4;
-chain-mc-ci 12.2; fe-test 4.2; nf-test 4.75; tia-test 2.5; faults 4.9; spec tables 0.0.
+Run (session 7, issue 13, commit 7c53e64; later commits change docs only): a clean clone beside ../shared, empty HOME,
+`bash .ci/run` pinned to 2 cores (`taskset -c 0,1`, NGSPICE_JOBS=2) on a quiet host: green in 29.2 min, "607 passed,
+0 failed", 5 values unmet (listed), 7 of 8 planted faults caught, the eighth (the AI cross-coupling capacitors removed)
+on the unmet list. Stage times: doctor, device tables, unit tests and hand analysis 0.4 min; bgr-test 3.9 (pre-layout
+benches and MC 1.4, layout, DRC and LVS 0.3, extraction at three styles and post-layout 2.2); chain-op 1.2; chain-iq
+0.9; chain-s11tran 1.6; chain-iip3 3.8; chain-loop 0.35; chain-mc-ci 2.4; fe-test 4.1; nf-test 4.25; tia-test 1.7;
+faults 4.5; spec tables 0.1. (The same content before the issue-13 cost cuts, on a host with other jobs: 45.8 min.)
 
 ## Rows not held at every corner, with what was measured
 - **NF at 1 MHz IF** (doc/nf-method.md; in CI since issue 13): 9.11 dB (tt), 10.54 dB (ss_1v62_125), 8.17 dB
