@@ -34,14 +34,14 @@ foreach {id what gates} {
     s11 {reflected wave at the 50 ohm port, DFT of an LO-running transient at tt, 2.3/2.4/2.5 GHz (CI: tb_chain_s11tran)} {s11_xcheck s11_xcheck_phase}
     gain {LO-running chain transient tb_chain_gain (make chain-gain, ~1 h per corner): static form 0.17-0.20 dB low at all three CI corners (session 4)} {}
     nf {seeded noise transient of the static case against the .noise folding model (CI, every CI corner)} nf_xcheck_diff
-    iip3_oob {front end alone, four-level two-tone bench tb_fe_iip3 (CI)} iip3_xcheck
+    iip3_oob {front end alone, two-level (-24/-18 dBm) two-tone bench tb_fe_iip3 (CI)} iip3_xcheck
     tia_lg_2m {block bench tb_tia_loop against the loop in place tb_chain_loop (CI); one-copy two-run Tian against two-copy (make tian-check: equal to every printed digit)} {tia_lg_i_xcheck tia_lg_q_xcheck}
     tia_pm {one-copy two-run Tian probe against tb_tia_loop's two-copy probe (make tian-check: equal to every printed digit); held on both benches} {}
     irr {MC with MC_MM_SWITCH=0 reproduces the nominal static figure exactly; LO-running systematic 52.1 dB against static 60.2 dB at tt (doc/chain.md)} {}
-    ref_tempco {post-layout extraction re-run (R+C) of the same benches} {}
-    ref_linereg {post-layout extraction re-run (R+C) of the same benches} {}
+    ref_tempco {none independent yet: the post-layout re-run repeats the method on the extracted netlist} {}
+    ref_linereg {none independent yet: the post-layout re-run repeats the method on the extracted netlist} {}
     ref_current {Monte Carlo mean at 27 C against the tt sweep at 25 C (CI)} ref_current_xcheck
-    ref_startup {post-layout re-run; four VDD ramps 1 us - 1 ms} {}
+    ref_startup {none independent yet: the post-layout re-run, and the slow ramps of make bgr-full (quasi-static, 0-2.2 us)} {}
     area {none yet (no tile layout)} {}
 } { dict set xc $id [list $what $gates] }
 set xrows {}; foreach r [spec::rows [file join $spec::root spec xcheck.spec]] { dict set xrows [dict get $r id] $r }

@@ -35,14 +35,14 @@ table, and no release is cut while it holds a row. Post-layout: the reference on
 | S11 across 2.3 to 2.5 GHz | reflected wave at the 50 ohm port, DFT of an LO-running transient at tt, 2.3/2.4/2.5 GHz (CI: tb_chain_s11tran) | 0.321 dB (PASS); 0.18 deg (PASS) | max 1 dB; max 8 deg |
 | Conversion gain, available input voltage to diff. IF out | LO-running chain transient tb_chain_gain (make chain-gain, ~1 h per corner): static form 0.17-0.20 dB low at all three CI corners (session 4) |  |  |
 | NF at 1 MHz IF | seeded noise transient of the static case against the .noise folding model (CI, every CI corner) | 0.06864 dB (PASS) | max 1 dB |
-| IIP3, two tones 200 MHz out of band | front end alone, four-level two-tone bench tb_fe_iip3 (CI) | 0.9624 dB (PASS) | max 2 dB |
+| IIP3, two tones 200 MHz out of band | front end alone, two-level (-24/-18 dBm) two-tone bench tb_fe_iip3 (CI) | 0.9624 dB (PASS) | max 2 dB |
 | TIA loop gain at 2 MHz | block bench tb_tia_loop against the loop in place tb_chain_loop (CI); one-copy two-run Tian against two-copy (make tian-check: equal to every printed digit) | 1.377 dB (PASS); 0.7031 dB (PASS) | max 3 dB; max 3 dB |
 | TIA phase margin, every corner | one-copy two-run Tian probe against tb_tia_loop's two-copy probe (make tian-check: equal to every printed digit); held on both benches |  |  |
 | Image rejection, worst Monte Carlo sample | MC with MC_MM_SWITCH=0 reproduces the nominal static figure exactly; LO-running systematic 52.1 dB against static 60.2 dB at tt (doc/chain.md) |  |  |
-| Reference tempco (box method, -40 to 125 C) | post-layout extraction re-run (R+C) of the same benches |  |  |
-| Reference line regulation, 1.62 to 1.98 V | post-layout extraction re-run (R+C) of the same benches |  |  |
+| Reference tempco (box method, -40 to 125 C) | none independent yet: the post-layout re-run repeats the method on the extracted netlist |  |  |
+| Reference line regulation, 1.62 to 1.98 V | none independent yet: the post-layout re-run repeats the method on the extracted netlist |  |  |
 | Reference current from VDD | Monte Carlo mean at 27 C against the tt sweep at 25 C (CI) | 0.6449 % (PASS) | max 5 % |
-| Reference start-up to 1 % of final | post-layout re-run; four VDD ramps 1 us - 1 ms |  |  |
+| Reference start-up to 1 % of final | none independent yet: the post-layout re-run, and the slow ramps of make bgr-full (quasi-static, 0-2.2 us) |  |  |
 | Laid-out tile area, without balun and pads | none yet (no tile layout) |  |  |
 
 ### Figures not yet met (spec/unmet.spec)
