@@ -64,3 +64,9 @@ proc readvals {d} {
     }
     return $vals
 }
+# the smallest (fn min) or largest (fn max) of a bench's figures, or "missing" when any of them is not a plain number
+# (opfail, missing, nan): the worst of several decks or paths, as chain_run writes it
+proc extreme {fn vs} {
+    if {[llength [lsearch -all -not -regexp $vs {^[-+0-9.eE]+$}]]} { return missing }
+    tcl::mathfunc::$fn {*}$vs
+}

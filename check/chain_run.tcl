@@ -530,8 +530,7 @@ proc ip3vals {d iq} {
     set slope [expr {20*log10([lindex $im3s 1]/[lindex $im3s 0])/([lindex $ip3_levels 1]-[lindex $ip3_levels 0])}]
     dict set out op_ok 1
     dict set out iip3_slope [format %.3f $slope]
-    set sok [expr {[spec::gate [spec::row iip3_slope] $slope] eq "ok" && [spec::gate [spec::row iip3_slope_max] $slope] eq "ok"}]
-    dict set out iip3_oob [expr {$sok ? [format %.3f [tcl::mathfunc::min {*}$ips]] : "slope"}]
+    dict set out iip3_oob [expr {[spec::ok $slope iip3_slope iip3_slope_max] ? [format %.3f [tcl::mathfunc::min {*}$ips]] : "slope"}]
     return $out
 }
 # I/Q from the two static decks: H_I = a_I Zt_I (I+ on), H_Q = a_Q Zt_Q (Q+ on); IRR etc. in chainpost::iqerr
@@ -578,12 +577,12 @@ foreach j $jobs {
         # tia_lg_2m / tia_pm hold the worse path
         foreach k {lg_2m pm} {
             set vs [lmap s {i q i_off q_off} { dict get $vals tia_${k}_chain_$s }]
-            dict set vals tia_${k}_chain [expr {[llength [lsearch -all -not -regexp $vs {^[-+0-9.eE]+$}]] ? "missing" : [tcl::mathfunc::min {*}$vs]}]
+            dict set vals tia_${k}_chain [extreme min $vs]
         }
         # the spec rows tia_lg_2m / tia_pm are held on this bench beside tb_tia_loop (spec/uxstackrx.spec)
         dict set vals tia_lg_2m [dict get $vals tia_lg_2m_chain]; dict set vals tia_pm [dict get $vals tia_pm_chain]
         set rs [list [dict get $vals op_repeat_uv_i] [dict get $vals op_repeat_uv_q]]
-        dict set vals op_repeat_uv [expr {[llength [lsearch -all -not -regexp $rs {^[0-9.eE+-]+$}]] ? "missing" : [tcl::mathfunc::max {*}$rs]}]
+        dict set vals op_repeat_uv [extreme max $rs]
     } elseif {$bench eq "tb_chain_iip3"} {
         set d [file dirname $d]; set key $bench/$name
         set vals [ip3vals $d [readvals [file join $root build chain tb_chain_iq $name i]]]
@@ -621,11 +620,11 @@ foreach j $jobs {
     # the worst stack headroom (spec/chain.spec stack_headroom) and the largest pin current of the bench's decks
     if {$bench eq "tb_chain_op"} {
         set hs [lmap k {hr_pair_i hr_ai_n hr_cg_n hr_sink_n hr_src_p hr_cg_p hr_ai_p hr_pair_q} { dict get $vals $k }]
-        dict set vals hr_min [expr {[llength [lsearch -all -not -regexp $hs {^[-+0-9.eE]+$}]] ? "missing" : [tcl::mathfunc::min {*}$hs]}]
+        dict set vals hr_min [extreme min $hs]
     }
     if {$bench in {tb_chain_iq tb_chain_loop}} {
         set ps [lmap k {pin_max_na_i pin_max_na_q} { expr {[dict exists $vals $k] ? [dict get $vals $k] : "missing"} }]
-        dict set vals pin_max_na [expr {[llength [lsearch -all -not -regexp $ps {^[0-9.eE+-]+$}]] ? "missing" : [tcl::mathfunc::max {*}$ps]}]
+        dict set vals pin_max_na [extreme max $ps]
     }
     # S11 of the chain at this corner from the two I/Q decks (one switch on, as at every instant of the 25 % LO)
     if {$bench eq "tb_chain_iq"} {

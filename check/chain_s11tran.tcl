@@ -33,11 +33,10 @@ foreach {k v} $argv {
     }
 }
 if {$window ni {rect hann}} { puts "chain_s11tran: -window rect or hann"; exit 2 }
-# SPICE number (4p, 10n, 2.4e9) -> double
+# SPICE number (4p, 10n, 2.4e9) -> double (ngs::num), or a clear exit
 proc num {s} {
-    if {[string is double -strict $s]} { return [expr {double($s)}] }
-    if {![regexp -nocase {^([-+0-9.eE]+)(meg|[fpnumkg])$} $s -> m u]} { puts "chain_s11tran: not a number: $s"; exit 2 }
-    expr {$m * [dict get {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9} [string tolower $u]]}
+    if {[catch {ngs::num $s} v]} { puts "chain_s11tran: not a number: $s"; exit 2 }
+    return $v
 }
 set winv [num $win]; set shiftv [num $shift]
 set tstop [expr {[num $settle] + $winv}]

@@ -63,7 +63,9 @@ foreach r $rows {
         lappend status [expr {[string match fault:* $fig] ? "UNMET (not caught)" : "UNMET [join [lmap s $seen {spec::fmt [lindex $s 0]}] /]"}]
     }
 }
-if {[dict get $opt -rc] != 0 && !$n(FAIL) && !$n(FIXED)} { lappend fails "a CI stage failed (exit [dict get $opt -rc]; see its output above)" }
+# a failed stage that no verdict explains (a runner that stopped, a tool missing) counts as one failure
+set stagefail [expr {[dict get $opt -rc] != 0 && !$n(FAIL) && !$n(FIXED)}]
+if {$stagefail} { lappend fails "a CI stage failed (exit [dict get $opt -rc]; see its output above)" }
 if {[llength $fails]} {
     puts "\nFailed:"
     foreach f $fails { puts "  $f" }
@@ -71,7 +73,7 @@ if {[llength $fails]} {
 foreach b $bad { puts "  $b" }
 puts "\nFigures not yet met (spec/unmet.spec, [llength $rows] rows; no release while it holds a row):"
 table $rows $status
-set failed [expr {$n(FAIL) + $n(FIXED) + [llength $bad] + ([dict get $opt -rc] != 0 && !$n(FAIL) && !$n(FIXED))}]
+set failed [expr {$n(FAIL) + $n(FIXED) + [llength $bad] + $stagefail}]
 puts "\n$n(UNMET) values unmet (listed), [llength $recs] judged in [llength [glob -nocomplain -directory [dict get $opt -verdicts] *.tsv]] checks"
 puts "$n(PASS) passed, $failed failed"
 exit [expr {$failed ? 1 : 0}]

@@ -36,7 +36,7 @@ namespace eval fepost {
                 dict set out fe_iip3_${tag}_at_lo_dbm $i0
                 dict set out fe_iip3_${tag}_at_hi_dbm $i1
                 # the slope window is the chain's (spec/chain.spec iip3_slope, iip3_slope_max)
-                if {[spec::gate [spec::row iip3_slope] $sl] eq "ok" && [spec::gate [spec::row iip3_slope_max] $sl] eq "ok"} {
+                if {[spec::ok $sl iip3_slope iip3_slope_max]} {
                     dict set out fe_iip3_${tag}_dbm $v
                 } else { dict set out fe_iip3_${tag}_dbm "slope_out_of_window" }
             }

@@ -145,7 +145,7 @@ foreach c $corners {
         if {[file exists [file join $dd pins.inc]]} {
             set pm [pinmax [rawop [file join $dd op.raw]]]
             dict set vals pin_max_na_$p [format %.3g $pm]; lappend pms $pm
-            if {$pm < 0 || [spec::gate [spec::row pin_max_na] $pm] ne "ok"} { foreach k {nf nf_i nf_q} { dict set vals $k pinfail } }
+            if {$pm < 0 || ![spec::ok $pm pin_max_na]} { foreach k {nf nf_i nf_q} { dict set vals $k pinfail } }
         }
     }
     dict set vals pin_max_na [expr {[llength $pms] == 2 ? [format %.3g [tcl::mathfunc::max {*}$pms]] : "missing"}]

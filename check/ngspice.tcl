@@ -57,7 +57,7 @@ namespace eval ngs {
     # SPICE number with an optional scale suffix (1m, 20p, 35n, 2meg) -> double
     proc num {s} {
         set s [string tolower $s]
-        if {![regexp {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkgt])?} $s -> m sfx]} { error "ngs: not a number: $s" }
+        if {![regexp {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkgt])?$} $s -> m sfx]} { error "ngs: not a number: $s" }
         set scale [dict get {"" 1 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9 t 1e12} $sfx]
         return [expr {double($m)*$scale}]
     }

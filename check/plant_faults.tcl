@@ -14,10 +14,14 @@ set strays [lmap f [lsort [glob -nocomplain -directory $fdir *]] {
 set names [expr {[llength $argv] ? $argv : [lmap p [lsort [glob -nocomplain -directory $fdir *.patch]] {file rootname [file tail $p]}]}]
 if {![llength $argv]} { spec::verdicts faults }
 set unmetn {}
-# one verdict record per fault (figure fault:<name>, 'caught' 1/0, limit 1)
-proc frec {name caught} {
-    spec::record [dict create id fault:$name limit 1 dir min] all $caught \
-        [expr {$caught ? ([unmet::listed fault:$name all] ? "FIXED" : "PASS") : ([unmet::listed fault:$name all] ? "UNMET" : "FAIL")}]
+# one verdict record per fault (figure fault:<name>, 'caught' 1/0, limit 1); verdict: from caught and the unmet list,
+# unless given (a check that fails on the clean copy: FAIL)
+proc frec {name caught {verdict ""}} {
+    if {$verdict eq ""} {
+        set listed [unmet::listed fault:$name all]
+        set verdict [expr {$caught ? ($listed ? "FIXED" : "PASS") : ($listed ? "UNMET" : "FAIL")}]
+    }
+    spec::record [dict create id fault:$name limit 1 dir min] all $caught $verdict
 }
 
 # A clean copy of the sources (tracked and untracked-but-not-ignored files; build/ is never copied).
@@ -47,7 +51,7 @@ foreach name $names {
     set rcs [lmap d [list $clean $dest] { set h [open [file join $d fault.rc]]; set r [string trim [read $h]]; close $h; set r }]
     if {[lindex $rcs 0] != 0} {
         puts "  INVALID: the check fails on the clean copy too (log $clean/fault.log)"; lappend missed "$name (fails clean)"
-        spec::record [dict create id fault:$name limit 1 dir min] all "" FAIL
+        frec $name "" FAIL
         continue
     }
     set rc [expr {[lindex $rcs 1] != 0}]

@@ -9,6 +9,7 @@
 #   ?var?: a variable of the caller that receives the findings (one text per counted error; the reason when missing)
 #   reports::meas_put FILE BENCH {key value ...} sets keys in a single-scope measurement file, keeping its other keys
 # Command line (mk/bgr.mk bgr-layout): tclsh check/reports.tcl -meas FILE -bench B ?-drc_magic LOG? ?-drc_klayout LYRDB?
+source [file join [file dirname [info script]] spec.tcl]
 namespace eval reports {
     variable root [file normalize [file join [file dirname [info script]] ..]]
 
@@ -150,15 +151,9 @@ namespace eval reports {
     # a file of another bench is replaced. Written whole to a temporary file and renamed.
     proc meas_put {file bench kv} {
         set vals [dict create]
-        set t [text $file]
-        if {$t ne "" && [regexp -line "^bench [string map {. \\.} $bench]\\s*$" $t]} {
-            foreach l [split $t \n] {
-                set l [string trim $l]
-                if {$l eq "" || [string index $l 0] eq "#"} continue
-                set k [lindex [split $l] 0]
-                if {$k in {bench corner scope}} continue
-                dict set vals $k [string trim [string range $l [string length $k] end]]
-            }
+        if {[text $file] ne ""} {
+            set m [spec::read_meas $file]
+            if {[dict get $m bench] eq $bench} { set vals [dict get $m vals] }
         }
         foreach {k v} $kv { dict set vals $k $v }
         file mkdir [file dirname $file]
@@ -175,12 +170,8 @@ namespace eval extraction {
     proc specfile {} { file join $reports::root spec extraction.spec }
     proc pairs {{fn ""}} {
         if {$fn eq ""} { set fn [specfile] }
-        set h [open $fn]; set t [read $h]; close $h
         set out {}
-        foreach l [split $t \n] {
-            set l [string trim $l]
-            if {$l eq "" || [string index $l 0] eq "#"} continue
-            if {[catch {llength $l} n] || $n != 4} { error "extraction: bad row in [file tail $fn]: $l" }
+        foreach l [spec::table $fn 4 extraction] {
             lassign $l c p s why
             if {![regexp {^\w+\(\w*\)$} $s]} { error "extraction: $c: style must read name(variant), not $s" }
             if {[string length $why] < 10} { error "extraction: $c needs its reason" }

@@ -5,6 +5,23 @@ namespace eval spec {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     # verdict records of this process (see record): file name, or "" for none
     variable recfile ""
+    # the rows of every gate table, read once per process (allrows)
+    variable all ""
+
+    # The rows of a table file of spec/ (spec tables, the unmet list, the extraction pairs): one Tcl list per line,
+    # blank lines and '#' comments skipped; a line that is not a list of one of the counts in nfields is an error (tag:
+    # the reader's name in the message).
+    proc table {file nfields tag} {
+        set f [open $file]; set text [read $f]; close $f
+        set out {}
+        foreach line [split $text \n] {
+            set line [string trim $line]
+            if {$line eq "" || [string index $line 0] eq "#"} continue
+            if {[catch {llength $line} n] || $n ni $nfields} { error "$tag: bad row in [file tail $file]: $line" }
+            lappend out $line
+        }
+        return $out
+    }
 
     # Rows of one spec table as dicts. Fields (a Tcl list per row):
     #   id brief limit unit dir bench text reason ?key?
@@ -13,12 +30,8 @@ namespace eval spec {
     proc rows {{file ""}} {
         variable root
         if {$file eq ""} { set file [file join $root spec uxstackrx.spec] }
-        set f [open $file]; set text [read $f]; close $f
         set out {}
-        foreach line [split $text \n] {
-            set line [string trim $line]
-            if {$line eq "" || [string index $line 0] eq "#"} continue
-            if {[catch {llength $line} n] || $n ni {8 9}} { error "spec: bad row in [file tail $file]: $line" }
+        foreach line [table $file {8 9} spec] {
             lassign $line id brief limit unit dir bench text reason key
             if {$key eq ""} { set key $id }
             if {![string is double -strict $limit]} { error "spec: $id: limit not a number: $limit" }
@@ -36,13 +49,22 @@ namespace eval spec {
             expr {[file tail $f] in {unmet.spec extraction.spec} ? [continue] : $f}
         }
     }
-    proc allrows {} { set out {}; foreach f [files] { lappend out {*}[rows $f] }; return $out }
+    proc allrows {} {
+        variable all
+        if {$all eq ""} { set all {}; foreach f [files] { lappend all {*}[rows $f] } }
+        return $all
+    }
     # one row by id, from any table
     proc row {id} {
         foreach r [allrows] { if {[dict get $r id] eq $id} { return $r } }
         error "spec: no row $id in spec/"
     }
     proc limit {id} { dict get [row $id] limit }
+    # does v pass every one of the rows ids (e.g. the two sides of a window)?
+    proc ok {v args} {
+        foreach id $args { if {[gate [row $id] $v] ne "ok"} { return 0 } }
+        return 1
+    }
 
     # One value against one row: ok | over limit | missing | unparsable (NaN, inf and non-numbers are unparsable)
     proc gate {row v} {
@@ -188,11 +210,7 @@ namespace eval unmet {
         set out {}
         set fn [file]
         if {[::file exists $fn]} {
-            set f [open $fn]; set text [read $f]; close $f
-            foreach line [split $text \n] {
-                set line [string trim $line]
-                if {$line eq "" || [string index $line 0] eq "#"} continue
-                if {[catch {llength $line} n] || $n != 6} { error "unmet: bad row in [::file tail $fn]: $line" }
+            foreach line [spec::table $fn 6 unmet] {
                 lassign $line fig bench corner meas lim why
                 if {[string length $why] < 10} { error "unmet: row $fig $corner needs its reason" }
                 lappend out [dict create figure $fig bench $bench corner $corner measured $meas limit $lim why $why]

@@ -75,11 +75,8 @@ foreach c $corners {
                     dict set vals tia_op_vout_hr_$p [format %.4f [expr {min([dict get $vals vout_cm_$p], $vdd - [dict get $vals vout_cm_$p])}]]
                     dict set vals tia_op_dcm2_$p [format %.4f [expr {abs([dict get $vals dcm2_$p])}]]
                 }]} { foreach k {vd1_err vout_hr dcm2} { dict set vals tia_op_${k}_$p nan } }
-                set off 0
-                foreach k {vd1_err vout_hr dcm2} {
-                    if {[spec::gate [spec::row tia_op_${k}_$p] [dict get $vals tia_op_${k}_$p]] ne "ok"} { set off 1 }
-                }
-                if {$off} {
+                set off [lmap k {vd1_err vout_hr dcm2} { expr {[spec::ok [dict get $vals tia_op_${k}_$p] tia_op_${k}_$p] ? [continue] : $k} }]
+                if {[llength $off]} {
                     puts "  $name: path $p operating point off target"
                     set vs [lreplace $vs 0 end opfail]
                     if {[string match tb_tia_loop* $bench]} {

@@ -1,25 +1,20 @@
 # Second methods: for each figure with an independent simulation in CI, the agreement of the two at every CI corner,
 # written to build/meas/xcheck__<corner>.meas (bench xcheck; pairs at typical only: xcheck_tt, scope single) and held
 # by spec/xcheck.spec. Run after the benches (make spec-tables).
-# usage: tclsh check/xcheck.tcl ?-meas DIR?     (the datasheet lists the same pairs with their agreement)
+# usage: tclsh check/xcheck.tcl ?-meas DIR?     (the datasheet lists each second method with its agreement)
 source [file join [file dirname [info script]] spec.tcl]
 set meas [file join $spec::root build meas]
 if {[lindex $argv 0] eq "-meas"} { set meas [file normalize [lindex $argv 1]] }
 
 # pairs: key written, corners (ci: each CI corner; tt: typical only), kind (absdiff: |b - a|; relpct: 100 |b - a| / |a|),
-# {bench key} of the first method, {bench key} of the second, and what the second method is (for the datasheet).
+# {bench key} of the first method, {bench key} of the second (what each second method is: check/datasheet.tcl).
 # A corner-less bench (scope single, e.g. the Monte Carlo at tt_mm) is read for the tt pairs.
 set pairs {
-    chain_current_xcheck_pct ci relpct {tb_chain_op chain_current} {tb_chain_iq chain_current_tran}
-        {mean I(VDD) of the settling transient of the I/Q bench's I deck (pass 1, last 1 us), against the .op}
-    iip3_xcheck_db ci absdiff {tb_chain_iip3 iip3_oob} {tb_fe_iip3 fe_iip3_200m_dbm}
-        {front end alone, four-level two-tone bench into the TIA stand-in (tb_fe_iip3), against the chain's two-level static-LO form}
-    tia_lg_i_xcheck_db ci absdiff {tb_tia_loop tia_lg_2m_i} {tb_chain_loop tia_lg_2m_chain_i}
-        {I loop gain of the block bench (ideal stand-ins around the TIA) against the loop in place (Tian probe in the chain)}
-    tia_lg_q_xcheck_db ci absdiff {tb_tia_loop tia_lg_2m_q} {tb_chain_loop tia_lg_2m_chain_q}
-        {Q loop gain, block bench against the loop in place}
-    ref_current_xcheck_pct tt relpct {tb_bgr_temp ivdd_25c_uA} {tb_bgr_mc bgr_mc_ivdd_mean_uA}
-        {reference supply current at 25 C of the temperature sweep against the Monte Carlo mean at 27 C (tt_mm, 30 seeds)}
+    chain_current_xcheck_pct ci relpct  {tb_chain_op chain_current}   {tb_chain_iq chain_current_tran}
+    iip3_xcheck_db           ci absdiff {tb_chain_iip3 iip3_oob}      {tb_fe_iip3 fe_iip3_200m_dbm}
+    tia_lg_i_xcheck_db       ci absdiff {tb_tia_loop tia_lg_2m_i}     {tb_chain_loop tia_lg_2m_chain_i}
+    tia_lg_q_xcheck_db       ci absdiff {tb_tia_loop tia_lg_2m_q}     {tb_chain_loop tia_lg_2m_chain_q}
+    ref_current_xcheck_pct   tt relpct  {tb_bgr_temp ivdd_25c_uA}     {tb_bgr_mc bgr_mc_ivdd_mean_uA}
 }
 proc val {by bench key corner} {
     if {![dict exists $by $bench]} { return missing }
@@ -42,7 +37,7 @@ set by [spec::load_dir $meas]
 foreach {set cs bench} [list ci [corners::names ci] xcheck tt tt_1v80_27 xcheck_tt] {
     foreach c $cs {
         set out "bench $bench\ncorner $c[expr {$set eq "tt" ? "\nscope single" : ""}]\n# second methods: check/xcheck.tcl"
-        foreach {k where kind a b what} $pairs {
+        foreach {k where kind a b} $pairs {
             if {$where ne $set} continue
             set va [val $by {*}$a $c]; set vb [val $by {*}$b $c]
             set x [agree $kind $va $vb]
