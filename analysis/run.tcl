@@ -1,7 +1,7 @@
 # Hand analysis of the SKY130 port: prints each derivation and writes build/analysis/results.tcl.
 # usage: tclsh analysis/run.tcl ?params.tcl?
 set here [file dirname [file normalize [info script]]]
-foreach f {lnta headroom ai tia budget} { source [file join $here $f.tcl] }
+foreach f {lnta headroom ai tia budget cmloop} { source [file join $here $f.tcl] }
 source [expr {[llength $argv] ? [lindex $argv 0] : [file join $here params.tcl]}]
 dict with P {}
 set pi [expr {acos(-1)}]
@@ -133,6 +133,9 @@ set iip3 [budget::iip3_dbm [expr {$g1n+$g1p}] [expr {$g3n+$g3p}] $xcpl_a $balun_
 puts [format "  IIP3 (LNTA devices only, out of band): g1 %.2f+%.2f mS, g3 %.3g%+.3g A/V3 -> %.1f dBm (limit 0); the AI term of eq. (6) is reduced by the cross-coupling" \
           [expr {$g1n*1e3}] [expr {$g1p*1e3}] $g3n $g3p $iip3]
 dict set R budget [dict create i_chain_mA [expr {$itot*1e3}] chi $chi gain_db $g nf_db [dict get $nfr nf] iip3_dbm $iip3 x_uA [expr {$x*1e6}]]
+
+rule "7. CM loops of the TIAs in the chain: start-up slew and phase margin (analysis/cmloop.tcl)"
+dict set R cmloop [cmloop::run]
 
 rule "Summary"
 foreach {k v} [list "chain current (mA)" [dict get $R budget i_chain_mA] chi $chi "gain (dB)" $g "NF (dB)" [dict get $nfr nf] \

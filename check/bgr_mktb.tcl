@@ -1,4 +1,4 @@
-# Writes the bandgap benches xschem/tb_bgr_{temp,line,startup,psrr,loop,mc}.sch: DUT, ideal supply and bench loads, ngspice .control.
+# Writes the bandgap benches xschem/tb_bgr_{temp,line,startup,vmin,psrr,loop,mc}.sch: DUT, ideal supply and bench loads, ngspice .control.
 # Each bench .include's corner.spice (written by check/bgr_run.tcl per run: models, TC wrapper, .param vdd_c/temp_c/...).
 set root [file normalize [file join [file dirname [info script]] ..]]
 set nodesets ".nodeset v(x1.va)=0.7 v(x1.vb)=0.7 v(x1.pg)=0.7 v(x1.o1)=0.63 v(x1.d1)=0.63 v(x1.ts)=1.3 v(vbg)=0.6 v(vcm1)=0.9 v(x1.ta)=0.26 v(x1.tb)=0.26 v(x1.ve2)=0.65 v(x1.su)=0"
@@ -107,6 +107,80 @@ foreach tr 1e-6 1e-5 1e-4 1e-3
   wrdata startup_\$tr v(vdd) v(vbg)
   echo MEAS ramp_done \$tr
   destroy all
+end
+.endc"
+# --- start-up threshold (issue 14), from all nodes at 0 V. (b) VDD ramps 0 -> vdd_c (list replaced by bgr_run -vramps),
+# waveforms written per ramp; (a) when vmin_bis_cs: VDD ramped in vtra_cs to a level and held vthold_cs, the level bisected
+# vnbis_cs times in vlo_cs..vhi_cs after both ends are run; started = VBG within vband_cs of its 1.8 V operating value and the
+# six output currents within iband_cs of theirs, at the end of the hold (the 1.8 V point: vhi_cs, the bracket's top). Ramp max
+# step tr/100, at most 0.2 us but at least tr/1000 and 10 ns. Every number comes from bgr_run's corner.spice.
+set judge "    let ne = length(time) - 1\n    let ok = 1\n"
+set refs ""
+foreach {k e b} {vv v(vbg) vband_cs n1 -i(vin1) iband_cs n2 -i(vin2) iband_cs n3 -i(vin3) iband_cs n4 -i(vin4) iband_cs p1 i(vip1) iband_cs p2 i(vip2) iband_cs} {
+    append judge "    let x$k = $e\n    let ok = ok and abs(x$k\[ne\]/\$r_$k - 1) le $b\n"
+    append refs "let x$k = $e\nset r_$k = \"\$&x$k\"\n"
+}
+bench tb_bgr_vmin "Start-up threshold from all nodes at 0 V: VDD ramps 0 -> vdd_c, 1 us .. 100 ms; lowest level that starts (ramp and hold, bisection)" {pwl(0 0 'tr_c' 'vlev_c')} "$head$ic\n.param vlev_c=vdd_c\n.control
+dc vdd \$&vhi_cs \$&vhi_cs 0.1
+${refs}echo MEAS ref18 \$r_vv \$r_n1 \$r_n2 \$r_n3 \$r_n4 \$r_p1 \$r_p2
+dc vdd \$&vdd_cs \$&vdd_cs 0.1
+$dump  echo MEAS refop \$&vv \$&n1 \$&n2 \$&n3 \$&n4 \$&p1 \$&p2
+destroy all
+foreach tr 1e-6 1e-5 1e-4 1e-3 1e-2 1e-1
+  alterparam tr_c=\$tr
+  reset
+  let tstop = \$tr + vrhold_cs
+  let tmax = \$tr/100
+  if tmax gt 0.2e-6
+    let tmax = 0.2e-6
+  end
+  if tmax lt \$tr/1000
+    let tmax = \$tr/1000
+  end
+  if tmax lt 10e-9
+    let tmax = 10e-9
+  end
+  tran 10n \$&tstop 0 \$&tmax uic
+$dump  wrdata vmin_ramp_\$tr v(vdd) vv n1 n2 n3 n4 p1 p2
+  echo MEAS ramp_done \$tr
+  destroy all
+end
+let nrun = vnbis_cs + 2
+set nrun = \"\$&nrun\"
+if vmin_bis_cs
+  alterparam tr_c=\$&vtra_cs
+  set lo = \"\$&vlo_cs\"
+  set hi = \"\$&vhi_cs\"
+  set k = 0
+  repeat \$nrun
+    let vm = (\$lo + \$hi)/2
+    if \$k eq 0
+      let vm = \$lo
+    end
+    if \$k eq 1
+      let vm = \$hi
+    end
+    set lev = \"\$&vm\"
+    alterparam vlev_c=\$lev
+    reset
+    tran 10n \$&vthold_cs 0 \$&vtmax_cs uic
+${judge}    let ev = xvv\[ne\]
+    let en = xn1\[ne\]
+    let ep = xp1\[ne\]
+    echo MEAST \$k \$lev \$&ok \$&ev \$&en \$&ep
+    if \$k ge 2
+      if ok
+        set hi = \"\$lev\"
+      else
+        set lo = \"\$lev\"
+      end
+    end
+    let kk = \$k + 1
+    set k = \"\$&kk\"
+    destroy all
+  end
+  echo MEAS vstart \$hi
+  echo MEAS vstart_lo \$lo
 end
 .endc"
 # --- PSRR: AC on VDD at the DC point of the corner

@@ -1,12 +1,12 @@
 # Runs the bandgap benches (tb_bgr_*) at a corner set, pre- or post-layout, and writes build/meas[_post]/<bench>__<corner>.meas.
-# usage: tclsh check/bgr_run.tcl ?-set ci|bgr45|mc? ?-benches {temp line startup psrr loop mc}? ?-post 0|1? ?-meas DIR? ?-nmc ci|full? ?-ramps {1e-6 ..}?
+# usage: tclsh check/bgr_run.tcl ?-set ci|bgr45|pvt45|mc? ?-benches {temp line startup vmin psrr loop mc}? ?-post 0|1? ?-meas DIR? ?-nmc ci|full? ?-ramps {1e-6 ..}? ?-vramps {1e-3 ..}?
 source [file join [file dirname [info script]] ngspice.tcl]
 source [file join [file dirname [info script]] corners.tcl]
 source [file join [file dirname [info script]] spec.tcl]
 foreach {k row} {vbg_lo bgr_vbg_lo vbg_hi bgr_vbg_hi vb_lo bgr_vb_lo vb_hi bgr_vb_hi} { set lim($k) [spec::limit $row] }
 source [file join [file dirname [info script]] reports.tcl]
 set root [file normalize [file join [file dirname [info script]] ..]]
-array set opt {-nmc ci -set ci -benches {temp line startup psrr loop} -post 0 -meas "" -ramps {1e-6 1e-5 1e-4 1e-3}}
+array set opt {-nmc ci -set ci -benches {temp line startup psrr loop} -post 0 -meas "" -ramps {1e-6 1e-5 1e-4 1e-3} -vramps {1e-6 1e-5 1e-4 1e-3 1e-2 1e-1}}
 array set opt $argv
 # Monte Carlo seed count: ci (corners::mc_ci, the brief's 30) or full (corners::mc_full, make mc); no count is written elsewhere
 set opt(-nmc) [corners::nmc $opt(-nmc)]
@@ -117,7 +117,19 @@ proc bench_deck {net tb nd post {pexf ""}} {
     if {$tb eq "tb_bgr_loop"} { set net [loop_probe $net $post $pexf] }
     # start-up ramps (-ramps: a subset of the bench's 1 us .. 1 ms list, e.g. the CI post-layout form without the 1 ms ramp)
     if {$tb eq "tb_bgr_startup" && [regsub -line {^foreach tr 1e-6 1e-5 1e-4 1e-3$} $net "foreach tr $::opt(-ramps)" net] != 1} { error "startup bench: ramp list not found" }
+    if {$tb eq "tb_bgr_vmin" && [regsub -line {^foreach tr 1e-6 1e-5 1e-4 1e-3 1e-2 1e-1$} $net "foreach tr $::opt(-vramps)" net] != 1} { error "vmin bench: ramp list not found" }
     return [add_clamps $net]
+}
+# start-up threshold bench (tb_bgr_vmin, issue 14; doc/bgr.md): (a) lowest start VDD by bisection, VDD ramped 0 -> level in vtra
+# and held vthold (max step vtmax: 2 us gave the same levels), both ends vlo, vhi run first, then vnbis halvings (0.8 V / 2^8 = 3.1 mV); run once per
+# process x temperature of the set (the first corner of each: vmin_bis), the other corners take its figure. (b) ramps -vramps
+# 0 -> the corner's VDD, each held vrhold after its end. Started: VBG within vband of its operating value (1.8 V for (a), the
+# corner's VDD for (b)) and the six output currents within iband of theirs. The 2 ms hold: near the threshold the starved opamp
+# tail slews the compensation node slowly (1.35 V at fs -40 C: ~0.7 ms); the 100 ms ramp (1.8 V / 100 ms = 18 mV/ms) is the
+# quasi-static second method (the VDD where the (a) criterion holds for good on the slowest ramp).
+set vmin {vlo_cs 1.0 vhi_cs 1.8 vnbis_cs 8 vtra_cs 1e-6 vthold_cs 2e-3 vtmax_cs 10e-6 vrhold_cs 100e-6 vband_cs 0.01 iband_cs 0.1}
+proc vmin_bis_corner {set p t} {
+    foreach c [cornerlist $set] { if {[lindex $c 1] eq $p && [lindex $c 3] == $t} { return [lindex $c 0] } }
 }
 set R $::env(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 set post $opt(-post)
@@ -152,8 +164,13 @@ foreach b $opt(-benches) {
         set net [dict get $decks $pexf]
         set d [file join $nd $cn]
         file mkdir $d
+        # no waveform or table of an earlier run is read as this run's
+        file delete {*}[glob -nocomplain -directory $d vmin_ramp_* bisection.txt]
         set f [open $d/corner.spice w]
         puts $f "* corner $cn\n$wrap.model dclamp d is=1e-15 n=1\n.lib $ngs::lib $p\n.param vdd_c=$v temp_c=$t tr_c=1e-6\n.csparam vdd_cs=$v nmc_cs=$opt(-nmc)\n.temp $t"
+        if {$tb eq "tb_bgr_vmin"} {
+            puts $f ".csparam vmin_bis_cs=[expr {[vmin_bis_corner $opt(-set) $p $t] eq $cn}] [join [lmap {k x} $vmin {list $k=$x}]]"
+        }
         close $f
         set f [open $d/$tb.spice w]; puts -nonewline $f $net; close $f
         lappend jobs [list $tb/$cn $d $tb.spice]
@@ -171,6 +188,37 @@ proc logvals {file} {
         if {[regexp {^MCS (.*)$} $line -> r]} { lappend rows $r }
     }
     return [list $m $rows]
+}
+# the values of a "MEAS key v1 v2 ..." line of an ngspice log (empty if none)
+proc vmin_line {log key} {
+    if {[catch {open $log} f]} { return {} }
+    set txt [read $f]; close $f
+    if {![regexp -line "^MEAS $key (.*)\$" $txt -> r]} { return {} }
+    return [lmap x $r { expr {[string is double -strict $x] ? $x : [continue]} }]
+}
+# one ramp of tb_bgr_vmin (wrdata: t vdd t vbg t in1..in4 t ip1 ip2): {started von}. started: VBG within vband of the corner's
+# operating value rop and every output current within iband of its value, at the end; von: VDD at the first point after the
+# last one that fails the same test against the 1.8 V point r18 ("none" if the last point fails it)
+proc vmin_ramp {fn rop r18} {
+    set vb [dict get $::vmin vband_cs]; set ib [dict get $::vmin iband_cs]
+    set f [open $fn]; set lastbad 1; set von none; set row {}
+    while {[gets $f line] >= 0} {
+        set row [lmap {- y} $line {set y}]
+        if {[llength $row] != 8 || ![string is double -strict [lindex $row 0]]} continue
+        set ok [vmin_in $row $r18 $vb $ib]
+        if {$ok && $lastbad} { set von [format %.4f [lindex $row 0]] }
+        if {!$ok} { set von none }
+        set lastbad [expr {!$ok}]
+    }
+    close $f
+    if {[llength $row] != 8} { return {0 none} }
+    list [vmin_in $row $rop $vb $ib] $von
+}
+proc vmin_in {row ref vb ib} {
+    foreach x [lrange $row 1 end] r $ref band [list $vb $ib $ib $ib $ib $ib $ib] {
+        if {$r == 0 || abs($x/$r - 1) > $band} { return 0 }
+    }
+    return 1
 }
 proc wmeas {dir bench corner lines {scope ""}} {
     set f [open [file join $dir ${bench}__$corner.meas] w]
@@ -264,6 +312,34 @@ foreach j $jobs {
             foreach k {bgr_pm ugf_hz lg_dc_db ph_dc_deg} { set lv($k) [if {$okop && [dict exists $m $k]} { dict get $m $k } else { list nan }] }
             lappend out bgr_pm [f2 $lv(bgr_pm)] bgr_ugf_khz [f2 $lv(ugf_hz) 1e-3] \
                 bgr_lg_dc_db [f2 $lv(lg_dc_db)] bgr_ph_dc_deg [f2 $lv(ph_dc_deg) 1.0 1]
+        }
+        tb_bgr_vmin {
+            # (b) each ramp: started at its end (against the corner's operating point), and the VDD from which the (a)
+            # criterion (against the 1.8 V point) held for good; the slowest ramp of the list gives the quasi-static figure
+            set r18 [vmin_line $d/[file rootname $deck].log ref18]; set rop [vmin_line $d/[file rootname $deck].log refop]
+            set okref [expr {[llength $r18] == 7 && [llength $rop] == 7 && [spec::ok [lindex $r18 0] bgr_vbg_lo bgr_vbg_hi] && [spec::ok [lindex $rop 0] bgr_vbg_lo bgr_vbg_hi]}]
+            set rs 0; set all 1; set von missing
+            foreach tr [lsort -real $opt(-vramps)] {
+                set fn $d/vmin_ramp_$tr
+                if {!$okref || ![file exists $fn]} { set all 0; set von missing; lappend out ramp_$tr missing; continue }
+                lassign [vmin_ramp $fn $rop $r18] st von
+                lappend out ramp_$tr [expr {$st ? "started" : "stuck"}] ramp_${tr}_von $von
+                if {$st && $all} { set rs $tr } else { set all 0 }
+            }
+            # (a) the bisection of this corner's process x temperature (run in corner vstart_run of the set)
+            set bc [vmin_bis_corner $opt(-set) [lindex $c 1] [lindex $c 3]]
+            set blog [file join [file dirname $d] $bc [file rootname $deck].log]
+            if {[catch {logvals $blog} blv]} { set blv {{} {}} }
+            lassign $blv bm brows
+            set nb [dict get $vmin vnbis_cs]
+            set vs [expr {[dict exists $bm vstart] ? [dict get $bm vstart] : "missing"}]
+            # both bracket ends as expected (lo does not start, hi does) and every halving run, else the figure is void
+            if {!$okref || [llength $brows] != $nb + 2 || [lindex $brows 0 2] != 0 || [lindex $brows 1 2] != 1} { set vs bracket_failed }
+            set xc [expr {[string is double -strict $vs] && [string is double -strict $von] ? [format %.1f [expr {1e3*abs($vs - $von)}]] : "missing"}]
+            set out [linsert $out 0 bgr_vstart $vs bgr_vstart_qs $von bgr_vstart_xcheck_mv $xc bgr_ramp_start_ms [format %g [expr {$rs * 1e3}]] \
+                         vstart_lo [expr {[dict exists $bm vstart_lo] ? [dict get $bm vstart_lo] : "missing"}] vstart_run $bc \
+                         vbg_1v8 [lindex $r18 0] vbg_op [lindex $rop 0]]
+            if {$bc eq $cn} { set f [open $d/bisection.txt w]; puts $f "# k level started vbg in1 ip1"; puts $f [join $brows \n]; close $f }
         }
         tb_bgr_psrr {
             lappend out psrr_dc_db [format %.2f [num [dict get $m psrr_dc_db]]] psrr_1meg_db [format %.2f [num [dict get $m psrr_1meg_db]]]

@@ -64,28 +64,14 @@ proc pathvals {g} {
 }
 proc passok {g} { dict get [pathvals $g] op_ok }
 proc validop {vals} { expr {[dict exists $vals op_ok] && [dict get $vals op_ok] == 1 && [driftok $vals]} }
-# Seed: the chain's op at tt_1v80_27 (tb_chain_op), whose node voltages become nodesets (ns.inc) for every other
-# corner and bench (continuation from a known sane state: plain .op from the nominal nodesets fails at ff_1v98_m40).
-proc seed {} {
-    global root net
-    set d [file join $root build chain seed]
-    file mkdir $d
-    cd [file join $root xschem]
-    exec xschem -n -s -q -x -r --rcfile $::env(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc --tcl {set bespice_listen_port {}} \
-        -o $net -N tb_chain_op.spice [file join $root xschem tb_chain_op.sch] 2>@1
-    file copy -force [file join $net tb_chain_op.spice] $d
-    set f [open [file join $d corner.inc] w]; puts $f ".lib $ngs::lib tt\n.param vdd=1.8 form=0\n.temp 27"; close $f
-    foreach old [glob -nocomplain -directory $d *.txt] { file delete $old }
-    puts "chain_run: seed op at tt_1v80_27"
-    ngs::run [list [list seed $d tb_chain_op.spice]]
-    set ok 0; set ns {}
-    if {[file exists [file join $d result.txt]]} {
-        set f [open [file join $d result.txt]]; set ok [regexp {op_ok 1} [read $f]]; close $f
-    }
-    if {$ok && [file exists [file join $d ic.txt]]} { set ns [ic2ns [file join $d ic.txt]] }
-    puts "chain_run: seed [expr {$ok ? "ok" : "FAILED (no nodesets)"}]"
-    set ::seed_ok $ok
-    return $ns
+# The op of a corner (issue 14): the final state of its power-up (check/chain_powerup.tcl: the tile ramped from 0 V,
+# the first physical and settled form), as a dict {v(node) value}; empty when the corner has no power-up op.
+proc puop {name} {
+    set d [dict create]
+    if {[catch {open [file join $::root build chain tb_chain_powerup $name op.txt]} f]} { return $d }
+    foreach l [split [read $f] \n] { if {[llength $l] == 2 && [string match v(* [lindex $l 0]]} { dict set d {*}$l } }
+    close $f
+    return $d
 }
 # the ngspice netlist of a bench (xschem), as text
 proc netlist {bench} {
@@ -101,15 +87,10 @@ proc netlist {bench} {
 # quiet and kick transient writes 1664 at the CI corners; its gmin 1e-10 variant at tt crawls at 2.82 us (~0.2 s per
 # point; it used to wait out a 300 s timeout): a limit of 2000 stopped it 153 s after its start, 4000 after 559 s.
 dict set ngs::limits tranpoints 3000
-# the I/Q, MC and gain decks start from the tt chain op when chain-op ran (as in make test): no seed run needed
+# nodesets of the decks that are not pinned (the gain transient's gate drivers; a pass-1 op form): the tt chain op, when
+# chain-op ran (every bench of a corner starts from that corner's own op: tb_chain_op pinned at its power-up)
 set tticf [file join $root build chain tb_chain_op tt_1v80_27 ic.txt]
-if {[llength [lsearch -all -inline -not -exact $benches tb_chain_op]] == [llength $benches] && [file exists $tticf]
-    && [validop [readvals [file dirname $tticf]]]} {
-    puts "chain_run: nodesets from the tt chain op"
-    set nsets [ic2ns $tticf]
-} else {
-    set nsets [seed]
-}
+set nsets [expr {[file exists $tticf] && [validop [readvals [file dirname $tticf]]] ? [ic2ns $tticf] : ""}]
 # the IIP3 window (20-30 ns at 4 ps) writes about 2500 points; the LO-running transient is long by nature (doc/chain.md):
 # its 0.8-1.2 us window writes ~1e5 points (the LO's edges alone give 103681 at 5 ps)
 if {"tb_chain_iip3" in $benches} { dict set ngs::limits tranpoints 10000 }
@@ -172,10 +153,41 @@ echo \"level_dbm $lv\" >> result.txt
 # probes both TIAs: the on path's figures are the keys (tia_*_chain_<x>), the other's, whose switches are open, are
 # reported as tia_*_chain_<x>_off. The pin currents of each deck's op must stay <= pin_max_na, as in tb_chain_iq.
 set loop_sweep "dec 40 10k 10G"
+# The CM loops in place (issue 14; info): each OTA's CMFB2 input gate (cmref, driven by CMFB1's output and its ~20 /
+# 60 pF) moved to a node cmrefb behind a series source VCMP (ac 0 until used). Voltage injection there is the loop gain
+# (Middlebrook's voltage run alone: the load is a gate, far above the source impedance of the loaded cmref node):
+# T = -v(cmref)/v(cmrefb); crossover and phase margin as the Tian rows (the ac runs re-solve the same pinned op).
+proc cmprobe {deck x} {
+    set line "XC2 VDD VSS outp outn cmref ibias cm2 cmfb2_$x"
+    set s [string first ".subckt ota_$x " $deck]; set e [string first ".ends" $deck $s]; set r [string first $line $deck $s]
+    if {$s < 0 || $r < 0 || $r > $e} { puts "chain_run: ota_$x has no line '$line'"; exit 1 }
+    set new "XC2 VDD VSS outp outn cmrefb ibias cm2 cmfb2_$x\n* CM loop probe (bench-only copy of the cell, check/chain_run.tcl cmprobe)\nVCMP cmrefb cmref dc 0 ac 0"
+    return "[string range $deck 0 $r-1]$new[string range $deck [expr {$r + [string length $line]}] end]"
+}
+proc cmctl {x} {
+    set p xc.xt$x.xa
+    return "* CM loop ($x): series voltage injection at CMFB2's gate
+alter @v.$p.vcmp\[acmag\] = 1
+ac dec 40 100 1G
+let tcm = -v($p.cmref)/v($p.cmrefb)
+let tcdb = db(tcm)
+let tcph = 180/pi*cph(tcm)
+meas ac cmlg find tcdb at=1e3
+meas ac cmfc when tcdb=0 fall=last
+meas ac cmph find tcph when tcdb=0 fall=last
+let cmpm = 180 + cmph
+echo \"cm_lg_1k_$x \$&cmlg\" >> result.txt
+echo \"cm_fc_$x \$&cmfc\" >> result.txt
+echo \"cm_pm_$x \$&cmpm\" >> result.txt
+wrdata cmloop_$x.txt tcdb tcph
+alter @v.$p.vcmp\[acmag\] = 0
+"
+}
 proc loopdeck {deck} {
     global loop_sweep
     set rl "XR xp xn gp gn outp outn VSS tia_rauch"
     set deck [tian::probecell [tian::probecell $deck tia_i $rl] tia_q $rl]
+    set deck [cmprobe [cmprobe $deck i] q]
     set c0 [string first .control $deck]; set c1 [string first "* pass1-end" $deck $c0]
     if {$c1 < 0} { puts "chain_run: tb_chain_iq has no pass1-end marker"; exit 1 }
     # the deck's own op check (pinned: the first try passes) and op.raw; then the RF source off and the probes
@@ -184,6 +196,7 @@ proc loopdeck {deck} {
         set p xc.xt$x
         append ctl [tian::ctl [dict create vtp @v.$p.vtp vtn @v.$p.vtn itp @i.$p.itp itn @i.$p.itn bp i(v.$p.vtp) bn i(v.$p.vtn) \
             op out${x}p on out${x}n fp $p.fbp fn $p.fbn key ${x}_t sweep $loop_sweep]]
+        append ctl [cmctl $x]
     }
     # the ac runs re-solve the op (held by the pins): stage-1 VDS of both opamps before and after them must agree (sum of
     # the two changes, uV; kept in ngspice variables, since a vector belongs to its analysis plot)
@@ -230,6 +243,7 @@ proc loopvals {g on} {
         if {$x eq $on} {
             foreach k {gm1 gds1 vds1} { dict set out ${k}_$x [expr {[dict exists $v ${k}_$x] ? [dict get $v ${k}_$x] : "missing"}] }
         }
+        foreach k {lg_1k fc pm} { dict set out tia_cm_${k}_chain_$x$sfx [expr {[dict exists $v cm_${k}_$x] ? [dict get $v cm_${k}_$x] : "missing"}] }
         lassign [tian::extra [file join $g loop_${x}_t.txt]] gm phmin
         dict set out tia_gm_chain_$x$sfx $gm
         dict set out tia_phmin_chain_$x$sfx $phmin
@@ -259,9 +273,9 @@ proc mcjobs {d deck c} {
     global root nmc mc_batch mcbatch
     lassign $c name proc vdd temp
     file mkdir $d
-    # the start op of pass 1: the tt chain op (checked for drift and CM ringing), else the seed run's (the same deck)
+    # the start op of pass 1: the tt chain op (its power-up's, checked for drift and CM ringing)
     set src ""
-    foreach s [list [file join $root build chain tb_chain_op tt_1v80_27] [file join $root build chain seed]] {
+    foreach s [list [file join $root build chain tb_chain_op tt_1v80_27]] {
         if {[p1ok $s] && [validop [readvals $s]]} { set src $s; break }
     }
     if {$src eq ""} { puts "chain_run: no valid tt chain op to start the Monte Carlo from (run make chain-op first)"; exit 1 }
@@ -319,7 +333,7 @@ proc mcpass2 {key g} {
     }
     set f [open [file join $g tb_chain_iq_mc.spice] w]; puts $f "$pre$ctl.endc$post"; close $f
 }
-set jobs {}; set g10jobs {}; set fromseed {}
+set jobs {}
 foreach bench $benches {
     # the Monte Carlo of the I/Q error runs the static I/Q bench itself, seeds in batches (mcjobs)
     set deck [netlist [expr {$bench in {tb_chain_iq_mc tb_chain_iip3 tb_chain_loop} ? "tb_chain_iq" : $bench}]]
@@ -344,10 +358,10 @@ foreach bench $benches {
         set f [open [file join $d $bench.spice] w]; puts $f $deck; close $f
         set f [open [file join $d corner.inc] w]
         puts $f "* corner $name, form $form\n.lib $ngs::lib $proc\n.param vdd=$vdd form=[expr {$form eq "full"}] nmc=$nmc\n.temp $temp"
-        if {$name ne "tt_1v80_27" || $bench ne "tb_chain_op"} { puts $f "* nodesets from the tt seed op\n$nsets" }
+        if {$bench ne "tb_chain_op"} { puts $f "* nodesets from the tt chain op\n$nsets" }
         close $f
         # the I/Q benches: one deck per path (iqi = 1: I+ on, 0: Q+ on), combined after the run; the first-pass op starts
-        # from this corner's valid chain op when chain-op ran before (make chain-iq runs it first), else the tt seed's
+        # from this corner's valid chain op when chain-op ran before (make chain-iq runs it first), else the tt one's
         if {$bench eq "tb_chain_iq"} {
             set ns $nsets
             set icf [file join $root build chain tb_chain_op $name ic.txt]
@@ -366,23 +380,17 @@ foreach bench $benches {
             }
             continue
         }
-        # the op bench at tt is the seed run itself (same netlist, corner and no nodesets): its results, valid or not, are
-        # taken over instead of running it again (figures identical: the same deck)
-        if {$bench eq "tb_chain_op" && $name eq "tt_1v80_27" && [info exists ::seed_ok]} {
-            set sd [file join $root build chain seed]
-            foreach fn {result.txt ic.txt op.raw tb_chain_op.log} { if {[file exists [file join $sd $fn]]} { file copy -force [file join $sd $fn] $d } }
-            puts "chain_run: $bench/$name from the seed run"
-            lappend fromseed $bench/$name
+        # the op bench: every node held at the corner's power-up op by a switch that opens at t = 0 (the op is then that
+        # state, the pin currents tell how far it is from a DC solution, and the quiet and kick transient runs free)
+        if {$bench eq "tb_chain_op"} {
+            set op [puop $name]
+            set f [open [file join $d corner.inc] a]; puts $f ".include spins.inc"; close $f
+            set f [open [file join $d spins.inc] w]
+            puts $f [expr {[dict size $op] ? "* op from the power-up (build/chain/tb_chain_powerup/$name/op.txt)\n[pins $op 1 {} 0n]" : "* NO POWER-UP OP at $name: run make chain-powerup first"}]
+            close $f
+            if {![dict size $op]} { puts "chain_run: $bench/$name: no power-up op (check/chain_powerup.tcl)" }
         }
         lappend jobs [list $bench/$name $d $bench.spice]
-        # the op bench has a second variant with gmin 1e-10 S per junction (100 pA at 1 V against uA branch currents):
-        # where Newton from the nodesets fails with the default 1e-12 (seen at ss_1v62_125) it often converges. It runs
-        # only where the default variant gave no valid op (sane, stationary), which is used whenever it does.
-        if {$bench eq "tb_chain_op"} {
-            set f [open [file join $d corner.inc]]; set ci [read $f]; close $f
-            set g [variant $d g10 $bench.spice "$ci\n.option gmin=1e-10"]
-            lappend g10jobs [list $bench/$name/g10 $g $bench.spice]
-        }
     }
 }
 # Two-pass operating point for the small-signal benches (why: check/chain_tb.tcl, "One operating point for every
@@ -467,17 +475,9 @@ if {[llength $p1jobs]} {
     }
     foreach j $jobs { if {[dict exists $mcbatch [lindex $j 0]]} { mcpass2 {*}[lrange $j 0 1] } }
 }
-puts "chain_run: [expr {[llength $jobs] - [llength $fromseed]}] run(s), form $form, NGSPICE_JOBS=[ngs::jobs]"
+puts "chain_run: [llength $jobs] run(s), form $form, NGSPICE_JOBS=[ngs::jobs]"
 set t0 [clock milliseconds]
-# (a job whose results the seed run gave is not run again; it is read below like the others)
-set torun [lmap j $jobs { expr {[lindex $j 0] in $fromseed ? [continue] : $j} }]
-if {[llength $torun]} { ngs::run $torun }
-# the gmin variants of the op bench where the default variant gave no valid op
-set g10run [lmap j $g10jobs { expr {[validop [readvals [file dirname [lindex $j 1]]]] ? [continue] : $j} }]
-if {[llength $g10run]} {
-    puts "chain_run: gmin 1e-10 variant at [llength $g10run] corner(s) without a valid default op"
-    ngs::run $g10run
-}
+if {[llength $jobs]} { ngs::run $jobs }
 # Where the pinned op is not a solution (pin currents over the limit: an op-form pass 1 that was ngspice's transient-op
 # snapshot, or the other path's op), settle from it (settlejob) and run pass 2 again; the pin currents decide as before.
 set stjobs {}
@@ -599,11 +599,12 @@ foreach j $jobs {
         if {$bench eq "tb_chain_gain"} { set vals [pathvals $d] }
     }
     if {$bench eq "tb_chain_op"} {
-        dict set vals op_gmin 1e-12
-        if {![validop $vals] && [validop [readvals [file join $d g10]]]} {
-            set vals [readvals [file join $d g10]]; dict set vals op_gmin 1e-10
-            foreach fn {result.txt ic.txt op.raw} { if {[file exists [file join $d g10 $fn]]} { file copy -force [file join $d g10 $fn] $d } }
-        }
+        # pinned at the power-up op: valid only with one (op_from names the power-up form) and pin currents within
+        # pin_max_na (the power-up's final state is a DC solution of the circuit)
+        set pm [pinmax [rawop [file join $d op.raw]]]
+        dict set vals pin_max_na [format %.3g $pm]
+        set f [open [file join $d spins.inc]]; set hasop [regexp {^\* op from the power-up} [read $f]]; close $f
+        if {!$hasop || $pm < 0 || $pm > $::pin_max_na} { dict set vals op_ok 0; puts "  $key: op not held (power-up op: $hasop, largest pin current $pm nA)" }
     }
     if {[info commands chainpost::$bench] ne ""} { set vals [dict merge $vals [chainpost::$bench $d]] }
     set missing {}

@@ -22,7 +22,7 @@ proc symsub {sym name portnets} {
 # and a small OTA drives the sink (source) gate so the replica's source node sits 0.4 V above VSS (NMOS; round 4, for
 # a low-gm long sink, doc/frontend.md) or 0.2 V below VDD (PMOS), as in the cell.
 # CMFB1 target of the stacked I first stage: vref1_i = 0.645 VDD (d1 = VDD - 0.23..0.28 V), so the NMOS AI drain keeps
-# the stack's headroom at every supply. Q: vref1_q = 0.511 VDD (0.92 V at 1.8 V: d1 = vref1 x 7/15 = 0.43 V) from its
+# the stack's headroom at every supply. Q: vref1_q = 0.395 VDD (0.71 V at 1.8 V: d1 = vref1 x 7/15 = 0.33 V) from its
 # own string, sized with tia_q's CMFB1 input divider (387 kohm to VSS) as its load.
 sch::new
 foreach {n d} {VDD inout VSS inout iref_n inout iref_p inout vbn out vbp out vbsn out vbsp out vref1_i out vref1_q out} { sch::port $n $d }
@@ -68,10 +68,14 @@ sch::mim CP 20 20 1 vbsp VDD
 # string of ~400 kohm (tia_i's vref1 is a gate: no load).
 sch::res RV1 0p35 19.3 1 VDD vref1_i VSS
 sch::res RV2 0p35 35.0 1 vref1_i VSS VSS
-# CMFB1 target of the Q path: 221 k over 576 k || 387 k (tia_q's cmfb1_q divider vref1 -> vr -> VSS) = 0.511 VDD.
+# CMFB1 target of the Q path: 354 k over 576 k || 387 k (tia_q's cmfb1_q divider vref1 -> vr -> VSS) = 0.395 VDD, so
+# d1_Q = 0.184 VDD (0.30 / 0.33 / 0.37 V at 1.62 / 1.8 / 1.98 V). The PMOS AI above d1_Q has its gate at VSS, so its
+# source sits at its VSG whatever VDD is, and its VDS = VSG - d1_Q shrinks as d1_Q rises with VDD: at 0.511 VDD
+# (d1_Q 0.47 V at 1.98 V) it left saturation hot with a fast PMOS (|VDS| - Vdsat -43 mV, fs_1v98_125). Issue 14: 0.18 VDD
+# gives it ~0.1 V more there (stack_margin, 50 mV at every PVT point); the Q pair below keeps VDS = d1_Q >= 0.3 V.
 # (Not the bandgap's vref_cm1: that node is the start-up circuit's sense node, and the 387 k load held it low, so the
 # start-up never released and the reference ran at VBG 1.5 V in the chain.)
-sch::res RQ1 0p35 30.0 1 VDD vref1_q VSS
+sch::res RQ1 0p35 48.0 1 VDD vref1_q VSS
 sch::res RQ2 0p35 78.0 1 vref1_q VSS VSS
 sch::save $xs/chain_bias.sch
 sch::symbol $xs/chain_bias.sym chain_bias $sch::pins

@@ -134,6 +134,46 @@ VRF rfs 0 0
 [kickctl]
 .endc"
 
+# Power-up (issue 14; doc/chain.md "Power-up"): the tile from 0 V, as a user switches it on. VDD, VDDREF and the
+# static LO levels ramp from 0 to vdd in tramp (the LO buffer hangs from VDD); uic: every node and capacitor starts at
+# 0 V, no op, no nodeset, no .ic. Integration method and largest step from the corner file (meth 0 = gear, the bench's
+# method; 1 = trap, its second method; tmax 1 ns: gear at 10 ns and trap at 10 ns have jumped into the kit xhigh_po's
+# non-physical region, flow-notes 11). Figures (chain_run reduces them): settle = the last time any key node is more
+# than 5 mV from its final value (mean of the last 1 us), pp = the largest p-p of a key node over the last 10 us (a
+# limit cycle), the smallest VDD and VDDREF current over the whole run (a negative one is the non-physical state, the
+# circuit pushing current back into its supply), the chain current (mean of the last 1 us), and, generated per node by
+# check/chain_powerup.tcl at the '* pu-nodes' line, each node's lowest voltage and largest excess over VDD over the
+# whole run (range.txt) and its final value (final.txt, 15 digits), from which every chain bench of the corner starts.
+# Key nodes: the stack, the TIAs (d1, inputs, outputs, second stages, CM references), the bias levels. Not the mixer's
+# RF nodes and switch-bias nets bwi/bwq: with the static LO every switch is off, so their DC comes through 1 Mohm
+# (~8 us, still 1.4 mV p-p at 40-50 us), while with the LO running an on switch ties them to the TIA inputs.
+set pukeys {xc.d1ip xc.d1in xc.d1qp xc.d1qn xc.xip xc.xin xc.xqp xc.xqn outip outin outqp outqn xc.xti.xa.cmref
+    xc.xtq.xa.cmref xc.xti.xa.cm2 xc.xtq.xa.cm2 xc.xti.xa.o2p xc.xtq.xa.o2p xc.xti.xa.o2n xc.xtq.xa.o2n vbg xc.vbn
+    xc.vbp xc.vbsn xc.vbsp xc.xfe.xl.snp xc.xfe.xl.snn xc.xfe.xl.spp xc.xfe.xl.spn xc.vref1_i xc.vref1_q}
+proc puctl {} {
+    global pukeys
+    set s "if meth eq 1\n  option method=trap\nelse\n  option method=gear\nend\nset numdgt=15\n"
+    append s "tran \$&tmax \$&tstop 0 \$&tmax uic\necho \"# tb_chain_powerup\" > result.txt\n"
+    append s "let t1 = tstop - 1e-6\nlet t10 = tstop - 10e-6\nlet settle = 0\nlet ppmax = 0\nlet nbad = 0\nset settle_at = none\nset pp_at = none\n"
+    foreach k $pukeys {
+        # sentinels: a measurement that fails leaves its -1e9 / -1 and counts in nbad (chain_powerup then reports the run missing)
+        append s "let fin = -1e9\nmeas tran fin AVG v($k) from=\$&t1 to=\$&tstop\nlet pp = -1\nmeas tran pp PP v($k) from=\$&t10 to=\$&tstop\n"
+        append s "if (fin lt -1e8) or (pp lt 0)\n  let nbad = nbad + 1\nend\nlet e = abs(v($k) - fin)\nlet ts = 0\nmeas tran ts WHEN e=5m CROSS=LAST\n"
+        append s "if ts gt settle\n  let settle = ts\n  set settle_at = $k\nend\nif pp gt ppmax\n  let ppmax = pp\n  set pp_at = $k\nend\n"
+        append s "echo \"fin_[string map {xc. {} . _} $k] \$&fin\" >> result.txt\n"
+    }
+    append s "let t = settle*1e6\necho \"pu_settle_us \$&t\" >> result.txt\necho \"settle_node \$settle_at\" >> result.txt\n"
+    append s "let t = ppmax*1e3\necho \"pu_pp_mv \$&t\" >> result.txt\necho \"pp_node \$pp_at\" >> result.txt\necho \"pu_nbad \$&nbad\" >> result.txt\n"
+    append s "let t = vecmin(-i(vdd))*1e3\necho \"pu_idd_min_ma \$&t\" >> result.txt\nlet t = vecmin(-i(vddr))*1e3\necho \"pu_iddref_min_ma \$&t\" >> result.txt\n"
+    append s "let iavg = 1\nmeas tran iavg AVG i(vdd) from=\$&t1 to=\$&tstop\nlet t = -iavg*1e3\necho \"chain_current_final \$&t\" >> result.txt\nlet n = length(time) - 1\n"
+    append s "* pu-nodes\necho \"pu_done 1\" >> result.txt\n"
+}
+bench tb_chain_powerup "[regsub -all -line {^\.nodeset.*$} [string map {"VDD vdd 0 {vdd}" "VDD vdd 0 pwl(0 0 {tramp} {vdd})" "VDDR vddref 0 {vdd}" "VDDR vddref 0 pwl(0 0 {tramp} {vdd})"} $common] {}][string map {"VL0 lo0 0 {vdd}" "VL0 lo0 0 pwl(0 0 {tramp} {vdd})" "VL90 lo90 0 {vdd}" "VL90 lo90 0 pwl(0 0 {tramp} {vdd})"} $lo_static]
+VRF rfs 0 0
+.csparam tstop={tstop} tmax={tmax} meth={meth}
+.control
+[puctl].endc"
+
 # conversion gain (spec: available input voltage at the matched port -> differential IF output): va = 1 mV (-50 dBm
 # available from 50 ohm... the source EMF is 2 va) at LO + fif; LO running; 1.2 us from the op, the last 400 ns
 # (fif = 1.25 MHz: half a period) fitted by a sine in check/chain_post.tcl. I and Q together also give the systematic
@@ -251,4 +291,4 @@ let xq = v(xc.xqp)\[2\]-v(xc.xqn)\[2\]
 echo \"op_ok \$okall\" >> result.txt
 .endc"
 # Monte Carlo of the I/Q error: tb_chain_iq itself at tt_mm, one seed per run (.option seed=N; chain_run -set mc).
-puts "chain_tb: wrote tb_chain_op tb_chain_gain tb_chain_iq"
+puts "chain_tb: wrote tb_chain_op tb_chain_powerup tb_chain_gain tb_chain_iq"

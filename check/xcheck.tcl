@@ -15,6 +15,8 @@ set pairs {
     tia_lg_i_xcheck_db       ci absdiff {tb_tia_loop tia_lg_2m_i}     {tb_chain_loop tia_lg_2m_chain_i}
     tia_lg_q_xcheck_db       ci absdiff {tb_tia_loop tia_lg_2m_q}     {tb_chain_loop tia_lg_2m_chain_q}
     ref_current_xcheck_pct   tt relpct  {tb_bgr_temp ivdd_25c_uA}     {tb_bgr_mc bgr_mc_ivdd_mean_uA}
+    pu_settle_xcheck_us      ci absdiff {tb_chain_powerup pu_settle_us_r1} {tb_chain_powerup pu_settle_us_r1t}
+    pu_current_xcheck_pct    ci relpct  {tb_chain_powerup chain_current_final_r1} {tb_chain_powerup chain_current_final_r1t}
 }
 proc val {by bench key corner} {
     if {![dict exists $by $bench]} { return missing }

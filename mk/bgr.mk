@@ -1,4 +1,4 @@
-# Bias reference (issue 3): schematic/bench generators, CI short form (5 benches x 3 CI corners, 30-seed MC, ref_* + MC check),
+# Bias reference (issue 3): schematic/bench generators, CI short form (6 benches x 3 CI corners, 30-seed MC, ref_* + MC check),
 # layout (build, guard ring, Magic + KLayout DRC), LVS, extraction and the post-layout re-run; full corners, MC.
 BGR_RUN = tclsh check/bgr_run.tcl
 .PHONY: bgr-sch bgr-test bgr-corners bgr-mc bgr-post
@@ -14,6 +14,7 @@ bgr-sch:
 # extraction and the post-layout benches held against the same rows (bgr-post)
 bgr-test:
 	$(BGR_RUN) -set ci -benches "temp line startup psrr loop" -ramps "$(BGR_RAMPS_PRE)"
+	$(BGR_RUN) -set ci -benches vmin -vramps "$(BGR_VRAMPS_CI)"
 	$(BGR_RUN) -set mc -nmc ci -benches mc
 	$(SPEC_CHECK) -spec spec/reference.spec -expect all -name reference
 	$(SPEC_CHECK) -only "$(BGR_REF_ROWS)" -expect all
@@ -38,17 +39,29 @@ bgr-full: bgr-ring
 	$(MAKE) -s bgr-post-full
 bgr-post-full:
 	tclsh check/bgr_pex.tcl
-	$(BGR_RUN) -set ci -benches "temp line startup loop" -post 1
-	$(SPEC_CHECK) -spec spec/reference.spec -meas build/meas_post -only bgr_pm -expect all
+	$(BGR_RUN) -set ci -benches "temp line startup loop vmin" -post 1
+	$(SPEC_CHECK) -spec spec/reference.spec -meas build/meas_post -only "bgr_pm $(BGR_VMIN_ROWS)" -expect all
 	$(SPEC_CHECK) -meas build/meas_post -only "$(BGR_REF_ROWS)" -expect all
 bgr-post:
 	tclsh check/bgr_pex.tcl
 	$(BGR_RUN) -set ci -benches "temp line startup loop" -post 1 -ramps "$(BGR_RAMPS_POST)"
 	$(SPEC_CHECK) -spec spec/reference.spec -meas build/meas_post -only bgr_pm -expect all -name reference_post
 	$(SPEC_CHECK) -meas build/meas_post -only "$(BGR_REF_ROWS)" -expect all -name brief_post
-# full form: 5 process corners x 1.62/1.8/1.98 V, temperature swept -40..125 in each (written to build/meas_bgr45)
+# Start-up threshold (issue 14, tb_bgr_vmin, doc/bgr.md): (a) lowest start VDD by bisection of a ramp-and-hold, once per process x
+# temperature, (b) VDD ramps 0 -> the point's VDD, the slowest (100 ms, quasi-static) the second method of (a); rows bgr_vstart,
+# bgr_vstart_xcheck, bgr_ramp_start of spec/reference.spec. CI (in bgr-test, the CI corners): the 1 ms, 10 ms and 100 ms ramps
+# (tb_bgr_startup runs the faster ones), 3 runs, ~22 s each on one core; full form (bgr-corners): 1 us .. 100 ms at all 45 points.
+# Post-layout in bgr-post-full only (all six ramps at the CI corners): the CI ramps gave the same bisection levels as the schematic
+# at all three CI corners (doc/bgr.md) and cost 92 s on 2 cores.
+BGR_VRAMPS_CI := 1e-3 1e-2 1e-1
+BGR_VMIN_ROWS := bgr_vstart bgr_vstart_xcheck bgr_ramp_start
+# full form: 5 process corners x 1.62/1.8/1.98 V, temperature swept -40..125 in each (written to build/meas_bgr45); the start-up
+# threshold at the 45 PVT points (build/meas_bgr_vmin45, every point required)
 bgr-corners:
 	$(BGR_RUN) -set bgr45 -benches "temp line" -meas build/meas_bgr45
+	rm -rf build/meas_bgr_vmin45
+	$(BGR_RUN) -set pvt45 -benches vmin -meas build/meas_bgr_vmin45
+	$(SPEC_CHECK) -spec spec/reference.spec -meas build/meas_bgr_vmin45 -require pvt45 -only "$(BGR_VMIN_ROWS)" -expect all
 # Monte Carlo (mismatch, tt_mm, 1.8 V, 27 C): 300 fixed seeds in one ngspice process (the CI form runs 30 in bgr-test)
 bgr-mc:
 	$(BGR_RUN) -set mc -nmc full -benches mc -meas build/meas_mc

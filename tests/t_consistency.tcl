@@ -69,3 +69,17 @@ foreach u [unmet::rows] {
     foreach c [dict get $u corner] { if {$c ne "all" && [catch {corners::lookup $c}]} { lappend unknown "$fig@$c" } }
 }
 check "the unmet list names existing rows, faults and corners" {![llength $unknown]} {$unknown}
+
+# the power-up bench (issue 14): its run covers the settle row plus the limit-cycle window; its physical checks and the
+# op's pin check read spec/; the limit-cycle row is the in-place CM kick's 1 mV; the saturation margin is above plain
+# saturation
+set pu [slurp [file join $t::root check chain_powerup.tcl]]
+regexp {\n    r20 \{[^\n]*tstop (\S+)} $pu -> pu_tstop
+regexp {\nset ppwin (\S+)} $pu -> pu_win
+check "power-up p-p window: the bench's t10 = chain_powerup's ppwin = 10 us" {[info exists pu_win] && $pu_win == 10e-6 && [regexp {let t10 = tstop - 10e-6} [slurp [file join $t::root xschem tb_chain_powerup.sch]]]}
+check "the 20 us ramp's run >= settle limit + the p-p window" {[info exists pu_tstop] && [info exists pu_win] && $pu_tstop >= ([spec::limit pu_settle]*1e-6 + $pu_win) - 1e-12} {[info exists pu_tstop] ? $pu_tstop : "no tstop"}
+check "power-up physical limits from spec/ (spec::limit, no literal)" {[regexp {foreach r \{pu_idd_min pu_vmin pu_vover pu_vmin_nj pu_vover_nj pu_settle pu_pp\} \{ dict set lim \$r \[spec::limit \$r\] \}} $pu]}
+check "pu_pp = cm_ring_mv (1 mV: no limit cycle)" {[spec::limit pu_pp] == [spec::limit cm_ring_mv]}
+check "stack_margin >= stack_headroom" {[spec::limit stack_margin] >= [spec::limit stack_headroom]}
+check "junction-free nets' window contains the junction nets' one" {[spec::limit pu_vmin_nj] <= [spec::limit pu_vmin] && [spec::limit pu_vover_nj] >= [spec::limit pu_vover]}
+check "bgr_vstart = 0.9 x 1.8 V - 50 mV (the brief's minimum supply less 50 mV)" {abs([spec::limit bgr_vstart] - (0.9*1.8 - 0.05)) < 1e-9}

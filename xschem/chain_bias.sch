@@ -160,7 +160,7 @@ C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2100 900 0 0 {name=RV2 L=35.0 model=res_x
 C {lab_pin.sym} 2100 870 0 0 {name=l112 sig_type=std_logic lab=vref1_i}
 C {lab_pin.sym} 2100 930 0 0 {name=l113 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2080 900 0 0 {name=l114 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 1200 0 0 {name=RQ1 L=30.0 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 1200 0 0 {name=RQ1 L=48.0 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 1170 0 0 {name=l115 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 0 1230 0 0 {name=l116 sig_type=std_logic lab=vref1_q}
 C {lab_pin.sym} -20 1200 0 0 {name=l117 sig_type=std_logic lab=VSS}

@@ -1,8 +1,8 @@
 # Bias reference (issue 3): Banba bandgap, start-up, distribution — status
 
 Sources: `check/bgr_mksch.tcl` (device table -> `xschem/bgr.sch/.sym`), `check/bgr_mktb.tcl` (benches
-`xschem/tb_bgr_{temp,line,startup,psrr,loop,mc}.sch`), `check/bgr_run.tcl` (netlist, corner decks, runs, `build/meas`),
-`spec/reference.spec` held by `check/check_spec.tcl` (loop PM, MC limits; the ref_* rows are in spec/uxstackrx.spec), `layout/bgr.tcl` (Magic layout), `check/bgr_drc.tcl`,
+`xschem/tb_bgr_{temp,line,startup,vmin,psrr,loop,mc}.sch`), `check/bgr_run.tcl` (netlist, corner decks, runs, `build/meas`),
+`spec/reference.spec` held by `check/check_spec.tcl` (loop PM, MC limits, start-up threshold; the ref_* rows are in spec/uxstackrx.spec), `layout/bgr.tcl` (Magic layout), `check/bgr_drc.tcl`,
 `check/bgr_guardring.tcl`, `check/bgr_lvs.tcl`, `check/bgr_pex.tcl`, `check/bgr_plots.tcl`, `layout/bgr_route.tcl`, `mk/bgr.mk`
 (`bgr-test` in BLOCK_TESTS, `bgr-post`, `bgr-post-full`, `bgr-corners`, `bgr-mc`, `bgr-sch`, `bgr-layout`, `bgr-ring`, `bgr-lvs`).
 
@@ -117,6 +117,10 @@ CPU times here look ~1.7x inflated by the load; an idle 2-core estimate is ~5 mi
   the schematic ones. CI post-layout start-up drops the 1 ms ramp (`bgr-post-full` has it).
 - Extraction leaves out VSS resistance and R inside the kit device cells (reasons above); no post-layout PSRR or MC, and
   the 45-PVT set is pre-layout only.
+- Start-up threshold (issue 14): the bisection's 2 ms hold makes bgr_vstart an upper bound (within 3.1 mV plus the unfinished
+  near-threshold creep, at most ~10 mV by the 100 ms ramp); post-layout only at the CI corners (bgr-post-full), not at 45
+  points; no planted fault for a broken start-up (removing Ms by hand fails the rows, above); the second-method row sits in
+  spec/reference.spec, not in spec/xcheck.spec (check/xcheck.tcl is not this block's file).
 - Layout is not optimised for area (0.0555 mm2; trunk column and channels are generous) and has no density fill (not
   required for a block); the core mirror M1..M3 sits in one row without common centroid (only the pnp array, the W=1.41
   resistor row and the input pair are matched layouts).
@@ -136,3 +140,91 @@ CPU times here look ~1.7x inflated by the load; an idle 2-core estimate is ~5 mi
 - Start-up ramps in CI: pre-layout 1 us / 10 us / 100 us, post-layout 1 us / 10 us (the row is set by the 1 us and 10 us
   ramps at every CI corner; the 1 ms ramp settles in 0 / 0 / 0 us pre-layout and the 100 us ramp in 0 / 0 / 2.2 us
   post-layout). `make bgr-full` runs all four ramps, pre and post.
+
+## Issue 14: start-up threshold (`tb_bgr_vmin`; rows bgr_vstart, bgr_vstart_xcheck, bgr_ramp_start)
+The reference alone, every node at 0 V at t = 0 (`.ic` 0, `uic`, as tb_bgr_startup), bench loads as in the other benches.
+**Started** = VBG within 1 % of its operating value and each of the six output currents within 10 % of its value (the
++-10 % bias budget of the MC row), judged at the end of the run. Operating values: the `dc` point at 1.8 V for (a) (the
+brief: "its final value at 1.8 V"), at the corner's VDD for (b); both range-checked (bgr_vbg_lo/hi) or the corner is void.
+- **(a) lowest VDD at which it starts**, per process x temperature: VDD ramped 0 -> V in 1 us and held 2 ms; V bisected
+  8 times in 1.0..1.8 V (3.1 mV) after both ends are run (1.0 V must not start, 1.8 V must; otherwise the figure is
+  `bracket_failed`, a FAIL). Reported: the lowest level that started (an upper bound, within 3.1 mV).
+  Why a hold and why 2 ms: near the threshold the reference does start, but slowly: at low VDD the opamp tail Mt is out of
+  saturation (ta + VSG(Mia) is 1.51..1.57 V at -40 C, above the threshold) and the starved pair slews the 7.3 pF
+  compensation node; at fs -40 C VBG enters the 1 % band ~1 ms after a 1 us ramp to 1.35 V, 83 us at 1.40 V, 36 us at
+  1.45 V. A 300 us hold reads ~20 mV higher there. At tt 27 C, 2 us and 10 us maximum steps gave the same 10 levels (10 us
+  is used), and so did reltol 1e-4 against the benches' 1e-6.
+- **Second method**: the slowest ramp of (b), 100 ms (18 mV/ms at 1.8 V), read as the VDD from which the (a) criterion holds
+  for good. It is the quasi-static limit: over the 45 points a 10 ms ramp reads 22..46 mV higher than the bisection, a
+  1 ms ramp 89..118 mV (the creep above), while 100 ms ramps with 20 us or 100 us steps differ by 1 mV (fs -40 C). A third
+  check by hand at two -40 C corners: `dc` sweeps down from the started state leave the 1 % band between 1.345 and 1.350 V
+  (fs) and 1.420 and 1.425 V (sf), against 1.350 and 1.4219 V by bisection, so starting from 0 V needs no more VDD than
+  holding on (no hysteresis: the start-up circuit is not what sets the threshold).
+- **(b) slowest ramp that starts it**: VDD 0 -> the point's VDD in 1 us, 10 us, 100 us, 1 ms, 10 ms, 100 ms, each held
+  100 us after its end; started against the operating point at that VDD. bgr_ramp_start = the slowest ramp that starts
+  with every faster ramp of the list also starting (0 if the fastest fails).
+
+### Results: 45 PVT points (`make bgr-corners`, pre-layout; all 45 runs converged, every row PASS)
+| process | T (C) | lowest start VDD, bisection (V) | margin to 1.57 V (mV) | 100 ms ramp reading at 1.62 / 1.80 / 1.98 V (V) | agreement, worst (mV) | slowest ramp started (1.62 / 1.80 / 1.98 V) |
+|---|---|---|---|---|---|---|
+| tt | -40 | 1.3875 | 183 | 1.3795 / 1.3802 / 1.3802 | 8.0 | 100 ms (all six ramps start) |
+| tt | 27 | 1.3219 | 248 | 1.3113 / 1.3215 / 1.3230 | 10.6 | 100 ms |
+| tt | 125 | 1.2375 | 332 | 1.2314 / 1.2313 / 1.2307 | 6.8 | 100 ms |
+| ss | -40 | 1.4000 | 170 | 1.4025 / 1.4042 / 1.4056 | 5.6 | 100 ms |
+| ss | 27 | 1.3344 | 236 | 1.3240 / 1.3331 / 1.3354 | 10.4 | 100 ms |
+| ss | 125 | 1.2531 | 317 | 1.2447 / 1.2450 / 1.2449 | 8.4 | 100 ms |
+| ff | -40 | 1.3750 | 195 | 1.3681 / 1.3691 / 1.3688 | 6.9 | 100 ms |
+| ff | 27 | 1.3094 | 261 | 1.3076 / 1.3089 / 1.3108 | 1.8 | 100 ms |
+| ff | 125 | 1.2250 | 345 | 1.2184 / 1.2178 / 1.2170 | 8.0 | 100 ms |
+| sf | -40 | **1.4219** | **148** | 1.4294 / 1.4305 / 1.4321 | 10.2 | 100 ms |
+| sf | 27 | 1.3594 | 211 | 1.3593 / 1.3610 / 1.3620 | 2.6 | 100 ms |
+| sf | 125 | 1.2750 | 295 | 1.2670 / 1.2668 / 1.2670 | 8.2 | 100 ms |
+| fs | -40 | 1.3500 | 220 | 1.3477 / 1.3485 / 1.3494 | 2.3 | 100 ms |
+| fs | 27 | 1.2844 | 286 | 1.2749 / 1.2744 / 1.2821 | 10.0 | 100 ms |
+| fs | 125 | 1.2031 | 367 | 1.1983 / 1.1978 / 1.1974 | 5.7 | 100 ms |
+
+- **Worst: 1.422 V at sf, -40 C, 148 mV inside the 1.57 V limit** (198 mV below 1.62 V). The two methods agree within
+  0.1..10.6 mV at all 45 points (limit 25 mV). **It starts up to the slowest ramp tried, 100 ms**, at all 45 points (every
+  one of the six ramps starts at every point).
+- The colleague's "1.58..1.72 V" is not a threshold: it is the VDD at which VBG had settled on a 100 us ramp (this bench's
+  `ramp_1e-4_von`: 1.45..1.73 V over the 45 points), i.e. the ~10 us start-up time times the ramp's 16..20 mV/us. On the
+  100 us ramp to 1.62 V at -40 C (all five processes) VBG settles after the ramp ends, hence "after VDD reaches 1.62 V".
+- CI corners (bgr-test): 1.322 / 1.253 / 1.375 V (tt_1v80_27 / ss_1v62_125 / ff_1v98_m40), agreement 0.4 / 8.4 / 6.2 mV.
+  Post-layout (extracted, each CI corner on its extraction pair; 1 ms, 10 ms, 100 ms ramps): the same bisection levels
+  (1.322 / 1.253 / 1.375 V), 100 ms readings within 0.4 mV of the schematic's.
+- A broken start-up is caught: with Ms deleted from the tt deck (by hand, not a planted CI fault) no level and no ramp
+  starts, VBG stays at 5 uV, 1.8 V does not start, so bgr_vstart is `bracket_failed` and bgr_ramp_start 0: FAIL.
+
+### Hand analysis: what sets the threshold
+Three paths between VDD and VSS have to fit:
+1. **Core mirror (sets it)**: VDD >= VSG(M1..M3 at the core current) + VDS(Mn2). pg = VDD - VSG, and Mn2 (the opamp's
+   second stage) must still sink the diode Mpd's current from pg; it can, in triode, down to pg ~ 20..30 mV with o1 driven
+   up towards VDD. VSG = |VTp| + overdrive of the W4/L20 x2 pfets at ~1 uA per branch: |VTp| 0.86..1.18 V (long-channel
+   pfet_01v8; highest at -40 C, about -1.45 mV/K) plus 0.22..0.31 V. Op at 1.8 V: VSG(M1) = 1.173 (fs 125 C) .. 1.398 V
+   (sf -40 C). **Measured threshold = VSG(M1) + 18..30 mV at all 15 process x temperature pairs** (e.g. sf -40 C: 1.398 V +
+   24 mV = 1.422 V). In these models the sf section has the highest pfet |VT| (1.177 V at -40 C against 1.140 V at tt and
+   1.103 V at fs), so sf -40 C is the worst point.
+2. **Opamp input pair and tail**: ta + VSG(Mia) + VSD(Mt), with ta = va/2 = 0.24..0.39 V and VSG(Mia) 0.90..1.18 V: 1.14..1.57 V
+   at 1.8 V, i.e. above the threshold at -40 C. It is a soft limit: Mt leaves saturation, the pair's current and VSG fall
+   and the loop still regulates (with less gain); what it costs is the slow creep near the threshold (above).
+3. **Start-up path (does not set it)**: while vref_cm1 is below the inverter's trip (Msp W0.42/L8 against Msn W1/L1: a weak
+   pull-up, so the trip sits far below the 0.86..0.94 V of vref_cm1 in operation), su = VDD and the follower Ms holds o1
+   at VDD - VGS(Ms) (VT(Ms) 0.53..0.79 V with its body effect); Mn2 then pulls pg down from VDD and the core turns on. On
+   the slow ramps this happens below the headroom limit (fs -40 C: o1 follows VDD - 0.7 V from VDD ~ 0.8 V, pg leaves VDD
+   at ~1.2 V; tt 27 C: at ~1.0 V), and starting from 0 V needs no more VDD than holding on (dc down-sweeps, above). The
+   inverter releases early at low VDD (at 1.35 V, fs -40 C, 300 us after the ramp: vref_cm1 0.49 V, su 0.04 V, VBG 0.27 V,
+   the output currents at half their value); the core completes on its own loop (the creep).
+So the start-up circuit needs no change and no size in its path would move the threshold; only a lower mirror VSG would
+(wider or shorter M1..M3/Mpd/Mt: less overdrive, but more pg capacitance or mismatch, issue 3's trade-offs). With 148 mV
+of margin at the worst point **no design change was made**; the circuit and layout are unchanged (no before/after).
+
+### CI form and cost
+bgr-test runs tb_bgr_vmin at the three CI corners with the 1 ms, 10 ms and 100 ms ramps (tb_bgr_startup runs 1 us..100 us
+there) and the bisection at each: **61..66 s on one core** (NGSPICE_JOBS=1, two runs; ~21 s per corner: 10 ramp-and-hold runs
+of 2 ms at 10 us steps ~1 s each, three ramps, four seconds of model loading), ~45 s wall on 2 cores. The whole
+`make bgr-test` took 3 min 15 s and 3 min 41 s wall on 2 cores (two runs, idle host) with it. The 45-point form is in `make bgr-corners` (part of `make corners`):
+bisection at the 15 process x temperature pairs (the first point of each, the others take its figure: `vstart_run`),
+six ramps at all 45 points, 13.4 min wall on 2 cores (the whole `make bgr-corners` 13.9 min); it is held with -require
+pvt45 (every point must have run).
+Post-layout: `bgr-post-full` (all six ramps at the CI corners); not in CI (92 s on 2 cores for levels identical to the
+schematic's).
