@@ -184,7 +184,7 @@ foreach c $corners {
             dict set v pu_settle_us unsettled
         }
         foreach k [concat [dict keys $agg] chain_current_final] {
-            set x [expr {$ok && [dict exists $v $k] && [num [dict get $v $k]] ? [dict get $v $k] : "missing"}]
+            set x [expr {$ok && [dict exists $v $k] && ([num [dict get $v $k]] || [dict get $v $k] eq "unsettled") ? [dict get $v $k] : "missing"}]
             dict set out ${k}_$fm $x
             if {[dict get [dict get $forms $fm] meth] == 0 || $k in {pu_idd_min_ma pu_iddref_min_ma}} { dict lappend all $k $x }
         }
@@ -226,7 +226,8 @@ foreach c $corners {
     # the rows: the worst over the bench's ramps (gear) for settle and limit cycle, over every run for the physical checks
     dict for {k fn} [concat $agg {pu_vmin min pu_vover max pu_vmin_nj min pu_vover_nj max}] {
         set xs [dict get $all $k]
-        dict set out $k [expr {[llength [lsearch -all -not -regexp $xs {^[-+0-9.eE]+$}]] || ![llength $xs] ? "missing" : [tcl::mathfunc::$fn {*}$xs]}]
+        set nn [lsearch -all -inline -not -regexp $xs {^[-+0-9.eE]+$}]
+        dict set out $k [expr {![llength $xs] ? "missing" : [llength $nn] ? [lindex $nn 0] : [tcl::mathfunc::$fn {*}$xs]}]
     }
     dict set out op_form [expr {$opform eq "" ? "none" : $opform}]
     set f [open [file join $measdir tb_chain_powerup__$name.meas] w]

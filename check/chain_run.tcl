@@ -579,6 +579,10 @@ foreach j $jobs {
             set vs [lmap s {i q i_off q_off} { dict get $vals tia_${k}_chain_$s }]
             dict set vals tia_${k}_chain [extreme min $vs]
         }
+        # the CM loops' phase margin per path, the worse of its two switch states (spec/chain.spec tia_cm_pm_i, _q)
+        foreach x {i q} {
+            dict set vals tia_cm_pm_$x [extreme min [list [dict get $vals tia_cm_pm_chain_$x] [dict get $vals tia_cm_pm_chain_${x}_off]]]
+        }
         # the spec rows tia_lg_2m / tia_pm are held on this bench beside tb_tia_loop (spec/uxstackrx.spec)
         dict set vals tia_lg_2m [dict get $vals tia_lg_2m_chain]; dict set vals tia_pm [dict get $vals tia_pm_chain]
         set rs [list [dict get $vals op_repeat_uv_i] [dict get $vals op_repeat_uv_q]]

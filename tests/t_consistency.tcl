@@ -83,3 +83,4 @@ check "pu_pp = cm_ring_mv (1 mV: no limit cycle)" {[spec::limit pu_pp] == [spec:
 check "stack_margin >= stack_headroom" {[spec::limit stack_margin] >= [spec::limit stack_headroom]}
 check "junction-free nets' window contains the junction nets' one" {[spec::limit pu_vmin_nj] <= [spec::limit pu_vmin] && [spec::limit pu_vover_nj] >= [spec::limit pu_vover]}
 check "bgr_vstart = 0.9 x 1.8 V - 50 mV (the brief's minimum supply less 50 mV)" {abs([spec::limit bgr_vstart] - (0.9*1.8 - 0.05)) < 1e-9}
+check "tia_cm_pm_i = tia_cm_pm_q = tia_pm (the brief's 45 deg)" {[spec::limit tia_cm_pm_i] == [spec::limit tia_pm] && [spec::limit tia_cm_pm_q] == [spec::limit tia_pm]}

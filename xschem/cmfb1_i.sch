@@ -31,31 +31,23 @@ C {lab_pin.sym} 920 0 0 0 {name=l13 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MA W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=l14 sig_type=std_logic lab=cmref}
 C {lab_pin.sym} 1180 0 0 0 {name=l15 sig_type=std_logic lab=vref1}
-C {lab_pin.sym} 1220 30 0 0 {name=l16 sig_type=std_logic lab=sa}
+C {lab_pin.sym} 1220 30 0 0 {name=l16 sig_type=std_logic lab=t}
 C {lab_pin.sym} 1220 0 0 0 {name=l17 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=MB W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 0 {name=l18 sig_type=std_logic lab=m}
 C {lab_pin.sym} 1480 0 0 0 {name=l19 sig_type=std_logic lab=s}
-C {lab_pin.sym} 1520 30 0 0 {name=l20 sig_type=std_logic lab=sb}
+C {lab_pin.sym} 1520 30 0 0 {name=l20 sig_type=std_logic lab=t}
 C {lab_pin.sym} 1520 0 0 0 {name=l21 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1800 0 0 0 {name=RSDA L=10.8 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1800 -30 0 0 {name=l22 sig_type=std_logic lab=sa}
-C {lab_pin.sym} 1800 30 0 0 {name=l23 sig_type=std_logic lab=t}
-C {lab_pin.sym} 1780 0 0 0 {name=l24 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2100 0 0 0 {name=RSDB L=10.8 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 2100 -30 0 0 {name=l25 sig_type=std_logic lab=sb}
-C {lab_pin.sym} 2100 30 0 0 {name=l26 sig_type=std_logic lab=t}
-C {lab_pin.sym} 2080 0 0 0 {name=l27 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MPB W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 330 0 0 {name=l28 sig_type=std_logic lab=m}
-C {lab_pin.sym} -20 300 0 0 {name=l29 sig_type=std_logic lab=m}
-C {lab_pin.sym} 20 270 0 0 {name=l30 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 300 0 0 {name=l31 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 300 300 0 0 {name=MPA W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 330 0 0 {name=l32 sig_type=std_logic lab=cmref}
-C {lab_pin.sym} 280 300 0 0 {name=l33 sig_type=std_logic lab=m}
-C {lab_pin.sym} 320 270 0 0 {name=l34 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 320 300 0 0 {name=l35 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 300 0 0 {name=CC1 model=cap_mim_m3_1 W=100 L=100 MF=1 spiceprefix=X}
-C {lab_pin.sym} 600 270 0 0 {name=l36 sig_type=std_logic lab=cmref}
-C {lab_pin.sym} 600 330 0 0 {name=l37 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=MPB W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 30 0 0 {name=l22 sig_type=std_logic lab=m}
+C {lab_pin.sym} 1780 0 0 0 {name=l23 sig_type=std_logic lab=m}
+C {lab_pin.sym} 1820 -30 0 0 {name=l24 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1820 0 0 0 {name=l25 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 0 0 0 {name=MPA W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 30 0 0 {name=l26 sig_type=std_logic lab=cmref}
+C {lab_pin.sym} 2080 0 0 0 {name=l27 sig_type=std_logic lab=m}
+C {lab_pin.sym} 2120 -30 0 0 {name=l28 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2120 0 0 0 {name=l29 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=CC1 model=cap_mim_m3_1 W=100 L=100 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 270 0 0 {name=l30 sig_type=std_logic lab=cmref}
+C {lab_pin.sym} 0 330 0 0 {name=l31 sig_type=std_logic lab=VSS}

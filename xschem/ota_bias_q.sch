@@ -83,43 +83,46 @@ C {lab_pin.sym} 1820 330 0 0 {name=l56 sig_type=std_logic lab=nd}
 C {lab_pin.sym} 1780 300 0 0 {name=l57 sig_type=std_logic lab=nd}
 C {lab_pin.sym} 1820 270 0 0 {name=l58 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1820 300 0 0 {name=l59 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 300 0 0 {name=MPT W=5 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 330 0 0 {name=l60 sig_type=std_logic lab=nn}
-C {lab_pin.sym} 2080 300 0 0 {name=l61 sig_type=std_logic lab=nd}
-C {lab_pin.sym} 2120 270 0 0 {name=l62 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2120 300 0 0 {name=l63 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MNT W=4 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 570 0 0 {name=l64 sig_type=std_logic lab=nn}
-C {lab_pin.sym} -20 600 0 0 {name=l65 sig_type=std_logic lab=nn}
-C {lab_pin.sym} 20 630 0 0 {name=l66 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 600 0 0 {name=l67 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 300 600 0 0 {name=MNQ W=4 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 570 0 0 {name=l68 sig_type=std_logic lab=nt}
-C {lab_pin.sym} 280 600 0 0 {name=l69 sig_type=std_logic lab=nn}
-C {lab_pin.sym} 320 630 0 0 {name=l70 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 320 600 0 0 {name=l71 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 600 600 0 0 {name=MPQ W=5.2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 630 0 0 {name=l72 sig_type=std_logic lab=nt}
-C {lab_pin.sym} 580 600 0 0 {name=l73 sig_type=std_logic lab=nt}
-C {lab_pin.sym} 620 570 0 0 {name=l74 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 620 600 0 0 {name=l75 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 900 600 0 0 {name=MK W=0.5 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 570 0 0 {name=l76 sig_type=std_logic lab=nt}
-C {lab_pin.sym} 880 600 0 0 {name=l77 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 920 630 0 0 {name=l78 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 920 600 0 0 {name=l79 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 600 0 0 {name=MPX W=9.1 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 630 0 0 {name=l80 sig_type=std_logic lab=ps}
-C {lab_pin.sym} 1180 600 0 0 {name=l81 sig_type=std_logic lab=nt}
-C {lab_pin.sym} 1220 570 0 0 {name=l82 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1220 600 0 0 {name=l83 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 600 0 0 {name=MF1 W=4.5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 570 0 0 {name=l84 sig_type=std_logic lab=ps}
-C {lab_pin.sym} 1480 600 0 0 {name=l85 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 1520 630 0 0 {name=l86 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1520 600 0 0 {name=l87 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 600 0 0 {name=MYD W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 570 0 0 {name=l88 sig_type=std_logic lab=ps}
-C {lab_pin.sym} 1780 600 0 0 {name=l89 sig_type=std_logic lab=ps}
-C {lab_pin.sym} 1820 630 0 0 {name=l90 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1820 600 0 0 {name=l91 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 300 0 0 {name=CND model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2100 270 0 0 {name=l60 sig_type=std_logic lab=nd}
+C {lab_pin.sym} 2100 330 0 0 {name=l61 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MPT W=5 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 630 0 0 {name=l62 sig_type=std_logic lab=nn}
+C {lab_pin.sym} -20 600 0 0 {name=l63 sig_type=std_logic lab=nd}
+C {lab_pin.sym} 20 570 0 0 {name=l64 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 600 0 0 {name=l65 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 300 600 0 0 {name=MNT W=4 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 570 0 0 {name=l66 sig_type=std_logic lab=nn}
+C {lab_pin.sym} 280 600 0 0 {name=l67 sig_type=std_logic lab=nn}
+C {lab_pin.sym} 320 630 0 0 {name=l68 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 320 600 0 0 {name=l69 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=MNQ W=4 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 570 0 0 {name=l70 sig_type=std_logic lab=nt}
+C {lab_pin.sym} 580 600 0 0 {name=l71 sig_type=std_logic lab=nn}
+C {lab_pin.sym} 620 630 0 0 {name=l72 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 620 600 0 0 {name=l73 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 900 600 0 0 {name=MPQ W=5.2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 630 0 0 {name=l74 sig_type=std_logic lab=nt}
+C {lab_pin.sym} 880 600 0 0 {name=l75 sig_type=std_logic lab=nt}
+C {lab_pin.sym} 920 570 0 0 {name=l76 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 920 600 0 0 {name=l77 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=MK W=0.5 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 570 0 0 {name=l78 sig_type=std_logic lab=nt}
+C {lab_pin.sym} 1180 600 0 0 {name=l79 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 1220 630 0 0 {name=l80 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1220 600 0 0 {name=l81 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 600 0 0 {name=MPX W=9.1 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 630 0 0 {name=l82 sig_type=std_logic lab=ps}
+C {lab_pin.sym} 1480 600 0 0 {name=l83 sig_type=std_logic lab=nt}
+C {lab_pin.sym} 1520 570 0 0 {name=l84 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1520 600 0 0 {name=l85 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 600 0 0 {name=MF1 W=4.5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 570 0 0 {name=l86 sig_type=std_logic lab=ps}
+C {lab_pin.sym} 1780 600 0 0 {name=l87 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 1820 630 0 0 {name=l88 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1820 600 0 0 {name=l89 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 600 0 0 {name=MYD W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 570 0 0 {name=l90 sig_type=std_logic lab=ps}
+C {lab_pin.sym} 2080 600 0 0 {name=l91 sig_type=std_logic lab=ps}
+C {lab_pin.sym} 2120 630 0 0 {name=l92 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2120 600 0 0 {name=l93 sig_type=std_logic lab=VSS}

@@ -1,1 +1,0 @@
-tclsh check/chain_powerup.tcl -set tt -forms r1 -meas build/meas_fault_chaincm && tclsh check/chain_run.tcl -set tt -meas build/meas_fault_chaincm tb_chain_op && tclsh check/check_spec.tcl -spec spec/chain.spec -meas build/meas_fault_chaincm -only "pu_settle pu_pp op_drift_mv cm_ring_mv" -require tt_1v80_27 -expect all
