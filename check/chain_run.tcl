@@ -170,17 +170,7 @@ proc cmctl {x} {
 alter @v.$p.vcmp\[acmag\] = 1
 ac dec 40 100 1G
 let tcm = -v($p.cmref)/v($p.cmrefb)
-let tcdb = db(tcm)
-let tcph = 180/pi*cph(tcm)
-meas ac cmlg find tcdb at=1e3
-meas ac cmfc when tcdb=0 fall=last
-meas ac cmph find tcph when tcdb=0 fall=last
-let cmpm = 180 + cmph
-echo \"cm_lg_1k_$x \$&cmlg\" >> result.txt
-echo \"cm_fc_$x \$&cmfc\" >> result.txt
-echo \"cm_pm_$x \$&cmpm\" >> result.txt
-wrdata cmloop_$x.txt tcdb tcph
-alter @v.$p.vcmp\[acmag\] = 0
+[tian::bode tcm 1e3 cm_lg_1k_$x cm_fc_$x cm_pm_$x cmloop_$x.txt]alter @v.$p.vcmp\[acmag\] = 0
 "
 }
 proc loopdeck {deck} {

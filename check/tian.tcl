@@ -20,16 +20,21 @@ ITN 0 $on dc 0 ac 0 180
     proc reduce {key} {
         return "let ti = -(isent-1)/isent
 let t = (tv*ti-1)/(tv+ti+2)
-let tdb = db(t)
-let tph = 180/pi*cph(t)
-meas ac lg2m find tdb at=2e6
+[bode t 2e6 tia_lg_2m_$key tia_fc_$key tia_pm_$key loop_$key.txt]"
+    }
+    # a loop gain vector t of the current ac plot to result.txt: its gain in dB at f = lgat (key lgkey), the last
+    # crossover (fckey) and the phase margin there (pmkey); |T| and phase to a wrdata file (f tdb f tph, tian::extra)
+    proc bode {t lgat lgkey fckey pmkey file} {
+        return "let tdb = db($t)
+let tph = 180/pi*cph($t)
+meas ac lg2m find tdb at=$lgat
 meas ac fc when tdb=0 fall=last
 meas ac phc find tph when tdb=0 fall=last
 let pm = 180 + phc
-echo \"tia_lg_2m_$key \$&lg2m\" >> result.txt
-echo \"tia_fc_$key \$&fc\" >> result.txt
-echo \"tia_pm_$key \$&pm\" >> result.txt
-wrdata loop_$key.txt tdb tph
+echo \"$lgkey \$&lg2m\" >> result.txt
+echo \"$fckey \$&fc\" >> result.txt
+echo \"$pmkey \$&pm\" >> result.txt
+wrdata $file tdb tph
 "
     }
     # control text. v: dict with vtp vtn (alter names, e.g. @v.xc.xti.vtp), itp itn (alter names), bp bn (branch

@@ -49,10 +49,11 @@ works with an empty HOME.
 `make char` (gm/ID and passive tables from the kit models), `make analysis` (hand analysis),
 `make table` (spec table from whatever benches ran), `make faults` (planted faults only), `make clean`.
 Long forms outside CI: `make mc` (300-seed Monte Carlo: reference, chain I/Q), `make corners` (45 PVT points).
-Per block: `make bgr-test`, `tia-test`, `fe-test`, `fe-s11`, `nf-test`, `chain-op`, `chain-iq`, `chain-iq-vdd`,
+Per block: `make bgr-test`, `tia-test`, `fe-test`, `fe-s11`, `nf-test`, `chain-powerup`, `chain-op`, `chain-iq`, `chain-iq-vdd`,
 `chain-iip3`, `chain-loop`, `chain-mc-ci`, `chain-gain`, `chain-fsweep`, `chain-p1db` (doc/bgr.md, tia.md, frontend.md,
-nf-method.md, chain.md). In CI: bgr-test, chain-op (chain current, chi, stack headroom, op validity, in-place CM
-settling), chain-iq (static I/Q error, the chain's S11 and static conversion gain), chain-iip3 (two-tone IIP3 200 MHz
+nf-method.md, chain.md). In CI: bgr-test (with the reference's start-up threshold), chain-powerup (the tile ramped from
+0 V in 20 us and 1 us: settle time, limit cycle, non-physical states, trap as the second method; its final state is
+each corner's op), chain-op (chain current, chi, stack headroom and margin, op validity, in-place CM settling), chain-iq (static I/Q error, the chain's S11 and static conversion gain), chain-iip3 (two-tone IIP3 200 MHz
 out of band, static-LO form), chain-loop (loop gain and phase margin of both TIAs in place, held with the block
 bench's), chain-mc-ci (30-seed Monte Carlo: the irr row), fe-test (S11, Z_AI, IIP3 of the front end), nf-test (NF at
 the CI corners with its noise-transient cross-check), tia-test, every planted fault, the spec tables and the second

@@ -11,12 +11,13 @@ measured, and last the line `N passed, N failed`. It exits 1 on any failed verdi
 | doctor | tools and the kit (`PDK` must name sky130A: `make doctor PDK=nokit` fails naming it) | check/doctor.tcl |
 | unit | tests/t_*.tcl: harness, gates at their edges, consistency, report parsers, summary, fault planting, reproducibility, device tables, hand analysis | tests/run.tcl (a verdict per test) |
 | analysis | hand analysis (analysis/run.tcl) | its tests |
-| bgr-test | reference benches at the CI corners (start-up: 1 / 10 / 100 us ramps), 30-seed MC, layout build, guard ring, Magic and KLayout DRC, LVS, extraction at the corners' extraction styles, post-layout benches (1 / 10 us ramps) | spec/reference.spec, spec/uxstackrx.spec (ref_*), spec/layout.spec |
-| chain-op | chain op at the CI corners (the tt run is the seed; the gmin variant only where the default op fails) | spec/uxstackrx.spec, spec/chain.spec |
+| bgr-test | reference benches at the CI corners (start-up: 1 / 10 / 100 us ramps; start-up threshold by bisection and a 100 ms ramp), 30-seed MC, layout build, guard ring, Magic and KLayout DRC, LVS, extraction at the corners' extraction styles, post-layout benches (1 / 10 us ramps) | spec/reference.spec, spec/uxstackrx.spec (ref_*), spec/layout.spec |
+| chain-powerup | the tile ramped from 0 V at the CI corners: 20 us and 1 us ramps (gear, 1 ns), the 1 us ramp with trap (second method); settle, limit cycle, supply current, node ranges; each corner's op | spec/chain.spec (pu_*), spec/xcheck.spec (pu_*_xcheck) |
+| chain-op | chain op at the CI corners, held at the corner's power-up state (pin currents, quiet and kick transients) | spec/uxstackrx.spec, spec/chain.spec |
 | chain-iq | static I/Q error, S11 and static gain (two-pass pinned op) | spec/uxstackrx.spec, spec/chain.spec |
 | chain-s11tran | S11 with the LO running at tt (second method of s11) | spec/xcheck.spec |
 | chain-iip3 | two-tone IIP3 200 MHz out of band | spec/uxstackrx.spec, spec/chain.spec (slope) |
-| chain-loop | TIA loops in place | spec/uxstackrx.spec (tia_lg_2m, tia_pm with tb_tia_loop) |
+| chain-loop | TIA loops in place, and their CM loops | spec/uxstackrx.spec (tia_lg_2m, tia_pm with tb_tia_loop), spec/chain.spec (tia_cm_pm_*) |
 | chain-mc-ci | 30-seed MC of the I/Q error | spec/uxstackrx.spec (irr), spec/chain.spec |
 | fe-test | front end: S11, Z_AI, IIP3 (two levels) | spec/frontend.spec |
 | nf-test | NF at the CI corners, seeded-noise transient cross-check | spec/uxstackrx.spec (nf), spec/chain.spec (nf_xcheck_diff) |

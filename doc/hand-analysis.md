@@ -122,3 +122,18 @@ cross-coupled; loop gain 31.3 dB at 2 MHz ('more than 32 dB' in the paper), cros
 - 15-25 % of the input current is lost before the CG drains (the split port's input current sources and
   parasitics), and the I-half mixer switches see only ~0.8 V of gate drive at ss/1.62 V: the 40.3 dB gain estimate
   is ~2-5 dB optimistic at ss.
+
+## CM loops of the TIAs in the chain (issue 14; analysis/cmloop.tcl, section 7 of `make analysis`)
+- **Start-up (large signal).** CMFB1's output cmref moves at most by its tail current over its capacitor: Q 4.6 uA into
+  60 pF, 0.076 V/us. With the capacitor to VSS, cmref starts at 0 V when the bias comes up and must reach 0.94-1.09 V:
+  >= 14 us of slewing (measured 20-28 us at 0.025-0.044 V/us, the pair not fully steered), with the Q CM loop
+  saturated and d1_Q swinging 0-1.6 V. With 4 of 7 equal units to VDD the ramping supply puts cmref at 4/7 VDD, and
+  the loop's own level is 0.54-0.61 VDD over the corners: <= 0.037 VDD, i.e. <= 1 us of slewing.
+- **Phase margin (small signal).** T(f) = gm1/(2 pi f C) x A_r / (1 + j f/f2) x (the output-CM loop's pair near
+  10 MHz). gm1 from the device tables (Q PMOS W20/L0.5 at 2.3 uA: gm/ID 17, 40 uS; I NMOS W4/L1: 43 uS); A_r and f2
+  fitted to the in-place loop measured before the change (Q: crossover 1.67 MHz at 30 deg; I: 3.40 MHz at 34 deg):
+  f2 = 1.06 MHz (Q) and 2.47 MHz (I), the TIA input's CM node with the switch on. The capacitor split changes nothing
+  here (both halves are AC ground). Degenerating the pair by R = 80 kohm per side divides gm1 by 1 + gm1 R = 4.2:
+  predicted crossover 0.64 MHz and PM 57 deg for Q (measured in place at tt 0.58 MHz, 55 deg); for I 1.17 MHz and
+  63 deg (a prototype measured 53 deg: the ~10 MHz pair weighs more at I's higher crossover). Only Q was changed
+  (doc/chain.md "Power-up").
