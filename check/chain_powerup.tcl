@@ -10,12 +10,14 @@ source [file join $here spec.tcl]
 set root [file dirname $here]
 
 # Forms: supply ramp, integration method and run length (tmax: the largest step). The bench form is gear (r20, r1);
-# r1t is its second method, trap on the 1 us ramp (CI corners). r20 runs 50 us: the settle row's 40 us plus the 10 us
-# window of the limit-cycle row. r1 and r1t run 30 us (CI time): they certify settling by 20 us only, and a later settle
-# is reported 'unsettled' (fails), never passed. 1 ns: gear at 10 ns and trap at 10 ns jumped into the kit xhigh_po's
+# r1t is its second method, trap on the 1 us ramp (CI corners). r20 runs 70 us: at least the settle row's 40 us plus the
+# 10 us window of the limit-cycle row, and long enough for its final state to be the corner's DC op: the balun
+# terminals take their DC through the MBN bleeds (~0.3 Mohm) into ~30 pF, tau up to 15 us hot, and at 50 us their
+# settling current, 35 nA at ss_1v62_125, still showed in the op's pins (limit 20 nA; ~9 nA at 70 us). r1 and r1t run
+# 30 us (CI time): they certify settling by 20 us only, and a later settle is reported 'unsettled' (fails), never passed. 1 ns: gear at 10 ns and trap at 10 ns jumped into the kit xhigh_po's
 # non-physical region (flow-notes 11); 1 ns resolves the Q CM loop's 124 ns ringing seen before issue 14's change.
 set forms {
-    r20 {tramp 20e-6 meth 0 tstop 50e-6 what {20 us ramp, gear}}
+    r20 {tramp 20e-6 meth 0 tstop 70e-6 what {20 us ramp, gear}}
     r1  {tramp 1e-6  meth 0 tstop 30e-6 what {1 us ramp, gear}}
     r1t {tramp 1e-6  meth 1 tstop 30e-6 what {1 us ramp, trap (second method)}}
 }

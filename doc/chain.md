@@ -38,8 +38,11 @@ The tile as a user switches it on: VDD, VDDREF and the static LO levels ramp fro
 balun and source as in the other benches; `uic` (every node and capacitor at 0 V), no op, no nodeset, no .ic, no pin.
 - **Forms** (check/chain_powerup.tcl): `r20` 20 us ramp and `r1` 1 us ramp, gear, largest step 1 ns (gear and trap at
   10 ns have jumped into the kit xhigh_po's non-physical region, flow-notes 11); `r1t` the 1 us ramp with trap, the
-  second integration method (CI corners). r20 runs 50 us (the settle row's 40 us plus the 10 us limit-cycle window);
-  r1 and r1t run 30 us and so certify settling by 20 us only: a later settle is reported `unsettled` and fails.
+  second integration method (CI corners). r20 runs 70 us: the settle row's 40 us plus the 10 us limit-cycle window,
+  and long enough for its final state to be a DC op: the balun terminals take their DC through the MBN bleeds
+  (~0.3 Mohm into ~30 pF, tau up to 15 us hot), and at 50 us their settling current (35 nA at ss_1v62_125, 52 nA at
+  30 us) still showed in the op's pins. r1 and r1t run 30 us and so certify settling by 20 us only: a later settle is
+  reported `unsettled` and fails.
 - **Figures:** settle = the last time any key node (the stack's d1 nodes, the TIA inputs, outputs, second stages and
   CM references, the LNTA source nodes, the bias levels and vbg) is more than 5 mV from its final value (mean of the
   last 1 us); p-p = the largest p-p of a key node over the last 10 us (a limit cycle); the smallest VDD and VDDREF
@@ -449,11 +452,10 @@ ff_1v98_m40: -0.01 / -0.11 / -0.40 / -0.69 / -1.32 / -1.87 / -2.25 dB, **P1dB -5
   not only at the cold sf point), ss_1v98_27 7.6 mV, sf_1v62_m40 2.7 mV (limit 1 mV). Over the 33: chain current
   worst 3.322 mA (ff_1v98_125, margin 0.178 mA to 3.5), chi worst 1.8435 (sf_1v62_125, margin 0.044 to 1.8), stack
   headroom negative at ff_1v98_125 (-0.033 V), fs_1v98_125 (-0.043 V), fs_1v80_125 (-0.008 V) (PMOS AI, hot).
-- Planted fault `chain_cmfb1q_cap_small` (in CI since issue 13; the chain op at tt, held on op_drift_mv and cm_ring_mv): cmfb1_q's cmref capacitor back to 1
-  unit; the tt chain op then has no valid solution (the transient-op snapshot drifts 300 mV in the quiet window), so
-  chain_run fails: caught (run once with the files renamed to .patch/.cmd: 11.2 min at 6 jobs, because each of the
-  clean and faulted runs waits out one 300 s timeout). In CI it would add ~15 min on 2 cores; first make chain_run
-  start the gmin variant only where the default one fails.
+- Planted fault `chain_cmfb1q_split_removed` (issue 14; replaces issue 13's `chain_cmfb1q_cap_small`, whose smaller
+  capacitor the degenerated CMFB1_q pair no longer needs to be unstable): the 4 units of CMFB1_q's cmref capacitor that
+  go to VDD are tied to VSS, i.e. the start-up aid removed. The tt power-up with the 1 us ramp is then still slewing
+  with the Q CM loop saturated at 20-30 us (p-p 1601 mV, settle not certified): pu_pp and pu_settle fail, caught.
 
 ## Issue 13: cheaper CI forms of the op, the Monte Carlo and IIP3 (each cross-checked once against the form it replaces)
 - **chain-op:** the tt job is the seed run itself (same deck, same corner, no nodesets): its results are read, not run
