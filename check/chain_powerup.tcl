@@ -1,5 +1,6 @@
 # Power-up of the tile (tb_chain_powerup) over corners: settle time, limit cycle, non-physical states, and each corner's op.
-# usage: tclsh check/chain_powerup.tcl ?-set ci|pvt45|tt|<corner>? ?-forms "r20 r1 r1t"? ?-meas DIR? ?-reduce?
+# usage: tclsh check/chain_powerup.tcl ?-set ci|pvt45|tt|<corner>? ?-forms "r20 r1 r1t"? ?-tmax S? ?-meas DIR? ?-reduce?
+#   -tmax: the largest step (default 1 ns; CI passes 2 ns, mk/chain.mk)
 #   -reduce: no simulation, only the reduction of the runs already in build/chain/tb_chain_powerup
 # Writes build/meas/tb_chain_powerup__<corner>.meas and build/chain/tb_chain_powerup/<corner>/op.txt (the final node
 # voltages of the first physical, settled form, from which tb_chain_op and every chain bench of the corner start).
@@ -21,6 +22,7 @@ set forms {
     r1  {tramp 1e-6  meth 0 tstop 30e-6 what {1 us ramp, gear}}
     r1t {tramp 1e-6  meth 1 tstop 30e-6 what {1 us ramp, trap (second method)}}
 }
+# the largest step: -tmax overrides (default 1 ns)
 set tmax 1e-9
 # the window of the limit-cycle figure (the bench's t10) and the longest run
 set ppwin 10e-6
@@ -32,6 +34,7 @@ for {set i 0} {$i < [llength $argv]} {incr i} {
         -forms { set fsel [lindex $argv [incr i]] }
         -meas { set measdir [file normalize [lindex $argv [incr i]]] }
         -reduce { set reduce 1 }
+        -tmax { set tmax [lindex $argv [incr i]] }
         default { puts "chain_powerup: unknown argument [lindex $argv $i]"; exit 2 }
     }
 }

@@ -15,9 +15,12 @@ chain-sch:
 # op at tt + 2 extremes (chain current, chi from device currents, stack headroom VDS - Vdsat) and the static I/Q mismatch
 chain-test: chain-op chain-iq
 # power-up at the CI corners (20 us and 1 us ramps with gear, the 1 us ramp with trap as its second method; in
-# parallel): each corner's op for every chain bench (check/chain_powerup.tcl)
+# parallel): each corner's op for every chain bench (check/chain_powerup.tcl). CI time: a 2 ns largest step (the long
+# form keeps 1 ns); against 1 ns at tt and ss_1v62_125 every settle time within 0.002 us, p-p within 0.1 %, the chain
+# current within 0.003 % (issue 14), and the step count halves (the runs are step-limited: ~1 point per tmax)
+PU_CI_TMAX := 2e-9
 chain-powerup:
-	tclsh check/chain_powerup.tcl -set ci
+	tclsh check/chain_powerup.tcl -set ci -tmax $(PU_CI_TMAX)
 chain-op: chain-powerup
 	tclsh check/chain_run.tcl -set ci tb_chain_op
 # static I/Q error per path, on the corner's chain op (run chain-op first)

@@ -1,1 +1,1 @@
-tclsh check/chain_powerup.tcl -set tt -forms r1 -meas build/meas_fault_chaincm && tclsh check/check_spec.tcl -spec spec/chain.spec -meas build/meas_fault_chaincm -only "pu_settle pu_pp" -require tt_1v80_27 -expect all
+tclsh check/chain_powerup.tcl -set tt -forms r1 -tmax 2e-9 -meas build/meas_fault_chaincm && tclsh check/check_spec.tcl -spec spec/chain.spec -meas build/meas_fault_chaincm -only "pu_settle pu_pp" -require tt_1v80_27 -expect all

@@ -36,8 +36,10 @@ outip/outin/outqp/outqn, vbg.
 ## Power-up (issue 14; `tb_chain_powerup`, `check/chain_powerup.tcl`, `make chain-powerup`, in CI)
 The tile as a user switches it on: VDD, VDDREF and the static LO levels ramp from 0 V (the LO buffer hangs from VDD),
 balun and source as in the other benches; `uic` (every node and capacitor at 0 V), no op, no nodeset, no .ic, no pin.
-- **Forms** (check/chain_powerup.tcl): `r20` 20 us ramp and `r1` 1 us ramp, gear, largest step 1 ns (gear and trap at
-  10 ns have jumped into the kit xhigh_po's non-physical region, flow-notes 11); `r1t` the 1 us ramp with trap, the
+- **Forms** (check/chain_powerup.tcl): `r20` 20 us ramp and `r1` 1 us ramp, gear, largest step 1 ns in the long form
+  and 2 ns in CI (gear and trap at 10 ns have jumped into the kit xhigh_po's non-physical region, flow-notes 11; the
+  runs are step-limited, ~1 point per largest step, so 2 ns halves CI's cost; against 1 ns at tt_1v80_27, ss_1v62_125
+  and ff_1v98_m40: settle times within 0.002 us, p-p within 0.1 %, chain current within 0.003 %); `r1t` the 1 us ramp with trap, the
   second integration method (CI corners). r20 runs 70 us: the settle row's 40 us plus the 10 us limit-cycle window,
   and long enough for its final state to be a DC op: the balun terminals take their DC through the MBN bleeds
   (~0.3 Mohm into ~30 pF, tau up to 15 us hot), and at 50 us their settling current (35 nA at ss_1v62_125, 52 nA at
