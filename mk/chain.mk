@@ -16,7 +16,7 @@ chain-sch:
 chain-test: chain-op chain-iq
 # power-up at the CI corners (20 us and 1 us ramps with gear, the 1 us ramp with trap as its second method; in
 # parallel): each corner's op for every chain bench (check/chain_powerup.tcl). CI time: a 2 ns largest step (the long
-# form keeps 1 ns); against 1 ns at tt and ss_1v62_125 every settle time within 0.002 us, p-p within 0.1 %, the chain
+# form keeps 1 ns); against 1 ns at the three CI corners every settle time within 0.002 us, p-p within 0.1 %, the chain
 # current within 0.003 % (issue 14), and the step count halves (the runs are step-limited: ~1 point per tmax)
 PU_CI_TMAX := 2e-9
 chain-powerup:
