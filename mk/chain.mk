@@ -17,7 +17,7 @@ chain-test: chain-op chain-iq
 # power-up at the CI corners (20 us and 1 us ramps with gear, the 1 us ramp with trap as its second method; in
 # parallel): each corner's op for every chain bench (check/chain_powerup.tcl). CI time: a 2 ns largest step (the long
 # form keeps 1 ns); against 1 ns at the three CI corners every settle time within 0.002 us, p-p within 0.1 %, the chain
-# current within 0.003 % (issue 14), and the step count halves (the runs are step-limited: ~1 point per tmax)
+# current within 0.003 % (issue 14); the stage took 1387 s against 1602 s at 1 ns (2 cores, other jobs on the host)
 PU_CI_TMAX := 2e-9
 chain-powerup:
 	tclsh check/chain_powerup.tcl -set ci -tmax $(PU_CI_TMAX)
@@ -73,4 +73,8 @@ chain-corners:
 	for b in tb_chain_op tb_chain_iq tb_chain_loop; do \
 	  tclsh check/chain_run.tcl -set pvt45 -meas build/meas_pvt45_chain $$b || rc=1; done; \
 	tclsh check/chain_table.tcl -meas build/meas_pvt45_chain -out build/chain_pvt45.md || rc=1; \
-	$(SPEC_CHECK) -spec spec/chain.spec -meas build/meas_pvt45_chain -require none -expect all -name chain_pvt45 || rc=1; exit $$rc
+	$(SPEC_CHECK) -spec spec/chain.spec -meas build/meas_pvt45_chain -require pvt45 -only "$(CHAIN_PVT45_ROWS)" -expect all || rc=1; \
+	$(SPEC_CHECK) -meas build/meas_pvt45_chain -require pvt45 -only "chain_current chi s11 gain" -expect all || rc=1; \
+	$(SPEC_CHECK) -meas build/meas_pvt45_chain -require pvt45 -bench tb_chain_loop -only "tia_lg_2m tia_pm" -expect all || rc=1; exit $$rc
+# the chain gates the 45-point benches measure (power-up, op, I/Q decks, loops)
+CHAIN_PVT45_ROWS := pu_settle pu_pp pu_idd_min pu_iddref_min pu_vmin pu_vover pu_vmin_nj pu_vover_nj op_drift_mv cm_ring_mv stack_headroom stack_margin pin_max_na op_repeat_uv tia_cm_pm_q tia_cm_pm_i

@@ -37,9 +37,9 @@ outip/outin/outqp/outqn, vbg.
 The tile as a user switches it on: VDD, VDDREF and the static LO levels ramp from 0 V (the LO buffer hangs from VDD),
 balun and source as in the other benches; `uic` (every node and capacitor at 0 V), no op, no nodeset, no .ic, no pin.
 - **Forms** (check/chain_powerup.tcl): `r20` 20 us ramp and `r1` 1 us ramp, gear, largest step 1 ns in the long form
-  and 2 ns in CI (gear and trap at 10 ns have jumped into the kit xhigh_po's non-physical region, flow-notes 11; the
-  runs are step-limited, ~1 point per largest step, so 2 ns halves CI's cost; against 1 ns at tt_1v80_27, ss_1v62_125
-  and ff_1v98_m40: settle times within 0.002 us, p-p within 0.1 %, chain current within 0.003 %); `r1t` the 1 us ramp with trap, the
+  and 2 ns in CI (gear and trap at 10 ns have jumped into the kit xhigh_po's non-physical region, flow-notes 11; 2 ns
+  took CI's stage from 1602 s to 1387 s on 2 cores; against 1 ns at tt_1v80_27, ss_1v62_125 and ff_1v98_m40: settle
+  times within 0.002 us, p-p within 0.1 %, chain current within 0.003 %); `r1t` the 1 us ramp with trap, the
   second integration method (CI corners). r20 runs 70 us: the settle row's 40 us plus the 10 us limit-cycle window,
   and long enough for its final state to be a DC op: the balun terminals take their DC through the MBN bleeds
   (~0.3 Mohm into ~30 pF, tau up to 15 us hot), and at 50 us their settling current (35 nA at ss_1v62_125, 52 nA at
@@ -97,10 +97,30 @@ Q deck agreed within 0.0003 dB and 0.01 deg), worse of the two switch states, PM
 |---|---|---|---|
 | Q, before (HEAD e30048f) | 30.3 | 31.3 | 27.8 |
 | Q, cap split only | 32.2 | 34.8 | 28.9 |
-| Q, after (split and degenerated) | CMPMQ_TT | CMPMQ_SS | CMPMQ_FF |
-| I (unchanged) | CMPMI_TT | CMPMI_SS | CMPMI_FF |
+| Q, after (split and degenerated) | 55.2 | 58.1 | 52.4 |
+| I (unchanged; HEAD 34.0 / 34.1 / 36.5) | 34.1 | 34.2 | 36.7 |
 
-**CI corners** (make chain-powerup, then chain-op): PU_CI_TABLE
+**CI corners** (make chain-powerup, then chain-op): (make chain-powerup at 2 ns, then chain-op; issue 14's CI run on a clean clone)
+
+| | tt_1v80_27 | ss_1v62_125 | ff_1v98_m40 | limit |
+|---|---|---|---|---|
+| settle, 20 us ramp / 1 us ramp (us) | 26.18 / 10.42 | 27.13 / 11.97 | 24.25 / 8.49 | <= 40 (pu_settle) |
+| settle, 1 us ramp, trap (second method) (us) | 10.424 (0.000 apart) | 11.966 (0.0003) | 8.495 (0.0005) | <= 1 us apart |
+| chain current after the power-up, gear / trap (mA) | 2.88957 / 2.88957 | 2.8981 / 2.8981 | 2.9349 / 2.9349 | <= 1 % apart |
+| p-p of the key nodes, last 10 us (mV) | 0.380 | 0.435 | 0.367 | <= 1 (pu_pp) |
+| slowest key node | LNTA NMOS source | vbg | vbg | |
+| smallest VDD current (mA) | 0.0015 | 0.0014 | 0.0016 | >= 0 |
+| junction nets, lowest / over VDD (V) | -0.098 / +0.011 | -0.045 / +0.006 | -0.181 / +0.018 | -0.3 / +0.3 |
+| junction-free nets, lowest / over VDD (V) | -0.423 / +0.230 | -0.448 / +0.165 | -0.410 / +0.360 | -1 / +1 |
+| op: largest pin current (nA) / quiet drift (mV) / CM kick (mV) | 0.38 / 0.041 / 0.335 | 6.18 / 0.069 / 0.383 | 0.37 / 0.042 / 0.300 | 20 / 5 / 1 |
+| chain current (mA) / chi | 2.890 / 1.8582 | 2.898 / 1.8492 | 2.935 / 1.8612 | 3.5 / 1.8 |
+| headroom pair_i / ai_n / cg_n / sink_n (V) | 0.160 / 0.385 / 0.386 / 0.243 | 0.114 / 0.347 / 0.210 / 0.180 | 0.200 / 0.405 / 0.561 / 0.298 | >= 0.05 (stack_margin) |
+| headroom src_p / cg_p / ai_p / pair_q (V) | 0.110 / 0.519 / 0.355 / 0.284 | 0.071 / 0.442 / 0.229 / 0.228 | 0.150 / 0.634 / 0.414 / 0.336 | >= 0.05 |
+| reference starts at (V) (tb_bgr_vmin, doc/bgr.md) | 1.322 | 1.253 | 1.375 | <= 1.57 |
+
+Against session 5's op (.op from nodesets): chain current 2.887 / 2.897 / 2.930 mA, chi 1.858 / 1.849 / 1.861; the PMOS
+AI's headroom rose with d1_Q = 0.184 VDD (0.278 / 0.155 / 0.335 -> 0.355 / 0.229 / 0.414 V) and the Q pair's fell
+(0.372 / 0.308 / 0.430 -> 0.284 / 0.228 / 0.336 V).
 
 **45 PVT points** (make chain-corners; `tclsh check/chain_table.tcl`): PU_45_TABLE
 
@@ -133,7 +153,7 @@ capacitor 1 -> 3 units of 100x100 um MIM (~60 pF). Measured at ss: 1 unit oscill
 2 units ring slowly (1.26 mV p-p 2-3 us after the step, 12 mV at 1-2 us), 3 units 0.02 mV. The I path was stable.
 (Issue 14 split the same ~60 pF between VDD and VSS and degenerated CMFB1_q's pair: see "Power-up".)
 
-Measured (issue 14: every op from the corner's power-up): OP_CI_TABLE
+Measured (issue 14: every op from the corner's power-up): see "Power-up", CI corners.
 
 Measured before issue 14 (`make chain-op`, session 5 with the LNTA of round 4, CI emulation on 2 cores; all three ops valid):
 

@@ -75,19 +75,23 @@ faults 4.5; spec tables 0.1. (The same content before the issue-13 cost cuts, on
 - **Area:** no tile layout yet (on spec/unmet.spec).
 
 ## Over 45 PVT points (long forms, not in CI)
-- Chain op (`make chain-corners`, session 6, LNTA round 4): an op is found and holds still at 33 of 45 points; none
-  at 12 (ff_1v62_27, ff_1v62_m40, ff_1v80_m40, fs_1v62_m40, fs_1v80_27, fs_1v98_27, sf_1v62_27, sf_1v80_27,
-  sf_1v98_27, sf_1v98_m40, tt_1v98_27, tt_1v98_m40). In-place CM settling fails at 3 of the 33 (tt_1v62_125 45.5 mV,
-  ss_1v98_27 7.6 mV, sf_1v62_m40 2.7 mV p-p, limit 1 mV). Over the 33: chain current worst 3.322 mA (ff_1v98_125,
-  margin 0.178 mA), chi worst 1.8435 (sf_1v62_125, margin 0.044), stack headroom negative at ff_1v98_125, fs_1v98_125,
-  fs_1v80_125 (down to -0.043 V).
-- TIA loops, block benches (doc/tia.md): Q 45/45, I 39/45 (worst LG 29.48 dB ff_1v62_m40, PM 43.51 deg ss_1v98_125).
-  **In place the I loop gain fails 30 dB at 1.62 V**: 29.34 dB at tt_1v62_27, 28.78 dB at ff_1v62_125 (-1.22 dB),
-  29.59 dB at sf_1v62_125 (6 points run, doc/chain.md); PM in place >= 57.8 deg at those points.
+- Power-up and op (`make chain-corners`, issue 14; table in doc/chain.md): the tile powers up into a physical, settled
+  state and gives every chain bench its op at 44 of 45 points: settle 21.7-35 us with the 20 us ramp (limit 40 us) and
+  7.6-19.2 us with the 1 us ramp, no node past the rails, no negative supply current. At sf_1v62_m40 the I path's d1
+  CM oscillates (~1.8 MHz, 254 mV p-p): no op there (unmet list; issue 15). Stack margin >= 50 mV except the PMOS AI
+  hot at 1.98 V with a fast PMOS (39 mV at fs_1v98_125, 45 mV at ff_1v98_125; was -43 mV). Q CM loop PM >= 51.7 deg at
+  every point; the I CM loop 14.7-41 deg (unmet, issue 15), and its kick rings at ss_1v98_27 (6.6 mV).
+- Reference start-up threshold (`make bgr-corners`, doc/bgr.md): 1.20-1.42 V over 45 points (worst sf -40 C, 148 mV
+  inside 1.57 V); every ramp from 1 us to 100 ms starts it.
+- TIA loops in place (doc/chain.md): I LG below 30 dB at 19 points (1.62 V and cold, down to 8.7 dB at sf_1v80_m40;
+  unmet, issue 15); Q >= 30.3 dB. Block benches (doc/tia.md): Q 45/45, I 39/45.
 
 ## Chain figures behind the rows (doc/chain.md)
-- **Operating point** (tb_chain_op): chain current 2.887 / 2.897 / 2.930 mA; chi 1.858 / 1.849 / 1.861 (tt / ss /
-  ff). Reference and bias draw 0.148-0.159 mA. VBG is 0.611-0.614 V.
+- **Power-up** (tb_chain_powerup, issue 14): settle 26.2 / 27.1 / 24.3 us (20 us ramp) and 10.4 / 12.0 / 8.5 us (1 us
+  ramp), trap within 0.0005 us of gear; p-p after settling <= 0.44 mV. Reference start-up threshold 1.32 / 1.25 / 1.38 V.
+- **Operating point** (tb_chain_op, from the power-up): chain current 2.890 / 2.898 / 2.935 mA; chi 1.858 / 1.849 / 1.861 (tt / ss /
+  ff). Reference and bias draw 0.148-0.159 mA. VBG is 0.611-0.614 V. CM loops in place: Q 55.2 / 58.1 / 52.4 deg
+  (was 30.3 / 31.3 / 27.8), I 34.1 / 34.2 / 36.7 deg (unmet).
 - **S11** (static: one switch on, as at every instant of the 25 % LO; balun of the benches): -18.0 / -21.4 / -15.0 dB.
 - **Conversion gain**, static form: 41.24 / 40.41 / 41.76 dB. Cross-checked on session 4's chain against the
   LO-running transient at each corner (static 0.17-0.20 dB low); not re-run on this chain.
