@@ -71,3 +71,10 @@ released at 0 ns with a 20-30 ns window (within 0.011 dB), the op's tt job taken
 only where needed (identical figures), the front end's IIP3 on its top level pair (identical to the pair of the 4-level
 run), the quasi-static start-up ramps left to `make bgr-full` (they settle in 0-2.2 us against the row's 9-14 us), the
 faults' clean and faulted copies side by side.
+
+## Time on 2 cores (issue 14's run)
+A clean clone of afe918f beside ../shared, empty HOME, `taskset -c 0,1`, NGSPICE_JOBS=2, but NOT a quiet host: the
+45-point power-up ran on the other six cores throughout. Green ("695 passed, 0 failed", 8 values unmet, listed) in
+64.7 min; chain-powerup took 23.1 min of it (1387 s; 1602 s at a 1 ns step in an earlier run under the same load).
+The rest took 41.6 min against issue 13's 28 min quiet for nearly the same content (x1.5 from the load); scaled the
+same way the whole run is ~43-48 min on a quiet 2-core host. Not yet measured quiet: the next session's first job.

@@ -61,6 +61,8 @@ table, and no release is cut while it holds a row. Post-layout: the reference on
 | area | make tile-layout (none yet) | all | not measured | 0.8 | no chain block has a layout yet: the tile area is measured when the tile is laid out (issues 18 onwards) |
 
 Run (session 7, issue 13, commit 7c53e64; later commits change docs only): a clean clone beside ../shared, empty HOME,
+Issue 14: the same, on a host loaded by the 45-point power-up on its other six cores: green in 64.7 min ("695 passed,
+0 failed", 8 values unmet, listed; chain-powerup 23.1 min of it; ~43-48 min estimated quiet, doc/ci.md). Issue 13:
 `bash .ci/run` pinned to 2 cores (`taskset -c 0,1`, NGSPICE_JOBS=2) on a quiet host: green in 29.2 min, "607 passed,
 0 failed", 5 values unmet (listed), 7 of 8 planted faults caught, the eighth (the AI cross-coupling capacitors removed)
 on the unmet list. Stage times: doctor, device tables, unit tests and hand analysis 0.4 min; bgr-test 3.9 (pre-layout
