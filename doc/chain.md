@@ -122,9 +122,8 @@ Against session 5's op (.op from nodesets): chain current 2.887 / 2.897 / 2.930 
 AI's headroom rose with d1_Q = 0.184 VDD (0.278 / 0.155 / 0.335 -> 0.355 / 0.229 / 0.414 V) and the Q pair's fell
 (0.372 / 0.308 / 0.430 -> 0.284 / 0.228 / 0.336 V).
 
-**45 PVT points** (make chain-corners; `tclsh check/chain_table.tcl`): power-up, op and I/Q from issue 14's final runs (20 us ramp
-run 70 us, 1 us ramp 30 us); the loop columns from the same design's first 45-point run (their op within the pin limit at
-every point shown). Headroom: the worst of the 8 stack devices. Reference: `make bgr-corners`.
+**45 PVT points** (make chain-corners; `tclsh check/chain_table.tcl`): issue 14's final runs (20 us ramp run 70 us, 1 us ramp 30 us;
+op, I/Q and loops on those ops; the loops' figures equal those of the first 45-point run on the same design). Headroom: the worst of the 8 stack devices. Reference: `make bgr-corners`.
 
 | corner | settle 20 us / 1 us ramp (us) | p-p last 10 us (mV) | op from | min I(VDD) (mA) | junction nets min / over VDD (V) | op pins (nA) | chain current (mA) | chi | worst headroom (V) | CM kick p-p (mV) | I LG / PM | Q LG / PM | CM PM I / Q (deg) | reference starts at (V) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
