@@ -8,6 +8,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here corners.tcl]
 source [file join $here ngspice.tcl]
 source [file join $here spec.tcl]
+source [file join $here chain_pins.tcl]
 set root [file dirname $here]
 
 # Forms: supply ramp, integration method and run length (tmax: the largest step). The bench form is gear (r20, r1);
@@ -86,22 +87,25 @@ proc junctionnets {deck} {
         set inst [list [lindex $w 0] [lrange $nodes 0 end-1] [lindex $nodes end]]
         if {$cur eq ""} { lappend top $inst } else { dict with subs $cur { lappend body $inst } }
     }
-    set ::jn [dict create]
-    proc walk {subs insts map prefix} {
-        foreach i $insts {
-            lassign $i name nodes cell
-            set nets [lmap n $nodes { expr {[dict exists $map $n] ? [dict get $map $n] : ($n in {0 gnd} ? "0" : "$prefix$n")} }]
-            if {[regexp {^sky130_fd_pr__[np]fet_01v8} $cell]} { foreach k {0 2 3} { dict set ::jn [lindex $nets $k] 1 }
-            } elseif {[regexp {^sky130_fd_pr__pnp} $cell]} { foreach n $nets { dict set ::jn $n 1 }
-            } elseif {[dict exists $subs $cell]} {
-                set m [dict create]
-                foreach p [dict get $subs $cell ports] n $nets { dict set m $p $n }
-                walk $subs [dict get $subs $cell body] $m "$prefix$name."
-            }
+    set jn [dict create]
+    jwalk $subs $top [dict create] "" jn
+    return $jn
+}
+# the instances insts of a subcircuit body under hierarchical prefix, its ports mapped to nets by map: every net on a
+# FET's drain, source or body or on a pnp terminal into the caller's dict jnv
+proc jwalk {subs insts map prefix jnv} {
+    upvar $jnv jn
+    foreach i $insts {
+        lassign $i name nodes cell
+        set nets [lmap n $nodes { expr {[dict exists $map $n] ? [dict get $map $n] : ($n in {0 gnd} ? "0" : "$prefix$n")} }]
+        if {[regexp {^sky130_fd_pr__[np]fet_01v8} $cell]} { foreach k {0 2 3} { dict set jn [lindex $nets $k] 1 }
+        } elseif {[regexp {^sky130_fd_pr__pnp} $cell]} { foreach n $nets { dict set jn $n 1 }
+        } elseif {[dict exists $subs $cell]} {
+            set m [dict create]
+            foreach p [dict get $subs $cell ports] n $nets { dict set m $p $n }
+            jwalk $subs [dict get $subs $cell body] $m "$prefix$name." jn
         }
     }
-    walk $subs $top [dict create] ""
-    return $::jn
 }
 set jnets [junctionnets $deck]
 set nj 0; foreach n $nodes { if {[dict exists $jnets $n] || [string first # $n] >= 0} { incr nj } }
@@ -114,7 +118,7 @@ foreach n $nodes { if {[string first # $n] < 0} { append nl "print v($n)\[n\] >>
 set deck [string map [list "* pu-nodes\n" $nl] $deck]
 puts "chain_powerup: [llength $nodes] nodes ($nj on a junction); forms $fsel; [llength $corners] corner(s)"
 
-# a transient of 50 us at <= 1 ns writes >= 50000 points: stop it (and fail) at 400000
+# a transient of up to 70 us at <= 1 ns writes >= 70000 points: stop it (and fail) at 400000
 dict set ngs::limits tranpoints 400000
 set jobs {}
 foreach c $corners {
@@ -134,15 +138,6 @@ foreach c $corners {
 set t0 [clock milliseconds]
 if {[llength $jobs]} { ngs::run $jobs }
 
-# key-value lines of a result.txt
-proc readvals {d} {
-    set v [dict create]
-    if {![catch {open [file join $d result.txt]} f]} {
-        foreach l [split [read $f] \n] { if {[llength $l] == 2} { dict set v {*}$l } }
-        close $f
-    }
-    return $v
-}
 # the final node voltages of a form (ngspice's print lines: "v(<node>)[n] = <value>") as an op dict {v(node) value}
 proc finalop {g} {
     set d [dict create]
@@ -198,7 +193,7 @@ foreach c $corners {
         if {![dict size $rg]} { set ok 0 }
         foreach k {pu_vmin pu_vover pu_vmin_nj pu_vover_nj} {
             set x [expr {$ok ? [dict get $rg $k] : "missing"}]
-            dict set v $k $x; dict set out ${k}_$fm $x; dict lappend all $k $x
+            dict set out ${k}_$fm $x; dict lappend all $k $x
         }
         if {!$ok} { puts "  $name/$fm: no result (log [file join $g tb_chain_powerup.log])"; incr bad; continue }
         # a non-physical state fails with a message naming it, never silently

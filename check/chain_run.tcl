@@ -264,10 +264,8 @@ proc mcjobs {d deck c} {
     lassign $c name proc vdd temp
     file mkdir $d
     # the start op of pass 1: the tt chain op (its power-up's, checked for drift and CM ringing)
-    set src ""
-    foreach s [list [file join $root build chain tb_chain_op tt_1v80_27]] {
-        if {[p1ok $s] && [validop [readvals $s]]} { set src $s; break }
-    }
+    set s [file join $root build chain tb_chain_op tt_1v80_27]
+    set src [expr {[p1ok $s] && [validop [readvals $s]] ? $s : ""}]
     if {$src eq ""} { puts "chain_run: no valid tt chain op to start the Monte Carlo from (run make chain-op first)"; exit 1 }
     set sp "* pass 1 from $src\n[pins [rawop [file join $src op.raw]] 1]"
     set c0 [string first .control $deck]; set c1 [string last .endc $deck]
